@@ -1,0 +1,54 @@
+# Core clock PLL on ASAP7: builds every view from source and runs the sign-off.
+#   make netlists     xschem netlists each leaf cell (cells/*.sch) into build/cells/ through cells/xschemrc
+#   make osdi         OpenVAF compiles model/*.va into build/osdi/
+#   make test         builds everything, runs `signoff run` on each configuration, prints signoff/pending
+#   make lock-plot    the closed loop at typical, its lock transient plotted in docs/plots/
+#   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
+SHELL := /bin/bash
+PYTHON ?= python3
+CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div2 pll_div456 pll_lockwin pll_bias pll_obuf
+SCH := $(wildcard cells/*.sch)
+NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCH))
+VA := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists osdi test signoff pending lock-plot loop-timing clean
+
+all: netlists osdi
+
+netlists: $(NETLISTS)
+	@for c in $(CELLS); do test -f build/cells/$$c.spice || { echo "missing leaf cell: cells/$$c.sch"; exit 1; }; done
+
+# xschem needs a folder under HOME even with --rcfile; CI runs with an empty HOME.
+build/cells/%.spice: cells/%.sch cells/xschemrc cells/nfet.sym cells/pfet.sym cells/check_netlist.sh
+	@mkdir -p build/cells "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile cells/xschemrc --tcl 'set undo_type memory' \
+	  -o build/cells --netlist_filename $*.spice.tmp $<
+	bash cells/check_netlist.sh build/cells/$*.spice.tmp $*
+	mv build/cells/$*.spice.tmp $@
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf -o $@ $<
+
+test: all signoff pending
+
+signoff: all
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+pending:
+	@echo "== signoff/pending (every row, cell, bench and fault not met or not built yet)"
+	@cat signoff/pending
+
+lock-plot: all
+	$(PYTHON) model/loop.py --plot docs/plots/lock_tt.png --corner tt
+
+loop-timing: all
+	$(PYTHON) benches/loop_timing.py
+
+clean:
+	rm -rf build
