@@ -2,7 +2,8 @@
 #   make netlists     xschem netlists each leaf cell (cells/*.sch) into build/cells/ through cells/xschemrc
 #   make osdi         OpenVAF compiles model/*.va into build/osdi/
 #   make test         builds everything, runs `signoff run` on each configuration, prints signoff/pending
-#   make lock-plot    the closed loop at typical, its lock transient plotted in docs/plots/
+#   make lock-plot    the closed transistor loop at typical, its lock transient in docs/plots/lock_tt.png
+#   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -14,7 +15,7 @@ OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists osdi test signoff pending lock-plot loop-timing clean
+.PHONY: all netlists osdi test signoff pending lock-plot beh-loop loop-timing clean
 
 all: netlists osdi
 
@@ -44,8 +45,14 @@ pending:
 	@echo "== signoff/pending (every row, cell, bench and fault not met or not built yet)"
 	@cat signoff/pending
 
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt/loop
+
 lock-plot: all
-	$(PYTHON) model/loop.py --plot docs/plots/lock_tt.png --corner tt
+	signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) model/loop.py plot $(LOOP_RUN) docs/plots/lock_tt.png
+
+beh-loop: osdi
+	$(PYTHON) model/beh.py --plot docs/plots/beh_lock_tt.png
 
 loop-timing: all
 	$(PYTHON) benches/loop_timing.py

@@ -19,11 +19,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 OSDI_KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
-# Lines of an ngspice log that void a run.
+# Lines of an ngspice log that void a run. A failed gmin stepping is not among them: ngspice goes on
+# to source stepping, and only a failure of that voids the operating point.
 _FATAL = re.compile(
     r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix|"
     r"could not find|unknown subckt|no such vector|simulation interrupted|"
-    r"gmin stepping failed|source stepping failed|too few nodes).*$")
+    r"source stepping failed|too few nodes|ic on non-existent node).*$")
 # Lines that contain the word error but are not one (ngspice prints these on success).
 _BENIGN = re.compile(r"(?i)(reltol|abstol|vntol|chgtol|trtol|error_|%error|errors? = 0)")
 _VALUE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -69,7 +70,7 @@ def figure(name, value, fmt="%.6g"):
 
 def _spiceinit(folder):
     osdi = [OSDI_KIT] + sorted((ROOT / "build" / "osdi").glob("*.osdi"))
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     lines += ["osdi %s" % p for p in osdi]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 

@@ -1,0 +1,342 @@
+"""Divider bench: pll_div2 and pll_div456 from the slowest to the fastest ring frequency (DR-5, DR-6, DR-8).
+
+Ring (pll_vco itself, loaded by the real pll_div2 and pll_div456, a stand-in for the output buffer's first
+stage and 1 fF x wire on vco): the slowest frequency at band 0, vctrl = 0.2 V (0.05 V below the control
+window, for margin) and the fastest at band 15, vctrl = vdd. Each is a transient from an enable step with
+max step 1 ps; 0.6 ns and three cycles are skipped, the frequency is averaged over at least 10 cycles.
+
+The stopped ring's level (pll_vco alone, en = 0, operating point) sets where the ideal clock rests: the
+first edge of the bench's clock after a stop has the same sense as the ring's first edge on restart.
+
+Dividers, driven by an ideal clock (15 ps edges) at f_ring_min, 6 GHz and f_ring_max: each deck holds three
+chains pll_div2 + pll_div456 with nsel = 0, 1, 2 (N = 8, 10, 12) on the same clock. rst_n rises at 0.2 ns
+while the clock is stopped; the clock starts 2 ns later (a whole reference period, the longest wait of
+a wake). Each net between blocks carries 1 fF x wire; fdiv also drives a stand-in for the detector's input.
+- Modulus: input edges (of the first edge's sense) are counted between successive fdiv rising edges over
+  three reference periods (6 ns) from the first fdiv rise, or one fdiv period where that is longer (the
+  slowest ring); each interval that is not N, and each interval missing from the window, is one error
+  (div_errors).
+- First edge (DR-6): the first fdiv rise must come N periods after the clock's first edge, plus the chain's
+  own delay: first fdiv rise - first edge - N T must lie in [0, T/2), and the rise must follow d2 rising
+  edge M = N/2 (0-based). The chain's delay is under half a period at the slowest ring frequency, so there
+  a rise one cycle early or late, or one caused by the other sense of edge (half a period late), fails;
+  first_edge_errors counts the runs that fail at f_ring_min. The other frequencies are logged only (at
+  6 GHz and above the chain's delay may exceed T/2).
+- fdiv high time: the shortest high pulse of fdiv in the 6 ns windows of every run (fdiv_high_min_ps).
+- Divide-by-two speed (DR-8): four pll_div2, each loaded by a stand-in for pll_div456's clock input (an
+  inverter with the same p and n fin counts as its clocked gates) and 1 fF x wire, driven at 1.0, 1.15, 1.3
+  and 1.5 x f_ring_max for 16 input cycles after start-up; a ratio passes when every d2
+  period holds exactly two input cycles. div2_speed_ratio is the highest ratio that passes with every
+  lower ratio passing too (0 if 1.0 fails).
+
+Figures: div_errors, first_edge_errors, div2_speed_ratio, fdiv_high_min_ps, f_ring_min_ghz, f_ring_max_ghz.
+Two ngspice processes at a time, one thread each (a small scheduler: a deck starts once the ring
+frequency that it needs is known).
+"""
+
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pllsim  # noqa: E402
+from pllsim import SimError, figure, log  # noqa: E402
+
+SKIP = 0.6e-9           # ring start-up skipped before counting
+SKIP_CYCLES = 3
+MIN_CYCLES = 10
+EDGE = 15e-12           # ideal clock edges
+T_RST = 0.2e-9          # rst_n rises here
+WAIT = 2.0e-9           # clock stopped this long after rst_n rises
+WINDOW = 6.0e-9         # three reference periods
+NSEL = ((0, 8), (1, 10), (2, 12))
+RATIOS = (1.0, 1.15, 1.3, 1.5)
+# Stand-in for pll_div456's clock input in the speed deck: as many p and n fins as the four flops' clocked
+# gates (a simulation of four whole counters at 16 GHz would cost a minute more).
+D456_P, D456_N = 12, 16
+
+HEAD = """
+vdd vdd 0 {vdd}
+vss vss 0 0
+.options method=trap
+"""
+# The divider decks start from zero (uic) with vdd ramped in 20 ps while rst_n holds the dividers: the
+# stacks of a TSPC stage float in reset with the clock low, and the operating point does not converge at ff.
+HEAD_RAMP = """
+vdd vdd 0 pwl(0 0 20p {vdd})
+vss vss 0 0
+.options method=trap
+"""
+
+RING = HEAD + """
+vc vctrl 0 %(vc).6g
+vb0 band0 0 %(b0)s
+vb1 band1 0 %(b1)s
+vb2 band2 0 %(b2)s
+vb3 band3 0 %(b3)s
+ven en 0 pwl(0 0 50p 0 60p {vdd})
+vrs rst_n 0 {vdd}
+vn0 nsel0 0 0
+vn1 nsel1 0 {vdd}
+XV vdd vss vctrl band0 band1 band2 band3 en vco pll_vco
+XD vdd vss vco rst_n d2 pll_div2
+XF vdd vss d2 nsel0 nsel1 rst_n fdiv pll_div456
+Cwv vco vss {1f*wire}
+Cwd d2 vss {1f*wire}
+Cwf fdiv vss {1f*wire}
+* stand-in for the output buffer's first stage on vco, and for the detector's input on fdiv
+NLP1 ld1 vco vdd vdd pmos_rvt nfin=2 l=20n
+NLN1 ld1 vco vss vss nmos_rvt nfin=2 l=20n
+NLP2 ld2 fdiv vdd vdd pmos_rvt nfin=2 l=20n
+NLN2 ld2 fdiv vss vss nmos_rvt nfin=2 l=20n
+.tran 1p %(tstop).6g 0 1p uic
+.control
+run
+wrdata ring.txt v(vco)
+.endc
+"""
+
+
+STOP = HEAD + """
+vc vctrl 0 0.35
+vb0 band0 0 0
+vb1 band1 0 0
+vb2 band2 0 0
+vb3 band3 0 0
+ven en 0 0
+XV vdd vss vctrl band0 band1 band2 band3 en vco pll_vco
+Cwv vco vss {1f*wire}
+.control
+op
+let vstop = v(vco)
+print vstop
+.endc
+"""
+
+
+def stop_level(corner):
+    """True when the stopped ring (en = 0) holds vco high: its first edge on restart is then a falling one."""
+    values, _ = pllsim.run(corner, "stop", STOP, need=("vstop",))
+    high = values["vstop"] > corner.vdd / 2
+    log("stopped ring: vco = %.4f V, so its first edge on restart is %s" % (values["vstop"],
+                                                                            "falling" if high else "rising"))
+    return high
+
+
+def clock(name, node, f, start, high):
+    """Ideal clock that rests where the stopped ring rests (high or low) and starts at start."""
+    period = 1.0 / f
+    lo, hi = ("{vdd}", "0") if high else ("0", "{vdd}")
+    return "%s %s 0 pulse(%s %s %.6g %.6g %.6g %.6g %.6g)" % (
+        name, node, lo, hi, start, EDGE, EDGE, period / 2 - EDGE, period)
+
+
+def chain(k, clk, nsel):
+    n0, n1 = nsel & 1, nsel >> 1
+    return "\n".join([
+        "vn0_%d s0_%d 0 %s" % (k, k, "{vdd}" if n0 else "0"),
+        "vn1_%d s1_%d 0 %s" % (k, k, "{vdd}" if n1 else "0"),
+        "XD%d vdd vss %s rst_n d2_%d pll_div2" % (k, clk, k),
+        "XF%d vdd vss d2_%d s0_%d s1_%d rst_n fdiv_%d pll_div456" % (k, k, k, k, k),
+        "Cwd%d d2_%d vss {1f*wire}" % (k, k),
+        "Cwf%d fdiv_%d vss {1f*wire}" % (k, k),
+        "NLP%d fl%d fdiv_%d vdd vdd pmos_rvt nfin=2 l=20n" % (k, k, k),
+        "NLN%d fl%d fdiv_%d vss vss nmos_rvt nfin=2 l=20n" % (k, k, k)])
+
+
+def ring_freq(corner, name, band, vc, guess_ghz):
+    bits = ["{vdd}" if (band >> i) & 1 else "0" for i in range(4)]
+    tstop = SKIP + (MIN_CYCLES + SKIP_CYCLES + 3) / (guess_ghz * 1e9)
+    for attempt in range(3):
+        body = RING % dict(vc=vc, b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], tstop=tstop)
+        _, folder = pllsim.run(corner, name, body)
+        t, (v,) = pllsim.read_wrdata(folder / "ring.txt")
+        tr = pllsim.crossings(t, v, corner.vdd / 2, rising=True)
+        tr = tr[tr > SKIP][SKIP_CYCLES:]
+        if len(tr) - 1 >= MIN_CYCLES:
+            f = (len(tr) - 1) / (tr[-1] - tr[0])
+            log("ring band %d, vctrl %.3f V: %.4f GHz over %d cycles" % (band, vc, f / 1e9, len(tr) - 1))
+            return f
+        log("ring band %d, vctrl %.3f V: %d cycles in %.2f ns; longer run" % (band, vc, len(tr) - 1, tstop * 1e9))
+        tstop = 3 * tstop + 2e-9
+    raise SimError("%s: no steady oscillation at band %d, vctrl %.3f V" % (name, band, vc))
+
+
+def rises(t, v, vdd):
+    return pllsim.crossings(t, v, vdd / 2, rising=True)
+
+
+def falls(t, v, vdd):
+    return pllsim.crossings(t, v, vdd / 2, rising=False)
+
+
+def first_edges(t, v, vdd, high):
+    """Input edges of the same sense as the first one after a stop (falling if the clock rests high)."""
+    return pllsim.crossings(t, v, vdd / 2, rising=not high)
+
+
+def divider_deck(corner, name, f, high):
+    period = 1.0 / f
+    start = T_RST + WAIT
+    nmax = max(n for _, n in NSEL)
+    tstop = start + (nmax + 1) * period + max(WINDOW, nmax * period) + 1.5 * period + 0.1e-9
+    lines = [HEAD_RAMP, "vrs rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_RST - 20e-12, T_RST),
+             clock("vin", "cin", f, start, high), "Cwi cin vss {1f*wire}"]
+    saves = ["v(cin)"]
+    for k, (nsel, _) in enumerate(NSEL):
+        lines.append(chain(k, "cin", nsel))
+        saves += ["v(d2_%d)" % k, "v(fdiv_%d)" % k]
+    lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata div.txt %s" % " ".join(saves), ".endc"]
+    _, folder = pllsim.run(corner, name, "\n".join(lines))
+    t, waves = pllsim.read_wrdata(folder / "div.txt")
+    vdd = corner.vdd
+    cin = first_edges(t, waves[0], vdd, high)
+    cin = cin[cin > start - EDGE]
+    out = []
+    for k, (nsel, n) in enumerate(NSEL):
+        d2 = rises(t, waves[1 + 2 * k], vdd)
+        d2 = d2[d2 > T_RST]
+        fr = rises(t, waves[2 + 2 * k], vdd)
+        fr = fr[fr > T_RST]
+        ff = falls(t, waves[2 + 2 * k], vdd)
+        errs, first_bad, high_min = 0, 0, None
+        if len(fr) == 0 or len(d2) < 2 or len(cin) < 2:
+            errs, first_bad = max(1.0, WINDOW * f / n), 1
+            log("%s nsel %d: no fdiv or d2 edge" % (name, nsel))
+            out.append((nsel, n, int(np.ceil(errs)), first_bad, None, []))
+            continue
+        # first edge: input edge 0 is the clock's first edge after the stop; the first fdiv rise must come
+        # N periods after it plus the chain's delay, which is under half a period at the slowest ring
+        # frequency, where the figure is counted (a rise caused by the other sense of edge, or one cycle
+        # early or late, then falls outside [0, T/2))
+        m = n // 2
+        late = fr[0] - cin[0] - n * period
+        step1 = 0.0 <= late < 0.5 * period
+        step2 = len(d2) > m + 1 and d2[m] < fr[0] < d2[m + 1]
+        first_bad = 0 if (step1 and step2) else 1
+        n_first = int(np.sum(cin < fr[0]))
+        # modulus over the 6 ns window from the first fdiv rise
+        win = fr[(fr >= fr[0]) & (fr <= fr[0] + max(WINDOW, n * period) + 0.5 * period)]
+        counts = [int(np.sum((cin > a) & (cin <= b))) for a, b in zip(win, win[1:])]
+        # the chain's delay is fixed, so each interval of fdiv rises holds exactly N input rising edges
+        expect = max(1, int(np.floor(WINDOW * f / n + 1e-6)))
+        errs = sum(1 for c in counts if c != n) + max(0, expect - len(counts))
+        highs = []
+        for a in win[:-1]:
+            nxt = ff[ff > a]
+            if len(nxt):
+                highs.append(nxt[0] - a)
+        high_min = min(highs) if highs else None
+        log("%s f %.4f GHz nsel %d (N %d): first d2 rise %.1f ps after input edge 0; first fdiv rise %.1f ps "
+            "after input edge 0 = N periods + %.1f ps (half a period %.1f ps: %s), %d input edges before it, "
+            "after d2 edge M (%s); intervals %s; wrong %d; fdiv high min %s ps" % (
+                name, f / 1e9, nsel, n, (d2[0] - cin[0]) * 1e12, (fr[0] - cin[0]) * 1e12, late * 1e12,
+                0.5e12 * period, "ok" if step1 else "OUTSIDE", n_first, "ok" if step2 else "WRONG", counts, errs,
+                "%.1f" % (high_min * 1e12) if high_min else "none"))
+        out.append((nsel, n, errs, first_bad, high_min, counts))
+    return out
+
+
+def speed_deck(corner, name, fmax, high):
+    start = T_RST + 0.3e-9
+    cycles = 16
+    tstop = start + (cycles + 2) / (RATIOS[0] * fmax)
+    lines = [HEAD_RAMP, "vrs rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_RST - 20e-12, T_RST)]
+    saves = []
+    for k, r in enumerate(RATIOS):
+        lines += [clock("vs%d" % k, "cs%d" % k, r * fmax, start, high), "Cws%d cs%d vss {1f*wire}" % (k, k),
+                  "XD%d vdd vss cs%d rst_n d2_%d pll_div2" % (k, k, k),
+                  "NSP%d sl%d d2_%d vdd vdd pmos_rvt nfin=%d l=20n" % (k, k, k, D456_P),
+                  "NSN%d sl%d d2_%d vss vss nmos_rvt nfin=%d l=20n" % (k, k, k, D456_N),
+                  "Cwd%d d2_%d vss {1f*wire}" % (k, k)]
+        saves += ["v(cs%d)" % k, "v(d2_%d)" % k]
+    lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata spd.txt %s" % " ".join(saves), ".endc"]
+    _, folder = pllsim.run(corner, name, "\n".join(lines))
+    t, waves = pllsim.read_wrdata(folder / "spd.txt")
+    ok = []
+    for k, r in enumerate(RATIOS):
+        c = first_edges(t, waves[2 * k], corner.vdd, high)
+        d = rises(t, waves[2 * k + 1], corner.vdd)
+        d = d[d > T_RST]
+        counts = [int(np.sum((c > a) & (c <= b))) for a, b in zip(d, d[1:])]
+        good = len(counts) >= cycles // 2 - 2 and all(x == 2 for x in counts)
+        ok.append(good)
+        log("div2 at %.2f x f_ring_max = %.3f GHz: input cycles per d2 period %s: %s"
+            % (r, r * fmax / 1e9, counts, "divides" if good else "FAILS"))
+    best = 0.0
+    for r, good in zip(RATIOS, ok):
+        if not good:
+            break
+        best = r
+    return best
+
+
+def schedule(tasks):
+    """Runs named tasks on two workers (two ngspice processes, one thread each). tasks: a list, in order of
+    priority, of (name, needs, fn) where fn takes the dict of finished results; a task starts once the
+    tasks that it needs have finished."""
+    done, errors = {}, []
+    lock = threading.Condition()
+    pending = list(tasks)
+
+    def worker():
+        while True:
+            with lock:
+                while True:
+                    if errors or not pending:
+                        return
+                    ready = [t for t in pending if all(n in done for n in t[1])]
+                    if ready:
+                        task = ready[0]
+                        pending.remove(task)
+                        break
+                    lock.wait()
+            try:
+                value = task[2](dict(done))
+            except Exception as err:  # noqa: BLE001  (re-raised below in the main thread)
+                with lock:
+                    errors.append(err)
+                    lock.notify_all()
+                return
+            with lock:
+                done[task[0]] = value
+                lock.notify_all()
+
+    threads = [threading.Thread(target=worker) for _ in range(2)]
+    for th in threads:
+        th.start()
+    for th in threads:
+        th.join()
+    if errors:
+        raise errors[0]
+    return done
+
+
+def main(corner):
+    res = schedule([
+        ("fmax", (), lambda d: ring_freq(corner, "ring_max", 15, corner.vdd, 6.0)),
+        ("fmin", (), lambda d: ring_freq(corner, "ring_min", 0, 0.2, 1.0)),
+        ("high", (), lambda d: stop_level(corner)),
+        ("div_6g", ("high",), lambda d: divider_deck(corner, "div_6g", 6e9, d["high"])),
+        ("div_max", ("fmax", "high"), lambda d: divider_deck(corner, "div_max", d["fmax"], d["high"])),
+        ("div_min", ("fmin", "high"), lambda d: divider_deck(corner, "div_min", d["fmin"], d["high"])),
+        ("speed", ("fmax", "high"), lambda d: speed_deck(corner, "speed", d["fmax"], d["high"]))])
+    fmin, fmax = res["fmin"], res["fmax"]
+    if not fmax > fmin:
+        raise SimError("ring: fastest %.3g Hz not above slowest %.3g Hz" % (fmax, fmin))
+    decks = [res["div_min"], res["div_6g"], res["div_max"]]
+    div_errors = sum(r[2] for deck in decks for r in deck)
+    first_errors = sum(r[3] for r in res["div_min"])
+    highs = [r[4] for deck in decks for r in deck if r[4] is not None]
+    figure("div_errors", div_errors, "%d")
+    figure("first_edge_errors", first_errors, "%d")
+    figure("div2_speed_ratio", res["speed"], "%.2f")
+    figure("fdiv_high_min_ps", min(highs) * 1e12 if highs else 0.0, "%.1f")
+    figure("f_ring_min_ghz", fmin / 1e9, "%.4f")
+    figure("f_ring_max_ghz", fmax / 1e9, "%.4f")
+
+
+if __name__ == "__main__":
+    pllsim.main(main)

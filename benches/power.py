@@ -1,0 +1,72 @@
+"""Bench power: supply power of the analog core at 6 GHz, the output buffer loaded with 20 fF.
+
+It finds its own 6 GHz band and vctrl on transistors (benches/ringtune.py; benches share no
+results), then runs the whole core (spice/pll_core.spice) with the reference at 500 MHz, N = 12, the
+pump enabled and vctrl held by an ideal source at the 6 GHz value (the loop in lock, less the
+filter's ripple). power_mw is vdd times the mean vdd current over the last 10 reference cycles; the
+ideal vctrl source and the bench's sources are not counted (they are not on vdd).
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import pllsim  # noqa: E402
+import ringtune  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F_TARGET = 6e9
+T_MEAS0, T_MEAS1 = 20e-9, 40e-9    # after wake and start-up; 10 reference cycles
+
+
+def bench(corner):
+    band, vc, kvco = ringtune.tune(corner, F_TARGET, name="power_tune")
+    vdd = corner.vdd
+    b = ["%g" % (vdd if (band >> i) & 1 else 0.0) for i in range(4)]
+    body = f"""
+.include {ROOT / 'spice' / 'pll_core.spice'}
+.options method=trap
+vdd vdd 0 {{vdd}}
+vref ref 0 pulse(0 {{vdd}} 0.49n 20p 20p 0.98n 2n)
+vbias bias_en 0 dc {{vdd}}
+vrst div_rst_n 0 pulse(0 {{vdd}} 0.2n 10p 10p 1 2)
+vring ring_en 0 pulse(0 {{vdd}} 2.5n 10p 10p 1 2)
+vpump pump_en 0 pulse(0 {{vdd}} 3.5n 10p 10p 1 2)
+vob obuf_en 0 dc {{vdd}}
+vb0 band0 0 dc {b[0]}
+vb1 band1 0 dc {b[1]}
+vb2 band2 0 dc {b[2]}
+vb3 band3 0 dc {b[3]}
+* pump code 3 (20 uA), the design point's code
+vc0 icp0 0 dc {{vdd}}
+vc1 icp1 0 dc {{vdd}}
+vc2 icp2 0 dc 0
+vn0 nsel0 0 dc 0
+vn1 nsel1 0 dc {{vdd}}
+vk0 clamp0 0 dc 0
+vk1 clamp1 0 dc 0
+vhold vctrl 0 dc {vc:.6g}
+xcore vdd 0 ref bias_en pump_en ring_en div_rst_n obuf_en band0 band1 band2 band3
++ icp0 icp1 icp2 nsel0 nsel1 clamp0 clamp1 vctrl up dn inwin fdiv vco clkout pll_core
+cload clkout 0 20f
+.control
+set noaskquit
+tran 1p {T_MEAS1 * 1e9:g}n 0 3.3p
+meas tran iavg avg i(vdd) from={T_MEAS0 * 1e9:g}n to={T_MEAS1 * 1e9:g}n
+meas tran fdr trig v(fdiv) val={vdd / 2:g} rise=5 targ v(fdiv) val={vdd / 2:g} rise=15
+meas tran fvco trig v(vco) val={vdd / 2:g} rise=60 targ v(vco) val={vdd / 2:g} rise=180
+print iavg fdr fvco
+.endc
+"""
+    v, _ = pllsim.run(corner, "power", body, need=["iavg", "fdr", "fvco"])
+    f_vco = 120 / v["fvco"]
+    pllsim.log("power %s: band %d vctrl %.4f V, ring %.4f GHz in the core, fdiv period %.4f ns"
+               % (corner.name, band, vc, f_vco / 1e9, v["fdr"] / 10 * 1e9))
+    # i(vdd) is the current into the source's + node: the supply delivers -i(vdd).
+    pllsim.figure("power_mw", -v["iavg"] * vdd * 1e3)
+    pllsim.figure("f_vco_ghz", f_vco / 1e9)
+
+
+if __name__ == "__main__":
+    pllsim.main(bench)
