@@ -3,6 +3,7 @@
 #   make osdi         OpenVAF compiles model/*.va into build/osdi/
 #   make test         builds everything, runs `signoff run` on each configuration, prints signoff/pending
 #   make lock-plot    the closed transistor loop at typical, its lock transient in docs/plots/lock_tt.png
+#   make plots        tuning curves and lock transient of the last signoff run, in docs/plots/
 #   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
 SHELL := /bin/bash
@@ -15,7 +16,7 @@ OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists osdi test signoff pending lock-plot beh-loop loop-timing clean
+.PHONY: all netlists osdi test signoff pending lock-plot plots beh-loop loop-timing clean
 
 all: netlists osdi
 
@@ -50,6 +51,12 @@ LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt/loop
 lock-plot: all
 	signoff sim signoff/pll.toml loop --corner tt
 	$(PYTHON) model/loop.py plot $(LOOP_RUN) docs/plots/lock_tt.png
+
+# Plots for the docs from the last `signoff run` (make test): tuning curves and the lock transient.
+SIGNOFF_RUN := build/signoff/pll/spec
+plots:
+	$(PYTHON) benches/plot_tuning.py docs/plots/tuning.png $(foreach c,ss_cold ss tt ff_hot ff,$(SIGNOFF_RUN)/ring/$(c)/bands.csv)
+	$(PYTHON) model/loop.py plot $(SIGNOFF_RUN)/loop/tt/loop docs/plots/lock_tt.png
 
 beh-loop: osdi
 	$(PYTHON) model/beh.py --plot docs/plots/beh_lock_tt.png

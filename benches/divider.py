@@ -1,41 +1,46 @@
 """Divider bench: pll_div2 and pll_div456 from the slowest to the fastest ring frequency (DR-5, DR-6, DR-8).
 
-Ring (pll_vco itself, loaded by the real pll_div2 and pll_div456, a stand-in for the output buffer's first
-stage and 1 fF x wire on vco): the slowest frequency at band 0, vctrl = 0.2 V (0.05 V below the control
+Ring (pll_vco itself, loaded by the real pll_div2 (d2 by a stand-in for pll_div456's clocked gates), a stand-in
+for the output buffer's first stage and 1 fF x wire on vco): the slowest frequency at band 0, vctrl = 0.2 V (0.05 V below the control
 window, for margin) and the fastest at band 15, vctrl = vdd. Each is a transient from an enable step with
 max step 1 ps; 0.6 ns and three cycles are skipped, the frequency is averaged over at least 10 cycles.
 
 The stopped ring's level (pll_vco alone, en = 0, operating point) sets where the ideal clock rests: the
 first edge of the bench's clock after a stop has the same sense as the ring's first edge on restart.
 
-Dividers, driven by an ideal clock (15 ps edges) at f_ring_min, 6 GHz and f_ring_max: each deck holds three
-chains pll_div2 + pll_div456 with nsel = 0, 1, 2 (N = 8, 10, 12) on the same clock. rst_n rises at 0.2 ns
-while the clock is stopped; the clock starts 2 ns later (a whole reference period, the longest wait of
-a wake). Each net between blocks carries 1 fF x wire; fdiv also drives a stand-in for the detector's input.
+Dividers, driven by an ideal clock (15 ps edges), rst_n rising at 0.2 ns while the clock is stopped and the
+clock starting 2 ns later in div_min (a whole reference period, the longest wait of a wake: the dividers hold
+their reset state dynamically that long), 0.3 ns later in div_ops and div_max (to save time). Each net between blocks
+carries 1 fF x wire; fdiv also drives a stand-in for the detector's input. Three decks of three chains
+pll_div2 + pll_div456 (nsel = 0, 1, 2, so N = 8, 10, 12):
+- div_min: one clock at f_ring_min for the three chains;
+- div_ops: each chain at its operating point, N = 8 at 4 GHz, 10 at 5 GHz, 12 at 6 GHz (own clocks);
+- div_max: one clock at f_ring_max for the three chains.
 - Modulus: input edges (of the first edge's sense) are counted between successive fdiv rising edges over
   three reference periods (6 ns) from the first fdiv rise, or one fdiv period where that is longer (the
   slowest ring); each interval that is not N, and each interval missing from the window, is one error
-  (div_errors).
+  (div_errors, over the three decks).
 - First edge (DR-6): the first fdiv rise must come N periods after the clock's first edge, plus the chain's
   own delay: first fdiv rise - first edge - N T must lie in [0, T/2), and the rise must follow d2 rising
   edge M = N/2 (0-based). The chain's delay is under half a period at the slowest ring frequency, so there
   a rise one cycle early or late, or one caused by the other sense of edge (half a period late), fails;
-  first_edge_errors counts the runs that fail at f_ring_min. The other frequencies are logged only (at
-  6 GHz and above the chain's delay may exceed T/2).
-- fdiv high time: the shortest high pulse of fdiv in the 6 ns windows of every run (fdiv_high_min_ps).
+  first_edge_errors counts the runs that fail at f_ring_min. The other decks are logged only (at 6 GHz and
+  above the chain's delay may exceed T/2).
+- fdiv high time: fdiv_high_min_ps is the shortest high pulse of fdiv at the operating points (div_ops),
+  which the 400 ps budget is about; fdiv_high_fmax_ps is the shortest at f_ring_max (div_max), where two d2
+  periods are shorter than 400 ps by construction (reported, not budgeted).
 - Divide-by-two speed (DR-8): four pll_div2, each loaded by a stand-in for pll_div456's clock input (an
   inverter with the same p and n fin counts as its clocked gates) and 1 fF x wire, driven at 1.0, 1.15, 1.3
   and 1.5 x f_ring_max for 16 input cycles after start-up; a ratio passes when every d2
   period holds exactly two input cycles. div2_speed_ratio is the highest ratio that passes with every
   lower ratio passing too (0 if 1.0 fails).
 
-Figures: div_errors, first_edge_errors, div2_speed_ratio, fdiv_high_min_ps, f_ring_min_ghz, f_ring_max_ghz.
-Two ngspice processes at a time, one thread each (a small scheduler: a deck starts once the ring
-frequency that it needs is known).
+Figures: div_errors, first_edge_errors, div2_speed_ratio, fdiv_high_min_ps (operating points),
+fdiv_high_fmax_ps (f_ring_max), f_ring_min_ghz, f_ring_max_ghz. One ngspice process at a time, one thread
+(CI runs corners and other benches in parallel).
 """
 
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -49,9 +54,11 @@ SKIP_CYCLES = 3
 MIN_CYCLES = 10
 EDGE = 15e-12           # ideal clock edges
 T_RST = 0.2e-9          # rst_n rises here
-WAIT = 2.0e-9           # clock stopped this long after rst_n rises
+WAIT = 2.0e-9           # clock stopped this long after rst_n rises (div_min: the longest wait of a wake)
+WAIT_SHORT = 0.3e-9     # the same in div_ops and div_max, to save time (the dynamic hold is shown in div_min)
 WINDOW = 6.0e-9         # three reference periods
 NSEL = ((0, 8), (1, 10), (2, 12))
+OPS = (4e9, 5e9, 6e9)    # input to the divide-by-two at the operating points, N = 8, 10, 12
 RATIOS = (1.0, 1.15, 1.3, 1.5)
 # Stand-in for pll_div456's clock input in the speed deck: as many p and n fins as the four flops' clocked
 # gates (a simulation of four whole counters at 16 GHz would cost a minute more).
@@ -78,19 +85,16 @@ vb2 band2 0 %(b2)s
 vb3 band3 0 %(b3)s
 ven en 0 pwl(0 0 50p 0 60p {vdd})
 vrs rst_n 0 {vdd}
-vn0 nsel0 0 0
-vn1 nsel1 0 {vdd}
 XV vdd vss vctrl band0 band1 band2 band3 en vco pll_vco
 XD vdd vss vco rst_n d2 pll_div2
-XF vdd vss d2 nsel0 nsel1 rst_n fdiv pll_div456
 Cwv vco vss {1f*wire}
 Cwd d2 vss {1f*wire}
-Cwf fdiv vss {1f*wire}
-* stand-in for the output buffer's first stage on vco, and for the detector's input on fdiv
+* stand-in for the output buffer's first stage on vco; on d2, for pll_div456's clocked gates (its load on the
+* ring goes through pll_div2's input inverter only, so the counter itself is left out to save time)
 NLP1 ld1 vco vdd vdd pmos_rvt nfin=2 l=20n
 NLN1 ld1 vco vss vss nmos_rvt nfin=2 l=20n
-NLP2 ld2 fdiv vdd vdd pmos_rvt nfin=2 l=20n
-NLN2 ld2 fdiv vss vss nmos_rvt nfin=2 l=20n
+NLP2 ld2 d2 vdd vdd pmos_rvt nfin=%(d456p)d l=20n
+NLN2 ld2 d2 vss vss nmos_rvt nfin=%(d456n)d l=20n
 .tran 1p %(tstop).6g 0 1p uic
 .control
 run
@@ -150,7 +154,8 @@ def ring_freq(corner, name, band, vc, guess_ghz):
     bits = ["{vdd}" if (band >> i) & 1 else "0" for i in range(4)]
     tstop = SKIP + (MIN_CYCLES + SKIP_CYCLES + 3) / (guess_ghz * 1e9)
     for attempt in range(3):
-        body = RING % dict(vc=vc, b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], tstop=tstop)
+        body = RING % dict(vc=vc, b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], tstop=tstop,
+                            d456p=D456_P, d456n=D456_N)
         _, folder = pllsim.run(corner, name, body)
         t, (v,) = pllsim.read_wrdata(folder / "ring.txt")
         tr = pllsim.crossings(t, v, corner.vdd / 2, rising=True)
@@ -177,30 +182,31 @@ def first_edges(t, v, vdd, high):
     return pllsim.crossings(t, v, vdd / 2, rising=not high)
 
 
-def divider_deck(corner, name, f, high):
-    period = 1.0 / f
-    start = T_RST + WAIT
-    nmax = max(n for _, n in NSEL)
-    tstop = start + (nmax + 1) * period + max(WINDOW, nmax * period) + 1.5 * period + 0.1e-9
-    lines = [HEAD_RAMP, "vrs rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_RST - 20e-12, T_RST),
-             clock("vin", "cin", f, start, high), "Cwi cin vss {1f*wire}"]
-    saves = ["v(cin)"]
+def divider_deck(corner, name, freqs, high, wait):
+    """Three chains pll_div2 + pll_div456 (nsel 0, 1, 2), chain k driven by its own clock at freqs[k]."""
+    start = T_RST + wait
+    tstop = max(start + (n + 1) / f + max(WINDOW, n / f) + 1.5 / f for f, (_, n) in zip(freqs, NSEL)) + 0.1e-9
+    lines = [HEAD_RAMP, "vrs rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_RST - 20e-12, T_RST)]
+    saves = []
     for k, (nsel, _) in enumerate(NSEL):
-        lines.append(chain(k, "cin", nsel))
-        saves += ["v(d2_%d)" % k, "v(fdiv_%d)" % k]
+        lines += [clock("vin%d" % k, "cin%d" % k, freqs[k], start, high), "Cwi%d cin%d vss {1f*wire}" % (k, k),
+                  chain(k, "cin%d" % k, nsel)]
+        saves += ["v(cin%d)" % k, "v(d2_%d)" % k, "v(fdiv_%d)" % k]
     lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata div.txt %s" % " ".join(saves), ".endc"]
     _, folder = pllsim.run(corner, name, "\n".join(lines))
     t, waves = pllsim.read_wrdata(folder / "div.txt")
     vdd = corner.vdd
-    cin = first_edges(t, waves[0], vdd, high)
-    cin = cin[cin > start - EDGE]
     out = []
     for k, (nsel, n) in enumerate(NSEL):
-        d2 = rises(t, waves[1 + 2 * k], vdd)
+        f = freqs[k]
+        period = 1.0 / f
+        cin = first_edges(t, waves[3 * k], vdd, high)
+        cin = cin[cin > start - EDGE]
+        d2 = rises(t, waves[3 * k + 1], vdd)
         d2 = d2[d2 > T_RST]
-        fr = rises(t, waves[2 + 2 * k], vdd)
+        fr = rises(t, waves[3 * k + 2], vdd)
         fr = fr[fr > T_RST]
-        ff = falls(t, waves[2 + 2 * k], vdd)
+        ff = falls(t, waves[3 * k + 2], vdd)
         errs, first_bad, high_min = 0, 0, None
         if len(fr) == 0 or len(d2) < 2 or len(cin) < 2:
             errs, first_bad = max(1.0, WINDOW * f / n), 1
@@ -273,67 +279,33 @@ def speed_deck(corner, name, fmax, high):
     return best
 
 
-def schedule(tasks):
-    """Runs named tasks on two workers (two ngspice processes, one thread each). tasks: a list, in order of
-    priority, of (name, needs, fn) where fn takes the dict of finished results; a task starts once the
-    tasks that it needs have finished."""
-    done, errors = {}, []
-    lock = threading.Condition()
-    pending = list(tasks)
-
-    def worker():
-        while True:
-            with lock:
-                while True:
-                    if errors or not pending:
-                        return
-                    ready = [t for t in pending if all(n in done for n in t[1])]
-                    if ready:
-                        task = ready[0]
-                        pending.remove(task)
-                        break
-                    lock.wait()
-            try:
-                value = task[2](dict(done))
-            except Exception as err:  # noqa: BLE001  (re-raised below in the main thread)
-                with lock:
-                    errors.append(err)
-                    lock.notify_all()
-                return
-            with lock:
-                done[task[0]] = value
-                lock.notify_all()
-
-    threads = [threading.Thread(target=worker) for _ in range(2)]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
-    if errors:
-        raise errors[0]
-    return done
-
-
 def main(corner):
-    res = schedule([
-        ("fmax", (), lambda d: ring_freq(corner, "ring_max", 15, corner.vdd, 6.0)),
-        ("fmin", (), lambda d: ring_freq(corner, "ring_min", 0, 0.2, 1.0)),
-        ("high", (), lambda d: stop_level(corner)),
-        ("div_6g", ("high",), lambda d: divider_deck(corner, "div_6g", 6e9, d["high"])),
-        ("div_max", ("fmax", "high"), lambda d: divider_deck(corner, "div_max", d["fmax"], d["high"])),
-        ("div_min", ("fmin", "high"), lambda d: divider_deck(corner, "div_min", d["fmin"], d["high"])),
-        ("speed", ("fmax", "high"), lambda d: speed_deck(corner, "speed", d["fmax"], d["high"]))])
-    fmin, fmax = res["fmin"], res["fmax"]
+    # one ngspice process at a time
+    fmax = ring_freq(corner, "ring_max", 15, corner.vdd, 6.0)
+    fmin = ring_freq(corner, "ring_min", 0, 0.2, 1.2)
     if not fmax > fmin:
         raise SimError("ring: fastest %.3g Hz not above slowest %.3g Hz" % (fmax, fmin))
-    decks = [res["div_min"], res["div_6g"], res["div_max"]]
+    high = stop_level(corner)
+    div_min = divider_deck(corner, "div_min", [fmin] * 3, high, WAIT)
+    div_ops = divider_deck(corner, "div_ops", list(OPS), high, WAIT_SHORT)
+    div_max = divider_deck(corner, "div_max", [fmax] * 3, high, WAIT_SHORT)
+    speed = speed_deck(corner, "speed", fmax, high)
+    decks = [div_min, div_ops, div_max]
     div_errors = sum(r[2] for deck in decks for r in deck)
-    first_errors = sum(r[3] for r in res["div_min"])
-    highs = [r[4] for deck in decks for r in deck if r[4] is not None]
+    first_errors = sum(r[3] for r in div_min)
+
+    def high_min(deck):
+        highs = [r[4] for r in deck if r[4] is not None]
+        return min(highs) * 1e12 if len(highs) == len(deck) else 0.0
+
+    for label, deck in (("f_ring_min", div_min), ("operating points", div_ops), ("f_ring_max", div_max)):
+        log("fdiv high time at %s: %s" % (label, ", ".join(
+            "N %d %s ps" % (r[1], "%.1f" % (r[4] * 1e12) if r[4] else "none") for r in deck)))
     figure("div_errors", div_errors, "%d")
     figure("first_edge_errors", first_errors, "%d")
-    figure("div2_speed_ratio", res["speed"], "%.2f")
-    figure("fdiv_high_min_ps", min(highs) * 1e12 if highs else 0.0, "%.1f")
+    figure("div2_speed_ratio", speed, "%.2f")
+    figure("fdiv_high_min_ps", high_min(div_ops), "%.1f")
+    figure("fdiv_high_fmax_ps", high_min(div_max), "%.1f")
     figure("f_ring_min_ghz", fmin / 1e9, "%.4f")
     figure("f_ring_max_ghz", fmax / 1e9, "%.4f")
 

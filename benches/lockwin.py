@@ -1,26 +1,33 @@
 """Lock window bench (pll_pfd, pll_lockwin): the two-sided window of DR-1 on the real detector.
 
-ref and fb run at 500 MHz; fb is offset by phi (phi > 0: fb lags, the detector pulses up; phi < 0:
-fb leads, it pulses dn). Each phase point is its own detector and lock window in one deck, all
-driven by the one ref. The supply ramps up from 0 V (a trivial operating point), then the detector
-leaves reset (en rises) while both inputs are low, before the first edge; the run lasts N_CYCLES reference cycles, and inwin is read half a period after each of
-the last N_READ reference edges (it changes on a reference edge and holds for the cycle).
+One deck, one ngspice process: one detector and one lock window, ref and fb at 500 MHz, fb offset by
+phi (phi > 0: fb lags, the detector pulses up; phi < 0: fb leads, it pulses dn). A .control block
+runs one transient a phase point, changing the edge times with alterparam. The supply ramps up from
+0 V (a trivial operating point) and the detector leaves reset (en rises) while both inputs are low;
+the first edges of ref and fb come at T0 and T0 + phi (the later one shifted, so that the first
+cycle is already a normal one). inwin changes on a reference edge and holds for the cycle; it is
+read half a period after reference edges 2 and 3 (settled: the first verdict lands on edge 1).
 
 Figures (standard output):
   errors                count of wrong reads over phi = +-20, +-50, +-200, +-1000, +-1900 ps
-                        (expected in, in, out, out, out on both signs), N_READ reads a point; a read
-                        that is neither a clean high nor a clean low counts as wrong.
+                        (expected in, in, out, out, out on both signs) and phi = 0 (in: the locked
+                        state), N_READ reads a point; a read that is neither a clean high nor a
+                        clean low counts as wrong.
   tau_ld_margin_min_ps  tau_ld minus the detector's overlap, the smaller of the two signs.
   tau_ld_margin_max_ps  the same, the larger of the two signs.
-  How the margin is measured: one search deck steps |phi| over SEARCH (both signs) and finds, for
-  each sign, the last point that reads in and the first that reads out. tau_ld is the leading
-  pulse's width (up for phi > 0, dn for phi < 0, at vdd/2) midway between those two points; the
-  overlap is the time with both up and dn above vdd/2 in the same cycles. Both come from the same
-  run, and the margin is their difference (to the first order it equals the phase threshold); its
-  resolution is half the SEARCH step (7.5 ps), and the bracket is printed to standard error.
+  How the margin is measured: for each sign, ngspice bisects |phi| between 10 ps (in) and 160 ps
+  (out) in N_BISECT steps (one transient each, 3 cycles, inwin read after reference edge 2: in if
+  above vdd/2, as a half level can persist at the threshold in the dynamic flops). From
+  the largest |phi| read in and the smallest read out (a bracket of 150 ps / 2^N_BISECT, 2.3 ps),
+  tau_ld is the leading pulse's width (up for phi > 0, dn for phi < 0, at vdd/2, cycle 1) and the
+  overlap the time with both up and dn above vdd/2 in the same cycle, each the mean of the two runs;
+  the margin is their difference (to the first order it equals the phase threshold). The bracket is
+  printed to standard error.
 Diagnostics (standard error): every read, widths, overlap, thresholds, supply current.
+Run time: 23 transients of 78 devices in one process, about 2 minutes a corner.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -31,150 +38,169 @@ import pllsim  # noqa: E402
 from pllsim import log, figure, SimError  # noqa: E402
 
 T = 2e-9            # reference period
-T0 = 2.2e-9         # first reference edge; fb's first edge is T0 + phi (>= 0.3 ns)
+T0 = 0.4e-9         # first edge of the earlier input
 T_VDD = 50e-12      # supply ramp from 0
 T_EN = 0.15e-9      # detector leaves reset, both inputs low
 TR = 15e-12         # input edge time
-N_CYCLES = 4        # reference cycles after T0 in the main run (the window settles in two)
-N_READ = 2          # reads of inwin: at the last N_READ reference edges + T/2
-PHIS = [20e-12, 50e-12, 200e-12, 1000e-12, 1900e-12]
-IN_WINDOW = {20e-12: True, 50e-12: True, 200e-12: False, 1000e-12: False, 1900e-12: False}
-SEARCH = [k * 15e-12 + 10e-12 for k in range(2, 8)]  # 40 .. 115 ps, both signs
-T0_SEARCH = 0.4e-9                               # first reference edge of the search deck
-N_SEARCH_CYCLES = 3
+N_READ = 2          # reads of inwin, after reference edges 2 and 3 (+ T/2)
+PHIS = [0.0] + [s * m for m in (20e-12, 50e-12, 200e-12, 1000e-12, 1900e-12) for s in (1, -1)]
+IN_WINDOW = {0.0: True, 20e-12: True, 50e-12: True, 200e-12: False, 1000e-12: False,
+             1900e-12: False}
+BIS_LO, BIS_HI = 10e-12, 160e-12     # bisection bracket of |phi|: in at LO, out at HI
+N_BISECT = 6
+# 2 ps maximum step: the edges move by less than 1 ps against a 1 ps step (note 31), and 1 ps
+# met an ngspice abort (timestep too small at a source breakpoint) at one bisection phase
+STEP = ("1p", "2p")
 
 
-def pulse(t0, vdd):
-    return "pulse(0 %g %g %g %g %g %g)" % (vdd, t0, TR, TR, T / 2 - TR, T)
+def edge_times(phi):
+    """First reference edge and first fb edge: the earlier of the two at T0."""
+    return T0 + max(0.0, -phi), T0 + max(0.0, phi)
 
 
-def deck(c, phis, ncyc, t0):
-    """One detector and one lock window per phase; ref shared. Saves up, dn, inwin of each."""
+def run_block(tag, edges, tstop, wfile, read_times, step):
+    """ngspice control lines: one transient with the given edge times (literals or $&vectors of
+    the const plot); prints 'LWRUN tag wfile idd read...' and frees the run's plot."""
+    lines = ["setplot const", "alterparam tdref = %s" % edges[0], "alterparam tdfb = %s" % edges[1],
+             "reset", "tran %s %g 0 %s" % (step[0], tstop, step[1]),
+             "meas tran idd avg i(Vdd) from=%g to=%g" % (tstop - T, tstop),
+             "set s_idd = \"$&idd\""]
+    for j, tr in enumerate(read_times):
+        lines += ["meas tran iw%d find v(inwin) at=%s" % (j, tr),
+                  "set s_iw%d = \"$&iw%d\"" % (j, j)]
+    lines.append("wrdata %s v(up) v(dn) v(inwin)" % wfile)
+    lines += ["setplot const", "destroy all"]
+    reads = " ".join("$s_iw%d" % j for j in range(len(read_times)))
+    lines.append("echo \"LWRUN %s %s $s_idd %s\"" % (tag, wfile, reads))
+    return lines
+
+
+def deck(c):
     vdd = c.vdd
     lines = [
         ".options method=trap",
-        # supply ramps up from 0 (a trivial operating point), then the detector leaves reset
+        ".param tdref=%g tdfb=%g" % edge_times(0.0),
         "Vdd vdd 0 pwl(0 0 %g %g)" % (T_VDD, vdd),
         "Vss vss 0 0",
-        "Vref ref 0 %s" % pulse(t0, vdd),
+        "Vref ref 0 pulse(0 %g {tdref} %g %g %g %g)" % (vdd, TR, TR, T / 2 - TR, T),
+        "Vfb fb 0 pulse(0 %g {tdfb} %g %g %g %g)" % (vdd, TR, TR, T / 2 - TR, T),
         "Ven en 0 pwl(0 0 %g 0 %g %g)" % (T_EN, T_EN + TR, vdd),
-        "C_ref ref vss {1f*wire}",
-        "C_en en vss {1f*wire}",
-    ]
-    vecs = []
-    for k, phi in enumerate(phis):
-        lines += [
-            "Vfb%d fb%d 0 %s" % (k, k, pulse(t0 + phi, vdd)),
-            "Xp%d vdd vss ref fb%d en up%d dn%d pll_pfd" % (k, k, k, k),
-            "Xw%d vdd vss ref up%d dn%d inwin%d pll_lockwin" % (k, k, k, k),
-            # nets between blocks: 1 fF x wire each
-            "C_fb%d fb%d vss {1f*wire}" % (k, k),
-            "C_up%d up%d vss {1f*wire}" % (k, k),
-            "C_dn%d dn%d vss {1f*wire}" % (k, k),
-            "C_iw%d inwin%d vss {1f*wire}" % (k, k),
-        ]
-        vecs += ["v(up%d)" % k, "v(dn%d)" % k, "v(inwin%d)" % k]
-    tstop = t0 + ncyc * T
-    lines += [
+        "Xp vdd vss ref fb en up dn pll_pfd",
+        "Xw vdd vss ref up dn inwin pll_lockwin",
+        # nets between blocks: 1 fF x wire each
+        "C_ref ref vss {1f*wire}", "C_fb fb vss {1f*wire}", "C_en en vss {1f*wire}",
+        "C_up up vss {1f*wire}", "C_dn dn vss {1f*wire}", "C_iw inwin vss {1f*wire}",
+        ".save v(up) v(dn) v(inwin) i(Vdd)",
         ".control",
-        "save i(Vdd) " + " ".join(vecs),
-        "tran 0.5p %g 0 1p" % tstop,
-        "wrdata waves.txt " + " ".join(vecs),
-        "meas tran idd avg i(Vdd) from=%g to=%g" % (tstop - 2 * T, tstop),
-        "print idd",
-        ".endc",
     ]
-    return "\n".join(lines), tstop
+    ctl = []
+    # the listed phase points, 4 cycles each; reads after reference edges 2 and 3
+    for k, phi in enumerate(PHIS):
+        tref, tfb = edge_times(phi)
+        reads = ["%g" % (tref + (2 + j) * T + T / 2) for j in range(N_READ)]
+        ctl += run_block("main %d %g %g" % (k, phi, tref), ("%g" % tref, "%g" % tfb),
+                         tref + 3.5 * T + 20e-12, "w_main_%d.txt" % k, reads, STEP)
+    # bisection of |phi| for each sign: 3 cycles, read after reference edge 2
+    for sign, tag in ((1, "pos"), (-1, "neg")):
+        ctl += ["setplot const", "let lo = %g" % BIS_LO, "let hi = %g" % BIS_HI]
+        for i in range(N_BISECT):
+            ctl += ["setplot const", "let mid = (lo + hi) / 2"]
+            # phi = sign * mid: the earlier edge at T0, the later at T0 + mid
+            if sign > 0:
+                ctl += ["let tr = %g" % T0, "let tf = %g + mid" % T0]
+            else:
+                ctl += ["let tr = %g + mid" % T0, "let tf = %g" % T0]
+            ctl += ["let trd = tr + %g" % (2 * T + T / 2), "set s_trd = \"$&trd\""]
+            ctl += run_block("bis %s %d $&mid $&tr" % (tag, i), ("$&tr", "$&tf"),
+                             T0 + BIS_HI + 2.5 * T + 20e-12, "w_%s_%d.txt" % (tag, i), ["$s_trd"],
+                             STEP)
+            ctl += ["let iwv = $s_iw0",
+                    "if iwv > %g" % (0.5 * vdd), "let lo = mid", "else", "let hi = mid", "end"]
+    lines += ctl + [".endc"]
+    return "\n".join(lines)
 
 
 def high_time(t, a, b, level, t_from, t_to):
-    """Time within [t_from, t_to] with both a and b above level (b may be None: a alone)."""
-    m = a > level if b is None else (a > level) & (b > level)
-    sel = (t >= t_from) & (t <= t_to)
-    tt, mm = t[sel], m[sel]
-    dt = np.diff(tt)
-    return float(np.sum(dt * mm[:-1]))
+    """Time within [t_from, t_to] with both a and b above level (b may be None: a alone), on the
+    waveforms interpolated to a 0.05 ps grid (the run's own points are up to 2 ps apart)."""
+    tg = np.arange(t_from, t_to, 0.05e-12)
+    m = np.interp(tg, t, a) > level
+    if b is not None:
+        m &= np.interp(tg, t, b) > level
+    return float(np.count_nonzero(m)) * 0.05e-12
 
 
-def simulate(c, name, phis, ncyc, t0=T0):
-    body, tstop = deck(c, phis, ncyc, t0)
-    values, folder = pllsim.run(c, name, body, need=["idd"])
-    t, cols = pllsim.read_wrdata(folder / "waves.txt")
+def widths(c, folder, wfile, phi, tref):
+    """Leading pulse width and overlap in cycle 1 (between reference edges 1 and 2)."""
+    t, (up, dn, _iw) = pllsim.read_wrdata(folder / wfile)
     half = c.vdd / 2
-    out = []
-    for k, phi in enumerate(phis):
-        up, dn, iw = cols[3 * k], cols[3 * k + 1], cols[3 * k + 2]
-        reads = []
-        for j in range(N_READ):
-            tr = tstop - (N_READ - 1 - j) * T - T / 2      # half a period after a reference edge
-            v = float(np.interp(tr, t, iw))
-            reads.append(1 if v > 0.8 * c.vdd else 0 if v < 0.2 * c.vdd else -1)
-        # widths over the last two periods, taken from the reference edge that precedes the
-        # leading pulse (fb leads for phi < 0, so its window starts earlier)
-        w0 = tstop - 2 * T + min(phi, 0.0) - T / 4
-        lead = up if phi > 0 else dn
-        width = high_time(t, lead, None, half, w0, w0 + 2 * T) / 2
-        overlap = high_time(t, up, dn, half, w0, w0 + 2 * T) / 2
-        out.append({"phi": phi, "reads": reads, "width": width, "overlap": overlap})
-    return out, -values["idd"]
+    w0 = tref + T + min(phi, 0.0) - 30e-12
+    lead = up if phi >= 0 else dn
+    return (high_time(t, lead, None, half, w0, w0 + T),
+            high_time(t, up, dn, half, w0, w0 + T))
 
 
-def reads_in(point):
-    """True if every read is a clean in, False if every read is a clean out, None otherwise."""
-    r = point["reads"]
-    if all(x == 1 for x in r):
-        return True
-    if all(x == 0 for x in r):
-        return False
-    return None
-
-
-def thresholds(c):
-    """tau_ld - overlap for each sign, from one deck stepping |phi| over SEARCH."""
-    phis = [s * m for s in (1, -1) for m in SEARCH]
-    pts, _ = simulate(c, "search", phis, N_SEARCH_CYCLES, T0_SEARCH)
-    margins = []
-    for sign, tag in ((1, "pos"), (-1, "neg")):
-        mine = [p for p in pts if p["phi"] * sign > 0]
-        last_in = first_out = None
-        for p in mine:
-            state = reads_in(p)
-            log("  search %s phi=%6.0f ps reads=%s width=%.1f ps overlap=%.1f ps"
-                % (tag, p["phi"] * 1e12, p["reads"], p["width"] * 1e12, p["overlap"] * 1e12))
-            if first_out is None:
-                if state is True:
-                    last_in = p
-                else:
-                    first_out = p
-        if last_in is None or first_out is None:
-            raise SimError("lockwin %s: no in/out bracket within %.0f..%.0f ps"
-                           % (tag, SEARCH[0] * 1e12, SEARCH[-1] * 1e12))
-        tau_ld = 0.5 * (last_in["width"] + first_out["width"])
-        overlap = 0.5 * (last_in["overlap"] + first_out["overlap"])
-        log("lockwin %s: last in at %.0f ps, first out at %.0f ps; tau_ld = %.1f ps, overlap = "
-            "%.1f ps, margin = %.1f ps (+-%.1f)" % (tag, abs(last_in["phi"]) * 1e12,
-                                                   abs(first_out["phi"]) * 1e12, tau_ld * 1e12,
-                                                   overlap * 1e12, (tau_ld - overlap) * 1e12,
-                                                   0.5 * (first_out["width"] - last_in["width"]) * 1e12))
-        margins.append(tau_ld - overlap)
-    return margins
+def classify(v, vdd):
+    return 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else -1
 
 
 def bench(c):
     log("lockwin at %s: vdd %g V, %g C, wire %g" % (c.name, c.vdd, c.temp, c.wire))
-    phis = [s * m for m in PHIS for s in (1, -1)]
-    pts, idd = simulate(c, "main", phis, N_CYCLES)
+    values, folder = pllsim.run(c, "lockwin", deck(c))
+    text = (folder / "lockwin.log").read_text(errors="replace")
+    runs = re.findall(r"^LWRUN (.*)$", text, re.M)
+    if len(runs) != len(PHIS) + 2 * N_BISECT:
+        raise SimError("lockwin: %d runs reported, %d expected (log %s)"
+                       % (len(runs), len(PHIS) + 2 * N_BISECT, folder / "lockwin.log"))
     errors = 0
-    for p in pts:
-        want = IN_WINDOW[abs(p["phi"])]
-        wrong = sum(1 for r in p["reads"] if r != (1 if want else 0))
-        errors += wrong
-        log("phi=%7.0f ps want %s reads %s (1 in, 0 out, -1 unclear) wrong %d; lead width %.1f ps, "
-            "overlap %.1f ps" % (p["phi"] * 1e12, "in " if want else "out", p["reads"], wrong,
-                                 p["width"] * 1e12, p["overlap"] * 1e12))
-    log("supply: %.3f mW for %d detector+window pairs (%.4f mW each)"
-        % (idd * c.vdd * 1e3, len(phis), idd * c.vdd * 1e3 / len(phis)))
-    margins = thresholds(c)
+    bis = {"pos": [], "neg": []}
+    powers = []
+    for r in runs:
+        w = r.split()
+        if w[0] == "main":
+            _k, phi, tref, wfile, idd = int(w[1]), float(w[2]), float(w[3]), w[4], float(w[5])
+            reads = [classify(float(x), c.vdd) for x in w[6:6 + N_READ]]
+            want = IN_WINDOW[round(abs(phi), 13)]
+            wrong = sum(1 for x in reads if x != (1 if want else 0))
+            errors += wrong
+            lw, ov = widths(c, folder, wfile, phi, tref)
+            powers.append(-idd * c.vdd)
+            log("phi=%7.0f ps want %s reads %s (1 in, 0 out, -1 unclear) wrong %d; lead width "
+                "%.1f ps, overlap %.1f ps" % (phi * 1e12, "in " if want else "out", reads, wrong,
+                                              lw * 1e12, ov * 1e12))
+        else:
+            tag, _i, mid, tref, wfile = w[1], int(w[2]), float(w[3]), float(w[4]), w[5]
+            # the bisection decided on inwin > vdd/2: a half level at the threshold (the dynamic
+            # flops do not regenerate) is taken the same way here, and logged
+            v = float(w[7])
+            read = 1 if v > 0.5 * c.vdd else 0
+            phi = mid if tag == "pos" else -mid
+            lw, ov = widths(c, folder, wfile, phi, tref)
+            bis[tag].append((mid, read, lw, ov))
+            log("  bisect %s |phi|=%6.1f ps read %d (%.3f V%s); lead width %.1f ps, overlap %.1f ps"
+                % (tag, mid * 1e12, read, v, "" if classify(v, c.vdd) >= 0 else ", half level",
+                   lw * 1e12, ov * 1e12))
+    log("supply (detector + window, last cycle): %.4f .. %.4f mW"
+        % (min(powers) * 1e3, max(powers) * 1e3))
+    margins = []
+    for tag in ("pos", "neg"):
+        pts = bis[tag]
+        ins = [p for p in pts if p[1] == 1]
+        outs = [p for p in pts if p[1] == 0]
+        if not ins or not outs:
+            raise SimError("lockwin %s: no in/out bracket within %.0f..%.0f ps"
+                           % (tag, BIS_LO * 1e12, BIS_HI * 1e12))
+        last_in = max(ins, key=lambda p: p[0])
+        first_out = min(outs, key=lambda p: p[0])
+        if last_in[0] > first_out[0]:
+            raise SimError("lockwin %s: reads not monotonic in |phi|" % tag)
+        tau_ld = 0.5 * (last_in[2] + first_out[2])
+        overlap = 0.5 * (last_in[3] + first_out[3])
+        log("lockwin %s: last in at %.1f ps, first out at %.1f ps; tau_ld = %.1f ps, overlap = "
+            "%.1f ps, margin = %.1f ps (+-%.1f)"
+            % (tag, last_in[0] * 1e12, first_out[0] * 1e12, tau_ld * 1e12, overlap * 1e12,
+               (tau_ld - overlap) * 1e12, 0.5 * (first_out[2] - last_in[2]) * 1e12))
+        margins.append(tau_ld - overlap)
     figure("errors", errors, "%d")
     figure("tau_ld_margin_min_ps", min(margins) * 1e12, "%.1f")
     figure("tau_ld_margin_max_ps", max(margins) * 1e12, "%.1f")

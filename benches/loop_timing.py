@@ -36,16 +36,22 @@ def main():
             "two runs (behavioural settling run and ten transistor cycles in lock)"
         rows.append("| %s | %.1f | %d | %s | %s |" % (c, minutes, rc, figures, served))
         print("%s: %.1f min, exit %d, %s" % (c, minutes, rc, figures))
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "spice", "model", "benches"],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    tree = "commit %s%s" % (head, ", with uncommitted changes to cells/spice/model/benches" if dirty
+                            else ", clean")
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     OUT.write_text(
         "# Timing of the closed transistor loop (DR-9)\n\n"
-        "Written by `make loop-timing` (benches/loop_timing.py) on %s: bench `loop` run by\n"
+        "Written by `make loop-timing` (benches/loop_timing.py) on %s, on %s: bench `loop` run by\n"
         "`signoff sim signoff/pll.toml loop --corner C` at tt, ss and ff in parallel, one ngspice thread\n"
         "each, on this project's machine (%s cores). A corner whose full run took at most %.0f minutes\n"
         "is served by the full transistor loop; a longer one by the specification's two runs. The\n"
         "choice is made from this record, before and apart from any result.\n\n"
         "| corner | minutes | exit | figures printed | run that serves |\n|---|---|---|---|---|\n%s\n"
-        % (stamp, subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip(),
+        % (stamp, tree, subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip(),
            LIMIT_MIN, "\n".join(rows)))
     print("wrote %s" % OUT.relative_to(ROOT))
 

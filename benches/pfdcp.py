@@ -1,13 +1,14 @@
 """Detector and pump bench (pll_pfd, pll_cp, pll_bias): gain against phase error with periodic inputs.
 
 ref and fb run at 500 MHz, fb offset by phi (phi > 0: fb lags, up pulses); the leading input starts
-at T0, after the detector has left reset with both inputs low, and the lagging one runs at least six
-cycles. The net charge per cycle is the integral of the current into the 0.35 V source on iout over
-the last N_MEAS whole periods. Up rises are counted against reference edges and dn rises against
-feedback edges in that window: a point with a lost or extra edge fails (it is not a data point).
+at T0, after the detector has left reset with both inputs low, and runs six cycles. The net charge
+per cycle is the integral of the current into the 0.35 V source on iout over the last N_MEAS whole
+periods. Up rises are counted against reference edges and dn rises against feedback edges in that
+window: a point with a lost or extra edge fails (it is not a data point).
 All charge points run in one ngspice process (deck "gain": per point the .control block alters the
-input delays, and the code for the q0 points, and runs the transient again, 2 ps maximum step); the
-dead time and overlap run in a second deck after it ("edges", 1 ps maximum step), never both at once.
+input delays, and the code for the q0 points, and runs the transient again; 2 ps maximum step); the
+dead time and overlap run in a second deck after it ("edges", four cycles, 1 ps maximum step),
+never both at once.
 
 Figures (standard output):
   gain_err_pct   largest |gain/slope - 1| x 100 over 20 ps <= |phi| <= 1.9 ns, both signs, at code 3;
@@ -17,6 +18,8 @@ Figures (standard output):
   dead_ps        one dead time: from the later input edge (phi = +-1.9 ns) until both the pump has
                  recovered (up and dn currents each back under 10 % of the full current) and the
                  detector accepts a new edge (its reset signal back under vdd/2); the worse sign.
+                 Pump currents are the mean over +-1 ps (from the integrated charge), so that a
+                 step-to-step ringing of the holding source's current cannot count as current.
   reset_ps       overlap at phi = 0: time with both the up and the dn current at 90 % or more of
                  the full current, least of the measured cycles. The two currents are seen apart
                  by driving two pumps, one from up and one from dn, each from its own bias cell.
@@ -37,6 +40,7 @@ T = 2e-9            # reference period
 T0 = 0.5e-9         # first edge of the leading input
 T_EN = 0.3e-9       # detector leaves reset (both inputs low)
 T_END = T0 + 6 * T + 0.5e-9   # six reference cycles; the lagging input starts at most 2 ns late
+T_END_EDGE = T0 + 4 * T + 0.5e-9   # edge deck: timing only, four cycles (the last two measured)
 N_MEAS = 2          # last whole periods measured
 # Solver aids for the operating point, tried in this order when one fails (nodes between two off
 # devices make the kit's op fragile): rshunt (10 GOhm or 1 GOhm a node: 0.7 nA at most) and gmin steps.
@@ -45,8 +49,16 @@ OP_AIDS = ["rshunt=1e10 gminsteps=0", "rshunt=1e9 gminsteps=0", "rshunt=1e10 noo
 TR = 10e-12         # input edge time
 CODE = 3            # gain sweep code (about 20 uA)
 VOUT = 0.35
-TMAX_GAIN = 2e-12   # charge sweep: 2 ps steps (figures moved < 0.02 % and 0 ps against 1 ps at tt)
+# Maximum steps. Checked at tt (2026-12-21) on phi = 0, +-20, +-100, +-500, +-1900 ps: 2 ps moved Q by
+# 0.005 fC at most against 1 ps (the gain at +-20 ps by 0.8 %); 4 ps moved it by 0.017 fC against 2 ps
+# but ended 6 of 55 transients at ss with "timestep too small" at the stop time, and 10 ps aborts as
+# en rises. So every charge point runs at 2 ps.
+TMAX_GAIN = 2e-12
 TMAX_EDGE = 1e-12   # dead time and overlap: 1 ps steps
+# iout is held through R_HOLD: a voltage source straight on the pump's drain capacitance makes the
+# trapezoidal rule ring (the source current flips sign every step, +-6 uA seen at ff); 100 Ohm damps it
+# in one step and moves iout by 4 mV at 40 uA. The charge through the source is unchanged.
+R_HOLD = 100
 
 DR2 = [round(1.80e-9 + k * 10e-12, 15) for k in range(19)]          # 1.80 .. 1.98 ns
 OTHER = [20e-12, 50e-12, 100e-12, 200e-12, 300e-12, 500e-12, 700e-12, 1000e-12, 1300e-12,
@@ -85,7 +97,7 @@ def sources(c, vout_lines):
     ] + vout_lines)
 
 
-def point_cmds(c, tag, phi, tmax, vectors, code=None):
+def point_cmds(c, tag, phi, tmax, vectors, code=None, t_end=T_END):
     """Control lines of one point: new input delays (and code), a transient from a fresh operating
     point (both inputs low, detector in reset), the waveforms to TAG.dat, then the plot freed."""
     tref, tfb = edges_at(phi)
@@ -93,7 +105,7 @@ def point_cmds(c, tag, phi, tmax, vectors, code=None):
            "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, c.vdd)]
     if code is not None:
         out += ["alter vc%d %g" % (k, v) for k, v in enumerate(code_bits(code, c.vdd))]
-    out += ["tran 0.5p %g 0 %g" % (T_END, tmax),
+    out += ["tran 0.5p %g 0 %g" % (t_end, tmax),
             "wrdata %s.dat %s" % (tag, vectors),
             "echo %s_done = 1" % tag,
             "destroy all"]
@@ -104,7 +116,8 @@ def gain_deck(c, points):
     """One pump on iout, held at VOUT; one transient per (tag, phi, code) in a single process."""
     b = code_bits(CODE, c.vdd)
     lines = [
-        sources(c, ["Vout iout 0 %g" % VOUT, "C_io iout vss {1f*wire}"]),
+        sources(c, ["Vout iouts 0 %g" % VOUT, "R_io iouts iout %g" % R_HOLD,
+                    "C_io iout vss {1f*wire}"]),
         "Vc0 icp0 0 %g" % b[0], "Vc1 icp1 0 %g" % b[1], "Vc2 icp2 0 %g" % b[2],
         "XB vdd vss pen ibias vlo vmid vhi pll_bias",
         "C_ib ibias vss {1f*wire}",
@@ -120,7 +133,8 @@ def edge_deck(c, points):
     """Two pumps: XCU sees only up, XCD only dn, each with its own bias cell and 0.35 V source."""
     b = code_bits(CODE, c.vdd)
     lines = [
-        sources(c, ["Vou iou 0 %g" % VOUT, "Vod iod 0 %g" % VOUT]),
+        sources(c, ["Vou ious 0 %g" % VOUT, "R_iou ious iou %g" % R_HOLD, "C_iou iou vss {1f*wire}",
+                    "Vod iods 0 %g" % VOUT, "R_iod iods iod %g" % R_HOLD, "C_iod iod vss {1f*wire}"]),
         "Vc0 icp0 0 %g" % b[0], "Vc1 icp1 0 %g" % b[1], "Vc2 icp2 0 %g" % b[2],
         "XBU vdd vss pen ibu vlou vmidu vhiu pll_bias",
         "XBD vdd vss pen ibd vlod vmidd vhid pll_bias",
@@ -131,7 +145,7 @@ def edge_deck(c, points):
         ".control", "set wr_singlescale", "set wr_vecnames"]
     for tag, phi in points:
         lines += point_cmds(c, tag, phi, TMAX_EDGE,
-                            "v(ref) v(fb) v(up) v(dn) i(Vou) i(Vod) v(xp.rst)")
+                            "v(ref) v(fb) v(up) v(dn) i(Vou) i(Vod) v(xp.rst)", t_end=T_END_EDGE)
     return "\n".join(lines + [".endc"])
 
 
@@ -159,8 +173,8 @@ def load(folder, tag):
     return data[:, 0], [data[:, i] for i in range(1, data.shape[1])]
 
 
-def window():
-    t2 = T_END - 0.3e-9
+def window(t_end=T_END):
+    t2 = t_end - 0.3e-9
     return t2 - N_MEAS * T, t2
 
 
@@ -197,20 +211,36 @@ def analyse_gain(folder, tag, phi, vdd):
     return q, ok, why
 
 
+def smooth(t, i, w=1e-12):
+    """Mean current over +-w around each point of a 0.25 ps grid (from the integrated charge), so that
+    any step-to-step ringing of the source current left after R_HOLD does not count as current."""
+    q = np.concatenate(([0.0], np.cumsum(np.diff(t) * (i[1:] + i[:-1]) / 2)))
+    g = np.arange(t[0] + w, t[-1] - w, 0.25e-12)
+    return g, (np.interp(g + w, t, q) - np.interp(g - w, t, q)) / (2 * w)
+
+
+def load_edges(folder, tag):
+    """Edge deck waveforms with the two pump currents smoothed, all on one 0.25 ps grid."""
+    t, (vref, vfb, vup, vdn, iu, idn, vrst) = load(folder, tag)
+    g, iu = smooth(t, np.abs(iu))
+    _, idn = smooth(t, np.abs(idn))
+    return g, [np.interp(g, t, v) for v in (vref, vfb, vup, vdn)] + [iu, idn, np.interp(g, t, vrst)]
+
+
 def full_current(folder, tag, which, vdd):
     """Full current of one pump: the median over a long pulse (phi = +-1.9 ns), 0.5 to 1.5 ns in."""
-    t, (vref, vfb, vup, vdn, iu, idn, vrst) = load(folder, tag)
+    t, (vref, vfb, vup, vdn, iu, idn, vrst) = load_edges(folder, tag)
     cur = np.abs(iu if which == "up" else idn)
     vin = vref if which == "up" else vfb
-    t1, t2 = window()
+    t1, t2 = window(T_END_EDGE)
     e = pllsim.crossings(t, vin, vdd / 2, True)
     e = e[(e >= t1) & (e < t2 - T)][0]
     return float(np.median(cur[(t > e + 0.5e-9) & (t < e + 1.5e-9)]))
 
 
 def analyse_edges(folder, tag, phi, vdd, full_u, full_d):
-    t, (vref, vfb, vup, vdn, iu, idn, vrst) = load(folder, tag)
-    t1, t2 = window()
+    t, (vref, vfb, vup, vdn, iu, idn, vrst) = load_edges(folder, tag)
+    t1, t2 = window(T_END_EDGE)
     iu = np.abs(iu)
     idn = np.abs(idn)
     eref = pllsim.crossings(t, vref, vdd / 2, True)
@@ -221,7 +251,10 @@ def analyse_edges(folder, tag, phi, vdd, full_u, full_d):
             late = efb[(efb >= er - 1e-12) & (efb < er + T)][0]
         else:
             late = er
-        res.append(late)
+        if late + 0.3e-9 <= T_END_EDGE:   # the whole reset and recovery inside the run
+            res.append(late)
+    if not res:
+        raise SimError("%s: no later edge to measure" % tag)
     overlaps, deads = [], []
     for late in res:
         # both currents on at 90 % or more, from 50 ps before to 300 ps after the later edge

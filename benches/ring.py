@@ -183,6 +183,10 @@ def main(corner):
         bands.append(dict(band=b, lo=min(f1, f4), hi=max(f1, f4), flo=f2, fhi=f3, ratio=f4 / f1, k=k))
         log("%4d  %7.3f  %7.3f  %7.3f  %7.3f      %6.3f  %6.2f             %.3f"
             % (b, f1, f2, f3, f4, f4 / f1, k, res[(b, v45)][1]))
+    with open(corner.dir / "bands.csv", "w") as fh:   # for the tuning-curve plot (make plots)
+        fh.write("band,f_025_ghz,f_vlo_ghz,f_vhi_ghz,f_045_ghz\n")
+        for b in BANDS:
+            fh.write("%d,%s\n" % (b, ",".join("%.5f" % res[(b, v)][0] for v in (v25, vlo, vhi, v45))))
     f_low = min(x["lo"] for x in bands)
     f_high = max(x["hi"] for x in bands)
     order = sorted(bands, key=lambda x: x["lo"] + x["hi"])

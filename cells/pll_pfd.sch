@@ -209,20 +209,20 @@ C {lab_pin.sym} 820 1170 0 0 {name=l129 lab=rstb}
 C {lab_pin.sym} 780 1200 0 0 {name=l130 lab=enb}
 C {lab_pin.sym} 820 1230 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 820 1200 0 0 {name=l132 lab=vss}
-C {pfet.sym} 1200 1200 0 0 {name=MPAE model=pmos_lvt nfin=2 l=20n}
-T {2 fins: series pull-up, en = 1} 1260 1140 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 1200 0 0 {name=MPAE model=pmos_lvt nfin=4 l=20n}
+T {4 fins: series pull-up, en = 1} 1260 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 1170 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 1180 1200 0 0 {name=l134 lab=enb}
 C {lab_pin.sym} 1220 1230 0 0 {name=l135 lab=pm}
 C {lab_pin.sym} 1220 1200 0 0 {name=l136 lab=vdd}
-C {pfet.sym} 1600 1200 0 0 {name=MPAU model=pmos_lvt nfin=2 l=20n}
-T {2 fins: releases reset when up falls} 1660 1140 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1200 0 0 {name=MPAU model=pmos_lvt nfin=4 l=20n}
+T {4 fins: releases reset when up falls} 1660 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1170 0 0 {name=l137 lab=pm}
 C {lab_pin.sym} 1580 1200 0 0 {name=l138 lab=up}
 C {lab_pin.sym} 1620 1230 0 0 {name=l139 lab=rstb}
 C {lab_pin.sym} 1620 1200 0 0 {name=l140 lab=vdd}
-C {pfet.sym} 2000 1200 0 0 {name=MPAD model=pmos_lvt nfin=2 l=20n}
-T {2 fins: releases reset when dn falls} 2060 1140 0 0 0.15 0.15 {}
+C {pfet.sym} 2000 1200 0 0 {name=MPAD model=pmos_lvt nfin=4 l=20n}
+T {4 fins: releases reset when dn falls} 2060 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 1170 0 0 {name=l141 lab=pm}
 C {lab_pin.sym} 1980 1200 0 0 {name=l142 lab=dn}
 C {lab_pin.sym} 2020 1230 0 0 {name=l143 lab=rstb}
@@ -233,8 +233,8 @@ C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=rstb}
 C {lab_pin.sym} 20 1430 0 0 {name=l147 lab=rst}
 C {lab_pin.sym} 20 1400 0 0 {name=l148 lab=vdd}
-C {nfet.sym} 400 1400 0 0 {name=MNRS model=nmos_lvt nfin=2 l=20n}
-T {2 fins: releases reset fast, for a short dead time} 460 1340 0 0 0.15 0.15 {}
+C {nfet.sym} 400 1400 0 0 {name=MNRS model=nmos_lvt nfin=3 l=20n}
+T {3 fins: releases reset fast, for a short dead time} 460 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1370 0 0 {name=l149 lab=rst}
 C {lab_pin.sym} 380 1400 0 0 {name=l150 lab=rstb}
 C {lab_pin.sym} 420 1430 0 0 {name=l151 lab=vss}

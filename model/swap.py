@@ -25,8 +25,8 @@ How a run starts (the same for every stage):
     reference is placed so that its first rising edge after pump_en comes LEAD_PS after the divided
     edge (feedback leads: phase_err0_ps about -250, as in model/beh_loop.sp). With the pump off the
     reference drives nothing but the held detector, so the pre-run's divided edges are the main run's.
-  - the main run: tstop of transient, trap, max step --tmax (0.5 ps all behavioural, else 1 ps;
-    where the behavioural divider remains, its adc bridge adds up to a step of jitter to fdiv).
+  - the main run: tstop of transient, trap, max step --tmax (0.5 ps while the behavioural XSPICE
+    divider is in the loop, else 1 ps; its adc bridge puts the divided edge on a time step).
 Phase error of a reference cycle: the divided clock's rising edge minus the reference's, as the
 detector sees them (a transistor detector: crossings of vdd/2 of the analog nets; the behavioural
 detector: its digital inputs, after the bridges, as model/beh.py reads them), nearest edge, after
@@ -372,8 +372,8 @@ def main():
     ap.add_argument("--stage", type=int, choices=sorted(STAGES))
     ap.add_argument("--blocks", help="comma list of blocks on transistors: " + ",".join(BLOCKS))
     ap.add_argument("--tstop", default="600n")
-    ap.add_argument("--tmax", default=None, help="max step (default 0.5p all behavioural, else 1p: "
-                    "common.md's bound for transistor decks)")
+    ap.add_argument("--tmax", default=None, help="max step (default 0.5p with the XSPICE divider in "
+                    "the loop, else 1p)")
     ap.add_argument("--dir", default=None)
     ap.add_argument("--plot")
     ap.add_argument("--ring", metavar="BAND,VCTRL,K_GHZ_PER_V",
@@ -400,7 +400,9 @@ def main():
     sfx = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
     num = lambda s: float(s[:-1]) * sfx[s[-1]] if s[-1] in sfx else float(s)
     tstop = num(args.tstop)
-    tmax = num(args.tmax) if args.tmax else (0.5e-12 if not sw else 1e-12)
+    # 0.5 ps while the XSPICE divider is in the loop (with 1 ps a stage-1 run stopped at its last
+    # breakpoint: docs/notes/51), else 1 ps (common.md's bound for transistor decks)
+    tmax = num(args.tmax) if args.tmax else (1e-12 if "div" in sw else 0.5e-12)
     folder = Path(args.dir).resolve() if args.dir else ROOT / "build" / "model" / ("swap_" + tag)
     folder.mkdir(parents=True, exist_ok=True)
     log("swap %s: transistors for %s; tstop %.0f ns, max step %.2f ps"

@@ -32,3 +32,5 @@ At ff_hot (same command, `--corner ff_hot`, out build/signoff/pll.sim.lockwin_ff
 margin 62.5 +- 7.5 ps (tau_ld 93 ps, overlap 30-31 ps).
 Open: 11 pairs would centre ss_cold near 75-80 ps; tt has not been rerun with 12 pairs, and the
 search grid (15 ps) is coarse next to the limits.
+
+**Superseded.** The 124-device window described here was replaced by a 40-device one: note 31.

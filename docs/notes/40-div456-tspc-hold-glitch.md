@@ -29,3 +29,7 @@ before its first rise, and fdiv first rises 2.11 ns after the first clock edge (
 chain's delay). The bench `divider` shows no wrong modulus and no wrong first edge at tt, ff_hot, ff and
 ss_cold (`signoff sim signoff/pll.toml divider --corner C`). The remaining dip is the cell's thinnest
 margin: a wire study (wire = 2) or a slower d2 edge should be watched on this node first.
+
+**Later.** Note 43 redrew the cell with 66 devices: the stack order of this note is kept (stage 2
+`b -> n(clk) -> n(a)`, stage 3 `y -> n(b) -> n(clk)`), the reset foot n(rst_n) is gone, and fdiv now comes
+from one flop's y through one inverter skewed low, so the held-high dip is watched on yo (note 43).

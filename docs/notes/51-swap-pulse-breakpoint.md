@@ -31,7 +31,10 @@ it as well (build/model/logs/s1_try1_tmax1p.err).
 **Fix.** model/swap.py drives the reference and pump_en with smooth B-sources (no breakpoints):
 the reference is vdd/2 (1 + tanh(32 sin(2 pi (t - td) / 2 ns))), 22 ps from 10 to 90 %, crossing vdd/2
 at td + k x 2 ns; pump_en is vdd/2 (1 + tanh((t - t_en) / 10 ps)). Stages with the XSPICE divider
-(0 to 2) run with a 0.5 ps max step. The same smooth reference is used at every stage, so the stages
+(0 to 2) run with a 0.5 ps max step (with 1 ps and the smooth reference, the stage-1 pre-run still
+stopped at its last point, 12 ns: build/model/logs/s1_try1_tmax1p.err). Stage 1 then ran its 400 ns:
+`python3 model/swap.py --stage 1 --tstop 400n --tmax 0.5p`, locked = 1, settle_ns = 196.62
+(docs/swap-ladder.md). The same smooth reference is used at every stage, so the stages
 stay comparable; stage 0 with it: `python3 model/swap.py --stage 0 --tstop 600n`, locked = 1,
 settle_ns = 180.63 (model/beh.py: 176.38 with its pulse reference).
 
