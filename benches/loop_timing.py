@@ -21,7 +21,8 @@ def main():
     procs = {}
     for c in CORNERS:
         log = open(ROOT / "build" / ("loop-timing-%s.log" % c), "w")
-        procs[c] = (subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", c],
+        procs[c] = (subprocess.Popen(["signoff", "sim", "signoff/pll.toml", "loop", "--corner", c,
+                                      "--out", "build/signoff/pll.sim.loop_%s" % c],
                                      cwd=ROOT, stdout=log, stderr=subprocess.STDOUT),
                     time.monotonic(), log)
     rows = []

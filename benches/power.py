@@ -27,9 +27,10 @@ def bench(corner):
     body = f"""
 .include {ROOT / 'spice' / 'pll_core.spice'}
 .options method=trap
-vdd vdd 0 {{vdd}}
+* vdd ramps from 0 in 100 ps and the run starts from zero (uic): the bias starts up as on power-up
+vdd vdd 0 pwl(0 0 100p {{vdd}})
 vref ref 0 pulse(0 {{vdd}} 0.49n 20p 20p 0.98n 2n)
-vbias bias_en 0 dc {{vdd}}
+vbias bias_en 0 pwl(0 0 100p {{vdd}})
 vrst div_rst_n 0 pulse(0 {{vdd}} 0.2n 10p 10p 1 2)
 vring ring_en 0 pulse(0 {{vdd}} 2.5n 10p 10p 1 2)
 vpump pump_en 0 pulse(0 {{vdd}} 3.5n 10p 10p 1 2)
@@ -52,7 +53,7 @@ xcore vdd 0 ref bias_en pump_en ring_en div_rst_n obuf_en band0 band1 band2 band
 cload clkout 0 20f
 .control
 set noaskquit
-tran 1p {T_MEAS1 * 1e9:g}n 0 3.3p
+tran 1p {T_MEAS1 * 1e9:g}n 0 3.3p uic
 meas tran iavg avg i(vdd) from={T_MEAS0 * 1e9:g}n to={T_MEAS1 * 1e9:g}n
 meas tran fdr trig v(fdiv) val={vdd / 2:g} rise=5 targ v(fdiv) val={vdd / 2:g} rise=15
 meas tran fvco trig v(vco) val={vdd / 2:g} rise=60 targ v(vco) val={vdd / 2:g} rise=180

@@ -12,14 +12,16 @@ import pllsim
 # Ring loaded as in the loop; every port that stands for a net between blocks carries 1 fF x wire.
 RING = """
 .options method=trap
-vdd vdd 0 {vdd}
+* vdd ramps from 0 and the run starts from zero (uic): no operating point to find at any corner
+vdd vdd 0 pwl(0 0 100p {vdd})
 vc vctrl 0 dc 0.35
 vb0 b0 0 dc 0
 vb1 b1 0 dc 0
 vb2 b2 0 dc 0
 vb3 b3 0 dc 0
-ven en 0 pulse(0 {vdd} 20p 10p 10p 1 2)
-vrst rst_n 0 dc {vdd}
+* the divide-by-two's reset lifts once vdd is up, then the ring starts
+vrst rst_n 0 pulse(0 {vdd} 150p 10p 10p 1 2)
+ven en 0 pulse(0 {vdd} 200p 10p 10p 1 2)
 xvco vdd 0 vctrl b0 b1 b2 b3 en vco pll_vco
 xd2 vdd 0 vco rst_n d2 pll_div2
 xob vdd 0 vco vdd clkout pll_obuf
@@ -40,7 +42,7 @@ def measure(corner, points, name="ringtune"):
             lines.append("alter vb%d dc = %g" % (b, corner.vdd if (band >> b) & 1 else 0.0))
         lines.append("alter vc dc = %g" % vc)
         # 16 cycles at the slowest plausible 2.5 GHz, 2 ps steps at most (50+ a cycle to 10 GHz).
-        lines.append("tran 2p 7n 0 2p")
+        lines.append("tran 2p 7n 0 2p uic")
         lines.append("meas tran tp%d trig v(vco) val=%g rise=%d targ v(vco) val=%g rise=%d"
                      % (i, corner.vdd / 2, N_SKIP, corner.vdd / 2, N_SKIP + N_AVG))
         lines.append("print tp%d" % i)

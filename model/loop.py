@@ -75,10 +75,12 @@ def deck(corner, band, code, vc0):
     return f"""
 .include {ROOT / 'spice' / 'pll_core.spice'}
 .options method=trap
-vdd vdd 0 {{vdd}}
+* vdd ramps from 0 in 100 ps and the run starts from zero (uic) but for vctrl on both filter
+* capacitors (.ic): the bias starts up as on power-up
+vdd vdd 0 pwl(0 0 100p {{vdd}})
 * 500 MHz reference, 20 ps edges, first rising edge at 0.5 ns (mid-swing)
 vref ref 0 pulse(0 {{vdd}} {T_REF0 - 10e-12:.6g} 20p 20p 0.98n 2n)
-vbias bias_en 0 pulse(0 {{vdd}} 10p 10p 10p 1 2)
+vbias bias_en 0 pwl(0 0 100p {{vdd}})
 vrst div_rst_n 0 pulse(0 {{vdd}} 0.2n 10p 10p 1 2)
 vring ring_en 0 pulse(0 {{vdd}} {t_ring:.6g} 10p 10p 1 2)
 vpump pump_en 0 pulse(0 {{vdd}} {t_pump:.6g} 10p 10p 1 2)
@@ -101,7 +103,7 @@ cload clkout 0 20f
 .control
 set noaskquit
 save v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin)
-tran 1p {RUN_NS}n 0 {1e12 / F_TARGET / 50:.4g}p
+tran 1p {RUN_NS}n 0 {1e12 / F_TARGET / 50:.4g}p uic
 wrdata edges.txt v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin)
 .endc
 """

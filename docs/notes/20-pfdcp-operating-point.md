@@ -19,3 +19,10 @@ and the figures are the same circuit. Runs that showed it: scratch decks at tt o
 (gain0, q0c0, Ae0/Be0 variants); at ff (-40 C) every deck needed the third aid (rshunt 1 GOhm,
 gminsteps=0), which solved them all. A design fix (a code-off keeper on the node between the switches)
 would also remove it; not done yet.
+
+**Update (drain-switched pump, one process a deck).** The list is now rshunt 10 GOhm with
+gminsteps=0, then rshunt 1 GOhm with gminsteps=0, then noopiter and the rest; a failed op reruns the
+whole deck (all its points) with the next aid. With the drain-switched pump (note 22) the nodes
+between the switches are held by the mirrors, and the final tt and ss runs solved every point with
+the first aid; at ff the edge deck (two pumps, two bias cells) failed its op with the first aid and
+solved with the second (rshunt 1 GOhm, gminsteps=0), so that deck ran twice.

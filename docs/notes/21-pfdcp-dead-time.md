@@ -1,29 +1,36 @@
-# 21: detector-pump dead time over its 70 ps budget (open)
+# 21: detector-pump dead time over its 70 ps budget (fixed at tt, open at ss)
 
-**Failure.** `signoff sim signoff/pll.toml pfdcp --corner tt` (2026-12-21, real pll_bias):
-dead_ps = 75.5 (limit 70), with reset_ps = 25.0, gain_err_pct = 1.75, linear_max_ns = 1.94.
-The edge decks log, from the later input edge: overlap 25-28 ps, reset released 57-61 ps, pump
-recovered 66.5 ps (phi = 0), 75.5 ps (phi = +1.9 ns), 70.5 ps (phi = -1.9 ns). The detector itself
-takes a new edge sooner: the periodic sweep holds every point to 1.94 ns (60 ps before the next
-edge) and loses one at 1.95 ns; the time that misses is the pump's current tail.
+**Failure.** `signoff sim signoff/pll.toml pfdcp --corner tt` (2026-12-21, real pll_bias, first
+version): dead_ps = 75.5 (limit 70), reset_ps = 25.0, gain_err_pct = 1.75, linear_max_ns = 1.94.
+Scratch runs of the same bench: ss (7nm_SS, 125 C, 0.665 V) dead 110.5 ps, overlap 31 ps; ff
+(7nm_FF, -40 C, 0.735 V) dead 55.5 ps but overlap 20 ps (budget >= 25 ps at ff).
 
-**Cause.** pll_cp switches its mirrors at their sources. When up or dn falls, a leg's current only
-stops once its mirror device has charged its own source node (mirror and switch capacitance, about
-0.1 V) from iout: the current decays with a time constant of about 7 ps and reaches 10 % some 20 to
-25 ps after the detector's output falls. The first version (output stage 4p/3n fins, evaluation pair
-2 fins, pmos mirror 8 fins a unit) measured 78.5 ps dead and 22 ps overlap in a scratch run at tt
-with an ideal 5 uA bias; a larger output stage (8p/5n) and evaluation pair (4 fins), and pmos mirror
-units of 6 fins, gave the numbers above.
+**Cause.** pll_cp switched its mirrors at their sources. When up or dn fell, a leg's current only
+stopped once the mirror device had charged its own source node from iout: a tail of about 7 ps time
+constant, 10 % reached 20-25 ps after the detector's output fell (pump recovered 66-76 ps at tt,
+98-111 ps at ss, while the detector's reset was released at 57-61 and 75-79 ps). The same source
+node also slowed the turn-on, so the overlap with the pump fully on was short at ff.
 
-At ss (scratch run of the same bench with its point list cut to 0, +-20, 100, 500, 1000, 1900,
-1950 ps, real pll_bias, 7nm_SS at 125 C, 0.665 V): dead 110.5 ps (pump recovered 97.5-110.5 ps,
-reset released 74.5-79.4 ps), overlap 31 ps, gain error 2.2 %, +-1.95 ns lost.
+**Fix.** pll_cp switches at the drains: one up switch (pmos, 8 fins) between the source legs' common
+drain and iout, one dn switch (nmos, 6 fins) between the sink legs' common drain and iout; the code
+switches stay static at the sources (note 22 has the en = 0 pull devices). The current now stops with
+the switch. In pll_pfd the reset pull-up (MPAE, MPAU, MPAD) went from 2 to 4 fins and the reset
+inverter's nmos from 2 to 3 fins, which releases the reset sooner after up and dn fall and lengthens
+the overlap slightly. Probe decks at one edge pair (phi = 0, /tmp/h2/probe): ss reset released
+80.3 -> 78.6 ps, ff overlap 25.5 -> 27.2 ps. Faster first reset path (3-fin discharge pair) gave ss
+76.0 ps but ff overlap 24.8 ps, so it was not kept.
 
-At ff (same cut list, 7nm_FF at -40 C, 0.735 V): dead 55.5 ps, but overlap only 20 ps (budget
->= 25 ps at ff), gain error 1.39 %, +-1.95 ns held.
+**Result (bench pfdcp, final cells, `signoff sim signoff/pll.toml pfdcp --corner X`, 2026-12-21).**
+tt: dead 63.75 ps (pump recovered 55.5-63.7 ps, reset released 55.6-58.3 ps), overlap 32.0 ps.
+ss: dead 89.0 ps (pump recovered 72.2 ps at phi = 0, 84.7 at +1.9 ns, 89.0 at -1.9 ns; reset
+released 72.0-75.8 ps), overlap 41.25 ps: still over budget, though 110.5 before. The pump's
+turn-off after a long pulse (phi = +-1.9 ns) is 12-17 ps slower at ss than after the short phi = 0
+pulse that the probe decks measured; not yet analysed.
+ff: dead 50.25 ps, overlap 26.75 ps (budget >= 25 ps: met, it was 20).
 
-**State.** Not fixed. The two budgets pull apart: the overlap must stay >= 25 ps with the pump fully
-on at ff, while the dead time counts input-to-output delay + overlap + pump turn-off. Ways forward:
-a faster turn-off (drain-side switches with dummies, or a current-steering pump whose off branch
-is held at vctrl by a unity-gain buffer, as the brief suggests), so that the tail no longer adds
-20 ps; the detector's reset path has room (reset released at 58-61 ps).
+**Still open at ss.** The dead time contains the input-to-output delay, the whole overlap and the
+pump's turn-off, and all three scale with the corner (ss/ff about 1.6). With the overlap held at
+>= 25 ps at ff, the detector's own reset release lands near 72-76 ps at ss with this topology. The second reset path (MPR2, gate rstb)
+does not shorten the loop: it fights the evaluation pair until the first path has discharged the
+armed node. Ways left: an evaluation stack cut by rstb as well (so that the second path acts one
+gate earlier), or a reset delay whose spread over corners is smaller than a gate's.

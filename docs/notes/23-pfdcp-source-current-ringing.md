@@ -14,5 +14,5 @@ sampled current is not.
 **Fix.** In benches/pfdcp.py every holding source drives iout through R_HOLD = 100 Ohm (the 1 fF wire
 load sits on the pump side), which damps the ringing within a step and moves iout by 4 mV at 40 uA;
 and the dead-time and overlap analysis reads each pump current as its mean over +-1 ps, taken from the
-integrated charge. The same ff deck then gave an overlap of 25-27 ps and a recovery of the pump
-within 47 ps of the later edge (probe decks /tmp/h2/probe/ff5, ffp1).
+integrated charge. The final ff run of the bench (`signoff sim signoff/pll.toml pfdcp --corner ff`,
+2026-12-21) measured every edge without this failure: overlap 26.75 ps, dead time 50.25 ps.

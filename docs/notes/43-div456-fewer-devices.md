@@ -29,13 +29,17 @@ ring), tt (/tmp/h4/v2/icP_tt_N.sp, not kept): every state settles to /6 (nsel 2)
 647 ps, fdiv at most 5.4 mV while low after settling (nsel 0 and 3 likewise: /4 and /6). Glitch margin
 (note 40): one cell, nsel 2, ideal d2 at 3 GHz with 15 ps edges (/tmp/h4/v2/dip_C.sp, not kept): a raw output
 held high across a d2 edge dips to 0.53 V at tt (y3; yo 0.55 V), 0.55 V at ff_hot, 0.51 V at ss_cold, against
-0.24 V for the held arm bit of the first cell; fdiv and the q inverters stay below 7 mV. `signoff sim signoff/pll.toml divider --corner C` (one ngspice process) on the final files:
+0.24 V for the held arm bit of the first cell; fdiv and the q inverters stay below 7 mV.
+
+`signoff sim signoff/pll.toml divider --corner C` (one ngspice process) on the final files:
 
 | corner | div_errors | first_edge_errors | div2_speed_ratio | fdiv_high_min_ps (4/5/6 GHz) | fdiv_high_fmax_ps | f_ring_min, max GHz | run time |
 |---|---|---|---|---|---|---|---|
 | tt | 0 | 0 | 1.50 | 647.4 | 372.7 | 1.827, 10.174 | 6 min 29 s |
 | ss | 0 | 0 | 1.50 | 650.4 | 530.2 | 1.216, 7.308 | 6 min 17 s |
 | ff | 0 | 0 | 1.50 | 650 | 266 | 2.914, 14.117 | 5 min 30 s |
+| ss_cold | 0 | 0 | 1.50 | 619 | 441.1 | 1.146, 8.171 | 6 min 53 s |
+| ff_hot | 0 | 0 | 1.50 | 660.9 | 322.7 | 2.887, 12.145 | 4 min 54 s |
 
 The chain's delay from the input edge to fdiv fell from about 105 ps to 80 ps at tt (one inverter after the
 output flop instead of a NAND and an inverter).
