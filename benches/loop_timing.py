@@ -25,11 +25,15 @@ def main():
                                       "--out", "build/signoff/pll.sim.loop_%s" % c],
                                      cwd=ROOT, stdout=log, stderr=subprocess.STDOUT),
                     time.monotonic(), log)
-    rows = []
-    for c, (p, t0, log) in procs.items():
-        rc = p.wait()
-        minutes = (time.monotonic() - t0) / 60
-        log.close()
+    rows, done = [], {}
+    while len(done) < len(procs):          # each corner's wall time is taken when it ends
+        for c, (p, t0, log) in procs.items():
+            if c not in done and p.poll() is not None:
+                done[c] = (p.returncode, (time.monotonic() - t0) / 60)
+                log.close()
+        time.sleep(5)
+    for c in CORNERS:
+        rc, minutes = done[c]
         text = (ROOT / "build" / ("loop-timing-%s.log" % c)).read_text(errors="replace")
         m = re.search(r"loop %s: (.*)" % c, text)
         figures = m.group(1).strip() if m else "no figures (see the log)"
@@ -50,7 +54,8 @@ def main():
         "`signoff sim signoff/pll.toml loop --corner C` at tt, ss and ff in parallel, one ngspice thread\n"
         "each, on this project's machine (%s cores). A corner whose full run took at most %.0f minutes\n"
         "is served by the full transistor loop; a longer one by the specification's two runs. The\n"
-        "choice is made from this record, before and apart from any result.\n\n"
+        "choice is made from this record, before and apart from any result. Exit 1 with figures is\n"
+        "signoff sim's verdict on a row the bench does not print yet (model_err_pct), not a failed run.\n\n"
         "| corner | minutes | exit | figures printed | run that serves |\n|---|---|---|---|---|\n%s\n"
         % (stamp, tree, subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip(),
            LIMIT_MIN, "\n".join(rows)))

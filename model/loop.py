@@ -49,7 +49,8 @@ R_NOM = 7e3            # filter R at rfac = 1; I_cp x R is free of the spread
 I_UNIT = 5e-6          # pump step: I = (code + 1) x 5 uA
 PHASE_PS = 100         # the ring starts this late after the wake edge, on top of its start-up delay
 MIN_PHASE0_PS = 200    # the run must start with at least this phase error
-RUN_NS = 400           # transient length: settling took about 200 ns at tt (5 ps band), plus 20 cycles and margin
+RUN_NS = 500           # transient length: settling took 203 ns at tt and 285 ns at ss (5 ps band); ff runs
+                       # at pump code 0 (f_c about 6 MHz, slower); plus 20 cycles and margin
 T_REF0 = 0.5e-9        # the reference's first rising edge (mid-swing)
 T_WAKE = T_REF0 + 4e-9  # reference rising edge at which ring_en rises (plus PHASE_PS)
 SETTLED_PP_PS = 5.0
