@@ -23,7 +23,46 @@ the specification's (`signoff/pll.limits.toml`, locked); the datasheet is `docs/
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification and the project's own design-review rows, copied from the table
+(build/signoff/pll/spec/table.md) of the run: `.ci/run` on a clean clone of commit a327228, 2026-12-21 22:31-23:16 UTC (45 min on 8 cores), CI=true with an empty HOME; verdict `SIGNOFF OPEN` (everything that failed is on signoff/pending). "Worst" is over the row's corners; "not measured" rows
+have no bench yet and stand on signoff/pending with the row that misses (DR-2's dead time).
+Not signed off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V | at most 4 | 3.0971 | GHz | ff_hot | 1.2163 | 3.0971 | met on the schematic |
+| Highest frequency covered by the bands, Vctrl 0.25-0.45 V | at least 6 | 6.7701 | GHz | ss | 6.7701 | 12.625 | met on the schematic |
+| Least overlap of adjacent bands, in % of the narrower band | at least 10 | 50.504 | % | ss | 50.504 | 68.857 | met on the schematic |
+| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) | at most 10 | 6.728 | % | ff_hot | 2.918 | 6.728 | met on the schematic |
+| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) | at most 30 |  | ps |  |  |  | not measured |
+| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain | at most -35 |  | dBc |  |  |  | not measured |
+| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 8 |  | MHz |  |  |  | not measured |
+| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at most 25 |  | MHz |  |  |  | not measured |
+| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 55 |  | deg |  |  |  | not measured |
+| Reference cycles from wake after a 10 us standby to lock-detect assertion | at most 100 |  | cycles |  |  |  | not measured |
+| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise | at most 5 |  | ps |  |  |  | not measured |
+| Power at 6 GHz, analog blocks and loaded buffer | at most 12 | 0.22597 | mW | tt | 0.22597 | 0.22597 | met on the schematic |
+| Closed transistor loop reaches and holds lock at 6 GHz, typical corner | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Closed transistor loop reaches and holds lock at 6 GHz | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model against transistors on the response to a phase step | at most 20 |  | % |  |  |  | not measured |
+| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop | at most 1 | 0.42808 | ps | tt | 0.42808 | 0.42808 | met on the schematic (stretch) |
+| Failed checks of the self-checking logic bench, loops closed around the model | at most 0 |  |  |  |  |  | not measured |
+| Cases run by the logic bench, the one where calibration can't succeed among them | at least 6 |  |  |  |  |  | not measured |
+| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| On-chip variation derate applied at sign-off timing of the logic | at least 5 |  | % |  |  |  | not measured |
+| DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered | at most 70 | 89 | ps | ss | 50.25 | 89 | missed on the schematic |
+| DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs | at least 1.9 | 1.92 | ns | ss | 1.92 | 1.95 | met on the schematic |
+| DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| DR-6: first fdiv rise not exactly N ring cycles after reset release | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| DR-8: highest input frequency that the divide-by-two divides, over the ring's fastest | at least 1.15 | 1.5 |  | tt | 1.5 | 1.5 | met on the schematic |
+
+The closed transistor loop at 6 GHz in that run: tt locked, settled in 217 ns from +296 ps; ss locked,
+323 ns from +320 ps; ff locked, 213 ns from +271 ps (bench `loop`, 500 ns each; figures in
+docs/datasheet.md). Lock transient at tt: docs/plots/lock_tt.png.
 
 ## Set-up and use
 

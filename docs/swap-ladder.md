@@ -104,4 +104,4 @@ The same all-transistor deck is bench `loop` (model/loop.py, spice/pll_core.spic
 K 11.27 GHz/V, initial phase error +315 ps) settled into a 5 ps band at 203 ns from pump enable and
 ended at -1.5 ps, but a slow 0.1 mV excursion of vctrl near 285 ns moved the phase error to -6 ps and
 back, so the last 20 cycles spanned 5.65 ps and `locked` read 0 (its rule: at most 5 ps). The bench
-now runs 400 ns (docs/notes/60-loop-run-length.md).
+now runs 500 ns (docs/notes/60-loop-run-length.md); in the CI run of commit a327228 it locked at tt, ss and ff.

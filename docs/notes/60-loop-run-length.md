@@ -14,5 +14,7 @@ which settles in 176 ns from 250 ps and has no such excursion. The excursion's o
 known (candidates: the pump's behaviour within the detector's overlap near zero phase error, note 23;
 kick-back of the detector onto fdiv).
 
-**Fix.** The bench runs 400 ns (model/loop.py, RUN_NS), the rule unchanged. The excursion's cause is left
+**Fix.** The bench runs 400 ns, then 500 ns once ss (285 ns to settle at 400 ns, loop-timing run of
+22:29 UTC) and ff (pump code 0, slower) were seen (model/loop.py, RUN_NS), the rule unchanged. In the
+CI run of commit a327228 it locked at tt (217 ns), ss (323 ns) and ff (213 ns). The excursion's cause is left
 open for the next issue, whose comparison of model and transistors will show it.
