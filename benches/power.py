@@ -43,13 +43,14 @@ vb3 band3 0 dc {b[3]}
 vc0 icp0 0 dc {{vdd}}
 vc1 icp1 0 dc {{vdd}}
 vc2 icp2 0 dc 0
+vc3 icp3 0 dc 0
 vn0 nsel0 0 dc 0
 vn1 nsel1 0 dc {{vdd}}
 vk0 clamp0 0 dc 0
 vk1 clamp1 0 dc 0
 vhold vctrl 0 dc {vc:.6g}
 xcore vdd 0 ref bias_en pump_en ring_en div_rst_n obuf_en band0 band1 band2 band3
-+ icp0 icp1 icp2 nsel0 nsel1 clamp0 clamp1 vctrl up dn inwin fdiv vco clkout pll_core
++ icp0 icp1 icp2 icp3 nsel0 nsel1 clamp0 clamp1 vctrl up dn inwin fdiv vco clkout pll_core
 cload clkout 0 20f
 .control
 set noaskquit

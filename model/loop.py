@@ -69,7 +69,7 @@ def deck(corner, band, code, vc0):
     vdd = corner.vdd
     bits = lambda val, n: ["%g" % (vdd if (val >> i) & 1 else 0.0) for i in range(n)]
     b = bits(band, 4)
-    c = bits(code, 3)
+    c = bits(code, 4)
     s = bits(NSEL, 2)
     t_ring = T_WAKE + PHASE_PS * 1e-12
     t_pump = T_WAKE + T_REF / 2
@@ -93,12 +93,13 @@ vb3 band3 0 dc {b[3]}
 vc0 icp0 0 dc {c[0]}
 vc1 icp1 0 dc {c[1]}
 vc2 icp2 0 dc {c[2]}
+vc3 icp3 0 dc {c[3]}
 vn0 nsel0 0 dc {s[0]}
 vn1 nsel1 0 dc {s[1]}
 vk0 clamp0 0 dc 0
 vk1 clamp1 0 dc 0
 xcore vdd 0 ref bias_en pump_en ring_en div_rst_n obuf_en band0 band1 band2 band3
-+ icp0 icp1 icp2 nsel0 nsel1 clamp0 clamp1 vctrl up dn inwin fdiv vco clkout pll_core
++ icp0 icp1 icp2 icp3 nsel0 nsel1 clamp0 clamp1 vctrl up dn inwin fdiv vco clkout pll_core
 cload clkout 0 20f
 .ic v(vctrl)={vc0:.6g} v(xcore.xlf.vr)={vc0:.6g}
 .control

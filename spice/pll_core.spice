@@ -3,10 +3,11 @@
 * reference; and the nets the logic and the benches read (up, dn, inwin, fdiv, vctrl, clkout).
 * Every net between blocks carries 1 fF x wire of wire load, here, in the level that owns it.
 .subckt pll_core vdd vss ref bias_en pump_en ring_en div_rst_n obuf_en
-+ band0 band1 band2 band3 icp0 icp1 icp2 nsel0 nsel1 clamp0 clamp1
++ band0 band1 band2 band3 icp0 icp1 icp2 icp3 nsel0 nsel1 clamp0 clamp1
 + vctrl up dn inwin fdiv vco clkout
 xbias vdd vss bias_en ibias vlo vmid vhi pll_bias
 xpfd vdd vss ref fdiv pump_en up dn pll_pfd
+* icp3 reaches the pump once pll_cp has its fourth code bit (4-bit code, 2.5 uA steps)
 xcp vdd vss up dn icp0 icp1 icp2 pump_en ibias vctrl pll_cp
 xlf vdd vss vctrl vlo vmid vhi clamp0 clamp1 pll_lf
 xvco vdd vss vctrl band0 band1 band2 band3 ring_en vco pll_vco
@@ -41,6 +42,7 @@ cw_band3 band3 vss {1f*wire}
 cw_icp0 icp0 vss {1f*wire}
 cw_icp1 icp1 vss {1f*wire}
 cw_icp2 icp2 vss {1f*wire}
+cw_icp3 icp3 vss {1f*wire}
 cw_nsel0 nsel0 vss {1f*wire}
 cw_nsel1 nsel1 vss {1f*wire}
 cw_clamp0 clamp0 vss {1f*wire}
