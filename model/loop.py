@@ -1,6 +1,7 @@
 """The closed loop of the core clock PLL: bench `loop` of signoff/pll.toml, and its lock plot.
 
     python3 model/loop.py loop              bench: the whole transistor loop at the bench's corner
+    python3 model/loop.py model             bench: block stage on transistors, then the model (modelbench.py)
     python3 model/loop.py plot RUN PNG      the lock transient of a finished run folder, as a PNG
 
 Bench `loop` runs the corner's whole transistor deck (spice/pll_core.spice, every leaf cell on
@@ -210,10 +211,13 @@ def plot(run, png):
 def main(argv):
     if len(argv) >= 2 and argv[1] == "loop":
         pllsim.main(bench_loop)
+    elif len(argv) >= 2 and argv[1] == "model":
+        import modelbench  # the model bench: block stage on transistors, then the model (model/modelbench.py)
+        pllsim.main(modelbench.bench_model)
     elif len(argv) == 4 and argv[1] == "plot":
         plot(argv[2], argv[3])
     else:
-        raise SystemExit("usage: loop.py loop | loop.py plot RUN_FOLDER PNG")
+        raise SystemExit("usage: loop.py loop | loop.py model | loop.py plot RUN_FOLDER PNG")
 
 
 if __name__ == "__main__":
