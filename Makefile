@@ -2,7 +2,9 @@
 #   make netlists     xschem netlists each leaf cell (cells/*.sch) into build/cells/ through cells/xschemrc
 #   make osdi         OpenVAF compiles model/*.va into build/osdi/
 #   make test         builds everything, runs `signoff run` on each configuration, prints signoff/pending
-#   make lock-plot    the closed transistor loop at typical, its lock transient in docs/plots/lock_tt.png
+#   make lock-plot    the closed transistor loop at typical, its lock transient in docs/plots/lock_tt.png,
+#                     the bench's verdict; fails only when the loop itself fails
+#   make codes        rtl/pll_codes.svh, the RTL's pump-code table, from model/rule.py
 #   make plots        tuning curves and lock transient of the last signoff run, in docs/plots/
 #   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
@@ -16,7 +18,7 @@ OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists osdi test signoff pending lock-plot plots beh-loop loop-timing clean
+.PHONY: all netlists osdi test signoff pending lock-plot plots beh-loop loop-timing codes clean
 
 all: netlists osdi
 
@@ -46,11 +48,19 @@ pending:
 	@echo "== signoff/pending (every row, cell, bench and fault not met or not built yet)"
 	@cat signoff/pending
 
-LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt/loop
+LOOP_SIM := build/signoff/pll.sim.loop/spec
+LOOP_RUN := $(LOOP_SIM)/loop/tt/loop
 
+# The main job: the closed transistor loop at typical, its plot, and the bench's verdict. `signoff sim`
+# exits 1 while any row of the bench is unmet or unmeasured (model_agreement, say): its table is printed,
+# failures included, and the job goes on to the plot. It exits non-zero only when the loop itself fails:
+# no run folder to plot, or lock_typical not met in the run's values.
 lock-plot: all
-	signoff sim signoff/pll.toml loop --corner tt
+	@signoff sim signoff/pll.toml loop --corner tt; echo "lock-plot: signoff sim exit $$? (its table above)"
 	$(PYTHON) model/loop.py plot $(LOOP_RUN) docs/plots/lock_tt.png
+	@awk -F, '$$1 == "lock_typical" && $$2 == "tt" { v = $$3 } END { if (v == "") { print "lock-plot: the run printed no lock_typical figure"; exit 1 } \
+	  if (v + 0 >= 1) { print "lock-plot: the loop locked at tt (lock_typical = " v "); plot in docs/plots/lock_tt.png"; exit 0 } \
+	  print "lock-plot: the loop did not lock at tt (lock_typical = " v ")"; exit 1 }' $(LOOP_SIM)/values.csv
 
 # Plots for the docs from the last `signoff run` (make test): tuning curves and the lock transient.
 SIGNOFF_RUN := build/signoff/pll/spec
@@ -63,6 +73,9 @@ beh-loop: osdi
 
 loop-timing: all
 	$(PYTHON) benches/loop_timing.py
+
+codes:
+	$(PYTHON) model/rule.py svh > rtl/pll_codes.svh
 
 clean:
 	rm -rf build

@@ -1,0 +1,185 @@
+`timescale 1ns / 1ps
+// pll_seq: the sequencer of pll_ctrl (architecture, Logic; review C-1, DR-6).
+//   reset -> BIAS (bias_en, wait) -> DIVUP (div_rst_n) -> SEARCH (ring_en) -> TRACK (pump) -> LOCKED
+//   LOCKED -> SEARCH on loss of lock: 4 out-of-window cycles (pll_lockdet) or an fdiv count over 256
+//             cycles off by more than +-2 (counted here, through pll_fcount, while locked)
+//   TRACK  -> SEARCH when lock has not come within TRACK_TIMEOUT cycles
+//   SEARCH/TRACK/LOCKED/PARK -> SEARCH on a write of N or band
+//   SEARCH -> PARK on a failed search: pump off, clamp at vmid, flag set
+//   any running state -> STOPPUMP (pump off, one cycle, ring still running) -> STANDBY: ring off,
+//             divider in reset, clamp off so vctrl holds on the filter, lock cleared, band and codes
+//             kept; the fdiv counter is cleared
+//   STANDBY -> DIVUP (div_rst_n rises) -> next rising edge ring_en -> SEARCH, or TRACK when a search
+//             has completed and neither N nor band has been written since (then pump_req rises with
+//             ring_en, and pll_ctrl's falling-edge register puts pump_en up half a cycle later)
+// Outputs are registered: each is a function of the next state, taken at the same edge as the state.
+module pll_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        standby,      // synchronised standby request
+    input  logic        nb_written,   // NSEL or BAND written
+    input  logic        bs_done,
+    input  logic        bs_ok,
+    input  logic        ld_lock,
+    input  logic        ld_loss,
+    input  logic        fc_done,
+    input  logic [11:0] fc_count,
+    output logic [3:0]  state_o,
+    output logic        bias_en,
+    output logic        div_rst_n,
+    output logic        ring_en,
+    output logic        pump_req,
+    output logic        obuf_en,
+    output logic        ld_enable,
+    output logic        in_search,    // band and clamp come from pll_bandsearch
+    output logic        clamp_mid,    // clamp at vmid (bias wait, divider start, park)
+    output logic        hold_outs,    // standby: band and code outputs kept as they were
+    output logic        bs_start,
+    output logic        bs_abort,
+    output logic        mon_start,    // fdiv count while locked
+    output logic        fc_stop,
+    output logic        loss_set,
+    output logic        search_done,
+    output logic        search_failed
+);
+  // bias settles within 200 ns of bias_en (pll_bias, architecture); 128 cycles = 256 ns
+  localparam int unsigned BIAS_WAIT = 128;
+  // TRACK without lock: the transistor loop settled in 213-323 ns (107-162 cycles, README's CI run)
+  // and lock needs K = 16 more; 2048 cycles (4.1 us) is over ten times that, so only a loop that
+  // cannot lock times out.
+  localparam int unsigned TRACK_TIMEOUT = 2048;
+  localparam logic [11:0] W_MON = 12'd256;
+  localparam logic [11:0] MON_TOL = 12'd2;
+
+  typedef enum logic [3:0] {
+    BIAS = 4'd0, DIVUP = 4'd1, SEARCH = 4'd2, TRACK = 4'd3, LOCKED = 4'd4, PARK = 4'd5,
+    STOPPUMP = 4'd6, STANDBY = 4'd7
+  } st_t;
+  st_t         st, st_n;
+  logic [11:0] timer;
+  logic        valid;       // a search completed ok and neither N nor band was written since
+  logic        restart;     // SEARCH re-entered (a write during search)
+  logic        mon_wait;
+  logic        cnt_bad;
+  logic        obuf_hold;
+
+  assign cnt_bad = fc_done && mon_wait && st == LOCKED &&
+                   (fc_count > W_MON + MON_TOL || fc_count + MON_TOL < W_MON);
+
+  always_comb begin
+    st_n    = st;
+    restart = 1'b0;
+    case (st)
+      BIAS: begin
+        if (timer == 12'd0 && standby)  st_n = STANDBY;
+        else if (timer == 12'd0)        st_n = DIVUP;
+      end
+      DIVUP: begin
+        if (standby)                    st_n = STOPPUMP;
+        else if (valid && !nb_written)  st_n = TRACK;
+        else                            st_n = SEARCH;
+      end
+      SEARCH: begin
+        if (standby)          st_n = STOPPUMP;
+        else if (nb_written)  restart = 1'b1;
+        else if (bs_done && bs_ok) st_n = TRACK;
+        else if (bs_done)     st_n = PARK;
+      end
+      TRACK: begin
+        if (standby)          st_n = STOPPUMP;
+        else if (nb_written)  st_n = SEARCH;
+        else if (ld_lock)     st_n = LOCKED;
+        else if (timer == 12'd0) st_n = SEARCH;
+      end
+      LOCKED: begin
+        if (standby)          st_n = STOPPUMP;
+        else if (nb_written || ld_loss || cnt_bad) st_n = SEARCH;
+      end
+      PARK: begin
+        if (standby)          st_n = STOPPUMP;
+        else if (nb_written)  st_n = SEARCH;
+      end
+      STOPPUMP:               st_n = STANDBY;
+      STANDBY:                if (!standby) st_n = DIVUP;
+      default:                st_n = BIAS;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st            <= BIAS;
+      timer         <= 12'(BIAS_WAIT - 1);
+      valid         <= 1'b0;
+      mon_wait      <= 1'b0;
+      obuf_hold     <= 1'b0;
+      bias_en       <= 1'b0;
+      div_rst_n     <= 1'b0;
+      ring_en       <= 1'b0;
+      pump_req      <= 1'b0;
+      obuf_en       <= 1'b0;
+      ld_enable     <= 1'b0;
+      in_search     <= 1'b0;
+      clamp_mid     <= 1'b1;
+      hold_outs     <= 1'b0;
+      bs_start      <= 1'b0;
+      bs_abort      <= 1'b0;
+      mon_start     <= 1'b0;
+      fc_stop       <= 1'b1;
+      loss_set      <= 1'b0;
+      search_done   <= 1'b0;
+      search_failed <= 1'b0;
+    end else begin
+      st <= st_n;
+      // timer: counts down in BIAS and TRACK, reloaded on entry
+      if (st_n != st && st_n == TRACK) timer <= 12'(TRACK_TIMEOUT - 1);
+      else if (timer != 12'd0) timer <= timer - 12'd1;
+
+      if (nb_written) valid <= 1'b0;
+      bs_start  <= (st_n == SEARCH) && (st != SEARCH || restart);
+      bs_abort  <= (st_n != SEARCH);
+      if ((st_n == SEARCH) && (st != SEARCH || restart)) begin
+        valid         <= 1'b0;
+        search_done   <= 1'b0;
+        search_failed <= 1'b0;
+      end else if (st == SEARCH && bs_done && !standby && !nb_written) begin
+        search_done   <= 1'b1;
+        search_failed <= !bs_ok;
+        valid         <= bs_ok;
+      end
+
+      // Loss of lock, only from LOCKED.
+      loss_set <= (st == LOCKED) && !standby && !nb_written && (ld_loss || cnt_bad);
+
+      // fdiv count while locked: one window after another, each checked against 256 +- 2.
+      fc_stop   <= (st_n != st) || restart || !(st_n == SEARCH || st_n == LOCKED);
+      mon_start <= 1'b0;
+      if (st_n != LOCKED || st != LOCKED) begin
+        mon_wait <= 1'b0;
+      end else if (!mon_wait) begin
+        mon_start <= 1'b1;
+        mon_wait  <= 1'b1;
+      end else if (fc_done) begin
+        mon_wait <= 1'b0;
+      end
+
+      // obuf_en: up from the first lock; a loss keeps it up while the loop relocks; down in
+      // standby, when parked, and at reset.
+      if (st_n == LOCKED) obuf_hold <= 1'b1;
+      else if (st_n == STOPPUMP || st_n == STANDBY || st_n == PARK) obuf_hold <= 1'b0;
+
+      bias_en   <= 1'b1;
+      div_rst_n <= (st_n != BIAS) && (st_n != STANDBY);
+      ring_en   <= (st_n == SEARCH) || (st_n == TRACK) || (st_n == LOCKED) || (st_n == PARK) ||
+                   (st_n == STOPPUMP);
+      pump_req  <= (st_n == TRACK) || (st_n == LOCKED);
+      ld_enable <= (st_n == TRACK) || (st_n == LOCKED);
+      obuf_en   <= (st_n == LOCKED) ||
+                   (obuf_hold && (st_n == TRACK || st_n == SEARCH));
+      in_search <= (st_n == SEARCH);
+      clamp_mid <= (st_n == BIAS) || (st_n == DIVUP) || (st_n == PARK);
+      hold_outs <= (st_n == STOPPUMP) || (st_n == STANDBY);
+    end
+  end
+
+  assign state_o = st;
+endmodule
