@@ -2,8 +2,10 @@
 
     python3 benches/plot_tuning.py OUT.png RUN_FOLDER/ring/CORNER/bands.csv ...
 
-Each band is drawn through its four measured points (vctrl = 0.25 V, 0.4 vdd, 0.6 vdd, 0.45 V); the
-targets 4, 5 and 6 GHz and the control window are marked. A missing or empty file is an error.
+Each band is drawn through its measured points (vctrl = 0.25 V, 0.4 vdd, 0.5 vdd, 0.6 vdd, 0.45 V; files
+without the 0.5 vdd column, from before ringtune's table, through the other four); the targets 4, 5 and
+6 GHz are marked, and the logic's window vlo..vhi (0.4-0.6 vdd) is shaded. A missing or empty file is an
+error.
 """
 
 import csv
@@ -33,6 +35,10 @@ def main(out, files):
             raise SystemExit("%s: corner %r unknown" % (f, corner))
         vs = [0.25, 0.4 * vdd, 0.6 * vdd, 0.45]
         keys = ["f_025_ghz", "f_vlo_ghz", "f_vhi_ghz", "f_045_ghz"]
+        if "f_vmid_ghz" in rows[0]:
+            vs.append(0.5 * vdd)
+            keys.append("f_vmid_ghz")
+        ax.axvspan(0.4 * vdd, 0.6 * vdd, color="0.9", lw=0)
         for r in rows:
             pts = sorted(zip(vs, [float(r[k]) for k in keys]))
             ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.8)

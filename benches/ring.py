@@ -1,55 +1,65 @@
-"""Ring bench: the oscillator's bands over the control window, and the bias cell's current and start-up.
+"""Ring bench: the oscillator's bands over the control window as the logic uses them, the ring's power at
+6 GHz, and the bias cell's current and start-up.
 
-Oscillator (pll_vco): every band 0..15 at vctrl = 0.25 V, vlo = 0.4 vdd, vhi = 0.6 vdd and 0.45 V, and the
-top band at vctrl = vdd. Each point is a transient from a vdd step (trap, max step 1 ps: 50 steps a cycle
-or more up to 20 GHz); the first 0.6 ns and three cycles are skipped, the frequency is averaged over at
-least 10 cycles of vco. vco drives 1 fF x wire and two inverters that stand for the divide-by-two's clock
-input and the output buffer's first stage.
+Oscillator (pll_vco, loaded as in the loop: pll_div2, pll_obuf with 20 fF, 1 fF x wire on each net between
+blocks; benches/ringtune.py's RING with the ring on its own supply source): ringtune's table, one ngspice
+run, every band 0..15 at vctrl = 0.25 V, vlo, vmid, vhi (0.4, 0.5, 0.6 vdd) and 0.45 V, 50 steps a cycle
+or more. The logic's rule (model/rule.py) runs on that table: lockable() gives every band that can lock
+4.0, 5.0 or 6.0 GHz and the pump code the logic gives it, search() the band it picks.
+Two more runs: the top band at vctrl = vdd (DR-8), and the 6 GHz point: the band that search() picks
+for N = 12 at the vctrl where it runs at 6 GHz (from the table, then one secant step on transistors),
+where the ring's own supply current times vdd is the ring's power.
 
 Bias (pll_bias): vdd ramps from 0 in 100 ns with en = 1; ibias feeds an nmos diode (the pump's) with
 1 fF x wire; each clamp level carries 1 fF x wire. ibias_ua is the diode current at the end of the run,
 bias_settle_ns the time from the start of the ramp until the current stays within 1 % of that value.
 
-Figures: f_low_ghz, f_high_ghz, overlap_min_pct, f_max_ghz, kvco_min_ghz_per_v, kvco_max_ghz_per_v,
-ratio_min, targets_missed, ibias_ua, bias_settle_ns. Every band's frequencies go to standard error.
+Figures: f_low_ghz, f_high_ghz (least and greatest frequency of the bands over vctrl 0.25-0.45 V),
+overlap_min_pct (adjacent bands at 0.25 and 0.45 V, in % of the narrower), f_max_ghz (top band at vdd),
+kvco_min_ghz_per_v, kvco_max_ghz_per_v (counted gain over vlo..vhi, as the logic counts it, over every
+lockable band), code_min, code_max (their pump codes), band_spread (top band over bottom band at vmid),
+targets_missed (targets 4, 5, 6 GHz that no band can lock), margin_min_pct (least distance of a target to
+the window edge f(vlo), f(vhi) of the band the logic picks, in %), ring_power_mw, ibias_ua,
+bias_settle_ns. Every band's frequencies go to standard error and to bands.csv (make plots).
 """
 
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import pllsim  # noqa: E402
+import ringtune  # noqa: E402
+import rule  # noqa: E402
 from pllsim import SimError, figure, log  # noqa: E402
 
 BANDS = list(range(16))
-TARGETS = (4.0, 5.0, 6.0)
-SKIP = 0.6e-9            # start-up time skipped before counting
-SKIP_CYCLES = 3          # and this many cycles after it
-MIN_CYCLES = 10          # cycles averaged at least
+TARGETS = (8, 10, 12)          # moduli: 4.0, 5.0, 6.0 GHz from the 500 MHz reference
+F_POWER = 6.0e9
 
-VCO_BODY = """
-.param vc=0.35 bc=15 tstop=3n
-.param b0={floor(bc)-2*floor(bc/2)} b1={floor(bc/2)-2*floor(bc/4)}
-.param b2={floor(bc/4)-2*floor(bc/8)} b3={floor(bc/8)}
-vdd vdd 0 pwl(0 0 20p {vdd})
-vss vss 0 0
-vc vctrl 0 {vc}
-vb0 band0 0 {b0*vdd}
-vb1 band1 0 {b1*vdd}
-vb2 band2 0 {b2*vdd}
-vb3 band3 0 {b3*vdd}
-ven en 0 pwl(0 0 50p 0 60p {vdd})
-XV vdd vss vctrl band0 band1 band2 band3 en vco pll_vco
-Cwv vco vss {1f*wire}
-* stand-ins for the loads on vco: the divide-by-two's clock input and the output buffer's first stage
-NLP1 ld1 vco vdd vdd pmos_rvt nfin=4 l=20n
-NLN1 ld1 vco vss vss nmos_rvt nfin=3 l=20n
-NLP2 ld2 vco vdd vdd pmos_rvt nfin=2 l=20n
-NLN2 ld2 vco vss vss nmos_rvt nfin=2 l=20n
-.options method=trap
+# ringtune's ring, with pll_vco on its own supply source vring (its current is the ring's alone).
+RING = ringtune.RING.replace("xvco vdd 0 ", "xvco vddr 0 ") + "vring vddr vdd 0\n"
+if "xvco vddr 0 " not in RING:
+    raise SystemExit("ring.py: ringtune.RING no longer has 'xvco vdd 0 ...'")
+
+POINT = """
+.control
+set noaskquit
+alter vb0 dc = {b0}
+alter vb1 dc = {b1}
+alter vb2 dc = {b2}
+alter vb3 dc = {b3}
+alter vc dc = {vc:.6f}
+tran {ts}p {tp}p 0 {ts}p uic
+meas tran ta when v(vco)={vh} rise=3 td=0.35n
+meas tran tb when v(vco)={vh} rise={rb} td=0.35n
+let per = (tb - ta) / {navg}
+meas tran iq avg i(vring) from=$&ta to=$&tb
+print per
+print iq
+.endc
 """
 
 BIAS_BODY = """
@@ -72,84 +82,23 @@ wrdata bias.txt i(vm) v(vlo) v(vmid) v(vhi) i(vdd)
 """
 
 
-def tstop_for(band, vc):
-    """Run length (rounded up to 10 ps in the deck: a stop time off the step grid aborts ngspice 45 at
-    its last point): start-up plus 16 cycles at a low guess of the frequency (the slowest corner's band)."""
-    guess = 1.25 * 1.09 ** band * (1.0 + 1.0 * max(vc - 0.25, 0.0))
-    return SKIP + 16.0 / (guess * 1e9)
-
-
-def vco_deck(corner, name, points):
-    lines = [VCO_BODY, ".control"]
-    for i, (band, vc, tstop) in enumerate(points):
-        lines += ["alterparam vc=%.6g" % vc, "alterparam bc=%d" % band, "reset",
-                  "tran 1p %dp 0 1p uic" % int(np.ceil(tstop * 1e12 / 10.0) * 10),
-                  "wrdata pt%03d.txt v(vco) i(vdd) i(vc)" % i]
-    lines += [".endc"]
-    values, folder = pllsim.run(corner, name, "\n".join(lines))
-    out = []
-    for i, (band, vc, tstop) in enumerate(points):
-        path = folder / ("pt%03d.txt" % i)
-        if not path.exists():
-            raise SimError("%s: no data for band %d, vctrl %.3f" % (name, band, vc))
-        t, (v, idd, ivc) = pllsim.read_wrdata(path)
-        tr = pllsim.crossings(t, v, corner.vdd / 2, rising=True)
-        tr = tr[tr > SKIP][SKIP_CYCLES:]
-        ncyc = len(tr) - 1
-        if ncyc < MIN_CYCLES:
-            out.append((band, vc, None, ncyc, 0.0, 0.0))
-            continue
-        f = ncyc / (tr[-1] - tr[0])
-        m = (t >= tr[0]) & (t <= tr[-1])
-        p = -np.trapezoid(idd[m], t[m]) / (tr[-1] - tr[0]) * corner.vdd
-        leak = abs(np.trapezoid(ivc[m], t[m]) / (tr[-1] - tr[0]))
-        out.append((band, vc, f / 1e9, ncyc, p * 1e3, leak))
-    return out
-
-
-def run_points(corner, tag, points):
-    """Runs the points in two decks at once (two ngspice processes, one thread each)."""
-    halves = [points[0::2], points[1::2]]
-    results = [None, None]
-    errors = []
-
-    def work(k):
-        try:
-            results[k] = vco_deck(corner, "%s%d" % (tag, k), halves[k])
-        except Exception as err:  # noqa: BLE001  (re-raised below in the main thread)
-            errors.append(err)
-
-    threads = [threading.Thread(target=work, args=(k,)) for k in range(2)]
-    for th in threads:
-        th.start()
-    for th in threads:
-        th.join()
-    if errors:
-        raise errors[0]
-    return results[0] + results[1]
-
-
-def measure_vco(corner):
-    vlo, vhi = 0.4 * corner.vdd, 0.6 * corner.vdd
-    levels = [0.25, vlo, vhi, 0.45]
-    points = [(b, v, tstop_for(b, v)) for b in BANDS for v in levels]
-    points.append((15, corner.vdd, tstop_for(15, corner.vdd)))
-    res = {}
-    for attempt in range(3):
-        got = run_points(corner, "vco%d_" % attempt, points)
-        retry = []
-        for band, vc, f, ncyc, p, leak in got:
-            if f is None:
-                retry.append((band, vc))
-            else:
-                res[(band, round(vc, 6))] = (f, p, leak)
-        if not retry:
-            break
-        log("attempt %d: fewer than %d cycles at %s; longer runs" % (attempt, MIN_CYCLES, retry))
-        points = [(b, v, tstop_for(b, v) * 3 ** (attempt + 1) + 2e-9) for b, v in retry]
-    else:
-        raise SimError("vco: no steady oscillation at %s" % retry)
-    return res, levels
+def point(corner, name, band, vc, f_fast, n_avg=8):
+    """One (band, vctrl) on RING: (frequency Hz, ring supply current A). f_fast: an upper bound on the
+    frequency, which sets the step (50 a cycle or more) and, with a lower bound of f_fast / 2, the length."""
+    # ps: 10 ps over a whole number, at most 10 ps / ringtune.K_MIN (note 13)
+    ts = 10.0 / max(np.ceil(10.0 / (1e12 / f_fast / ringtune.STEPS_A_CYCLE)), ringtune.K_MIN)
+    tp = int(np.ceil((350.0 + (n_avg + 4) * 2e12 / f_fast) / 10.0) * 10)     # ps, whole 10 ps (note 10)
+    bits = {"b%d" % b: (corner.vdd if (band >> b) & 1 else 0.0) for b in range(4)}
+    body = RING + POINT.format(vc=vc, ts="%.6g" % ts, tp=tp, vh=corner.vdd / 2, rb=3 + n_avg, navg=n_avg,
+                               **bits)
+    values, _ = pllsim.run(corner, name, body, need=["per", "iq"])
+    per = values["per"]
+    if not per > 0:
+        raise SimError("%s: no period" % name)
+    if per / (ts * 1e-12) < ringtune.STEPS_A_CYCLE * 0.999:
+        raise SimError("%s: %.1f steps a cycle, fewer than %d" % (name, per / (ts * 1e-12),
+                                                                    ringtune.STEPS_A_CYCLE))
+    return 1.0 / per, -values["iq"]
 
 
 def bias(corner):
@@ -172,64 +121,105 @@ def bias(corner):
 
 
 def main(corner):
-    res, levels = measure_vco(corner)
-    v25, vlo, vhi, v45 = [round(v, 6) for v in levels]
+    vdd = corner.vdd
+    vs = ringtune.levels(vdd)
+    v25, vlo, vmid, vhi, v45 = vs
+    freq, cur = ringtune.measure_table(corner, "table", RING, supply="vring")
+    f_of = ringtune.lookup(freq, vdd)
+    g = lambda b, v: f_of(b, v) / 1e9  # noqa: E731
+    log("corner %s: vdd %.3f, vlo %.4f, vmid %.4f, vhi %.4f V" % (corner.name, vdd, vlo, vmid, vhi))
+    log("band  f(0.25)  f(vlo)   f(vmid)  f(vhi)   f(0.45) GHz   K(vlo..vhi) GHz/V  K/f(vmid) 1/V  "
+        "P(vmid) mW")
     bands = []
-    log("corner %s: vdd %.3f, vlo %.4f, vhi %.4f" % (corner.name, corner.vdd, vlo, vhi))
-    log("band  f(0.25)  f(vlo)   f(vhi)   f(0.45) GHz   ratio  K(vlo..vhi) GHz/V  P(0.45) mW")
     for b in BANDS:
-        f1, f2, f3, f4 = [res[(b, v)][0] for v in (v25, vlo, vhi, v45)]
-        k = (f3 - f2) / (vhi - vlo)
-        bands.append(dict(band=b, lo=min(f1, f4), hi=max(f1, f4), flo=f2, fhi=f3, ratio=f4 / f1, k=k))
-        log("%4d  %7.3f  %7.3f  %7.3f  %7.3f      %6.3f  %6.2f             %.3f"
-            % (b, f1, f2, f3, f4, f4 / f1, k, res[(b, v45)][1]))
+        f1, f2, f3, f4, f5 = [g(b, v) for v in vs]
+        k = (f4 - f2) / (vhi - vlo)
+        bands.append(dict(band=b, lo=min(f1, f5), hi=max(f1, f5), ratio=f5 / f1))
+        log("%4d  %7.3f  %7.3f  %7.3f  %7.3f  %7.3f      %6.2f             %.3f          %.3f"
+            % (b, f1, f2, f3, f4, f5, k, k / f3, cur[(b, round(vmid, 6))] * vdd * 1e3))
     with open(corner.dir / "bands.csv", "w") as fh:   # for the tuning-curve plot (make plots)
-        fh.write("band,f_025_ghz,f_vlo_ghz,f_vhi_ghz,f_045_ghz\n")
+        fh.write("band,f_025_ghz,f_vlo_ghz,f_vhi_ghz,f_045_ghz,f_vmid_ghz\n")
         for b in BANDS:
-            fh.write("%d,%s\n" % (b, ",".join("%.5f" % res[(b, v)][0] for v in (v25, vlo, vhi, v45))))
+            fh.write("%d,%s\n" % (b, ",".join("%.5f" % g(b, v) for v in (v25, vlo, vhi, v45, vmid))))
     f_low = min(x["lo"] for x in bands)
     f_high = max(x["hi"] for x in bands)
-    order = sorted(bands, key=lambda x: x["lo"] + x["hi"])
+    mono = all(g(b + 1, v) > g(b, v) for b in range(15) for v in vs)
+    log("band order monotonic at every control voltage (higher code, higher frequency): %s" % mono)
+    if not mono:
+        raise SimError("bands not monotonic: the logic's binary search needs them so")
     overlaps = []
-    for a, c in zip(order, order[1:]):
+    for a, c in zip(bands, bands[1:]):
         common = min(a["hi"], c["hi"]) - max(a["lo"], c["lo"])
         narrow = min(a["hi"] - a["lo"], c["hi"] - c["lo"])
         overlaps.append(100.0 * common / narrow)
-        log("overlap band %d / band %d: %.1f %%" % (a["band"], c["band"], overlaps[-1]))
-    mono = all(bands[i + 1]["lo"] > bands[i]["lo"] for i in range(15))
-    log("band order monotonic (higher code, higher frequency): %s" % mono)
-    missed = 0
-    ks = []
-    for ft in TARGETS:
-        ok = [x for x in bands if x["flo"] <= ft <= x["fhi"]]
-        if not ok:
+    log("overlap of adjacent bands, %% of the narrower: %s" % " ".join("%.0f" % o for o in overlaps))
+    spread = g(15, vmid) / g(0, vmid)
+
+    lock = rule.lockable(f_of, vdd, moduli=TARGETS)
+    missed, margins = 0, []
+    for n in TARGETS:
+        ft = n * rule.F_REF / 1e9
+        rows = [x for x in lock if x["n_div"] == n]
+        if not any(x["picked"] for x in rows):
+            # the nearest any band comes to holding the target: negative
+            margins.append(max(min(ft / g(b, vlo) - 1.0, g(b, vhi) / ft - 1.0) for b in BANDS) * 100.0)
+        if not rows:
             missed += 1
-            log("target %.1f GHz: in no band's [f(vlo), f(vhi)]" % ft)
+            log("target %.1f GHz: no band can lock it (count(vlo) <= %d <= count(vhi) nowhere)"
+                % (ft, rule.W_FINE))
             continue
-        mid = lambda x: abs(ft - 0.5 * (x["flo"] + x["fhi"]))  # noqa: E731
-        best = min(ok, key=mid)
-        ks.append(best["k"])
-        margin = min(ft / best["flo"] - 1.0, best["fhi"] / ft - 1.0) * 100.0
-        log("target %.1f GHz: band %d (accepted: %s), K %.2f GHz/V, margin to the window edge %.1f %%"
-            % (ft, best["band"], [x["band"] for x in ok], best["k"], margin))
-    if not ks:
-        ks = [x["k"] for x in bands]
-        log("no target lockable: K over every band")
-    top = res[(15, round(corner.vdd, 6))]
-    f6 = min(res.items(), key=lambda kv: abs(kv[1][0] - 6.0))
-    log("ring power nearest 6 GHz: band %d vctrl %.3f: %.3f GHz, %.3f mW (with the stand-in loads)"
-        % (f6[0][0], f6[0][1], f6[1][0], f6[1][1]))
-    log("largest mean current on vctrl (gate of the V-to-I) over a run's counted cycles: %.3g nA"
-        % (max(v[2] for v in res.values()) * 1e9))
+        for x in rows:
+            b = x["band"]
+            m = min(ft / g(b, vlo) - 1.0, g(b, vhi) / ft - 1.0) * 100.0
+            if x["picked"]:
+                margins.append(m)
+            log("target %.1f GHz: band %2d counts %d..%d, dcount %d, K %.2f GHz/V, code %d, margin to the "
+                "window edge %.1f %%%s" % (ft, b, x["clo"], x["chi"], x["dcount"], x["kvco"] / 1e9,
+                                         x["code"], m, "  (picked)" if x["picked"] else ""))
+        if not any(x["picked"] for x in rows):
+            missed += 1
+            log("target %.1f GHz: lockable bands but the search picks none" % ft)
+    if not lock:
+        raise SimError("no band can lock any target: no gain or code to report")
+    ks = [x["kvco"] / 1e9 for x in lock]
+    codes = [x["code"] for x in lock]
+
+    # DR-8: the top band at vctrl = vdd
+    fmax, _ = point(corner, "fmax", 15, vdd, 1.6 * 1e9 * g(15, v45))
+    log("top band at vctrl = vdd: %.3f GHz" % (fmax / 1e9))
+
+    # the ring's power at 6 GHz, at the band the logic picks and the vctrl where it runs at 6 GHz
+    pick = rule.search(f_of, 12, vdd)
+    if pick is None:
+        raise SimError("the band search fails for 6 GHz: no power point")
+    b6 = pick["band"]
+    lo, hi = v25, v45
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f_of(b6, mid) < F_POWER else (lo, mid)
+    v6 = 0.5 * (lo + hi)
+    f6, i6 = point(corner, "p6a", b6, v6, 1.4 * F_POWER)
+    k6 = (f_of(b6, vhi) - f_of(b6, vlo)) / (vhi - vlo)
+    if abs(f6 / F_POWER - 1) > 0.005:
+        v6 = v6 + (F_POWER - f6) / k6
+        f6, i6 = point(corner, "p6b", b6, v6, 1.4 * F_POWER)
+    p6 = i6 * vdd
+    log("6 GHz point: band %d, vctrl %.4f V: %.4f GHz, ring supply current %.1f uA, %.3f mW"
+        % (b6, v6, f6 / 1e9, i6 * 1e6, p6 * 1e3))
     ib, settle = bias(corner)
+
     figure("f_low_ghz", f_low)
     figure("f_high_ghz", f_high)
     figure("overlap_min_pct", min(overlaps))
-    figure("f_max_ghz", top[0])
+    figure("f_max_ghz", fmax / 1e9)
     figure("kvco_min_ghz_per_v", min(ks))
     figure("kvco_max_ghz_per_v", max(ks))
-    figure("ratio_min", min(x["ratio"] for x in bands))
+    figure("code_min", min(codes), "%d")
+    figure("code_max", max(codes), "%d")
+    figure("band_spread", spread)
     figure("targets_missed", missed, "%d")
+    figure("margin_min_pct", min(margins))
+    figure("ring_power_mw", p6 * 1e3)
     figure("ibias_ua", ib * 1e6)
     figure("bias_settle_ns", settle * 1e9)
 
