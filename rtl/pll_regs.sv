@@ -60,10 +60,10 @@ module pll_regs (
 
   // Reset value of each entry (see header).
   function automatic logic [3:0] code_reset(input int b);
-    // python3 tests/cases/logic_bands.py codes (ring bench at tt, 2026-12-22 02:14 UTC)
+    // python3 tests/cases/logic_bands.py codes (ring bench at tt, 2026-12-22 03:48 UTC, commit 6d711b3)
     case (b)
-      9, 11, 13, 14, 15: return 4'd2;
-      default:           return 4'd3;
+      7, 8, 9, 11: return 4'd5;
+      default:     return 4'd6;
     endcase
   endfunction
 
