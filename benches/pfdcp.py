@@ -1,20 +1,34 @@
-"""Detector and pump bench (pll_pfd, pll_cp, pll_bias): gain against phase error with periodic inputs.
+"""Detector and pump bench (pll_pfd, pll_cp, pll_bias): gain against phase error with periodic inputs,
+at the lowest and the highest pump code that the logic can pick at this corner (review R-1).
 
-ref and fb run at 500 MHz, fb offset by phi (phi > 0: fb lags, up pulses); the leading input starts
-at T0, after the detector has left reset with both inputs low, and runs six cycles. The net charge
-per cycle is the integral of the current into the 0.35 V source on iout over the last N_MEAS whole
+Codes. The ring's bands are measured here (benches/ringtune.py's table(): pll_vco loaded as in the loop
+by pll_div2 and pll_obuf), and model/rule.py's code_range() gives the lowest and the highest code over
+every band that can lock 4, 5 or 6 GHz (code_lo, code_hi; one code when they are equal).
+
+Charge points. ref and fb run at 500 MHz, fb offset by phi (phi > 0: fb lags, up pulses); the leading
+input starts at T0, after the detector has left reset with both inputs low, and runs six cycles (the
+specification's steady state). iout sits on a 100 pF hold capacitor to the vctrl source, in parallel with
+1 MOhm; the net charge per cycle is the integral of the source's current over the last N_MEAS whole
 periods. Up rises are counted against reference edges and dn rises against feedback edges in that
-window: a point with a lost or extra edge fails (it is not a data point).
-All charge points run in one ngspice process (deck "gain": per point the .control block alters the
-input delays, and the code for the q0 points, and runs the transient again; 2 ps maximum step); the
-dead time and overlap run in a second deck after it ("edges", four cycles, 1 ps maximum step),
-never both at once.
+window: a point with a lost or extra edge fails (it is not a data point). One ngspice process a code
+("gain_cN", a .control loop over the points): phi = 0, +-20, +-500 ps and +-1.9 ns at vctrl 0.35 V, the
+DR-2 points, then phi = 0 at vctrl 0.25 and 0.45 V.
+DR-2 points, on the grid +-1.80 .. +-1.98 ns in 10 ps steps, only where they decide linear_max_ns: with
++-1.9 ns within 10 % the deck searches 1.91-1.98 ns, else 1.80-1.89 ns, for the largest magnitude whose
+both signs are valid and within 10 %, by halving the interval (so it takes every magnitude below the
+first that fails to pass, as the lost edges past the dead time do); the second code starts at the first
+code's answer and its next step. The deck's own test (the same least-squares slope and 10 %, and an
+output that never falls or never rises for a lost edge) picks the next probe; this script recounts the
+edges and fails the bench if it judges any probe otherwise.
+The dead time and overlap run in a last deck ("edges", code_lo, four cycles, two pumps), never beside
+another.
 
 Figures (standard output):
-  gain_err_pct   largest |gain/slope - 1| x 100 over 20 ps <= |phi| <= 1.9 ns, both signs, at code 3;
-                 gain = (Q(phi) - Q(0)) / phi, slope = least-squares slope of Q over |phi| <= 500 ps;
-                 a point that lost an edge counts as at least 100 %.
-  linear_max_ns  largest |phi| up to which every point of both signs is valid and within 10 %.
+  gain_err_pct   largest |gain/slope - 1| x 100 over 20 ps <= |phi| <= 1.9 ns, both signs, the worse
+                 of the two codes; gain = (Q(phi) - Q(0)) / phi, slope = least-squares slope of Q over
+                 |phi| <= 500 ps; a point that lost an edge counts as at least 100 %.
+  linear_max_ns  largest |phi| up to which every point run, both signs, is valid and within 10 %; the
+                 lesser of the two codes.
   dead_ps        one dead time: from the later input edge (phi = +-1.9 ns) until both the pump has
                  recovered (up and dn currents each back under 10 % of the full current) and the
                  detector accepts a new edge (its reset signal back under vdd/2); the worse sign.
@@ -23,8 +37,9 @@ Figures (standard output):
   reset_ps       overlap at phi = 0: time with both the up and the dn current at 90 % or more of
                  the full current, least of the measured cycles. The two currents are seen apart
                  by driving two pumps, one from up and one from dn, each from its own bias cell.
-  q0_fc          magnitude of the net charge per cycle at phi = 0, worst of codes 0, 3, 7 (each, signed,
-                 to standard error).
+  q0_fc          magnitude of the net charge per cycle at phi = 0, worst of vctrl 0.25, 0.35, 0.45 V
+                 at both codes (each, signed, to standard error); q0_lo_fc the same at code_lo alone.
+  code_lo, code_hi  the codes run.
 """
 
 import sys
@@ -33,7 +48,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import pllsim  # noqa: E402
+import ringtune  # noqa: E402
+import rule  # noqa: E402
 from pllsim import log, figure, SimError  # noqa: E402
 
 T = 2e-9            # reference period
@@ -42,33 +60,43 @@ T_EN = 0.3e-9       # detector leaves reset (both inputs low)
 T_END = T0 + 6 * T + 0.5e-9   # six reference cycles; the lagging input starts at most 2 ns late
 T_END_EDGE = T0 + 4 * T + 0.5e-9   # edge deck: timing only, four cycles (the last two measured)
 N_MEAS = 2          # last whole periods measured
-# Solver aids for the operating point, tried in this order when one fails (nodes between two off
-# devices make the kit's op fragile): rshunt (10 GOhm or 1 GOhm a node: 0.7 nA at most) and gmin steps.
-OP_AIDS = ["rshunt=1e10 gminsteps=0", "rshunt=1e9 gminsteps=0", "rshunt=1e10 noopiter",
-           "rshunt=1e9", "rshunt=1e10"]
+# Solver aids for the operating point, tried in this order when one fails (the detector's and the
+# pump's nodes make the kit's op fragile at the cold corners: with rshunt 10 GOhm and no gmin steps,
+# 4 of 5 ops failed at ss_cold and 2 of 5 at ff; rshunt 1 GOhm solved 35 of 35 over the five corners,
+# docs/notes/27-pfdcp-cold-operating-point.md). rshunt 1 GOhm: 0.45 nA at most a node.
+OP_AIDS = ["rshunt=1e9 gminsteps=0", "rshunt=1e10 gminsteps=0", "rshunt=1e9 noopiter", "rshunt=1e10"]
 TR = 10e-12         # input edge time
-CODE = 3            # gain sweep code (about 20 uA)
-VOUT = 0.35
-# Maximum steps. Checked at tt (2026-12-21) on phi = 0, +-20, +-100, +-500, +-1900 ps: 2 ps moved Q by
-# 0.005 fC at most against 1 ps (the gain at +-20 ps by 0.8 %); 4 ps moved it by 0.017 fC against 2 ps
-# but ended 6 of 55 transients at ss with "timestep too small" at the stop time, and 10 ps aborts as
-# en rises. So every charge point runs at 2 ps.
-TMAX_GAIN = 2e-12
-TMAX_EDGE = 1e-12   # dead time and overlap: 1 ps steps
-# iout is held through R_HOLD: a voltage source straight on the pump's drain capacitance makes the
-# trapezoidal rule ring (the source current flips sign every step, +-6 uA seen at ff); 100 Ohm damps it
-# in one step and moves iout by 4 mV at 40 uA. The charge through the source is unchanged.
+VOUT = 0.35         # vctrl of the gain sweep
+VQ0 = (0.25, 0.45)  # the other vctrl of the charge at phi = 0
+# Charge points: 5 ps maximum step with the charge tolerance at 1e-18 C and trtol 2 (GAIN_OPTS). The
+# kit's default chgtol (1e-14 C) leaves the step to the cap alone: with it, 2 ps gave the gain at +20 ps
+# 6.6 % off and 5 ps 30-60 % off at code 0 (tt), against a reference at 1 ps, chgtol 1e-18, reltol
+# 1e-4; this setting lands within 1.6 % of the reference at the same cost as 2 ps (note 26).
+TMAX_GAIN = 5e-12
+GAIN_OPTS = "chgtol=1e-18 trtol=2"
+# Dead time and overlap: 2 ps with the same tolerances; at tt, code 5, every edge time came out as with
+# 1 ps and the default tolerances (dead 66.50 ps, overlap 25.75 ps) in 45 s against 58 s.
+TMAX_EDGE = 2e-12
+# Gain deck: iout sits on C_HOLD to the vctrl source's node, in parallel with R_BIAS (time constant
+# 100 us: the operating point sets vctrl, the 13 ns run moves it by 5 mV at most at 40 uA and phi = 1.9 ns).
+# Every coulomb of the pump passes through the source, whose current is integrated; no ideal source
+# sits on a bare capacitance, so the trapezoidal rule does not ring (note 23).
+C_HOLD = 100e-12
+R_BIAS = 1e6
+# Edge deck: iout is held through R_HOLD (note 23): a voltage source straight on the pump's drain
+# capacitance makes the trapezoidal rule ring; 100 Ohm damps it in one step.
 R_HOLD = 100
 
-DR2 = [round(1.80e-9 + k * 10e-12, 15) for k in range(19)]          # 1.80 .. 1.98 ns
-OTHER = [20e-12, 50e-12, 100e-12, 200e-12, 300e-12, 500e-12, 700e-12, 1000e-12, 1300e-12,
-         1600e-12]
-MAGS = sorted(OTHER + DR2)
-PHIS = [0.0] + [s * m for m in MAGS for s in (1, -1)]
+MID = [20e-12, 500e-12]     # the mid-range slope's points besides phi = 0 (the charge is linear
+                            # in between: +-100 ps sat within 0.1 % of that slope at code 0, tt)
+TOP = 1.9e-9                          # end of the gain row's range
+DR2_UP = [round(1.91e-9 + k * 10e-12, 15) for k in range(8)]     # 1.91 .. 1.98 ns
+DR2_DOWN = [round(1.80e-9 + k * 10e-12, 15) for k in range(10)]  # 1.80 .. 1.89 ns
+LIMIT = 0.10        # the gain row and linear_max_ns: within 10 % of the mid-range slope
 
 
 def code_bits(code, vdd):
-    return [vdd if (code >> b) & 1 else 0.0 for b in range(3)]
+    return [vdd if (code >> b) & 1 else 0.0 for b in range(4)]
 
 
 def edges_at(phi):
@@ -80,86 +108,164 @@ def pulse_vec(td, vdd):
     return "0 %g %g %g %g %g %g" % (vdd, td, TR, TR, T / 2 - TR, T)
 
 
-def sources(c, vout_lines):
+def sources(c, code, hold_lines, opts=""):
     vdd = c.vdd
+    b = code_bits(code, vdd)
     return "\n".join([
-        ".options method=trap %s" % OP_AIDS[0],
+        ".options method=trap %s %s" % (OP_AIDS[0], opts),
         "Vdd vdd 0 %g" % vdd,
         "Vss vss 0 0",
         "Vref ref 0 pulse(%s)" % pulse_vec(T0, vdd),
         "Vfb fb 0 pulse(%s)" % pulse_vec(T0, vdd),
         "Ven en 0 pwl(0 0 %g 0 %g %g)" % (T_EN, T_EN + TR, vdd),
         "Vpen pen 0 %g" % vdd,
+        "Vc0 icp0 0 %g" % b[0], "Vc1 icp1 0 %g" % b[1], "Vc2 icp2 0 %g" % b[2], "Vc3 icp3 0 %g" % b[3],
         "C_up up vss {1f*wire}",
         "C_dn dn vss {1f*wire}",
         "C_ref ref vss {1f*wire}",
         "C_fb fb vss {1f*wire}",
-    ] + vout_lines)
+    ] + hold_lines)
 
 
-def point_cmds(c, tag, phi, tmax, vectors, code=None, t_end=T_END):
-    """Control lines of one point: new input delays (and code), a transient from a fresh operating
-    point (both inputs low, detector in reset), the waveforms to TAG.dat, then the plot freed."""
+def window(t_end=T_END):
+    t2 = t_end - 0.3e-9
+    return t2 - N_MEAS * T, t2
+
+
+def point_cmds(c, tag, phi, vout=None):
+    """Control lines of one charge point: new input delays (and vctrl), a transient from a fresh
+    operating point (both inputs low, detector in reset), the net charge per cycle printed as q_TAG and
+    kept in the variable s_TAG, the inputs and outputs to TAG.dat, then the plot freed."""
     tref, tfb = edges_at(phi)
+    t1, t2 = window()
     out = ["alter @vref[pulse] = [ %s ]" % pulse_vec(tref, c.vdd),
            "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, c.vdd)]
-    if code is not None:
-        out += ["alter vc%d %g" % (k, v) for k, v in enumerate(code_bits(code, c.vdd))]
-    out += ["tran 0.5p %g 0 %g" % (t_end, tmax),
-            "wrdata %s.dat %s" % (tag, vectors),
-            "echo %s_done = 1" % tag,
+    if vout is not None:
+        out.append("alter vout dc = %g" % vout)
+    # the deck's own lost-edge test (this script's edge count decides): the longer output must fall
+    # and the shorter must rise within the measured window
+    lng, sht = ("up", "dn") if phi >= 0 else ("dn", "up")
+    out += ["tran 0.5p %g 0 %g" % (T_END, TMAX_GAIN),
+            "meas tran qi_%s integ i(vout) from=%g to=%g" % (tag, t1, t2),
+            "meas tran lo_%s min v(%s) from=%g to=%g" % (tag, lng, t1, t2),
+            "meas tran hi_%s max v(%s) from=%g to=%g" % (tag, sht, t1, t2),
+            "let q_%s = qi_%s / %d" % (tag, tag, N_MEAS),
+            "let lost_%s = (lo_%s gt %g) + (hi_%s lt %g)" % (tag, tag, c.vdd / 2, tag, c.vdd / 2),
+            "print q_%s" % tag,
+            "set l_%s = \"$&lost_%s\"" % (tag, tag),
+            "set s_%s = \"$&q_%s\"" % (tag, tag),
+            "wrdata %s.dat v(ref) v(fb) v(up) v(dn)" % tag,
             "destroy all"]
     return out
 
 
-def gain_deck(c, points):
-    """One pump on iout, held at VOUT; one transient per (tag, phi, code) in a single process."""
-    b = code_bits(CODE, c.vdd)
+def tag_of(phi):
+    return "p0" if phi == 0 else "%s%d" % ("a" if phi > 0 else "b", int(round(abs(phi) * 1e13)))
+
+
+def gain_deck(c, code, hint=None):
+    """One pump on iout (C_HOLD from the vctrl source); every charge point of one code in one process.
+    hint: linear_max of a code already run; the DR-2 search probes it and the next step first."""
     lines = [
-        sources(c, ["Vout iouts 0 %g" % VOUT, "R_io iouts iout %g" % R_HOLD,
-                    "C_io iout vss {1f*wire}"]),
-        "Vc0 icp0 0 %g" % b[0], "Vc1 icp1 0 %g" % b[1], "Vc2 icp2 0 %g" % b[2],
+        sources(c, code, ["Vout iouts 0 %g" % VOUT, "R_io iouts iout %g" % R_BIAS,
+                          "C_hold iout iouts %g" % C_HOLD, "C_io iout vss {1f*wire}"], GAIN_OPTS),
         "XB vdd vss pen ibias vlo vmid vhi pll_bias",
         "C_ib ibias vss {1f*wire}",
         "XP vdd vss ref fb en up dn pll_pfd",
-        "XC vdd vss up dn icp0 icp1 icp2 pen ibias iout pll_cp",
+        "XC vdd vss up dn icp0 icp1 icp2 icp3 pen ibias iout pll_cp",
         ".control", "set wr_singlescale", "set wr_vecnames"]
-    for tag, phi, code in points:
-        lines += point_cmds(c, tag, phi, TMAX_GAIN, "v(ref) v(fb) v(up) v(dn) i(Vout)", code)
+    base = [0.0] + [s * m for m in MID for s in (1, -1)]
+    for phi in base + [TOP, -TOP]:
+        lines += point_cmds(c, tag_of(phi), phi)
+    # least-squares slope over |phi| <= 500 ps, from the kept charges
+    n = len(base)
+    sx = sum(base)
+    sxx = sum(x * x for x in base)
+    sy = " + ".join("($s_%s)" % tag_of(x) for x in base)
+    sxy = " + ".join("%g * ($s_%s)" % (x, tag_of(x)) for x in base if x != 0)
+    lines += ["let slope = (%d * (%s) - %g * (%s)) / (%g)" % (n, sxy, sx, sy, n * sxx - sx * sx),
+              "set s_slope = \"$&slope\"", "print slope"]
+
+    def fail_cmds(flag, m):
+        """flag = 1 when +m or -m lost an edge (deck's test) or is beyond 10 % of the slope."""
+        out = ["set %s = 0" % flag]
+        for phi in (m, -m):
+            t = tag_of(phi)
+            out += ["let e_%s = abs((($s_%s) - ($s_p0)) / (%g) / ($s_slope) - 1)" % (t, t, phi),
+                    "if e_%s > %g" % (t, LIMIT), "set %s = 1" % flag, "end",
+                    "if $l_%s > 0" % t, "set %s = 1" % flag, "end"]
+        return out + ["echo %s = $%s" % (flag, flag)]
+
+    # +-1.9 ns decides where the DR-2 sweep runs: above it (1.91-1.98 ns) or below (1.80-1.89 ns)
+    lines += fail_cmds("top_fail", TOP)
+
+    def bisect(mags, lo, hi, guess=None):
+        """Largest magnitude whose both signs pass, assuming every smaller one passes too: mags[lo]
+        passes (or lo = -1), mags[hi] fails (or hi = len). A guess (an index) is probed first, then
+        its neighbour on the side it points to; without one, the search halves the interval."""
+        if hi - lo <= 1:
+            return []
+        mid = guess if guess is not None and lo < guess < hi else (lo + hi) // 2
+        g_up, g_dn = (mid + 1, mid - 1) if guess is not None else (None, None)
+        m = mags[mid]
+        flag = "f_%d" % int(round(m * 1e13))
+        out = point_cmds(c, tag_of(m), m) + point_cmds(c, tag_of(-m), -m) + fail_cmds(flag, m)
+        up, down = bisect(mags, mid, hi, g_up), bisect(mags, lo, mid, g_dn)
+        if not up and not down:
+            return out
+        # ngspice 45 runs an else whose if has an empty block: no block is left empty
+        return out + ["if $%s = 0" % flag] + (up or ["set nop = 1"]) + ["else"] + \
+            (down or ["set nop = 1"]) + ["end"]
+
+    def guess(mags):
+        if hint is None:
+            return None
+        below = [i for i, m in enumerate(mags) if m <= hint + 1e-15]
+        return below[-1] if below else 0
+
+    lines += ["if $top_fail = 0"] + bisect(DR2_UP, -1, len(DR2_UP), guess(DR2_UP)) + ["else"] + \
+        bisect(DR2_DOWN, -1, len(DR2_DOWN), guess(DR2_DOWN)) + ["end"]
+    for v in VQ0:
+        lines += point_cmds(c, "v%d" % int(round(v * 100)), 0.0, v)
+    lines.append("alter vout dc = %g" % VOUT)
     return "\n".join(lines + [".endc"])
 
 
-def edge_deck(c, points):
+def edge_deck(c, code):
     """Two pumps: XCU sees only up, XCD only dn, each with its own bias cell and 0.35 V source."""
-    b = code_bits(CODE, c.vdd)
     lines = [
-        sources(c, ["Vou ious 0 %g" % VOUT, "R_iou ious iou %g" % R_HOLD, "C_iou iou vss {1f*wire}",
-                    "Vod iods 0 %g" % VOUT, "R_iod iods iod %g" % R_HOLD, "C_iod iod vss {1f*wire}"]),
-        "Vc0 icp0 0 %g" % b[0], "Vc1 icp1 0 %g" % b[1], "Vc2 icp2 0 %g" % b[2],
+        sources(c, code, ["Vou ious 0 %g" % VOUT, "R_iou ious iou %g" % R_HOLD, "C_iou iou vss {1f*wire}",
+                          "Vod iods 0 %g" % VOUT, "R_iod iods iod %g" % R_HOLD, "C_iod iod vss {1f*wire}"],
+                GAIN_OPTS),
         "XBU vdd vss pen ibu vlou vmidu vhiu pll_bias",
         "XBD vdd vss pen ibd vlod vmidd vhid pll_bias",
         "C_ibu ibu vss {1f*wire}", "C_ibd ibd vss {1f*wire}",
         "XP vdd vss ref fb en up dn pll_pfd",
-        "XCU vdd vss up vss icp0 icp1 icp2 pen ibu iou pll_cp",
-        "XCD vdd vss vss dn icp0 icp1 icp2 pen ibd iod pll_cp",
+        "XCU vdd vss up vss icp0 icp1 icp2 icp3 pen ibu iou pll_cp",
+        "XCD vdd vss vss dn icp0 icp1 icp2 icp3 pen ibd iod pll_cp",
         ".control", "set wr_singlescale", "set wr_vecnames"]
-    for tag, phi in points:
-        lines += point_cmds(c, tag, phi, TMAX_EDGE,
-                            "v(ref) v(fb) v(up) v(dn) i(Vou) i(Vod) v(xp.rst)", t_end=T_END_EDGE)
+    for tag, phi in (("e0", 0.0), ("ep", TOP), ("em", -TOP)):
+        tref, tfb = edges_at(phi)
+        lines += ["alter @vref[pulse] = [ %s ]" % pulse_vec(tref, c.vdd),
+                  "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, c.vdd),
+                  "tran 0.5p %g 0 %g" % (T_END_EDGE, TMAX_EDGE),
+                  "wrdata %s.dat v(ref) v(fb) v(up) v(dn) i(Vou) i(Vod) v(xp.rst)" % tag,
+                  "echo %s_done = 1" % tag,
+                  "destroy all"]
     return "\n".join(lines + [".endc"])
 
 
-def run_deck(c, name, body, tags):
+def run_deck(c, name, body, need):
     """Runs one deck (one ngspice process, its points in turn); on a failed operating point the
-    same deck is run again with the next solver aid. Returns its folder."""
+    same deck is run again with the next solver aid. Returns (values, folder)."""
     err = None
     for aid in OP_AIDS:
         try:
-            return pllsim.run(c, name, body.replace(OP_AIDS[0], aid, 1),
-                              tuple("%s_done" % t for t in tags))[1]
+            return pllsim.run(c, name, body.replace(OP_AIDS[0], aid, 1), tuple(need))
         except SimError as e:
             if "operating point" not in str(e) and "stepping failed" not in str(e) \
-                    and "singular" not in str(e) and "no value printed" not in str(e):
+                    and "singular" not in str(e) and "no value printed" not in str(e) \
+                    and "op failed" not in str(e) and "initial timepoint" not in str(e):
                 raise
             log("%s: failed with '%s' (%s), next solver aid" % (name, aid, str(e)[:200]))
             err = e
@@ -173,42 +279,96 @@ def load(folder, tag):
     return data[:, 0], [data[:, i] for i in range(1, data.shape[1])]
 
 
-def window(t_end=T_END):
-    t2 = t_end - 0.3e-9
-    return t2 - N_MEAS * T, t2
-
-
-def integrate(t, y, t1, t2):
-    m = (t >= t1) & (t <= t2)
-    tt = np.concatenate(([t1], t[m], [t2]))
-    yy = np.interp(tt, t, y)
-    return np.trapezoid(yy, tt)
-
-
-def analyse_gain(folder, tag, phi, vdd):
-    """Net charge per cycle (C) and whether every edge was counted."""
-    t, (vref, vfb, vup, vdn, iout) = load(folder, tag)
+def count_edges(folder, tag, vdd):
+    """Whether every input edge in the measured window made exactly one output rise, and why not."""
+    t, (vref, vfb, vup, vdn) = load(folder, tag)
     t1, t2 = window()
-    q = integrate(t, iout, t1, t2) / N_MEAS
     ok = True
     why = []
     for name, vin, vout in (("up/ref", vref, vup), ("dn/fb", vfb, vdn)):
         ein = pllsim.crossings(t, vin, vdd / 2, True)
         eout = pllsim.crossings(t, vout, vdd / 2, True)
-        ein = ein[(ein >= t1) & (ein < t2)]
+        ew = ein[(ein >= t1) & (ein < t2)]
         # an output rise belongs to the input edge it follows by less than 300 ps
-        for e in ein:
+        for e in ew:
             hits = eout[(eout >= e) & (eout < e + 300e-12)]
             if len(hits) != 1:
                 ok = False
                 why.append("%s edge at %.3f ns: %d rises" % (name, e * 1e9, len(hits)))
-        eo = eout[(eout >= t1 + 300e-12) & (eout < t2)]
-        ei = pllsim.crossings(t, vin, vdd / 2, True)
-        for e in eo:
-            if not np.any((ei <= e) & (ei > e - 300e-12)):
+        for e in eout[(eout >= t1 + 300e-12) & (eout < t2)]:
+            if not np.any((ein <= e) & (ein > e - 300e-12)):
                 ok = False
                 why.append("%s: rise at %.3f ns follows no input edge" % (name, e * 1e9))
-    return q, ok, why
+    return ok, why
+
+
+def gain_code(c, code, hint=None):
+    """Runs one code's deck and returns (gain_err, linear_max, {vctrl: q0}) with every check."""
+    base = [0.0] + [s * m for m in MID for s in (1, -1)]
+    fixed = base + [TOP, -TOP]
+    need = ["q_%s" % tag_of(p) for p in fixed] + ["q_v%d" % int(round(v * 100)) for v in VQ0] + \
+        ["slope", "top_fail"]
+    values, folder = run_deck(c, "gain_c%d" % code, gain_deck(c, code, hint), need)
+    phis = list(fixed)
+    for m in DR2_UP + DR2_DOWN:
+        for phi in (m, -m):
+            if "q_%s" % tag_of(phi) in values:
+                phis.append(phi)
+    q, valid = {}, {}
+    for phi in phis + ["v25", "v45"]:
+        t = tag_of(phi) if not isinstance(phi, str) else phi
+        q[phi] = values["q_%s" % t]
+        valid[phi], why = count_edges(folder, t, c.vdd)
+        if not valid[phi]:
+            log("code %d point %s LOST EDGE: %s" % (code, t, "; ".join(why[:3])))
+    for k in ("v25", "v45", 0.0):
+        if not valid[k]:
+            raise SimError("code %d: phi = 0 lost an edge (%s)" % (code, k))
+    q0 = q[0.0]
+    mid = [p for p in base if valid[p]]
+    slope = np.polyfit(np.array(mid), np.array([q[p] for p in mid]), 1)[0]
+    if len(mid) == len(base) and abs(slope / values["slope"] - 1) > 1e-4:
+        raise SimError("code %d: slope %.6g here, %.6g in the deck" % (code, slope, values["slope"]))
+    log("code %d: mid-range slope %.4f uA (charge per cycle over phase), %d points"
+        % (code, slope * 1e6, len(mid)))
+    err = {}
+    for phi in sorted(p for p in phis if p != 0):
+        e = abs((q[phi] - q0) / phi / slope - 1) * 100
+        if not valid[phi]:
+            e = max(e, 100.0)
+        err[phi] = e
+        log("code %d phi %+8.1f ps: Q %+9.4f fC, gain %.4f uA, err %6.2f %%%s"
+            % (code, phi * 1e12, q[phi] * 1e15, (q[phi] - q0) / phi * 1e6, e,
+               "" if valid[phi] else "  (lost edge)"))
+    gain_err = max(e for p, e in err.items() if 20e-12 - 1e-15 <= abs(p) <= TOP + 1e-15)
+    # linear range over the magnitudes run; the deck's sweep must have stopped where this analysis does
+    mags = sorted(set(round(abs(p), 15) for p in phis if p != 0))
+    # the deck chose its DR-2 probes on its own test; this analysis must agree with each of them
+    def fails(m):
+        return any(not valid[p] or err[p] > LIMIT * 100 for p in (m, -m))
+
+    top_fail = fails(TOP)
+    deck = {TOP: values["top_fail"]}
+    for m in DR2_UP + DR2_DOWN:
+        if m in mags:
+            deck[m] = values["f_%d" % int(round(m * 1e13))]
+    for m, f in deck.items():
+        if bool(f) != fails(m):
+            raise SimError("code %d: the deck judged +-%.2f ns %s, this analysis %s"
+                           % (code, m * 1e9, "beyond" if f else "within",
+                              "beyond" if fails(m) else "within"))
+    probes = sorted(m for m in deck if m != TOP)
+    log("code %d: DR-2 probes (bisection %s 1.9 ns): %s" % (code, "below" if top_fail else "above", ", ".join(
+        "%.2f %s" % (m * 1e9, "beyond" if fails(m) else "within") for m in probes) or "none"))
+    lin = 0.0
+    for m in mags:
+        if fails(m):
+            break
+        lin = m
+    q0s = {VOUT: q0, 0.25: q["v25"], 0.45: q["v45"]}
+    for v in sorted(q0s):
+        log("code %d: q0 at vctrl %.2f V: %+.4f fC per cycle" % (code, v, q0s[v] * 1e15))
+    return gain_err, lin, q0s
 
 
 def smooth(t, i, w=1e-12):
@@ -289,71 +449,45 @@ def analyse_edges(folder, tag, phi, vdd, full_u, full_d):
     return min(overlaps), max(deads)
 
 
+def codes_here(c):
+    """(code_lo, code_hi) that the logic can pick at this corner, from the ring measured here."""
+    f_of = ringtune.table(c, "ring")
+    cr = rule.code_range(f_of, c.vdd)
+    if cr is None:
+        raise SimError("no band can lock 4, 5 or 6 GHz at %s: no code for the logic to pick" % c.name)
+    for x in rule.lockable(f_of, c.vdd):
+        log("lockable: N %d band %d code %d (dcount %d, K %.2f GHz/V)%s"
+            % (x["n_div"], x["band"], x["code"], x["dcount"], x["kvco"] / 1e9,
+               " picked" if x["picked"] else ""))
+    return cr
+
+
 def main(c):
     log("pfdcp at %s: vdd %.3f, temp %g, wire %g, rfac %g, cfac %g"
         % (c.name, c.vdd, c.temp, c.wire, c.rfac, c.cfac))
-    tags = {}
-    pts = []
-    for i, phi in enumerate(PHIS):
-        tag = "p%02d" % i
-        tags[tag] = phi
-        pts.append((tag, phi, None))
-    pts += [("q0c0", 0.0, 0), ("q0c7", 0.0, 7)]
-    gdir = run_deck(c, "gain", gain_deck(c, pts), [t for t, _, _ in pts])
-    epts = [("e0", 0.0), ("ep", 1.9e-9), ("em", -1.9e-9)]
-    edir = run_deck(c, "edges", edge_deck(c, epts), [t for t, _ in epts])
-    q = {}
-    valid = {}
-    for tag, phi, code in pts:
-        qq, ok, why = analyse_gain(gdir, tag, phi, c.vdd)
-        q[tag] = qq
-        valid[tag] = ok
-        if not ok:
-            log("point %s phi %+.0f ps code %s LOST EDGE: %s" % (tag, phi * 1e12, code or CODE,
-                                                                "; ".join(why[:3])))
-    q0 = q["p00"]
-    q0s = {0: q["q0c0"], 3: q0, 7: q["q0c7"]}
-    for k in (0, 3, 7):
-        log("q0 at code %d: %+.4f fC per cycle" % (k, q0s[k] * 1e15))
-    if not valid["p00"]:
-        raise SimError("phi = 0 lost an edge")
-    mid = [(tags[t], q[t]) for t in tags if abs(tags[t]) <= 500e-12 + 1e-15 and valid[t]]
-    x = np.array([p for p, _ in mid])
-    y = np.array([v for _, v in mid])
-    slope = np.polyfit(x, y, 1)[0]
-    log("mid-range slope %.4f uA (charge per cycle over phase), %d points" % (slope * 1e6, len(mid)))
-    err = {}
-    for t, phi in tags.items():
-        if phi == 0:
-            continue
-        g = (q[t] - q0) / phi
-        e = abs(g / slope - 1) * 100
-        if not valid[t]:
-            e = max(e, 100.0)
-        err[t] = e
-        log("phi %+8.1f ps: Q %+9.4f fC, gain %.4f uA, err %6.2f %%%s"
-            % (phi * 1e12, q[t] * 1e15, g * 1e6, e, "" if valid[t] else "  (lost edge)"))
-    in_range = [err[t] for t, phi in tags.items() if phi != 0 and 20e-12 - 1e-15 <= abs(phi) <= 1.9e-9 + 1e-15]
-    gain_err = max(in_range)
-    lin = 0.0
-    for m in MAGS:
-        ts = [t for t, phi in tags.items() if abs(abs(phi) - m) < 1e-15]
-        if all(valid[t] and err[t] <= 10.0 for t in ts):
-            lin = m
-        else:
-            break
-    # dead time and overlap
+    code_lo, code_hi = codes_here(c)
+    codes = sorted(set((code_lo, code_hi)))
+    log("codes run: %s" % codes)
+    res = {}
+    for code in codes:
+        res[code] = gain_code(c, code, res[codes[0]][1] if res else None)
+    _, edir = run_deck(c, "edges", edge_deck(c, code_lo), ["e0_done", "ep_done", "em_done"])
     fu = full_current(edir, "ep", "up", c.vdd)
     fd = full_current(edir, "em", "dn", c.vdd)
     ov0, _ = analyse_edges(edir, "e0", 0.0, c.vdd, fu, fd)
-    _, dp = analyse_edges(edir, "ep", 1.9e-9, c.vdd, fu, fd)
-    _, dm = analyse_edges(edir, "em", -1.9e-9, c.vdd, fu, fd)
-    log("full currents at code %d: up %.3f uA, dn %.3f uA (separate pumps)" % (CODE, fu * 1e6, fd * 1e6))
-    figure("gain_err_pct", gain_err, "%.3f")
-    figure("linear_max_ns", lin * 1e9, "%.3f")
+    _, dp = analyse_edges(edir, "ep", TOP, c.vdd, fu, fd)
+    _, dm = analyse_edges(edir, "em", -TOP, c.vdd, fu, fd)
+    log("full currents at code %d: up %.3f uA, dn %.3f uA (separate pumps)" % (code_lo, fu * 1e6, fd * 1e6))
+    for code in codes:
+        log("code %d: gain_err %.3f %%, linear to %.3f ns" % (code, res[code][0], res[code][1] * 1e9))
+    figure("gain_err_pct", max(r[0] for r in res.values()), "%.3f")
+    figure("linear_max_ns", min(r[1] for r in res.values()) * 1e9, "%.3f")
     figure("dead_ps", max(dp, dm) * 1e12, "%.2f")
     figure("reset_ps", ov0 * 1e12, "%.2f")
-    figure("q0_fc", max(abs(v) for v in q0s.values()) * 1e15, "%.4f")
+    figure("q0_fc", max(abs(v) for r in res.values() for v in r[2].values()) * 1e15, "%.4f")
+    figure("q0_lo_fc", max(abs(v) for v in res[code_lo][2].values()) * 1e15, "%.4f")
+    figure("code_lo", code_lo, "%d")
+    figure("code_hi", code_hi, "%d")
 
 
 if __name__ == "__main__":

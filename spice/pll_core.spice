@@ -7,8 +7,7 @@
 + vctrl up dn inwin fdiv vco clkout
 xbias vdd vss bias_en ibias vlo vmid vhi pll_bias
 xpfd vdd vss ref fdiv pump_en up dn pll_pfd
-* icp3 reaches the pump once pll_cp has its fourth code bit (4-bit code, 2.5 uA steps)
-xcp vdd vss up dn icp0 icp1 icp2 pump_en ibias vctrl pll_cp
+xcp vdd vss up dn icp0 icp1 icp2 icp3 pump_en ibias vctrl pll_cp
 xlf vdd vss vctrl vlo vmid vhi clamp0 clamp1 pll_lf
 xvco vdd vss vctrl band0 band1 band2 band3 ring_en vco pll_vco
 xdiv2 vdd vss vco div_rst_n d2 pll_div2
