@@ -20,9 +20,14 @@ Figures on standard output as `name = number`: locked, settle_ns, phase_err_ps (
 standard error. A failed simulation exits non-zero.
 
 Usage: python3 model/beh.py [--plot FILE] [--dir DIR] [--set NAME=VALUE ...]
+
+step_response(params, phase0_s, vctrl0, t_ns, folder) runs the same deck from a preset vctrl and phase
+error with parameters measured on transistors (model/blocks.py loop_params()): the model's side of
+bench `loop`'s comparison.
 """
 
 import argparse
+import math
 import re
 import subprocess
 import sys
@@ -177,6 +182,60 @@ def deck_param(text, name):
     if not v:
         raise SystemExit("beh.py: .param %s = %s is not a plain number" % (name, m.group(1)))
     return float(v.group(1)) * sfx.get(v.group(2) or "", 1.0)
+
+
+def step_response(params, phase0_s, vctrl0, t_ns, folder):
+    """The behavioural loop's response to a phase step, from the same start as the transistor loop.
+
+    params: a dict of model/blocks.py loop_params() (measured at the corner): n_div, kvco, v_lock,
+    icp_up, icp_dn, r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd. The oscillator is linear about
+    the band's lock point, f = N f_ref + kvco (vctrl - v_lock); the detector's flip-flops take the
+    measured ref -> up and fdiv -> dn delays, its reset the measured overlap; the divider the measured
+    delay from the ring's edge to fdiv. Both filter capacitors start at vctrl0; the first divided edge
+    comes phase0_s after the first reference edge (as the detector sees them; positive: fdiv lags).
+    Runs t_ns of transient in folder. Returns (t_edges_s, phase_error_s): each reference edge and
+    the nearest divided edge minus it, as numpy arrays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    n = int(params["n_div"])
+    tref = 2e-9
+    tbr = 1e-12
+    f_lock = n / tref
+    f0 = f_lock + params["kvco"] * (vctrl0 - params["v_lock"])
+    t_div = max(params["t_div"], 2 * tbr)
+    # the oscillator's rise t_e = 1 ns makes the first divided edge (the divider fires on rise k <= N,
+    # so no divided edge comes before it); the first reference edge t_r0 (detector side: t_r0 + tbr)
+    # lies phase0_s before that divided edge
+    # (the oscillator starts at phase 0.75, its output low, a quarter cycle before its first rise)
+    k = int(math.floor(f0 * 1e-9)) + 1
+    t_e = (k - 0.75) / f0
+    ph0 = 0.75
+    t_r0 = t_e - tbr - phase0_s + t_div
+    if t_r0 < 0.1e-9 or f0 * t_e > n:
+        raise SimError("step_response: phase0 %.3g s out of reach (first reference edge at %.3g s)"
+                       % (phase0_s, t_r0))
+    icount = (n - (k - 1)) % n
+    overlap = max(params["overlap"], 3e-12)
+    trr = 1e-12
+    sets = {"n": "%d" % n, "tref": "%.6g" % tref, "fc": "%.9g" % f_lock, "kvco": "%.6g" % params["kvco"],
+            "vc": "%.6g" % params["v_lock"], "vpre": "%.6g" % vctrl0, "vdd": "%.6g" % params["vdd"],
+            "icp_up": "%.6g" % params["icp_up"], "icp_dn": "%.6g" % params["icp_dn"],
+            "r": "%.6g" % params["r"], "c1": "%.6g" % params["c1"], "c2": "%.6g" % params["c2"],
+            "tbr": "%.3g" % tbr, "tff_up": "%.4g" % max(params["t_ref_up"] - tbr, 1e-13),
+            "tff_dn": "%.4g" % max(params["t_fb_dn"] - tbr, 1e-13), "trr": "%.3g" % trr,
+            "treset": "%.4g" % (overlap - trr), "tdiv": "%.4g" % (t_div - tbr),
+            "tlead": "%.6g" % (t_r0 - 125e-12), "ph0": "%.9f" % ph0, "icount": "%d" % icount,
+            "tstop": "%.6g" % (t_ns * 1e-9), "tmax": "0.5p"}
+    build_osdi()
+    deck = write_deck(folder, sets)
+    log("step_response: f0 %.6g Hz, first oscillator rise %d at %.4g s, ph0 %.4f, i_count %d (folder %s)"
+        % (f0, k, t_e, ph0, icount, folder))
+    run(folder, deck)
+    edges = read_vcd(folder / "edges.vcd")
+    ref = edges["ref"]
+    ref = ref[ref <= t_ns * 1e-9 - tref / 2]
+    pe = phase_errors(ref, edges["fdiv"])
+    return ref, pe
 
 
 def main():

@@ -1,0 +1,621 @@
+"""Block stage of the model: the loop's blocks measured on transistors at the bench's corner.
+
+Every function runs its own ngspice deck through benches/pllsim.py ($SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, one process, one thread) and returns what the model needs; nothing is cached and
+nothing is shared with another bench.
+
+  ring_table(corner, name)          f_of(band, vctrl): benches/ringtune.py's table() of the 16 bands
+  ring_points(corner, pts, name)    f at (band, vctrl) points, one run
+  lock_point(f_of, band, f)         a band's lock vctrl and gain K_vco there, from the table
+  pump(corner, codes, vctrl, name)  source and sink current of pll_cp (+ pll_bias) at each code, DC,
+                                    and leakage(): the current into vctrl in standby over the window
+  detector(corner, code, vc, name)  pll_pfd + pll_cp + pll_bias, periodic inputs in lock: delays and overlap
+  lockwin(corner, name)             pll_pfd + pll_lockwin: the phase threshold of the lock window
+  wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, ten reference
+                                    cycles of wake from standby in the logic's order (R-5, DR-6)
+  dividers(corner, f_of, name)      benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
+                                    points and at the fastest ring (DR-5)
+  filter_values(corner)             R, C1, C2 of pll_lf as the netlist under test gives them
+  loop_params(corner, band, code, name)  the loop's parameters at one band and code, cheaply
+"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import numpy as np  # noqa: E402
+
+import divider  # noqa: E402
+import lockwin as lockwin_bench  # noqa: E402
+import pllsim  # noqa: E402
+import ringtune  # noqa: E402
+import rule  # noqa: E402
+from pllsim import SimError, log  # noqa: E402
+
+T_REF = 1 / rule.F_REF
+# Solver aids for an operating point, tried in turn (as bench pfdcp does): 1 GOhm or 10 GOhm from every
+# node to ground, with or without gmin stepping and the first direct iteration. ss_cold's pump deck
+# failed its source stepping with the first (docs/notes/59-model-standby-states.md).
+OP_AIDS = ("rshunt=1e10 gminsteps=0", "rshunt=1e9 gminsteps=0", "rshunt=1e10 noopiter", "rshunt=1e9",
+           "rshunt=1e9 noopiter gminsteps=0", "rshunt=1e10 noopiter gminsteps=0")
+
+
+def run_op(corner, name, body, need=(), aids=OP_AIDS):
+    """pllsim.run() of a deck whose '.options {aid}' line takes each of aids in turn until one runs;
+    the last failure is raised."""
+    err = None
+    for aid in aids:
+        try:
+            return pllsim.run(corner, name, body.replace("{aid}", aid), need=need)
+        except SimError as e:
+            log("%s: '%s' failed (%s)" % (name, aid, str(e)[:160]))
+            err = e
+    raise err
+
+
+def _integral(y, x):
+    """Trapezoidal integral of y over x."""
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def vwin(vdd):
+    """vlo, vmid, vhi: the clamp levels of pll_bias, fractions of vdd (model/rule.py)."""
+    return rule.VLO_FRAC * vdd, rule.VMID_FRAC * vdd, rule.VHI_FRAC * vdd
+
+
+def subckt_ports(corner, cell):
+    """Port names of a cell in the netlist under test."""
+    text = Path(corner.netlist).read_text()
+    m = re.search(r"(?im)^\.subckt\s+%s\s+((?:.*\n\+.*)*.*)$" % re.escape(cell), text)
+    if not m:
+        raise SimError("%s not in %s" % (cell, corner.netlist))
+    return m.group(1).replace("\n+", " ").split()
+
+
+def code_bits(corner):
+    """Number of pump code bits that pll_cp has (icp0, icp1, ...)."""
+    return sum(1 for p in subckt_ports(corner, "pll_cp") if re.fullmatch(r"icp\d+", p))
+
+
+def code_lines(corner, code, prefix="vc"):
+    """Sources icp0.. for a pump code; a code that needs a bit the cell lacks is logged."""
+    nb = code_bits(corner)
+    if code >> nb:
+        log("pump code %d needs %d bits; pll_cp has %d: the bench measures what the cell gives"
+            % (code, code.bit_length(), nb))
+    return ["%s%d icp%d 0 %g" % (prefix, b, b, corner.vdd if (code >> b) & 1 else 0.0)
+            for b in range(nb)]
+
+
+def cp_inst(corner, name, up, dn, en, ibias, iout):
+    nb = code_bits(corner)
+    return "%s vdd vss %s %s %s %s %s %s pll_cp" % (
+        name, up, dn, " ".join("icp%d" % b for b in range(nb)), en, ibias, iout)
+
+
+def filter_values(corner):
+    """R, C1, C2 of pll_lf in the netlist under test, with the corner's rfac, cfac (Ohm, F)."""
+    text = Path(corner.netlist).read_text()
+    m = re.search(r"(?ims)^\.subckt\s+pll_lf\b(.*?)^\.ends", text)
+    if not m:
+        raise SimError("pll_lf not in %s" % corner.netlist)
+    body = m.group(1)
+    env = {"rfac": corner.rfac, "cfac": corner.cfac, "wire": corner.wire}
+    sfx = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+    def value(dev):
+        mm = re.search(r"(?im)^%s\s+\S+\s+\S+\s+\{?([^}\s]+)\}?" % re.escape(dev), body)
+        if not mm:
+            raise SimError("pll_lf: no device %s" % dev)
+        expr = mm.group(1)
+        expr = re.sub(r"([0-9.]+)(meg|[fpnumk])\b",
+                      lambda q: "(%s*%g)" % (q.group(1), sfx[q.group(2).lower()]), expr, flags=re.I)
+        return float(eval(expr, {"__builtins__": {}}, env))
+
+    return value("R1"), value("C1"), value("C2")
+
+
+# ---------------------------------------------------------------- ring
+N_SKIP, N_AVG = 4, 8     # cycles left for the ring's start from zero, cycles averaged
+
+
+def _ring_deck(corner, points):
+    """ringtune's loaded ring; one transient a point, each long enough for 4 + 8 + 1 cycles at 0.8
+    of its guessed frequency, 55 steps a cycle at 1.2 times it. points: (band, vctrl, f_guess_hz)."""
+    lines = [ringtune.RING, ".control", "set noaskquit"]
+    for i, (band, vc, fg) in enumerate(points):
+        for b in range(4):
+            lines.append("alter vb%d dc = %g" % (b, corner.vdd if (band >> b) & 1 else 0.0))
+        lines.append("alter vc dc = %g" % vc)
+        tstop = 0.25e-9 + (N_SKIP + N_AVG + 1) / (0.8 * fg)
+        step = min(2e-12, 1 / (55 * 1.2 * fg))
+        lines.append("tran %.4g %.5g 0 %.4g uic" % (step, tstop, step))
+        lines.append("meas tran tp%d trig v(vco) val=%g rise=%d targ v(vco) val=%g rise=%d"
+                     % (i, corner.vdd / 2, N_SKIP, corner.vdd / 2, N_SKIP + N_AVG))
+        lines.append("print tp%d" % i)
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def ring_points(corner, points, name):
+    """Frequencies (Hz) at (band, vctrl, f_guess) points, one ngspice run."""
+    need = ["tp%d" % i for i in range(len(points))]
+    values, _ = pllsim.run(corner, name, _ring_deck(corner, points), need=need)
+    return [N_AVG / values["tp%d" % i] for i in range(len(points))]
+
+
+class Table:
+    """f_of(band, vctrl) over measured points of each band: linear between them, the end slope outside."""
+
+    def __init__(self, pts):
+        self.pts = {}
+        for (b, v), f in pts.items():
+            self.pts.setdefault(b, []).append((v, f))
+        for b in self.pts:
+            self.pts[b].sort()
+
+    def __call__(self, band, v):
+        p = self.pts[band]
+        vs = [a for a, _ in p]
+        fs = [f for _, f in p]
+        if v <= vs[0]:
+            i = 0
+        elif v >= vs[-1]:
+            i = len(vs) - 2
+        else:
+            i = int(np.searchsorted(vs, v)) - 1
+        v0, v1, f0, f1 = vs[i], vs[i + 1], fs[i], fs[i + 1]
+        return f0 + (f1 - f0) * (v - v0) / (v1 - v0)
+
+    def vlock(self, band, f):
+        """vctrl at which the band runs at f, by the table's piecewise-linear law."""
+        lo, hi = 0.0, 1.0
+        for _ in range(60):
+            mid = 0.5 * (lo + hi)
+            if self(band, mid) < f:
+                lo = mid
+            else:
+                hi = mid
+        return 0.5 * (lo + hi)
+
+
+def ring_table(corner, name="ring_table"):
+    """f_of(band, vctrl) of the 16 bands: benches/ringtune.py's table() (one run, 16 bands at 0.25 V,
+    vlo, vmid, vhi and 0.45 V)."""
+    f_of = ringtune.table(corner, name)
+    for b in range(16):
+        log("ring %s band %2d: %s" % (corner.name, b, "  ".join(
+            "f(%.3f V) %.4f GHz" % (v, f / 1e9) for v, f in band_points(f_of, b))))
+    return f_of
+
+
+def band_points(f_of, band):
+    """The measured (vctrl, f) points of a band in a ring table, ascending in vctrl."""
+    if hasattr(f_of, "freq"):
+        return sorted((v, f) for (b, v), f in f_of.freq.items() if b == band)
+    return list(f_of.pts[band])
+
+
+def lock_point(f_of, band, f):
+    """(v_lock, kvco) of a band for f from the measured table near the lock vctrl: the parabola
+    through the three measured voltages nearest the table's own (piecewise-linear) lock vctrl,
+    solved for f, and its slope there."""
+    pts = band_points(f_of, band)
+    v_lin = _vlock(f_of, band, f, pts[0][0] - 0.05, pts[-1][0] + 0.05)
+    near = sorted(pts, key=lambda p: abs(p[0] - v_lin))[:3]
+    vs, fs = np.array([p[0] for p in near]), np.array([p[1] for p in near])
+    a2, a1, a0 = np.polyfit(vs, fs, 2)
+    v = v_lin
+    for _ in range(20):
+        v -= (a2 * v * v + a1 * v + a0 - f) / (2 * a2 * v + a1)
+    k = 2 * a2 * v + a1
+    if not k > 0 or abs(v - v_lin) > 0.05:
+        raise SimError("ring band %d: no lock point for %.4g Hz near %.3f V (gain %.3g Hz/V)"
+                       % (band, f, v_lin, k))
+    return float(v), float(k)
+
+
+def _vlock(f_of, band, f, lo=0.2, hi=0.7):
+    """vctrl at which f_of gives f for the band, by bisection between lo and hi."""
+    if hasattr(f_of, "vlock"):
+        return f_of.vlock(band, f)
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if f_of(band, mid) < f else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+# ---------------------------------------------------------------- pump and leakage
+def _pump_deck(corner, vctrl, en):
+    vdd = corner.vdd
+    lines = [".options {aid}",
+             "Vdd vdd 0 %g" % vdd, "Vss vss 0 0",
+             "Vup up 0 0", "Vdn dn 0 0", "Ven en 0 %g" % (vdd if en else 0.0), "Vbe ben 0 %g" % vdd,
+             "Vk0 clamp0 0 0", "Vk1 clamp1 0 0", "Vre ren 0 0",
+             "Vb0 b0 0 0", "Vb1 b1 0 0", "Vb2 b2 0 0", "Vb3 b3 0 0",
+             "Vo vout 0 %g" % vctrl]
+    lines += code_lines(corner, 0)
+    lines += ["XB vdd vss ben ibias vlo vmid vhi pll_bias",
+              cp_inst(corner, "XC", "up", "dn", "en", "ibias", "vout"),
+              "XL vdd vss vout vlo vmid vhi clamp0 clamp1 pll_lf",
+              "XV vdd vss vout b0 b1 b2 b3 ren vco pll_vco",
+              "C_o vout vss {1f*wire}", "C_ib ibias vss {1f*wire}",
+              ".control", "set noaskquit"]
+    return lines
+
+
+def pump(corner, codes, vctrl, name="pump", leak_points=(0.25, 0.30, 0.35, 0.40, 0.45)):
+    """DC operating points. Pump on (en high, bias on), up or dn held high, iout held at vctrl by a
+    source: source and sink current at each code (one process). Standby (en low, up and dn low, pll_lf
+    clamps off, pll_vco's gate on vctrl with the ring stopped, bias on): the current into vctrl, sign
+    included (positive raises vctrl), over the window (blocks.leakage()). Returns ({code: (i_up, i_dn)},
+    [(v, i_leak)])."""
+    vdd = corner.vdd
+    lines = _pump_deck(corner, vctrl, True)
+    nb = code_bits(corner)
+    for c in codes:
+        for b in range(nb):
+            lines.append("alter vc%d dc = %g" % (b, vdd if (c >> b) & 1 else 0.0))
+        for tag, u, d in (("up", vdd, 0), ("dn", 0, vdd)):
+            lines += ["alter vup dc = %g" % u, "alter vdn dc = %g" % d,
+                      "op", "let i_%s%d = i(vo)" % (tag, c), "print i_%s%d" % (tag, c), "destroy all"]
+    lines.append(".endc")
+    need = ["i_up%d" % c for c in codes] + ["i_dn%d" % c for c in codes]
+    values, _ = run_op(corner, name, "\n".join(lines), need=need)
+    # i(vo) is the current into the source's + terminal from vout: what the blocks push into vctrl
+    cur = {c: (values["i_up%d" % c], -values["i_dn%d" % c]) for c in codes}
+    for c in codes:
+        log("pump %s code %2d at %.3f V: source %.3f uA, sink %.3f uA" % (
+            corner.name, c, vctrl, cur[c][0] * 1e6, cur[c][1] * 1e6))
+    return cur, leakage(corner, leak_points, name + "_leak")
+
+
+def leakage(corner, points, name="leak"):
+    """Standby current into vctrl at each voltage of points (A, positive raises vctrl). The standby
+    operating point needs the solver's rshunt (without it, three attempts at ss_cold failed after
+    5 CPU-minutes, and with 10 GOhm two solver aids failed in 2 CPU-minutes), which adds its own
+    current into the vctrl source (at ss_cold and 0.25 V: -0.251 nA with 10 GOhm, -2.500 nA with 1 GOhm).
+    The points run with rshunt 1e9 and 1e8 Ohm, and the current is taken at 1/rshunt = 0 on the
+    straight line through the two: I = I(1e9) - (I(1e8) - I(1e9)) / 9."""
+    lines = _pump_deck(corner, points[0], False)
+    for k, v in enumerate(points):
+        lines += ["alter vo dc = %g" % v, "op", "let i_lk%d = i(vo)" % k, "print i_lk%d" % k,
+                  "destroy all"]
+    lines.append(".endc")
+    body = "\n".join(lines)
+    need = ["i_lk%d" % k for k in range(len(points))]
+    vals = []
+    for r in ("1e9", "1e8"):
+        v_r, _ = run_op(corner, "%s_r%s" % (name, r), body, need=need,
+                        aids=tuple("rshunt=%s%s" % (r, a) for a in (" gminsteps=0", " noopiter gminsteps=0",
+                                                                    " noopiter", "")))
+        vals.append([v_r["i_lk%d" % k] for k in range(len(points))])
+    leak = [(v, a - (b - a) / 9) for v, a, b in zip(points, vals[0], vals[1])]
+    log("standby leakage into vctrl %s (at 1/rshunt = 0; with 1e9: %s; with 1e8: %s, nA): %s" % (
+        corner.name, " ".join("%+.3f" % (x * 1e9) for x in vals[0]),
+        " ".join("%+.3f" % (x * 1e9) for x in vals[1]),
+        ", ".join("%.2f V %+.3f nA" % (v, i * 1e9) for v, i in leak)))
+    return leak
+
+
+# ---------------------------------------------------------------- detector
+DET_T0 = 0.5e-9
+DET_CYC = 4
+
+
+def detector(corner, code, vctrl, name="detector", phis=(0.0, 200e-12, -200e-12)):
+    """pll_pfd + pll_cp + pll_bias, ref and fb periodic at 500 MHz, fb offset by phi, iout held at
+    vctrl, the pump enabled throughout and the detector leaving reset at 0.3 ns with both inputs low,
+    four cycles each (the last two measured), 2 ps steps at most. Returns delays in seconds: ref -> up rise,
+    fb -> dn rise (vdd/2 crossings, phi = 0), overlap (both up and dn above vdd/2, phi = 0), and the
+    net pump charge per cycle at each phi; rearm: from the later input edge until the detector's reset
+    node (xp.rst) and both up and dn are back under vdd/2 (phi = 0): the detector's part of the dead
+    time (bench pfdcp measures the whole dead time, pump recovery included, near a full period)."""
+    vdd, tr = corner.vdd, 10e-12
+    tstop = DET_T0 + DET_CYC * T_REF + 0.3e-9
+    pulse = lambda td: "pulse(0 %g %g %g %g %g %g)" % (vdd, td, tr, tr, T_REF / 2 - tr, T_REF)
+    lines = [".options {aid}", ".options method=trap",
+             "Vdd vdd 0 %g" % vdd, "Vss vss 0 0",
+             "Vref ref 0 %s" % pulse(DET_T0), "Vfb fb 0 %s" % pulse(DET_T0),
+             "Ven en 0 pwl(0 0 0.3n 0 0.31n %g)" % vdd, "Vbe ben 0 %g" % vdd, "Vpe pen 0 %g" % vdd,
+             "Vo vout 0 %g" % vctrl]
+    lines += code_lines(corner, code)
+    lines += ["XB vdd vss ben ibias vlo vmid vhi pll_bias",
+              "XP vdd vss ref fb en up dn pll_pfd",
+              cp_inst(corner, "XC", "up", "dn", "pen", "ibias", "vout"),
+              "C_ref ref vss {1f*wire}", "C_fb fb vss {1f*wire}", "C_up up vss {1f*wire}",
+              "C_dn dn vss {1f*wire}", "C_o vout vss {1f*wire}", "C_ib ibias vss {1f*wire}",
+              ".control", "set noaskquit"]
+    for k, phi in enumerate(phis):
+        tref, tfb = DET_T0 + max(0.0, -phi), DET_T0 + max(0.0, phi)
+        lines += ["alter @vref[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tref, tr, tr, T_REF / 2 - tr, T_REF),
+                  "alter @vfb[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tfb, tr, tr, T_REF / 2 - tr, T_REF),
+                  "tran 0.5p %g 0 2p" % tstop,
+                  "wrdata det%d.txt v(ref) v(fb) v(up) v(dn) i(vo) v(xp.rst)" % k,
+                  "echo det%d_done = 1" % k, "destroy all"]
+    lines.append(".endc")
+    _, folder = run_op(corner, name, "\n".join(lines), need=["det%d_done" % k for k in range(len(phis))])
+    res = {"q": {}}
+    for k, phi in enumerate(phis):
+        t, (ref, fb, up, dn, io, rst) = pllsim.read_wrdata(folder / ("det%d.txt" % k))
+        tref, tfb = DET_T0 + max(0.0, -phi), DET_T0 + max(0.0, phi)
+        t1, t2 = tref + (DET_CYC - 3) * T_REF - 0.25 * T_REF, tref + (DET_CYC - 1) * T_REF - 0.25 * T_REF
+        sel = (t >= t1) & (t <= t2)
+        q = _integral(io[sel], t[sel]) / 2
+        res["q"][phi] = q
+        if phi == 0.0:
+            h = vdd / 2
+            rr = pllsim.crossings(t, ref, h)
+            fr = pllsim.crossings(t, fb, h)
+            ur = pllsim.crossings(t, up, h)
+            uf = pllsim.crossings(t, up, h, rising=False)
+            dr = pllsim.crossings(t, dn, h)
+            df = pllsim.crossings(t, dn, h, rising=False)
+            rr, fr = rr[(rr > t1) & (rr < t2)], fr[(fr > t1) & (fr < t2)]
+            if len(rr) < 1 or len(fr) < 1:
+                raise SimError("detector: no reference edge in the measured cycles")
+            rf = pllsim.crossings(t, rst, h, rising=False)
+            d_up, d_dn, ov, dead = [], [], [], []
+            for a, b in zip(rr, fr):
+                u0 = ur[ur > a - 10e-12][0]
+                d0 = dr[dr > b - 10e-12][0]
+                u1 = uf[uf > u0][0]
+                d1 = df[df > d0][0]
+                r1 = rf[rf > max(u0, d0)][0]
+                d_up.append(u0 - a)
+                d_dn.append(d0 - b)
+                ov.append(min(u1, d1) - max(u0, d0))
+                # re-armed: the detector's reset node and both pulses back under vdd/2
+                dead.append(max(r1, u1, d1) - max(a, b))
+            res.update(ref_up=float(np.mean(d_up)), fb_dn=float(np.mean(d_dn)),
+                       overlap=float(np.mean(ov)), rearm=float(np.mean(dead)))
+    log("detector %s code %d at %.3f V: ref->up %.1f ps, fb->dn %.1f ps, overlap %.1f ps, re-armed %.1f ps "
+        "after the later edge; net charge a cycle %s"
+        % (corner.name, code, vctrl, res["ref_up"] * 1e12, res["fb_dn"] * 1e12, res["overlap"] * 1e12,
+           res["rearm"] * 1e12,
+                        ", ".join("%+.0f ps: %+.3f fC" % (p * 1e12, q * 1e15) for p, q in res["q"].items())))
+    return res
+
+
+# ---------------------------------------------------------------- loop parameters
+def loop_params(corner, band, code, name="loop_params", f_target=None, n_div=12):
+    """The loop's parameters at one band and pump code, measured on transistors at the corner
+    (about half a minute of CPU): the band's f at vlo, vmid, vhi, and its lock vctrl for f_target
+    (N f_ref) and gain there (the parabola through the three), source and sink current at the code,
+    the detector's delays, the dividers' delay (ideal clock at f_target), R, C1, C2.
+    Returns a dict for beh.step_response() and the sampled loop (model/sampled.py):
+      f_of_pts [(v, f)], v_lock, kvco (Hz/V), icp (A, mean of source and sink), icp_up, icp_dn,
+      r, c1, c2, n_div, t_ref_up, t_fb_dn, overlap, t_div (s), vdd."""
+    f_target = f_target or n_div * rule.F_REF
+    vlo, vmid, vhi = vwin(corner.vdd)
+    fs = ring_points(corner, [(band, v, f_target) for v in (vlo, vmid, vhi)], name + "_ring")
+    tab = Table({(band, v): f for v, f in zip((vlo, vmid, vhi), fs)})
+    v_lock, kvco = lock_point(tab, band, f_target)
+    cur, _ = pump(corner, [code], v_lock, name + "_pump", leak_points=(v_lock,))
+    det = detector(corner, code, v_lock, name + "_det", phis=(0.0,))
+    r, c1, c2 = filter_values(corner)
+    p = dict(corner=corner.name, vdd=corner.vdd, band=band, code=code, n_div=n_div,
+             f_of_pts=list(zip((vlo, vmid, vhi), fs)), v_lock=v_lock, kvco=kvco,
+             icp_up=cur[code][0], icp_dn=cur[code][1], icp=0.5 * (cur[code][0] + cur[code][1]),
+             r=r, c1=c1, c2=c2, t_ref_up=det["ref_up"], t_fb_dn=det["fb_dn"], overlap=det["overlap"],
+             t_div=divider_delay(corner, f_target, n_div, name + "_div"))
+    log("loop_params %s: %s" % (corner.name, p))
+    return p
+
+
+# ---------------------------------------------------------------- dividers
+def divider_delay(corner, f, n_div, name="div_delay"):
+    """Delay of pll_div2 + pll_div456 at modulus n_div, driven by an ideal clock at f that starts
+    from where the stopped ring rests (benches/divider.py's clock and chain): first fdiv rise minus
+    the clock's first edge minus N periods (s)."""
+    high = divider.stop_level(corner)
+    nsel = {8: 0, 10: 1, 12: 2}[n_div]
+    start = divider.T_RST + divider.WAIT_SHORT
+    tstop = start + (n_div + 2) / f
+    lines = [divider.HEAD_RAMP,
+             "vrs rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (divider.T_RST - 20e-12, divider.T_RST),
+             divider.clock("vin0", "cin0", f, start, high), "Cwi0 cin0 vss {1f*wire}",
+             divider.chain(0, "cin0", nsel),
+             ".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata dd.txt v(cin0) v(fdiv_0)", ".endc"]
+    _, folder = pllsim.run(corner, name, "\n".join(lines))
+    t, (cin, fdiv) = pllsim.read_wrdata(folder / "dd.txt")
+    ce = divider.first_edges(t, cin, corner.vdd, high)
+    ce = ce[ce > start - divider.EDGE]
+    fr = pllsim.crossings(t, fdiv, corner.vdd / 2)
+    fr = fr[fr > divider.T_RST]
+    if len(fr) == 0 or len(ce) == 0:
+        raise SimError("%s: no fdiv rise" % name)
+    d = float(fr[0] - ce[0] - n_div / f)
+    log("divider delay %s N %d at %.3f GHz: %.1f ps" % (corner.name, n_div, f / 1e9, d * 1e12))
+    return d
+
+
+def dividers(corner, f_of, name="div"):
+    """DR-5: benches/divider.py's decks, three chains pll_div2 + pll_div456 (N = 8, 10, 12), clock
+    started 0.3 ns after reset: each chain at its operating point (4, 5, 6 GHz: where the loop runs it),
+    then all three at the fastest ring (band 15 at vdd, measured on pll_vco by divider.ring_freq(); the
+    table's linear extrapolation to vdd read 11.73 GHz where the ring ran 11.13 GHz at tt). Wrong moduli
+    over three reference periods: div_errors. Bench divider holds the slowest ring and the 2 ns wait
+    of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s with its ring run)."""
+    fmax = divider.ring_freq(corner, name + "_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9)
+    high = divider.stop_level(corner)
+    errs = 0
+    for tag, freqs in (("ops", list(divider.OPS)), ("max", [fmax] * 3)):
+        for (nsel, n, e, first_bad, _hi, counts), f in zip(
+                divider.divider_deck(corner, "%s_%s" % (name, tag), freqs, high, divider.WAIT_SHORT), freqs):
+            errs += e
+            log("dividers %s at %.3f GHz, N %d: %s, %d wrong" % (corner.name, f / 1e9, n, counts, e))
+    return errs, fmax
+
+
+# ---------------------------------------------------------------- lock window
+def lockwin(corner, name="lockwin", n_bisect=4):
+    """Phase threshold of the lock window on pll_pfd + pll_lockwin, both signs: benches/lockwin.py's
+    bisection (3 cycles a run, inwin read after reference edge 2), n_bisect steps a sign between its
+    BIS_LO (in) and BIS_HI (out). Returns (phi_pos, phi_neg, tau_ld): the phase errors at which a cycle
+    reads out of window (s) and the leading pulse's width there (s)."""
+    vdd = corner.vdd
+    lines = lockwin_bench.deck(corner).split("\n")
+    head = lines[:lines.index(".control") + 1]
+    ctl = []
+    T, T0 = lockwin_bench.T, lockwin_bench.T0
+    for sign, tag in ((1, "pos"), (-1, "neg")):
+        ctl += ["setplot const", "let lo = %g" % lockwin_bench.BIS_LO, "let hi = %g" % lockwin_bench.BIS_HI]
+        for i in range(n_bisect):
+            ctl += ["setplot const", "let mid = (lo + hi) / 2"]
+            if sign > 0:
+                ctl += ["let tr = %g" % T0, "let tf = %g + mid" % T0]
+            else:
+                ctl += ["let tr = %g + mid" % T0, "let tf = %g" % T0]
+            ctl += ["let trd = tr + %g" % (2 * T + T / 2), "set s_trd = \"$&trd\""]
+            ctl += lockwin_bench.run_block("bis %s %d $&mid $&tr" % (tag, i), ("$&tr", "$&tf"),
+                                     T0 + lockwin_bench.BIS_HI + 2.5 * T + 20e-12, "w_%s_%d.txt" % (tag, i),
+                                     ["$s_trd"], lockwin_bench.STEP)
+            ctl += ["let iwv = $s_iw0", "if iwv > %g" % (0.5 * vdd), "let lo = mid", "else",
+                    "let hi = mid", "end"]
+    _, folder = pllsim.run(corner, name, "\n".join(head + ctl + [".endc"]))
+    text = (folder / (name + ".log")).read_text(errors="replace")
+    runs = re.findall(r"^LWRUN (.*)$", text, re.M)
+    if len(runs) != 2 * n_bisect:
+        raise SimError("%s: %d runs reported, %d expected" % (name, len(runs), 2 * n_bisect))
+    out = {}
+    for tag in ("pos", "neg"):
+        ins, outs = [], []
+        for r in runs:
+            w = r.split()
+            if w[1] != tag:
+                continue
+            mid, tref, wfile, v = float(w[3]), float(w[4]), w[5], float(w[7])
+            lw, _ov = lockwin_bench.widths(corner, folder, wfile, mid if tag == "pos" else -mid, tref)
+            (ins if v > 0.5 * vdd else outs).append((mid, lw))
+        if not ins or not outs:
+            raise SimError("%s %s: no in/out bracket" % (name, tag))
+        a, b = max(ins), min(outs)
+        out[tag] = (0.5 * (a[0] + b[0]), 0.5 * (a[1] + b[1]))
+        log("lock window %s %s: in at %.1f ps, out at %.1f ps; leading pulse %.1f ps there"
+            % (corner.name, tag, a[0] * 1e12, b[0] * 1e12, out[tag][1] * 1e12))
+    return out["pos"][0], out["neg"][0], 0.5 * (out["pos"][1] + out["neg"][1])
+
+
+# ---------------------------------------------------------------- wake
+WAKE_EDGE = 2                # ring_en rises on reference rising edge 2 (div_rst_n on edge 1)
+WAKE_CYCLES = 10
+WAKE_T0 = 0.5e-9             # first reference rising edge after the standby operating point
+WAKE_STBY = 20e-9            # standby from zero before it, where no operating point is found
+# solver aids for the whole core's standby operating point (tt and ff found it with the first two)
+WAKE_OP_AIDS = ("rshunt=1e9 noopiter gminsteps=0", "rshunt=1e10 noopiter gminsteps=0",
+                "rshunt=1e9 gminsteps=0")
+
+
+def _wake_deck(corner, band, code, nsel, n_div, vctrl, t0, aid):
+    """The wake deck: from the standby operating point (aid: its solver aid), or from zero (aid None)
+    with vdd and the bias cell rising together; the reference's first edge at t0."""
+    vdd = corner.vdd
+    bits = lambda val, n: ["%g" % (vdd if (val >> i) & 1 else 0.0) for i in range(n)]
+    b, c, s = bits(band, 4), bits(code, 4), bits(nsel, 2)
+    t_rst = t0 + (WAKE_EDGE - 1) * T_REF
+    t_ring = t0 + WAKE_EDGE * T_REF
+    t_pump = t_ring + T_REF / 2
+    tstop = t_ring + (WAKE_CYCLES + 0.5) * T_REF
+    f_max = 1.4 * n_div * rule.F_REF
+    supply = "dc {vdd}" if aid else "pwl(0 0 100p {vdd})"
+    body = f"""
+.include {ROOT / 'spice' / 'pll_core.spice'}
+.options method=trap {aid or ""}
+* standby until the reference's first edge (bias on, pump and ring off, dividers in reset, vctrl held)
+vdd vdd 0 {supply}
+vref ref 0 pulse(0 {{vdd}} {t0 - 10e-12:.6g} 20p 20p 0.98n 2n)
+vbias bias_en 0 {supply}
+vrst div_rst_n 0 pwl(0 0 {t_rst:.6g} 0 {t_rst + 10e-12:.6g} {{vdd}})
+vring ring_en 0 pwl(0 0 {t_ring:.6g} 0 {t_ring + 10e-12:.6g} {{vdd}})
+vpump pump_en 0 pwl(0 0 {t_pump:.6g} 0 {t_pump + 10e-12:.6g} {{vdd}})
+vob obuf_en 0 dc {{vdd}}
+vb0 band0 0 dc {b[0]}
+vb1 band1 0 dc {b[1]}
+vb2 band2 0 dc {b[2]}
+vb3 band3 0 dc {b[3]}
+vc0 icp0 0 dc {c[0]}
+vc1 icp1 0 dc {c[1]}
+vc2 icp2 0 dc {c[2]}
+vc3 icp3 0 dc {c[3]}
+vn0 nsel0 0 dc {s[0]}
+vn1 nsel1 0 dc {s[1]}
+vk0 clamp0 0 dc 0
+vk1 clamp1 0 dc 0
+* vctrl held at the lock value: the source takes the pump's charge; C1 starts charged to it
+vhold vctrl 0 dc {vctrl:.6g}
+.ic v(xcore.xlf.vr)={vctrl:.6g}
+xcore vdd 0 ref bias_en pump_en ring_en div_rst_n obuf_en band0 band1 band2 band3
++ icp0 icp1 icp2 icp3 nsel0 nsel1 clamp0 clamp1 vctrl up dn inwin fdiv vco clkout pll_core
+cload clkout 0 20f
+.control
+set noaskquit
+save v(ref) v(fdiv) v(vco) i(vhold)
+tran 1p {tstop:.6g} 0 {1 / (50 * f_max):.4g} {"" if aid else "uic"}
+wrdata wake.txt v(ref) v(fdiv) v(vco) i(vhold)
+.endc
+"""
+    return body, t_ring
+
+
+def wake(corner, band, code, nsel, n_div, vctrl, name="wake"):
+    """The whole core (spice/pll_core.spice) with vctrl held by a source at the lock vctrl, woken from
+    standby in the logic's order (architecture: div_rst_n first, ring_en on the next reference rising
+    edge, pump_en on the following falling edge), ten reference cycles. The standby is its operating
+    point, found by source stepping (1 GOhm from every node to ground holds the dividers' dynamic
+    nodes, which float in reset); where no aid finds it (ss_cold), a run from zero with WAKE_STBY of
+    standby: the wake offset is the same (tt: 206.8 ps after 20 and after 40 ns), but the first cycles'
+    pump charge is high while the bias settles (tt, code 6, fdiv +207 ps: +6.2 fC after 20 ns, +4.7 fC
+    after 40 ns) and a wake 4 ns after vdd read the wrong sign (note 59). Returns dict: offsets (first
+    fdiv rise minus the reference edge after ring_en's, then each cycle's, s), q (pump charge into
+    vctrl per reference cycle from ring_en's edge, C), t_div (ring edge -> fdiv, s), from_op."""
+    folder, from_op = None, True
+    for aid in WAKE_OP_AIDS:
+        body, t_ring = _wake_deck(corner, band, code, nsel, n_div, vctrl, WAKE_T0, aid)
+        try:
+            _, folder = pllsim.run(corner, name, body)
+            break
+        except SimError as e:
+            log("%s: standby operating point with '%s' failed (%s)" % (name, aid, str(e)[:120]))
+    if folder is None:
+        log("%s: no standby operating point; from zero with %.0f ns of standby" % (name, WAKE_STBY * 1e9))
+        body, t_ring = _wake_deck(corner, band, code, nsel, n_div, vctrl, WAKE_STBY + WAKE_T0, None)
+        _, folder = pllsim.run(corner, name, body)
+        from_op = False
+    vdd = corner.vdd
+    t, (ref, fdiv, vco, ih) = pllsim.read_wrdata(folder / "wake.txt")
+    h = vdd / 2
+    rr = pllsim.crossings(t, ref, h)
+    fr = pllsim.crossings(t, fdiv, h)
+    fr = fr[fr > t_ring]
+    ve = np.sort(np.concatenate([pllsim.crossings(t, vco, h), pllsim.crossings(t, vco, h, False)]))
+    ve = ve[ve > t_ring]
+    if len(fr) < 3 or len(ve) < 2 * n_div + 1:
+        raise SimError("%s: the ring or the divider did not start (%d fdiv rises, %d ring edges)"
+                       % (name, len(fr), len(ve)))
+    edges_after = rr[rr > t_ring + 0.5 * T_REF]
+    offsets = []
+    for x in fr:
+        j = int(np.argmin(np.abs(edges_after - x)))
+        offsets.append(x - edges_after[j])
+    # the first fdiv rise is N ring cycles (2 N edges) after the ring's first edge, plus the chain's delay
+    t_div = fr[0] - ve[2 * n_div]
+    startup = ve[0] - t_ring
+    # charge per cycle: the current that the blocks push into vctrl is i(vhold) (it enters the
+    # source's + node)
+    q = []
+    for k in range(WAKE_CYCLES):
+        a, b2 = t_ring + k * T_REF, t_ring + (k + 1) * T_REF
+        sel = (t >= a) & (t <= b2)
+        q.append(_integral(ih[sel], t[sel]))
+    log("wake %s band %d code %d vctrl %.4f V (%s): ring's first edge %.1f ps after ring_en, divider "
+        "delay %.1f ps; phase error of each cycle (ps) %s; pump charge per cycle (fC) %s"
+        % (corner.name, band, code, vctrl, "from the standby operating point" if from_op else
+           "from zero, %.0f ns of standby" % (WAKE_STBY * 1e9), startup * 1e12, t_div * 1e12,
+           " ".join("%+.1f" % (o * 1e12) for o in offsets), " ".join("%+.2f" % (x * 1e15) for x in q)))
+    return {"offsets": offsets, "q": q, "t_div": float(t_div), "startup": float(startup), "from_op": from_op}
