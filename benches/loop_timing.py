@@ -1,10 +1,12 @@
 """make loop-timing: runs bench `loop` at tt, ss and ff in parallel (one ngspice thread each), records
-the wall time and the result of each, failures too, in docs/loop-timing.md, and states from it which
-run serves at each corner (DR-9): the full transistor loop, or the specification's two runs where a
-full one would exceed 30 minutes. The time is measured, never used as a limit.
+the wall time, the CPU time (of signoff sim and everything it ran, from wait4) and the result of each,
+failures too, in docs/loop-timing.md, and states from it which run serves at each corner (DR-9): the
+full transistor loop, or the specification's two runs where a full one would exceed 30 minutes. The
+time is measured, never used as a limit.
 """
 
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -26,21 +28,26 @@ def main():
                                      cwd=ROOT, stdout=log, stderr=subprocess.STDOUT),
                     time.monotonic(), log)
     rows, done = [], {}
-    while len(done) < len(procs):          # each corner's wall time is taken when it ends
+    while len(done) < len(procs):          # each corner's wall and CPU time are taken when it ends
         for c, (p, t0, log) in procs.items():
-            if c not in done and p.poll() is not None:
-                done[c] = (p.returncode, (time.monotonic() - t0) / 60)
+            if c in done:
+                continue
+            pid, status, ru = os.wait4(p.pid, os.WNOHANG)
+            if pid == p.pid:
+                p.returncode = os.waitstatus_to_exitcode(status)
+                done[c] = (p.returncode, (time.monotonic() - t0) / 60,
+                           (ru.ru_utime + ru.ru_stime) / 60)
                 log.close()
         time.sleep(5)
     for c in CORNERS:
-        rc, minutes = done[c]
+        rc, minutes, cpu = done[c]
         text = (ROOT / "build" / ("loop-timing-%s.log" % c)).read_text(errors="replace")
         m = re.search(r"loop %s: (.*)" % c, text)
         figures = m.group(1).strip() if m else "no figures (see the log)"
         served = "full transistor loop" if minutes <= LIMIT_MIN else \
             "two runs (behavioural settling run and ten transistor cycles in lock)"
-        rows.append("| %s | %.1f | %d | %s | %s |" % (c, minutes, rc, figures, served))
-        print("%s: %.1f min, exit %d, %s" % (c, minutes, rc, figures))
+        rows.append("| %s | %.1f | %.1f | %d | %s | %s |" % (c, minutes, cpu, rc, figures, served))
+        print("%s: %.1f min, %.1f CPU-min, exit %d, %s" % (c, minutes, cpu, rc, figures))
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True).stdout.strip() or "no commit"
     dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "spice", "model", "benches"],
@@ -55,8 +62,10 @@ def main():
         "each, on this project's machine (%s cores). A corner whose full run took at most %.0f minutes\n"
         "is served by the full transistor loop; a longer one by the specification's two runs. The\n"
         "choice is made from this record, before and apart from any result. Exit 1 with figures is\n"
-        "signoff sim's verdict on a row the bench does not print yet (model_err_pct), not a failed run.\n\n"
-        "| corner | minutes | exit | figures printed | run that serves |\n|---|---|---|---|---|\n%s\n"
+        "signoff sim's verdict on a row of the bench (locked, model_err_pct, djcc_pp_ps), not a failed\n"
+        "run; a failed run prints no figures. CPU minutes are those of signoff sim and all it ran.\n\n"
+        "| corner | minutes | CPU minutes | exit | figures printed | run that serves |\n"
+        "|---|---|---|---|---|---|\n%s\n"
         % (stamp, tree, subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip(),
            LIMIT_MIN, "\n".join(rows)))
     print("wrote %s" % OUT.relative_to(ROOT))
