@@ -347,14 +347,14 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l228 lab=os}
 C {lab_pin.sym} 1220 2630 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 1180 2600 0 0 {name=l230 lab=oa}
 C {lab_pin.sym} 1220 2600 0 0 {name=l231 lab=vss}
-C {pfet.sym} 0 2800 0 0 {name=MPo4 model=pmos_rvt nfin=2 l=20n}
-T {2 fins: raises y against the gates that it feeds} 50 2740 0 0 0.15 0.15 {}
+C {pfet.sym} 0 2800 0 0 {name=MPo4 model=pmos_rvt nfin=3 l=20n}
+T {3 fins: with MNo5 of 3 fins, d2 to fdiv 53 ps at ss_cold, 60 ps with MNo5 alone (note 44)} 50 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2770 0 0 {name=l232 lab=vdd}
 C {lab_pin.sym} 20 2830 0 0 {name=l233 lab=yo}
 C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=ob}
 C {lab_pin.sym} 20 2800 0 0 {name=l235 lab=vdd}
-C {nfet.sym} 400 2800 0 0 {name=MNo5 model=nmos_rvt nfin=2 l=20n}
-T {2 fins: top of the two-stack; its source precharges so y cannot dip at once} 450 2740 0 0 0.15 0.15 {}
+C {nfet.sym} 400 2800 0 0 {name=MNo5 model=nmos_rvt nfin=3 l=20n}
+T {3 fins: pulls yo down from ob, which sags to 0.36 V sharing charge with os at a d2 rise (note 44)} 450 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2770 0 0 {name=l236 lab=yo}
 C {lab_pin.sym} 420 2830 0 0 {name=l237 lab=oz}
 C {lab_pin.sym} 380 2800 0 0 {name=l238 lab=ob}
