@@ -48,19 +48,14 @@ pending:
 	@echo "== signoff/pending (every row, cell, bench and fault not met or not built yet)"
 	@cat signoff/pending
 
-LOOP_SIM := build/signoff/pll.sim.loop/spec
-LOOP_RUN := $(LOOP_SIM)/loop/tt/loop
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt/loop
 
-# The main job: the closed transistor loop at typical, its plot, and the bench's verdict. `signoff sim`
-# exits 1 while any row of the bench is unmet or unmeasured (model_agreement, say): its table is printed,
-# failures included, and the job goes on to the plot. It exits non-zero only when the loop itself fails:
-# no run folder to plot, or lock_typical not met in the run's values.
+# The main job: the closed transistor loop at typical through `signoff sim`, its plot and the bench's
+# verdict (model/loop.py main). `signoff sim` exits 1 while any row of the bench misses (its table is
+# printed, failures included); the job exits non-zero only when the loop itself did not lock or the run
+# printed no figures.
 lock-plot: all
-	@signoff sim signoff/pll.toml loop --corner tt; echo "lock-plot: signoff sim exit $$? (its table above)"
-	$(PYTHON) model/loop.py plot $(LOOP_RUN) docs/plots/lock_tt.png
-	@awk -F, '$$1 == "lock_typical" && $$2 == "tt" { v = $$3 } END { if (v == "") { print "lock-plot: the run printed no lock_typical figure"; exit 1 } \
-	  if (v + 0 >= 1) { print "lock-plot: the loop locked at tt (lock_typical = " v "); plot in docs/plots/lock_tt.png"; exit 0 } \
-	  print "lock-plot: the loop did not lock at tt (lock_typical = " v ")"; exit 1 }' $(LOOP_SIM)/values.csv
+	$(PYTHON) model/loop.py main tt
 
 # Plots for the docs from the last `signoff run` (make test): tuning curves and the lock transient.
 SIGNOFF_RUN := build/signoff/pll/spec

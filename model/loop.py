@@ -82,11 +82,13 @@ NSEL = 2               # pll_div456: 0 -> /4, 1 -> /5, 2 -> /6
 F_TARGET = F_REF * N_DIV
 PHASE_PS = 100         # the ring starts this late after the wake edge, on top of its start-up delay
 MIN_PHASE0_PS = 200    # the run must start with at least this phase error
-RUN_NS = 320           # transient length. With the 4-bit pump, the redesigned ring and the standby start
-                       # (note 63) the loop settled into a 5 ps band 219 ns after pump enable at ss, the
-                       # slowest (final cells, run of 04:32 UTC; tt 185 ns at 04:01, ff 171 ns at 03:39):
-                       # 5.5 + 219 + 40 (the 20 cycles judged) = 265 ns, and 55 ns of margin. The
-                       # transient costs about 1.7 CPU-s a ns at ss (10.6 CPU-min for the whole run)
+RUN_NS = 400           # transient length. With the 4-bit pump, the redesigned ring and the standby start
+                       # with every held net preset (notes 63, 65) the loop settled into a 5 ps band
+                       # 277 ns after pump enable at ff, the slowest (design run 05:07-05:20 UTC; ss 215 ns
+                       # in the same runs, tt 185 ns at 04:01 before the .ic mend): 5.5 + 277 + 40 (the
+                       # 20 cycles judged) = 323 ns, and 77 ns of margin. The 320 ns run at ff ended with
+                       # a 7.3 ps spread over the last 20 cycles (locked = 0). The transient costs about
+                       # 1.7 CPU-s a ns at ss (about 12 CPU-minutes for the whole run)
 T_REF0 = 0.5e-9        # the reference's first rising edge (mid-swing)
 T_WAKE = T_REF0 + 4e-9  # reference rising edge at which ring_en rises (plus PHASE_PS)
 T_PUMP = T_WAKE + T_REF / 2   # pump_en rises on the next falling edge
@@ -158,6 +160,15 @@ def deck(corner, band, code, vc0, state):
     t_ring = T_WAKE + PHASE_PS * 1e-12
     t_pump = T_WAKE + T_REF / 2
     ics = "\n".join(".ic v(%s)=%.6g" % (k, v) for k, v in sorted(state.items()))
+    # With uic a node without .ic starts at 0 V: vdd and every net held by a dc source are preset at
+    # their level too, or each capacitor from a preset node to vdd kicks that node by vdd at the first
+    # step (the pump's source gate was knocked off for three cycles at ss: docs/notes/65).
+    held = {"vdd": vdd, "bias_en": vdd, "obuf_en": vdd, "clamp0": 0.0, "clamp1": 0.0}
+    held.update({"band%d" % i: float(b[i]) for i in range(4)})
+    held.update({"icp%d" % i: float(c[i]) for i in range(4)})
+    held.update({"nsel%d" % i: float(s[i]) for i in range(2)})
+    ics += "\n" + "\n".join(".ic v(%s)=%.6g" % (k, v) for k, v in held.items())
+    t_chk = t_pump - 20e-12
     return f"""
 .include {ROOT / 'spice' / 'pll_core.spice'}
 .options method=trap
@@ -190,8 +201,10 @@ cload clkout 0 20f
 {ics}
 .control
 set noaskquit
-save v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin)
+save v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin) v(xcore.xcp.vp) v(xcore.ibias)
 tran 1p {RUN_NS}n 0 {1e12 / F_TARGET / 50:.4g}p uic
+meas tran vp_wake find v(xcore.xcp.vp) at={t_chk:.6g}
+meas tran ibias_wake find v(xcore.ibias) at={t_chk:.6g}
 wrdata edges.txt v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin)
 .endc
 """
@@ -298,7 +311,14 @@ def bench_loop(corner):
                "counted %.2f GHz/V" % (corner.name, band, code, (code + 1) * 2.5, vc0,
                                        lp["kvco_local"] / 1e9, lp["kvco"] / 1e9))
     state = bias_state(corner, code, vc0)
-    _, folder = pllsim.run(corner, "loop", deck(corner, band, code, vc0, state))
+    vals, folder = pllsim.run(corner, "loop", deck(corner, band, code, vc0, state),
+                              need=("vp_wake", "ibias_wake"))
+    # The standby start must hold until the wake: the pump's source gate and ibias within 5 mV of
+    # their operating point just before pump_en (docs/notes/65).
+    for key, node in (("vp_wake", "xcore.xcp.vp"), ("ibias_wake", "xcore.ibias")):
+        if node in state and abs(vals[key] - state[node]) > 5e-3:
+            raise pllsim.SimError("loop: %s is %.4f V at the wake, %.4f V in the standby state"
+                                  % (node, vals[key], state[node]))
     r = analyse(folder, corner.vdd, T_PUMP)
     with open(folder / "phase.csv", "w", newline="") as fh:
         w = csv.writer(fh)

@@ -1,21 +1,28 @@
 # Review table
 
-The project's review table of the design review of the plan (DR-1 to DR-9, the specification's
-`design-review.md`) and of the second review's cases (filed as an issue: cases C-1 to C-3). Each item
-names the test or run that shows it and its state: met (with the run), pending (why), or not yet
-built (in which part). Figures name their run; RUN_CI is the `.ci/run` named in the README.
+The project's review table of the specification's `design-review.md`: the review of the plan (DR-1 to
+DR-9), the second review's cases (C-1 to C-3, filed as an issue) and the review of the first cut (R-1 to
+R-5). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
+not yet built (in which part). RUN_CI is the `.ci/run` on a clean clone named in the README; its figures
+are in the README's table. "Design run" is a `signoff sim` run of one bench at one corner while designing,
+named by bench, corner and time (UTC, 2026-12-22).
 
 | item | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: reads at +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case fb leading by 300 ps; model case 5 % fast | met at every corner: `errors = 0`, tau_ld - overlap 60.4-69.9 ps (CI run, table in README); the logic-bench and model cases are not yet built (next issue) |
-| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, sweep +-1.80 to +-1.98 ns in 10 ps steps); wire study at wire = 2 | pending: dead time 89.0 ps at ss and 71.5 ps at ss_cold over the 70 ps budget (tt 63.75, ff 50.25, ff_hot 60.5); linear range 1.92-1.95 ns meets 1.9 ns at every corner (CI run). Wire study not yet built |
-| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` built with C1/C2 = 21 (12 pF, 0.571 pF, R 7 kOhm); `model` bench's pm_min_deg from the sampled loop; f_c +-30 % sweep | built: filter 7 kOhm, 12 pF, 0.571 pF; the margin figure comes with the model bench (next issue); f_c sweep not yet built |
-| DR-4 | band search keeps a band that cannot reach the target | logic bench cases (band 15 at ss; top band at 5.9 GHz fails; 5.7/6.3 GHz succeeds) | not yet built: the logic (rtl/, tb/) comes with the next issue; `benches/ringtune.py` already picks bands by the two-sided rule for the power and loop benches |
-| DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`: moduli 8, 10, 12 from the slowest to the fastest ring, every corner); planted /5 slip | met at every corner: `div_errors = 0` for N = 8, 10, 12 from the slowest (1.15-3.09 GHz) to the fastest ring (7.3-14.1 GHz) (CI run); the planted /5 slip (fault) not yet built |
-| DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); `pll_pfd` leaves reset only with both inputs low; loop bench wakes in the logic's order; model's wake stage | met at every corner for the dividers: `first_edge_errors = 0` (CI run); the detector's release with both inputs low is designed (docs/notes/20-*, pll_pfd.sch) but no bench shows it yet; the model's wake stage comes with the next issue |
-| DR-7 | standby droop twice its budget | `pll_lf` with C1 = 12 pF; model relock with measured leakage and +-2 nA | not yet built: the model bench (relock) comes with the next issue |
-| DR-8 | slow and fast may swap with temperature | ring rows at all five corners; ring bench prints f_max_ghz; own row `dr8_div2_speed` (divide-by-two at 1.15 x f_max at the same corner) | met: ring rows at all five corners (f_low 1.22-3.10 GHz, f_high 6.77-12.63 GHz, overlap >= 50.5 %), `div2_speed_ratio = 1.50` (divides at 1.5 x f_max) at every corner (CI run) |
-| DR-9 | CI fallback chosen by failure | `make loop-timing` record (docs/loop-timing.md) decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | pending: the first `make loop-timing` record was made beside a CI run and decides nothing (docs/loop-timing.md); CI runs the full transistor loop at tt, ss, ff, and a loop that does not settle fails. The planted lag pole is not yet built |
-| C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic bench case: lock at N = 8, standby, write N = 12, wake | not yet built: logic; rule written into signoff/pending (search on wake when N or band was written in standby or no search completed; loss of lock only once locked; track times out to search) |
-| C-2 | static phase error passes at a mid pump code and fails at the code the logic picks | `pfdcp` prints q0_fc at codes 0, 3 and 7; `spe` at the lowest and highest codes the logic can pick | partly built: `pfdcp` prints q0_fc as the worst of codes 0, 3, 7 (0.115-0.341 fC, worst at code 0 at every corner; 0.341 fC at ff_hot is near the 0.35 fC budget); `spe` not yet built (pending, with the rule: lowest and highest codes the logic can pick) |
-| C-3 | a band found at one temperature may not hold at the other | ring bench: band and code chosen at ss hold each target within 0.25-0.45 V at ss_cold and the reverse (ff, ff_hot likewise) | not yet built: needs the logic's band choice; listed in signoff/pending |
+| DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model bench measures tau_ld on `pll_lockwin` and runs the RTL lock detector | met: `lockwin.errors` = 0 at every corner (RUN_CI); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); the model case "starts 5 % fast keeps lock low" is not built |
+| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); wire study at wire = 2 | pending: dead time over 70 ps at ss and ss_cold (RUN_CI); linear range >= 1.92 ns at every corner; two attempts recorded (signoff/pending, docs/notes/21, 28); wire study not built (next issue) |
+| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1/C2 = 21; bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick | met: `phase_margin` >= 55 deg at every corner (RUN_CI); the f_c +-30 % sweep target is not built |
+| DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
+| DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus | see RUN_CI: at ss_cold the redesigned ring's fastest frequency (7.63 GHz) showed one wrong /8 interval in design runs of both benches (04:35, 04:40); the planted /5 slip (fault) is not built (next issue) |
+| DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: ten reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI); wake offset 164-242 ps over corners (bench model, design runs 04:06-04:38), used by the relock run |
+| DR-7 | standby droop twice its budget | bench `model`: leakage on vctrl in standby measured on transistors (pump off, clamps off, V-to-I gate), relock with it of both signs and, logged, with +-2 nA | met: `relock` 26-28 cycles where the dividers count right (RUN_CI), leakage at most 0.57 nA, droop at most 0.03 mV in 10 us (design runs); with +-2 nA forced 25-31 cycles |
+| DR-8 | slow and fast may swap with temperature | ring rows at all five corners; `ring.f_max_ghz`; own row `dr8_div2_speed` | met: ring rows and `div2_speed_ratio` = 1.5 at every corner (RUN_CI) |
+| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | pending: the loop runs in full at tt, ss and ff in CI (about 10-12 CPU-minutes a corner, 320 ns); the record on an idle machine is not made yet (next issue); the planted lag pole is not built |
+| C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
+| C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` <= 30 ps at every corner (RUN_CI) |
+| C-3 | a band found at one temperature may not hold at the other | ring at both temperature ends with the logic's band and code | not yet built (next issue); signoff/pending `band-temperature` |
+| R-1 | the gain row passes at code 3 and fails at the codes the loop uses | bench `pfdcp` sweeps at the lowest and highest code the logic can pick at its corner, and the row is the worse | met: `pfdcp_gain` within 10 % at every corner at both codes (RUN_CI) |
+| R-2 | charge sharing makes the static phase error follow vctrl | `pll_cp` redesigned: each side's legs on one drain node steered to iout or to a branch held at vctrl by a unity-gain buffer; bench `spe` at vctrl 0.25, 0.35, 0.45 V, 20 seeds, both codes; `pfdcp` prints q0 over the window | met: `static_phase_error` (RUN_CI); nominal zero-charge phase 2.9-6.3 ps over corners (bench spe, design runs 04:01-04:41) against -79 to -19 ps in the first cut |
+| R-3 | the ring's power is too low for the random-jitter row | `model/noise.py` on the first-cut ring at ss (6.96 ps, docs/notes/70), then the ring resized to about 1.6 mW at 6 GHz (tt); bench `model` prints rj_ps at every corner; docs/plots/phase_noise.png | met: `random_jitter` <= 5 ps at every corner (RUN_CI); the pump, detector, divider and bias shares are estimates (signoff/pending `noise-estimates`) |
+| R-4 | ring gain too high for the pump's steps; a bench picks a code the logic wouldn't | ring with counted K_vco 3.2-7.7 GHz/V; pump of 16 steps of 2.5 uA; model/rule.py is the one rule, the RTL's table is generated from it; every bench (pfdcp, spe, spur, model, loop, power) picks band and code by it on its own ring measurement; logic cases `r4_code_sweep`, `r4_code_table` | met: codes 4-9 over corners, K_vco in 3-8 GHz/V at every lockable band (bench ring, RUN_CI); the RTL's code equals the rule's over every dcount (bench logic, RUN_CI); bandwidth within 8-25 MHz at every band and code (RUN_CI) |
+| R-5 | after standby the pump restarts late and with the wrong sign | pump references biased in standby, en cuts the legs; bench `model`'s wake stage (charge per cycle after wake); bench `loop` starts in standby | met on the cell: the first cycle after a true standby gives 99.3 % of the steady charge at ss and 98.3 % at tt (scratch decks, docs/notes/65 and 25-29); the loop bench's slow first cycles at ss were its own start (a node without .ic, docs/notes/65), mended in model/loop.py before RUN_CI |
