@@ -94,6 +94,10 @@ command, `make test`: every view built from source, `signoff run` on each config
 (every bench at its corners, and the planted faults), and the list of open items, `signoff/pending`,
 printed; it ends with its wall time and CPU time.
 
+Both were tried as a new user would: the main job on a fresh clone of this repository with an empty
+HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only), 2026-12-22 06:11-06:26 UTC: it locked at tt
+(settled in 191 ns), drew the plot and exited 0, in about 15 minutes; the test command as RUN_CI below.
+
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at
 typical), `make loop-timing` (the transistor loop at tt, ss and ff, timed, recorded in
