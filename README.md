@@ -30,10 +30,10 @@ Every row of the specification and the project's own design-review rows, copied 
 (build/signoff/pll/spec/table.md) of RUN_CI: `.ci/run` on a clean clone of commit c2fed8f, 2026-12-22
 05:38-06:10 UTC, CI=true with an empty HOME: **32 min 6 s wall on 8 cores, 203 CPU-minutes** (201.4 user
 + 1.8 system, bash `times` of the run; over the 30-minute aim by 2 minutes, within the 240 CPU-minutes, so
-a 2-core machine needs about 102 minutes of the 120); exit 0, verdict `SIGNOFF OPEN`: everything that failed
+a 2-core machine would need at least about 102 of its 120 minutes: an estimate, not run); exit 0, verdict `SIGNOFF OPEN`: everything that failed
 is on signoff/pending. Not signed off. That commit's `.ci/run` had lost its install and tool checks to an
 edit (it ran only the timed `make test`, on this machine where every tool and package was present); they
-are restored in the next commit, which changes nothing that `make test` runs, and the whole run was not
+are restored in commit 7c3ac7d, which changes nothing that `make test` runs, and the whole run was not
 repeated on it. "Worst" is over the row's corners; every figure of every bench at
 every corner of that run is in docs/figures.md. The four flow rows have no bench yet (next issue).
 
