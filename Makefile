@@ -8,6 +8,7 @@
 #   make plots        tuning curves and lock transient of the last signoff run, in docs/plots/
 #   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
+#   make wire-study   every bench with corners at wire = 2 (J cores), docs/wire-study.md against WIRE1's run
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div2 pll_div456 pll_lockwin pll_bias pll_obuf
@@ -68,6 +69,16 @@ beh-loop: osdi
 
 loop-timing: all
 	$(PYTHON) benches/loop_timing.py
+
+# The wire study (issue 7): every bench with corners rerun at doubled wire loads, each row at its own
+# corners, in build/wire-study; docs/wire-study.md from its values.csv and command.logs against the
+# whole signoff run in WIRE1 (COMMIT1: the commit that run was made from, else read from its tree).
+J ?= 8
+WIRE1 ?= build/signoff/pll
+COMMIT1 ?=
+.PHONY: wire-study
+wire-study: all
+	$(PYTHON) docs/wire_study.py run -j $(J) --wire1 $(WIRE1) --out build/wire-study --record docs/wire-study.md $(if $(COMMIT1),--commit1 $(COMMIT1))
 
 codes:
 	$(PYTHON) model/rule.py svh > rtl/pll_codes.svh
