@@ -350,10 +350,11 @@ def main(c):
     nbits, ports = pump_code_ports(text)
     log("pll_cp ports: %s (%d code inputs)" % (" ".join(ports), nbits))
     f_of = ring_f_of(c)
-    cr = rule.code_range(f_of, c.vdd)
+    cr, lock = f_of.resolve(lambda f: (rule.code_range(f, c.vdd), rule.lockable(f, c.vdd)))
+    f_of.log_cost()
     if cr is None:
         raise SimError("no band can lock 4, 5 or 6 GHz at %s: no code for the logic to pick" % c.name)
-    for x in rule.lockable(f_of, c.vdd):
+    for x in lock:
         log("lockable: N %d band %d code %d (dcount %d, K %.2f GHz/V)%s"
             % (x["n_div"], x["band"], x["code"], x["dcount"], x["kvco"] / 1e9,
                " picked" if x["picked"] else ""))

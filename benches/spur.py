@@ -3,10 +3,10 @@
 Blocks: pll_pfd, pll_cp, pll_lf and pll_bias on transistors for the ripple on vctrl; pll_vco for the
 ring's gain (loaded as in the loop by pll_div2 and pll_obuf: benches/ringtune.py's ring deck).
 
-  1. Operating point (lock_point()): the ring's bands measured here (ringtune.table(corner, name) when
-     the ring bench offers it; otherwise the frequencies that model/rule.py search() asks for, each
-     measured with ringtune.measure), then the band and pump code that the logic picks for 6 GHz
-     (rule.search(f_of, 12, vdd)). The lock vctrl of that band is found on the ring: three points
+  1. Operating point (lock_point()): the ring's bands measured here (ringtune.table(): the points that
+     model/rule.py search() reads, each with the whole table's own transient: the vmid of the 16 bands,
+     then vlo and vhi of the two bands it brackets), then the band and pump code that the logic picks for
+     6 GHz (rule.search(f_of, 12, vdd)). The lock vctrl of that band is found on the ring: three points
      (v_est - 15 mV, v_est, v_est + 15 mV) in one run, v_lock by linear interpolation between the pair
      that brackets 6 GHz (the bracket moves, at most MAX_VC_RUNS runs); K_vco at lock is the slope of
      that bracketing pair (30 mV wide, about 2 mV from v_lock at worst after interpolation).
@@ -73,18 +73,9 @@ OP_AIDS = ["rshunt=1e9 gminsteps=0", "rshunt=1e10 gminsteps=0", "rshunt=1e10 noo
 # ---------------------------------------------------------------- operating point (also bench loop)
 
 def ring_table(corner, name):
-    """f_of(band, vctrl) in Hz: ringtune.table when the ring bench has it, else measured on demand
-    (each frequency that a caller asks for, one ngspice run each, remembered for this bench only)."""
-    if hasattr(ringtune, "table"):
-        return ringtune.table(corner, name)
-    seen = {}
-
-    def f_of(band, vc):
-        key = (band, round(vc, 6))
-        if key not in seen:
-            seen[key] = ringtune.measure(corner, [(band, vc)], "%s_b%d_%d" % (name, band, len(seen)))[0]
-        return seen[key]
-    return f_of
+    """f_of(band, vctrl) in Hz: ringtune.table(), each point measured when first read (its resolve()
+    batches the points that the logic's search reads)."""
+    return ringtune.table(corner, name)
 
 
 def lock_point(corner, f_target=F_TARGET, n_div=N_DIV, name="lockpt"):
@@ -93,7 +84,8 @@ def lock_point(corner, f_target=F_TARGET, n_div=N_DIV, name="lockpt"):
     vctrl, kvco_local in Hz/V, f_of)."""
     vdd = corner.vdd
     f_of = ring_table(corner, name + "_table")
-    pick = rule.search(f_of, n_div, vdd)
+    pick = f_of.resolve(lambda f: rule.search(f, n_div, vdd))
+    f_of.log_cost()
     if pick is None:
         raise SimError("%s: the logic's band search finds no band for %.3f GHz at %s"
                        % (name, f_target / 1e9, corner.name))
@@ -103,7 +95,7 @@ def lock_point(corner, f_target=F_TARGET, n_div=N_DIV, name="lockpt"):
     v_est = vlo + (f_target - flo) / (fhi - flo) * (vhi - vlo)
     for run in range(MAX_VC_RUNS):
         vs = [v_est - DV_VC, v_est, v_est + DV_VC]
-        fs = ringtune.measure(corner, [(band, v) for v in vs], "%s_vc%d" % (name, run))
+        fs = ringtune.measure(corner, [(band, v) for v in vs], "%s_vc%d" % (name, run), f_target)
         log("%s %s: band %d: %s" % (name, corner.name, band,
                                     ", ".join("%.4f V %.4f GHz" % (v, f / 1e9) for v, f in zip(vs, fs))))
         if fs[0] <= f_target <= fs[2]:

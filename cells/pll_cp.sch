@@ -333,23 +333,23 @@ C {lab_pin.sym} 820 2170 0 0 {name=l209 lab=upb}
 C {lab_pin.sym} 780 2200 0 0 {name=l210 lab=up}
 C {lab_pin.sym} 820 2230 0 0 {name=l211 lab=vdd}
 C {lab_pin.sym} 820 2200 0 0 {name=l212 lab=vdd}
-C {nfet.sym} 1200 2200 0 0 {name=MNUI model=nmos_lvt nfin=2 l=20n}
-T {2 fins: fall of upb turns the up output switch on, one gate delay after up} 1260 2140 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 2200 0 0 {name=MNUI model=nmos_lvt nfin=4 l=20n}
+T {4 fins: fall of upb turns the up output switch on, one gate delay after up; 2 fins put the up current's 90 % point 8.8 ps after up at ss, the overlap's start (docs/notes/32)} 1260 2140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2170 0 0 {name=l213 lab=upb}
 C {lab_pin.sym} 1180 2200 0 0 {name=l214 lab=up}
 C {lab_pin.sym} 1220 2230 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1220 2200 0 0 {name=l216 lab=vss}
-C {nfet.sym} 1600 2200 0 0 {name=MNUG model=nmos_lvt nfin=3 l=20n}
-T {3 fins: always-on pass gate, upd follows up with the inverter's delay} 1660 2140 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 2200 0 0 {name=MNUD model=nmos_lvt nfin=2 l=20n}
+T {2 fins: inverter from upb drives the up dump switch, so the dump turns on only after the output switch is off (as on the dn side); a pass gate from up loaded up with the dump switch's 8 fins (docs/notes/32)} 1660 2140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2170 0 0 {name=l217 lab=upd}
-C {lab_pin.sym} 1580 2200 0 0 {name=l218 lab=vdd}
-C {lab_pin.sym} 1620 2230 0 0 {name=l219 lab=up}
+C {lab_pin.sym} 1580 2200 0 0 {name=l218 lab=upb}
+C {lab_pin.sym} 1620 2230 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 1620 2200 0 0 {name=l220 lab=vss}
-C {pfet.sym} 0 2400 0 0 {name=MPUG model=pmos_lvt nfin=3 l=20n}
-T {3 fins: always-on pass gate, upd follows up with the inverter's delay} 60 2340 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 2370 0 0 {name=l221 lab=upd}
-C {lab_pin.sym} -20 2400 0 0 {name=l222 lab=vss}
-C {lab_pin.sym} 20 2430 0 0 {name=l223 lab=up}
+C {pfet.sym} 0 2400 0 0 {name=MPUD model=pmos_lvt nfin=3 l=20n}
+T {3 fins: inverter from upb, drives the up dump switch} 60 2340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2370 0 0 {name=l221 lab=vdd}
+C {lab_pin.sym} -20 2400 0 0 {name=l222 lab=upb}
+C {lab_pin.sym} 20 2430 0 0 {name=l223 lab=upd}
 C {lab_pin.sym} 20 2400 0 0 {name=l224 lab=vdd}
 C {pfet.sym} 400 2400 0 0 {name=MPDI model=pmos_lvt nfin=3 l=20n}
 T {3 fins: inverts dn for the nmos dump switch; small, as every fin on dn slows the detector} 460 2340 0 0 0.15 0.15 {}
@@ -363,14 +363,14 @@ C {lab_pin.sym} 820 2370 0 0 {name=l229 lab=dnb}
 C {lab_pin.sym} 780 2400 0 0 {name=l230 lab=dn}
 C {lab_pin.sym} 820 2430 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 820 2400 0 0 {name=l232 lab=vss}
-C {nfet.sym} 1200 2400 0 0 {name=MNTG model=nmos_lvt nfin=3 l=20n}
-T {3 fins: always-on pass gate on dn, matches the delay of the inverter} 1260 2340 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 2400 0 0 {name=MNTG model=nmos_lvt nfin=1 l=20n}
+T {1 fin: always-on pass gate on dn; 3 fins loaded dn with the output switch's gate (every fin on dn slows the detector) and turned it off before the dump switch on (docs/notes/32)} 1260 2340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2370 0 0 {name=l233 lab=dnd}
 C {lab_pin.sym} 1180 2400 0 0 {name=l234 lab=vdd}
 C {lab_pin.sym} 1220 2430 0 0 {name=l235 lab=dn}
 C {lab_pin.sym} 1220 2400 0 0 {name=l236 lab=vss}
-C {pfet.sym} 1600 2400 0 0 {name=MPTG model=pmos_lvt nfin=3 l=20n}
-T {3 fins: always-on pass gate on dn, matches the delay of the inverter} 1660 2340 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 2400 0 0 {name=MPTG model=pmos_lvt nfin=1 l=20n}
+T {1 fin: always-on pass gate on dn, as MNTG} 1660 2340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2370 0 0 {name=l237 lab=dnd}
 C {lab_pin.sym} 1580 2400 0 0 {name=l238 lab=vss}
 C {lab_pin.sym} 1620 2430 0 0 {name=l239 lab=dn}

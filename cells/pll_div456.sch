@@ -335,32 +335,32 @@ C {lab_pin.sym} 420 2570 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 420 2630 0 0 {name=l221 lab=ob}
 C {lab_pin.sym} 380 2600 0 0 {name=l222 lab=d2}
 C {lab_pin.sym} 420 2600 0 0 {name=l223 lab=vdd}
-C {nfet.sym} 800 2600 0 0 {name=MNo3 model=nmos_rvt nfin=2 l=20n}
-T {2 fins: clocked top of stage 2, its source sits at vss so b falls first} 850 2540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 2570 0 0 {name=l224 lab=ob}
-C {lab_pin.sym} 820 2630 0 0 {name=l225 lab=os}
+C {nfet.sym} 800 2600 0 0 {name=MNo3 model=nmos_rvt nfin=3 l=20n}
+T {3 fins: clocked foot of stage 2 (MNo2 above it), so ob shares no charge at a d2 rise while oa is low (note 45)} 850 2540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 2570 0 0 {name=l224 lab=os}
+C {lab_pin.sym} 820 2630 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 780 2600 0 0 {name=l226 lab=d2}
 C {lab_pin.sym} 820 2600 0 0 {name=l227 lab=vss}
 C {nfet.sym} 1200 2600 0 0 {name=MNo2 model=nmos_rvt nfin=2 l=20n}
-T {2 fins: foot of stage 2, discharges b well inside half a d2 cycle} 1250 2540 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 2570 0 0 {name=l228 lab=os}
-C {lab_pin.sym} 1220 2630 0 0 {name=l229 lab=vss}
+T {2 fins: top of stage 2, off while oa is low, so ob keeps its charge (note 45)} 1250 2540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 2570 0 0 {name=l228 lab=ob}
+C {lab_pin.sym} 1220 2630 0 0 {name=l229 lab=os}
 C {lab_pin.sym} 1180 2600 0 0 {name=l230 lab=oa}
 C {lab_pin.sym} 1220 2600 0 0 {name=l231 lab=vss}
 C {pfet.sym} 0 2800 0 0 {name=MPo4 model=pmos_rvt nfin=3 l=20n}
-T {3 fins: with MNo5 of 3 fins, d2 to fdiv 53 ps at ss_cold, 60 ps with MNo5 alone (note 44)} 50 2740 0 0 0.15 0.15 {}
+T {3 fins: raises yo (fdiv falls) against MNo5 and the output inverter (note 44)} 50 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2770 0 0 {name=l232 lab=vdd}
 C {lab_pin.sym} 20 2830 0 0 {name=l233 lab=yo}
 C {lab_pin.sym} -20 2800 0 0 {name=l234 lab=ob}
 C {lab_pin.sym} 20 2800 0 0 {name=l235 lab=vdd}
 C {nfet.sym} 400 2800 0 0 {name=MNo5 model=nmos_rvt nfin=3 l=20n}
-T {3 fins: pulls yo down from ob, which sags to 0.36 V sharing charge with os at a d2 rise (note 44)} 450 2740 0 0 0.15 0.15 {}
+T {3 fins: pulls yo down from ob at a d2 rise (notes 44, 45)} 450 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2770 0 0 {name=l236 lab=yo}
 C {lab_pin.sym} 420 2830 0 0 {name=l237 lab=oz}
 C {lab_pin.sym} 380 2800 0 0 {name=l238 lab=ob}
 C {lab_pin.sym} 420 2800 0 0 {name=l239 lab=vss}
-C {nfet.sym} 800 2800 0 0 {name=MNo4 model=nmos_rvt nfin=2 l=20n}
-T {2 fins: clocked foot of the stack pulling y low} 850 2740 0 0 0.15 0.15 {}
+C {nfet.sym} 800 2800 0 0 {name=MNo4 model=nmos_rvt nfin=1 l=20n}
+T {1 fin: clocked foot pulling yo low; 1 fin bounds the dip of a held-high yo while ob falls (note 45)} 850 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 2770 0 0 {name=l240 lab=oz}
 C {lab_pin.sym} 820 2830 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 780 2800 0 0 {name=l242 lab=d2}

@@ -15,15 +15,15 @@ C {ipin.sym} -600 -260 0 0 {name=p8 lab=clamp1}
 C {res.sym} 0 0 0 0 {name=R1 value="\{7k*rfac\}" m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vr}
-T {series R of the loop filter: zero at f_c/4.7 with C1 (DR-3)} 20 -5 0 0 0.15 0.15 {}
-C {capa.sym} 400 0 0 0 {name=C1 value="\{12p*cfac\}" m=1}
+T {series R of the loop filter: zero at f_c/5.3 with C1 (DR-3, note 66)} 20 -5 0 0 0.15 0.15 {}
+C {capa.sym} 400 0 0 0 {name=C1 value="\{13.5p*cfac\}" m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=vr}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=vss}
-T {C1: sets the zero with R; holds vctrl in standby, droop 2.4 mV at 2 nA over 10 us (DR-7)} 420 -5 0 0 0.15 0.15 {}
-C {capa.sym} 800 0 0 0 {name=C2 value="\{0.571p*cfac\}" m=1}
+T {C1 13.5p: zero with R low enough for 62 deg at ff_hot at the slowest crossover (note 66); holds vctrl in standby, droop 1.7 mV at 2 nA over 10 us on C1 x 0.85, budget 2.4 mV (DR-7)} 420 -5 0 0 0.15 0.15 {}
+C {capa.sym} 800 0 0 0 {name=C2 value="\{0.45p*cfac\}" m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=vctrl}
 C {lab_pin.sym} 800 30 0 0 {name=l6 lab=vss}
-T {C2 = C1/21: pole at 4.7 f_c, ripple at 500 MHz under 1 mV (DR-3)} 820 -5 0 0 0.15 0.15 {}
+T {C2 = C1/30: pole at 5.8 f_c (note 66), ripple at 500 MHz under 1 mV (DR-3)} 820 -5 0 0 0.15 0.15 {}
 C {pfet.sym} 1200 0 0 0 {name=MPI0 model=pmos_rvt nfin=1 l=20n}
 C {lab_pin.sym} 1220 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l8 lab=clamp0}

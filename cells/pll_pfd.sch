@@ -59,20 +59,20 @@ C {lab_pin.sym} 420 370 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=ar}
 C {lab_pin.sym} 420 430 0 0 {name=l31 lab=br}
 C {lab_pin.sym} 420 400 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 800 400 0 0 {name=MNEVr model=nmos_lvt nfin=4 l=20n}
-T {4 fins: the input edge pulls the output node low; sized for the 8-fin output stage} 860 340 0 0 0.15 0.15 {}
+C {nfet.sym} 800 400 0 0 {name=MNEVr model=nmos_lvt nfin=6 l=20n}
+T {6 fins: the input edge pulls the output node low; 4 fins put 15 ps from the later input edge to up at ss (code 7, scratch edge decks of bench pfdcp), and the stronger pair lengthens the overlap against the 2-fin second reset path: dead time 66.0 -> 66.75 ps at ss, overlap 17.75 -> 20.0 ps at ff (docs/notes/32)} 860 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 0 {name=l33 lab=br}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=ref}
 C {lab_pin.sym} 820 430 0 0 {name=l35 lab=yr}
 C {lab_pin.sym} 820 400 0 0 {name=l36 lab=vss}
-C {nfet.sym} 1200 400 0 0 {name=MNEAr model=nmos_lvt nfin=4 l=20n}
-T {4 fins: evaluates only while armed} 1260 340 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 400 0 0 {name=MNEAr model=nmos_lvt nfin=6 l=20n}
+T {6 fins: evaluates only while armed; as the input device} 1260 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 370 0 0 {name=l37 lab=yr}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=ar}
 C {lab_pin.sym} 1220 430 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1220 400 0 0 {name=l40 lab=vss}
-C {pfet.sym} 1600 400 0 0 {name=MPR2r model=pmos_lvt nfin=1 l=20n}
-T {1 fin: second reset path, lifts the output node one gate before the first path lands} 1660 340 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 400 0 0 {name=MPR2r model=pmos_lvt nfin=2 l=20n}
+T {2 fins: second reset path, lifts the output node as soon as rstb falls; it alone ends the pulse whose input is already low (phase near a full period): 1 fin left that pulse 11-13 ps longer than the other at ss, and its pump's recovery set the dead time (docs/notes/32)} 1660 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 370 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=rstb}
 C {lab_pin.sym} 1620 430 0 0 {name=l43 lab=br}
@@ -149,20 +149,20 @@ C {lab_pin.sym} 1620 770 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l90 lab=af}
 C {lab_pin.sym} 1620 830 0 0 {name=l91 lab=bf}
 C {lab_pin.sym} 1620 800 0 0 {name=l92 lab=vdd}
-C {nfet.sym} 2000 800 0 0 {name=MNEVf model=nmos_lvt nfin=4 l=20n}
-T {4 fins: the input edge pulls the output node low; sized for the 8-fin output stage} 2060 740 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 800 0 0 {name=MNEVf model=nmos_lvt nfin=6 l=20n}
+T {6 fins: the input edge pulls the output node low; 4 fins put 15 ps from the later input edge to up at ss (code 7, scratch edge decks of bench pfdcp), and the stronger pair lengthens the overlap against the 2-fin second reset path: dead time 66.0 -> 66.75 ps at ss, overlap 17.75 -> 20.0 ps at ff (docs/notes/32)} 2060 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 770 0 0 {name=l93 lab=bf}
 C {lab_pin.sym} 1980 800 0 0 {name=l94 lab=fb}
 C {lab_pin.sym} 2020 830 0 0 {name=l95 lab=yf}
 C {lab_pin.sym} 2020 800 0 0 {name=l96 lab=vss}
-C {nfet.sym} 0 1000 0 0 {name=MNEAf model=nmos_lvt nfin=4 l=20n}
-T {4 fins: evaluates only while armed} 60 940 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1000 0 0 {name=MNEAf model=nmos_lvt nfin=6 l=20n}
+T {6 fins: evaluates only while armed; as the input device} 60 940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 970 0 0 {name=l97 lab=yf}
 C {lab_pin.sym} -20 1000 0 0 {name=l98 lab=af}
 C {lab_pin.sym} 20 1030 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=vss}
-C {pfet.sym} 400 1000 0 0 {name=MPR2f model=pmos_lvt nfin=1 l=20n}
-T {1 fin: second reset path, lifts the output node one gate before the first path lands} 460 940 0 0 0.15 0.15 {}
+C {pfet.sym} 400 1000 0 0 {name=MPR2f model=pmos_lvt nfin=2 l=20n}
+T {2 fins: second reset path, lifts the output node as soon as rstb falls; it alone ends the pulse whose input is already low (phase near a full period): 1 fin left that pulse 11-13 ps longer than the other at ss, and its pump's recovery set the dead time (docs/notes/32)} 460 940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 970 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 380 1000 0 0 {name=l102 lab=rstb}
 C {lab_pin.sym} 420 1030 0 0 {name=l103 lab=bf}

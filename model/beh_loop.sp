@@ -20,8 +20,8 @@
 .param icp_up = {icp}
 .param icp_dn = {icp}
 .param r = 7k
-.param c1 = 12p
-.param c2 = 0.571p
+.param c1 = 13.5p
+.param c2 = 0.45p
 * detector: reset through the AND gate after treset; flip-flop delays (clock to up, clock to dn,
 * reset to output); bridge delays; divider delay (oscillator edge to fdiv, after the bridge)
 .param treset = 30p

@@ -11,7 +11,7 @@ nothing is shared with another bench.
                                     and leakage(): the current into vctrl in standby over the window
   detector(corner, code, vc, name)  pll_pfd + pll_cp + pll_bias, periodic inputs in lock: delays and overlap
   lockwin(corner, name)             pll_pfd + pll_lockwin: the phase threshold of the lock window
-  wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, ten reference
+  wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, four reference
                                     cycles of wake from standby in the logic's order (R-5, DR-6)
   dividers(corner, f_of, name)      benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
                                     points and at the fastest ring (DR-5)
@@ -185,17 +185,25 @@ class Table:
 
 
 def ring_table(corner, name="ring_table"):
-    """f_of(band, vctrl) of the 16 bands: benches/ringtune.py's table() (one run, 16 bands at 0.25 V,
-    vlo, vmid, vhi and 0.45 V)."""
-    f_of = ringtune.table(corner, name)
+    """f_of(band, vctrl) of the 16 bands: benches/ringtune.py's table() (16 bands at 0.25 V, vlo, vmid,
+    vhi and 0.45 V, each point measured when first read; f_of.resolve() batches what a caller reads)."""
+    return ringtune.table(corner, name)
+
+
+def log_ring(corner, f_of):
+    """Every measured point of the table, a line a band, to standard error."""
     for b in range(16):
-        log("ring %s band %2d: %s" % (corner.name, b, "  ".join(
-            "f(%.3f V) %.4f GHz" % (v, f / 1e9) for v, f in band_points(f_of, b))))
-    return f_of
+        pts = sorted((v, f) for (bb, v), f in f_of.freq.items() if bb == b)
+        if pts:
+            log("ring %s band %2d: %s" % (corner.name, b, "  ".join(
+                "f(%.3f V) %.4f GHz" % (v, f / 1e9) for v, f in pts)))
 
 
 def band_points(f_of, band):
-    """The measured (vctrl, f) points of a band in a ring table, ascending in vctrl."""
+    """The measured (vctrl, f) points of a band in a ring table, ascending in vctrl (a ringtune table:
+    all five of its voltages, measured now where they are not yet)."""
+    if hasattr(f_of, "band"):
+        return f_of.band(band)
     if hasattr(f_of, "freq"):
         return sorted((v, f) for (b, v), f in f_of.freq.items() if b == band)
     return list(f_of.pts[band])
@@ -504,7 +512,11 @@ def lockwin(corner, name="lockwin", n_bisect=4):
 
 # ---------------------------------------------------------------- wake
 WAKE_EDGE = 2                # ring_en rises on reference rising edge 2 (div_rst_n on edge 1)
-WAKE_CYCLES = 10
+# Reference cycles run from ring_en's edge. The model reads the first fdiv rise's offset, the divider's
+# delay (both in the first cycle after ring_en) and the second cycle's pump charge; the checks need three
+# fdiv rises. Four cycles hold all of them (each a prefix of the same transient as with ten, whose
+# later cycles were only logged: 2.5 times the CPU).
+WAKE_CYCLES = 4
 WAKE_T0 = 0.5e-9             # first reference rising edge after the standby operating point
 WAKE_STBY = 20e-9            # standby from zero before it, where no operating point is found
 # solver aids for the whole core's standby operating point (tt and ff found it with the first two)
@@ -566,7 +578,7 @@ wrdata wake.txt v(ref) v(fdiv) v(vco) i(vhold)
 def wake(corner, band, code, nsel, n_div, vctrl, name="wake"):
     """The whole core (spice/pll_core.spice) with vctrl held by a source at the lock vctrl, woken from
     standby in the logic's order (architecture: div_rst_n first, ring_en on the next reference rising
-    edge, pump_en on the following falling edge), ten reference cycles. The standby is its operating
+    edge, pump_en on the following falling edge), WAKE_CYCLES reference cycles. The standby is its operating
     point, found by source stepping (1 GOhm from every node to ground holds the dividers' dynamic
     nodes, which float in reset); where no aid finds it (ss_cold), a run from zero with WAKE_STBY of
     standby: the wake offset is the same (tt: 206.8 ps after 20 and after 40 ns), but the first cycles'

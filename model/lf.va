@@ -8,8 +8,8 @@ module lf(vctrl, gnd);
     electrical vctrl, gnd, mid;
 
     parameter real R = 7e3 from (0:inf);         // series resistor [Ohm]
-    parameter real C1 = 12e-12 from (0:inf);     // series capacitor [F]
-    parameter real C2 = 0.571e-12 from (0:inf);  // shunt capacitor [F]
+    parameter real C1 = 13.5e-12 from (0:inf);   // series capacitor [F]
+    parameter real C2 = 0.45e-12 from (0:inf);   // shunt capacitor [F]
 
     analog begin
         I(vctrl, mid) <+ V(vctrl, mid) / R;

@@ -12,7 +12,7 @@ Bench `loop` runs the corner's whole transistor deck (spice/pll_core.spice, ever
 transistors) at 6 GHz, N = 12, from preset codes and vctrl with a phase error:
   1. operating point (benches/spur.py lock_point(), measured here on the ring at this corner): the
      band and pump code from the logic's own rule, model/rule.py search(f_of, 12, vdd), on the ring's
-     frequencies (ringtune.table(), or ringtune.measure() of each frequency the search asks for);
+     frequencies (ringtune.table(): the 20 of its points that the search reads, in two runs);
      the 4-bit code (icp0..icp3, (code + 1) x 2.5 uA) comes from the counted gain over vlo..vhi, as
      the logic computes it (review R-4); vctrl0 is the 6 GHz vctrl of that band, interpolated between
      ring points 15 mV apart; kvco_ghz_per_v is the ring's gain there;

@@ -10,7 +10,7 @@
      +-200 ps): ref -> up, fdiv -> dn, overlap, re-arm time (the detector's part of the dead time;
      bench pfdcp holds the whole dead time near a full period), net charge per cycle;
    - wake (spice/pll_core.spice, vctrl held at the 6 GHz lock vctrl, N = 12): from the standby
-     operating point, ten reference cycles in the logic's order: wake_offset_ps (first fdiv rise
+     operating point, four reference cycles in the logic's order: wake_offset_ps (first fdiv rise
      minus its reference edge), pump charge per cycle, the divider's delay from the ring's edge to fdiv;
    - dividers (benches/divider.py's decks): N = 8, 10, 12 at the operating points (4, 5, 6 GHz) and
      at the fastest ring (band 15 at vdd), wrong moduli over three reference periods: div_errors
@@ -78,8 +78,12 @@ def bench_model(corner):
 
     # ---- block stage
     f_of = blocks.ring_table(corner)
-    lk = rule.lockable(f_of, vdd)
-    picks = {n: rule.search(f_of, n, vdd) for n in (8, 10, 12)}
+    lk, picks = f_of.resolve(lambda f: (rule.lockable(f, vdd), {n: rule.search(f, n, vdd) for n in (8, 10, 12)}))
+    # every voltage of each lockable band (its lock point's parabola) and band 15 at 0.45 V (the guess of
+    # the dividers' fastest ring), in one run
+    f_of.fetch([(x["band"], v) for x in lk for v in f_of.vs] + [(15, f_of.vs[4])])
+    f_of.log_cost()
+    blocks.log_ring(corner, f_of)
     for x in lk:
         log("lockable %s: N %d band %d code %d (counts %d..%d, dcount %d, counted K %.2f GHz/V)%s"
             % (corner.name, x["n_div"], x["band"], x["code"], x["clo"], x["chi"], x["dcount"],

@@ -33,7 +33,7 @@ June 1999, sections II-III):
                   (= Gamma_dc^2 i_1/f^2 / (q_max^2 (2 pi f)^2) per device; the mean of the amplitudes
                   takes each device's flicker as one sign over the cycle: an upper bound, exact when
                   a device only speeds or only slows the ring)
-  4. The loop (continuous time; N, I_cp, K_vco, R = 7k rfac, C1 = 12p cfac, C2 = 0.571p cfac):
+  4. The loop (continuous time; N, I_cp, K_vco, R = 7k rfac, C1 = 13.5p cfac, C2 = 0.45p cfac):
          Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2)))
          G(s) = I_cp Z(s) K_vco / (s N)          (K_vco in Hz/V; the 2 pi of the detector and ring cancel)
          ring      x |1 / (1 + G)|^2
@@ -65,7 +65,7 @@ import rule  # noqa: E402
 K_B = 1.380649e-23
 F0 = 6e9                      # the row's output frequency
 F_LO, F_HI = 10e3, 250e6      # the row's integration band
-R_LF, C1_LF, C2_LF = 7e3, 12e-12, 0.571e-12   # filter at rfac = cfac = 1 (architecture, pll_lf)
+R_LF, C1_LF, C2_LF = 7e3, 13.5e-12, 0.45e-12   # filter at rfac = cfac = 1 (architecture, pll_lf)
 RING_NODES = ("r1", "r2", "r3")
 N_KICK = 48                   # kicks in the one transient: 16 phases on each ring node
 KICK_CYCLES = 10              # cycles from kick to kick: 5 to settle, 5 read

@@ -63,7 +63,7 @@ def analyse(icp, kvco, n_div, r, c1, c2, tau, t_ref=1 / F_REF):
 
 
 if __name__ == "__main__":
-    # the design point of architecture.md: 20 uA, 5 GHz/V, N = 12, 7 k, 12 p, 0.571 p
-    r = analyse(20e-6, 5e9, 12, 7e3, 12e-12, 0.571e-12, 0.0)
+    # a design point: 20 uA, 5 GHz/V, N = 12, and pll_lf at rfac = cfac = 1: 7 k, 13.5 p, 0.45 p (note 66)
+    r = analyse(20e-6, 5e9, 12, 7e3, 13.5e-12, 0.45e-12, 0.0)
     print("f_c %.2f MHz, pm %.1f deg, bw %.2f MHz, peaking %.2f dB"
           % (r["f_c"] / 1e6, r["pm_deg"], r["bw"] / 1e6, r["peak_db"]))

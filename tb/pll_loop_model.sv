@@ -9,7 +9,7 @@
 //   detector tri-state phase-frequency detector on the rising edges of ref and fdiv, held in reset
 //           while pump_en is low
 //   pump    (icp + 1) x 2.5 uA x pump_gain, plus an optional constant current into vctrl (leak_frac x I_cp)
-//   filter  R = 7 kOhm x rfac in series with C1 = 12 pF x cfac, C2 = C1 / 21 on vctrl; updated once
+//   filter  R = 7 kOhm x rfac in series with C1 = 13.5 pF x cfac, C2 = C1 / 30 on vctrl; updated once
 //           a reference cycle from that cycle's pump charge (exact RC relaxation over the cycle)
 //   clamp   01/10/11 pull vctrl to 0.4/0.5/0.6 vdd through R_clamp = 1.3 kOhm: C1 through R + R_clamp
 //   lockwin inwin for the last reference cycle: 1 unless an up or dn pulse outlasted tau_ld = 70 ps;
@@ -114,8 +114,8 @@ module pll_loop_model (
   // Set by the bench after load_table and the corner's rfac, cfac.
   task automatic init_filter(input real v0);
     r_f = 7e3 * rfac;
-    c1 = 12e-12 * cfac;
-    c2 = c1 / 21.0;
+    c1 = 13.5e-12 * cfac;
+    c2 = c1 / 30.0;
     vc = v0;
     v1 = v0;
   endtask
