@@ -43,6 +43,7 @@ fifth and sixth cycles) go to standard error.
 
 import math
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -352,6 +353,8 @@ def main(c):
     f_of = ring_f_of(c)
     cr, lock = f_of.resolve(lambda f: (rule.code_range(f, c.vdd), rule.lockable(f, c.vdd)))
     f_of.log_cost()
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("spe %s: ring table %.0f CPU-s" % (c.name, r.ru_utime + r.ru_stime))
     if cr is None:
         raise SimError("no band can lock 4, 5 or 6 GHz at %s: no code for the logic to pick" % c.name)
     for x in lock:
@@ -390,6 +393,8 @@ def main(c):
     figure("code_lo", codes[0], "%d")
     figure("code_hi", codes[-1], "%d")
     figure("seeds", c.mc_seeds, "%d")
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("spe %s: %.0f CPU-s in ngspice" % (c.name, r.ru_utime + r.ru_stime))
 
 
 if __name__ == "__main__":

@@ -11,10 +11,10 @@ nothing is shared with another bench.
                                     and leakage(): the current into vctrl in standby over the window
   detector(corner, code, vc, name)  pll_pfd + pll_cp + pll_bias, periodic inputs in lock: delays and overlap
   lockwin(corner, name)             pll_pfd + pll_lockwin: the phase threshold of the lock window
-  wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, four reference
+  wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, three reference
                                     cycles of wake from standby in the logic's order (R-5, DR-6)
   dividers(corner, f_of, name)      benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
-                                    points and at the fastest ring (DR-5)
+                                    points and at the fastest ring (DR-5), steps capped at 2 ps
   filter_values(corner)             R, C1, C2 of pll_lf as the netlist under test gives them
   loop_params(corner, band, code, name)  the loop's parameters at one band and code, cheaply
 """
@@ -209,13 +209,45 @@ def band_points(f_of, band):
     return list(f_of.pts[band])
 
 
+def lock_levels(f_of, band, f):
+    """The three table voltages nearest a band's piecewise-linear lock vctrl for f, on a lazy ringtune
+    table (f_of.vs, its five voltages): the voltages that lock_point() reads, ascending in distance.
+
+    The piecewise-linear lock vctrl is the bisection between 0.25 - 0.05 V and 0.45 + 0.05 V that
+    lock_point() made on all five voltages. Where f lies within f(vlo) .. f(vhi) of the band, the
+    bisection reads the table only between vlo and vhi (the segments vlo-vmid, vmid-vhi); at its
+    steps outside them, below vlo or above vhi, the five-voltage table lies below f(vlo) < f or
+    above f(vhi) >= f (the ring is faster at a higher vctrl: every table measured), so each step
+    goes the same way and the result is the same to the last bit without 0.25 V and 0.45 V.
+    Elsewhere all five voltages are read, as before."""
+    vs = list(f_of.vs)
+    lo, hi = vs[0] - 0.05, vs[-1] + 0.05
+    f_lo, f_mid, f_hi = f_of(band, vs[1]), f_of(band, vs[2]), f_of(band, vs[3])
+    if f_lo < f <= f_hi and f_lo <= f_mid <= f_hi:
+        def inner(b, v):
+            if v < vs[1]:
+                return -np.inf
+            if v > vs[3]:
+                return np.inf
+            return f_of(b, v)
+        v_lin = _vlock(inner, band, f, lo, hi)
+    else:
+        v_lin = _vlock(f_of, band, f, lo, hi)
+    return v_lin, sorted(vs, key=lambda v: abs(v - v_lin))[:3]
+
+
 def lock_point(f_of, band, f):
     """(v_lock, kvco) of a band for f from the measured table near the lock vctrl: the parabola
     through the three measured voltages nearest the table's own (piecewise-linear) lock vctrl,
-    solved for f, and its slope there."""
-    pts = band_points(f_of, band)
-    v_lin = _vlock(f_of, band, f, pts[0][0] - 0.05, pts[-1][0] + 0.05)
-    near = sorted(pts, key=lambda p: abs(p[0] - v_lin))[:3]
+    solved for f, and its slope there. On a lazy ringtune table only those three voltages (and
+    what lock_levels() reads) are measured."""
+    if hasattr(f_of, "fetch"):
+        v_lin, levels = lock_levels(f_of, band, f)
+        near = [(v, f_of(band, v)) for v in levels]
+    else:
+        pts = band_points(f_of, band)
+        v_lin = _vlock(f_of, band, f, pts[0][0] - 0.05, pts[-1][0] + 0.05)
+        near = sorted(pts, key=lambda p: abs(p[0] - v_lin))[:3]
     vs, fs = np.array([p[0] for p in near]), np.array([p[1] for p in near])
     a2, a1, a0 = np.polyfit(vs, fs, 2)
     v = v_lin
@@ -314,18 +346,23 @@ def leakage(corner, points, name="leak"):
 # ---------------------------------------------------------------- detector
 DET_T0 = 0.5e-9
 DET_CYC = 4
+# Each run stops DET_TAIL after its measured cycles (cycles 2 and 3 of DET_CYC = 4, to t2 below): the
+# detector's pulses and reset of the last measured edges end within about 100 ps of them. The fourth
+# cycle, run before and never read, is no longer simulated; what is read is the same transient to the
+# last bit (the step cap and the first step do not depend on the stop time).
+DET_TAIL = 0.3e-9
 
 
 def detector(corner, code, vctrl, name="detector", phis=(0.0, 200e-12, -200e-12)):
     """pll_pfd + pll_cp + pll_bias, ref and fb periodic at 500 MHz, fb offset by phi, iout held at
     vctrl, the pump enabled throughout and the detector leaving reset at 0.3 ns with both inputs low,
-    four cycles each (the last two measured), 2 ps steps at most. Returns delays in seconds: ref -> up rise,
-    fb -> dn rise (vdd/2 crossings, phi = 0), overlap (both up and dn above vdd/2, phi = 0), and the
-    net pump charge per cycle at each phi; rearm: from the later input edge until the detector's reset
-    node (xp.rst) and both up and dn are back under vdd/2 (phi = 0): the detector's part of the dead
-    time (bench pfdcp measures the whole dead time, pump recovery included, near a full period)."""
+    cycles 2 and 3 measured (each run stops DET_TAIL after them), 2 ps steps at most. Returns delays
+    in seconds: ref -> up rise, fb -> dn rise (vdd/2 crossings, phi = 0), overlap (both up and dn
+    above vdd/2, phi = 0), and the net pump charge per cycle at each phi; rearm: from the later input
+    edge until the detector's reset node (xp.rst) and both up and dn are back under vdd/2 (phi = 0):
+    the detector's part of the dead time (bench pfdcp measures the whole dead time, pump recovery
+    included, near a full period)."""
     vdd, tr = corner.vdd, 10e-12
-    tstop = DET_T0 + DET_CYC * T_REF + 0.3e-9
     pulse = lambda td: "pulse(0 %g %g %g %g %g %g)" % (vdd, td, tr, tr, T_REF / 2 - tr, T_REF)
     lines = [".options {aid}", ".options method=trap",
              "Vdd vdd 0 %g" % vdd, "Vss vss 0 0",
@@ -341,6 +378,7 @@ def detector(corner, code, vctrl, name="detector", phis=(0.0, 200e-12, -200e-12)
               ".control", "set noaskquit"]
     for k, phi in enumerate(phis):
         tref, tfb = DET_T0 + max(0.0, -phi), DET_T0 + max(0.0, phi)
+        tstop = tref + (DET_CYC - 1) * T_REF - 0.25 * T_REF + DET_TAIL
         lines += ["alter @vref[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tref, tr, tr, T_REF / 2 - tr, T_REF),
                   "alter @vfb[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tfb, tr, tr, T_REF / 2 - tr, T_REF),
                   "tran 0.5p %g 0 2p" % tstop,
@@ -443,19 +481,37 @@ def divider_delay(corner, f, n_div, name="div_delay"):
     return d
 
 
+# Step cap of the model's divider decks: 2 ps, where bench divider (DR-5) caps at 1 ps. The model reads
+# only the count of input edges between successive fdiv rises: at tt and ss every fdiv rise of the 2 ps
+# decks lay within 0.7 ps of the 1 ps decks' and at least 45 ps from the nearest input edge, so the counts
+# (and div_errors) are the same with 41-46 % fewer time points (docs/notes/132-model-bench-time.md). A 4 ps
+# cap stopped on "timestep too small" (tt); a deck that fails at 2 ps runs again at 1 ps.
+DIV_TMAX = ("2p", "1p")
+
+
 def dividers(corner, f_of, name="div"):
     """DR-5: benches/divider.py's decks, three chains pll_div2 + pll_div456 (N = 8, 10, 12), clock
     started 0.3 ns after reset: each chain at its operating point (4, 5, 6 GHz: where the loop runs it),
     then all three at the fastest ring (band 15 at vdd, measured on pll_vco by divider.ring_freq(); the
     table's linear extrapolation to vdd read 11.73 GHz where the ring ran 11.13 GHz at tt). Wrong moduli
-    over three reference periods: div_errors. Bench divider holds the slowest ring and the 2 ns wait
-    of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s with its ring run)."""
+    over three reference periods: div_errors (the decks' step cap: DIV_TMAX). Bench divider holds the
+    slowest ring and the 2 ns wait of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s
+    with its ring run)."""
     fmax = divider.ring_freq(corner, name + "_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9)
     high = divider.stop_level(corner)
     errs = 0
     for tag, freqs in (("ops", list(divider.OPS)), ("max", [fmax] * 3)):
-        for (nsel, n, e, first_bad, _hi, counts), f in zip(
-                divider.divider_deck(corner, "%s_%s" % (name, tag), freqs, high, divider.WAIT_SHORT), freqs):
+        err = None
+        for tmax in DIV_TMAX:
+            try:
+                res = divider.divider_deck(corner, "%s_%s" % (name, tag), freqs, high, divider.WAIT_SHORT, tmax)
+                break
+            except SimError as e:
+                log("%s_%s: step cap %s failed (%s); next cap" % (name, tag, tmax, str(e)[:160]))
+                err = e
+        else:
+            raise err
+        for (nsel, n, e, first_bad, _hi, counts), f in zip(res, freqs):
             errs += e
             log("dividers %s at %.3f GHz, N %d: %s, %d wrong" % (corner.name, f / 1e9, n, counts, e))
     return errs, fmax
@@ -514,9 +570,11 @@ def lockwin(corner, name="lockwin", n_bisect=4):
 WAKE_EDGE = 2                # ring_en rises on reference rising edge 2 (div_rst_n on edge 1)
 # Reference cycles run from ring_en's edge. The model reads the first fdiv rise's offset, the divider's
 # delay (both in the first cycle after ring_en) and the second cycle's pump charge; the checks need three
-# fdiv rises. Four cycles hold all of them (each a prefix of the same transient as with ten, whose
-# later cycles were only logged: 2.5 times the CPU).
-WAKE_CYCLES = 4
+# fdiv rises. Three cycles hold all of them: the third rise comes about 3.1 cycles after ring_en's edge
+# (wake offsets 165-192 ps at tt and ss), the run stops at 3.5. Each is a prefix of the same transient
+# as with four or ten cycles, whose later cycles were only logged (the step cap and the first step do
+# not depend on the stop time).
+WAKE_CYCLES = 3
 WAKE_T0 = 0.5e-9             # first reference rising edge after the standby operating point
 WAKE_STBY = 20e-9            # standby from zero before it, where no operating point is found
 # solver aids for the whole core's standby operating point (tt and ff found it with the first two)

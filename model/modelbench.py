@@ -1,20 +1,21 @@
 """Bench `model` of signoff/pll.toml (`python3 model/loop.py model`): block stage, then the model.
 
 1. Block stage, on transistors at the corner ($SIGNOFF_HEADER, $SIGNOFF_NETLIST; model/blocks.py):
-   - ring: f of the 16 bands at 0.25 V, vlo, vmid, vhi, 0.45 V (benches/ringtune.py table()); model/rule.py
-     lockable() gives every (N, band, code) the logic can pick; each such band's lock vctrl and gain
-     K_vco there from the table's three measured voltages nearest it (blocks.lock_point());
+   - ring: f of the 16 bands at 0.25 V, vlo, vmid, vhi, 0.45 V (benches/ringtune.py table(), each point
+     measured when read); model/rule.py lockable() gives every (N, band, code) the logic can pick; each
+     such band's lock vctrl and gain K_vco there from the table's three measured voltages nearest it
+     (blocks.lock_point(); only those three of the band's outer points are measured);
    - pump: source and sink current at every code used (iout held at the 6 GHz lock vctrl); the
      leakage on vctrl in standby (pump off, clamps off, ring stopped, bias on) at 0.25 ... 0.45 V;
    - detector (pll_pfd + pll_cp + pll_bias at the 6 GHz code and vctrl, periodic inputs at 0 and
      +-200 ps): ref -> up, fdiv -> dn, overlap, re-arm time (the detector's part of the dead time;
      bench pfdcp holds the whole dead time near a full period), net charge per cycle;
    - wake (spice/pll_core.spice, vctrl held at the 6 GHz lock vctrl, N = 12): from the standby
-     operating point, four reference cycles in the logic's order: wake_offset_ps (first fdiv rise
+     operating point, three reference cycles in the logic's order: wake_offset_ps (first fdiv rise
      minus its reference edge), pump charge per cycle, the divider's delay from the ring's edge to fdiv;
-   - dividers (benches/divider.py's decks): N = 8, 10, 12 at the operating points (4, 5, 6 GHz) and
-     at the fastest ring (band 15 at vdd), wrong moduli over three reference periods: div_errors
-     (bench divider holds the slowest ring);
+   - dividers (benches/divider.py's decks, steps capped at 2 ps: blocks.DIV_TMAX): N = 8, 10, 12 at the
+     operating points (4, 5, 6 GHz) and at the fastest ring (band 15 at vdd), wrong moduli over three
+     reference periods: div_errors (bench divider holds the slowest ring);
    - lock window (pll_pfd + pll_lockwin): the phase at which it reads out, both signs, and tau_ld.
    Block-stage checks, each failing a figure when it fails (never a silent pass):
      no band can lock a target -> bw_min_mhz = 0, bw_max_mhz = 999, pm_min_deg = 0;
@@ -71,6 +72,13 @@ def cpu_s():
 def bench_model(corner):
     vdd = corner.vdd
     t_start = cpu_s()
+    t_last = [t_start]
+
+    def stage(tag):
+        """Logs the CPU-s of ngspice (and Icarus) since the last stage."""
+        now = cpu_s()
+        log("model %s: %s %.0f CPU-s" % (corner.name, tag, now - t_last[0]))
+        t_last[0] = now
     log("model %s: vdd %g V, %g C, rfac %g, cfac %g, wire %g"
         % (corner.name, vdd, corner.temp, corner.rfac, corner.cfac, corner.wire))
     r, c1, c2 = blocks.filter_values(corner)
@@ -79,9 +87,11 @@ def bench_model(corner):
     # ---- block stage
     f_of = blocks.ring_table(corner)
     lk, picks = f_of.resolve(lambda f: (rule.lockable(f, vdd), {n: rule.search(f, n, vdd) for n in (8, 10, 12)}))
-    # every voltage of each lockable band (its lock point's parabola) and band 15 at 0.45 V (the guess of
-    # the dividers' fastest ring), in one run
-    f_of.fetch([(x["band"], v) for x in lk for v in f_of.vs] + [(15, f_of.vs[4])])
+    # the three voltages of each lockable band that its lock point's parabola reads (blocks.lock_levels())
+    # and band 15 at 0.45 V (the guess of the dividers' fastest ring), in one run
+    targets = sorted({(x["band"], x["n_div"] * rule.F_REF) for x in lk})
+    levels = f_of.resolve(lambda t: [(b, v) for b, f in targets for v in blocks.lock_levels(t, b, f)[1]])
+    f_of.fetch(levels + [(15, f_of.vs[4])])
     f_of.log_cost()
     blocks.log_ring(corner, f_of)
     for x in lk:
@@ -91,13 +101,14 @@ def bench_model(corner):
     for n, p in picks.items():
         if p is None:
             log("CHECK FAILED %s: the band search fails for N = %d" % (corner.name, n))
-    targets = sorted({(x["band"], x["n_div"] * rule.F_REF) for x in lk})
     loc = {}
     for band, f in targets:
         loc[(band, f)] = blocks.lock_point(f_of, band, f)
         log("ring %s band %d: %.3f GHz at %.4f V, K %.3f GHz/V there (measured points %s)"
             % (corner.name, band, f / 1e9, loc[(band, f)][0], loc[(band, f)][1] / 1e9,
-               ", ".join("%.3f V %.4f GHz" % (v, x / 1e9) for v, x in blocks.band_points(f_of, band))))
+               ", ".join("%.3f V %.4f GHz" % (v, x / 1e9) for (b, v), x in sorted(f_of.freq.items())
+                         if b == band)))
+    stage("ring table")
     p12 = picks[12]
     if p12 is not None:
         v6 = loc[(p12["band"], 12 * rule.F_REF)][0]
@@ -105,12 +116,17 @@ def bench_model(corner):
         v6 = rule.VMID_FRAC * vdd
     codes = sorted({x["code"] for x in lk} | ({p12["code"]} if p12 else set()))
     cur, leak = blocks.pump(corner, codes or [0], v6, leak_points=LEAK_POINTS)
+    stage("pump and leakage")
     det = blocks.detector(corner, p12["code"] if p12 else 0, v6)
+    stage("detector")
     wk = None
     if p12 is not None:
         wk = blocks.wake(corner, p12["band"], p12["code"], NSEL[12], 12, v6)
+    stage("wake")
     div_errors, fmax = blocks.dividers(corner, f_of)
+    stage("dividers")
     phi_pos, phi_neg, tau_ld = blocks.lockwin(corner)
+    stage("lock window")
     log("block stage %s: %.0f CPU-s" % (corner.name, cpu_s() - t_start))
 
     # block-stage checks
@@ -185,6 +201,7 @@ def bench_model(corner):
             if k < 2:
                 worst = max(worst, res["cycles"])
         relock_cycles = worst
+    stage("relock")
 
     # ---- random jitter
     rj = None
@@ -199,6 +216,7 @@ def bench_model(corner):
         v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
         icp = 0.5 * (cur[code][0] + cur[code][1])
         rj = noise.budget(corner, band, v_l, kv, icp, 12)["rj_ps"]
+    stage("noise")
 
     # ---- figures
     if bws and pump_ok:

@@ -40,6 +40,12 @@ K_LOCK = 16
 T_REF = 2e-9
 T_WAKE = 4.5e-9        # reference rising edges at 0.5, 2.5, 4.5 ns, ...: ring_en on the third
 RUN_CYCLES = 120       # cycles after the wake edge; no lock by then: RUN_CYCLES (over the row's 100)
+# First run length: the lock flag rose 25-31 cycles after the wake edge at every corner (DR-7, the four
+# leakage cases). A run that has not locked by FIRST_CYCLES runs again for RUN_CYCLES; the longer run
+# repeats the shorter one step for step up to its end (the same step cap, and the same first step:
+# ngspice's is min(tstop / 100, 50 ps) / 10, 5 ps in both), so every figure and logged value is the one
+# the 120-cycle run gives (checked at tt and ss, docs/notes/132-model-bench-time.md).
+FIRST_CYCLES = 48
 TBR = 1e-12
 LOCKDET = ROOT / "rtl" / "pll_lockdet.sv"
 
@@ -155,6 +161,31 @@ def compile_rtl(folder, tau_up, tau_dn, k=K_LOCK):
         raise SimError("relock: iverilog failed: %s" % (proc.stderr or proc.stdout)[:500])
 
 
+def _run(folder, vals):
+    """Writes the relock deck with vals into folder, runs it, returns the edges of its VCD."""
+    deck = DECK
+    for k, v in vals.items():
+        deck = deck.replace("{%s}" % k, str(v))
+    left = re.findall(r"\{[a-z0-9_]+\}", deck)
+    if left:
+        raise SimError("relock deck: unset %s" % ", ".join(sorted(set(left))))
+    (folder / "relock.sp").write_text(deck)
+    vcd = folder / "relock.vcd"
+    if vcd.exists():
+        vcd.unlink()
+    logf = folder / "relock.log"
+    with open(logf, "w") as fh:
+        proc = subprocess.run(["ngspice", "-b", "relock.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    out = logf.read_text(errors="replace")
+    bad = [m.group(0) for m in beh._FATAL.finditer(out) if not beh._BENIGN.search(m.group(0))]
+    if "Unable to open" in out:
+        bad.append("d_cosim could not open relock.vvp")
+    if proc.returncode != 0 or bad or not vcd.is_file():
+        raise SimError("relock: ngspice exit %d: %s (log %s)" % (proc.returncode, "; ".join(bad[:3]) or
+                                                                 "no relock.vcd", logf))
+    return beh.read_vcd(vcd)
+
+
 def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p"):
     """One relock run. params: blocks.loop_params()-style dict (n_div, kvco, v_lock, icp_up, icp_dn,
     r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd); leak_i: [(v, i)] standby leakage into vctrl;
@@ -187,31 +218,19 @@ def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p"):
                 tdiv="%.4g" % (t_div - TBR), tffu="%.4g" % max(params["t_ref_up"] - TBR, 1e-13),
                 tffd="%.4g" % max(params["t_fb_dn"] - TBR, 1e-13), trr="%.3g" % trr,
                 treset="%.4g" % (overlap - trr), tpump="5p", icpu="%.6g" % params["icp_up"],
-                icpd="%.6g" % params["icp_dn"], tstop="%.6g" % (T_WAKE + (RUN_CYCLES + 0.5) * T_REF),
-                tmax=tmax)
-    deck = DECK
-    for k, v in vals.items():
-        deck = deck.replace("{%s}" % k, str(v))
-    left = re.findall(r"\{[a-z0-9_]+\}", deck)
-    if left:
-        raise SimError("relock deck: unset %s" % ", ".join(sorted(set(left))))
+                icpd="%.6g" % params["icp_dn"], tmax=tmax)
     compile_rtl(folder, tau_up, tau_dn)
-    (folder / "relock.sp").write_text(deck)
     beh.build_osdi()
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += ["osdi %s" % (ROOT / "build" / "osdi" / (x + ".osdi")) for x in beh.OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    logf = folder / "relock.log"
-    with open(logf, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", "relock.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
-    out = logf.read_text(errors="replace")
-    bad = [m.group(0) for m in beh._FATAL.finditer(out) if not beh._BENIGN.search(m.group(0))]
-    if "Unable to open" in out:
-        bad.append("d_cosim could not open relock.vvp")
-    if proc.returncode != 0 or bad or not (folder / "relock.vcd").is_file():
-        raise SimError("relock: ngspice exit %d: %s (log %s)" % (proc.returncode, "; ".join(bad[:3]) or
-                                                                 "no relock.vcd", logf))
-    e = beh.read_vcd(folder / "relock.vcd")
+    for run_cycles in (FIRST_CYCLES, RUN_CYCLES):
+        vals["tstop"] = "%.6g" % (T_WAKE + (run_cycles + 0.5) * T_REF)
+        e = _run(folder, vals)
+        if len(e["lock"][e["lock"] > T_WAKE]):
+            break
+        if run_cycles < RUN_CYCLES:
+            log("relock: no lock within %d cycles; again for %d" % (run_cycles, RUN_CYCLES))
     ref, fdiv, lock = e["ref"], e["fdiv"], e["lock"]
     ref_w = ref[ref > T_WAKE + 0.5 * T_REF]
     pe = beh.phase_errors(ref_w, fdiv)
