@@ -13,14 +13,14 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=band2}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=band3}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=en}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=vco}
-C {nfet.sym} 0 0 0 0 {name=MV model=nmos_slvt nfin=22 l=40n}
-T {22 fins slvt, 2x min L: the only gate on vctrl, the controlled share; with MB it sets K_vco/f at 0.7 (ss) to 1.3 (ff) /V: counted K 3.2-7.7 GHz/V over the bands that lock, every corner (bench ring)} 50 40 0 0 0.15 0.15 {}
+C {nfet.sym} 0 0 0 0 {name=MV model=nmos_slvt nfin=20 l=40n}
+T {20 fins slvt, 2x min L: the only gate on vctrl, the controlled share; 20 and 14 (not 22 and 15) put the ss top band's window about 6 GHz (6 GHz lockable at ss at wire 1 and 2) and widen K/f to 0.81 (ss) - 1.35 (ss_cold) /V for the band overlap at ss; counted K 3.6-8.1 GHz/V over the bands that lock (note 17)} 50 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {nfet.sym} 400 0 0 0 {name=MB model=nmos_slvt nfin=15 l=40n}
-T {15 fins slvt, 2x min L, gate at vdd: fixed share (light starving); slvt, not rvt: more current cold, less hot, against MV's gain, which grows cold} 450 40 0 0 0.15 0.15 {}
+C {nfet.sym} 400 0 0 0 {name=MB model=nmos_slvt nfin=14 l=40n}
+T {14 fins slvt, 2x min L, gate at vdd: fixed share (light starving), scaled with MV (note 17); slvt, not rvt: more current cold, less hot, against MV's gain, which grows cold} 450 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
@@ -55,14 +55,14 @@ C {lab_pin.sym} 20 170 0 0 {name=l25 lab=hp1}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=r3}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=r1}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
-C {nfet.sym} 400 200 0 0 {name=MN1 model=nmos_rvt nfin=396 l=45n}
-T {396 fins (about 1.6x the footer), 45n: ring n device, as MP for falling edges} 450 240 0 0 0.15 0.15 {}
+C {nfet.sym} 400 200 0 0 {name=MN1 model=nmos_lvt nfin=396 l=45n}
+T {396 fins (about 1.6x the footer), 45n, lvt (not rvt): ring n device, as MP for falling edges; lvt lifts the ss top band 8 % with the same fixed capacitance (the falling edge of the top bands at ss was partly set by this device, not the footer; note 17)} 450 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=r1}
 C {lab_pin.sym} 380 200 0 0 {name=l30 lab=r3}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=x1}
 C {lab_pin.sym} 420 200 0 0 {name=l32 lab=vss}
-C {nfet.sym} 800 200 0 0 {name=ME1 model=nmos_rvt nfin=396 l=45n}
-T {396 fins: stop switch in series, as wide as the ring device so the stage stays matched} 850 240 0 0 0.15 0.15 {}
+C {nfet.sym} 800 200 0 0 {name=ME1 model=nmos_lvt nfin=396 l=45n}
+T {396 fins lvt: stop switch in series, as wide and of the same flavour as the ring device so the stage stays matched} 850 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 170 0 0 {name=l33 lab=x1}
 C {lab_pin.sym} 780 200 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 820 230 0 0 {name=l35 lab=fn1}
@@ -79,42 +79,42 @@ C {lab_pin.sym} 1620 170 0 0 {name=l41 lab=fn1}
 C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=vn}
 C {lab_pin.sym} 1620 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=l44 lab=vss}
-C {capa.sym} 2000 200 0 0 {name=CB10 value="\{10.4f*cfac\}" m=1}
-T {band bit 0: 10.4 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 2030 240 0 0 0.15 0.15 {}
+C {capa.sym} 2000 200 0 0 {name=CB10 value="\{13.2f*cfac\}" m=1}
+T {band bit 0: 13.2 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 170 0 0 {name=l45 lab=r1}
 C {lab_pin.sym} 2000 230 0 0 {name=l46 lab=b10}
-C {pfet.sym} 0 400 0 0 {name=MS10 model=pmos_rvt nfin=35 l=20n}
-T {35 fins, min L: band0 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 50 440 0 0 0.15 0.15 {}
+C {pfet.sym} 0 400 0 0 {name=MS10 model=pmos_rvt nfin=22 l=20n}
+T {22 fins, min L: band0 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 50 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l48 lab=band0}
 C {lab_pin.sym} 20 430 0 0 {name=l49 lab=b10}
 C {lab_pin.sym} 20 400 0 0 {name=l50 lab=vdd}
-C {capa.sym} 400 400 0 0 {name=CB11 value="\{20.8f*cfac\}" m=1}
-T {band bit 1: 20.8 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 430 440 0 0 0.15 0.15 {}
+C {capa.sym} 400 400 0 0 {name=CB11 value="\{26.4f*cfac\}" m=1}
+T {band bit 1: 26.4 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 430 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 370 0 0 {name=l51 lab=r1}
 C {lab_pin.sym} 400 430 0 0 {name=l52 lab=b11}
-C {pfet.sym} 800 400 0 0 {name=MS11 model=pmos_rvt nfin=70 l=20n}
-T {70 fins, min L: band1 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 850 440 0 0 0.15 0.15 {}
+C {pfet.sym} 800 400 0 0 {name=MS11 model=pmos_rvt nfin=44 l=20n}
+T {44 fins, min L: band1 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 850 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l54 lab=band1}
 C {lab_pin.sym} 820 430 0 0 {name=l55 lab=b11}
 C {lab_pin.sym} 820 400 0 0 {name=l56 lab=vdd}
-C {capa.sym} 1200 400 0 0 {name=CB12 value="\{41.6f*cfac\}" m=1}
-T {band bit 2: 41.6 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 1230 440 0 0 0.15 0.15 {}
+C {capa.sym} 1200 400 0 0 {name=CB12 value="\{52.8f*cfac\}" m=1}
+T {band bit 2: 52.8 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 1230 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l57 lab=r1}
 C {lab_pin.sym} 1200 430 0 0 {name=l58 lab=b12}
-C {pfet.sym} 1600 400 0 0 {name=MS12 model=pmos_rvt nfin=140 l=20n}
-T {140 fins, min L: band2 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 1650 440 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 400 0 0 {name=MS12 model=pmos_rvt nfin=88 l=20n}
+T {88 fins, min L: band2 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 1650 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 370 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l60 lab=band2}
 C {lab_pin.sym} 1620 430 0 0 {name=l61 lab=b12}
 C {lab_pin.sym} 1620 400 0 0 {name=l62 lab=vdd}
-C {capa.sym} 2000 400 0 0 {name=CB13 value="\{83.2f*cfac\}" m=1}
-T {band bit 3: 83.2 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 2030 440 0 0 0.15 0.15 {}
+C {capa.sym} 2000 400 0 0 {name=CB13 value="\{105.6f*cfac\}" m=1}
+T {band bit 3: 105.6 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 370 0 0 {name=l63 lab=r1}
 C {lab_pin.sym} 2000 430 0 0 {name=l64 lab=b13}
-C {pfet.sym} 0 600 0 0 {name=MS13 model=pmos_rvt nfin=280 l=20n}
-T {280 fins, min L: band3 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 50 640 0 0 0.15 0.15 {}
+C {pfet.sym} 0 600 0 0 {name=MS13 model=pmos_rvt nfin=176 l=20n}
+T {176 fins, min L: band3 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 50 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 570 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=band3}
 C {lab_pin.sym} 20 630 0 0 {name=l67 lab=b13}
@@ -131,8 +131,8 @@ C {lab_pin.sym} 820 570 0 0 {name=l73 lab=hp2}
 C {lab_pin.sym} 780 600 0 0 {name=l74 lab=r1}
 C {lab_pin.sym} 820 630 0 0 {name=l75 lab=r2}
 C {lab_pin.sym} 820 600 0 0 {name=l76 lab=vdd}
-C {nfet.sym} 1200 600 0 0 {name=MN2 model=nmos_rvt nfin=396 l=45n}
-T {396 fins (about 1.6x the footer), 45n: ring n device, as MP for falling edges} 1250 640 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 600 0 0 {name=MN2 model=nmos_lvt nfin=396 l=45n}
+T {396 fins (about 1.6x the footer), 45n, lvt (not rvt): ring n device, as MP for falling edges; lvt lifts the ss top band 8 % with the same fixed capacitance (the falling edge of the top bands at ss was partly set by this device, not the footer; note 17)} 1250 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=r2}
 C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=r1}
 C {lab_pin.sym} 1220 630 0 0 {name=l79 lab=fn2}
@@ -143,42 +143,42 @@ C {lab_pin.sym} 1620 570 0 0 {name=l81 lab=fn2}
 C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=vn}
 C {lab_pin.sym} 1620 630 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l84 lab=vss}
-C {capa.sym} 2000 600 0 0 {name=CB20 value="\{10.4f*cfac\}" m=1}
-T {band bit 0: 10.4 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 2030 640 0 0 0.15 0.15 {}
+C {capa.sym} 2000 600 0 0 {name=CB20 value="\{13.2f*cfac\}" m=1}
+T {band bit 0: 13.2 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 570 0 0 {name=l85 lab=r2}
 C {lab_pin.sym} 2000 630 0 0 {name=l86 lab=b20}
-C {pfet.sym} 0 800 0 0 {name=MS20 model=pmos_rvt nfin=35 l=20n}
-T {35 fins, min L: band0 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 50 840 0 0 0.15 0.15 {}
+C {pfet.sym} 0 800 0 0 {name=MS20 model=pmos_rvt nfin=22 l=20n}
+T {22 fins, min L: band0 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 50 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l88 lab=band0}
 C {lab_pin.sym} 20 830 0 0 {name=l89 lab=b20}
 C {lab_pin.sym} 20 800 0 0 {name=l90 lab=vdd}
-C {capa.sym} 400 800 0 0 {name=CB21 value="\{20.8f*cfac\}" m=1}
-T {band bit 1: 20.8 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 430 840 0 0 0.15 0.15 {}
+C {capa.sym} 400 800 0 0 {name=CB21 value="\{26.4f*cfac\}" m=1}
+T {band bit 1: 26.4 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 430 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 770 0 0 {name=l91 lab=r2}
 C {lab_pin.sym} 400 830 0 0 {name=l92 lab=b21}
-C {pfet.sym} 800 800 0 0 {name=MS21 model=pmos_rvt nfin=70 l=20n}
-T {70 fins, min L: band1 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 850 840 0 0 0.15 0.15 {}
+C {pfet.sym} 800 800 0 0 {name=MS21 model=pmos_rvt nfin=44 l=20n}
+T {44 fins, min L: band1 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 850 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 770 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l94 lab=band1}
 C {lab_pin.sym} 820 830 0 0 {name=l95 lab=b21}
 C {lab_pin.sym} 820 800 0 0 {name=l96 lab=vdd}
-C {capa.sym} 1200 800 0 0 {name=CB22 value="\{41.6f*cfac\}" m=1}
-T {band bit 2: 41.6 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 1230 840 0 0 0.15 0.15 {}
+C {capa.sym} 1200 800 0 0 {name=CB22 value="\{52.8f*cfac\}" m=1}
+T {band bit 2: 52.8 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 1230 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 770 0 0 {name=l97 lab=r2}
 C {lab_pin.sym} 1200 830 0 0 {name=l98 lab=b22}
-C {pfet.sym} 1600 800 0 0 {name=MS22 model=pmos_rvt nfin=140 l=20n}
-T {140 fins, min L: band2 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 1650 840 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 800 0 0 {name=MS22 model=pmos_rvt nfin=88 l=20n}
+T {88 fins, min L: band2 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 1650 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 770 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l100 lab=band2}
 C {lab_pin.sym} 1620 830 0 0 {name=l101 lab=b22}
 C {lab_pin.sym} 1620 800 0 0 {name=l102 lab=vdd}
-C {capa.sym} 2000 800 0 0 {name=CB23 value="\{83.2f*cfac\}" m=1}
-T {band bit 3: 83.2 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 2030 840 0 0 0.15 0.15 {}
+C {capa.sym} 2000 800 0 0 {name=CB23 value="\{105.6f*cfac\}" m=1}
+T {band bit 3: 105.6 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 770 0 0 {name=l103 lab=r2}
 C {lab_pin.sym} 2000 830 0 0 {name=l104 lab=b23}
-C {pfet.sym} 0 1000 0 0 {name=MS23 model=pmos_rvt nfin=280 l=20n}
-T {280 fins, min L: band3 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 50 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1000 0 0 {name=MS23 model=pmos_rvt nfin=176 l=20n}
+T {176 fins, min L: band3 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 50 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 970 0 0 {name=l105 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l106 lab=band3}
 C {lab_pin.sym} 20 1030 0 0 {name=l107 lab=b23}
@@ -195,8 +195,8 @@ C {lab_pin.sym} 820 970 0 0 {name=l113 lab=hp3}
 C {lab_pin.sym} 780 1000 0 0 {name=l114 lab=r2}
 C {lab_pin.sym} 820 1030 0 0 {name=l115 lab=r3}
 C {lab_pin.sym} 820 1000 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 1200 1000 0 0 {name=MN3 model=nmos_rvt nfin=396 l=45n}
-T {396 fins (about 1.6x the footer), 45n: ring n device, as MP for falling edges} 1250 1040 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 1000 0 0 {name=MN3 model=nmos_lvt nfin=396 l=45n}
+T {396 fins (about 1.6x the footer), 45n, lvt (not rvt): ring n device, as MP for falling edges; lvt lifts the ss top band 8 % with the same fixed capacitance (the falling edge of the top bands at ss was partly set by this device, not the footer; note 17)} 1250 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 970 0 0 {name=l117 lab=r3}
 C {lab_pin.sym} 1180 1000 0 0 {name=l118 lab=r2}
 C {lab_pin.sym} 1220 1030 0 0 {name=l119 lab=fn3}
@@ -207,42 +207,42 @@ C {lab_pin.sym} 1620 970 0 0 {name=l121 lab=fn3}
 C {lab_pin.sym} 1580 1000 0 0 {name=l122 lab=vn}
 C {lab_pin.sym} 1620 1030 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1620 1000 0 0 {name=l124 lab=vss}
-C {capa.sym} 2000 1000 0 0 {name=CB30 value="\{10.4f*cfac\}" m=1}
-T {band bit 0: 10.4 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 2030 1040 0 0 0.15 0.15 {}
+C {capa.sym} 2000 1000 0 0 {name=CB30 value="\{13.2f*cfac\}" m=1}
+T {band bit 0: 13.2 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 970 0 0 {name=l125 lab=r3}
 C {lab_pin.sym} 2000 1030 0 0 {name=l126 lab=b30}
-C {pfet.sym} 0 1200 0 0 {name=MS30 model=pmos_rvt nfin=35 l=20n}
-T {35 fins, min L: band0 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 50 1240 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1200 0 0 {name=MS30 model=pmos_rvt nfin=22 l=20n}
+T {22 fins, min L: band0 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 50 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l128 lab=band0}
 C {lab_pin.sym} 20 1230 0 0 {name=l129 lab=b30}
 C {lab_pin.sym} 20 1200 0 0 {name=l130 lab=vdd}
-C {capa.sym} 400 1200 0 0 {name=CB31 value="\{20.8f*cfac\}" m=1}
-T {band bit 1: 20.8 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 430 1240 0 0 0.15 0.15 {}
+C {capa.sym} 400 1200 0 0 {name=CB31 value="\{26.4f*cfac\}" m=1}
+T {band bit 1: 26.4 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 430 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 1170 0 0 {name=l131 lab=r3}
 C {lab_pin.sym} 400 1230 0 0 {name=l132 lab=b31}
-C {pfet.sym} 800 1200 0 0 {name=MS31 model=pmos_rvt nfin=70 l=20n}
-T {70 fins, min L: band1 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 850 1240 0 0 0.15 0.15 {}
+C {pfet.sym} 800 1200 0 0 {name=MS31 model=pmos_rvt nfin=44 l=20n}
+T {44 fins, min L: band1 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 850 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 1170 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l134 lab=band1}
 C {lab_pin.sym} 820 1230 0 0 {name=l135 lab=b31}
 C {lab_pin.sym} 820 1200 0 0 {name=l136 lab=vdd}
-C {capa.sym} 1200 1200 0 0 {name=CB32 value="\{41.6f*cfac\}" m=1}
-T {band bit 2: 41.6 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 1230 1240 0 0 0.15 0.15 {}
+C {capa.sym} 1200 1200 0 0 {name=CB32 value="\{52.8f*cfac\}" m=1}
+T {band bit 2: 52.8 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 1230 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 1170 0 0 {name=l137 lab=r3}
 C {lab_pin.sym} 1200 1230 0 0 {name=l138 lab=b32}
-C {pfet.sym} 1600 1200 0 0 {name=MS32 model=pmos_rvt nfin=140 l=20n}
-T {140 fins, min L: band2 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 1650 1240 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1200 0 0 {name=MS32 model=pmos_rvt nfin=88 l=20n}
+T {88 fins, min L: band2 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 1650 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 1170 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l140 lab=band2}
 C {lab_pin.sym} 1620 1230 0 0 {name=l141 lab=b32}
 C {lab_pin.sym} 1620 1200 0 0 {name=l142 lab=vdd}
-C {capa.sym} 2000 1200 0 0 {name=CB33 value="\{83.2f*cfac\}" m=1}
-T {band bit 3: 83.2 fF x cfac, binary (10.4 fF unit): bands spread 2.7 : 1 at tt (2.1 ff_hot, 3.3 ss_cold), enough for 4 GHz at ff and 6 GHz at ss; with a smaller fixed part (ring devices 504 fins) ss fell to 6 % overlap (note 15)} 2030 1240 0 0 0.15 0.15 {}
+C {capa.sym} 2000 1200 0 0 {name=CB33 value="\{105.6f*cfac\}" m=1}
+T {band bit 3: 105.6 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 1170 0 0 {name=l143 lab=r3}
 C {lab_pin.sym} 2000 1230 0 0 {name=l144 lab=b33}
-C {pfet.sym} 0 1400 0 0 {name=MS33 model=pmos_rvt nfin=280 l=20n}
-T {280 fins, min L: band3 = 0 ties the cap to vdd; fins in the cap's ratio, on-resistance x cap about 1 ps} 50 1440 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1400 0 0 {name=MS33 model=pmos_rvt nfin=176 l=20n}
+T {176 fins, min L: band3 = 0 ties the cap to vdd; fins in the cap's ratio; fewer than the 10.4 fF bank's 35 a unit (on-resistance x cap about 2 ps): an off switch's drain adds less to the top band's node, and the ss top step is smaller (note 17)} 50 1440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=band3}
 C {lab_pin.sym} 20 1430 0 0 {name=l147 lab=b33}
