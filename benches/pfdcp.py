@@ -12,16 +12,20 @@ specification's steady state). iout sits on a 100 pF hold capacitor to the vctrl
 periods. Up rises are counted against reference edges and dn rises against feedback edges in that
 window: a point with a lost or extra edge fails (it is not a data point). One ngspice process a code
 ("gain_cN", a .control loop over the points): phi = 0, +-20, +-500 ps and +-1.9 ns at vctrl 0.35 V, the
-DR-2 points, then phi = 0 at vctrl 0.25 and 0.45 V.
+DR-2 points, then phi = 0 at vctrl 0.25 and 0.45 V. Each point stops once what is read of it has happened
+(point_stop(): the window's end, or the rise window of its last input edge in it).
 DR-2 points, on the grid +-1.80 .. +-1.98 ns in 10 ps steps, only where they decide linear_max_ns: with
 +-1.9 ns within 10 % the deck searches 1.91-1.98 ns, else 1.80-1.89 ns, for the largest magnitude whose
-both signs are valid and within 10 %, by halving the interval (so it takes every magnitude below the
-first that fails to pass, as the lost edges past the dead time do); the second code starts at the first
-code's answer and its next step. The deck's own test (the same least-squares slope and 10 %, and an
-output that never falls or never rises for a lost edge) picks the next probe; this script recounts the
-edges and fails the bench if it judges any probe otherwise.
-The dead time and overlap run in a last deck ("edges", code_lo, four cycles, two pumps), never beside
-another.
+both signs are valid and within 10 % (assuming every magnitude below the first that fails to pass, as
+the lost edges past the dead time do). Below 1.9 ns the first code halves the interval; above it, its
+first probe leaves K_GUESS dead times (the edge deck's) before the next leading edge, then its neighbour,
+then halving, and -m runs only when +m passed (above 1.9 ns a probe enters no gain figure). The second
+code starts at the first code's answer and walks down; above 1.9 ns it probes nothing above that answer,
+as linear_max_ns is the lesser of the two. The deck's own test (the same least-squares slope and 10 %, and
+an output that never falls or never rises for a lost edge) picks the next probe; this script recounts the
+edges and fails the bench if it judges any probe otherwise (docs/notes/34-pfdcp-bench-time-cut.md).
+The dead time and overlap run in a first deck ("edges", code_lo, four cycles, two pumps, each point up
+to what it reads), never beside another.
 
 Figures (standard output):
   gain_err_pct   largest |gain/slope - 1| x 100 over 20 ps <= |phi| <= 1.9 ns, both signs, the worse
@@ -42,6 +46,7 @@ Figures (standard output):
   code_lo, code_hi  the codes run.
 """
 
+import math
 import sys
 from pathlib import Path
 
@@ -59,6 +64,12 @@ T0 = 0.5e-9         # first edge of the leading input
 T_EN = 0.3e-9       # detector leaves reset (both inputs low)
 T_END = T0 + 6 * T + 0.5e-9   # six reference cycles; the lagging input starts at most 2 ns late
 T_END_EDGE = T0 + 4 * T + 0.5e-9   # edge deck: timing only, four cycles (the last two measured)
+# Each edge point stops once what is read of it has happened (on the 10 ps grid, note 10). The later
+# edge measured at phi = 0 and -1.9 ns is the one at T0 + 3 T (the first in the window), read for
+# 0.5 ns after it; -1.9 ns also gives the dn pump's full current, 0.5 to 1.5 ns after the fb edge at
+# T0 + 3 T. +1.9 ns reads its later edge at T0 + 3 T + 1.9 ns for 0.5 ns, so it runs to T_END_EDGE.
+# The time steps up to a stop are those of the whole run (docs/notes/34-pfdcp-bench-time-cut.md).
+EDGE_STOP = {"e0": T0 + 3 * T + 0.6e-9, "em": T0 + 3 * T + 1.6e-9, "ep": T_END_EDGE}
 N_MEAS = 2          # last whole periods measured
 # Solver aids for the operating point, tried in this order when one fails (the detector's and the
 # pump's nodes make the kit's op fragile at the cold corners: with rshunt 10 GOhm and no gmin steps,
@@ -93,6 +104,12 @@ TOP = 1.9e-9                          # end of the gain row's range
 DR2_UP = [round(1.91e-9 + k * 10e-12, 15) for k in range(8)]     # 1.91 .. 1.98 ns
 DR2_DOWN = [round(1.80e-9 + k * 10e-12, 15) for k in range(10)]  # 1.80 .. 1.89 ns
 LIMIT = 0.10        # the gain row and linear_max_ns: within 10 % of the mid-range slope
+RISE_WINDOW = 300e-12   # count_edges(): an output rise belongs to the input edge it follows by less than this
+# The first code's DR-2 search above 1.9 ns starts at the largest magnitude that leaves K_GUESS dead
+# times (dead_ps, from the edge deck, run first) before the next leading edge: at tt and ss the first
+# failing probe left 0.58-0.59 and the last passing one 0.74-0.77 dead times (docs/notes/34). The guess
+# orders the probes only: the search then halves what is left, and its answer is the same.
+K_GUESS = 2.0 / 3.0
 
 
 def code_bits(code, vdd):
@@ -132,6 +149,20 @@ def window(t_end=T_END):
     return t2 - N_MEAS * T, t2
 
 
+def point_stop(phi):
+    """Stop time of a charge point: once what is read of it has happened, the end of the window or the
+    end of the rise window of the last input edge inside it (count_edges()), whichever is later, on the
+    10 ps grid (note 10) and never past T_END. The time steps up to a stop are those of a run to T_END."""
+    t1, t2 = window()
+    last = t2
+    for td in edges_at(phi):
+        x = td + TR / 2                          # the edge's crossing of vdd/2
+        e = x + math.floor((t2 - x) / T) * T     # the last one before t2
+        if e >= t1:
+            last = max(last, e + RISE_WINDOW + 10e-12)
+    return min(T_END, math.ceil(round(last / 1e-11, 6)) * 1e-11)
+
+
 def point_cmds(c, tag, phi, vout=None):
     """Control lines of one charge point: new input delays (and vctrl), a transient from a fresh
     operating point (both inputs low, detector in reset), the net charge per cycle printed as q_TAG and
@@ -145,7 +176,7 @@ def point_cmds(c, tag, phi, vout=None):
     # the deck's own lost-edge test (this script's edge count decides): the longer output must fall
     # and the shorter must rise within the measured window
     lng, sht = ("up", "dn") if phi >= 0 else ("dn", "up")
-    out += ["tran 0.5p %g 0 %g" % (T_END, TMAX_GAIN),
+    out += ["tran 0.5p %g 0 %g" % (point_stop(phi), TMAX_GAIN),
             "meas tran qi_%s integ i(vout) from=%g to=%g" % (tag, t1, t2),
             "meas tran lo_%s min v(%s) from=%g to=%g" % (tag, lng, t1, t2),
             "meas tran hi_%s max v(%s) from=%g to=%g" % (tag, sht, t1, t2),
@@ -163,9 +194,10 @@ def tag_of(phi):
     return "p0" if phi == 0 else "%s%d" % ("a" if phi > 0 else "b", int(round(abs(phi) * 1e13)))
 
 
-def gain_deck(c, code, hint=None):
+def gain_deck(c, code, hint=None, dead=None):
     """One pump on iout (C_HOLD from the vctrl source); every charge point of one code in one process.
-    hint: linear_max of a code already run; the DR-2 search probes it and the next step first."""
+    hint: linear_max of a code already run; the DR-2 search probes it and, below it, walks down.
+    dead: dead time (s) of the edge deck, for the first code's first DR-2 probe above 1.9 ns."""
     lines = [
         sources(c, code, ["Vout iouts 0 %g" % VOUT, "R_io iouts iout %g" % R_BIAS,
                           "C_hold iout iouts %g" % C_HOLD, "C_io iout vss {1f*wire}"], GAIN_OPTS),
@@ -186,31 +218,45 @@ def gain_deck(c, code, hint=None):
     lines += ["let slope = (%d * (%s) - %g * (%s)) / (%g)" % (n, sxy, sx, sy, n * sxx - sx * sx),
               "set s_slope = \"$&slope\"", "print slope"]
 
+    def sign_cmds(flag, phi):
+        """flag = 1 when phi lost an edge (deck's test) or is beyond 10 % of the slope."""
+        t = tag_of(phi)
+        return ["let e_%s = abs((($s_%s) - ($s_p0)) / (%g) / ($s_slope) - 1)" % (t, t, phi),
+                "if e_%s > %g" % (t, LIMIT), "set %s = 1" % flag, "end",
+                "if $l_%s > 0" % t, "set %s = 1" % flag, "end"]
+
     def fail_cmds(flag, m):
         """flag = 1 when +m or -m lost an edge (deck's test) or is beyond 10 % of the slope."""
-        out = ["set %s = 0" % flag]
-        for phi in (m, -m):
-            t = tag_of(phi)
-            out += ["let e_%s = abs((($s_%s) - ($s_p0)) / (%g) / ($s_slope) - 1)" % (t, t, phi),
-                    "if e_%s > %g" % (t, LIMIT), "set %s = 1" % flag, "end",
-                    "if $l_%s > 0" % t, "set %s = 1" % flag, "end"]
-        return out + ["echo %s = $%s" % (flag, flag)]
+        return ["set %s = 0" % flag] + sign_cmds(flag, m) + sign_cmds(flag, -m) + \
+            ["echo %s = $%s" % (flag, flag)]
 
     # +-1.9 ns decides where the DR-2 sweep runs: above it (1.91-1.98 ns) or below (1.80-1.89 ns)
     lines += fail_cmds("top_fail", TOP)
 
-    def bisect(mags, lo, hi, guess=None):
+    def probe_cmds(m, one_sign):
+        """Both signs of a DR-2 magnitude and its flag; one_sign: -m runs only when +m passed (above
+        1.9 ns a probe enters no gain figure, and one failing sign decides it)."""
+        flag = "f_%d" % int(round(m * 1e13))
+        if not one_sign:
+            return point_cmds(c, tag_of(m), m) + point_cmds(c, tag_of(-m), -m) + fail_cmds(flag, m)
+        return point_cmds(c, tag_of(m), m) + ["set %s = 0" % flag] + sign_cmds(flag, m) + \
+            ["if $%s = 0" % flag] + point_cmds(c, tag_of(-m), -m) + sign_cmds(flag, -m) + ["end"] + \
+            ["echo %s = $%s" % (flag, flag)]
+
+    def bisect(mags, lo, hi, guess=None, one_sign=False, steps=len(DR2_DOWN)):
         """Largest magnitude whose both signs pass, assuming every smaller one passes too: mags[lo]
-        passes (or lo = -1), mags[hi] fails (or hi = len). A guess (an index) is probed first, then
-        its neighbour on the side it points to; without one, the search halves the interval."""
+        passes (or lo = -1), mags[hi] fails or needs no probe (or hi = len). A guess (an index) is
+        probed first, then its neighbour on the side it points to, for `steps` more neighbours (by
+        default a walk); without one, the search halves the interval."""
         if hi - lo <= 1:
             return []
         mid = guess if guess is not None and lo < guess < hi else (lo + hi) // 2
-        g_up, g_dn = (mid + 1, mid - 1) if guess is not None else (None, None)
+        g_up, g_dn = (mid + 1, mid - 1) if guess is not None and steps > 0 else (None, None)
         m = mags[mid]
         flag = "f_%d" % int(round(m * 1e13))
-        out = point_cmds(c, tag_of(m), m) + point_cmds(c, tag_of(-m), -m) + fail_cmds(flag, m)
-        up, down = bisect(mags, mid, hi, g_up), bisect(mags, lo, mid, g_dn)
+        out = probe_cmds(m, one_sign)
+        up = bisect(mags, mid, hi, g_up, one_sign, steps - 1)
+        down = bisect(mags, lo, mid, g_dn, one_sign, steps - 1)
         if not up and not down:
             return out
         # ngspice 45 runs an else whose if has an empty block: no block is left empty
@@ -223,8 +269,21 @@ def gain_deck(c, code, hint=None):
         below = [i for i, m in enumerate(mags) if m <= hint + 1e-15]
         return below[-1] if below else 0
 
-    lines += ["if $top_fail = 0"] + bisect(DR2_UP, -1, len(DR2_UP), guess(DR2_UP)) + ["else"] + \
-        bisect(DR2_DOWN, -1, len(DR2_DOWN), guess(DR2_DOWN)) + ["end"]
+    # Above 1.9 ns the second code's linear range only counts where it is less than the first code's
+    # (linear_max_ns is the lesser of the two): its search ends at the hint, the magnitudes above it
+    # need no probe; the first code's first probe leaves K_GUESS dead times before the next leading
+    # edge, then its neighbour, then halving. Below 1.9 ns the probes enter gain_err_pct, and the
+    # search is as it was: halving (first code) or a walk from the hint (second code).
+    n_up = len(DR2_UP) if hint is None else len([m for m in DR2_UP if m <= hint + 1e-15])
+    if hint is not None:
+        up = bisect(DR2_UP, -1, n_up, guess(DR2_UP[:n_up]) if n_up else None, True)
+    elif dead is not None:
+        below = [i for i, m in enumerate(DR2_UP) if m <= T - K_GUESS * dead + 1e-15]
+        up = bisect(DR2_UP, -1, n_up, below[-1] if below else 0, True, 1)
+    else:
+        up = bisect(DR2_UP, -1, n_up, None, True)
+    lines += ["if $top_fail = 0"] + (up or ["set nop = 1"]) + \
+        ["else"] + bisect(DR2_DOWN, -1, len(DR2_DOWN), guess(DR2_DOWN)) + ["end"]
     for v in VQ0:
         lines += point_cmds(c, "v%d" % int(round(v * 100)), 0.0, v)
     lines.append("alter vout dc = %g" % VOUT)
@@ -248,7 +307,7 @@ def edge_deck(c, code):
         tref, tfb = edges_at(phi)
         lines += ["alter @vref[pulse] = [ %s ]" % pulse_vec(tref, c.vdd),
                   "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, c.vdd),
-                  "tran 0.5p %g 0 %g" % (T_END_EDGE, TMAX_EDGE),
+                  "tran 0.5p %g 0 %g" % (EDGE_STOP[tag], TMAX_EDGE),
                   "wrdata %s.dat v(ref) v(fb) v(up) v(dn) i(Vou) i(Vod) v(xp.rst)" % tag,
                   "echo %s_done = 1" % tag,
                   "destroy all"]
@@ -291,24 +350,24 @@ def count_edges(folder, tag, vdd):
         ew = ein[(ein >= t1) & (ein < t2)]
         # an output rise belongs to the input edge it follows by less than 300 ps
         for e in ew:
-            hits = eout[(eout >= e) & (eout < e + 300e-12)]
+            hits = eout[(eout >= e) & (eout < e + RISE_WINDOW)]
             if len(hits) != 1:
                 ok = False
                 why.append("%s edge at %.3f ns: %d rises" % (name, e * 1e9, len(hits)))
-        for e in eout[(eout >= t1 + 300e-12) & (eout < t2)]:
-            if not np.any((ein <= e) & (ein > e - 300e-12)):
+        for e in eout[(eout >= t1 + RISE_WINDOW) & (eout < t2)]:
+            if not np.any((ein <= e) & (ein > e - RISE_WINDOW)):
                 ok = False
                 why.append("%s: rise at %.3f ns follows no input edge" % (name, e * 1e9))
     return ok, why
 
 
-def gain_code(c, code, hint=None):
+def gain_code(c, code, hint=None, dead=None):
     """Runs one code's deck and returns (gain_err, linear_max, {vctrl: q0}) with every check."""
     base = [0.0] + [s * m for m in MID for s in (1, -1)]
     fixed = base + [TOP, -TOP]
     need = ["q_%s" % tag_of(p) for p in fixed] + ["q_v%d" % int(round(v * 100)) for v in VQ0] + \
         ["slope", "top_fail"]
-    values, folder = run_deck(c, "gain_c%d" % code, gain_deck(c, code, hint), need)
+    values, folder = run_deck(c, "gain_c%d" % code, gain_deck(c, code, hint, dead), need)
     phis = list(fixed)
     for m in DR2_UP + DR2_DOWN:
         for phi in (m, -m):
@@ -345,7 +404,8 @@ def gain_code(c, code, hint=None):
     mags = sorted(set(round(abs(p), 15) for p in phis if p != 0))
     # the deck chose its DR-2 probes on its own test; this analysis must agree with each of them
     def fails(m):
-        return any(not valid[p] or err[p] > LIMIT * 100 for p in (m, -m))
+        """Either sign run lost an edge or is beyond 10 %; above 1.9 ns -m runs only when +m passed."""
+        return any(not valid[p] or err[p] > LIMIT * 100 for p in (m, -m) if p in err)
 
     top_fail = fails(TOP)
     deck = {TOP: values["top_fail"]}
@@ -353,6 +413,10 @@ def gain_code(c, code, hint=None):
         if m in mags:
             deck[m] = values["f_%d" % int(round(m * 1e13))]
     for m, f in deck.items():
+        if m > TOP and (-m in err) == (not valid[m] or err[m] > LIMIT * 100):
+            raise SimError("code %d: -%.2f ns %s though +%.2f ns %s" % (
+                code, m * 1e9, "ran" if -m in err else "did not run", m * 1e9,
+                "failed" if -m in err else "passed"))
         if bool(f) != fails(m):
             raise SimError("code %d: the deck judged +-%.2f ns %s, this analysis %s"
                            % (code, m * 1e9, "beyond" if f else "within",
@@ -469,9 +533,7 @@ def main(c):
     code_lo, code_hi = codes_here(c)
     codes = sorted(set((code_lo, code_hi)))
     log("codes run: %s" % codes)
-    res = {}
-    for code in codes:
-        res[code] = gain_code(c, code, res[codes[0]][1] if res else None)
+    # the edge deck first: its dead time places the first code's first DR-2 probe
     _, edir = run_deck(c, "edges", edge_deck(c, code_lo), ["e0_done", "ep_done", "em_done"])
     fu = full_current(edir, "ep", "up", c.vdd)
     fd = full_current(edir, "em", "dn", c.vdd)
@@ -479,6 +541,9 @@ def main(c):
     _, dp = analyse_edges(edir, "ep", TOP, c.vdd, fu, fd)
     _, dm = analyse_edges(edir, "em", -TOP, c.vdd, fu, fd)
     log("full currents at code %d: up %.3f uA, dn %.3f uA (separate pumps)" % (code_lo, fu * 1e6, fd * 1e6))
+    res = {}
+    for code in codes:
+        res[code] = gain_code(c, code, res[codes[0]][1] if res else None, max(dp, dm))
     for code in codes:
         log("code %d: gain_err %.3f %%, linear to %.3f ns" % (code, res[code][0], res[code][1] * 1e9))
     figure("gain_err_pct", max(r[0] for r in res.values()), "%.3f")
