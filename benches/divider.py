@@ -259,7 +259,7 @@ def speed_deck(corner, name, fmax, high):
                   "NSN%d sl%d d2_%d vss vss nmos_rvt nfin=%d l=20n" % (k, k, k, D456_N),
                   "Cwd%d d2_%d vss {1f*wire}" % (k, k)]
         saves += ["v(cs%d)" % k, "v(d2_%d)" % k]
-    lines += [".tran 1p %.6g 0 %s uic" % (tstop, tmax), ".control", "run", "wrdata spd.txt %s" % " ".join(saves), ".endc"]
+    lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata spd.txt %s" % " ".join(saves), ".endc"]
     _, folder = pllsim.run(corner, name, "\n".join(lines))
     t, waves = pllsim.read_wrdata(folder / "spd.txt")
     ok = []

@@ -30,7 +30,9 @@ where fb leads) and +PHI_STEP otherwise; the zero crossing is interpolated linea
 the linear estimate). Both pulses must fire in the measured cycle (up and dn each above vdd/2), or the
 bench fails. One ngspice process a seed runs all its points in a .control loop; the (vctrl, code)
 groups whose operating point or transient failed run again in a second deck with the next solver aid
-(AIDS), and a group that fails with every aid fails the bench.
+(AIDS), and a group that fails with every aid fails the bench. A deck whose log shows a singular
+matrix (ngspice warns and goes on to source stepping, which may solve it) keeps none of its values:
+all its groups run again with the next aid.
 
 Figures (standard output):
   spe_max_ps      largest |phase error at zero net charge| over seeds 1..mc_seeds, the three vctrl
@@ -248,7 +250,10 @@ def group_names(iv, code):
 
 # Lines that a point whose operating point or transient failed leaves in the log (with their follow-on
 # lines in the .control block); such a point prints no charge and is run again with the next aid. Any
-# other fatal line (pllsim's list) voids the whole run.
+# other fatal line (pllsim's list) voids the whole run, except a singular matrix (_SINGULAR): the deck's
+# values are then not kept, and every group runs again with the next aid (seen at tt, seed 14, on the note 17
+# ring: 'singular matrix: check node xc.enb' with rshunt 1 GOhm, before source stepping completed).
+_SINGULAR = re.compile(r"(?i)singular matrix")
 _POINT_FAIL = re.compile(
     r"(?i)(timestep too small|op failed|could not be simulated|stepping failed|simulation\(s\) aborted|"
     r"dc solution failed|transient solution failed|^\s*error: measure|meas\w* .* failed|out of interval|"
@@ -274,6 +279,9 @@ def run_deck(c, name, netlist, nbits, groups, options, tmax):
     out = logf.read_text(errors="replace")
     bad = [m.group(0) for m in pllsim._FATAL.finditer(out)
            if not pllsim._BENIGN.search(m.group(0)) and not _POINT_FAIL.search(m.group(0))]
+    if bad and all(_SINGULAR.search(b) for b in bad):
+        log("%s: %s; none of this deck's values kept (log %s)" % (name, bad[0].strip(), logf))
+        return {}
     if bad:
         raise SimError("%s: ngspice exit %d: %s (log %s)" % (name, proc.returncode, "; ".join(bad[:3]),
                                                              logf))
