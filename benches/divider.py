@@ -182,9 +182,8 @@ def first_edges(t, v, vdd, high):
     return pllsim.crossings(t, v, vdd / 2, rising=not high)
 
 
-def divider_deck(corner, name, freqs, high, wait, tmax="1p"):
-    """Three chains pll_div2 + pll_div456 (nsel 0, 1, 2), chain k driven by its own clock at freqs[k];
-    tmax caps the step (this bench: 1 ps; bench model's DR-5 stage: model/blocks.py's DIV_TMAX)."""
+def divider_deck(corner, name, freqs, high, wait):
+    """Three chains pll_div2 + pll_div456 (nsel 0, 1, 2), chain k driven by its own clock at freqs[k]."""
     start = T_RST + wait
     tstop = max(start + (n + 1) / f + max(WINDOW, n / f) + 1.5 / f for f, (_, n) in zip(freqs, NSEL)) + 0.1e-9
     lines = [HEAD_RAMP, "vrs rst_n 0 pwl(0 0 %.6g 0 %.6g {vdd})" % (T_RST - 20e-12, T_RST)]
@@ -193,7 +192,7 @@ def divider_deck(corner, name, freqs, high, wait, tmax="1p"):
         lines += [clock("vin%d" % k, "cin%d" % k, freqs[k], start, high), "Cwi%d cin%d vss {1f*wire}" % (k, k),
                   chain(k, "cin%d" % k, nsel)]
         saves += ["v(cin%d)" % k, "v(d2_%d)" % k, "v(fdiv_%d)" % k]
-    lines += [".tran 1p %.6g 0 %s uic" % (tstop, tmax), ".control", "run", "wrdata div.txt %s" % " ".join(saves), ".endc"]
+    lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata div.txt %s" % " ".join(saves), ".endc"]
     _, folder = pllsim.run(corner, name, "\n".join(lines))
     t, waves = pllsim.read_wrdata(folder / "div.txt")
     vdd = corner.vdd

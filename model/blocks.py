@@ -14,7 +14,7 @@ nothing is shared with another bench.
   wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, three reference
                                     cycles of wake from standby in the logic's order (R-5, DR-6)
   dividers(corner, f_of, name)      benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
-                                    points and at the fastest ring (DR-5), steps capped at 2 ps
+                                    points and at the fastest ring (DR-5)
   filter_values(corner)             R, C1, C2 of pll_lf as the netlist under test gives them
   loop_params(corner, band, code, name)  the loop's parameters at one band and code, cheaply
 """
@@ -481,12 +481,6 @@ def divider_delay(corner, f, n_div, name="div_delay"):
     return d
 
 
-# Step cap of the model's divider decks: 2 ps, where bench divider (DR-5) caps at 1 ps. The model reads
-# only the count of input edges between successive fdiv rises: at tt and ss every fdiv rise of the 2 ps
-# decks lay within 0.7 ps of the 1 ps decks' and at least 45 ps from the nearest input edge, so the counts
-# (and div_errors) are the same with 41-46 % fewer time points (docs/notes/132-model-bench-time.md). A 4 ps
-# cap stopped on "timestep too small" (tt); a deck that fails at 2 ps runs again at 1 ps.
-DIV_TMAX = ("2p", "1p")
 
 
 def dividers(corner, f_of, name="div"):
@@ -494,23 +488,14 @@ def dividers(corner, f_of, name="div"):
     started 0.3 ns after reset: each chain at its operating point (4, 5, 6 GHz: where the loop runs it),
     then all three at the fastest ring (band 15 at vdd, measured on pll_vco by divider.ring_freq(); the
     table's linear extrapolation to vdd read 11.73 GHz where the ring ran 11.13 GHz at tt). Wrong moduli
-    over three reference periods: div_errors (the decks' step cap: DIV_TMAX). Bench divider holds the
+    over three reference periods: div_errors (at the bench's 1 ps step cap). Bench divider holds the
     slowest ring and the 2 ns wait of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s
     with its ring run)."""
     fmax = divider.ring_freq(corner, name + "_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9)
     high = divider.stop_level(corner)
     errs = 0
     for tag, freqs in (("ops", list(divider.OPS)), ("max", [fmax] * 3)):
-        err = None
-        for tmax in DIV_TMAX:
-            try:
-                res = divider.divider_deck(corner, "%s_%s" % (name, tag), freqs, high, divider.WAIT_SHORT, tmax)
-                break
-            except SimError as e:
-                log("%s_%s: step cap %s failed (%s); next cap" % (name, tag, tmax, str(e)[:160]))
-                err = e
-        else:
-            raise err
+        res = divider.divider_deck(corner, "%s_%s" % (name, tag), freqs, high, divider.WAIT_SHORT)
         for (nsel, n, e, first_bad, _hi, counts), f in zip(res, freqs):
             errs += e
             log("dividers %s at %.3f GHz, N %d: %s, %d wrong" % (corner.name, f / 1e9, n, counts, e))

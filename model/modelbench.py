@@ -13,7 +13,7 @@
    - wake (spice/pll_core.spice, vctrl held at the 6 GHz lock vctrl, N = 12): from the standby
      operating point, three reference cycles in the logic's order: wake_offset_ps (first fdiv rise
      minus its reference edge), pump charge per cycle, the divider's delay from the ring's edge to fdiv;
-   - dividers (benches/divider.py's decks, steps capped at 2 ps: blocks.DIV_TMAX): N = 8, 10, 12 at the
+   - dividers (benches/divider.py's decks at its 1 ps step cap): N = 8, 10, 12 at the
      operating points (4, 5, 6 GHz) and at the fastest ring (band 15 at vdd), wrong moduli over three
      reference periods: div_errors (bench divider holds the slowest ring);
    - lock window (pll_pfd + pll_lockwin): the phase at which it reads out, both signs, and tau_ld.

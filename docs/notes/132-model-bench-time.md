@@ -53,3 +53,12 @@ their charges within 0.011 fC of 2 ps's, about 4 CPU-s less; not kept (run_op ha
 moved rj by 2.7 % at 100 steps a cycle, and the ring table, wake and lock window have little unread part left.
 Not run: ss_cold, ff, ff_hot; the fault lf_r1_decimal_slip with these changes; bench loop, whose loop_params()
 runs the shortened detector deck.
+
+**Undone: the dividers' 2 ps cap.** In the clean-clone `.ci/run` of commit 40d7b4d (2026-12-22 18:33 UTC)
+bench model at ff printed every figure, but its div_ops deck had failed at 2 ps ("Timestep too small")
+and run again at 1 ps; the logged failure voided the run for signoff (bandwidth_low, bandwidth_high,
+phase_margin, relock and random_jitter "gave no value" at ff). The model's dividers run at the bench's
+own 1 ps cap again (benches/divider.py's divider_deck(), unchanged), with no fallback; the other cuts
+stand. That gives back the dividers' share of the saving (div_ops and div_max: about 9,000 of the
+time points above at tt).
+
