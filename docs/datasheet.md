@@ -79,10 +79,10 @@ Cold start to lock at N = 12 on the tt ring table: 3370 cycles (6.7 us) in the l
 
 | cell | devices | what it is | design point |
 |---|---|---|---|
-| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths | overlap 20.75-35.25 ps over corners; en = 0 holds reset |
+| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (second path 2 fins, evaluation pair 6 fins, docs/notes/32) | overlap 20.5-36.0 ps over corners; en = 0 holds reset |
 | pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer; replica pair and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
-| pll_lf | 28 | R 7 kOhm, C1 12 pF, C2 0.571 pF (C1/C2 = 21); clamp to vlo, vmid, vhi | zero at f_c/4.7 |
-| pll_vco | 35 | 3-stage starved ring (530 p and 396 n fins at 45 nm), V-to-I of a vctrl device beside a fixed device, mirrors at 40 nm, 4-bit binary capacitor bank (10.4 fF x cfac unit), stop switch | about 1.6 mW at 6 GHz (tt) |
+| pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.3, pole at 5.8 f_c |
+| pll_vco | 35 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 45 nm), V-to-I of a vctrl device (20 fins slvt) beside a fixed device (14 fins slvt), mirrors at 40 nm, 4-bit binary capacitor bank (13.2 fF x cfac unit, switches 22 fins a unit), stop switch (docs/notes/17) | about 1.8 mW at 6 GHz (tt) |
 | pll_div2 | 19 | TSPC /2, reset, counts falling vco edges | |
 | pll_div456 | 66 | TSPC /4/5/6 counter, self-correcting, arm flop for the first edge | fdiv = q1 AND arm |
 | pll_lockwin | 40 | two-sided window: reset-path copy as tau_ld, TSPC flops | tau_ld - overlap 40-100 ps |
@@ -98,87 +98,102 @@ read. Order of corners: tt, ss, ss_cold, ff, ff_hot.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| lowest frequency covered, vctrl 0.25-0.45 V (GHz) | 2.510 | 1.714 | 1.744 | 3.717 | 3.476 | <= 4.0 |
-| highest frequency covered (GHz) | 8.117 | 6.274 | 7.124 | 10.277 | 8.752 | >= 6.0 |
-| least band overlap (%) | 44.2 | 12.4 | 34.2 | 66.2 | 54.4 | >= 10 |
-| top band at vctrl = vdd (GHz) | 8.722 | 6.624 | 7.627 | 11.240 | 9.414 | (DR-8) |
-| counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 3.79-5.86 | 3.29-4.23 | 4.70-6.70 | 5.21-7.65 | 3.19-4.94 | 3-8 |
-| pump codes the logic gives them | 5-6 | 7-9 | 5-6 | 4-5 | 6-7 | mid-range |
-| band spread, top over bottom band at vmid | 2.69 | 3.17 | 3.33 | 2.20 | 2.14 | about 2.5 (not met at ss, ss_cold, ff, ff_hot) |
-| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 3.6 | 1.8 | 0.5 | 2.4 | 4.1 | about 5 (not met) |
-| ring power at 6 GHz (mW) | 1.63 | 1.11 | 1.25 | 2.73 | 2.53 | about 1.5-2 at tt |
+| lowest frequency covered, vctrl 0.25-0.45 V (GHz) | 2.278 | 1.568 | 1.571 | 3.358 | 3.157 | <= 4.0 |
+| highest frequency covered (GHz) | 8.712 | 6.829 | 7.750 | 10.762 | 9.124 | >= 6.0 |
+| least band overlap (%) | 43.4 | 25.7 | 36.1 | 62.4 | 53.9 | >= 10 |
+| top band at vctrl = vdd (GHz) | 9.436 | 7.259 | 8.369 | 11.879 | 9.911 | (DR-8) |
+| counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.46-6.86 | 3.76-4.93 | 5.29-7.23 | 5.31-7.97 | 3.61-5.74 | 3-8 |
+| pump codes the logic gives them | 4-5 | 6-7 | 4-5 | 3-4 | 5-6 | mid-range |
+| band spread, top over bottom band at vmid | 3.12 | 3.70 | 3.95 | 2.51 | 2.41 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
+| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 4.6 | 0.8 | 4.2 | 7.2 | 5.6 | about 5 (not met at tt, ss, ss_cold) |
+| ring power at 6 GHz (mW) | 1.82 | 1.04 | 1.16 | 2.91 | 2.68 | about 1.5-2 at tt |
 | ibias (uA) | 5.02 | 3.87 | 3.90 | 6.65 | 6.74 | 5 x (vdd/0.7)/rfac |
 | bias settled from a 100 ns vdd ramp (ns from ramp start) | 99.4 | 99.6 | 99.4 | 99.2 | 99.4 | <= 200 |
 
-Tuning curves: docs/plots/tuning.png (bench ring, design runs 03:33-03:40 UTC on the same cell).
+Tuning curves: docs/plots/tuning.png (bench ring, RUN_CI).
 
 ### Detector and pump (bench `pfdcp`, at the lowest and highest code the logic can pick)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| codes swept (lowest, highest) | 5, 6 | 7, 9 | 5, 6 | 4, 5 | 6, 7 | |
-| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.82 | 1.31 | 0.55 | 1.02 | 1.25 | <= 10 |
-| linear range (ns) | 1.94 | 1.92 | 1.93 | 1.95 | 1.94 | >= 1.9 |
-| dead time (ps) | 66.5 | **87.75** | **74.25** | 52.25 | 59.25 | <= 70 (not met at ss, ss_cold) |
-| overlap, both currents on (ps) | 25.75 | 35.25 | 29.5 | **20.75** | 25.0 | >= 25 at ff (not met) |
-| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.077 | 0.106 | 0.085 | 0.062 | 0.085 | <= 0.35 |
-| the same at the lowest code (fC) | 0.063 | 0.086 | 0.070 | 0.047 | 0.073 | <= 0.1 |
+| codes swept (lowest, highest) | 4, 5 | 6, 7 | 4, 5 | 3, 4 | 5, 6 |  |
+| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 2.43 | 2.32 | 2.22 | 2.75 | 2.80 | <= 10 |
+| linear range (ns) | 1.96 | 1.95 | 1.95 | 1.97 | 1.96 | >= 1.9 |
+| dead time (ps) | 52.25 | 67.50 | 59.00 | 43.00 | 48.75 | <= 70 (at wire = 2: 84.75 at ss, 74.0 at ss_cold, not met) |
+| overlap, both currents on (ps) | 25.75 | 36.00 | 28.00 | 20.50 | 27.50 | >= 25 at ff (not met) |
+| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.064 | 0.044 | 0.065 | 0.067 | 0.074 | <= 0.35 |
+| the same at the lowest code (fC) | 0.063 | 0.044 | 0.064 | 0.061 | 0.074 | <= 0.1 |
 
 ### Static phase error and spur (benches `spe`, `spur`)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 18.4 | 19.4 | 24.1 | 15.7 | 13.4 | <= 30 |
-| the same without mismatch (ps) | 4.5 | 5.4 | 6.3 | 3.4 | 2.9 | |
-| reference spur at 6 GHz (dBc) | -86.8 | -87.6 | -85.9 | -88.7 | -87.4 | <= -35 |
-| vctrl ripple at 500 MHz (uV) | 7.3 | 10.2 | 8.8 | 4.7 | 8.5 | <= 1000 |
-| 6 GHz band, code, vctrl (V) | 13, 6, 0.320 | 15, 9, 0.369 | 14, 6, 0.394 | 8, 4, 0.352 | 10, 7, 0.361 | |
+| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 19.6 | 19.9 | 23.4 | 19.3 | 14.0 | <= 30 |
+| the same without mismatch (ps) | 5.4 | 4.0 | 7.2 | 4.9 | 3.8 |  |
+| reference spur at 6 GHz (dBc) | -83.9 | -89.6 | -85.2 | -79.2 | -83.7 | <= -35 |
+| vctrl ripple at 500 MHz (uV) | 9.7 | 6.7 | 6.9 | 13.7 | 11.7 | <= 1000 |
+| 6 GHz band, code, vctrl (V) | 12, 5, 0.373 | 15, 7, 0.275 | 14, 5, 0.331 | 8, 4, 0.380 | 10, 6, 0.374 |  |
 
 ### Lock window and dividers (benches `lockwin`, `divider`)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
 | lock window reads wrong at +-20, 50, 200, 1000, 1900 ps | 0 | 0 | 0 | 0 | 0 | 0 (DR-1) |
-| tau_ld - overlap (ps) | 62.7 | 69.8 | 67.4 | 60.4 | 62.8 | 40-100 |
+| tau_ld - overlap (ps) | 65.1 | 72.1 | 69.8 | 60.4 | 62.8 | 40-100 |
 | wrong moduli, N = 8, 10, 12, slowest to fastest ring | 0 | 0 | 0 | 0 | 0 | 0 (DR-5) |
 | first fdiv rise not N ring cycles after restart | 0 | 0 | 0 | 0 | 0 | 0 (DR-6) |
 | divide-by-two works up to (x the ring's fastest) | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | >= 1.15 (DR-8; 1.5 is the top of the ladder tried) |
-| fdiv high time at the operating points (ps) | 654 | 654 | 638 | 656 | 662 | >= 400 |
-| fdiv high time at the ring's fastest frequency (ps) | 445 | 590 | 495 | **345** | 420 | (no operating point) |
+| fdiv high time at the operating points (ps) | 663 | 662 | 661 | 664 | 664 | >= 400 |
+| fdiv high time at the ring's fastest frequency (ps) | 420 | 546 | 472 | 334 | 401 | (no operating point) |
 
 ### The model (bench `model`: block stage on transistors, then the sampled loop and relock)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least loop bandwidth over every band and code the logic can pick (MHz) | 11.30 | 13.10 | 10.73 | 12.48 | 11.31 | >= 8 |
-| greatest loop bandwidth (MHz) | 15.59 | 14.38 | 13.88 | 14.79 | 14.81 | <= 25 |
-| least phase margin, sampled loop (deg) | 62.1 | 61.4 | 61.7 | 60.4 | 59.7 | >= 55 |
-| relock after 10 us standby, worst sign of the measured leakage (cycles) | 26 | 28 | 29 | 26 | 26 | <= 100 |
-| random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.35 | 1.47 | 1.38 | 1.19 | 1.14 | <= 5 |
-| wake offset, first fdiv edge after wake (ps) | 175 | 199 | 223 | 165 | 162 | |
-| standby leakage on vctrl, largest over the window (nA) | 0.035 | 0.572 | 0.024 | 0.043 | 0.200 | <= 2 |
-| droop in 10 us (mV) | 0.007 | 0.031 | 0.010 | 0.015 | 0.008 | <= 2.4 |
-| pump current over the codes used (uA) | 14.9-17.4 | 15.5-19.3 | 11.7-13.6 | 16.5-19.7 | 23.6-26.9 | |
-| K_vco near lock, parabola through the ring table (GHz/V) | 3.17-6.35 | 3.36-4.06 | 4.68-5.64 | 4.65-7.49 | **2.89**-5.24 | 3-8 (the local gain at ff_hot's lowest is under 3) |
+| least loop bandwidth over every band and code the logic can pick (MHz) | 11.76 | 11.92 | 12.29 | 11.18 | 11.34 | >= 8 |
+| greatest loop bandwidth (MHz) | 15.70 | 12.29 | 14.58 | 15.72 | 14.95 | <= 25 |
+| least phase margin, sampled loop (deg) | 65.6 | 66.2 | 65.1 | 63.5 | 63.6 | >= 55 |
+| relock after 10 us standby, worst sign of the measured leakage (cycles) | 27 | 27 | 27 | 25 | 25 | <= 100 |
+| random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.55 | 2.03 | 1.81 | 1.25 | 1.32 | <= 5 |
+| wake offset, first fdiv edge after wake (ps) | 167 | 168 | 206 | 161 | 158 |  |
+| standby leakage on vctrl, largest over the window (nA) | 0.035 | 0.572 | 0.024 | 0.042 | 0.201 | <= 2 |
+| droop in 10 us (mV) | 0.013 | 0.046 | 0.005 | 0.018 | 0.015 | <= 2.4 |
+| pump current over the codes used (uA) | 12.6-15.1 | 13.3-15.2 | 9.6-11.5 | 13.3-16.6 | 20.3-23.7 |  |
+| K_vco near lock, parabola through the ring table (GHz/V) | 4.31-6.49 | 3.78-4.95 | 5.50-7.30 | 5.56-8.65 | 3.49-5.98 | 3-8 (8.65 at ff is over it) |
 
 Phase noise by source at ss: docs/plots/phase_noise.png (model/noise.py, design run 03:45 UTC on the
-same ring: 1.31 ps; RUN_CI's model bench gives 1.47 ps at ss at the code the logic picks there).
+ring before its resize of docs/notes/17: 1.31 ps; not redrawn on the resized ring, whose bench model
+gives 2.03 ps at ss in RUN_CI).
+
+### Band temperature (bench `bandtemp`, review C-3, RUN_CI)
+
+The ring at both temperature ends of the process (ss against ss_cold, ff against ff_hot), the logic's
+band search at each, and each band and code held at the other end (vctrl solved on transistors).
+
+| figure | ss (with ss_cold) | ff (with ff_hot) | limit |
+|---|---|---|---|
+| cases of 6 whose band and code miss 0.25-0.45 V at the other end | **1** | **3** | 0 (not met) |
+| least vctrl margin (mV) | **-50.0** (a bound) | **-127.3** | >= 0 (not met) |
+
+At ss the 6 GHz band picked at 125 C (band 15, 0.275 V) needs under 0.20 V at -40 C; at ff every target
+picked at -40 C needs 0.53-0.58 V at 125 C: the ring runs 3-15 % faster cold at a fixed vctrl
+(docs/notes/18, 19).
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-1.80 mW at tt (RUN_CI), against 12 mW.
+1.99 mW at tt (RUN_CI), against 12 mW (1.80 mW before the ring's resize of docs/notes/17).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
-| band, pump code, K_vco at lock (GHz/V) | 13, 6, 6.31 | 15, 9, 4.12 | 8, 4, 7.83 | |
-| initial phase error (ps) | +287.9 | +313.5 | +265.8 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 191 | 239 | 277 | |
-| final phase error, mean of the last 20 cycles (ps) | -6.6 | -9.4 | -2.6 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 11.2 | 3.4 | 10.1 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.168 | 0.118 | 0.052 | <= 1 at tt (stretch) |
+| band, pump code, K_vco at lock (GHz/V) | 12, 5, 6.58 | 15, 7, 4.93 | 8, 4, 7.99 |  |
+| initial phase error (ps) | +284.0 | +308.5 | +260.3 | >= 200 |
+| settled into 5 ps of the final phase, from pump enable (ns) | 211 | 229 | 215 | |
+| final phase error, mean of the last 20 cycles (ps) | -3.0 | -4.7 | -0.8 | (the static phase error row is bench spe's) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 3.8 | 9.0 | 3.5 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.196 | 0.349 | 0.048 | <= 1 at tt (stretch) |
 
 Run: 400 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
 (bias and pump at their operating point, every held net preset) with the ring started 100 ps late.
@@ -193,12 +208,19 @@ Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 
 - docs/plots/tuning.png: every band at vctrl 0.25 V to 0.45 V, five corners (RUN_CI's bands.csv).
 - docs/plots/lock_tt.png: the transistor loop's lock transient at tt with the model's (RUN_CI).
-- docs/plots/phase_noise.png: phase noise by source at ss (model/noise.py, design run 03:45 UTC).
+- docs/plots/phase_noise.png: phase noise by source at ss (model/noise.py, design run 03:45 UTC, on the ring before its resize of docs/notes/17: not redrawn; bench model's rj_ps at ss is 2.03 ps in RUN_CI against 1.31 in that plot).
 - docs/plots/beh_lock_tt.png: the behavioural loop alone at tt (`make beh-loop`, first cut's run).
+
+## Wire loads doubled (docs/wire-study.md)
+
+Every bench with corners was rerun at wire = 2 (`make wire-study`); docs/wire-study.md gives each row's
+worst figure and margin at wire = 1 (RUN_CI) and wire = 2, the detector's reset paths first, and the
+README's table carries the wire = 2 margin beside each row.
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: the detector's dead time at ss and ss_cold
-(DR-2); the four flow rows (no bench yet); budgets of the architecture not met (band margin and
-spread, overlap at ff, local K_vco at ff_hot, CI's 30-minute aim); the wire study, review case C-3,
-the two circuit faults and the layout fault.
+signoff/pending holds each with its figure and reason: review case C-3 (rows c3_band_temp_misses and
+c3_band_temp_margin, missed at ss and ff); the detector's dead time at wire = 2 (DR-2, 84.75 ps at ss);
+the four flow rows (no bench yet) and the layout fault; budgets of the architecture not met (band margin
+and spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high time at the fastest ring, CI's 30-minute
+aim); review tests not built (DR-1's model case, DR-3's crossover sweep, DR-9's planted lag pole).
