@@ -35,7 +35,8 @@ the row's corners; "Margin" is in % of the limit ((limit - value)/|limit| for a 
 least). The two right-hand columns are from the wire study (`make wire-study`, docs/wire-study.md):
 every bench with corners rerun at doubled wire loads (--at wire=2) on the same commit, 19:51-20:17 UTC,
 26.5 min wall, 166.5 CPU-minutes (its first 10 minutes beside RUN_CI's faults); a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure of every
-bench at every corner of RUN_CI is in docs/figures.md. The four flow rows have no bench yet (next issue).
+bench at every corner of RUN_CI is in docs/figures.md. The commits after 4bb2f0a change only docs, the project's own rows of signoff/pending
+and a comment in signoff/pll.toml; `.ci/run` was not repeated on them (a whole run takes about 46 minutes). The four flow rows have no bench yet (next issue).
 
 | Row | Limit | Worst | Unit | Where | Margin | Status | Worst at wire = 2 | Margin at wire = 2 |
 |---|---|---|---|---|---|---|---|---|
