@@ -9,6 +9,7 @@
 #   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
 #   make wire-study   every bench with corners at wire = 2 (J cores), docs/wire-study.md against WIRE1's run
+#   make fc-sweep     DR-3: phase margin with f_c moved -30 .. +30 %, docs/fc-sweep.md from RUN's bench model logs
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div2 pll_div456 pll_lockwin pll_bias pll_obuf
@@ -79,6 +80,14 @@ COMMIT1 ?=
 .PHONY: wire-study
 wire-study: all
 	$(PYTHON) docs/wire_study.py run -j $(J) --wire1 $(WIRE1) --out build/wire-study --record docs/wire-study.md $(if $(COMMIT1),--commit1 $(COMMIT1))
+
+# DR-3's recorded sweep: every lockable loop of bench model's logs in RUN (a whole signoff run folder),
+# its crossover moved by -30 .. +30 %; docs/fc-sweep.md (generated; COMMIT: the commit RUN was made from,
+# else the HEAD of the tree RUN sits in). Not part of CI.
+RUN ?= build/signoff/pll
+.PHONY: fc-sweep
+fc-sweep:
+	$(PYTHON) model/fc_sweep.py $(RUN) --out docs/fc-sweep.md $(if $(COMMIT),--commit $(COMMIT))
 
 codes:
 	$(PYTHON) model/rule.py svh > rtl/pll_codes.svh

@@ -11,7 +11,7 @@ named by bench, corner and time (UTC, 2026-12-22).
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model bench measures tau_ld on `pll_lockwin` and runs the RTL lock detector | met: `lockwin.errors` = 0 at every corner (RUN_CI); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); the model case "starts 5 % fast keeps lock low" is not built (signoff/pending `dr1-model-case`); tau_ld - overlap 60.4-72.1 ps over corners (bench lockwin, RUN_CI) |
 | DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1: dead time 43.0-67.5 ps over corners, worst ss, linear range >= 1.95 ns (RUN_CI); missed at wire = 2: 84.75 ps at ss, 74.0 at ss_cold (design runs 16:33-16:54, note 32; the wire study); four attempts (docs/notes/21, 28, 32, 33): the reset loop sets both the dead time at ss and the overlap at ff, and sizing alone cannot meet 63 ps at ss with wire = 2 and keep the ff overlap (signoff/pending `dr2-dead-time-wire2`) |
-| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 63.5-66.2 deg over corners (RUN_CI), 63.3 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); the f_c +-30 % sweep is not built (signoff/pending `dr3-fc-sweep`) |
+| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 63.5-66.2 deg over corners (RUN_CI), 63.3 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 59.1 deg (ff, N 12, band 7, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus` (RUN_CI's fault run; 18-20 wrong moduli at tt and ss_cold on the mended cell, docs/notes/45) |
 | DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: three reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI, and at wire = 2 after the output flop's mend, docs/notes/45: before it, one /8 interval read 9 at ss_cold with wire = 2); wake offset 158-207 ps over corners (bench model, RUN_CI), used by the relock run |
