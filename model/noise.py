@@ -21,7 +21,8 @@ June 1999, sections II-III):
          h_k(x) = dphi / dq   (rad/C, charge into node k at phase x of the cycle)
      Gamma_k(x) = h_k(x) q_max, q_max = C_node vdd (C_node from a small-signal run at mid-swing).
   2. Sources. At N_BIAS instants x_j of one clean cycle the ring nodes are held at their voltages by DC
-     sources (operating point by source stepping, docs/notes/71-noise-held-ring-operating-point.md),
+     sources (operating point by source stepping, docs/notes/71-noise-held-ring-operating-point.md; a
+     point that is not a true one of the held cell is never used, docs/notes/75-noise-wrong-bias-point.md),
      and .noise (sparse solver) gives the noise of the weighted node current
          o_j = sum_k h_k(x_j) i_k      (rad/s; i_k = drain current noise of the devices on node k)
      device by device, white (at f0) and flicker (1/f) parts apart.
@@ -79,9 +80,21 @@ T_START = 3e-9                # first kick: the ring has started (en at 200 ps) 
 WHITE_GENERATORS = ("id", "rd", "rs", "rg", "corl")
 SOURCES = ("ring", "filter_r", "pump", "pfd_div", "bias")
 # Ways to the held ring's operating point, tried in this order at each deck until one runs with no
-# ngspice warning (docs/notes/71-noise-held-ring-operating-point.md): source stepping from the guess,
-# gmin stepping from it, then ngspice's own order (a Newton step from the guess first).
+# ngspice warning (docs/notes/71-noise-held-ring-operating-point.md) and gives a true operating point
+# (op_fault, docs/notes/75-noise-wrong-bias-point.md): source stepping from the guess, gmin stepping from
+# it, then ngspice's own order (a Newton step from the guess first).
 OP_OPTIONS = ("noopiter gminsteps=0", "noopiter", "")
+# The test of a held-cell operating point. In DC the cell is transistors, capacitors and resistors fed by
+# sources at 0, vdd, vctrl and the three held voltages: no node of it, a device's internal node included,
+# can sit outside the span of those voltages. SPAN_TOL is a few mV over the solver's tolerance (reltol
+# 1e-3 of 0.7 V); the false point of note 75 had a node 9.1 kV out. The held nodes themselves must sit
+# at their running-ring values (HELD_TOL). The weighted-current outputs (WEIGHT_NODES) are not the cell's.
+SPAN_TOL = 5e-3
+HELD_TOL = 1e-3
+WEIGHT_NODES = ("s1", "s2", "out")
+# Lines that put the deck's operating point on file before its analysis. 'reset' makes that analysis
+# find its operating point afresh, by the same steps from the same start: the one on file.
+OP_LINES = ("op", "wrdata op.txt all", "reset")
 MEASURED = ("ring", "filter_r")   # the others stand on ESTIMATES unless the caller passes its figures
 
 # Estimates for what noise.py does not measure (the caller passes its own figures by keyword).
@@ -151,30 +164,72 @@ def node_capacitance(corner, band, vctrl, name):
     need = ["cn%d" % (k + 1) for k in range(len(RING_NODES))]
 
     def deck(op):
-        lines = [held_ring(corner, band, vctrl, op=op).replace(" ac 1", ""), ".control", "set noaskquit"]
+        lines = [held_ring(corner, band, vctrl, op=op).replace(" ac 1", ""), ".control", "set noaskquit",
+                 "set wr_vecnames", "set wr_singlescale", *OP_LINES]
         for k in range(len(RING_NODES)):
             lines += ["alter vh%d ac = 1" % (k + 1), "ac lin 1 1e9 1e9",
                       "let cn%d = -imag(i(vh%d)) / (2 * pi * 1e9)" % (k + 1, k + 1),
                       "print cn%d" % (k + 1), "alter vh%d ac = 0" % (k + 1), "destroy all"]
         return "\n".join(lines + [".endc"])
 
-    values, _, _ = run_held(corner, name, deck, need)
+    values, _, _ = run_held(corner, name, deck, vctrl, [corner.vdd / 2] * len(RING_NODES), need)
     return [abs(values[n]) for n in need]
 
 
-def run_held(corner, name, deck, need=()):
-    """pllsim.run of deck(op) for each op of OP_OPTIONS in turn, until one runs clean: (values, folder,
-    op). The last failure is raised when none does."""
+def op_fault(path, corner, vctrl, held):
+    """None when the operating point on file (wrdata of OP_LINES) is a true one of the held cell, else
+    what is wrong with it: a node outside the span of the deck's source voltages (SPAN_TOL), a held node
+    away from its value (HELD_TOL), a value that is not a number, or no operating point at all."""
+    if not path.exists():
+        return "no operating point on file (%s)" % path
+    cols = path.read_text().split("\n", 1)[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape != (1, len(cols)):
+        return "operating point file of shape %s for %d names (%s)" % (data.shape, len(cols), path)
+    vals = dict(zip(cols, data[0]))
+    bad = [n for n, v in vals.items() if not math.isfinite(v)]
+    if bad:
+        return "%d values not finite, first %s" % (len(bad), bad[0])
+    for n, v in zip(RING_NODES, held):
+        if n not in vals or abs(vals[n] - v) > HELD_TOL:
+            return "ring node %s at %s V, held at %.6g V" % (n, vals.get(n), v)
+    lo = min(0.0, vctrl, *held) - SPAN_TOL
+    hi = max(corner.vdd, vctrl, *held) + SPAN_TOL
+    out = {n: v for n, v in vals.items()
+           if "#branch" not in n and n not in WEIGHT_NODES and not lo <= v <= hi}
+    if out:
+        worst = max(out, key=lambda n: max(lo - out[n], out[n] - hi))
+        return ("nodes outside the sources' span %.4f..%.4f V: %d, the farthest %s at %.6g V (supply "
+                "current %.3g A)" % (lo, hi, len(out), worst, out[worst], vals.get("vdd#branch", math.nan)))
+    return None
+
+
+def run_held(corner, name, deck, vctrl, held, need=()):
+    """pllsim.run of deck(op) for each op of OP_OPTIONS in turn, until one runs clean and its operating
+    point passes op_fault: (values, folder, op). When none does, the bench fails (SimError): a held
+    state with no true operating point has no noise figure."""
+    why = []
     for i, op in enumerate(OP_OPTIONS):
+        folder = corner.dir / name
+        for stale in ("op.txt", "nz.txt"):
+            (folder / stale).unlink(missing_ok=True)
         try:
             values, folder = pllsim.run(corner, name, deck(op), need=need)
-            if i:
-                pllsim.log("noise: %s ran with the operating-point options '%s'" % (name, op))
-            return values, folder, op
         except pllsim.SimError as err:
-            if i == len(OP_OPTIONS) - 1:
-                raise
+            why.append("'%s': %s" % (op, str(err)[:160]))
             pllsim.log("noise: %s with '%s': %s; next options" % (name, op, str(err)[:160]))
+            continue
+        fault = op_fault(folder / "op.txt", corner, vctrl, held)
+        if fault:
+            why.append("'%s': false operating point: %s" % (op, fault))
+            pllsim.log("noise: %s with '%s': false operating point, not used: %s; next options"
+                       % (name, op, fault))
+            continue
+        if i:
+            pllsim.log("noise: %s ran with the operating-point options '%s'" % (name, op))
+        return values, folder, op
+    raise pllsim.SimError("noise: %s: no true operating point with any of the options (%s)"
+                          % (name, "; ".join(why)))
 
 
 def kicks(t_nom, q):
@@ -297,11 +352,11 @@ def bias_noise(corner, band, vctrl, h, bias, name):
 
         def deck(op):
             return "\n".join([held_ring(corner, band, vctrl, held, gains, guess, op), ".control",
-                              "set noaskquit", "set wr_vecnames", "set wr_singlescale",
+                              "set noaskquit", "set wr_vecnames", "set wr_singlescale", *OP_LINES,
                               "noise v(out) vc lin 2 %g %g 1" % (f1, F0), "setplot noise1",
                               "wrdata nz.txt all", ".endc"])
 
-        _, folder, op = run_held(corner, "%s%02d" % (name, j), deck)
+        _, folder, op = run_held(corner, "%s%02d" % (name, j), deck, vctrl, held)
         ops.append(op)
         files.append(folder / "nz.txt")
     white, white1, flick, gate = [], [], [], {}
