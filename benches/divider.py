@@ -36,8 +36,12 @@ pll_div2 + pll_div456 (nsel = 0, 1, 2, so N = 8, 10, 12):
   lower ratio passing too (0 if 1.0 fails).
 
 Figures: div_errors, first_edge_errors, div2_speed_ratio, fdiv_high_min_ps (operating points),
-fdiv_high_fmax_ps (f_ring_max), f_ring_min_ghz, f_ring_max_ghz. One ngspice process at a time, one thread
-(CI runs corners and other benches in parallel).
+fdiv_high_fmax_ps (f_ring_max), f_ring_min_ghz, f_ring_max_ghz.
+
+The seven runs go side by side, at most WORKERS ngspice processes at once (benches/pllsim.py's slots), each in
+its own folder with one thread: ring_max, ring_min and stop first; div_min after ring_min and stop, div_ops
+after stop, div_max and speed after ring_max and stop. Each run's log lines are printed in the order above
+whatever finishes first, and every deck is the one the runs one at a time gave (docs/notes/133).
 """
 
 import sys
@@ -63,6 +67,8 @@ RATIOS = (1.0, 1.15, 1.3, 1.5)
 # Stand-in for pll_div456's clock input in the speed deck: as many p and n fins as the four flops' clocked
 # gates (a simulation of four whole counters at 16 GHz would cost a minute more).
 D456_P, D456_N = 12, 16
+# ngspice processes at once: a fixed count (the critical path ring_min -> div_min holds the wall time with 3)
+WORKERS = 3
 
 HEAD = """
 vdd vdd 0 {vdd}
@@ -280,16 +286,35 @@ def speed_deck(corner, name, fmax, high):
 
 
 def main(corner):
-    # one ngspice process at a time
-    fmax = ring_freq(corner, "ring_max", 15, corner.vdd, 6.0)
-    fmin = ring_freq(corner, "ring_min", 0, 0.2, 1.2)
+    # WORKERS ngspice processes at once; a child process takes a free slot by priority (lower first): the
+    # longest chain, ring_min -> div_min, first
+    pllsim.set_workers(WORKERS)
+    Task = pllsim.Task
+    t_fmax = Task(ring_freq, corner, "ring_max", 15, corner.vdd, 6.0, prio=1)
+    t_fmin = Task(ring_freq, corner, "ring_min", 0, 0.2, 1.2, prio=0)
+    t_high = Task(stop_level, corner, prio=0)
+    t_min = Task(lambda: divider_deck(corner, "div_min", [t_fmin.result()] * 3, t_high.result(), WAIT), prio=0)
+    t_ops = Task(lambda: divider_deck(corner, "div_ops", list(OPS), t_high.result(), WAIT_SHORT), prio=2)
+    t_max = Task(lambda: divider_deck(corner, "div_max", [t_fmax.result()] * 3, t_high.result(), WAIT_SHORT),
+                 prio=1)
+    t_speed = Task(lambda: speed_deck(corner, "speed", t_fmax.result(), t_high.result()), prio=3)
+    # the log in the order of the runs one at a time
+    t_fmax.emit()
+    t_fmin.emit()
+    fmax, fmin = t_fmax.result(), t_fmin.result()
     if not fmax > fmin:
         raise SimError("ring: fastest %.3g Hz not above slowest %.3g Hz" % (fmax, fmin))
-    high = stop_level(corner)
-    div_min = divider_deck(corner, "div_min", [fmin] * 3, high, WAIT)
-    div_ops = divider_deck(corner, "div_ops", list(OPS), high, WAIT_SHORT)
-    div_max = divider_deck(corner, "div_max", [fmax] * 3, high, WAIT_SHORT)
-    speed = speed_deck(corner, "speed", fmax, high)
+    t_high.emit()
+    t_high.result()
+    results = []
+    for t in (t_min, t_ops, t_max, t_speed):
+        t.emit()
+        results.append(t.result())
+    div_min, div_ops, div_max, speed = results
+    runs = (("ring_max", t_fmax), ("ring_min", t_fmin), ("stop", t_high), ("div_min", t_min), ("div_ops", t_ops),
+            ("div_max", t_max), ("speed", t_speed))
+    log("divider %s: %.0f CPU-s in ngspice (%s)" % (corner.name, sum(t.cpu for _, t in runs),
+                                                   ", ".join("%s %.0f" % (n, t.cpu) for n, t in runs)))
     decks = [div_min, div_ops, div_max]
     div_errors = sum(r[2] for deck in decks for r in deck)
     first_errors = sum(r[3] for r in div_min)

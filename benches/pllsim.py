@@ -6,12 +6,24 @@ includes both, runs in its own folder under SIGNOFF_DIR with one ngspice thread,
 an ngspice error, an aborted run (the kit's models can abort with exit code 0) or a measure that a
 caller needs and that did not print all raise SimError. Only figures go to standard output, as
 'name = number'; everything else goes to standard error.
+
+Side by side (benches model and divider): a bench sets a fixed count of worker slots (set_workers(n));
+every child process (ngspice, Icarus) holds one slot while it runs, so at most n run at once, each in
+its own folder with one thread. Task(fn, ...) runs one stage in a thread of its own: its log lines are
+kept and printed by emit() where the bench wants them, so the log reads in a fixed order whatever
+finishes first; its child processes' CPU time is summed in task.cpu. A waiting child process takes the
+next free slot by its stage's priority (lower first), then in the order it asked. Without
+set_workers() there is one slot and nothing changes for a bench that starts no Task.
 """
 
+import heapq
+import itertools
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -59,8 +71,13 @@ class Corner:
 
 
 def log(*args):
-    """Diagnostics: standard error only, so that nothing but figures reaches signoff."""
-    print(*args, file=sys.stderr, flush=True)
+    """Diagnostics: standard error only, so that nothing but figures reaches signoff. Inside a Task
+    the line is kept for the task's emit()."""
+    c = getattr(_local, "ctx", None)
+    if c is not None and c.lines is not None:
+        c.lines.append(" ".join(str(a) for a in args))
+    else:
+        print(*args, file=sys.stderr, flush=True)
 
 
 def figure(name, value, fmt="%.6g"):
@@ -93,13 +110,11 @@ def run(corner, name, body, need=(), netlist=None, title=None):
             body.strip(), ".end", ""]
     deck.write_text("\n".join(text))
     logf = folder / (name + ".log")
-    with open(logf, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=fh,
-                              stderr=subprocess.STDOUT)
+    code = call(["ngspice", "-b", deck.name], folder, logf)
     out = logf.read_text(errors="replace")
     bad = [m.group(0) for m in _FATAL.finditer(out) if not _BENIGN.search(m.group(0))]
-    if proc.returncode != 0 or bad:
-        raise SimError("%s: ngspice %s: %s (log %s)" % (name, "exit %d" % proc.returncode,
+    if code != 0 or bad:
+        raise SimError("%s: ngspice %s: %s (log %s)" % (name, "exit %d" % code,
                                                          "; ".join(bad[:3]) or "failed", logf))
     values = {}
     for line in out.splitlines():
@@ -135,10 +150,173 @@ def crossings(t, v, level, rising=True):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+# ---------------------------------------------------------------- worker slots and stages
+class _Ctx:
+    """What a thread's child processes and log lines go to: lines (None: standard error), the CPU-s
+    of its child processes, its priority for a slot."""
+
+    def __init__(self, lines, prio):
+        self.lines, self.prio, self.cpu = lines, prio, 0.0
+
+
+_local = threading.local()
+
+
+def _ctx():
+    c = getattr(_local, "ctx", None)
+    if c is None:
+        c = _local.ctx = _Ctx(None, 0)
+    return c
+
+
+class _Slots:
+    """A fixed count of slots for child processes, handed out by priority, then in order of asking."""
+
+    def __init__(self, n):
+        self.n, self.busy, self.queue = n, 0, []
+        self.cond = threading.Condition()
+        self.seq = itertools.count()
+        self.cancelled = False
+        self.procs = set()
+
+    def acquire(self, prio):
+        with self.cond:
+            me = (prio, next(self.seq))
+            heapq.heappush(self.queue, me)
+            while not self.cancelled and (self.busy >= self.n or self.queue[0] != me):
+                self.cond.wait()
+            if self.cancelled:
+                self.queue.remove(me)
+                heapq.heapify(self.queue)
+                self.cond.notify_all()
+                raise SimError("cancelled: another stage of the bench failed")
+            heapq.heappop(self.queue)
+            self.busy += 1
+            self.cond.notify_all()
+
+    def release(self):
+        with self.cond:
+            self.busy -= 1
+            self.cond.notify_all()
+
+    def cancel(self):
+        """No further child process starts; those running are killed (the bench has failed)."""
+        with self.cond:
+            self.cancelled = True
+            for p in self.procs:
+                _kill(p)
+            self.cond.notify_all()
+
+
+def _kill(proc):
+    """SIGKILL to a child process that call() has not reaped yet (call() holds it in _SLOTS.procs)."""
+    try:
+        os.kill(proc.pid, signal.SIGKILL)
+    except ProcessLookupError:
+        pass
+
+
+_SLOTS = _Slots(1)
+_TASKS = []
+
+
+def set_workers(n):
+    """At most n child processes of this bench at once (a fixed count, set before any Task starts)."""
+    _SLOTS.n = int(n)
+
+
+def call(cmd, cwd, out):
+    """Runs cmd in cwd in a worker slot, standard output and error to the file out; returns its exit
+    code. Its CPU time (user + system, from wait4) is added to the calling thread's stage."""
+    c = _ctx()
+    _SLOTS.acquire(c.prio)
+    try:
+        with open(out, "w") as fh:
+            proc = subprocess.Popen(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT)
+            with _SLOTS.cond:
+                _SLOTS.procs.add(proc)
+                if _SLOTS.cancelled:
+                    _kill(proc)
+            try:
+                _, status, ru = os.wait4(proc.pid, 0)
+                proc.returncode = os.waitstatus_to_exitcode(status)
+            finally:
+                with _SLOTS.cond:
+                    _SLOTS.procs.discard(proc)
+        c.cpu += ru.ru_utime + ru.ru_stime
+    finally:
+        _SLOTS.release()
+    return proc.returncode
+
+
+class Task:
+    """fn(*args) in a thread of its own: a stage of a bench. Its child processes take worker slots at
+    priority prio (lower first; the caller's when None); its log lines are kept until emit().
+    result() waits and returns fn's value or raises its exception; cpu: its child processes' CPU-s."""
+
+    def __init__(self, fn, *args, prio=None, **kw):
+        self.prio = _ctx().prio if prio is None else prio
+        self.lines, self.cpu, self.value, self.error = [], 0.0, None, None
+        self._emitted = False
+        self._thread = threading.Thread(target=self._main, args=(fn, args, kw), daemon=True)
+        _TASKS.append(self)
+        self._thread.start()
+
+    def _main(self, fn, args, kw):
+        c = _local.ctx = _Ctx(self.lines, self.prio)
+        try:
+            self.value = fn(*args, **kw)
+        except BaseException as e:  # noqa: B902  (handed to result())
+            self.error = e
+        finally:
+            self.cpu = c.cpu
+
+    def result(self):
+        self._thread.join()
+        if self.error is not None:
+            raise self.error
+        return self.value
+
+    def emit(self):
+        """The task's log lines, once, into the caller's log (standard error, or the calling task's)."""
+        self._thread.join()
+        if not self._emitted:
+            self._emitted = True
+            for line in self.lines:
+                log(line)
+
+
+def parallel(fns, prio=None):
+    """Runs each of fns (callables without arguments) as a Task side by side; returns their values in
+    order, with their log lines emitted in order and their CPU-s added to the caller's stage. The first
+    failure in order is raised after all have ended."""
+    tasks = [Task(fn, prio=prio) for fn in fns]
+    for t in tasks:
+        t.emit()
+        _ctx().cpu += t.cpu
+    return [t.result() for t in tasks]
+
+
+def _drain():
+    """After a failure: stops the bench's other stages and prints what they logged, in order."""
+    _SLOTS.cancel()
+    for t in list(_TASKS):
+        t._thread.join()
+    left = [t for t in _TASKS if not t._emitted and t.lines]
+    if left:
+        log("(log lines of the stages not printed before the failure follow)")
+        for t in left:
+            t.emit()
+
+
 def main(bench):
     """Runs bench(corner) and turns a failed simulation into a non-zero exit, as signoff needs."""
     try:
         bench(Corner())
     except SimError as err:
+        _drain()
         log("bench failed: %s" % err)
         sys.exit(1)
+    except BaseException:
+        _drain()
+        raise

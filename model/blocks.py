@@ -1,20 +1,24 @@
 """Block stage of the model: the loop's blocks measured on transistors at the bench's corner.
 
 Every function runs its own ngspice deck through benches/pllsim.py ($SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, one process, one thread) and returns what the model needs; nothing is cached and
-nothing is shared with another bench.
+$SIGNOFF_NETLIST, one process, one thread, in its own folder) and returns what the model needs; nothing
+is cached and nothing is shared with another bench. The ring table's batches and leakage()'s two runs go
+side by side (pllsim.parallel(), within the bench's worker slots), logging in a fixed order.
 
   ring_table(corner, name)          f_of(band, vctrl): benches/ringtune.py's table() of the 16 bands
+                                    (SplitTable: its batches in RING_SPLIT runs side by side)
   ring_points(corner, pts, name)    f at (band, vctrl) points, one run
   lock_point(f_of, band, f)         a band's lock vctrl and gain K_vco there, from the table
-  pump(corner, codes, vctrl, name)  source and sink current of pll_cp (+ pll_bias) at each code, DC,
-                                    and leakage(): the current into vctrl in standby over the window
+  pump(corner, codes, vctrl, name)  source and sink current of pll_cp (+ pll_bias) at each code, DC
+                                    (pump_currents()), and leakage(): the current into vctrl in standby
+                                    over the window
   detector(corner, code, vc, name)  pll_pfd + pll_cp + pll_bias, periodic inputs in lock: delays and overlap
   lockwin(corner, name)             pll_pfd + pll_lockwin: the phase threshold of the lock window
   wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, three reference
                                     cycles of wake from standby in the logic's order (R-5, DR-6)
   dividers(corner, f_of, name)      benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
-                                    points and at the fastest ring (DR-5)
+                                    points and at the fastest ring (DR-5); dividers_ops() and
+                                    dividers_max() are its two halves, to run as stages
   filter_values(corner)             R, C1, C2 of pll_lf as the netlist under test gives them
   loop_params(corner, band, code, name)  the loop's parameters at one band and code, cheaply
 """
@@ -184,10 +188,62 @@ class Table:
         return 0.5 * (lo + hi)
 
 
+# ngspice runs side by side for one batch of ring points (benches/pllsim.py's slots bound the processes)
+RING_SPLIT = 3
+
+
+class SplitTable(ringtune.LazyTable):
+    """benches/ringtune.py's LazyTable whose batches after the vmid chain run as up to RING_SPLIT ngspice
+    runs side by side (the batch's points dealt round in turn, bands up within each run; runs name_k,
+    name_k+1, ...). Each point keeps the deck lines, step, length and $pmid of the one-run batch, and so
+    its value to the last printed digit (checked at tt and ss against the one-run batch: docs/notes/133).
+    The vmid chain stays one run: each band's step comes from the band below."""
+
+    def _points(self, jobs, name):
+        """One ngspice run of jobs (as LazyTable._run builds it): [(band, v, period)], checked."""
+        L = [self.ring or ringtune.RING, ".control", "set noaskquit", "set pref = %g" % ringtune.P0_GUESS,
+             "set span = %g" % ringtune.P0_SPAN]
+        pts = []
+        cur = None
+        for job in jobs:
+            chain = job[0] == "chain"
+            band, v = (job[1], self.vmid) if chain else job
+            if band != cur:
+                L += ringtune._band_lines(self.corner, band)
+                if not chain:
+                    L.append("set pmid = %.10e" % self.per[band])
+                cur = band
+            L += ringtune._point_lines(self.corner, len(pts), v, self.vmid, chain)
+            pts.append((band, v))
+        L.append(".endc")
+        need = ["per%d" % i for i in range(len(pts))] + ["ts%d" % i for i in range(len(pts))]
+        values, _ = pllsim.run(self.corner, name, "\n".join(L), need=need)
+        out = []
+        for i, (band, v) in enumerate(pts):
+            per, ts = values["per%d" % i], values["ts%d" % i]
+            ringtune._checked(name, band, v, per, ts)
+            out.append((band, v, per))
+        return out
+
+    def _run(self, jobs):
+        k = 1 if jobs[0][0] == "chain" else min(RING_SPLIT, len(jobs))
+        first = self.runs
+        parts = pllsim.parallel([lambda i=i: self._points(jobs[i::k], "%s_%d" % (self.name, first + i))
+                                 for i in range(k)])
+        self.runs += k
+        for part in parts:
+            for band, v, per in part:
+                self.points += 1
+                self.freq[(band, v)] = 1.0 / per
+                if v == self.vmid:
+                    self.per[band] = per
+
+
 def ring_table(corner, name="ring_table"):
     """f_of(band, vctrl) of the 16 bands: benches/ringtune.py's table() (16 bands at 0.25 V, vlo, vmid,
-    vhi and 0.45 V, each point measured when first read; f_of.resolve() batches what a caller reads)."""
-    return ringtune.table(corner, name)
+    vhi and 0.45 V, each point measured when first read; f_of.resolve() batches what a caller reads),
+    each batch after the vmid chain in RING_SPLIT runs side by side (SplitTable)."""
+    return SplitTable(corner, name)
 
 
 def log_ring(corner, f_of):
@@ -291,10 +347,15 @@ def _pump_deck(corner, vctrl, en):
 
 def pump(corner, codes, vctrl, name="pump", leak_points=(0.25, 0.30, 0.35, 0.40, 0.45)):
     """DC operating points. Pump on (en high, bias on), up or dn held high, iout held at vctrl by a
-    source: source and sink current at each code (one process). Standby (en low, up and dn low, pll_lf
-    clamps off, pll_vco's gate on vctrl with the ring stopped, bias on): the current into vctrl, sign
-    included (positive raises vctrl), over the window (blocks.leakage()). Returns ({code: (i_up, i_dn)},
-    [(v, i_leak)])."""
+    source: source and sink current at each code (one process, pump_currents()). Standby (en low, up and
+    dn low, pll_lf clamps off, pll_vco's gate on vctrl with the ring stopped, bias on): the current into
+    vctrl, sign included (positive raises vctrl), over the window (blocks.leakage()). Returns
+    ({code: (i_up, i_dn)}, [(v, i_leak)])."""
+    return pump_currents(corner, codes, vctrl, name), leakage(corner, leak_points, name + "_leak")
+
+
+def pump_currents(corner, codes, vctrl, name="pump"):
+    """Source and sink current of the pump at each code, iout held at vctrl: {code: (i_up, i_dn)} (A)."""
     vdd = corner.vdd
     lines = _pump_deck(corner, vctrl, True)
     nb = code_bits(corner)
@@ -312,7 +373,7 @@ def pump(corner, codes, vctrl, name="pump", leak_points=(0.25, 0.30, 0.35, 0.40,
     for c in codes:
         log("pump %s code %2d at %.3f V: source %.3f uA, sink %.3f uA" % (
             corner.name, c, vctrl, cur[c][0] * 1e6, cur[c][1] * 1e6))
-    return cur, leakage(corner, leak_points, name + "_leak")
+    return cur
 
 
 def leakage(corner, points, name="leak"):
@@ -321,7 +382,7 @@ def leakage(corner, points, name="leak"):
     5 CPU-minutes, and with 10 GOhm two solver aids failed in 2 CPU-minutes), which adds its own
     current into the vctrl source (at ss_cold and 0.25 V: -0.251 nA with 10 GOhm, -2.500 nA with 1 GOhm).
     The points run with rshunt 1e9 and 1e8 Ohm, and the current is taken at 1/rshunt = 0 on the
-    straight line through the two: I = I(1e9) - (I(1e8) - I(1e9)) / 9."""
+    straight line through the two: I = I(1e9) - (I(1e8) - I(1e9)) / 9. The two run side by side."""
     lines = _pump_deck(corner, points[0], False)
     for k, v in enumerate(points):
         lines += ["alter vo dc = %g" % v, "op", "let i_lk%d = i(vo)" % k, "print i_lk%d" % k,
@@ -329,12 +390,13 @@ def leakage(corner, points, name="leak"):
     lines.append(".endc")
     body = "\n".join(lines)
     need = ["i_lk%d" % k for k in range(len(points))]
-    vals = []
-    for r in ("1e9", "1e8"):
+    def one(r):
         v_r, _ = run_op(corner, "%s_r%s" % (name, r), body, need=need,
                         aids=tuple("rshunt=%s%s" % (r, a) for a in (" gminsteps=0", " noopiter gminsteps=0",
                                                                     " noopiter", "")))
-        vals.append([v_r["i_lk%d" % k] for k in range(len(points))])
+        return [v_r["i_lk%d" % k] for k in range(len(points))]
+
+    vals = pllsim.parallel([lambda r=r: one(r) for r in ("1e9", "1e8")])
     leak = [(v, a - (b - a) / 9) for v, a, b in zip(points, vals[0], vals[1])]
     log("standby leakage into vctrl %s (at 1/rshunt = 0; with 1e9: %s; with 1e8: %s, nA): %s" % (
         corner.name, " ".join("%+.3f" % (x * 1e9) for x in vals[0]),
@@ -483,6 +545,27 @@ def divider_delay(corner, f, n_div, name="div_delay"):
 
 
 
+def dividers_ops(corner, name="div"):
+    """The first half of dividers(), which needs no ring table: the stopped ring's level, then each chain at
+    its operating point. Returns (high, wrong moduli)."""
+    high = divider.stop_level(corner)
+    return high, _div_run(corner, "%s_ops" % name, list(divider.OPS), high)
+
+
+def dividers_max(corner, fmax, high, name="div"):
+    """The second half of dividers(): the three chains at the fastest ring fmax (Hz). Returns wrong moduli."""
+    return _div_run(corner, "%s_max" % name, [fmax] * 3, high)
+
+
+def _div_run(corner, name, freqs, high):
+    errs = 0
+    res = divider.divider_deck(corner, name, freqs, high, divider.WAIT_SHORT)
+    for (nsel, n, e, first_bad, _hi, counts), f in zip(res, freqs):
+        errs += e
+        log("dividers %s at %.3f GHz, N %d: %s, %d wrong" % (corner.name, f / 1e9, n, counts, e))
+    return errs
+
+
 def dividers(corner, f_of, name="div"):
     """DR-5: benches/divider.py's decks, three chains pll_div2 + pll_div456 (N = 8, 10, 12), clock
     started 0.3 ns after reset: each chain at its operating point (4, 5, 6 GHz: where the loop runs it),
@@ -492,14 +575,8 @@ def dividers(corner, f_of, name="div"):
     slowest ring and the 2 ns wait of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s
     with its ring run)."""
     fmax = divider.ring_freq(corner, name + "_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9)
-    high = divider.stop_level(corner)
-    errs = 0
-    for tag, freqs in (("ops", list(divider.OPS)), ("max", [fmax] * 3)):
-        res = divider.divider_deck(corner, "%s_%s" % (name, tag), freqs, high, divider.WAIT_SHORT)
-        for (nsel, n, e, first_bad, _hi, counts), f in zip(res, freqs):
-            errs += e
-            log("dividers %s at %.3f GHz, N %d: %s, %d wrong" % (corner.name, f / 1e9, n, counts, e))
-    return errs, fmax
+    high, errs = dividers_ops(corner, name)
+    return errs + dividers_max(corner, fmax, high, name), fmax
 
 
 # ---------------------------------------------------------------- lock window

@@ -35,8 +35,18 @@
      relock_cycles, the worse of the two; forced to +-2 nA (DR-7), logged with the phase error at the
      lock flag's rise;
    - rj_ps from model/noise.py budget() at the 6 GHz band and code (printed only where it exists).
-Figures: bw_min_mhz, bw_max_mhz, pm_min_deg, relock_cycles, rj_ps, div_errors, wake_offset_ps, and
-for information kvco_min_ghz_per_v, kvco_max_ghz_per_v, icp_min_ua, icp_max_ua, leak_max_na, tau_ld_ps,
+Side by side (docs/notes/133-fault-phase-wall.md): each stage above is a task (benches/pllsim.py's Task) and
+at most WORKERS = 3 ngspice (or Icarus) processes run at once, each in its own folder with one thread. The
+lock window needs no ring table and starts at once, beside the table's vmid chain; the ring table's
+batches after the chain run as three runs side by side (blocks.SplitTable); after the table every other
+stage starts and waits inside for what it needs (noise for the pump's currents, each of the
+four relock cases for pump, leakage, detector, wake and lock window). A free slot goes to the waiting run
+of the lowest P_* priority: the ring table, then the longest chains after it. The decks are the ones the
+stages gave one at a time, and the log is printed stage by stage in the order above whatever finishes
+first; each stage's CPU-s line sums its own runs (wait4), the last line all child processes.
+Figures: bw_min_mhz, bw_max_mhz, pm_min_deg, relock_cycles, rj_ps, div_errors, wake_offset_ps,
+dr1_fast_out_cycles (DR-1's model case, model/dr1case.py: the relock loop woken 5 % fast; the cycles
+counted toward lock while beyond the window), and for information kvco_min_ghz_per_v, kvco_max_ghz_per_v, icp_min_ua, icp_max_ua, leak_max_na, tau_ld_ps,
 overlap_ps, rearm_ps, droop_max_mv, leak_lock_na (the standby leakage into vctrl at the 6 GHz lock vctrl,
 signed: positive raises vctrl).
 """
@@ -52,8 +62,10 @@ sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
 
 import blocks  # noqa: E402
+import divider  # noqa: E402
 import pllsim  # noqa: E402
 import relock  # noqa: E402
+import dr1case  # noqa: E402  (DR-1's model case)
 import rule  # noqa: E402
 import sampled  # noqa: E402
 from pllsim import figure, log  # noqa: E402
@@ -64,6 +76,14 @@ FORCED_LEAK = 2e-9
 MATCH_MAX = 0.20
 
 
+# ngspice (and Icarus) processes at once: a fixed count (benches/pllsim.py's worker slots)
+WORKERS = 3
+# Priorities of the stages for a free slot, lower first: the ring table (and the lock window, which runs
+# beside its first run), then the longest chains after the table (pump currents -> noise, about two
+# thirds of the bench's wall time; wake -> relock), the dividers last.
+P_RING, P_LOCKWIN, P_PUMP, P_NOISE, P_WAKE, P_DET, P_LEAK, P_RELOCK, P_DIV_MAX, P_DIV_OPS = range(10)
+
+
 def cpu_s():
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     return r.ru_utime + r.ru_stime
@@ -72,62 +92,133 @@ def cpu_s():
 def bench_model(corner):
     vdd = corner.vdd
     t_start = cpu_s()
-    t_last = [t_start]
+    Task = pllsim.Task
+    pllsim.set_workers(WORKERS)
 
-    def stage(tag):
-        """Logs the CPU-s of ngspice (and Icarus) since the last stage."""
-        now = cpu_s()
-        log("model %s: %s %.0f CPU-s" % (corner.name, tag, now - t_last[0]))
-        t_last[0] = now
+    def stage(tag, *tasks):
+        """Prints the stage's log (its tasks' lines, in order) and the CPU-s of its ngspice (and Icarus)
+        runs."""
+        for t in tasks:
+            t.emit()
+        log("model %s: %s %.0f CPU-s" % (corner.name, tag, sum(t.cpu for t in tasks)))
     log("model %s: vdd %g V, %g C, rfac %g, cfac %g, wire %g"
         % (corner.name, vdd, corner.temp, corner.rfac, corner.cfac, corner.wire))
     r, c1, c2 = blocks.filter_values(corner)
     log("filter %s: R %.0f Ohm, C1 %.3f pF, C2 %.4f pF" % (corner.name, r, c1 * 1e12, c2 * 1e12))
 
-    # ---- block stage
-    f_of = blocks.ring_table(corner)
-    lk, picks = f_of.resolve(lambda f: (rule.lockable(f, vdd), {n: rule.search(f, n, vdd) for n in (8, 10, 12)}))
-    # the three voltages of each lockable band that its lock point's parabola reads (blocks.lock_levels())
-    # and band 15 at 0.45 V (the guess of the dividers' fastest ring), in one run
-    targets = sorted({(x["band"], x["n_div"] * rule.F_REF) for x in lk})
-    levels = f_of.resolve(lambda t: [(b, v) for b, f in targets for v in blocks.lock_levels(t, b, f)[1]])
-    f_of.fetch(levels + [(15, f_of.vs[4])])
-    f_of.log_cost()
-    blocks.log_ring(corner, f_of)
-    for x in lk:
-        log("lockable %s: N %d band %d code %d (counts %d..%d, dcount %d, counted K %.2f GHz/V)%s"
-            % (corner.name, x["n_div"], x["band"], x["code"], x["clo"], x["chi"], x["dcount"],
-               x["kvco"] / 1e9, "  <- the logic's pick" if x["picked"] else ""))
-    for n, p in picks.items():
-        if p is None:
-            log("CHECK FAILED %s: the band search fails for N = %d" % (corner.name, n))
-    loc = {}
-    for band, f in targets:
-        loc[(band, f)] = blocks.lock_point(f_of, band, f)
-        log("ring %s band %d: %.3f GHz at %.4f V, K %.3f GHz/V there (measured points %s)"
-            % (corner.name, band, f / 1e9, loc[(band, f)][0], loc[(band, f)][1] / 1e9,
-               ", ".join("%.3f V %.4f GHz" % (v, x / 1e9) for (b, v), x in sorted(f_of.freq.items())
-                         if b == band)))
-    stage("ring table")
+    # ---- block stage: each stage a task, its runs side by side with the others' (WORKERS at once);
+    # the log is printed stage by stage in the order below, whatever finishes first
+    # the lock window needs no ring table and starts at once, beside the table's vmid chain (one run of
+    # about the same length); the dividers at the operating points need none either but run for twice
+    # as long, and started here they held a slot that the table's next batch waited for (docs/notes/133)
+    t_lw = Task(blocks.lockwin, corner, prio=P_LOCKWIN)
+
+    def ring_stage():
+        f_of = blocks.ring_table(corner)
+        lk, picks = f_of.resolve(lambda f: (rule.lockable(f, vdd),
+                                            {n: rule.search(f, n, vdd) for n in (8, 10, 12)}))
+        # the three voltages of each lockable band that its lock point's parabola reads (blocks.lock_levels())
+        # and band 15 at 0.45 V (the guess of the dividers' fastest ring), in one batch
+        targets = sorted({(x["band"], x["n_div"] * rule.F_REF) for x in lk})
+        levels = f_of.resolve(lambda t: [(b, v) for b, f in targets for v in blocks.lock_levels(t, b, f)[1]])
+        f_of.fetch(levels + [(15, f_of.vs[4])])
+        f_of.log_cost()
+        blocks.log_ring(corner, f_of)
+        for x in lk:
+            log("lockable %s: N %d band %d code %d (counts %d..%d, dcount %d, counted K %.2f GHz/V)%s"
+                % (corner.name, x["n_div"], x["band"], x["code"], x["clo"], x["chi"], x["dcount"],
+                   x["kvco"] / 1e9, "  <- the logic's pick" if x["picked"] else ""))
+        for n, p in picks.items():
+            if p is None:
+                log("CHECK FAILED %s: the band search fails for N = %d" % (corner.name, n))
+        loc = {}
+        for band, f in targets:
+            loc[(band, f)] = blocks.lock_point(f_of, band, f)
+            log("ring %s band %d: %.3f GHz at %.4f V, K %.3f GHz/V there (measured points %s)"
+                % (corner.name, band, f / 1e9, loc[(band, f)][0], loc[(band, f)][1] / 1e9,
+                   ", ".join("%.3f V %.4f GHz" % (v, x / 1e9) for (b, v), x in sorted(f_of.freq.items())
+                             if b == band)))
+        return f_of, lk, picks, loc
+
+    t_ring = Task(ring_stage, prio=P_RING)
+    stage("ring table", t_ring)
+    f_of, lk, picks, loc = t_ring.result()
     p12 = picks[12]
     if p12 is not None:
         v6 = loc[(p12["band"], 12 * rule.F_REF)][0]
     else:
         v6 = rule.VMID_FRAC * vdd
     codes = sorted({x["code"] for x in lk} | ({p12["code"]} if p12 else set()))
-    cur, leak = blocks.pump(corner, codes or [0], v6, leak_points=LEAK_POINTS)
-    stage("pump and leakage")
-    det = blocks.detector(corner, p12["code"] if p12 else 0, v6)
-    stage("detector")
-    wk = None
+    # every stage after the ring table starts now; each waits inside for what it needs
+    t_cur = Task(blocks.pump_currents, corner, codes or [0], v6, prio=P_PUMP)
+    t_leak = Task(blocks.leakage, corner, LEAK_POINTS, "pump_leak", prio=P_LEAK)
+    t_det = Task(blocks.detector, corner, p12["code"] if p12 else 0, v6, prio=P_DET)
+    t_wake = Task(blocks.wake, corner, p12["band"], p12["code"], NSEL[12], 12, v6, prio=P_WAKE) if p12 else None
+    t_dops = Task(blocks.dividers_ops, corner, prio=P_DIV_OPS)
+    t_dmax_f = Task(divider.ring_freq, corner, "div_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9,
+                    prio=P_DIV_MAX)
+    t_dmax = Task(lambda: blocks.dividers_max(corner, t_dmax_f.result(), t_dops.result()[0]), prio=P_DIV_MAX)
+
+    # random jitter: model/noise.py budget() at the 6 GHz band and code, once the pump's currents are in
+    try:
+        import noise  # noqa: E402  (model/noise.py, the noise engineer's budget)
+    except ImportError:
+        noise = None
+    t_noise = None
+    if noise is not None and hasattr(noise, "budget") and p12 is not None:
+        def noise_stage():
+            band, code = p12["band"], p12["code"]
+            v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
+            cur = t_cur.result()
+            icp = 0.5 * (cur[code][0] + cur[code][1])
+            return noise.budget(corner, band, v_l, kv, icp, 12)["rj_ps"]
+        t_noise = Task(noise_stage, prio=P_NOISE)
+
+    # relock at the 6 GHz band and code, four leakage cases side by side, once their inputs are in
+    t_relock, t_dr1 = [], None
     if p12 is not None:
-        wk = blocks.wake(corner, p12["band"], p12["code"], NSEL[12], 12, v6)
-    stage("wake")
-    div_errors, fmax = blocks.dividers(corner, f_of)
-    stage("dividers")
-    phi_pos, phi_neg, tau_ld = blocks.lockwin(corner)
-    stage("lock window")
-    log("block stage %s: %.0f CPU-s" % (corner.name, cpu_s() - t_start))
+        band, code = p12["band"], p12["code"]
+        v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
+
+        def relock_inputs():
+            cur, det, wk = t_cur.result(), t_det.result(), t_wake.result()
+            phi_pos, phi_neg, _tau_ld = t_lw.result()
+            params = dict(vdd=vdd, n_div=12, kvco=kv, v_lock=v_l, icp_up=cur[code][0], icp_dn=cur[code][1],
+                          r=r, c1=c1, c2=c2, t_ref_up=det["ref_up"], t_fb_dn=det["fb_dn"],
+                          overlap=det["overlap"], t_div=wk["t_div"])
+            return params, wk["offsets"][0], phi_pos, phi_neg, phi_pos + det["overlap"], phi_neg + det["overlap"]
+
+        def relock_case(k):
+            params, offset, _pp, _pn, tau_up, tau_dn = relock_inputs()
+            leak = t_leak.result()
+            lki = [leak, [(v, -i) for v, i in leak], [(v, FORCED_LEAK) for v in LEAK_POINTS],
+                   [(v, -FORCED_LEAK) for v in LEAK_POINTS]][k]
+            return relock.relock(params, lki, offset, tau_up, tau_dn, corner.dir / ("relock%d" % k))
+        t_relock = [Task(relock_case, k, prio=P_RELOCK) for k in range(4)]
+
+        # DR-1's model case: the same loop woken 5 % fast keeps lock low while beyond the window
+        def dr1_case():
+            params, offset, phi_pos, phi_neg, tau_up, tau_dn = relock_inputs()
+            return dr1case.fast_start(params, offset, tau_up, tau_dn, phi_pos, phi_neg, corner.dir / "dr1_fast",
+                                      corner.name)
+        t_dr1 = Task(dr1_case, prio=P_RELOCK)
+
+    stage("pump and leakage", t_cur, t_leak)
+    cur, leak = t_cur.result(), t_leak.result()
+    stage("detector", t_det)
+    det = t_det.result()
+    wk = None
+    if t_wake is not None:
+        stage("wake", t_wake)
+        wk = t_wake.result()
+    else:
+        log("model %s: wake 0 CPU-s" % corner.name)
+    stage("dividers", t_dmax_f, t_dops, t_dmax)
+    div_errors = t_dops.result()[1] + t_dmax.result()
+    stage("lock window", t_lw)
+    phi_pos, phi_neg, tau_ld = t_lw.result()
+    block = [t_ring, t_cur, t_leak, t_det, t_dmax_f, t_dops, t_dmax, t_lw] + ([t_wake] if t_wake else [])
+    log("block stage %s: %.0f CPU-s" % (corner.name, sum(t.cpu for t in block)))
 
     # block-stage checks
     pump_ok = True
@@ -176,23 +267,15 @@ def bench_model(corner):
             % (corner.name, n, band, code, icp * 1e6, kv / 1e9, v_l, res["f_c"] / 1e6, res["bw"] / 1e6,
                res["pm_deg"], res["peak_db"], "  (pick)" if x["picked"] else ""))
 
-    # ---- relock at the 6 GHz band and code
+    # ---- relock at the 6 GHz band and code (the tasks started above), logged case by case
     relock_cycles = None
     droops = []
-    if p12 is not None and wk is not None:
-        band, code = p12["band"], p12["code"]
-        v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
-        params = dict(vdd=vdd, n_div=12, kvco=kv, v_lock=v_l, icp_up=cur[code][0], icp_dn=cur[code][1],
-                      r=r, c1=c1, c2=c2, t_ref_up=det["ref_up"], t_fb_dn=det["fb_dn"],
-                      overlap=det["overlap"], t_div=t_div)
-        tau_up, tau_dn = phi_pos + det["overlap"], phi_neg + det["overlap"]
-        cases = [("measured", leak), ("measured, other sign", [(v, -i) for v, i in leak]),
-                 ("forced +2 nA", [(v, FORCED_LEAK) for v in LEAK_POINTS]),
-                 ("forced -2 nA", [(v, -FORCED_LEAK) for v in LEAK_POINTS])]
+    if t_relock and wk is not None:
+        tags = ["measured", "measured, other sign", "forced +2 nA", "forced -2 nA"]
         worst = 0
-        for k, (tag, lki) in enumerate(cases):
-            res = relock.relock(params, lki, wk["offsets"][0], tau_up, tau_dn,
-                                corner.dir / ("relock%d" % k))
+        for k, (tag, t) in enumerate(zip(tags, t_relock)):
+            t.emit()
+            res = t.result()
             droops.append(abs(res["dv"]))
             log("relock %s, %s leakage: %s cycles from the wake edge (droop %+.2f mV), phase error at "
                 "the lock flag's rise %.1f ps" % (corner.name, tag, res["cycles"] if res["locked"] else
@@ -201,22 +284,21 @@ def bench_model(corner):
             if k < 2:
                 worst = max(worst, res["cycles"])
         relock_cycles = worst
-    stage("relock")
+    log("model %s: relock %.0f CPU-s" % (corner.name, sum(t.cpu for t in t_relock)))
+    dr1_out = None
+    if t_dr1 is not None and wk is not None:
+        t_dr1.emit()
+        dr1_out = t_dr1.result()
+        log("model %s: dr1 case %.0f CPU-s" % (corner.name, t_dr1.cpu))
 
     # ---- random jitter
     rj = None
-    try:
-        import noise  # noqa: E402  (model/noise.py, the noise engineer's budget)
-    except ImportError:
-        noise = None
     if noise is None or not hasattr(noise, "budget"):
         log("rj_ps: model/noise.py budget() does not exist yet; no figure")
-    elif p12 is not None:
-        band, code = p12["band"], p12["code"]
-        v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
-        icp = 0.5 * (cur[code][0] + cur[code][1])
-        rj = noise.budget(corner, band, v_l, kv, icp, 12)["rj_ps"]
-    stage("noise")
+    elif t_noise is not None:
+        t_noise.emit()
+        rj = t_noise.result()
+    log("model %s: noise %.0f CPU-s" % (corner.name, t_noise.cpu if t_noise else 0.0))
 
     # ---- figures
     if bws and pump_ok:
@@ -239,6 +321,8 @@ def bench_model(corner):
     if rj is not None:
         figure("rj_ps", rj)
     figure("div_errors", div_errors, "%d")
+    if dr1_out is not None:
+        figure("dr1_fast_out_cycles", dr1_out, "%d")
     if wk is not None:
         figure("wake_offset_ps", wk["offsets"][0] * 1e12, "%.1f")
     if kvs:

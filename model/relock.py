@@ -22,8 +22,8 @@ at the next input event (up to half a reference period after the edge that regis
 
 import math
 import re
-import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +33,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import numpy as np  # noqa: E402
 
 import beh  # noqa: E402
+import pllsim  # noqa: E402
 from pllsim import SimError, log  # noqa: E402
 
 T_STBY = 10e-6
@@ -48,6 +49,8 @@ RUN_CYCLES = 120       # cycles after the wake edge; no lock by then: RUN_CYCLES
 FIRST_CYCLES = 48
 TBR = 1e-12
 LOCKDET = ROOT / "rtl" / "pll_lockdet.sv"
+# relock() runs side by side in bench model (one folder each): one `make osdi` at a time
+_OSDI_LOCK = threading.Lock()
 
 WRAPPER = r"""`timescale 1ps / 1fs
 // Lock window of pll_lockwin (widths at which it reads out on transistors) around the RTL's
@@ -156,9 +159,9 @@ def compile_rtl(folder, tau_up, tau_dn, k=K_LOCK):
            "-Prelock_top.TAU_UP_FS=%d" % round(tau_up * 1e15),
            "-Prelock_top.TAU_DN_FS=%d" % round(tau_dn * 1e15), "-Prelock_top.K=%d" % k,
            "-o", "relock.vvp", "relock_top.v", str(LOCKDET)]
-    proc = subprocess.run(cmd, cwd=folder, capture_output=True, text=True)
-    if proc.returncode != 0 or not (folder / "relock.vvp").is_file():
-        raise SimError("relock: iverilog failed: %s" % (proc.stderr or proc.stdout)[:500])
+    code = pllsim.call(cmd, folder, folder / "iverilog.log")
+    if code != 0 or not (folder / "relock.vvp").is_file():
+        raise SimError("relock: iverilog failed: %s" % (folder / "iverilog.log").read_text(errors="replace")[:500])
 
 
 def _run(folder, vals):
@@ -174,14 +177,13 @@ def _run(folder, vals):
     if vcd.exists():
         vcd.unlink()
     logf = folder / "relock.log"
-    with open(logf, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", "relock.sp"], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    code = pllsim.call(["ngspice", "-b", "relock.sp"], folder, logf)
     out = logf.read_text(errors="replace")
     bad = [m.group(0) for m in beh._FATAL.finditer(out) if not beh._BENIGN.search(m.group(0))]
     if "Unable to open" in out:
         bad.append("d_cosim could not open relock.vvp")
-    if proc.returncode != 0 or bad or not vcd.is_file():
-        raise SimError("relock: ngspice exit %d: %s (log %s)" % (proc.returncode, "; ".join(bad[:3]) or
+    if code != 0 or bad or not vcd.is_file():
+        raise SimError("relock: ngspice exit %d: %s (log %s)" % (code, "; ".join(bad[:3]) or
                                                                  "no relock.vcd", logf))
     return beh.read_vcd(vcd)
 
@@ -220,7 +222,8 @@ def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p"):
                 treset="%.4g" % (overlap - trr), tpump="5p", icpu="%.6g" % params["icp_up"],
                 icpd="%.6g" % params["icp_dn"], tmax=tmax)
     compile_rtl(folder, tau_up, tau_dn)
-    beh.build_osdi()
+    with _OSDI_LOCK:
+        beh.build_osdi()
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += ["osdi %s" % (ROOT / "build" / "osdi" / (x + ".osdi")) for x in beh.OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
