@@ -429,38 +429,38 @@ C {lab_pin.sym} 1220 2770 0 0 {name=l273 lab=vbuf}
 C {lab_pin.sym} 1180 2800 0 0 {name=l274 lab=ba}
 C {lab_pin.sym} 1220 2830 0 0 {name=l275 lab=vdd}
 C {lab_pin.sym} 1220 2800 0 0 {name=l276 lab=vdd}
-C {nfet.sym} 1600 2800 0 0 {name=MNR model=nmos_rvt nfin=2 l=40n}
-T {replica sink leg, one unit} 1660 2740 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 2800 0 0 {name=MNR model=nmos_rvt nfin=8 l=40n}
+T {replica sink leg, four units (10 uA, 2 fins a unit as the legs): sigma of its delvtrand halves against one unit; at one unit it and MPR set 80 % of the variance of the static phase error (ss_cold, wire 2, docs/notes/95)} 1660 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2770 0 0 {name=l277 lab=rn}
 C {lab_pin.sym} 1580 2800 0 0 {name=l278 lab=ibias}
 C {lab_pin.sym} 1620 2830 0 0 {name=l279 lab=crn}
 C {lab_pin.sym} 1620 2800 0 0 {name=l280 lab=vss}
-C {nfet.sym} 0 3000 0 0 {name=MNRC model=nmos_lvt nfin=1 l=20n}
-T {replica leg switch, always on} 60 2940 0 0 0.15 0.15 {}
+C {nfet.sym} 0 3000 0 0 {name=MNRC model=nmos_lvt nfin=4 l=20n}
+T {replica leg switch, always on: 4 fins for four units, 1 fin a unit as the legs} 60 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2970 0 0 {name=l281 lab=crn}
 C {lab_pin.sym} -20 3000 0 0 {name=l282 lab=vdd}
 C {lab_pin.sym} 20 3030 0 0 {name=l283 lab=vss}
 C {lab_pin.sym} 20 3000 0 0 {name=l284 lab=vss}
-C {nfet.sym} 400 3000 0 0 {name=MNRS model=nmos_slvt nfin=1 l=20n}
-T {1 fin slvt: replica of the dn switch at 4 units (code 3), always on: the same drop per unit} 460 2940 0 0 0.15 0.15 {}
+C {nfet.sym} 400 3000 0 0 {name=MNRS model=nmos_slvt nfin=4 l=20n}
+T {4 fins slvt, 1 fin a replica unit as before: replica of the dn switch at 4 units (code 3), always on: the same drop per unit} 460 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2970 0 0 {name=l285 lab=rn}
 C {lab_pin.sym} 380 3000 0 0 {name=l286 lab=vdd}
 C {lab_pin.sym} 420 3030 0 0 {name=l287 lab=rep}
 C {lab_pin.sym} 420 3000 0 0 {name=l288 lab=vss}
-C {pfet.sym} 800 3000 0 0 {name=MPRS model=pmos_slvt nfin=2 l=20n}
-T {2 fins slvt: replica of the up switch at 4 units (code 3), always on} 860 2940 0 0 0.15 0.15 {}
+C {pfet.sym} 800 3000 0 0 {name=MPRS model=pmos_slvt nfin=8 l=20n}
+T {8 fins slvt, 2 fins a replica unit as before: replica of the up switch at 4 units (code 3), always on} 860 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 2970 0 0 {name=l289 lab=rep}
 C {lab_pin.sym} 780 3000 0 0 {name=l290 lab=vss}
 C {lab_pin.sym} 820 3030 0 0 {name=l291 lab=rp}
 C {lab_pin.sym} 820 3000 0 0 {name=l292 lab=vdd}
-C {pfet.sym} 1200 3000 0 0 {name=MPR model=pmos_rvt nfin=3 l=40n}
-T {replica source leg, one unit} 1260 2940 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 3000 0 0 {name=MPR model=pmos_rvt nfin=12 l=40n}
+T {replica source leg, four units (3 fins a unit as the legs), as MNR (docs/notes/95)} 1260 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2970 0 0 {name=l293 lab=rp}
 C {lab_pin.sym} 1180 3000 0 0 {name=l294 lab=vp}
 C {lab_pin.sym} 1220 3030 0 0 {name=l295 lab=crp}
 C {lab_pin.sym} 1220 3000 0 0 {name=l296 lab=vdd}
-C {pfet.sym} 1600 3000 0 0 {name=MPRC model=pmos_lvt nfin=1 l=20n}
-T {replica leg switch, always on} 1660 2940 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 3000 0 0 {name=MPRC model=pmos_lvt nfin=4 l=20n}
+T {replica leg switch, always on: 4 fins for four units, 1 fin a unit as the legs} 1660 2940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2970 0 0 {name=l297 lab=crp}
 C {lab_pin.sym} 1580 3000 0 0 {name=l298 lab=vss}
 C {lab_pin.sym} 1620 3030 0 0 {name=l299 lab=vdd}
@@ -503,8 +503,8 @@ C {capa.sym} 400 3600 0 0 {name=CDP value="\{100f*cfac\}" m=1}
 T {holds the source mirror gate against switch kicks; with MPD (about 8 kOhm) an estimated pole near 190 MHz, above the replica loop's 30 MHz} 420 3540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 3570 0 0 {name=l323 lab=vp}
 C {lab_pin.sym} 400 3630 0 0 {name=l324 lab=vdd}
-C {capa.sym} 800 3600 0 0 {name=CREP value="\{200f*cfac\}" m=1}
-T {dominant pole of the replica loop (estimate: about 30 MHz); vp is held low-ohmic by MPD} 820 3540 0 0 0.15 0.15 {}
+C {capa.sym} 800 3600 0 0 {name=CREP value="\{800f*cfac\}" m=1}
+T {dominant pole of the replica loop (estimate: about 30 MHz); 4 x 200 fF with the four-unit replica, whose conductance at rep is four times that of one unit, so the pole stays; vp is held low-ohmic by MPD} 820 3540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 3570 0 0 {name=l325 lab=rep}
 C {lab_pin.sym} 800 3630 0 0 {name=l326 lab=vss}
 C {capa.sym} 1200 3600 0 0 {name=CBUF value="\{200f*cfac\}" m=1}
