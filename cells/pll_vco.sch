@@ -13,14 +13,14 @@ C {ipin.sym} -400 -300 0 0 {name=p6 lab=band2}
 C {ipin.sym} -400 -280 0 0 {name=p7 lab=band3}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=en}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=vco}
-C {nfet.sym} 0 0 0 0 {name=MV model=nmos_slvt nfin=20 l=40n}
-T {20 fins slvt, 2x min L: the only gate on vctrl, the controlled share; 20 and 14 (not 22 and 15) put the ss top band's window about 6 GHz (6 GHz lockable at ss at wire 1 and 2) and widen K/f to 0.81 (ss) - 1.35 (ss_cold) /V for the band overlap at ss; counted K 3.6-8.1 GHz/V over the bands that lock (note 17)} 50 40 0 0 0.15 0.15 {}
+C {nfet.sym} 0 0 0 0 {name=MV model=nmos_slvt nfin=16 l=40n}
+T {16 fins slvt, 2x min L: the main gate on vctrl, near its zero-temperature-coefficient bias (0.37-0.39 V) at vmid, so its current hardly moves with temperature there but its gain grows cold; 16 (not 20) beside MV2: the ring's counted K 3.3 (ss) - 8.0 (ff) GHz/V, and a band held from -40 to 125 C keeps 0.73-1.38 of the gain its code was set for (0.63-1.57 before; note 68)} 50 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {nfet.sym} 400 0 0 0 {name=MB model=nmos_slvt nfin=14 l=40n}
-T {14 fins slvt, 2x min L, gate at vdd: fixed share (light starving), scaled with MV (note 17); slvt, not rvt: more current cold, less hot, against MV's gain, which grows cold} 450 40 0 0 0.15 0.15 {}
+C {nfet.sym} 400 0 0 0 {name=MB model=nmos_slvt nfin=4 l=40n}
+T {4 fins slvt, 2x min L, gate at vdd: the part of the fixed share that falls hot (15 % from -40 to 125 C); 4 (not 14) against RMR's share, which rises hot: with them the ring at vmid moves 2.7-4.8 % between -40 and 125 C at ff's bands 0-10 and -3.8 to +4.0 % at ss (10.5-12.5 % and 2.4-9.6 % before; note 68)} 450 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
@@ -371,5 +371,15 @@ C {capa.sym} 2000 2200 0 0 {name=CW24 value="\{0.15f*wire\}" m=1}
 T {wire load, local net b33} 2030 2240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 2170 0 0 {name=l213 lab=b33}
 C {lab_pin.sym} 2000 2230 0 0 {name=l214 lab=vss}
-T {pll_vco: three-stage starved ring; V-to-I: one slvt device on vctrl beside a fixed share; 4-bit switched-capacitor band bank; stop switch; output inverters} -400 -600 0 0 0.2 0.2 {}
+C {nfet.sym} 0 2400 0 0 {name=MV2 model=nmos_sram nfin=60 l=40n}
+T {60 fins sram (the kit's highest threshold), 2x min L, gate on vctrl beside MV: under threshold over 0.25-0.45 V, so its current and its gain rise hot; it gives the hot end the gain that MV loses, and the shift between -40 and 125 C no longer grows with vctrl (lvt, rvt: the slope stayed; note 68)} 50 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 2370 0 0 {name=l215 lab=vp}
+C {lab_pin.sym} -20 2400 0 0 {name=l216 lab=vctrl}
+C {lab_pin.sym} 20 2430 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 20 2400 0 0 {name=l218 lab=vss}
+C {res.sym} 400 2400 0 0 {name=RMR value="\{700*rfac\}" m=1}
+T {700 x rfac, vp to vss: fixed share that rises hot (vp = vdd less the p diode's Vsg, which falls hot: about 10 % more current at 125 C than at -40 C); in place of 10 of MB's fins, whose share falls hot (note 68)} 430 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 2370 0 0 {name=l219 lab=vp}
+C {lab_pin.sym} 400 2430 0 0 {name=l220 lab=vss}
+T {pll_vco: three-stage starved ring; V-to-I: a slvt and a sram device on vctrl beside a fixed share (slvt at vdd and a resistor from vp, falling and rising hot); 4-bit switched-capacitor band bank; stop switch; output inverters} -400 -600 0 0 0.2 0.2 {}
 T {higher band code = fewer caps = higher frequency; en = 0 stops the ring with vco high; all V-to-I, mirror, header and footer devices at 2x min L (flicker)} -400 -575 0 0 0.2 0.2 {}
