@@ -28,7 +28,8 @@ W_COARSE = 64
 W_FINE = 256
 VLO_FRAC, VMID_FRAC, VHI_FRAC = 0.4, 0.5, 0.6   # pll_bias clamp levels, fractions of vdd
 DV_NOM = (VHI_FRAC - VLO_FRAC) * 0.70           # nominal vhi - vlo, V
-F_C = 9e6              # open-loop crossover of the design point (architecture: f_c about 9 MHz)
+F_C = 9.5e6            # open-loop crossover of the design point (architecture: f_c about 9 MHz; 9.5 centres
+                       # the bandwidths of the note 68 ring, whose local gain spreads more about the counted one)
 R_NOM = 7e3            # filter R at rfac = 1; the pump current is R-referenced, so I_cp R is fixed
 I_UNIT = 2.5e-6        # pump step: I_cp = (code + 1) x 2.5 uA, code 0..15
 CODES = 16
