@@ -46,15 +46,15 @@ C {lab_pin.sym} 420 230 0 0 {name=l27 lab=b}
 C {lab_pin.sym} 380 200 0 0 {name=l28 lab=ck}
 C {lab_pin.sym} 420 200 0 0 {name=l29 lab=vdd}
 C {nfet.sym} 800 200 0 0 {name=MN3 model=nmos_rvt nfin=3 l=20n}
-T {3 fins: clocked top of stage 2, its source sits at vss so b falls at once} 850 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 820 170 0 0 {name=l30 lab=b}
-C {lab_pin.sym} 820 230 0 0 {name=l31 lab=s}
+T {3 fins: clocked foot of stage 2 (MN2 above it), so b shares no charge with s at a clock rise while a is low (note 67)} 850 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 170 0 0 {name=l30 lab=s}
+C {lab_pin.sym} 820 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 780 200 0 0 {name=l32 lab=ck}
 C {lab_pin.sym} 820 200 0 0 {name=l33 lab=vss}
 C {nfet.sym} 1200 200 0 0 {name=MN2 model=nmos_rvt nfin=3 l=20n}
-T {3 fins: foot of stage 2, discharges b within the clock's high half at 1.5 x} 1250 140 0 0 0.15 0.15 {}
-C {lab_pin.sym} 1220 170 0 0 {name=l34 lab=s}
-C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=vss}
+T {3 fins: top of stage 2, off while a is low so b stays at vdd and y falls from a full gate; discharges b within the clock's high half at 1.5 x} 1250 140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 170 0 0 {name=l34 lab=b}
+C {lab_pin.sym} 1220 230 0 0 {name=l35 lab=s}
 C {lab_pin.sym} 1180 200 0 0 {name=l36 lab=a}
 C {lab_pin.sym} 1220 200 0 0 {name=l37 lab=vss}
 C {pfet.sym} 0 400 0 0 {name=MP4 model=pmos_rvt nfin=3 l=20n}
