@@ -54,6 +54,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import opcheck  # noqa: E402
 import pllsim  # noqa: E402
 import ringtune  # noqa: E402
 import rule  # noqa: E402
@@ -315,12 +316,18 @@ def edge_deck(c, code):
 
 
 def run_deck(c, name, body, need):
-    """Runs one deck (one ngspice process, its points in turn); on a failed operating point the
-    same deck is run again with the next solver aid. Returns (values, folder)."""
+    """Runs one deck (one ngspice process, its points in turn); on a failed operating point, or one
+    that is not a true one (opcheck.fault(): a node outside 0..vdd, internal nodes included, or a value
+    that is not a number, docs/notes/76-op-false-point-benches.md), the same deck is run again with the
+    next solver aid. Each transient's own starting point is read at t = 0 (opcheck.watch()).
+    Returns (values, folder)."""
+    names = opcheck.node_names(c, name + "_names", body)
+    body = opcheck.watch(body, names)
     err = None
     for aid in OP_AIDS:
+        opcheck.clear(c.dir / name)
         try:
-            return pllsim.run(c, name, body.replace(OP_AIDS[0], aid, 1), tuple(need))
+            values, folder = pllsim.run(c, name, body.replace(OP_AIDS[0], aid, 1), tuple(need))
         except SimError as e:
             if "operating point" not in str(e) and "stepping failed" not in str(e) \
                     and "singular" not in str(e) and "no value printed" not in str(e) \
@@ -328,6 +335,13 @@ def run_deck(c, name, body, need):
                 raise
             log("%s: failed with '%s' (%s), next solver aid" % (name, aid, str(e)[:200]))
             err = e
+            continue
+        why = opcheck.deck_fault(folder, (folder / (name + ".log")).read_text(errors="replace"),
+                                 names, 0.0, c.vdd)
+        if why is None:
+            return values, folder
+        log("%s: false operating point with '%s', not used: %s; next solver aid" % (name, aid, why))
+        err = SimError("%s: false operating point with '%s': %s" % (name, aid, why))
     raise err
 
 

@@ -32,7 +32,8 @@ bench fails. One ngspice process a seed runs all its points in a .control loop; 
 groups whose operating point or transient failed run again in a second deck with the next solver aid
 (AIDS), and a group that fails with every aid fails the bench. A deck whose log shows a singular
 matrix (ngspice warns and goes on to source stepping, which may solve it) keeps none of its values:
-all its groups run again with the next aid.
+all its groups run again with the next aid. So does a group whose either transient started from a point
+that is not a true one (benches/opcheck.py; docs/notes/76-op-false-point-benches.md).
 
 Figures (standard output):
   spe_max_ps      largest |phase error at zero net charge| over seeds 1..mc_seeds, the three vctrl
@@ -54,6 +55,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import opcheck  # noqa: E402
 import pllsim  # noqa: E402
 import pfdcp  # noqa: E402
 import ringtune  # noqa: E402
@@ -164,9 +166,10 @@ def pulse(td, vdd):
     return pfdcp.pulse_vec(td, vdd)
 
 
-def deck(c, nbits, groups, tmax, options):
+def deck(c, nbits, groups, tmax, options, names=None):
     """One seed's deck: the three cells, and a .control block over its (vctrl index, code) groups, two
-    phase points each."""
+    phase points each. names: the deck's vectors (opcheck.node_names()); each transient then prints its
+    operating point (every vector at t = 0) to t0_TAG.txt."""
     vdd = c.vdd
     t2 = T_END
     t1 = t2 - T
@@ -206,15 +209,15 @@ def deck(c, nbits, groups, tmax, options):
     tran = "tran 1p %dp 0 %dp" % (round(T_END * 1e12), round(tmax * 1e12))
 
     def measure(tag):
-        return [tran,
-                "meas tran qa_%s find v(qn) at=%.6g" % (tag, t1),
-                "meas tran qb_%s find v(qn) at=%.6g" % (tag, t2),
-                "meas tran qz_%s find v(qn) at=%.6g" % (tag, t0),
-                "meas tran up_%s max v(up) from=%.6g to=%.6g" % (tag, t1, t2),
-                "meas tran dn_%s max v(dn) from=%.6g to=%.6g" % (tag, t1, t2),
-                "let q_%s = (qb_%s - qa_%s) * %g" % (tag, tag, tag, C_Q),
-                "let qp_%s = (qa_%s - qz_%s) * %g" % (tag, tag, tag, C_Q),
-                "print q_%s qp_%s up_%s dn_%s" % (tag, tag, tag, tag)]
+        return [tran] + (opcheck.t0_lines(names, tag) if names else []) + [
+            "meas tran qa_%s find v(qn) at=%.6g" % (tag, t1),
+            "meas tran qb_%s find v(qn) at=%.6g" % (tag, t2),
+            "meas tran qz_%s find v(qn) at=%.6g" % (tag, t0),
+            "meas tran up_%s max v(up) from=%.6g to=%.6g" % (tag, t1, t2),
+            "meas tran dn_%s max v(dn) from=%.6g to=%.6g" % (tag, t1, t2),
+            "let q_%s = (qb_%s - qa_%s) * %g" % (tag, tag, tag, C_Q),
+            "let qp_%s = (qa_%s - qz_%s) * %g" % (tag, tag, tag, C_Q),
+            "print q_%s qp_%s up_%s dn_%s" % (tag, tag, tag, tag)]
 
     def phase(phi):
         tref, tfb = pfdcp.edges_at(phi)
@@ -261,17 +264,20 @@ _POINT_FAIL = re.compile(
     r"no simulations run|conditional expression|scale vector time, frequency or .* has no data)")
 
 
-def run_deck(c, name, netlist, nbits, groups, options, tmax):
+def run_deck(c, name, netlist, nbits, groups, options, tmax, vectors):
     """Runs one deck in its own folder (as pllsim.run, whose start-up file and error list it uses).
-    Returns {group: values} for the groups that printed every value; raises SimError on any fatal line
-    that is not a failed point's."""
+    Returns {group: values} for the groups that printed every value and whose two transients started
+    from a true operating point (opcheck.fault(): no node outside 0..vdd, internal nodes included, every
+    value a number; docs/notes/76-op-false-point-benches.md); raises SimError on any fatal line that is
+    not a failed point's."""
     folder = c.dir / name
     folder.mkdir(parents=True, exist_ok=True)
+    opcheck.clear(folder)
     pllsim._spiceinit(folder)
     deckf = folder / (name + ".sp")
     deckf.write_text("\n".join(["* spe %s at %s: %s, %g ps cap" % (name, c.name, options, tmax * 1e12),
                                 ".include %s" % c.header, ".include %s" % (netlist or c.netlist),
-                                deck(c, nbits, groups, tmax, options), ".end", ""]))
+                                deck(c, nbits, groups, tmax, options, vectors), ".end", ""]))
     logf = folder / (name + ".log")
     with open(logf, "w") as fh:
         proc = subprocess.run(["ngspice", "-b", deckf.name], cwd=folder, stdout=fh,
@@ -297,6 +303,12 @@ def run_deck(c, name, netlist, nbits, groups, options, tmax):
     for g in groups:
         names = group_names(*g)
         if all(k in values for k in names):
+            why = [w for w in (opcheck.tag_fault(folder, group_tag(*g) + s, vectors, 0.0, c.vdd)
+                               for s in "ab") if w]
+            if why:
+                log("%s: vctrl %.2f V code %d: false operating point, not used: %s"
+                    % (name, VCTRL[g[0]], g[1], why[0]))
+                continue
             done[g] = {k: values[k] for k in names}
     if proc.returncode != 0 and len(done) == len(groups):
         raise SimError("%s: ngspice exit %d with every point printed (log %s)"
@@ -308,10 +320,12 @@ def run_seed(c, name, netlist, nbits, codes):
     """Runs one seed's points, the groups that failed again with the next solver aid; returns
     {(vctrl, code): point}."""
     todo = [(iv, code) for iv in range(len(VCTRL)) for code in codes]
+    vectors = opcheck.node_names(c, name + "_names", deck(c, nbits, todo, AIDS[0][1], AIDS[0][0]),
+                                 netlist)
     values, shunt = {}, {}
     for k, (options, tmax) in enumerate(AIDS):
         got = run_deck(c, name if k == 0 else "%s_aid%d" % (name, k), netlist, nbits, todo,
-                       options, tmax)
+                       options, tmax, vectors)
         for g, v in got.items():
             values.update(v)
             shunt[g] = rshunt_of(options)

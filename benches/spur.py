@@ -43,6 +43,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import opcheck  # noqa: E402
 import pllsim  # noqa: E402
 from pllsim import SimError, figure, log  # noqa: E402
 import ringtune  # noqa: E402
@@ -193,13 +194,19 @@ def point(corner, tag, phi, n_cyc, vectors):
 
 
 def run_deck(corner, name, lines, tags):
-    """One ngspice process; on a failed operating point the deck runs again with the next aid."""
+    """One ngspice process; on a failed operating point, or one that is not a true one (opcheck.fault():
+    a node outside 0..vdd, internal nodes included, or a value that is not a number; each transient's own
+    starting point read at t = 0, docs/notes/76-op-false-point-benches.md), the deck runs again with the
+    next aid."""
     body0 = "\n".join(lines)
+    names = opcheck.node_names(corner, name + "_names", body0)
+    body0 = opcheck.watch(body0, names)
     err = None
     for aid in OP_AIDS:
+        opcheck.clear(corner.dir / name)
         try:
-            return pllsim.run(corner, name, body0.replace(OP_AIDS[0], aid, 1),
-                              tuple("%s_done" % t for t in tags))[1]
+            folder = pllsim.run(corner, name, body0.replace(OP_AIDS[0], aid, 1),
+                                tuple("%s_done" % t for t in tags))[1]
         except SimError as e:
             text = str(e)
             if not any(s in text for s in ("operating point", "stepping failed", "singular",
@@ -207,6 +214,13 @@ def run_deck(corner, name, lines, tags):
                 raise
             log("%s: failed with '%s' (%s), next solver aid" % (name, aid, text[:200]))
             err = e
+            continue
+        why = opcheck.deck_fault(folder, (folder / (name + ".log")).read_text(errors="replace"),
+                                 names, 0.0, corner.vdd)
+        if why is None:
+            return folder
+        log("%s: false operating point with '%s', not used: %s; next solver aid" % (name, aid, why))
+        err = SimError("%s: false operating point with '%s': %s" % (name, aid, why))
     raise err
 
 

@@ -72,6 +72,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import numpy as np  # noqa: E402
 
+import opcheck  # noqa: E402
 import pllsim  # noqa: E402
 import spur  # noqa: E402  (lock_point: band, code and vctrl as the logic picks them, on the ring)
 
@@ -106,7 +107,9 @@ def bias_state(corner, code, vc0):
     """Node voltages of pll_bias and pll_cp in standby (bias on, pump_en low, detector in reset, the
     pump's output at vc0), from an operating point of those two cells alone: {node in pll_core: V}.
     The kit's operating point needs a shunt of 10 GOhm a node here (as in benches/pfdcp.py); the
-    solver aids are tried in turn."""
+    solver aids are tried in turn, and so they are when the point is not a true one (opcheck.fault():
+    a node outside 0..vdd, internal nodes included, or a value that is not a number; the whole point
+    is put on file, op.txt, docs/notes/76-op-false-point-benches.md)."""
     vdd = corner.vdd
     c = ["%g" % (vdd if (code >> i) & 1 else 0.0) for i in range(4)]
     body = f"""
@@ -127,17 +130,27 @@ vh vctrl 0 {vc0:.6g}
 .control
 op
 print all
+set wr_vecnames
+set wr_singlescale
+wrdata op.txt all
 .endc
 """
     err = None
     for aid in BIAS_AIDS:
+        (corner.dir / "loop_bias" / "op.txt").unlink(missing_ok=True)
         try:
-            values, _ = pllsim.run(corner, "loop_bias", body.replace("AID", aid),
-                                   need=("ibias", "vlo", "vhi"))
-            break
+            values, folder = pllsim.run(corner, "loop_bias", body.replace("AID", aid),
+                                        need=("ibias", "vlo", "vhi"))
         except pllsim.SimError as e:
             pllsim.log("loop_bias: failed with '%s' (%s), next solver aid" % (aid, str(e)[:160]))
             err = e
+            continue
+        why = opcheck.fault(opcheck.read_op(folder / "op.txt"), 0.0, vdd)
+        if why is None:
+            break
+        pllsim.log("loop_bias: false operating point with '%s', not used: %s; next solver aid"
+                   % (aid, why))
+        err = pllsim.SimError("loop_bias: false operating point with '%s': %s" % (aid, why))
     else:
         raise err
     state = {}
