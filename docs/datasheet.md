@@ -56,8 +56,8 @@ Register interface: reg_we, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0] (wri
 | 8 | SEARCHES | [15:0] | ro | 0 | band searches since reset |
 
 Pump-code rule (model/rule.py, the one source; rtl/pll_codes.svh is generated from it): from the
-counted gain dcount = count(vhi) - count(vlo) over 256 reference cycles, code = round(231.62 / dcount) - 1,
-clipped to 0..15, for an open-loop crossover of 9 MHz with R = 7 kOhm (I_cp R is free of the resistor
+counted gain dcount = count(vhi) - count(vlo) over 256 reference cycles, code = round(244.49 / dcount) - 1,
+clipped to 0..15, for an open-loop crossover of 9.5 MHz with R = 7 kOhm (9 MHz before docs/notes/69) (I_cp R is free of the resistor
 spread). The benches that need "the code the logic picks" call the same rule on the ring they measure.
 
 ## Start-up, standby and wake (reference cycles of 2 ns)
@@ -80,10 +80,10 @@ Cold start to lock at N = 12 on the tt ring table: 3370 cycles (6.7 us) in the l
 | cell | devices | what it is | design point |
 |---|---|---|---|
 | pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (second path 2 fins, evaluation pair 6 fins, docs/notes/32) | overlap 20.5-36.0 ps over corners; en = 0 holds reset |
-| pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer; replica pair and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
-| pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.3, pole at 5.8 f_c |
-| pll_vco | 35 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 45 nm), V-to-I of a vctrl device (20 fins slvt) beside a fixed device (14 fins slvt), mirrors at 40 nm, 4-bit binary capacitor bank (13.2 fF x cfac unit, switches 22 fins a unit), stop switch (docs/notes/17) | about 1.8 mW at 6 GHz (tt) |
-| pll_div2 | 19 | TSPC /2, reset, counts falling vco edges | |
+| pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer; replica pair of four units (MNR 8, MPR 12 fins; docs/notes/95) and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
+| pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.6, pole at 5.5 f_c (design f_c 9.5 MHz) |
+| pll_vco | 35 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 45 nm), V-to-I of a vctrl device (16 fins slvt) and an under-threshold one (60 fins sram) whose current and gain rise hot, beside a fixed device (4 fins slvt) and a fixed share through 700 Ohm x rfac that rises hot (docs/notes/68), mirrors at 40 nm, 4-bit binary capacitor bank (13.2 fF x cfac unit, switches 22 fins a unit), stop switch (docs/notes/17) | about 1.8 mW at 6 GHz (tt) |
+| pll_div2 | 19 | TSPC /2, reset, counts falling vco edges; stage 2 with its a-gated device above the clocked foot (docs/notes/67) | |
 | pll_div456 | 66 | TSPC /4/5/6 counter, self-correcting, arm flop for the first edge | fdiv = q1 AND arm |
 | pll_lockwin | 40 | two-sided window: reset-path copy as tau_ld, TSPC flops | tau_ld - overlap 40-100 ps |
 | pll_bias | 16 | R-referenced mirror (0.6 vdd over R), start-up, clamp ladder 0.4, 0.5, 0.6 vdd | ibias = 5 uA x (vdd/0.7)/rfac |
