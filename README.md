@@ -27,35 +27,43 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 ## Results
 
 Every row of the specification and the project's own design-review rows, from the table
-(build/signoff/pll/spec/table.md) of RUN_CI: `.ci/run` on a clean clone of commit 4bb2f0a, 2026-12-22
-19:15-20:01 UTC, CI=true with an empty HOME: **46 min 16 s wall on 8 cores, 227 CPU-minutes** (bash `times` of
-the run: 225.2 user + 2.2 system); over the 30-minute aim (spec 1677 s, then the three faults side by side 1097 s; the faults' last 10 minutes shared the machine with the start of the wire study, 19:51 UTC, so that phase reads long: in the run of 40d7b4d alone it took 873 s, and that run's whole time was 40 min 33 s), within the 240 CPU-minutes (signoff/pending `ci-time`); exit 0, verdict `SIGNOFF OPEN`. Not signed off. On a 2-core
-machine the same CPU time would need at least about 114 minutes (an estimate, not run). "Worst" is over
-the row's corners; "Margin" is in % of the limit ((limit - value)/|limit| for a most, the other way for a
-least). The two right-hand columns are from the wire study (`make wire-study`, docs/wire-study.md):
-every bench with corners rerun at doubled wire loads (--at wire=2) on the same commit, 19:51-20:17 UTC,
-26.5 min wall, 166.5 CPU-minutes (its first 10 minutes beside RUN_CI's faults); a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure of every
-bench at every corner of RUN_CI is in docs/figures.md. The commits after 4bb2f0a change only docs, the project's own rows of signoff/pending
-and a comment in signoff/pll.toml; `.ci/run` was not repeated on them (a whole run takes about 46 minutes). The four flow rows have no bench yet (next issue).
+(build/signoff/pll/spec/table.md) of RUN_CI: `.ci/run` on a clean clone of commit c4a87c2, 2026-12-23
+00:32-01:05 UTC, CI=true with an empty HOME: **32 min 46 s wall on 8 cores, 201.4 CPU-minutes** (bash `times` of
+the run: 198.7 user + 2.7 system): the spec check 1504 s, then the three faults side by side 460 s.
+That is over the 30-minute aim (signoff/pending `ci-time`: signoff starts the 13-14-minute transistor loop
+about 11.5 minutes in, after the benches of the locked rows ahead of it) and within the 240 CPU-minutes;
+exit 0, verdict `SIGNOFF OPEN`. Not signed off. On a 2-core machine the same CPU time would need at least
+about 101 minutes (an estimate, not run). The run before it, of commit e796fbe (23:52-00:26 UTC, 33 min 57 s,
+211.3 CPU-minutes), gave the same figures and ended `SIGNOFF FAIL` only because signoff/pending still held
+the two C-3 rows that the design now meets; commit c4a87c2 removed them. "Worst" is over the row's corners;
+"Margin" is in % of the limit ((limit - value)/|limit| for a most, the other way for a least). The two
+right-hand columns are from the wire study (`make wire-study`, docs/wire-study.md): every bench with
+corners rerun at doubled wire loads (--at wire=2) on commit f93d927, which has this design's cells, rule
+and benches and lacks only the operating-point tests of docs/notes/76 (they reject false points and
+moved no figure in the runs replayed), 2026-12-22 23:23-23:51 UTC, `-j 6`, 27.5 min wall, 157.7
+CPU-minutes; a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure
+of every bench at every corner of RUN_CI is in docs/figures.md. The commit after c4a87c2 changes only docs,
+plots and the text of signoff/pending's rows (no key); `.ci/run` was not repeated on it. The four flow rows
+have no bench yet (next issue).
 
 | Row | Limit | Worst | Unit | Where | Margin | Status | Worst at wire = 2 | Margin at wire = 2 |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V | at most 4 | 3.3582 | GHz | ff | +16.0 % | met on the schematic | 3.357 at ff | +16.1 % |
-| Highest frequency covered by the bands, Vctrl 0.25-0.45 V | at least 6 | 6.8287 | GHz | ss | +13.8 % | met on the schematic | 6.7667 at ss | +12.8 % |
-| Least overlap of adjacent bands, in % of the narrower band | at least 10 | 25.734 | % | ss | +157.3 % | met on the schematic | 27.232 at ss | +172.3 % |
-| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) | at most 10 | 2.801 | % | ff_hot | +72.0 % | met on the schematic | 3.179 at ff_hot | +68.2 % |
-| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) | at most 30 | 23.446 | ps | ss_cold | +21.8 % | met on the schematic | 28.568 at ss_cold | +4.8 % (**MARKED: margin under 10 %**) |
-| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain | at most -35 | -79.183 | dBc | ff | +126.2 % | met on the schematic | -81.487 at ff | +132.8 % |
-| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 8 | 11.184 | MHz | ff | +39.8 % | met on the schematic | 10.994 at ff | +37.4 % |
-| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at most 25 | 15.724 | MHz | ff | +37.1 % | met on the schematic | 16.021 at ff | +35.9 % |
-| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 55 | 63.453 | deg | ff | +15.4 % | met on the schematic | 63.256 at ff | +15.0 % |
-| Reference cycles from wake after a 10 us standby to lock-detect assertion | at most 100 | 27 | cycles | tt | +73.0 % | met on the schematic | 29 at ss | +71.0 % |
-| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise | at most 5 | 2.029 | ps | ss | +59.4 % | met on the schematic | 3969.3 at ss_cold | -79285.8 % (**MARKED: fails**) |
-| Power at 6 GHz, analog blocks and loaded buffer | at most 12 | 1.9854 | mW | tt | +83.5 % | met on the schematic | 2.008 at tt | +83.3 % |
+| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V | at most 4 | 3.4205 | GHz | ff_hot | +14.5 % | met on the schematic | 3.4193 at ff_hot | +14.5 % |
+| Highest frequency covered by the bands, Vctrl 0.25-0.45 V | at least 6 | 7.1821 | GHz | ss | +19.7 % | met on the schematic | 7.1167 at ss | +18.6 % |
+| Least overlap of adjacent bands, in % of the narrower band | at least 10 | 23.703 | % | ss | +137.0 % | met on the schematic | 25.506 at ss | +155.1 % |
+| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) | at most 10 | 2.776 | % | ff_hot | +72.2 % | met on the schematic | 3.14 at ff_hot | +68.6 % |
+| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) | at most 30 | 17.799 | ps | ss_cold | +40.7 % | met on the schematic | 19.661 at ss_cold | +34.5 % |
+| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain | at most -35 | -77.25 | dBc | ff | +120.7 % | met on the schematic | -80.292 at ff_hot | +129.4 % |
+| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 8 | 9.1781 | MHz | tt | +14.7 % | met on the schematic | 9.4785 at tt | +18.5 % |
+| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at most 25 | 18.686 | MHz | ff | +25.3 % | met on the schematic | 18.923 at ff | +24.3 % |
+| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 55 | 62.385 | deg | ff_hot | +13.4 % | met on the schematic | 62.468 at ff_hot | +13.6 % |
+| Reference cycles from wake after a 10 us standby to lock-detect assertion | at most 100 | 27 | cycles | ss_cold | +73.0 % | met on the schematic | 28 at ss_cold | +72.0 % |
+| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise | at most 5 | 1.6351 | ps | ss_cold | +67.3 % | met on the schematic | 1.6134 at ss_cold | +67.7 % |
+| Power at 6 GHz, analog blocks and loaded buffer | at most 12 | 1.9938 | mW | tt | +83.4 % | met on the schematic | 2.0166 at tt | +83.2 % |
 | Closed transistor loop reaches and holds lock at 6 GHz, typical corner | at least 1 | 1 |  | tt | pass/fail: met | met on the schematic | 1 at tt | pass/fail: met |
-| Closed transistor loop reaches and holds lock at 6 GHz | at least 1 | 1 |  | tt | pass/fail: met | met on the schematic | 0 at ff | pass/fail: fails (**MARKED: fails**) |
-| Model against transistors on the response to a phase step | at most 20 | 8.985 | % | ss | +55.1 % | met on the schematic | 8.789 at ss | +56.1 % |
-| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop | at most 1 | 0.19634 | ps | tt | +80.4 % | met on the schematic (stretch) | 0.2144 at tt | +78.6 % |
+| Closed transistor loop reaches and holds lock at 6 GHz | at least 1 | 1 |  | tt | pass/fail: met | met on the schematic | 1 at tt | pass/fail: met |
+| Model against transistors on the response to a phase step | at most 20 | 14.321 | % | ff | +28.4 % | met on the schematic | 14.595 at ff | +27.0 % |
+| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop | at most 1 | 0.043621 | ps | tt | +95.6 % | met on the schematic (stretch) | 0.11661 at tt | +88.3 % |
 | Failed checks of the self-checking logic bench, loops closed around the model | at most 0 | 0 |  | tt | count 0, limit 0 | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
 | Cases run by the logic bench, the one where calibration can't succeed among them | at least 6 | 21 |  | tt | +250.0 % | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | count 0, limit 0 | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
@@ -64,31 +72,35 @@ and a comment in signoff/pll.toml; `.ci/run` was not repeated on them (a whole r
 | Routing violations of the routed logic | at most 0 |  |  |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
 | On-chip variation derate applied at sign-off timing of the logic | at least 5 |  | % |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
 | DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
-| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered | at most 70 | 67.5 | ps | ss | +3.6 % | met on the schematic | 85 at ss | -21.4 % (**MARKED: fails**) |
+| DR-1 model case: the relock loop woken 5 % fast counts no cycle beyond the lock window toward lock | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
+| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered | at most 70 | 67.25 | ps | ss | +3.9 % | met on the schematic | 84.75 at ss | -21.1 % (**MARKED: fails**) |
 | DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs | at least 1.9 | 1.95 | ns | ss | +2.6 % | met on the schematic | 1.93 at ss | +1.6 % (**MARKED: margin under 10 %**) |
 | DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
 | DR-6: first fdiv rise not exactly N ring cycles after reset release | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
 | DR-8: highest input frequency that the divide-by-two divides, over the ring's fastest | at least 1.15 | 1.5 |  | tt | +30.4 % | met on the schematic | 1.5 at tt | +30.4 % |
-| C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other | at most 0 | 3 |  | ff | count 3, limit 0, fails | missed on the schematic | 3 at ff | count 3, limit 0, fails (**MARKED: fails**) |
-| C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) | at least 0 | -127.29 | mV | ff | -127.29 mV, limit 0, fails | missed on the schematic | -131.79 at ff | -131.79 mV, limit 0, fails (**MARKED: fails**) |
+| C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other | at most 0 | 0 |  | ss | count 0, limit 0 | met on the schematic | 0 at ss | count 0, limit 0 |
+| C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) | at least 0 | 13.03 | mV | ff | 13.03 mV, limit 0 | met on the schematic | 11.69 at ff | 11.69 mV, limit 0 |
 
-At wire = 2 the study marks seven rows (docs/wire-study.md; each is in signoff/pending, none repaired yet):
-the lock at ff (the loop settles, 205 ns, but its last 20 cycles hold 7.5 ps peak-to-peak of phase
-error against the 5 ps of the lock test); random jitter at ss_cold (bench model printed 3969 ps: a failed
-noise computation, not a physical figure, not analysed); the static phase error at ss_cold (28.6 ps, 4.8 %
-of margin); the dead time at ss and ss_cold (85 and 74 ps over 70; four attempts, docs/notes/21, 28, 32,
-33); the linear range (1.93 ns against 1.9: bounded by the reference period less the dead time, so no
-design keeps 10 %); and C-3's two rows, missed at wire = 1 as well.
+At wire = 2 every row of the specification keeps at least 13.6 % of margin (phase margin at ff_hot; the
+wire study) and the loop locks at tt, ss and ff. The study marks only the detector's two own rows: the
+dead time at ss and ss_cold (84.75 and 73.75 ps over 70; four attempts, docs/notes/21, 28, 32, 33, out of
+reach by them) and the linear range (1.93 ns against 1.9: bounded by the reference period less the dead
+time, so no design keeps 10 %). The first study of this issue (commit 4bb2f0a) marked seven rows; five
+were repaired: the loop at ff (pll_div2, docs/notes/67), the random jitter at ss_cold (a false operating
+point in the noise bench, docs/notes/75), the static phase error at ss_cold (pll_cp's replica, docs/notes/95),
+and C-3's two rows (pll_vco's V-to-I, docs/notes/68, with the rule's crossover at 9.5 MHz, docs/notes/69).
 
 The closed transistor loop at 6 GHz in RUN_CI (bench `loop`, 400 ns, band and code by the logic's rule,
-started in standby): tt locked, settled in 211 ns from +284 ps (band 12, code 5); ss locked, 229 ns from +308 ps (band 15, code 7); ff locked, 215 ns from +260 ps (band 8, code 4); final phase error -3.0, -4.7, -0.8 ps; model against transistors 3.8, 9.0, 3.5 %. Lock transient at tt with the behavioural model's from the same start:
+started in standby): tt locked, settled in 191 ns from +273 ps (band 12, code 6), final phase error -2.4 ps, model against transistors 7.3 %; ss locked, settled in 209 ns from +299 ps (band 14, code 9), final phase error -5.3 ps, model against transistors 4.7 %; ff locked, settled in 157 ns from +253 ps (band 8, code 4), final phase error -1.3 ps, model against transistors 14.3 %. Lock transient at tt with the behavioural model's from the same start:
 docs/plots/lock_tt.png. Tuning curves: docs/plots/tuning.png. Phase noise by source:
-docs/plots/phase_noise.png (a design run on the ring before its resize, signoff/pending).
+docs/plots/phase_noise.png, a design run of `model/noise.py bench` at ss_cold on this design (cells of
+commit e796fbe with the ss_cold header of that commit's CI run, 2026-12-23 00:28-00:31 UTC: band 14, the rule's nominal
+17.5 uA, 1.49 ps; bench model's rj_ps there is 1.64 ps with the pump current measured at the picked code).
 
 The planted faults, each a patch applied to a copy by signoff (tests/faults/): `logic_one_sided_accept`
 (a one-sided band accept in rtl/, caught by `logic_failures`), `lf_r1_decimal_slip` (R1 of pll_lf written
 as 700 for 7k, caught by `phase_margin`), `div456_five_decode_slip` (a /5 decode slip in pll_div456,
-caught by `dr5_div_modulus`): all three caught in RUN_CI (faults 3 of 3).
+caught by `dr5_div_modulus`): all three caught in RUN_CI (faults 3 of 3, 460 s).
 
 ## Set-up and use
 
@@ -116,7 +128,9 @@ was not rerun on this commit, whose loop at tt locked in RUN_CI. The test comman
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at
 typical), `make loop-timing` (the transistor loop at tt, ss and ff, timed, recorded in
-`docs/loop-timing.md`). One bench at one corner while designing:
+`docs/loop-timing.md`), `make wire-study` (every bench with corners at wire = 2, docs/wire-study.md),
+`make fc-sweep` (DR-3: phase margin with the crossover moved -30 .. +30 %, docs/fc-sweep.md, from a
+`signoff run` folder's bench model logs). One bench at one corner while designing:
 `signoff sim signoff/pll.toml BENCH --corner tt`.
 
 ## Sign-off

@@ -79,7 +79,7 @@ Cold start to lock at N = 12 on the tt ring table: 3370 cycles (6.7 us) in the l
 
 | cell | devices | what it is | design point |
 |---|---|---|---|
-| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (second path 2 fins, evaluation pair 6 fins, docs/notes/32) | overlap 20.5-36.0 ps over corners; en = 0 holds reset |
+| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (second path 2 fins, evaluation pair 6 fins, docs/notes/32) | overlap 20.75-35.5 ps over corners (RUN_CI); en = 0 holds reset |
 | pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer; replica pair of four units (MNR 8, MPR 12 fins; docs/notes/95) and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
 | pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.6, pole at 5.5 f_c (design f_c 9.5 MHz) |
 | pll_vco | 35 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 45 nm), V-to-I of a vctrl device (16 fins slvt) and an under-threshold one (60 fins sram) whose current and gain rise hot, beside a fixed device (4 fins slvt) and a fixed share through 700 Ohm x rfac that rises hot (docs/notes/68), mirrors at 40 nm, 4-bit binary capacitor bank (13.2 fF x cfac unit, switches 22 fins a unit), stop switch (docs/notes/17) | about 1.8 mW at 6 GHz (tt) |
@@ -98,15 +98,15 @@ read. Order of corners: tt, ss, ss_cold, ff, ff_hot.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| lowest frequency covered, vctrl 0.25-0.45 V (GHz) | 2.278 | 1.568 | 1.571 | 3.358 | 3.157 | <= 4.0 |
-| highest frequency covered (GHz) | 8.712 | 6.829 | 7.750 | 10.762 | 9.124 | >= 6.0 |
-| least band overlap (%) | 43.4 | 25.7 | 36.1 | 62.4 | 53.9 | >= 10 |
-| top band at vctrl = vdd (GHz) | 9.436 | 7.259 | 8.369 | 11.879 | 9.911 | (DR-8) |
-| counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.46-6.86 | 3.76-4.93 | 5.29-7.23 | 5.31-7.97 | 3.61-5.74 | 3-8 |
-| pump codes the logic gives them | 4-5 | 6-7 | 4-5 | 3-4 | 5-6 | mid-range |
-| band spread, top over bottom band at vmid | 3.12 | 3.70 | 3.95 | 2.51 | 2.41 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
-| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 4.6 | 0.8 | 4.2 | 7.2 | 5.6 | about 5 (not met at tt, ss, ss_cold) |
-| ring power at 6 GHz (mW) | 1.82 | 1.04 | 1.16 | 2.91 | 2.68 | about 1.5-2 at tt |
+| lowest frequency covered, vctrl 0.25-0.45 V (GHz) | 2.360 | 1.686 | 1.584 | 3.409 | 3.421 | <= 4.0 |
+| highest frequency covered (GHz) | 8.925 | 7.182 | 7.712 | 10.811 | 9.748 | >= 6.0 |
+| least band overlap (%) | 42.3 | 23.7 | 32.0 | 61.0 | 54.3 | >= 10 |
+| top band at vctrl = vdd (GHz) | 10.620 | 8.012 | 9.343 | 13.730 | 11.264 | (DR-8) |
+| counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.13-5.86 | 3.29-4.23 | 4.46-5.82 | 5.21-7.97 | 3.83-6.06 | 3-8 |
+| pump codes the logic gives them | 5-6 | 8-9 | 5-6 | 4-4 | 5-6 | mid-range |
+| band spread, top over bottom band at vmid | 3.12 | 3.67 | 3.97 | 2.52 | 2.39 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
+| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 4.8 | 1.1 | 3.8 | 7.1 | 6.5 | about 5 (not met at tt, ss, ss_cold) |
+| ring power at 6 GHz (mW) | 1.81 | 1.23 | 1.16 | 2.90 | 2.88 | about 1.5-2 at tt |
 | ibias (uA) | 5.02 | 3.87 | 3.90 | 6.65 | 6.74 | 5 x (vdd/0.7)/rfac |
 | bias settled from a 100 ns vdd ramp (ns from ramp start) | 99.4 | 99.6 | 99.4 | 99.2 | 99.4 | <= 200 |
 
@@ -116,23 +116,23 @@ Tuning curves: docs/plots/tuning.png (bench ring, RUN_CI).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| codes swept (lowest, highest) | 4, 5 | 6, 7 | 4, 5 | 3, 4 | 5, 6 |  |
-| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 2.43 | 2.32 | 2.22 | 2.75 | 2.80 | <= 10 |
+| codes swept (lowest, highest) | 5, 6 | 8, 9 | 5, 6 | 4, 4 | 5, 6 |  |
+| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 2.38 | 2.06 | 2.25 | 2.70 | 2.78 | <= 10 |
 | linear range (ns) | 1.96 | 1.95 | 1.95 | 1.97 | 1.96 | >= 1.9 |
-| dead time (ps) | 52.25 | 67.50 | 59.00 | 43.00 | 48.75 | <= 70 (at wire = 2: 84.75 at ss, 74.0 at ss_cold, not met) |
-| overlap, both currents on (ps) | 25.75 | 36.00 | 28.00 | 20.50 | 27.50 | >= 25 at ff (not met) |
-| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.064 | 0.044 | 0.065 | 0.067 | 0.074 | <= 0.35 |
-| the same at the lowest code (fC) | 0.063 | 0.044 | 0.064 | 0.061 | 0.074 | <= 0.1 |
+| dead time (ps) | 52.00 | 67.25 | 58.75 | 42.50 | 48.75 | <= 70 (at wire = 2: 84.75 at ss, 73.75 at ss_cold, not met) |
+| overlap, both currents on (ps) | 28.25 | 35.50 | 29.75 | 20.75 | 27.50 | >= 25 at ff (not met) |
+| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.065 | 0.035 | 0.066 | 0.065 | 0.072 | <= 0.35 |
+| the same at the lowest code (fC) | 0.063 | 0.035 | 0.064 | 0.065 | 0.072 | <= 0.1 |
 
 ### Static phase error and spur (benches `spe`, `spur`)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 19.6 | 19.9 | 23.4 | 19.3 | 14.0 | <= 30 |
-| the same without mismatch (ps) | 5.4 | 4.0 | 7.2 | 4.9 | 3.8 |  |
-| reference spur at 6 GHz (dBc) | -83.9 | -89.6 | -85.2 | -79.2 | -83.7 | <= -35 |
-| vctrl ripple at 500 MHz (uV) | 9.7 | 6.7 | 6.9 | 13.7 | 11.7 | <= 1000 |
-| 6 GHz band, code, vctrl (V) | 12, 5, 0.373 | 15, 7, 0.275 | 14, 5, 0.331 | 8, 4, 0.380 | 10, 6, 0.374 |  |
+| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 13.9 | 10.6 | 17.8 | 10.3 | 11.2 | <= 30 |
+| the same without mismatch (ps) | 4.6 | 2.6 | 6.2 | 4.1 | 3.8 |  |
+| reference spur at 6 GHz (dBc) | -84.8 | -84.5 | -86.1 | -77.2 | -81.5 | <= -35 |
+| vctrl ripple at 500 MHz (uV) | 9.0 | 12.0 | 7.8 | 17.0 | 13.2 | <= 1000 |
+| 6 GHz band, code, vctrl (V) | 12, 6, 0.373 | 14, 9, 0.368 | 14, 6, 0.347 | 8, 4, 0.397 | 9, 6, 0.385 |  |
 
 ### Lock window and dividers (benches `lockwin`, `divider`)
 
@@ -144,26 +144,27 @@ Tuning curves: docs/plots/tuning.png (bench ring, RUN_CI).
 | first fdiv rise not N ring cycles after restart | 0 | 0 | 0 | 0 | 0 | 0 (DR-6) |
 | divide-by-two works up to (x the ring's fastest) | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | >= 1.15 (DR-8; 1.5 is the top of the ladder tried) |
 | fdiv high time at the operating points (ps) | 663 | 662 | 661 | 664 | 664 | >= 400 |
-| fdiv high time at the ring's fastest frequency (ps) | 420 | 546 | 472 | 334 | 401 | (no operating point) |
+| fdiv high time at the ring's fastest frequency (ps) | 373 | 494 | 423 | 288 | 352 | (no operating point) |
 
 ### The model (bench `model`: block stage on transistors, then the sampled loop and relock)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least loop bandwidth over every band and code the logic can pick (MHz) | 11.76 | 11.92 | 12.29 | 11.18 | 11.34 | >= 8 |
-| greatest loop bandwidth (MHz) | 15.70 | 12.29 | 14.58 | 15.72 | 14.95 | <= 25 |
-| least phase margin, sampled loop (deg) | 65.6 | 66.2 | 65.1 | 63.5 | 63.6 | >= 55 |
-| relock after 10 us standby, worst sign of the measured leakage (cycles) | 27 | 27 | 27 | 25 | 25 | <= 100 |
-| random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.55 | 2.03 | 1.81 | 1.25 | 1.32 | <= 5 |
-| wake offset, first fdiv edge after wake (ps) | 167 | 168 | 206 | 161 | 158 |  |
-| standby leakage on vctrl, largest over the window (nA) | 0.035 | 0.572 | 0.024 | 0.042 | 0.201 | <= 2 |
-| droop in 10 us (mV) | 0.013 | 0.046 | 0.005 | 0.018 | 0.015 | <= 2.4 |
-| pump current over the codes used (uA) | 12.6-15.1 | 13.3-15.2 | 9.6-11.5 | 13.3-16.6 | 20.3-23.7 |  |
-| K_vco near lock, parabola through the ring table (GHz/V) | 4.31-6.49 | 3.78-4.95 | 5.50-7.30 | 5.56-8.65 | 3.49-5.98 | 3-8 (8.65 at ff is over it) |
+| least loop bandwidth over every band and code the logic can pick (MHz) | 9.18 | 10.50 | 12.52 | 10.66 | 9.95 | >= 8 |
+| greatest loop bandwidth (MHz) | 17.50 | 16.21 | 13.92 | 18.69 | 18.38 | <= 25 |
+| least phase margin, sampled loop (deg) | 65.1 | 64.2 | 65.5 | 63.1 | 62.4 | >= 55 |
+| relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 25 | 27 | 25 | 24 | <= 100 |
+| random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.37 | 1.56 | 1.64 | 1.19 | 1.17 | <= 5 |
+| wake offset, first fdiv edge after wake (ps) | 157 | 166 | 185 | 150 | 156 |  |
+| standby leakage on vctrl, largest over the window (nA) | 0.035 | 0.576 | 0.025 | 0.043 | 0.200 | <= 2 |
+| droop in 10 us (mV) | 0.012 | 0.027 | 0.007 | 0.022 | 0.024 | <= 2.4 |
+| pump current over the codes used (uA) | 15.1-17.5 | 17.4-19.3 | 11.6-13.5 | 16.6-16.6 | 20.4-23.7 |  |
+| K_vco near lock, parabola through the ring table (GHz/V) | 3.64-6.51 | 2.84-4.98 | 4.41-6.23 | 4.56-10.12 | 2.94-6.89 | 3-8 (10.12 at ff is over it) |
 
-Phase noise by source at ss: docs/plots/phase_noise.png (model/noise.py, design run 03:45 UTC on the
-ring before its resize of docs/notes/17: 1.31 ps; not redrawn on the resized ring, whose bench model
-gives 2.03 ps at ss in RUN_CI).
+Phase noise by source at ss_cold: docs/plots/phase_noise.png (`model/noise.py bench`, a design run on this
+design's cells (commit e796fbe) with the ss_cold header of that commit's CI run, 2026-12-23 00:28-00:31 UTC: band 14, the rule's nominal
+17.5 uA, 1.49 ps; bench model gives 1.64 ps there in RUN_CI with the pump current measured at the picked
+code).
 
 ### Band temperature (bench `bandtemp`, review C-3, RUN_CI)
 
@@ -172,28 +173,33 @@ band search at each, and each band and code held at the other end (vctrl solved 
 
 | figure | ss (with ss_cold) | ff (with ff_hot) | limit |
 |---|---|---|---|
-| cases of 6 whose band and code miss 0.25-0.45 V at the other end | **1** | **3** | 0 (not met) |
-| least vctrl margin (mV) | **-50.0** (a bound) | **-127.3** | >= 0 (not met) |
+| cases of 6 whose band and code miss 0.25-0.45 V at the other end | 0 | 0 | 0 |
+| least vctrl margin (mV) | 33.8 | 13.0 | >= 0 |
 
-At ss the 6 GHz band picked at 125 C (band 15, 0.275 V) needs under 0.20 V at -40 C; at ff every target
-picked at -40 C needs 0.53-0.58 V at 125 C: the ring runs 3-15 % faster cold at a fixed vctrl
-(docs/notes/18, 19).
+At wire = 2: 0 and 0 cases, 43.6 and 11.7 mV (the wire study). The V-to-I of docs/notes/68 (an sram
+device under threshold on vctrl and a fixed share through 700 Ohm x rfac, both rising hot) holds the
+ring at vmid within -3.8 to +4.0 % between -40 and 125 C at ss and +2.7 to +4.8 % on ff's lower bands
+(3-15 % before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
+at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c3-other-targets`).
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-1.99 mW at tt (RUN_CI), against 12 mW (1.80 mW before the ring's resize of docs/notes/17).
+1.99 mW at tt (RUN_CI), against 12 mW; 2.02 mW at wire = 2 (the wire study).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
-| band, pump code, K_vco at lock (GHz/V) | 12, 5, 6.58 | 15, 7, 4.93 | 8, 4, 7.99 |  |
-| initial phase error (ps) | +284.0 | +308.5 | +260.3 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 211 | 229 | 215 | |
-| final phase error, mean of the last 20 cycles (ps) | -3.0 | -4.7 | -0.8 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 3.8 | 9.0 | 3.5 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.196 | 0.349 | 0.048 | <= 1 at tt (stretch) |
+| band, pump code, K_vco at lock (GHz/V) | 12, 6, 6.37 | 14, 9, 5.01 | 8, 4, 8.07 |  |
+| initial phase error (ps) | +272.8 | +299.3 | +253.3 | >= 200 |
+| settled into 5 ps of the final phase, from pump enable (ns) | 191 | 209 | 157 | |
+| final phase error, mean of the last 20 cycles (ps) | -2.4 | -5.3 | -1.3 | (the static phase error row is bench spe's) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 7.3 | 4.7 | 14.3 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.044 | 0.187 | 0.158 | <= 1 at tt (stretch) |
+
+At wire = 2 (the wire study) the loop locks at tt, ss and ff; at ff it had lost lock on the pll_div2
+before docs/notes/67 (7.5 ps peak-to-peak over the last 20 cycles).
 
 Run: 400 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
 (bias and pump at their operating point, every held net preset) with the ring started 100 ps late.
@@ -208,19 +214,21 @@ Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 
 - docs/plots/tuning.png: every band at vctrl 0.25 V to 0.45 V, five corners (RUN_CI's bands.csv).
 - docs/plots/lock_tt.png: the transistor loop's lock transient at tt with the model's (RUN_CI).
-- docs/plots/phase_noise.png: phase noise by source at ss (model/noise.py, design run 03:45 UTC, on the ring before its resize of docs/notes/17: not redrawn; bench model's rj_ps at ss is 2.03 ps in RUN_CI against 1.31 in that plot).
+- docs/plots/phase_noise.png: phase noise by source at ss_cold (`model/noise.py bench`, design run 2026-12-23 00:28-00:31 UTC on this design: 1.49 ps; bench model's rj_ps there is 1.64 ps in RUN_CI).
 - docs/plots/beh_lock_tt.png: the behavioural loop alone at tt (`make beh-loop`, first cut's run).
 
 ## Wire loads doubled (docs/wire-study.md)
 
 Every bench with corners was rerun at wire = 2 (`make wire-study`); docs/wire-study.md gives each row's
 worst figure and margin at wire = 1 (RUN_CI) and wire = 2, the detector's reset paths first, and the
-README's table carries the wire = 2 margin beside each row.
+README's table carries the wire = 2 margin beside each row. At wire = 2 every row of the specification
+keeps at least 13.6 % of margin; only the detector's own rows DR-2 (dead time 84.75 ps at ss, linear
+range 1.6 %) are marked.
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: review case C-3 (rows c3_band_temp_misses and
-c3_band_temp_margin, missed at ss and ff); the detector's dead time at wire = 2 (DR-2, 84.75 ps at ss);
-the four flow rows (no bench yet) and the layout fault; budgets of the architecture not met (band margin
-and spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high time at the fastest ring, CI's 30-minute
-aim); review tests not built (DR-1's model case, DR-3's crossover sweep, DR-9's planted lag pole).
+signoff/pending holds each with its figure and reason: the detector's dead time at wire = 2 (DR-2, 84.75
+ps at ss; out of reach by four attempts); the four flow rows (no bench yet) and the layout fault; budgets
+of the architecture not met (band margin and spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high
+time at the fastest ring, CI's 30-minute aim); DR-9's planted lag pole (not built); the loop bench's step
+grid (docs/notes/67).
