@@ -246,8 +246,9 @@ class LazyTable:
         self.runs = self.points = 0
         self._plan = None          # while resolve() estimates: the set of points read and not measured
 
-    def _run(self, jobs):
-        """One ngspice run: jobs are ("chain", band) for the vmid chain, or (band, v) at another level."""
+    def _table_run(self, jobs, name):
+        """One ngspice run named name: jobs are ("chain", band) for the vmid chain, or (band, v) at
+        another level. Returns [(band, v, period)], each point checked."""
         L = [self.ring or RING, ".control", "set noaskquit", "set pref = %g" % P0_GUESS,
              "set span = %g" % P0_SPAN]
         pts = []
@@ -263,14 +264,22 @@ class LazyTable:
             L += _point_lines(self.corner, len(pts), v, self.vmid, chain)
             pts.append((band, v))
         L.append(".endc")
-        name = "%s_%d" % (self.name, self.runs)
         need = ["per%d" % i for i in range(len(pts))] + ["ts%d" % i for i in range(len(pts))]
         values, _ = pllsim.run(self.corner, name, "\n".join(L), need=need)
-        self.runs += 1
-        self.points += len(pts)
+        out = []
         for i, (band, v) in enumerate(pts):
             per, ts = values["per%d" % i], values["ts%d" % i]
-            self.freq[(band, v)] = _checked(name, band, v, per, ts)
+            _checked(name, band, v, per, ts)
+            out.append((band, v, per))
+        return out
+
+    def _run(self, jobs):
+        """One ngspice run of jobs (see _table_run), its points kept."""
+        pts = self._table_run(jobs, "%s_%d" % (self.name, self.runs))
+        self.runs += 1
+        self.points += len(pts)
+        for band, v, per in pts:
+            self.freq[(band, v)] = 1.0 / per
             if v == self.vmid:
                 self.per[band] = per
 

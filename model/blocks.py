@@ -199,36 +199,10 @@ class SplitTable(ringtune.LazyTable):
     its value to the last printed digit (checked at tt and ss against the one-run batch: docs/notes/133).
     The vmid chain stays one run: each band's step comes from the band below."""
 
-    def _points(self, jobs, name):
-        """One ngspice run of jobs (as LazyTable._run builds it): [(band, v, period)], checked."""
-        L = [self.ring or ringtune.RING, ".control", "set noaskquit", "set pref = %g" % ringtune.P0_GUESS,
-             "set span = %g" % ringtune.P0_SPAN]
-        pts = []
-        cur = None
-        for job in jobs:
-            chain = job[0] == "chain"
-            band, v = (job[1], self.vmid) if chain else job
-            if band != cur:
-                L += ringtune._band_lines(self.corner, band)
-                if not chain:
-                    L.append("set pmid = %.10e" % self.per[band])
-                cur = band
-            L += ringtune._point_lines(self.corner, len(pts), v, self.vmid, chain)
-            pts.append((band, v))
-        L.append(".endc")
-        need = ["per%d" % i for i in range(len(pts))] + ["ts%d" % i for i in range(len(pts))]
-        values, _ = pllsim.run(self.corner, name, "\n".join(L), need=need)
-        out = []
-        for i, (band, v) in enumerate(pts):
-            per, ts = values["per%d" % i], values["ts%d" % i]
-            ringtune._checked(name, band, v, per, ts)
-            out.append((band, v, per))
-        return out
-
     def _run(self, jobs):
         k = 1 if jobs[0][0] == "chain" else min(RING_SPLIT, len(jobs))
         first = self.runs
-        parts = pllsim.parallel([lambda i=i: self._points(jobs[i::k], "%s_%d" % (self.name, first + i))
+        parts = pllsim.parallel([lambda i=i: self._table_run(jobs[i::k], "%s_%d" % (self.name, first + i))
                                  for i in range(k)])
         self.runs += k
         for part in parts:
