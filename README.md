@@ -27,22 +27,24 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 ## Results
 
 Every row of the specification and the project's own design-review rows, from the table
-(build/signoff/pll/spec/table.md) of RUN_CI: `.ci/run` on a clean clone of commit c4a87c2, 2026-12-23
-00:32-01:05 UTC, CI=true with an empty HOME: **32 min 46 s wall on 8 cores, 201.4 CPU-minutes** (bash `times` of
-the run: 198.7 user + 2.7 system): the spec check 1504 s, then the three faults side by side 460 s.
+(build/signoff/pll/spec/table.md) of RUN_CI: `.ci/run` on a clean clone of commit d874f70, 2026-12-23
+01:13-01:46 UTC, CI=true with an empty HOME: **32 min 48 s wall on 8 cores, 203.9 CPU-minutes** (bash `times` of
+the run: 201.3 user + 2.6 system): the spec check 1551 s, then the three faults side by side 415 s.
 That is over the 30-minute aim (signoff/pending `ci-time`: signoff starts the 13-14-minute transistor loop
 about 11.5 minutes in, after the benches of the locked rows ahead of it) and within the 240 CPU-minutes;
 exit 0, verdict `SIGNOFF OPEN`. Not signed off. On a 2-core machine the same CPU time would need at least
-about 101 minutes (an estimate, not run). The run before it, of commit e796fbe (23:52-00:26 UTC, 33 min 57 s,
-211.3 CPU-minutes), gave the same figures and ended `SIGNOFF FAIL` only because signoff/pending still held
-the two C-3 rows that the design now meets; commit c4a87c2 removed them. "Worst" is over the row's corners;
+about 102 minutes (an estimate, not run). Two runs before it gave the same values.csv: of commit c4a87c2
+(00:32-01:05 UTC, 32 min 46 s, 201.4 CPU-minutes, `SIGNOFF OPEN`; d874f70 after it only merges a repeated
+table-run builder of benches/ringtune.py and model/blocks.py) and of commit e796fbe (23:52-00:26 UTC,
+33 min 57 s, 211.3 CPU-minutes), which ended `SIGNOFF FAIL` only because signoff/pending still held the two
+C-3 rows that the design now meets. "Worst" is over the row's corners;
 "Margin" is in % of the limit ((limit - value)/|limit| for a most, the other way for a least). The two
 right-hand columns are from the wire study (`make wire-study`, docs/wire-study.md): every bench with
 corners rerun at doubled wire loads (--at wire=2) on commit f93d927, which has this design's cells, rule
 and benches and lacks only the operating-point tests of docs/notes/76 (they reject false points and
-moved no figure in the runs replayed), 2026-12-22 23:23-23:51 UTC, `-j 6`, 27.5 min wall, 157.7
+moved no figure in the runs replayed) and d874f70's merged table-run builder (no figure moved), 2026-12-22 23:23-23:51 UTC, `-j 6`, 27.5 min wall, 157.7
 CPU-minutes; a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure
-of every bench at every corner of RUN_CI is in docs/figures.md. The commit after c4a87c2 changes only docs,
+of every bench at every corner of RUN_CI is in docs/figures.md. The commit after d874f70 changes only docs,
 plots and the text of signoff/pending's rows (no key); `.ci/run` was not repeated on it. The four flow rows
 have no bench yet (next issue).
 
@@ -94,13 +96,13 @@ The closed transistor loop at 6 GHz in RUN_CI (bench `loop`, 400 ns, band and co
 started in standby): tt locked, settled in 191 ns from +273 ps (band 12, code 6), final phase error -2.4 ps, model against transistors 7.3 %; ss locked, settled in 209 ns from +299 ps (band 14, code 9), final phase error -5.3 ps, model against transistors 4.7 %; ff locked, settled in 157 ns from +253 ps (band 8, code 4), final phase error -1.3 ps, model against transistors 14.3 %. Lock transient at tt with the behavioural model's from the same start:
 docs/plots/lock_tt.png. Tuning curves: docs/plots/tuning.png. Phase noise by source:
 docs/plots/phase_noise.png, a design run of `model/noise.py bench` at ss_cold on this design (cells of
-commit e796fbe with the ss_cold header of that commit's CI run, 2026-12-23 00:28-00:31 UTC: band 14, the rule's nominal
+commit e796fbe, the CI run's own ss_cold header, 2026-12-23 00:28-00:31 UTC: band 14, the rule's nominal
 17.5 uA, 1.49 ps; bench model's rj_ps there is 1.64 ps with the pump current measured at the picked code).
 
 The planted faults, each a patch applied to a copy by signoff (tests/faults/): `logic_one_sided_accept`
 (a one-sided band accept in rtl/, caught by `logic_failures`), `lf_r1_decimal_slip` (R1 of pll_lf written
 as 700 for 7k, caught by `phase_margin`), `div456_five_decode_slip` (a /5 decode slip in pll_div456,
-caught by `dr5_div_modulus`): all three caught in RUN_CI (faults 3 of 3, 460 s).
+caught by `dr5_div_modulus`): all three caught in RUN_CI (faults 3 of 3, 415 s).
 
 ## Set-up and use
 

@@ -1,4 +1,4 @@
-Generated file: written by `python3 docs/wire_study.py write --wire1 /tmp/ci12/main/build/signoff/pll --wire2 /tmp/ws7/main/build/wire-study --out docs/wire-study.md --commit1 c4a87c2 --commit2 f93d927`; do not edit, rerun it. Generator: docs/wire_study.py.
+Generated file: written by `python3 docs/wire_study.py write --wire1 /tmp/ci13/main/build/signoff/pll --wire2 /tmp/ws7/main/build/wire-study --out docs/wire-study.md --commit1 d874f70 --commit2 f93d927`; do not edit, rerun it. Generator: docs/wire_study.py.
 
 # Wire study: every bench at doubled wire loads (issue 7)
 
@@ -14,12 +14,12 @@ wire = 2 it fails, is not measured, or keeps under 10 % of margin.
 
 | | wire = 1 | wire = 2 |
 |---|---|---|
-| folder | `/tmp/ci12/main/build/signoff/pll` | `/tmp/ws7/main/build/wire-study` |
+| folder | `/tmp/ci13/main/build/signoff/pll` | `/tmp/ws7/main/build/wire-study` |
 | command | `signoff run signoff/pll.toml` (a whole sign-off run) | `signoff sim signoff/pll.toml loop spe model ring bandtemp pfdcp spur lockwin divider power --at wire=2 -j 6 --out build/wire-study` |
-| commit | c4a87c2 (given) | f93d9277554c2aa0cd758a743c633426d47ca314 |
+| commit | d874f70 (given) | f93d9277554c2aa0cd758a743c633426d47ca314 |
 | tree | not read (the commit was given) | no uncommitted change to tracked files |
-| started | 2026-12-23 00:32:27 UTC (time of the folder's .signoff mark) | 2026-12-22 23:23:37 UTC |
-| ended | 2026-12-23 01:05:11 UTC (time of report.json) | 2026-12-22 23:51:08 UTC |
+| started | 2026-12-23 01:13:42 UTC (time of the folder's .signoff mark) | 2026-12-22 23:23:37 UTC |
+| ended | 2026-12-23 01:46:28 UTC (time of report.json) | 2026-12-22 23:51:08 UTC |
 | exit | verdict OPEN (report.json) | 1 (a row missed or a run failed: see the record) |
 | wall, CPU | not recorded | 27.5 min wall, 157.7 CPU-min (signoff sim and every run it started) |
 | scope | every row at its corners | benches loop, spe, model, ring, bandtemp, pfdcp, spur, lockwin, divider, power; each row at its own corners |
