@@ -9,7 +9,7 @@ named by bench, corner and time (UTC, 2026-12-22).
 
 | item | finding, in short | test or run that shows it | state |
 |---|---|---|---|
-| DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner (RUN_CI; at wire = 2 in the wire study): woken 5 % fast the loop leads by up to about 740 ps and lock stays low over the run's 120 cycles while its phase error still exceeds the window; tau_ld - overlap 60.4-72.1 ps over corners (bench lockwin, RUN_CI) |
+| DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner (RUN_CI; at wire = 2 in the wire study): woken 5 % fast the loop leads by 568-768 ps; at ff and ff_hot lock rises 94-95 cycles after the wake edge with none of the 14 counted cycles beyond the window, and at tt, ss and ss_cold it stays low over the run's 120 cycles while the phase error still exceeds the window (bench model's logs, RUN_CI); tau_ld - overlap 60.4-72.1 ps over corners (bench lockwin, RUN_CI) |
 | DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1: dead time 42.5-67.25 ps over corners, worst ss, linear range >= 1.95 ns (RUN_CI); missed at wire = 2: 84.75 ps at ss, 73.75 at ss_cold (the wire study of issue 7's close, docs/wire-study.md); four attempts (docs/notes/21, 28, 32, 33): the reset loop sets both the dead time at ss and the overlap at ff, and sizing alone cannot meet 63 ps at ss with wire = 2 and keep the ff overlap: out of reach by these attempts (signoff/pending `dr2-dead-time-wire2`); the linear range keeps 1.6 % at wire = 2, bounded by the period less the dead time (`dr2-linear-margin`) |
 | DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 62.4-65.5 deg over corners (RUN_CI), 62.5 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 57.2 deg (ff_hot, N 8, band 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
