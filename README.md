@@ -44,8 +44,8 @@ corners rerun at doubled wire loads (--at wire=2) on commit f93d927, which has t
 and benches and lacks only the operating-point tests of docs/notes/76 (they reject false points and
 moved no figure in the runs replayed) and d874f70's merged table-run builder (no figure moved), 2026-12-22 23:23-23:51 UTC, `-j 6`, 27.5 min wall, 157.7
 CPU-minutes; a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure
-of every bench at every corner of RUN_CI is in docs/figures.md. The commit after d874f70 changes only docs,
-plots and the text of signoff/pending's rows (no key); `.ci/run` was not repeated on it. The four flow rows
+of every bench at every corner of RUN_CI is in docs/figures.md. The commits after d874f70 change only docs
+and the text of signoff/pending's rows (no key); `.ci/run` was not repeated on them. The four flow rows
 have no bench yet (next issue).
 
 | Row | Limit | Worst | Unit | Where | Margin | Status | Worst at wire = 2 | Margin at wire = 2 |
