@@ -45,7 +45,8 @@ and benches and lacks only the operating-point tests of docs/notes/76 (they reje
 moved no figure in the runs replayed) and d874f70's merged table-run builder (no figure moved), 2026-12-22 23:23-23:51 UTC, `-j 6`, 27.5 min wall, 157.7
 CPU-minutes; a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure
 of every bench at every corner of RUN_CI is in docs/figures.md. The commits after d874f70 change only docs
-and the text of signoff/pending's rows (no key); `.ci/run` was not repeated on them. The four flow rows
+and the text of signoff/pending's rows (no key); `.ci/run` on a fresh clone of f07dc86 (01:52-02:23 UTC) exited 0,
+`SIGNOFF OPEN`, in 30 min 37 s and 187.2 CPU-minutes (spec 1416 s, faults 419 s), with the same values.csv. The four flow rows
 have no bench yet (next issue).
 
 | Row | Limit | Worst | Unit | Where | Margin | Status | Worst at wire = 2 | Margin at wire = 2 |
