@@ -13,7 +13,10 @@ its own folder with one thread. Task(fn, ...) runs one stage in a thread of its 
 kept and printed by emit() where the bench wants them, so the log reads in a fixed order whatever
 finishes first; its child processes' CPU time is summed in task.cpu. A waiting child process takes the
 next free slot by its stage's priority (lower first), then in the order it asked. Without
-set_workers() there is one slot and nothing changes for a bench that starts no Task.
+set_workers() there is one slot and nothing changes for a bench that starts no Task. signoff counts
+one core a command bench, so the child processes of a bench with more than one slot run at niceness
+POOLED_NICE: beside the single-run benches (the 14-minute transistor loop first of all) they take the
+cores those leave, and never slow them (docs/notes/134).
 """
 
 import heapq
@@ -218,6 +221,7 @@ def _kill(proc):
 
 _SLOTS = _Slots(1)
 _TASKS = []
+POOLED_NICE = 5        # niceness of the child processes of a bench with more than one slot
 
 
 def set_workers(n):
@@ -232,6 +236,8 @@ def call(cmd, cwd, out):
     _SLOTS.acquire(c.prio)
     try:
         with open(out, "w") as fh:
+            if _SLOTS.n > 1:
+                cmd = ["nice", "-n", str(POOLED_NICE)] + list(cmd)
             proc = subprocess.Popen(cmd, cwd=cwd, stdout=fh, stderr=subprocess.STDOUT)
             with _SLOTS.cond:
                 _SLOTS.procs.add(proc)

@@ -519,11 +519,10 @@ def divider_delay(corner, f, n_div, name="div_delay"):
 
 
 
-def dividers_ops(corner, name="div"):
-    """The first half of dividers(), which needs no ring table: the stopped ring's level, then each chain at
-    its operating point. Returns (high, wrong moduli)."""
-    high = divider.stop_level(corner)
-    return high, _div_run(corner, "%s_ops" % name, list(divider.OPS), high)
+def dividers_ops(corner, high, name="div"):
+    """The first half of dividers(), which needs no ring table: each chain at its operating point, the
+    clock starting from the stopped ring's level high (divider.stop_level()). Returns wrong moduli."""
+    return _div_run(corner, "%s_ops" % name, list(divider.OPS), high)
 
 
 def dividers_max(corner, fmax, high, name="div"):
@@ -549,7 +548,8 @@ def dividers(corner, f_of, name="div"):
     slowest ring and the 2 ns wait of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s
     with its ring run)."""
     fmax = divider.ring_freq(corner, name + "_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9)
-    high, errs = dividers_ops(corner, name)
+    high = divider.stop_level(corner)
+    errs = dividers_ops(corner, high, name)
     return errs + dividers_max(corner, fmax, high, name), fmax
 
 

@@ -36,10 +36,12 @@
      lock flag's rise;
    - rj_ps from model/noise.py budget() at the 6 GHz band and code (printed only where it exists).
 Side by side (docs/notes/133-fault-phase-wall.md): each stage above is a task (benches/pllsim.py's Task) and
-at most WORKERS = 3 ngspice (or Icarus) processes run at once, each in its own folder with one thread. The
-lock window needs no ring table and starts at once, beside the table's vmid chain; the ring table's
+at most WORKERS = 8 ngspice (or Icarus) processes run at once, each in its own folder with one thread. The
+lock window and the stopped ring's level need no ring table and start at once, beside the table's vmid
+chain (docs/notes/134); the ring table's
 batches after the chain run as three runs side by side (blocks.SplitTable); after the table every other
-stage starts and waits inside for what it needs (noise for the pump's currents, each of the
+stage starts and waits inside for what it needs (noise for the pump's currents, its kicked transients
+side by side, each of the
 four relock cases for pump, leakage, detector, wake and lock window). A free slot goes to the waiting run
 of the lowest P_* priority: the ring table, then the longest chains after it. The decks are the ones the
 stages gave one at a time, and the log is printed stage by stage in the order above whatever finishes
@@ -77,7 +79,7 @@ MATCH_MAX = 0.20
 
 
 # ngspice (and Icarus) processes at once: a fixed count (benches/pllsim.py's worker slots)
-WORKERS = 3
+WORKERS = 8
 # Priorities of the stages for a free slot, lower first: the ring table (and the lock window, which runs
 # beside its first run), then the longest chains after the table (pump currents -> noise, about two
 # thirds of the bench's wall time; wake -> relock), the dividers last.
@@ -112,6 +114,8 @@ def bench_model(corner):
     # about the same length); the dividers at the operating points need none either but run for twice
     # as long, and started here they held a slot that the table's next batch waited for (docs/notes/133)
     t_lw = Task(blocks.lockwin, corner, prio=P_LOCKWIN)
+    # the stopped ring's level (one short run, no table) takes the fourth slot beside them
+    t_high = Task(divider.stop_level, corner, prio=P_DIV_OPS)
 
     def ring_stage():
         f_of = blocks.ring_table(corner)
@@ -154,10 +158,10 @@ def bench_model(corner):
     t_leak = Task(blocks.leakage, corner, LEAK_POINTS, "pump_leak", prio=P_LEAK)
     t_det = Task(blocks.detector, corner, p12["code"] if p12 else 0, v6, prio=P_DET)
     t_wake = Task(blocks.wake, corner, p12["band"], p12["code"], NSEL[12], 12, v6, prio=P_WAKE) if p12 else None
-    t_dops = Task(blocks.dividers_ops, corner, prio=P_DIV_OPS)
+    t_dops = Task(lambda: blocks.dividers_ops(corner, t_high.result()), prio=P_DIV_OPS)
     t_dmax_f = Task(divider.ring_freq, corner, "div_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9,
                     prio=P_DIV_MAX)
-    t_dmax = Task(lambda: blocks.dividers_max(corner, t_dmax_f.result(), t_dops.result()[0]), prio=P_DIV_MAX)
+    t_dmax = Task(lambda: blocks.dividers_max(corner, t_dmax_f.result(), t_high.result()), prio=P_DIV_MAX)
 
     # random jitter: model/noise.py budget() at the 6 GHz band and code, once the pump's currents are in
     try:
@@ -213,11 +217,11 @@ def bench_model(corner):
         wk = t_wake.result()
     else:
         log("model %s: wake 0 CPU-s" % corner.name)
-    stage("dividers", t_dmax_f, t_dops, t_dmax)
-    div_errors = t_dops.result()[1] + t_dmax.result()
+    stage("dividers", t_high, t_dmax_f, t_dops, t_dmax)
+    div_errors = t_dops.result() + t_dmax.result()
     stage("lock window", t_lw)
     phi_pos, phi_neg, tau_ld = t_lw.result()
-    block = [t_ring, t_cur, t_leak, t_det, t_dmax_f, t_dops, t_dmax, t_lw] + ([t_wake] if t_wake else [])
+    block = [t_ring, t_cur, t_leak, t_det, t_high, t_dmax_f, t_dops, t_dmax, t_lw] + ([t_wake] if t_wake else [])
     log("block stage %s: %.0f CPU-s" % (corner.name, sum(t.cpu for t in block)))
 
     # block-stage checks

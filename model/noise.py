@@ -15,8 +15,9 @@ API (the model bench calls it at the 6 GHz band and code that the logic picks):
 Method (A. Hajimiri, S. Limotyrakis, T. Lee, "Jitter and Phase Noise in Ring Oscillators", IEEE JSSC,
 June 1999, sections II-III):
   1. Impulse sensitivity. pll_vco at (band, vctrl), loaded as in the loop (ringtune.RING: divide-by-two,
-     output buffer, 20 fF), runs one transient (trap, 200 steps a cycle) with N_KICK charge kicks of
-     Q_KICK_FRAC x q_max, spread over the cycle and over the three ring nodes, KICK_CYCLES cycles apart.
+     output buffer, 20 fF), runs N_PARTS transients side by side (trap, 200 steps a cycle), together
+     N_KICK charge kicks of Q_KICK_FRAC x q_max, spread over the cycle and over the three ring nodes,
+     KICK_CYCLES cycles apart, each kick at the phase it would have in one transient of them all.
      Each kick's phase shift is read from the rising zero crossings of r1 before and after it:
          h_k(x) = dphi / dq   (rad/C, charge into node k at phase x of the cycle)
      Gamma_k(x) = h_k(x) q_max, q_max = C_node vdd (C_node from a small-signal run at mid-swing).
@@ -68,7 +69,8 @@ F0 = 6e9                      # the row's output frequency
 F_LO, F_HI = 10e3, 250e6      # the row's integration band
 R_LF, C1_LF, C2_LF = 7e3, 13.5e-12, 0.45e-12   # filter at rfac = cfac = 1 (architecture, pll_lf)
 RING_NODES = ("r1", "r2", "r3")
-N_KICK = 48                   # kicks in the one transient: 16 phases on each ring node
+N_KICK = 48                   # kicks in all: 16 phases on each ring node
+N_PARTS = 3                   # transients side by side, N_KICK / N_PARTS kicks each (docs/notes/134)
 KICK_CYCLES = 10              # cycles from kick to kick: 5 to settle, 5 read
 Q_KICK_FRAC = 0.02            # kick charge over q_max: the linear regime (note 70: 1 % and 3 % agree)
 STEPS = 200                   # time steps a cycle (trap)
@@ -232,11 +234,15 @@ def run_held(corner, name, deck, vctrl, held, need=()):
                           % (name, "; ".join(why)))
 
 
-def kicks(t_nom, q):
-    """Kick times, nodes and the PWL current source of each ring node (triangles of 2 ps, charge q)."""
+def kicks(t_nom, q, part=0):
+    """Kick times, nodes and the PWL current source of each ring node (triangles of 2 ps, charge q) of
+    part `part`: kicks i = part M .. part M + M - 1 (M = N_KICK / N_PARTS), each at the phase that it has
+    in one run of all N_KICK, T_START + i (KICK_CYCLES + 1/N_KICK) t_nom, less the part M KICK_CYCLES whole
+    cycles that the part's own run leaves out."""
+    m = N_KICK // N_PARTS
     times, nodes = [], []
-    for i in range(N_KICK):
-        times.append(T_START + i * (KICK_CYCLES + 1.0 / N_KICK) * t_nom)
+    for i in range(part * m, (part + 1) * m):
+        times.append(T_START + (i * (KICK_CYCLES + 1.0 / N_KICK) - part * m * KICK_CYCLES) * t_nom)
         nodes.append(i % len(RING_NODES))
     src = []
     for k, node in enumerate(RING_NODES):
@@ -275,10 +281,23 @@ def ring_start(corner, band, vctrl, name):
 
 
 def isf(corner, band, vctrl, q_max, name):
-    """One kicked transient: h_k(x) samples per node, the period, and the ring nodes over a clean cycle."""
+    """The kicked transients (N_PARTS side by side, each from the same start): h_k(x) samples per node,
+    the period, the ring nodes over a clean cycle, the largest misfit of a crossing."""
     t_nom, bias = ring_start(corner, band, vctrl, name + "_start")
     q = Q_KICK_FRAC * q_max
-    times, nodes, src = kicks(t_nom, q)
+    parts = pllsim.parallel([lambda p=p: isf_part(corner, band, vctrl, t_nom, q, "%s%d" % (name, p), p)
+                             for p in range(N_PARTS)])
+    h = [[] for _ in RING_NODES]
+    for pts, _ in parts:
+        for k, x, hk in pts:
+            h[k].append((x, hk))
+    resid = max(r for _, r in parts)
+    return [sorted(p) for p in h], t_nom, bias, resid
+
+
+def isf_part(corner, band, vctrl, t_nom, q, name, part):
+    """One kicked transient of part `part`: [(node, x, h)] for its kicks, and its largest misfit (s)."""
+    times, nodes, src = kicks(t_nom, q, part)
     t_stop = times[-1] + KICK_CYCLES * t_nom
     step = t_nom / STEPS
     lines = [loaded_ring(corner), src, ".control", "set noaskquit"]
@@ -290,7 +309,7 @@ def isf(corner, band, vctrl, q_max, name):
     _, folder = pllsim.run(corner, name, "\n".join(lines))
     t, (v1, v2, v3) = pllsim.read_wrdata(folder / "isf.txt")
     c = crossings_cubic(t, v1, corner.vdd / 2)
-    h = [[] for _ in RING_NODES]
+    out = []
     resid = 0.0                                 # largest misfit of a crossing to its line, s
     for ti, k in zip(times, nodes):
         pre = np.where((c > ti - 5.5 * t_nom) & (c < ti - 0.5 * t_nom))[0]
@@ -307,8 +326,8 @@ def isf(corner, band, vctrl, q_max, name):
         a0, period, delay = sol[0], sol[1], sol[3]
         resid = max(resid, float(np.max(np.abs(c[idx] - a @ sol))))
         x = ((ti - a0) / period) % 1.0          # phase of the kick after the last rising r1 crossing
-        h[k].append((x, -2 * math.pi * delay / period / q))
-    return [sorted(p) for p in h], t_nom, bias, resid
+        out.append((k, x, -2 * math.pi * delay / period / q))
+    return out, resid
 
 
 def crossings_cubic(t, v, level):
