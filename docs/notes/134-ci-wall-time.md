@@ -1,0 +1,47 @@
+# 134: CI over its 30-minute aim with the loop's rows first: the late single runs and bench model's chain
+
+**Seen.** RUN_CI of issue 7 (commit d874f70): 32 min 48 s on 8 cores, 203.9 CPU-minutes (spec 1551 s,
+faults 415 s). The locked file now lists the transistor loop's rows first; a CI run with that order
+took 31.7 min (spec 24.3, faults 7.4; known-here.md). The loop starts at once, so it no longer sets the
+end.
+
+**Cause.** Three things, read from one-bench runs at one corner (`signoff sim signoff/pll.toml BENCH
+--corner tt --out build/signoff/prof-BENCH`, bandtemp at ss; ten at once, 2026-12-23 05:26-05:34 UTC,
+user CPU-s by `/usr/bin/time`): spe 406, model 259, pfdcp 250, bandtemp 160, divider 122, ring 85,
+power 85, spur 59, lockwin 57, logic 24; the loop alone (05:37-05:49 UTC) 709.
+- The spec phase is bound by CPU (about 170 CPU-minutes over 8 cores, 21 minutes) but its end waited
+  for bench bandtemp's two single runs (160-213 CPU-s each), which started last: the project's rows
+  stood with bandtemp's at the end, and signoff starts benches in the order of the rows. A schedule
+  model of the run (8 slots, each bench's CPU-s from the runs above, cores shared evenly) puts the
+  spec phase at 22.9 min in the old order and 21.5 min with bandtemp and divider first.
+- The fault phase is bench model at five corners (fault lf_r1_decimal_slip), two corners at a time:
+  three waves of one corner's wall time. That wall time (149 s at tt beside nine other benches; 132 s
+  alone, docs/notes/133) was set by model/noise.py's kicked transient: one run of 48 kicks, 83 ns of
+  the ring at 200 steps a cycle, 88 s after the ring table, with the dividers' decks waiting for the
+  stopped ring's level behind the ops deck.
+- A bench that runs several ngspice at once is counted one core by signoff; beside the loop's three
+  single runs it took their cores too.
+
+**Fix.**
+1. signoff/pll.toml: the project's rows with bandtemp's first, then divider's, the lock window's last
+   (no row changed).
+2. model/noise.py: the 48 kicks in N_PARTS = 3 transients side by side, 16 each, each kick at the phase
+   that it has in one run of all 48 (the part's own run leaves out the whole cycles before its first
+   kick). Each part starts from the same uic start and T_START, so the three cost 7 % more time
+   points (108,000 against 100,540 at tt).
+3. model/modelbench.py: the stopped ring's level (divider.stop_level(), no table) runs at once beside
+   the table's first run, so the dividers' fastest-ring deck no longer waits for the ops deck; 8 slots
+   (was 3).
+4. benches/pllsim.py: the child processes of a bench with more than one slot (model, divider) run at
+   niceness 5, so beside single runs they take only the cores that those leave.
+
+**Figures.** Bench model at tt (`... model --corner tt --out build/signoff/try-model8`, 05:48-05:49 UTC,
+the loop at tt beside it): every figure the same as the base run's (prof-model) but rj_ps, 1.37051
+against 1.37134 ps (-0.06 %: the kicks of parts 2 and 3 follow fewer earlier kicks); every other
+log line the same, one of them printed a line later. 73 s wall, 288 user CPU-s (base: 149 s wall beside nine benches, 259 CPU-s; the
+CPU-s of a bench move with the machine's load by more than the 7 % of the kicked runs). With 4 and 6
+slots the same figures, 100 and 83 s wall (build/signoff/try-model, try-model6). Priority changes
+no figure.
+
+**Not run.** The other corners and the fault phase alone; the whole CI run is RUN_CI of the README,
+which gives this change's wall time.
