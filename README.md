@@ -26,84 +26,72 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 
 ## Results
 
-Every row of the specification and the project's own design-review rows, from the table
-(build/signoff/pll/spec/table.md) of RUN_CI: `.ci/run` on a clean clone of commit d874f70, 2026-12-23
-01:13-01:46 UTC, CI=true with an empty HOME: **32 min 48 s wall on 8 cores, 203.9 CPU-minutes** (bash `times` of
-the run: 201.3 user + 2.6 system): the spec check 1551 s, then the three faults side by side 415 s.
-That is over the 30-minute aim (signoff/pending `ci-time`: signoff starts the 13-14-minute transistor loop
-about 11.5 minutes in, after the benches of the locked rows ahead of it) and within the 240 CPU-minutes;
-exit 0, verdict `SIGNOFF OPEN`. Not signed off. On a 2-core machine the same CPU time would need at least
-about 102 minutes (an estimate, not run). Two runs before it gave the same values.csv: of commit c4a87c2
-(00:32-01:05 UTC, 32 min 46 s, 201.4 CPU-minutes, `SIGNOFF OPEN`; d874f70 after it only merges a repeated
-table-run builder of benches/ringtune.py and model/blocks.py) and of commit e796fbe (23:52-00:26 UTC,
-33 min 57 s, 211.3 CPU-minutes), which ended `SIGNOFF FAIL` only because signoff/pending still held the two
-C-3 rows that the design now meets. "Worst" is over the row's corners;
-"Margin" is in % of the limit ((limit - value)/|limit| for a most, the other way for a least). The two
-right-hand columns are from the wire study (`make wire-study`, docs/wire-study.md): every bench with
-corners rerun at doubled wire loads (--at wire=2) on commit f93d927, which has this design's cells, rule
-and benches and lacks only the operating-point tests of docs/notes/76 (they reject false points and
-moved no figure in the runs replayed) and d874f70's merged table-run builder (no figure moved), 2026-12-22 23:23-23:51 UTC, `-j 6`, 27.5 min wall, 157.7
-CPU-minutes; a mark there flags a row that fails at wire = 2 or keeps under 10 % of margin. Every figure
-of every bench at every corner of RUN_CI is in docs/figures.md. The commits after d874f70 change only docs
-and the text of signoff/pending's rows (no key); `.ci/run` on a fresh clone of f07dc86 (01:52-02:23 UTC) exited 0,
-`SIGNOFF OPEN`, in 30 min 37 s and 187.2 CPU-minutes (spec 1416 s, faults 419 s), with the same values.csv. The four flow rows
-have no bench yet (next issue).
+Every row below is from RUN_CI, `.ci/run` on a clean clone of commit d142c9b (2026-12-23 05:51-06:19 UTC,
+CI=true, empty HOME): exit 0, `SIGNOFF OPEN`, **27 min 36 s wall on 8 cores and 210.4 CPU-minutes**
+(spec 1283 s, faults 365 s; on 2 cores that CPU time needs at least about 105 minutes, an estimate, not
+run); its every figure at every corner is in docs/figures.md. Not signed off: the four flow rows have no
+bench yet (issue 8). "Worst" is over the row's corners; "Margin" is in % of the limit ((limit -
+value)/|limit| for a most, the other way for a least). The two right-hand columns are from the wire
+study (`make wire-study`, docs/wire-study.md): every bench with corners rerun at doubled wire loads
+(--at wire=2) on commit f93d927 (2026-12-22 23:23-23:51 UTC), which has this design's cells and rule; its
+bench model ran the 48 kicks of the noise bench in one transient, where this run splits them over three
+(docs/notes/134: rj_ps moved by -0.08 to +0.16 % at wire = 1, no other figure). A mark there flags a row
+that fails at wire = 2 or keeps under 10 % of margin.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status | Worst at wire = 2 | Margin at wire = 2 |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V | at most 4 | 3.4205 | GHz | ff_hot | +14.5 % | met on the schematic | 3.4193 at ff_hot | +14.5 % |
-| Highest frequency covered by the bands, Vctrl 0.25-0.45 V | at least 6 | 7.1821 | GHz | ss | +19.7 % | met on the schematic | 7.1167 at ss | +18.6 % |
-| Least overlap of adjacent bands, in % of the narrower band | at least 10 | 23.703 | % | ss | +137.0 % | met on the schematic | 25.506 at ss | +155.1 % |
-| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) | at most 10 | 2.776 | % | ff_hot | +72.2 % | met on the schematic | 3.14 at ff_hot | +68.6 % |
-| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) | at most 30 | 17.799 | ps | ss_cold | +40.7 % | met on the schematic | 19.661 at ss_cold | +34.5 % |
-| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain | at most -35 | -77.25 | dBc | ff | +120.7 % | met on the schematic | -80.292 at ff_hot | +129.4 % |
-| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 8 | 9.1781 | MHz | tt | +14.7 % | met on the schematic | 9.4785 at tt | +18.5 % |
-| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at most 25 | 18.686 | MHz | ff | +25.3 % | met on the schematic | 18.923 at ff | +24.3 % |
-| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 55 | 62.385 | deg | ff_hot | +13.4 % | met on the schematic | 62.468 at ff_hot | +13.6 % |
-| Reference cycles from wake after a 10 us standby to lock-detect assertion | at most 100 | 27 | cycles | ss_cold | +73.0 % | met on the schematic | 28 at ss_cold | +72.0 % |
-| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise | at most 5 | 1.6351 | ps | ss_cold | +67.3 % | met on the schematic | 1.6134 at ss_cold | +67.7 % |
-| Power at 6 GHz, analog blocks and loaded buffer | at most 12 | 1.9938 | mW | tt | +83.4 % | met on the schematic | 2.0166 at tt | +83.2 % |
 | Closed transistor loop reaches and holds lock at 6 GHz, typical corner | at least 1 | 1 |  | tt | pass/fail: met | met on the schematic | 1 at tt | pass/fail: met |
 | Closed transistor loop reaches and holds lock at 6 GHz | at least 1 | 1 |  | tt | pass/fail: met | met on the schematic | 1 at tt | pass/fail: met |
 | Model against transistors on the response to a phase step | at most 20 | 14.321 | % | ff | +28.4 % | met on the schematic | 14.595 at ff | +27.0 % |
 | Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop | at most 1 | 0.043621 | ps | tt | +95.6 % | met on the schematic (stretch) | 0.11661 at tt | +88.3 % |
-| Failed checks of the self-checking logic bench, loops closed around the model | at most 0 | 0 |  | tt | count 0, limit 0 | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
-| Cases run by the logic bench, the one where calibration can't succeed among them | at least 6 | 21 |  | tt | +250.0 % | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
-| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | count 0, limit 0 | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
 | Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
 | Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
 | Routing violations of the routed logic | at most 0 |  |  |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
 | On-chip variation derate applied at sign-off timing of the logic | at least 5 |  | % |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
-| DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
-| DR-1 model case: the relock loop woken 5 % fast counts no cycle beyond the lock window toward lock | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
-| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered | at most 70 | 67.25 | ps | ss | +3.9 % | met on the schematic | 84.75 at ss | -21.1 % (**MARKED: fails**) |
-| DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs | at least 1.9 | 1.95 | ns | ss | +2.6 % | met on the schematic | 1.93 at ss | +1.6 % (**MARKED: margin under 10 %**) |
+| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) | at most 30 | 17.799 | ps | ss_cold | +40.7 % | met on the schematic | 19.661 at ss_cold | +34.5 % |
+| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 8 | 9.1781 | MHz | tt | +14.7 % | met on the schematic | 9.4785 at tt | +18.5 % |
+| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at most 25 | 18.686 | MHz | ff | +25.3 % | met on the schematic | 18.923 at ff | +24.3 % |
+| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 55 | 62.385 | deg | ff_hot | +13.4 % | met on the schematic | 62.468 at ff_hot | +13.6 % |
+| Reference cycles from wake after a 10 us standby to lock-detect assertion | at most 100 | 27 | cycles | ss_cold | +73.0 % | met on the schematic | 28 at ss_cold | +72.0 % |
+| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise | at most 5 | 1.6377 | ps | ss_cold | +67.2 % | met on the schematic | 1.6134 at ss_cold | +67.7 % |
+| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) | at most 10 | 2.776 | % | ff_hot | +72.2 % | met on the schematic | 3.14 at ff_hot | +68.6 % |
+| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V | at most 4 | 3.4205 | GHz | ff_hot | +14.5 % | met on the schematic | 3.4193 at ff_hot | +14.5 % |
+| Highest frequency covered by the bands, Vctrl 0.25-0.45 V | at least 6 | 7.1821 | GHz | ss | +19.7 % | met on the schematic | 7.1167 at ss | +18.6 % |
+| Least overlap of adjacent bands, in % of the narrower band | at least 10 | 23.703 | % | ss | +137.0 % | met on the schematic | 25.506 at ss | +155.1 % |
+| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain | at most -35 | -77.25 | dBc | ff | +120.7 % | met on the schematic | -80.292 at ff_hot | +129.4 % |
+| Power at 6 GHz, analog blocks and loaded buffer | at most 12 | 1.9938 | mW | tt | +83.4 % | met on the schematic | 2.0166 at tt | +83.2 % |
+| Failed checks of the self-checking logic bench, loops closed around the model | at most 0 | 0 |  | tt | count 0, limit 0 | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
+| Cases run by the logic bench, the one where calibration can't succeed among them | at least 6 | 21 |  | tt | +250.0 % | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | count 0, limit 0 | met | not rerun: RTL in Icarus, no wire load (no_corners) | - |
+| C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other | at most 0 | 0 |  | ss | count 0, limit 0 | met on the schematic | 0 at ss | count 0, limit 0 |
+| C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) | at least 0 | 13.03 | mV | ff | 13.03 mV, limit 0 | met on the schematic | 11.69 at ff | 11.69 mV, limit 0 |
 | DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
 | DR-6: first fdiv rise not exactly N ring cycles after reset release | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
 | DR-8: highest input frequency that the divide-by-two divides, over the ring's fastest | at least 1.15 | 1.5 |  | tt | +30.4 % | met on the schematic | 1.5 at tt | +30.4 % |
-| C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other | at most 0 | 0 |  | ss | count 0, limit 0 | met on the schematic | 0 at ss | count 0, limit 0 |
-| C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) | at least 0 | 13.03 | mV | ff | 13.03 mV, limit 0 | met on the schematic | 11.69 at ff | 11.69 mV, limit 0 |
+| DR-1 model case: the relock loop woken 5 % fast counts no cycle beyond the lock window toward lock | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
+| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered | at most 70 | 67.25 | ps | ss | +3.9 % | met on the schematic | 84.75 at ss | -21.1 % (**MARKED: fails**) |
+| DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs | at least 1.9 | 1.95 | ns | ss | +2.6 % | met on the schematic | 1.93 at ss | +1.6 % (**MARKED: margin under 10 %**) |
+| DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
 
-At wire = 2 every row of the specification keeps at least 13.6 % of margin (phase margin at ff_hot; the
-wire study) and the loop locks at tt, ss and ff. The study marks only the detector's two own rows: the
-dead time at ss and ss_cold (84.75 and 73.75 ps over 70; four attempts, docs/notes/21, 28, 32, 33, out of
-reach by them) and the linear range (1.93 ns against 1.9: bounded by the reference period less the dead
-time, so no design keeps 10 %). The first study of this issue (commit 4bb2f0a) marked seven rows; five
-were repaired: the loop at ff (pll_div2, docs/notes/67), the random jitter at ss_cold (a false operating
-point in the noise bench, docs/notes/75), the static phase error at ss_cold (pll_cp's replica, docs/notes/95),
-and C-3's two rows (pll_vco's V-to-I, docs/notes/68, with the rule's crossover at 9.5 MHz, docs/notes/69).
+At wire = 2 every row of the specification keeps at least 13.6 % of margin (phase margin at ff_hot) and
+the loop locks at tt, ss and ff. The study marks only the detector's two own rows: the dead time at ss
+and ss_cold (84.75 and 73.75 ps over 70; out of reach by four attempts, docs/notes/21, 28, 32, 33) and
+the linear range (1.93 ns against 1.9: bounded by the reference period less the dead time, so no design
+keeps 10 %).
 
-The closed transistor loop at 6 GHz in RUN_CI (bench `loop`, 400 ns, band and code by the logic's rule,
-started in standby): tt locked, settled in 191 ns from +273 ps (band 12, code 6), final phase error -2.4 ps, model against transistors 7.3 %; ss locked, settled in 209 ns from +299 ps (band 14, code 9), final phase error -5.3 ps, model against transistors 4.7 %; ff locked, settled in 157 ns from +253 ps (band 8, code 4), final phase error -1.3 ps, model against transistors 14.3 %. Lock transient at tt with the behavioural model's from the same start:
-docs/plots/lock_tt.png. Tuning curves: docs/plots/tuning.png. Phase noise by source:
-docs/plots/phase_noise.png, a design run of `model/noise.py bench` at ss_cold on this design (cells of
-commit e796fbe, the CI run's own ss_cold header, 2026-12-23 00:28-00:31 UTC: band 14, the rule's nominal
-17.5 uA, 1.49 ps; bench model's rj_ps there is 1.64 ps with the pump current measured at the picked code).
+The closed transistor loop at 6 GHz (bench `loop`, 400 ns, band and code by the logic's rule, started in
+standby): tt settled in 191 ns from +273 ps (band 12, code 6), ss in 209 ns from +299 ps (band 14, code 9),
+ff in 157 ns from +253 ps (band 8, code 4); model against transistors 7.3, 4.7, 14.3 %. Plots:
+docs/plots/lock_tt.png (lock transient at tt with the behavioural model's from the same start) and
+docs/plots/tuning.png, both from RUN_CI; docs/plots/phase_noise.png, a design run of `model/noise.py
+bench` at ss_cold (cells of commit e796fbe, 2026-12-23 00:28-00:31 UTC, the single kicked transient:
+1.49 ps with the rule's nominal 17.5 uA; bench model's rj_ps there is 1.64 ps in RUN_CI with the pump
+current measured at the picked code).
 
-The planted faults, each a patch applied to a copy by signoff (tests/faults/): `logic_one_sided_accept`
+The planted faults, each a patch that signoff applies to a copy (tests/faults/): `logic_one_sided_accept`
 (a one-sided band accept in rtl/, caught by `logic_failures`), `lf_r1_decimal_slip` (R1 of pll_lf written
 as 700 for 7k, caught by `phase_margin`), `div456_five_decode_slip` (a /5 decode slip in pll_div456,
-caught by `dr5_div_modulus`): all three caught in RUN_CI (faults 3 of 3, 415 s).
+caught by `dr5_div_modulus`): all three caught in RUN_CI.
 
 ## Set-up and use
 

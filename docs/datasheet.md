@@ -230,5 +230,5 @@ range 1.6 %) are marked.
 signoff/pending holds each with its figure and reason: the detector's dead time at wire = 2 (DR-2, 84.75
 ps at ss; out of reach by four attempts); the four flow rows (no bench yet) and the layout fault; budgets
 of the architecture not met (band margin and spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high
-time at the fastest ring, CI's 30-minute aim); DR-9's planted lag pole (not built); the loop bench's step
+time at the fastest ring); DR-9's planted lag pole (not built); the loop bench's step
 grid (docs/notes/67).

@@ -43,5 +43,12 @@ CPU-s of a bench move with the machine's load by more than the 7 % of the kicked
 slots the same figures, 100 and 83 s wall (build/signoff/try-model, try-model6). Priority changes
 no figure.
 
-**Not run.** The other corners and the fault phase alone; the whole CI run is RUN_CI of the README,
-which gives this change's wall time.
+**CI.** RUN_CI of the README (`.ci/run` on a clean clone of d142c9b, 2026-12-23 05:51-06:19 UTC, on an
+otherwise idle machine): 27 min 36 s, 210.4 CPU-minutes, exit 0, `SIGNOFF OPEN`; spec 1283 s (was 1551),
+faults 365 s (was 415). The loop's three corners ran 05:51:38-06:05:51 beside everything else, so the
+priority kept them at their own pace (14.2 min). Every figure of every bench at every corner the same as
+in the RUN_CI of d874f70 but rj_ps (docs/figures.md against its copy of that run): 1.37051, 1.55798,
+1.63773, 1.18597, 1.17417 ps at tt, ss, ss_cold, ff, ff_hot against 1.37134, 1.55721, 1.63514, 1.18689,
+1.17314 (-0.08 to +0.16 %); the tuning and lock plots drawn from it are the same files byte for byte.
+
+**Not run.** The fault phase alone; the other corners of bench model one at a time.
