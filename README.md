@@ -29,7 +29,8 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 Every row below is from RUN_CI, `.ci/run` on a clean clone of commit d142c9b (2026-12-23 05:51-06:19 UTC,
 CI=true, empty HOME): exit 0, `SIGNOFF OPEN`, **27 min 36 s wall on 8 cores and 210.4 CPU-minutes**
 (spec 1283 s, faults 365 s; on 2 cores that CPU time needs at least about 105 minutes, an estimate, not
-run); its every figure at every corner is in docs/figures.md. Not signed off: the four flow rows have no
+run); its every figure at every corner is in docs/figures.md. The commits after d142c9b change only docs and
+the text of signoff/pending (its row `ci-time` removed); `.ci/run` was not repeated on them. Not signed off: the four flow rows have no
 bench yet (issue 8). "Worst" is over the row's corners; "Margin" is in % of the limit ((limit -
 value)/|limit| for a most, the other way for a least). The two right-hand columns are from the wire
 study (`make wire-study`, docs/wire-study.md): every bench with corners rerun at doubled wire loads
