@@ -38,11 +38,10 @@
 Side by side (docs/notes/133-fault-phase-wall.md): each stage above is a task (benches/pllsim.py's Task) and
 at most WORKERS = 8 ngspice (or Icarus) processes run at once, each in its own folder with one thread. The
 lock window and the stopped ring's level need no ring table and start at once, beside the table's vmid
-chain (docs/notes/134); the ring table's
-batches after the chain run as three runs side by side (blocks.SplitTable); after the table every other
-stage starts and waits inside for what it needs (noise for the pump's currents, its kicked transients
-side by side, each of the
-four relock cases for pump, leakage, detector, wake and lock window). A free slot goes to the waiting run
+chain (docs/notes/134); the ring table's batches after the chain run as three runs side by side
+(blocks.SplitTable); after the table every other stage starts and waits inside for what it needs (noise
+for the pump's currents, its kicked transients side by side; each of the four relock cases for pump,
+leakage, detector, wake and lock window). A free slot goes to the waiting run
 of the lowest P_* priority: the ring table, then the longest chains after it. The decks are the ones the
 stages gave one at a time, and the log is printed stage by stage in the order above whatever finishes
 first; each stage's CPU-s line sums its own runs (wait4), the last line all child processes.
@@ -114,7 +113,7 @@ def bench_model(corner):
     # about the same length); the dividers at the operating points need none either but run for twice
     # as long, and started here they held a slot that the table's next batch waited for (docs/notes/133)
     t_lw = Task(blocks.lockwin, corner, prio=P_LOCKWIN)
-    # the stopped ring's level (one short run, no table) takes the fourth slot beside them
+    # the stopped ring's level (one short run, no table) takes a slot beside them
     t_high = Task(divider.stop_level, corner, prio=P_DIV_OPS)
 
     def ring_stage():

@@ -239,6 +239,8 @@ def kicks(t_nom, q, part=0):
     part `part`: kicks i = part M .. part M + M - 1 (M = N_KICK / N_PARTS), each at the phase that it has
     in one run of all N_KICK, T_START + i (KICK_CYCLES + 1/N_KICK) t_nom, less the part M KICK_CYCLES whole
     cycles that the part's own run leaves out."""
+    if N_KICK % N_PARTS:
+        raise ValueError("noise: N_KICK %d is not a whole number of parts of N_PARTS %d" % (N_KICK, N_PARTS))
     m = N_KICK // N_PARTS
     times, nodes = [], []
     for i in range(part * m, (part + 1) * m):
@@ -422,9 +424,9 @@ def budget(corner, band, vctrl, kvco, icp, n_div=12, **estimates):
     corner: pllsim.Corner (SIGNOFF_* of the bench). band, vctrl: the ring's 6 GHz operating point that
     the logic picks. kvco: Hz/V at that point. icp: A, the pump current of the code the logic gives it.
     estimates: override ESTIMATES (t_on, gm_over_id, gamma, mismatch, c_gate, t_edge, n_gates) with
-    the caller's measured figures. Runs its ngspice decks one at a time under corner.dir/noise_*: node
-    capacitance, the ring to the first kick, the kicked transient, one .noise deck a bias point (about
-    1.5 CPU-minutes a corner on the resized ring).
+    the caller's measured figures. Runs its ngspice decks under corner.dir/noise_*: node capacitance,
+    the ring to the first kick, the N_PARTS kicked transients (side by side where the bench has the
+    slots), one .noise deck a bias point (about 1.5 CPU-minutes a corner on the resized ring).
     """
     est = dict(ESTIMATES)
     unknown = set(estimates) - set(est)

@@ -31,7 +31,9 @@ CI=true, empty HOME): exit 0, `SIGNOFF OPEN`, **27 min 36 s wall on 8 cores and 
 (spec 1283 s, faults 365 s; on 2 cores that CPU time needs at least about 105 minutes, an estimate, not
 run); its every figure at every corner is in docs/figures.md. The commits after d142c9b change only docs and
 the text of signoff/pending (its row `ci-time` removed); `.ci/run` was not repeated on them. Not signed off: the four flow rows have no
-bench yet (issue 8). "Worst" is over the row's corners; "Margin" is in % of the limit ((limit -
+bench yet (issue 8). Every figure here is from netlists in which no FinFET carries a junction area or
+perimeter (review J-1, issue 13; signoff/pending `j1-junction-areas`), so every figure is optimistic: the
+review's case with areas added reads the top band at ss 5.88 GHz at vhi, where no band locks 6 GHz. "Worst" is over the row's corners; "Margin" is in % of the limit ((limit -
 value)/|limit| for a most, the other way for a least). The two right-hand columns are from the wire
 study (`make wire-study`, docs/wire-study.md): every bench with corners rerun at doubled wire loads
 (--at wire=2) on commit f93d927 (2026-12-22 23:23-23:51 UTC), which has this design's cells and rule; its

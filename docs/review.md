@@ -1,8 +1,8 @@
 # Review table
 
 The project's review table of the specification's `design-review.md`: the review of the plan (DR-1 to
-DR-9), the second review's cases (C-1 to C-3, filed as an issue) and the review of the first cut (R-1 to
-R-5). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
+DR-9), the second review's cases (C-1 to C-3, filed as an issue), the review of the first cut (R-1 to
+R-5) and the review of the corners (J-1, L-1 to L-9). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
 not yet built (in which part). RUN_CI is the `.ci/run` on a clean clone named in the README; its figures
 are in the README's table. "Design run" is a `signoff sim` run of one bench at one corner while designing,
 named by bench, corner and time (UTC, 2026-12-22).
@@ -26,3 +26,13 @@ named by bench, corner and time (UTC, 2026-12-22).
 | R-3 | the ring's power is too low for the random-jitter row | `model/noise.py` on the first-cut ring at ss (6.96 ps, docs/notes/70), then the ring resized to about 1.6 mW at 6 GHz (tt); bench `model` prints rj_ps at every corner; docs/plots/phase_noise.png | met: `random_jitter` 1.17-1.64 ps over corners, worst ss_cold (RUN_CI; 1.61 ps at wire = 2 after the false operating point of docs/notes/75 was mended: the first wire study read 3969 ps there); the pump, detector, divider and bias shares are estimates (signoff/pending `noise-estimates`); docs/plots/phase_noise.png is a design run at ss_cold on this design (README) |
 | R-4 | ring gain too high for the pump's steps; a bench picks a code the logic wouldn't | ring with counted K_vco 3.6-8.0 GHz/V; pump of 16 steps of 2.5 uA; model/rule.py is the one rule, the RTL's table is generated from it; every bench (pfdcp, spe, spur, model, loop, power, bandtemp) picks band and code by it on its own ring measurement; logic cases `r4_code_sweep`, `r4_code_table` | met: codes 4-9 over corners (bench ring, RUN_CI); the rule's crossover moved to 9.5 MHz for the note 68 ring (docs/notes/69); counted K_vco 3.29-7.97 GHz/V and local K at lock up to 10.12 GHz/V at ff, over the 3-8 budget (signoff/pending `kvco-budget-ff`); the RTL's code equals the rule's over every dcount (bench logic, RUN_CI); bandwidth 9.18-18.69 MHz at every band and code (RUN_CI) |
 | R-5 | after standby the pump restarts late and with the wrong sign | pump references biased in standby, en cuts the legs; bench `model`'s wake stage (charge per cycle after wake); bench `loop` starts in standby | met on the cell: the first cycle after a true standby gives 99.3 % of the steady charge at ss and 98.3 % at tt (scratch decks, docs/notes/65 and 25-29); the loop bench's slow first cycles at ss were its own start (a node without .ic, docs/notes/65), mended in model/loop.py: model against transistors 4.7 % at ss in RUN_CI (21.4 % before the mend); relock 24-27 cycles (RUN_CI) |
+| J-1 | no FinFET carries junction area or perimeter | the rule in cells/nfet.sym and pfet.sym, a netlist check that refuses a FinFET line without them, every row closed again, the wire study rerun | not yet built (issue 13): every figure of RUN_CI is from netlists without junction areas, so optimistic; signoff/pending `j1-junction-areas` |
+| L-1 | clamp wait short of 5 tau | a bias-and-filter deck at ss stepping vlo to vhi, vctrl read at the wait's end | not yet built (issue 14); signoff/pending `l1-clamp-wait` |
+| L-2 | the pump's dump buffer returns at most its tail current | periodic inputs at -600 ps for 10 cycles then 0 ps; the transistor loop from -300 ps | not yet built (issue 14); signoff/pending `l2-dump-buffer` |
+| L-3 | the DR-1 model case passes without being tried | the case run until the window is entered, cycles in it printed at every corner | not yet built (issue 14); signoff/pending `l3-dr1-tried` |
+| L-4 | the detector's outputs benched without each other's loads | pll_lockwin on up and dn in pfdcp and spe, the pump in lockwin; dead_ps at ss with and without | not yet built (issue 14); signoff/pending `l4-up-dn-loads` |
+| L-5 | every band's loop gain uses the 6 GHz point's pump current | bench model: the current at each band's own lock vctrl | not yet built (issue 14); signoff/pending `l5-icp-per-band` |
+| L-6 | the rule's count is exact, the counter's is not | the lockable set with floor and floor + 1; a logic case at 255.5 at vhi | not yet built (issue 14); signoff/pending `l6-count-floor` |
+| L-7 | the loop bench's model side is fixed at N = 12 | `make loop-modes`: N = 8 at tt, N = 10 at ss_cold | not yet built (issue 14); signoff/pending `l7-loop-modulus` |
+| L-8 | the detector's clocks come from ideal sources | ref through a kit-cell driver, fb from pll_div456's output stage, in pfdcp, spe, lockwin, loop | not yet built (issue 14); signoff/pending `l8-clock-drivers` |
+| L-9 | clkout's duty cycle and edges have no bench figure | duty cycle and 20-80 % edges at the 6 GHz point at every corner | not yet built (issue 14); signoff/pending `l9-clkout-duty` |
