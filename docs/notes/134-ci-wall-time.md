@@ -51,4 +51,7 @@ in the RUN_CI of d874f70 but rj_ps (docs/figures.md against its copy of that run
 1.63773, 1.18597, 1.17417 ps at tt, ss, ss_cold, ff, ff_hot against 1.37134, 1.55721, 1.63514, 1.18689,
 1.17314 (-0.08 to +0.16 %); the tuning and lock plots drawn from it are the same files byte for byte.
 
+RUN_CI of commit c5a48d2 (06:25-06:54 UTC, after a guard and comments only): 28 min 8 s, 217.7
+CPU-minutes, spec 1352 s, faults 334 s, exit 0, `SIGNOFF OPEN`, the same values.
+
 **Not run.** The fault phase alone; the other corners of bench model one at a time.
