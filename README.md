@@ -30,7 +30,8 @@ Every row below is from RUN_CI, `.ci/run` on a clean clone of commit c5a48d2 (20
 CI=true, empty HOME): exit 0, `SIGNOFF OPEN`, **28 min 8 s wall on 8 cores and 217.7 CPU-minutes**
 (spec 1352 s, faults 334 s; on 2 cores that CPU time needs at least about 109 minutes, an estimate, not
 run); its every figure at every corner is in docs/figures.md. The run before it, of commit d142c9b
-(05:51-06:19 UTC, 27 min 36 s, 210.4 CPU-minutes, `SIGNOFF OPEN`), gave the same values. Not signed off: the four flow rows have no
+(05:51-06:19 UTC, 27 min 36 s, 210.4 CPU-minutes, `SIGNOFF OPEN`), gave the same values. The commit
+after c5a48d2 changes only docs and the text of signoff/pending. Not signed off: the four flow rows have no
 bench yet (issue 8). Every figure here is from netlists in which no FinFET carries a junction area or
 perimeter (review J-1, issue 13; signoff/pending `j1-junction-areas`), so every figure is optimistic: the
 review's case with areas added reads the top band at ss 5.88 GHz at vhi, where no band locks 6 GHz. "Worst" is over the row's corners; "Margin" is in % of the limit ((limit -

@@ -43,7 +43,7 @@ CPU-s of a bench move with the machine's load by more than the 7 % of the kicked
 slots the same figures, 100 and 83 s wall (build/signoff/try-model, try-model6). Priority changes
 no figure.
 
-**CI.** RUN_CI of the README (`.ci/run` on a clean clone of d142c9b, 2026-12-23 05:51-06:19 UTC, on an
+**CI.** The first `.ci/run` on a clean clone with the fix (commit d142c9b, 2026-12-23 05:51-06:19 UTC, on an
 otherwise idle machine): 27 min 36 s, 210.4 CPU-minutes, exit 0, `SIGNOFF OPEN`; spec 1283 s (was 1551),
 faults 365 s (was 415). The loop's three corners ran 05:51:38-06:05:51 beside everything else, so the
 priority kept them at their own pace (14.2 min). Every figure of every bench at every corner the same as
