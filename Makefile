@@ -10,6 +10,8 @@
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
 #   make wire-study   every bench with corners at wire = 2 (J cores), docs/wire-study.md against WIRE1's run
 #   make fc-sweep     DR-3: phase margin with f_c moved -30 .. +30 %, docs/fc-sweep.md from RUN's bench model logs
+#   make flow         the logic through ORFS asap7 and sign-off timing (flow/), in build/flow
+#   make flow-plot    docs/plots/flow_routed.png from the last signoff run's bench flow
 SHELL := /bin/bash
 PYTHON ?= python3
 CELLS := pll_pfd pll_cp pll_lf pll_vco pll_div2 pll_div456 pll_lockwin pll_bias pll_obuf
@@ -91,6 +93,14 @@ fc-sweep:
 
 codes:
 	$(PYTHON) model/rule.py svh > rtl/pll_codes.svh
+
+# The logic's flow alone (bench flow's command), and its routed block for the datasheet.
+.PHONY: flow flow-plot
+flow:
+	$(PYTHON) flow/flow.py
+
+flow-plot:
+	$(PYTHON) flow/flow.py plot $(SIGNOFF_RUN)/flow/tt docs/plots/flow_routed.png
 
 clean:
 	rm -rf build

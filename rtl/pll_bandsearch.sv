@@ -88,7 +88,8 @@ module pll_bandsearch (
     end
   end
 
-  pll_codetab u_codetab (.dcount(win_hi - win_lo), .code(code_w));
+  // Code from the winner's counts as registered in S_DECIDE (one cycle before S_CAL uses it)
+  pll_codetab u_codetab (.dcount(chi - clo), .code(code_w));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -214,7 +215,7 @@ module pll_bandsearch (
           S_CAL: begin
             if (win_any) begin
               cal_we   <= 1'b1;
-              cal_band <= win_band;
+              cal_band <= found;
               cal_code <= code_w;
             end
             clamp <= CL_VMID;

@@ -25,9 +25,9 @@ module pll_fcount (
     output logic        done,
     output logic [11:0] count
 );
-  // fdiv can be as slow as about 100 MHz in a valid band (band 0 at vlo, N = 12): two of its
-  // edges then take 10 reference cycles; 16 cycles leave margin before the read.
-  localparam int unsigned DRAIN_CYCLES = 16;
+  // fdiv can be as slow as about 100 MHz in a valid band (band 0 at vlo, N = 12): the enable's two
+  // flops and the two carries take four of its edges, 20 reference cycles; 24 leave margin.
+  localparam int unsigned DRAIN_CYCLES = 24;
 
   typedef enum logic [1:0] {IDLE, ARM, RUN, DRAIN} st_t;
   st_t        st;
@@ -36,19 +36,34 @@ module pll_fcount (
   logic       en_q;     // window enable, reference domain
   logic [11:0] cnt_s1, cnt_s2;
 
-  // fdiv domain
+  // fdiv domain: three 4-bit digits with registered carries (no carry through more than four
+  // bits in one fdiv cycle: the 12-bit ripple missed 550 ps at the slow corner, docs/notes/135)
   logic        en_f1, en_f2;
+  logic [3:0]  d0, d1, d2;
+  logic        c0, c1;    // carry into d1, d2
+  logic        sat;       // d2 full: a runaway ring reads at least 3840
   logic [11:0] cnt_f;
+
+  assign sat   = &d2;
+  assign cnt_f = {d2, d1, d0};
 
   always_ff @(posedge fdiv or posedge clr_q) begin
     if (clr_q) begin
       en_f1 <= 1'b0;
       en_f2 <= 1'b0;
-      cnt_f <= '0;
+      d0    <= '0;
+      d1    <= '0;
+      d2    <= '0;
+      c0    <= 1'b0;
+      c1    <= 1'b0;
     end else begin
       en_f1 <= en_q;
       en_f2 <= en_f1;
-      if (en_f2 && cnt_f != 12'hfff) cnt_f <= cnt_f + 12'd1;  // saturates: a runaway ring reads full
+      c0    <= en_f2 && !sat && (d0 == 4'hf);
+      c1    <= c0 && (d1 == 4'hf);
+      if (en_f2 && !sat) d0 <= d0 + 4'd1;
+      if (c0) d1 <= d1 + 4'd1;
+      if (c1) d2 <= d2 + 4'd1;
     end
   end
 

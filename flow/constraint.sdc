@@ -1,0 +1,31 @@
+# ===========================================================================
+# flow/constraint.sdc: timing of pll_ctrl, in ps and fF
+# ===========================================================================
+current_design pll_ctrl
+
+# Reference clock, 500 MHz
+set ref_period 2000
+create_clock -name ref -period $ref_period [get_ports clk]
+
+# fdiv: ring at most 13.73 GHz over 8
+set fdiv_period 550
+create_clock -name fdiv -period $fdiv_period [get_ports fdiv]
+
+# Domains meet only through synchronisers
+set_clock_groups -asynchronous -group [get_clocks ref] -group [get_clocks fdiv]
+
+# Bus, reset, inwin: synchronous to ref
+set bus_in [get_ports {rst_n inwin reg_we reg_addr[*] reg_wdata[*]}]
+set_input_delay [expr 0.2 * $ref_period] -clock ref $bus_in
+set_output_delay [expr 0.2 * $ref_period] -clock ref [all_outputs]
+
+# standby: two-flop synchronised
+set_false_path -from [get_ports standby]
+
+# Port loads and drive
+set_load 2.0 [all_outputs]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+
+# On-chip variation, 5 %
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05

@@ -1,0 +1,152 @@
+# ===========================================================================
+# flow/flow.py: pll_ctrl through ORFS asap7, then sign-off timing
+# ===========================================================================
+import json
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+CORES = 2            # threads of the router
+BASE = "asap7/pll_ctrl/base"
+
+# One corner loaded a session
+STA = r"""
+read_db {odb}
+foreach f {{{libs}}} {{ read_liberty $f }}
+read_spef {spef}
+read_sdc {sdc}
+proc worst {{kind}} {{
+  set w ""
+  foreach pe [find_timing_paths -path_delay $kind -group_path_count 1 -sort_by_slack] {{
+    set s [$pe slack]
+    if {{$w eq "" || $s < $w}} {{ set w $s }}
+  }}
+  return $w
+}}
+puts "STA setup_s [worst max]"
+puts "STA hold_s [worst min]"
+# Derate as applied: the worst register path, with and without
+set pe [lindex [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack \
+  -from [all_registers -clock_pins] -to [all_registers -data_pins]] 0]
+set sp [get_property $pe startpoint]
+set ep [get_property $pe endpoint]
+set late1 [$pe data_arrival_time]
+set early1 [$pe target_clk_delay]
+unset_timing_derate
+set pe [lindex [find_timing_paths -path_delay max -through $sp -to $ep] 0]
+puts "STA late_ratio [expr {{$late1 / [$pe data_arrival_time]}}]"
+puts "STA early_ratio [expr {{$early1 / [$pe target_clk_delay]}}]"
+"""
+
+
+def die(msg):
+    sys.stderr.write("flow: " + msg + "\n")
+    sys.exit(2)
+
+
+def make(work, args, log):
+    cmd = ["make", "-f", os.path.join(FLOW_HOME, "Makefile"), "DESIGN_CONFIG=" + CONFIG,
+           "WORK_HOME=" + work, "PLL_ROOT=" + ROOT, "NUM_CORES=%d" % CORES] + args
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, cwd=work, stdout=f, stderr=subprocess.STDOUT)
+        except OSError as e:
+            die("make can't run: %s" % e)
+    return p.returncode
+
+
+def lib_files(work):
+    log = os.path.join(work, "libs.log")
+    if make(work, ["-s", "print-SLOW_LIB_FILES", "print-FAST_LIB_FILES"], log) != 0:
+        die("the platform's library lists can't be read (%s)" % log)
+    libs = {}
+    for line in open(log):
+        m = re.match(r"^(SLOW|FAST)_LIB_FILES: (.+)$", line.strip())
+        if m:
+            libs[m.group(1).lower()] = m.group(2).split()
+    if set(libs) != {"slow", "fast"} or not all(libs.values()):
+        die("no slow or fast library list in %s" % log)
+    return libs
+
+
+def sta(work, corner, libs):
+    res = os.path.join(work, "results", BASE)
+    files = {k: os.path.join(res, "6_final." + k) for k in ("odb", "spef", "sdc")}
+    for k, f in files.items():
+        if not os.path.isfile(f):
+            die("the flow wrote no %s" % f)
+    tcl = os.path.join(work, "sta_%s.tcl" % corner)
+    with open(tcl, "w") as f:
+        f.write(STA.format(libs=" ".join(libs), **files))
+    log = os.path.join(work, "sta_%s.log" % corner)
+    with open(log, "w") as f:
+        p = subprocess.run(["openroad", "-no_init", "-exit", tcl], cwd=work, stdout=f,
+                           stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if p.returncode != 0 or re.search(r"^Error", text, re.M):
+        die("sign-off timing at %s failed (%s)" % (corner, log))
+    got = dict(re.findall(r"^STA (\w+) (\S+)$", text, re.M))
+    try:
+        return {k: float(got[k]) for k in ("setup_s", "hold_s", "late_ratio", "early_ratio")}
+    except (KeyError, ValueError):
+        die("sign-off timing at %s printed no figure it can read (%s)" % (corner, log))
+
+
+def violations(work):
+    # Router's DRC and antenna counts
+    js = os.path.join(work, "logs", BASE, "5_2_route.json")
+    try:
+        d = json.load(open(js))
+        drc = int(d["detailedroute__route__drc_errors"])
+        ant = int(d["detailedroute__antenna__violating__nets"])
+    except (OSError, ValueError, KeyError, TypeError):
+        die("the router's report %s is missing or lacks its DRC or antenna count" % js)
+    rpt = os.path.join(work, "reports", BASE, "5_route_drc.rpt")
+    if not os.path.isfile(rpt):
+        die("the router wrote no %s" % rpt)
+    listed = sum(1 for line in open(rpt) if line.startswith("violation type"))
+    return max(drc, listed), ant
+
+
+def plot(run, out):
+    # Routed block, small, for the datasheet
+    from PIL import Image
+    src = os.path.join(run, "orfs", "reports", BASE, "final_all.webp.png")
+    if not os.path.isfile(src):
+        die("no routed image in %s" % src)
+    im = Image.open(src).convert("RGB").resize((440, 440), Image.LANCZOS).quantize(colors=24)
+    im.save(out, optimize=True)
+
+
+def main():
+    if sys.argv[1:2] == ["plot"]:
+        if len(sys.argv) != 4:
+            die("usage: flow.py plot RUN_FOLDER OUT.png")
+        return plot(sys.argv[2], sys.argv[3])
+    work = os.path.join(os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "flow"), "orfs")
+    os.makedirs(work, exist_ok=True)
+    log = os.path.join(work, "flow.log")
+    if make(work, [], log) != 0:
+        die("the ORFS flow failed (%s)" % log)
+    libs = lib_files(work)
+    corners = {c: sta(work, c, libs[c]) for c in ("slow", "fast")}
+    drc, ant = violations(work)
+    for c, r in corners.items():
+        print("setup_%s_ns = %.4f" % (c, r["setup_s"] * 1e9))
+        print("hold_%s_ns = %.4f" % (c, r["hold_s"] * 1e9))
+    derate = min(min((r["late_ratio"] - 1.0) * 100.0, (1.0 - r["early_ratio"]) * 100.0)
+                 for r in corners.values())
+    print("setup_slack_ns = %.4f" % (min(r["setup_s"] for r in corners.values()) * 1e9))
+    print("hold_slack_ns = %.4f" % (min(r["hold_s"] for r in corners.values()) * 1e9))
+    print("route_drc = %d" % drc)
+    print("antenna_nets = %d" % ant)
+    print("violations = %d" % (drc + ant))
+    print("derate_pct = %.3f" % derate)
+
+
+if __name__ == "__main__":
+    main()
