@@ -138,6 +138,7 @@ def main():
     for c, r in corners.items():
         print("setup_%s_ns = %.4f" % (c, r["setup_s"] * 1e9))
         print("hold_%s_ns = %.4f" % (c, r["hold_s"] * 1e9))
+    # STA keeps delays in single precision: 1.0499999 reads 5.000
     derate = min(min((r["late_ratio"] - 1.0) * 100.0, (1.0 - r["early_ratio"]) * 100.0)
                  for r in corners.values())
     print("setup_slack_ns = %.4f" % (min(r["setup_s"] for r in corners.values()) * 1e9))

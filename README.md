@@ -26,21 +26,24 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 
 ## Results
 
-Every row below is from RUN_CI, `.ci/run` on a clean clone of commit c5a48d2 (2026-12-23 06:25-06:54 UTC,
-CI=true, empty HOME): exit 0, `SIGNOFF OPEN`, **28 min 8 s wall on 8 cores and 217.7 CPU-minutes**
-(spec 1352 s, faults 334 s; on 2 cores that CPU time needs at least about 109 minutes, an estimate, not
-run); its every figure at every corner is in docs/figures.md. The run before it, of commit d142c9b
-(05:51-06:19 UTC, 27 min 36 s, 210.4 CPU-minutes, `SIGNOFF OPEN`), gave the same values. The commit
-after c5a48d2 changes only docs and the text of signoff/pending. Not signed off: the four flow rows have no
-bench yet (issue 8). Every figure here is from netlists in which no FinFET carries a junction area or
-perimeter (review J-1, issue 13; signoff/pending `j1-junction-areas`), so every figure is optimistic: the
-review's case with areas added reads the top band at ss 5.88 GHz at vhi, where no band locks 6 GHz. "Worst" is over the row's corners; "Margin" is in % of the limit ((limit -
-value)/|limit| for a most, the other way for a least). The two right-hand columns are from the wire
-study (`make wire-study`, docs/wire-study.md): every bench with corners rerun at doubled wire loads
-(--at wire=2) on commit f93d927 (2026-12-22 23:23-23:51 UTC), which has this design's cells and rule; its
-bench model ran the 48 kicks of the noise bench in one transient, where this run splits them over three
-(docs/notes/134: rj_ps moved by -0.08 to +0.16 % at wire = 1, no other figure). A mark there flags a row
-that fails at wire = 2 or keeps under 10 % of margin.
+Every row below is from RUN_CI, `.ci/run` on a clean clone of commit bb615a8 (2026-12-23 07:58-08:23 UTC,
+CI=true, empty HOME): exit 0, `SIGNOFF PASS`, **25 min 13 s wall on 8 cores and 195.9 CPU-minutes**
+(spec 1179 s; faults 4 of 4 caught, 332 s; on 2 cores that CPU time needs at least about 98 minutes, an
+estimate, not run); its every figure at every corner is in docs/figures.md. Every figure of the
+transistor benches equals that of the run before, of commit c5a48d2 (06:25-06:54 UTC, 28 min 8 s,
+217.7 CPU-minutes, `SIGNOFF OPEN` with the flow rows not built); why this run took 21.8 CPU-minutes less
+with the flow's runs added (about 8 CPU-minutes each, bench and fault) was not measured. signoff's
+verdict covers its rows at wire = 1 on netlists in which no FinFET carries a junction area or perimeter
+(review J-1, issue 13; signoff/pending `j1-junction-areas`), so every transistor figure is optimistic: the
+review's case with areas added reads the top band at ss 5.88 GHz at vhi, where no band locks 6 GHz. The
+project's own open items (signoff/pending: J-1, the corners review's L-1 to L-9, DR-2 at wire = 2, the
+architecture's budgets) stand beside the verdict. "Worst" is over the row's corners; "Margin" is in % of
+the limit ((limit - value)/|limit| for a most, the other way for a least). The two right-hand columns are
+from the wire study (`make wire-study`, docs/wire-study.md): every bench with corners rerun at doubled wire
+loads (--at wire=2) on commit f93d927 (2026-12-22 23:23-23:51 UTC), which has this design's cells and rule;
+its bench model ran the 48 kicks of the noise bench in one transient, where this run splits them over
+three (docs/notes/134: rj_ps moved by -0.08 to +0.16 % at wire = 1, no other figure). A mark there flags a
+row that fails at wire = 2 or keeps under 10 % of margin.
 
 | Row | Limit | Worst | Unit | Where | Margin | Status | Worst at wire = 2 | Margin at wire = 2 |
 |---|---|---|---|---|---|---|---|---|
@@ -48,10 +51,10 @@ that fails at wire = 2 or keeps under 10 % of margin.
 | Closed transistor loop reaches and holds lock at 6 GHz | at least 1 | 1 |  | tt | pass/fail: met | met on the schematic | 1 at tt | pass/fail: met |
 | Model against transistors on the response to a phase step | at most 20 | 14.321 | % | ff | +28.4 % | met on the schematic | 14.595 at ff | +27.0 % |
 | Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop | at most 1 | 0.043621 | ps | tt | +95.6 % | met on the schematic (stretch) | 0.11661 at tt | +88.3 % |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 |  | ns |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
-| Routing violations of the routed logic | at most 0 |  |  |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
-| On-chip variation derate applied at sign-off timing of the logic | at least 5 |  | % |  | - | not measured | no bench yet (no [[bench]] named flow) | - |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.1283 | ns | slow library | 0.1283 ns, limit 0 | met | not rerun: the logic's flow, no wire load (no_corners) | - |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate | at least 0 | 0.0219 | ns | fast library | 0.0219 ns, limit 0 | met | not rerun: the logic's flow, no wire load (no_corners) | - |
+| Routing violations of the routed logic | at most 0 | 0 |  | router | count 0, limit 0 | met | not rerun: the logic's flow, no wire load (no_corners) | - |
+| On-chip variation derate applied at sign-off timing of the logic | at least 5 | 5 | % | both libraries | +0.0 % | met | not rerun: the logic's flow, no wire load (no_corners) | - |
 | Static phase error across the control window, with mismatch (mc_seeds fixed seeds) | at most 30 | 17.799 | ps | ss_cold | +40.7 % | met on the schematic | 19.661 at ss_cold | +34.5 % |
 | Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at least 8 | 9.1781 | MHz | tt | +14.7 % | met on the schematic | 9.4785 at tt | +18.5 % |
 | Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz | at most 25 | 18.686 | MHz | ff | +25.3 % | met on the schematic | 18.923 at ff | +24.3 % |
@@ -95,13 +98,21 @@ current measured at the picked code).
 The planted faults, each a patch that signoff applies to a copy (tests/faults/): `logic_one_sided_accept`
 (a one-sided band accept in rtl/, caught by `logic_failures`), `lf_r1_decimal_slip` (R1 of pll_lf written
 as 700 for 7k, caught by `phase_margin`), `div456_five_decode_slip` (a /5 decode slip in pll_div456,
-caught by `dr5_div_modulus`): all three caught in RUN_CI.
+caught by `dr5_div_modulus`), `flow_derate_dropped` (the on-chip variation derate left out of the
+flow's constraints, caught by `flow_derate`): all four caught in RUN_CI.
+
+The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/`: ORFS asap7, synthesis at the slow
+corner, repair at slow and fast, sign-off timing with one library corner loaded a session, the derate
+measured on the worst register path with it and without): 3194 instances on 1110 um2 of core, routed
+with no DRC or antenna violation; setup slack 128.3 ps (slow), hold slack 21.9 ps (fast), derate 5 %
+(RUN_CI). The routed block is docs/plots/flow_routed.png (RUN_CI). The first run missed setup by 180 ps
+at the slow corner: the fdiv counter now carries between 4-bit digits through registers (docs/notes/135).
 
 ## Set-up and use
 
 On a fresh machine of this project's kind (ngspice 45 with Icarus's d_cosim library, xschem, OpenVAF,
-Icarus Verilog, Yosys, the ASAP7 kit under $PDK_ROOT and `signoff` on PATH), two commands do all the
-set-up:
+Icarus Verilog, Yosys, OpenROAD and KLayout, the ASAP7 kit under $PDK_ROOT, the OpenROAD flow scripts
+under $FLOW_HOME and `signoff` on PATH), two commands do all the set-up:
 
     python3 -m pip install -r requirements.txt && make lock-plot    # main job
     bash .ci/run                                                      # tests
@@ -125,7 +136,9 @@ lock transient from the last `signoff run`), `make beh-loop` (the behavioural lo
 typical), `make loop-timing` (the transistor loop at tt, ss and ff, timed, recorded in
 `docs/loop-timing.md`), `make wire-study` (every bench with corners at wire = 2, docs/wire-study.md),
 `make fc-sweep` (DR-3: phase margin with the crossover moved -30 .. +30 %, docs/fc-sweep.md, from a
-`signoff run` folder's bench model logs). One bench at one corner while designing:
+`signoff run` folder's bench model logs), `make flow` (the logic through the flow and sign-off timing,
+bench flow's command, in build/flow), `make flow-plot` (docs/plots/flow_routed.png from the last `signoff
+run`). One bench at one corner while designing:
 `signoff sim signoff/pll.toml BENCH --corner tt`.
 
 ## Sign-off
@@ -139,6 +152,7 @@ each with cause and fix, are in `docs/notes/`.
 ## Folders
 
 `cells/` leaf schematics and the FinFET symbols - `spice/` the level above - `rtl/` control logic -
+`flow/` the logic's OpenROAD configuration, constraints and sign-off timing script -
 `tb/` logic benches - `model/` calibration rule, loop model, noise budget and the loop benches -
 `benches/` bench scripts - `signoff/` configuration, locked limits copy, pending - `docs/` datasheet,
 review table, figures of the CI run, notes, plots - `tests/` cases (band tables), faults - `.ci/run`.

@@ -27,3 +27,7 @@ floorplan at CORE_UTILIZATION 30, PLACE_DENSITY 0.45): setup slack 128.3 ps at s
 hold 49.1 ps at slow, 21.9 at fast; no routing or antenna violation; derate 5 %. Bench logic (design
 run 07:43 UTC): 0 failures over 21 cases, 0 unknown outputs; the cold start at N = 12 takes 3440 cycles
 to lock (was 3370: the longer drain of each of the eight counts).
+
+**CI.** RUN_CI of the README (commit bb615a8, 07:58-08:23 UTC) gave the same flow figures, and the same
+3440 cycles for the cold start; the planted derate slip (fault `flow_derate_dropped`) read derate 0 %
+and was caught by row `flow_derate`.
