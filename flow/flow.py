@@ -29,6 +29,11 @@ proc worst {{kind}} {{
 }}
 puts "STA setup_s [worst max]"
 puts "STA hold_s [worst min]"
+# Endpoints that no check times (the tool prints a count only when there are some)
+check_setup -verbose -unconstrained_endpoints
+puts "STA checked 1"
+# Slew and load limits (no fanout limit in the kit)
+puts "STA drv [expr {{[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}}]"
 # Derate as applied: the worst register path, with and without
 set pe [lindex [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack \
   -from [all_registers -clock_pins] -to [all_registers -data_pins]] 0]
@@ -90,8 +95,16 @@ def sta(work, corner, libs):
     if p.returncode != 0 or re.search(r"^Error", text, re.M):
         die("sign-off timing at %s failed (%s)" % (corner, log))
     got = dict(re.findall(r"^STA (\w+) (\S+)$", text, re.M))
+    if got.get("checked") != "1":
+        die("sign-off timing at %s did not check its endpoints (%s)" % (corner, log))
+    m = re.search(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$", text, re.M)
+    got["unconstrained"] = m.group(1) if m else "0"
+    if m:
+        for pin in re.findall(r"^  (\S+)$", text[m.end():text.index("STA checked")], re.M):
+            sys.stderr.write("flow: untimed at %s: %s\n" % (corner, pin))
     try:
-        return {k: float(got[k]) for k in ("setup_s", "hold_s", "late_ratio", "early_ratio")}
+        return {k: float(got[k]) for k in ("setup_s", "hold_s", "late_ratio", "early_ratio",
+                                           "unconstrained", "drv")}
     except (KeyError, ValueError):
         die("sign-off timing at %s printed no figure it can read (%s)" % (corner, log))
 
@@ -143,6 +156,8 @@ def main():
                  for r in corners.values())
     print("setup_slack_ns = %.4f" % (min(r["setup_s"] for r in corners.values()) * 1e9))
     print("hold_slack_ns = %.4f" % (min(r["hold_s"] for r in corners.values()) * 1e9))
+    print("unconstrained_endpoints = %d" % max(r["unconstrained"] for r in corners.values()))
+    print("drv_violations = %d" % max(r["drv"] for r in corners.values()))
     print("route_drc = %d" % drc)
     print("antenna_nets = %d" % ant)
     print("violations = %d" % (drc + ant))
