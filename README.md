@@ -26,13 +26,15 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 
 ## Results
 
-Every row below is from RUN_CI, `.ci/run` on a clean clone of commit bb615a8 (2026-12-23 07:58-08:23 UTC,
-CI=true, empty HOME): exit 0, `SIGNOFF PASS`, **25 min 13 s wall on 8 cores and 195.9 CPU-minutes**
-(spec 1179 s; faults 4 of 4 caught, 332 s; on 2 cores that CPU time needs at least about 98 minutes, an
-estimate, not run); its every figure at every corner is in docs/figures.md. Every figure of the
-transistor benches equals that of the run before, of commit c5a48d2 (06:25-06:54 UTC, 28 min 8 s,
-217.7 CPU-minutes, `SIGNOFF OPEN` with the flow rows not built); why this run took 21.8 CPU-minutes less
-with the flow's runs added (about 8 CPU-minutes each, bench and fault) was not measured. signoff's
+Every row below is from RUN_CI, `.ci/run` on a clean clone of commit 5b3724f (2026-12-23 08:40-09:05 UTC,
+CI=true, empty HOME): exit 0, `SIGNOFF PASS`, **25 min 10 s wall on 8 cores and 196.4 CPU-minutes**
+(spec 1178 s; faults 4 of 4 caught, 329 s; on 2 cores that CPU time needs at least about 98 minutes, an
+estimate, not run); its every figure at every corner is in docs/figures.md. The run of commit bb615a8
+before it (07:58-08:23 UTC, 25 min 13 s, 195.9 CPU-minutes, `SIGNOFF PASS`) gave the same figures
+without the two flow rows of the project added since. Every figure of the transistor benches equals that
+of the run of commit c5a48d2 (06:25-06:54 UTC, 28 min 8 s, 217.7 CPU-minutes, `SIGNOFF OPEN` with the
+flow rows not built); why these runs took about 21 CPU-minutes less with the flow's runs added (about 8
+CPU-minutes each, bench and fault) was not measured. signoff's
 verdict covers its rows at wire = 1 on netlists in which no FinFET carries a junction area or perimeter
 (review J-1, issue 13; signoff/pending `j1-junction-areas`), so every transistor figure is optimistic: the
 review's case with areas added reads the top band at ss 5.88 GHz at vhi, where no band locks 6 GHz. The
@@ -79,6 +81,8 @@ row that fails at wire = 2 or keeps under 10 % of margin.
 | DR-2: one dead time, later input edge to a new edge accepted and the pump recovered | at most 70 | 67.25 | ps | ss | +3.9 % | met on the schematic | 84.75 at ss | -21.1 % (**MARKED: fails**) |
 | DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs | at least 1.9 | 1.95 | ns | ss | +2.6 % | met on the schematic | 1.93 at ss | +1.6 % (**MARKED: margin under 10 %**) |
 | DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs | at most 0 | 0 |  | tt | count 0, limit 0 | met on the schematic | 0 at tt | count 0, limit 0 |
+| Endpoints of the routed logic that no timing check reaches, worse library corner (standby's first synchroniser flop, its input a false path) | at most 1 | 1 |  | both libraries | count 1, limit 1 | met | not rerun: the logic's flow, no wire load (no_corners) | - |
+| Slew and load limits broken in the routed logic, worse library corner | at most 0 | 0 |  | both libraries | count 0, limit 0 | met | not rerun: the logic's flow, no wire load (no_corners) | - |
 
 At wire = 2 every row of the specification keeps at least 13.6 % of margin (phase margin at ff_hot) and
 the loop locks at tt, ss and ff. The study marks only the detector's two own rows: the dead time at ss
@@ -104,8 +108,9 @@ flow's constraints, caught by `flow_derate`): all four caught in RUN_CI.
 The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/`: ORFS asap7, synthesis at the slow
 corner, repair at slow and fast, sign-off timing with one library corner loaded a session, the derate
 measured on the worst register path with it and without): 3194 instances on 1110 um2 of core, routed
-with no DRC or antenna violation; setup slack 128.3 ps (slow), hold slack 21.9 ps (fast), derate 5 %
-(RUN_CI). The routed block is docs/plots/flow_routed.png (RUN_CI). The first run missed setup by 180 ps
+with no DRC or antenna violation; setup slack 128.3 ps (slow), hold slack 21.9 ps (fast), derate 5 %,
+no slew or load limit broken, and every endpoint timed but standby's first synchroniser flop, whose
+input is a false path (RUN_CI). The routed block is docs/plots/flow_routed.png (RUN_CI). The first run missed setup by 180 ps
 at the slow corner: the fdiv counter now carries between 4-bit digits through registers (docs/notes/135).
 
 ## Set-up and use
@@ -126,10 +131,11 @@ command, `make test`: every view built from source, `signoff run` on each config
 (every bench at its corners, and the planted faults), and the list of open items, `signoff/pending`,
 printed; it ends with its wall time and CPU time.
 
-The main job was tried as a new user would on a fresh clone of commit c2fed8f (an earlier ring and
-detector) with an empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only), 2026-12-22
-06:11-06:26 UTC: it locked at tt (settled in 191 ns), drew the plot and exited 0, in about 15 minutes; it
-was not rerun on this commit, whose loop at tt locked in RUN_CI. The test command ran as RUN_CI above.
+The main job was tried as a new user would on a fresh clone of commit bb615a8 (this design; the commits
+after it change the flow bench's printout and docs only) with an empty HOME and a bare environment (PATH,
+PDK_ROOT, FLOW_HOME only), 2026-12-23 08:28:54-08:39:47 UTC: the pip line found every package in place,
+the loop locked at tt (settled in 191 ns), the plot was drawn and the job exited 0, in 10 min 53 s. The test
+command ran as RUN_CI above.
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at

@@ -228,6 +228,8 @@ inwin inputs and every output at 400 ps of the reference; standby a false path (
 | setup slack (ns) | 0.1283 | 0.3446 | >= 0 |
 | hold slack (ns) | 0.0491 | 0.0219 | >= 0 |
 | derate measured on the worst register path (%) | 5.000 | 5.000 | >= 5 |
+| endpoints that no check reaches | 1 | 1 | <= 1 (project row `flow_untimed`: stby_s1's D, standby's false path) |
+| slew and load limits broken | 0 | 0 | 0 (project row `flow_drv`) |
 
 Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3194 instances (taps and fill
 included), 368 um2 of cells on 1110 um2 of core (utilisation 30 %). The slip planted as a fault, the
