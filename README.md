@@ -31,7 +31,8 @@ CI=true, empty HOME): exit 0, `SIGNOFF PASS`, **25 min 10 s wall on 8 cores and 
 (spec 1178 s; faults 4 of 4 caught, 329 s; on 2 cores that CPU time needs at least about 98 minutes, an
 estimate, not run); its every figure at every corner is in docs/figures.md. The run of commit bb615a8
 before it (07:58-08:23 UTC, 25 min 13 s, 195.9 CPU-minutes, `SIGNOFF PASS`) gave the same figures
-without the two flow rows of the project added since. Every figure of the transistor benches equals that
+without the two flow rows of the project added since; the commits after 5b3724f change only docs and
+the text of signoff/pending. Every figure of the transistor benches equals that
 of the run of commit c5a48d2 (06:25-06:54 UTC, 28 min 8 s, 217.7 CPU-minutes, `SIGNOFF OPEN` with the
 flow rows not built); why these runs took about 21 CPU-minutes less with the flow's runs added (about 8
 CPU-minutes each, bench and fault) was not measured. signoff's
