@@ -135,6 +135,16 @@ def plot(run, out):
     im.save(out, optimize=True)
 
 
+def size(work):
+    # Instances and core area, the flow's final report
+    js = os.path.join(work, "logs", BASE, "6_report.json")
+    try:
+        d = json.load(open(js))
+        return int(d["finish__design__instance__count"]), float(d["finish__design__core__area"])
+    except (OSError, ValueError, KeyError, TypeError):
+        die("the final report %s is missing or lacks its instance count or core area" % js)
+
+
 def main():
     if sys.argv[1:2] == ["plot"]:
         if len(sys.argv) != 4:
@@ -148,6 +158,7 @@ def main():
     libs = lib_files(work)
     corners = {c: sta(work, c, libs[c]) for c in ("slow", "fast")}
     drc, ant = violations(work)
+    inst, core = size(work)
     for c, r in corners.items():
         print("setup_%s_ns = %.4f" % (c, r["setup_s"] * 1e9))
         print("hold_%s_ns = %.4f" % (c, r["hold_s"] * 1e9))
@@ -158,6 +169,8 @@ def main():
     print("hold_slack_ns = %.4f" % (min(r["hold_s"] for r in corners.values()) * 1e9))
     print("unconstrained_endpoints = %d" % max(r["unconstrained"] for r in corners.values()))
     print("drv_violations = %d" % max(r["drv"] for r in corners.values()))
+    print("instances = %d" % inst)
+    print("core_area_um2 = %.1f" % core)
     print("route_drc = %d" % drc)
     print("antenna_nets = %d" % ant)
     print("violations = %d" % (drc + ant))
