@@ -26,15 +26,15 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 
 ## Results
 
-Every row below is from RUN_CI, `.ci/run` on a clean clone of commit 5b3724f (2026-12-23 08:40-09:05 UTC,
-CI=true, empty HOME): exit 0, `SIGNOFF PASS`, **25 min 10 s wall on 8 cores and 196.4 CPU-minutes**
-(spec 1178 s; faults 4 of 4 caught, 329 s; on 2 cores that CPU time needs at least about 98 minutes, an
-estimate, not run); its every figure at every corner is in docs/figures.md. The run of commit bb615a8
-before it (07:58-08:23 UTC, 25 min 13 s, 195.9 CPU-minutes, `SIGNOFF PASS`) gave the same figures
-without the two flow rows of the project added since; the commits after 5b3724f change only docs and
-the text of signoff/pending. Every figure of the transistor benches equals that
-of the run of commit c5a48d2 (06:25-06:54 UTC, 28 min 8 s, 217.7 CPU-minutes, `SIGNOFF OPEN` with the
-flow rows not built); why these runs took about 21 CPU-minutes less with the flow's runs added (about 8
+Every row below is from RUN_CI, `.ci/run` on a clean clone of commit f36149b (2026-12-23 09:08-09:33 UTC,
+CI=true, empty HOME): exit 0, `SIGNOFF PASS`, **25 min 8 s wall on 8 cores and 195.6 CPU-minutes**
+(spec 1163 s; faults 4 of 4 caught, 343 s; on 2 cores that CPU time needs at least about 98 minutes, an
+estimate, not run); its every figure at every corner is in docs/figures.md. The runs of commits 5b3724f
+(08:40-09:05 UTC, 25 min 10 s, 196.4 CPU-minutes) and bb615a8 (07:58-08:23 UTC, 25 min 13 s, 195.9
+CPU-minutes, without the flow's two project rows), both `SIGNOFF PASS`, gave the same figures; the commits
+after f36149b change only docs and the text of signoff/pending. Every figure of the transistor benches
+equals that of the run of commit c5a48d2 (06:25-06:54 UTC, 28 min 8 s, 217.7 CPU-minutes, `SIGNOFF OPEN`
+with the flow rows not built); why these runs took about 21 CPU-minutes less with the flow's runs added (about 8
 CPU-minutes each, bench and fault) was not measured. signoff's
 verdict covers its rows at wire = 1 on netlists in which no FinFET carries a junction area or perimeter
 (review J-1, issue 13; signoff/pending `j1-junction-areas`), so every transistor figure is optimistic: the
@@ -108,7 +108,7 @@ flow's constraints, caught by `flow_derate`): all four caught in RUN_CI.
 
 The logic through the kit's stock OpenROAD flow (bench `flow`, `flow/`: ORFS asap7, synthesis at the slow
 corner, repair at slow and fast, sign-off timing with one library corner loaded a session, the derate
-measured on the worst register path with it and without): 3194 instances on 1110 um2 of core, routed
+measured on the worst register path with it and without): 3194 instances on 1110.1 um2 of core, routed
 with no DRC or antenna violation; setup slack 128.3 ps (slow), hold slack 21.9 ps (fast), derate 5 %,
 no slew or load limit broken, and every endpoint timed but standby's first synchroniser flop, whose
 input is a false path (RUN_CI). The routed block is docs/plots/flow_routed.png (RUN_CI). The first run missed setup by 180 ps

@@ -232,7 +232,7 @@ inwin inputs and every output at 400 ps of the reference; standby a false path (
 | slew and load limits broken | 0 | 0 | 0 (project row `flow_drv`) |
 
 Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3194 instances (taps and fill
-included), 368 um2 of cells on 1110 um2 of core (utilisation 30 %). The slip planted as a fault, the
+included) on 1110.1 um2 of core (utilisation 30 %; the bench's `instances`, `core_area_um2`). The slip planted as a fault, the
 derate left out of the constraints (tests/faults/flow_derate_dropped.patch), reads derate 0 % and is
 caught by `flow_derate` (RUN_CI's fault run).
 

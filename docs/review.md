@@ -17,7 +17,7 @@ named by bench, corner and time (UTC, 2026-12-22).
 | DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: three reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI and the wire study; docs/notes/45); pll_div2's stage 2 reordered (docs/notes/67); wake offset 150-185 ps over corners (bench model, RUN_CI), used by the relock run |
 | DR-7 | standby droop twice its budget | bench `model`: leakage on vctrl in standby measured on transistors (pump off, clamps off, V-to-I gate), relock with it of both signs and, logged, with +-2 nA | met: `relock` 24-27 cycles at every corner (RUN_CI; 28 at most at wire = 2), leakage at most 0.58 nA (ss), droop in 10 us at most 0.027 mV, under the 2.4 mV budget (RUN_CI, bench model, docs/datasheet.md) |
 | DR-8 | slow and fast may swap with temperature | ring rows at all five corners; `ring.f_max_ghz`; own row `dr8_div2_speed` | met: ring rows and `div2_speed_ratio` = 1.5 at every corner (RUN_CI and the wire study), at the ring's fastest frequency (13.73 GHz at ff with the V-to-I of docs/notes/68) |
-| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (191, 209, 157 ns), and so did the wire study's at wire = 2; the planted lag pole is not built (a fault on row `lock_typical` reruns bench loop at tt, 12-14 CPU-minutes and as long in wall time, after a spec check of 19.6 minutes in RUN_CI, which took 25 min 10 s in all; issue 14 asks for it as a recorded make target outside CI; signoff/pending `dr9-lag-pole-fault`); CI's times are in the README |
+| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (191, 209, 157 ns), and so did the wire study's at wire = 2; the planted lag pole is not built (a fault on row `lock_typical` reruns bench loop at tt, 12-14 CPU-minutes and as long in wall time, after a spec check of 19.4 minutes in RUN_CI, which took 25 min 8 s in all; issue 14 asks for it as a recorded make target outside CI; signoff/pending `dr9-lag-pole-fault`); CI's times are in the README |
 | C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
 | C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 10.3-17.8 ps over corners, worst ss_cold (RUN_CI; codes 4-9), 19.7 ps at ss_cold with wire = 2 (the wire study); the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
 | C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 33.8 mV (ss) and 13.0 mV (ff) (RUN_CI), 43.6 and 11.7 mV at wire = 2 (the wire study); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); the ff margin is thin and rests on where 6 GHz falls in band 8 cold; for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |

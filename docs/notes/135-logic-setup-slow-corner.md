@@ -28,6 +28,6 @@ hold 49.1 ps at slow, 21.9 at fast; no routing or antenna violation; derate 5 %.
 run 07:43 UTC): 0 failures over 21 cases, 0 unknown outputs; the cold start at N = 12 takes 3440 cycles
 to lock (was 3370: the longer drain of each of the eight counts).
 
-**CI.** The CI runs of commits bb615a8 (07:58-08:23 UTC) and 5b3724f (RUN_CI of the README, 08:40-09:05 UTC) gave the same flow figures, and the same
+**CI.** The CI runs of commits bb615a8 (07:58-08:23 UTC), 5b3724f (08:40-09:05 UTC) and f36149b (RUN_CI of the README, 09:08-09:33 UTC) gave the same flow figures, and the same
 3440 cycles for the cold start; the planted derate slip (fault `flow_derate_dropped`) read derate 0 %
 and was caught by row `flow_derate`.
