@@ -97,10 +97,10 @@ Cwv vco vss {1f*wire}
 Cwd d2 vss {1f*wire}
 * stand-in for the output buffer's first stage on vco; on d2, for pll_div456's clocked gates (its load on the
 * ring goes through pll_div2's input inverter only, so the counter itself is left out to save time)
-NLP1 ld1 vco vdd vdd pmos_rvt nfin=2 l=20n
-NLN1 ld1 vco vss vss nmos_rvt nfin=2 l=20n
-NLP2 ld2 d2 vdd vdd pmos_rvt nfin=%(d456p)d l=20n
-NLN2 ld2 d2 vss vss nmos_rvt nfin=%(d456n)d l=20n
+NLP1 ld1 vco vdd vdd pmos_rvt nfin=2 l=20n %(j2)s
+NLN1 ld1 vco vss vss nmos_rvt nfin=2 l=20n %(j2)s
+NLP2 ld2 d2 vdd vdd pmos_rvt nfin=%(d456p)d l=20n %(jp)s
+NLN2 ld2 d2 vss vss nmos_rvt nfin=%(d456n)d l=20n %(jn)s
 .tran 1p %(tstop).6g 0 1p uic
 .control
 run
@@ -152,8 +152,8 @@ def chain(k, clk, nsel):
         "XF%d vdd vss d2_%d s0_%d s1_%d rst_n fdiv_%d pll_div456" % (k, k, k, k, k),
         "Cwd%d d2_%d vss {1f*wire}" % (k, k),
         "Cwf%d fdiv_%d vss {1f*wire}" % (k, k),
-        "NLP%d fl%d fdiv_%d vdd vdd pmos_rvt nfin=2 l=20n" % (k, k, k),
-        "NLN%d fl%d fdiv_%d vss vss nmos_rvt nfin=2 l=20n" % (k, k, k)])
+        "NLP%d fl%d fdiv_%d vdd vdd pmos_rvt nfin=2 l=20n %s" % (k, k, k, pllsim.junctions(2)),
+        "NLN%d fl%d fdiv_%d vss vss nmos_rvt nfin=2 l=20n %s" % (k, k, k, pllsim.junctions(2))])
 
 
 def ring_freq(corner, name, band, vc, guess_ghz):
@@ -161,7 +161,8 @@ def ring_freq(corner, name, band, vc, guess_ghz):
     tstop = SKIP + (MIN_CYCLES + SKIP_CYCLES + 3) / (guess_ghz * 1e9)
     for attempt in range(3):
         body = RING % dict(vc=vc, b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], tstop=tstop,
-                            d456p=D456_P, d456n=D456_N)
+                            d456p=D456_P, d456n=D456_N, j2=pllsim.junctions(2),
+                            jp=pllsim.junctions(D456_P), jn=pllsim.junctions(D456_N))
         _, folder = pllsim.run(corner, name, body)
         t, (v,) = pllsim.read_wrdata(folder / "ring.txt")
         tr = pllsim.crossings(t, v, corner.vdd / 2, rising=True)
@@ -260,8 +261,8 @@ def speed_deck(corner, name, fmax, high):
     for k, r in enumerate(RATIOS):
         lines += [clock("vs%d" % k, "cs%d" % k, r * fmax, start, high), "Cws%d cs%d vss {1f*wire}" % (k, k),
                   "XD%d vdd vss cs%d rst_n d2_%d pll_div2" % (k, k, k),
-                  "NSP%d sl%d d2_%d vdd vdd pmos_rvt nfin=%d l=20n" % (k, k, k, D456_P),
-                  "NSN%d sl%d d2_%d vss vss nmos_rvt nfin=%d l=20n" % (k, k, k, D456_N),
+                  "NSP%d sl%d d2_%d vdd vdd pmos_rvt nfin=%d l=20n %s" % (k, k, k, D456_P, pllsim.junctions(D456_P)),
+                  "NSN%d sl%d d2_%d vss vss nmos_rvt nfin=%d l=20n %s" % (k, k, k, D456_N, pllsim.junctions(D456_N)),
                   "Cwd%d d2_%d vss {1f*wire}" % (k, k)]
         saves += ["v(cs%d)" % k, "v(d2_%d)" % k]
     lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata spd.txt %s" % " ".join(saves), ".endc"]

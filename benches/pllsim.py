@@ -88,6 +88,12 @@ def figure(name, value, fmt="%.6g"):
     print(("%s = " + fmt) % (name, value), flush=True)
 
 
+def junctions(nfin):
+    """The plan's junction rule (architecture.md, Blocks), as cells/nfet.sym and pfet.sym write it."""
+    a, pe = "{%d * 27n * 34n}" % nfin, "{%d * 27n + 68n}" % nfin
+    return "asej=%s adej=%s psej=%s pdej=%s" % (a, a, pe, pe)
+
+
 def _spiceinit(folder):
     osdi = [OSDI_KIT] + sorted((ROOT / "build" / "osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]

@@ -68,7 +68,7 @@ vss vss 0 0
 XB vdd vss vdd ibias vlo vmid vhi pll_bias
 * the pump's nmos diode takes ibias; vm measures its current
 vm ibias ibd 0
-NDIO ibd ibd vss vss nmos_rvt nfin=2 l=40n
+NDIO ibd ibd vss vss nmos_rvt nfin=2 l=40n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
 Cwi ibias vss {1f*wire}
 Cwl vlo vss {1f*wire}
 Cwm vmid vss {1f*wire}

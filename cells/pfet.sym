@@ -1,7 +1,7 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=pmos
-format="N@name @pinlist @model nfin=@nfin l=@l"
+format="N@name @pinlist @model nfin=@nfin l=@l asej=\{@nfin * 27n * 34n\} adej=\{@nfin * 27n * 34n\} psej=\{@nfin * 27n + 68n\} pdej=\{@nfin * 27n + 68n\}"
 template="name=M1 model=pmos_rvt nfin=2 l=40n"
 }
 V {}
