@@ -14,7 +14,7 @@ C {ipin.sym} -400 -280 0 0 {name=p7 lab=band3}
 C {ipin.sym} -400 -260 0 0 {name=p8 lab=en}
 C {opin.sym} -400 -240 0 0 {name=p9 lab=vco}
 C {nfet.sym} 0 0 0 0 {name=MV model=nmos_slvt nfin=16 l=40n}
-T {16 fins slvt, 2x min L: the main gate on vctrl, near its zero-temperature-coefficient bias (0.37-0.39 V) at vmid, so its current hardly moves with temperature there but its gain grows cold; 16 (not 20) beside MV2: the ring's counted K 3.3 (ss) - 8.0 (ff) GHz/V, and a band held from -40 to 125 C keeps 0.73-1.38 of the gain its code was set for (0.63-1.57 before; note 68)} 50 40 0 0 0.15 0.15 {}
+T {16 fins slvt, 2x min L: the main gate on vctrl, near its zero-temperature-coefficient bias (0.37-0.39 V) at vmid, so its current hardly moves with temperature there but its gain grows cold; 16 (not 20) beside MV2: the ring's counted K 3.5 (ss) - 8.5 (ff) GHz/V (note 138), and a band held from -40 to 125 C keeps 0.73-1.38 of the gain its code was set for (0.63-1.57 before; note 68)} 50 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
@@ -49,20 +49,20 @@ C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=vp}
 C {lab_pin.sym} 2020 30 0 0 {name=l23 lab=hp1}
 C {lab_pin.sym} 2020 0 0 0 {name=l24 lab=vdd}
-C {pfet.sym} 0 200 0 0 {name=MP1 model=pmos_rvt nfin=530 l=45n}
-T {530 fins (about 1.6x the header), 45n: the header, not this device, sets the rising edge; its gate and drain capacitance is the node's fixed part (smaller band steps, note 15); 45n leaves the top band at ss 6.27 GHz at vhi (40n to 50n took it 15 % lower in a scratch run)} 50 240 0 0 0.15 0.15 {}
+C {pfet.sym} 0 200 0 0 {name=MP1 model=pmos_rvt nfin=530 l=36n}
+T {530 fins (about 1.6x the header), 36n: the header sets the rising edge; gate and drain are the node's fixed part (note 15); 36n (not 45n) for the drains' junctions: ss top band 7.07 GHz at 0.45 V (6.13 at 45n; note 138)} 50 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=hp1}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=r3}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=r1}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=vdd}
-C {nfet.sym} 400 200 0 0 {name=MN1 model=nmos_lvt nfin=396 l=45n}
-T {396 fins (about 1.6x the footer), 45n, lvt (not rvt): ring n device, as MP for falling edges; lvt lifts the ss top band 8 % with the same fixed capacitance (the falling edge of the top bands at ss was partly set by this device, not the footer; note 17)} 450 240 0 0 0.15 0.15 {}
+C {nfet.sym} 400 200 0 0 {name=MN1 model=nmos_lvt nfin=396 l=36n}
+T {396 fins (about 1.6x the footer), 36n, lvt (not rvt): ring n device, as MP for falling edges; lvt for the ss top band (note 17); 36n with MP (note 138)} 450 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 170 0 0 {name=l29 lab=r1}
 C {lab_pin.sym} 380 200 0 0 {name=l30 lab=r3}
 C {lab_pin.sym} 420 230 0 0 {name=l31 lab=x1}
 C {lab_pin.sym} 420 200 0 0 {name=l32 lab=vss}
-C {nfet.sym} 800 200 0 0 {name=ME1 model=nmos_lvt nfin=396 l=45n}
-T {396 fins lvt: stop switch in series, as wide and of the same flavour as the ring device so the stage stays matched} 850 240 0 0 0.15 0.15 {}
+C {nfet.sym} 800 200 0 0 {name=ME1 model=nmos_lvt nfin=396 l=36n}
+T {396 fins lvt, 36n: stop switch in series, as the ring device so the stage stays matched} 850 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 170 0 0 {name=l33 lab=x1}
 C {lab_pin.sym} 780 200 0 0 {name=l34 lab=en}
 C {lab_pin.sym} 820 230 0 0 {name=l35 lab=fn1}
@@ -79,8 +79,8 @@ C {lab_pin.sym} 1620 170 0 0 {name=l41 lab=fn1}
 C {lab_pin.sym} 1580 200 0 0 {name=l42 lab=vn}
 C {lab_pin.sym} 1620 230 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=l44 lab=vss}
-C {capa.sym} 2000 200 0 0 {name=CB10 value="\{13.2f*cfac\}" m=1}
-T {band bit 0: 13.2 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 240 0 0 0.15 0.15 {}
+C {capa.sym} 2000 200 0 0 {name=CB10 value="\{14f*cfac\}" m=1}
+T {band bit 0: 14 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 2030 240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 170 0 0 {name=l45 lab=r1}
 C {lab_pin.sym} 2000 230 0 0 {name=l46 lab=b10}
 C {pfet.sym} 0 400 0 0 {name=MS10 model=pmos_rvt nfin=22 l=20n}
@@ -89,8 +89,8 @@ C {lab_pin.sym} 20 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l48 lab=band0}
 C {lab_pin.sym} 20 430 0 0 {name=l49 lab=b10}
 C {lab_pin.sym} 20 400 0 0 {name=l50 lab=vdd}
-C {capa.sym} 400 400 0 0 {name=CB11 value="\{26.4f*cfac\}" m=1}
-T {band bit 1: 26.4 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 430 440 0 0 0.15 0.15 {}
+C {capa.sym} 400 400 0 0 {name=CB11 value="\{28f*cfac\}" m=1}
+T {band bit 1: 28 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 430 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 370 0 0 {name=l51 lab=r1}
 C {lab_pin.sym} 400 430 0 0 {name=l52 lab=b11}
 C {pfet.sym} 800 400 0 0 {name=MS11 model=pmos_rvt nfin=44 l=20n}
@@ -99,8 +99,8 @@ C {lab_pin.sym} 820 370 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l54 lab=band1}
 C {lab_pin.sym} 820 430 0 0 {name=l55 lab=b11}
 C {lab_pin.sym} 820 400 0 0 {name=l56 lab=vdd}
-C {capa.sym} 1200 400 0 0 {name=CB12 value="\{52.8f*cfac\}" m=1}
-T {band bit 2: 52.8 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 1230 440 0 0 0.15 0.15 {}
+C {capa.sym} 1200 400 0 0 {name=CB12 value="\{56f*cfac\}" m=1}
+T {band bit 2: 56 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 1230 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 370 0 0 {name=l57 lab=r1}
 C {lab_pin.sym} 1200 430 0 0 {name=l58 lab=b12}
 C {pfet.sym} 1600 400 0 0 {name=MS12 model=pmos_rvt nfin=88 l=20n}
@@ -109,8 +109,8 @@ C {lab_pin.sym} 1620 370 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1580 400 0 0 {name=l60 lab=band2}
 C {lab_pin.sym} 1620 430 0 0 {name=l61 lab=b12}
 C {lab_pin.sym} 1620 400 0 0 {name=l62 lab=vdd}
-C {capa.sym} 2000 400 0 0 {name=CB13 value="\{105.6f*cfac\}" m=1}
-T {band bit 3: 105.6 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 440 0 0 0.15 0.15 {}
+C {capa.sym} 2000 400 0 0 {name=CB13 value="\{112f*cfac\}" m=1}
+T {band bit 3: 112 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 2030 440 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 370 0 0 {name=l63 lab=r1}
 C {lab_pin.sym} 2000 430 0 0 {name=l64 lab=b13}
 C {pfet.sym} 0 600 0 0 {name=MS13 model=pmos_rvt nfin=176 l=20n}
@@ -125,14 +125,14 @@ C {lab_pin.sym} 420 570 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l70 lab=vp}
 C {lab_pin.sym} 420 630 0 0 {name=l71 lab=hp2}
 C {lab_pin.sym} 420 600 0 0 {name=l72 lab=vdd}
-C {pfet.sym} 800 600 0 0 {name=MP2 model=pmos_rvt nfin=530 l=45n}
-T {530 fins (about 1.6x the header), 45n: the header, not this device, sets the rising edge; its gate and drain capacitance is the node's fixed part (smaller band steps, note 15); 45n leaves the top band at ss 6.27 GHz at vhi (40n to 50n took it 15 % lower in a scratch run)} 850 640 0 0 0.15 0.15 {}
+C {pfet.sym} 800 600 0 0 {name=MP2 model=pmos_rvt nfin=530 l=36n}
+T {530 fins (about 1.6x the header), 36n: the header sets the rising edge; gate and drain are the node's fixed part (note 15); 36n (not 45n) for the drains' junctions: ss top band 7.07 GHz at 0.45 V (6.13 at 45n; note 138)} 850 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 570 0 0 {name=l73 lab=hp2}
 C {lab_pin.sym} 780 600 0 0 {name=l74 lab=r1}
 C {lab_pin.sym} 820 630 0 0 {name=l75 lab=r2}
 C {lab_pin.sym} 820 600 0 0 {name=l76 lab=vdd}
-C {nfet.sym} 1200 600 0 0 {name=MN2 model=nmos_lvt nfin=396 l=45n}
-T {396 fins (about 1.6x the footer), 45n, lvt (not rvt): ring n device, as MP for falling edges; lvt lifts the ss top band 8 % with the same fixed capacitance (the falling edge of the top bands at ss was partly set by this device, not the footer; note 17)} 1250 640 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 600 0 0 {name=MN2 model=nmos_lvt nfin=396 l=36n}
+T {396 fins (about 1.6x the footer), 36n, lvt (not rvt): ring n device, as MP for falling edges; lvt for the ss top band (note 17); 36n with MP (note 138)} 1250 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 570 0 0 {name=l77 lab=r2}
 C {lab_pin.sym} 1180 600 0 0 {name=l78 lab=r1}
 C {lab_pin.sym} 1220 630 0 0 {name=l79 lab=fn2}
@@ -143,8 +143,8 @@ C {lab_pin.sym} 1620 570 0 0 {name=l81 lab=fn2}
 C {lab_pin.sym} 1580 600 0 0 {name=l82 lab=vn}
 C {lab_pin.sym} 1620 630 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l84 lab=vss}
-C {capa.sym} 2000 600 0 0 {name=CB20 value="\{13.2f*cfac\}" m=1}
-T {band bit 0: 13.2 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 640 0 0 0.15 0.15 {}
+C {capa.sym} 2000 600 0 0 {name=CB20 value="\{14f*cfac\}" m=1}
+T {band bit 0: 14 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 2030 640 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 570 0 0 {name=l85 lab=r2}
 C {lab_pin.sym} 2000 630 0 0 {name=l86 lab=b20}
 C {pfet.sym} 0 800 0 0 {name=MS20 model=pmos_rvt nfin=22 l=20n}
@@ -153,8 +153,8 @@ C {lab_pin.sym} 20 770 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l88 lab=band0}
 C {lab_pin.sym} 20 830 0 0 {name=l89 lab=b20}
 C {lab_pin.sym} 20 800 0 0 {name=l90 lab=vdd}
-C {capa.sym} 400 800 0 0 {name=CB21 value="\{26.4f*cfac\}" m=1}
-T {band bit 1: 26.4 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 430 840 0 0 0.15 0.15 {}
+C {capa.sym} 400 800 0 0 {name=CB21 value="\{28f*cfac\}" m=1}
+T {band bit 1: 28 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 430 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 770 0 0 {name=l91 lab=r2}
 C {lab_pin.sym} 400 830 0 0 {name=l92 lab=b21}
 C {pfet.sym} 800 800 0 0 {name=MS21 model=pmos_rvt nfin=44 l=20n}
@@ -163,8 +163,8 @@ C {lab_pin.sym} 820 770 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 780 800 0 0 {name=l94 lab=band1}
 C {lab_pin.sym} 820 830 0 0 {name=l95 lab=b21}
 C {lab_pin.sym} 820 800 0 0 {name=l96 lab=vdd}
-C {capa.sym} 1200 800 0 0 {name=CB22 value="\{52.8f*cfac\}" m=1}
-T {band bit 2: 52.8 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 1230 840 0 0 0.15 0.15 {}
+C {capa.sym} 1200 800 0 0 {name=CB22 value="\{56f*cfac\}" m=1}
+T {band bit 2: 56 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 1230 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 770 0 0 {name=l97 lab=r2}
 C {lab_pin.sym} 1200 830 0 0 {name=l98 lab=b22}
 C {pfet.sym} 1600 800 0 0 {name=MS22 model=pmos_rvt nfin=88 l=20n}
@@ -173,8 +173,8 @@ C {lab_pin.sym} 1620 770 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l100 lab=band2}
 C {lab_pin.sym} 1620 830 0 0 {name=l101 lab=b22}
 C {lab_pin.sym} 1620 800 0 0 {name=l102 lab=vdd}
-C {capa.sym} 2000 800 0 0 {name=CB23 value="\{105.6f*cfac\}" m=1}
-T {band bit 3: 105.6 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 840 0 0 0.15 0.15 {}
+C {capa.sym} 2000 800 0 0 {name=CB23 value="\{112f*cfac\}" m=1}
+T {band bit 3: 112 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 2030 840 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 770 0 0 {name=l103 lab=r2}
 C {lab_pin.sym} 2000 830 0 0 {name=l104 lab=b23}
 C {pfet.sym} 0 1000 0 0 {name=MS23 model=pmos_rvt nfin=176 l=20n}
@@ -189,14 +189,14 @@ C {lab_pin.sym} 420 970 0 0 {name=l109 lab=vdd}
 C {lab_pin.sym} 380 1000 0 0 {name=l110 lab=vp}
 C {lab_pin.sym} 420 1030 0 0 {name=l111 lab=hp3}
 C {lab_pin.sym} 420 1000 0 0 {name=l112 lab=vdd}
-C {pfet.sym} 800 1000 0 0 {name=MP3 model=pmos_rvt nfin=530 l=45n}
-T {530 fins (about 1.6x the header), 45n: the header, not this device, sets the rising edge; its gate and drain capacitance is the node's fixed part (smaller band steps, note 15); 45n leaves the top band at ss 6.27 GHz at vhi (40n to 50n took it 15 % lower in a scratch run)} 850 1040 0 0 0.15 0.15 {}
+C {pfet.sym} 800 1000 0 0 {name=MP3 model=pmos_rvt nfin=530 l=36n}
+T {530 fins (about 1.6x the header), 36n: the header sets the rising edge; gate and drain are the node's fixed part (note 15); 36n (not 45n) for the drains' junctions: ss top band 7.07 GHz at 0.45 V (6.13 at 45n; note 138)} 850 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 970 0 0 {name=l113 lab=hp3}
 C {lab_pin.sym} 780 1000 0 0 {name=l114 lab=r2}
 C {lab_pin.sym} 820 1030 0 0 {name=l115 lab=r3}
 C {lab_pin.sym} 820 1000 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 1200 1000 0 0 {name=MN3 model=nmos_lvt nfin=396 l=45n}
-T {396 fins (about 1.6x the footer), 45n, lvt (not rvt): ring n device, as MP for falling edges; lvt lifts the ss top band 8 % with the same fixed capacitance (the falling edge of the top bands at ss was partly set by this device, not the footer; note 17)} 1250 1040 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 1000 0 0 {name=MN3 model=nmos_lvt nfin=396 l=36n}
+T {396 fins (about 1.6x the footer), 36n, lvt (not rvt): ring n device, as MP for falling edges; lvt for the ss top band (note 17); 36n with MP (note 138)} 1250 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 970 0 0 {name=l117 lab=r3}
 C {lab_pin.sym} 1180 1000 0 0 {name=l118 lab=r2}
 C {lab_pin.sym} 1220 1030 0 0 {name=l119 lab=fn3}
@@ -207,8 +207,8 @@ C {lab_pin.sym} 1620 970 0 0 {name=l121 lab=fn3}
 C {lab_pin.sym} 1580 1000 0 0 {name=l122 lab=vn}
 C {lab_pin.sym} 1620 1030 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1620 1000 0 0 {name=l124 lab=vss}
-C {capa.sym} 2000 1000 0 0 {name=CB30 value="\{13.2f*cfac\}" m=1}
-T {band bit 0: 13.2 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 1040 0 0 0.15 0.15 {}
+C {capa.sym} 2000 1000 0 0 {name=CB30 value="\{14f*cfac\}" m=1}
+T {band bit 0: 14 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 2030 1040 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 970 0 0 {name=l125 lab=r3}
 C {lab_pin.sym} 2000 1030 0 0 {name=l126 lab=b30}
 C {pfet.sym} 0 1200 0 0 {name=MS30 model=pmos_rvt nfin=22 l=20n}
@@ -217,8 +217,8 @@ C {lab_pin.sym} 20 1170 0 0 {name=l127 lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l128 lab=band0}
 C {lab_pin.sym} 20 1230 0 0 {name=l129 lab=b30}
 C {lab_pin.sym} 20 1200 0 0 {name=l130 lab=vdd}
-C {capa.sym} 400 1200 0 0 {name=CB31 value="\{26.4f*cfac\}" m=1}
-T {band bit 1: 26.4 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 430 1240 0 0 0.15 0.15 {}
+C {capa.sym} 400 1200 0 0 {name=CB31 value="\{28f*cfac\}" m=1}
+T {band bit 1: 28 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 430 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 400 1170 0 0 {name=l131 lab=r3}
 C {lab_pin.sym} 400 1230 0 0 {name=l132 lab=b31}
 C {pfet.sym} 800 1200 0 0 {name=MS31 model=pmos_rvt nfin=44 l=20n}
@@ -227,8 +227,8 @@ C {lab_pin.sym} 820 1170 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l134 lab=band1}
 C {lab_pin.sym} 820 1230 0 0 {name=l135 lab=b31}
 C {lab_pin.sym} 820 1200 0 0 {name=l136 lab=vdd}
-C {capa.sym} 1200 1200 0 0 {name=CB32 value="\{52.8f*cfac\}" m=1}
-T {band bit 2: 52.8 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 1230 1240 0 0 0.15 0.15 {}
+C {capa.sym} 1200 1200 0 0 {name=CB32 value="\{56f*cfac\}" m=1}
+T {band bit 2: 56 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 1230 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 1170 0 0 {name=l137 lab=r3}
 C {lab_pin.sym} 1200 1230 0 0 {name=l138 lab=b32}
 C {pfet.sym} 1600 1200 0 0 {name=MS32 model=pmos_rvt nfin=88 l=20n}
@@ -237,8 +237,8 @@ C {lab_pin.sym} 1620 1170 0 0 {name=l139 lab=vdd}
 C {lab_pin.sym} 1580 1200 0 0 {name=l140 lab=band2}
 C {lab_pin.sym} 1620 1230 0 0 {name=l141 lab=b32}
 C {lab_pin.sym} 1620 1200 0 0 {name=l142 lab=vdd}
-C {capa.sym} 2000 1200 0 0 {name=CB33 value="\{105.6f*cfac\}" m=1}
-T {band bit 3: 105.6 fF x cfac, binary (13.2 fF unit, not 10.4): bands spread 3.1 : 1 at tt (2.4 ff_hot, 3.9 ss_cold) for 10 % range margin at wire = 2 (ff under 3.6 GHz at 0.25 V, ss over 6.6 at 0.45 V); the top step at ss (12.5 %) stays under the top band's 0.25-0.45 V range (16 %): overlap 26 % (note 17)} 2030 1240 0 0 0.15 0.15 {}
+C {capa.sym} 2000 1200 0 0 {name=CB33 value="\{112f*cfac\}" m=1}
+T {band bit 3: 112 fF x cfac, binary (14 fF unit, not 13.2): ff_hot's band 0 at 3.51 GHz at 0.25 V, ss's band 15 at 7.07 at 0.45 V, 10 % range margin at wire = 1 and 2 (note 138)} 2030 1240 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2000 1170 0 0 {name=l143 lab=r3}
 C {lab_pin.sym} 2000 1230 0 0 {name=l144 lab=b33}
 C {pfet.sym} 0 1400 0 0 {name=MS33 model=pmos_rvt nfin=176 l=20n}
