@@ -17,14 +17,14 @@ C {lab_pin.sym} 20 170 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=ref}
 C {lab_pin.sym} 20 230 0 0 {name=l3 lab=ar}
 C {lab_pin.sym} 20 200 0 0 {name=l4 lab=vdd}
-C {nfet.sym} 400 200 0 0 {name=MNRSTr model=nmos_lvt nfin=2 l=20n}
-T {2 fins: first reset path, disarms the node in one gate delay} 460 140 0 0 0.15 0.15 {}
+C {nfet.sym} 400 200 0 0 {name=MNRSTr model=nmos_lvt nfin=3 l=20n}
+T {3 fins (not 2): first reset path, disarms the node in one gate delay; 3 for the dead time at ss with junctions (docs/notes/139)} 460 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 170 0 0 {name=l5 lab=ar}
 C {lab_pin.sym} 380 200 0 0 {name=l6 lab=rst}
 C {lab_pin.sym} 420 230 0 0 {name=l7 lab=xr}
 C {lab_pin.sym} 420 200 0 0 {name=l8 lab=vss}
-C {nfet.sym} 800 200 0 0 {name=MNINr model=nmos_lvt nfin=2 l=20n}
-T {2 fins: disarms only while the input is high, so a low input stays armed through reset} 860 140 0 0 0.15 0.15 {}
+C {nfet.sym} 800 200 0 0 {name=MNINr model=nmos_lvt nfin=3 l=20n}
+T {3 fins (not 2), in series with MNRST: disarms only while the input is high, so a low input stays armed through reset} 860 140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 170 0 0 {name=l9 lab=xr}
 C {lab_pin.sym} 780 200 0 0 {name=l10 lab=ref}
 C {lab_pin.sym} 820 230 0 0 {name=l11 lab=vss}
@@ -89,14 +89,14 @@ C {lab_pin.sym} 20 570 0 0 {name=l49 lab=br}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vss}
-C {pfet.sym} 400 600 0 0 {name=MPOr model=pmos_lvt nfin=8 l=20n}
-T {8 fins: drives the pump switches, lock window and 1 fF wire} 460 540 0 0 0.15 0.15 {}
+C {pfet.sym} 400 600 0 0 {name=MPOr model=pmos_slvt nfin=8 l=20n}
+T {8 fins slvt: drives the pump switches, lock window and 1 fF wire; slvt puts up and dn sooner after the later edge, outside the reset loop: dead time 84.0 -> 82.75 ps at ss, overlap 28.25 -> 28.5 ps at ff (docs/notes/137)} 460 540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 570 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 380 600 0 0 {name=l54 lab=br}
 C {lab_pin.sym} 420 630 0 0 {name=l55 lab=up}
 C {lab_pin.sym} 420 600 0 0 {name=l56 lab=vdd}
-C {nfet.sym} 800 600 0 0 {name=MNOr model=nmos_lvt nfin=5 l=20n}
-T {5 fins: balances the rise for equal up and dn edges} 860 540 0 0 0.15 0.15 {}
+C {nfet.sym} 800 600 0 0 {name=MNOr model=nmos_slvt nfin=5 l=20n}
+T {5 fins slvt: balances the rise for equal up and dn edges; slvt sharpens the fall that ends the pump pulse: dead time -1.75 ps at ss, overlap -1.25 ps at ff (docs/notes/137)} 860 540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 570 0 0 {name=l57 lab=up}
 C {lab_pin.sym} 780 600 0 0 {name=l58 lab=br}
 C {lab_pin.sym} 820 630 0 0 {name=l59 lab=vss}
@@ -107,14 +107,14 @@ C {lab_pin.sym} 1220 570 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=fb}
 C {lab_pin.sym} 1220 630 0 0 {name=l63 lab=af}
 C {lab_pin.sym} 1220 600 0 0 {name=l64 lab=vdd}
-C {nfet.sym} 1600 600 0 0 {name=MNRSTf model=nmos_lvt nfin=2 l=20n}
-T {2 fins: first reset path, disarms the node in one gate delay} 1660 540 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 600 0 0 {name=MNRSTf model=nmos_lvt nfin=3 l=20n}
+T {3 fins (not 2): first reset path, disarms the node in one gate delay; 3 for the dead time at ss with junctions (docs/notes/139)} 1660 540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 570 0 0 {name=l65 lab=af}
 C {lab_pin.sym} 1580 600 0 0 {name=l66 lab=rst}
 C {lab_pin.sym} 1620 630 0 0 {name=l67 lab=xf}
 C {lab_pin.sym} 1620 600 0 0 {name=l68 lab=vss}
-C {nfet.sym} 2000 600 0 0 {name=MNINf model=nmos_lvt nfin=2 l=20n}
-T {2 fins: disarms only while the input is high, so a low input stays armed through reset} 2060 540 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 600 0 0 {name=MNINf model=nmos_lvt nfin=3 l=20n}
+T {3 fins (not 2), in series with MNRST: disarms only while the input is high, so a low input stays armed through reset} 2060 540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 570 0 0 {name=l69 lab=xf}
 C {lab_pin.sym} 1980 600 0 0 {name=l70 lab=fb}
 C {lab_pin.sym} 2020 630 0 0 {name=l71 lab=vss}
@@ -179,26 +179,26 @@ C {lab_pin.sym} 1220 970 0 0 {name=l109 lab=bf}
 C {lab_pin.sym} 1180 1000 0 0 {name=l110 lab=dn}
 C {lab_pin.sym} 1220 1030 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l112 lab=vss}
-C {pfet.sym} 1600 1000 0 0 {name=MPOf model=pmos_lvt nfin=8 l=20n}
-T {8 fins: drives the pump switches, lock window and 1 fF wire} 1660 940 0 0 0.15 0.15 {}
+C {pfet.sym} 1600 1000 0 0 {name=MPOf model=pmos_slvt nfin=8 l=20n}
+T {8 fins slvt: drives the pump switches, lock window and 1 fF wire; slvt puts up and dn sooner after the later edge, outside the reset loop: dead time 84.0 -> 82.75 ps at ss, overlap 28.25 -> 28.5 ps at ff (docs/notes/137)} 1660 940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 970 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 1580 1000 0 0 {name=l114 lab=bf}
 C {lab_pin.sym} 1620 1030 0 0 {name=l115 lab=dn}
 C {lab_pin.sym} 1620 1000 0 0 {name=l116 lab=vdd}
-C {nfet.sym} 2000 1000 0 0 {name=MNOf model=nmos_lvt nfin=5 l=20n}
-T {5 fins: balances the rise for equal up and dn edges} 2060 940 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 1000 0 0 {name=MNOf model=nmos_slvt nfin=5 l=20n}
+T {5 fins slvt: balances the rise for equal up and dn edges; slvt sharpens the fall that ends the pump pulse: dead time -1.75 ps at ss, overlap -1.25 ps at ff (docs/notes/137)} 2060 940 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 970 0 0 {name=l117 lab=dn}
 C {lab_pin.sym} 1980 1000 0 0 {name=l118 lab=bf}
 C {lab_pin.sym} 2020 1030 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l120 lab=vss}
-C {nfet.sym} 0 1200 0 0 {name=MNAU model=nmos_lvt nfin=2 l=20n}
-T {2 fins: reset AND, series pair} 60 1140 0 0 0.15 0.15 {}
+C {nfet.sym} 0 1200 0 0 {name=MNAU model=nmos_slvt nfin=3 l=20n}
+T {3 fins slvt: reset AND, series pair; slvt and 3 fins shorten rstb's fall under the junction load, more at ss than at ff (docs/notes/137, 139)} 60 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1170 0 0 {name=l121 lab=rstb}
 C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=up}
 C {lab_pin.sym} 20 1230 0 0 {name=l123 lab=ma}
 C {lab_pin.sym} 20 1200 0 0 {name=l124 lab=vss}
-C {nfet.sym} 400 1200 0 0 {name=MNAD model=nmos_lvt nfin=2 l=20n}
-T {2 fins: reset AND, series pair} 460 1140 0 0 0.15 0.15 {}
+C {nfet.sym} 400 1200 0 0 {name=MNAD model=nmos_slvt nfin=3 l=20n}
+T {3 fins slvt: reset AND, series pair; slvt and 3 fins shorten rstb's fall under the junction load, more at ss than at ff (docs/notes/137, 139)} 460 1140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1170 0 0 {name=l125 lab=ma}
 C {lab_pin.sym} 380 1200 0 0 {name=l126 lab=dn}
 C {lab_pin.sym} 420 1230 0 0 {name=l127 lab=vss}
@@ -227,14 +227,14 @@ C {lab_pin.sym} 2020 1170 0 0 {name=l141 lab=pm}
 C {lab_pin.sym} 1980 1200 0 0 {name=l142 lab=dn}
 C {lab_pin.sym} 2020 1230 0 0 {name=l143 lab=rstb}
 C {lab_pin.sym} 2020 1200 0 0 {name=l144 lab=vdd}
-C {pfet.sym} 0 1400 0 0 {name=MPRS model=pmos_lvt nfin=2 l=20n}
-T {2 fins: drives both first-path discharge gates} 60 1340 0 0 0.15 0.15 {}
+C {pfet.sym} 0 1400 0 0 {name=MPRS model=pmos_slvt nfin=2 l=20n}
+T {2 fins slvt: drives both first-path discharge gates; slvt with MNRS: dead time -1.25 ps at ss, overlap -0.5 ps at ff (docs/notes/137)} 60 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 1370 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l146 lab=rstb}
 C {lab_pin.sym} 20 1430 0 0 {name=l147 lab=rst}
 C {lab_pin.sym} 20 1400 0 0 {name=l148 lab=vdd}
-C {nfet.sym} 400 1400 0 0 {name=MNRS model=nmos_lvt nfin=3 l=20n}
-T {3 fins: releases reset fast, for a short dead time} 460 1340 0 0 0.15 0.15 {}
+C {nfet.sym} 400 1400 0 0 {name=MNRS model=nmos_slvt nfin=3 l=20n}
+T {3 fins slvt: releases reset fast, for a short dead time; slvt with MPRS (docs/notes/137)} 460 1340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 1370 0 0 {name=l149 lab=rst}
 C {lab_pin.sym} 380 1400 0 0 {name=l150 lab=rstb}
 C {lab_pin.sym} 420 1430 0 0 {name=l151 lab=vss}

@@ -7,7 +7,7 @@ current_design pll_ctrl
 set ref_period 2000
 create_clock -name ref -period $ref_period [get_ports clk]
 
-# fdiv: ring at most 13.73 GHz over 8
+# fdiv: ring at most 14.46 GHz over 8 (553 ps)
 set fdiv_period 550
 create_clock -name fdiv -period $fdiv_period [get_ports fdiv]
 
