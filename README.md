@@ -26,7 +26,8 @@ the noise budget are in `model/`. The rows it is held to are the specification's
 
 ## Results
 
-Every row below is from RUN_CI, `.ci/run` on a clean clone of commit 690bddd (2026-12-23 14:37-15:04 UTC), on
+Every row below is from RUN_CI, `.ci/run` on a clean clone of commit 690bddd (2026-12-23 14:37-15:04 UTC; exit 0, `SIGNOFF OPEN`, 26 min 36 s wall on 8 cores, 206.1 CPU-minutes, so
+about 103 min on 2 cores by that CPU time, not run), on
 netlists in which every FinFET carries its junction area and perimeter; its verdict, times, faults and
 every figure at every corner are in docs/figures.md.
 
