@@ -40,6 +40,7 @@ Figures (standard output):
                   points and both codes.
   spe_nominal_ps  the same without mismatch.
   code_lo, code_hi  the codes run; seeds  the number of seeds run.
+  aided_groups    (vctrl, code) groups, nominal and seeds, that needed a solver aid.
 Every point, the worst seed/vctrl/code and the steady-state check (change of the charge between the
 fifth and sixth cycles) go to standard error.
 """
@@ -82,11 +83,9 @@ C_Q = 1e-12                  # charge integrator, Q = C_Q x v(qn)
 # Vsense, and run_seed() adds that charge (vctrl T / rshunt: 0.9 aC at 1 GOhm, 9 aC at 100 MOhm) back.
 SOLVER = "method=gear reltol=1e-4 trtol=2"
 TMAX = 200e-12
-# Fallback: the (vctrl, code) groups of a deck whose op or transient failed run again, in a new deck,
-# with the next aid. At the cold corners the op with reltol 1e-4 failed in some seeds' decks with
-# rshunt 1 GOhm (ff, seed 2: 5 of 12 ops solved with gmin stepping, 0 without) and solved with 100 MOhm
-# (12 of 12); the last aid caps the step at 3 ps with the default reltol.
-AIDS = [(SOLVER + " rshunt=1e9 gminsteps=0", TMAX), (SOLVER + " rshunt=1e8", TMAX),
+# First setting with ngspice's gmin stepping: direct Newton fails on these cells (note 140).
+# Fallback: groups that failed rerun with the next aid.
+AIDS = [(SOLVER + " rshunt=1e9", TMAX), (SOLVER + " rshunt=1e8", TMAX),
         (SOLVER + " rshunt=1e8 gmin=1e-10", TMAX), ("method=gear rshunt=1e8", 3e-12)]
 
 
@@ -318,11 +317,11 @@ def run_deck(c, name, netlist, nbits, groups, options, tmax, vectors):
 
 def run_seed(c, name, netlist, nbits, codes):
     """Runs one seed's points, the groups that failed again with the next solver aid; returns
-    {(vctrl, code): point}."""
+    ({(vctrl, code): point}, groups that needed an aid)."""
     todo = [(iv, code) for iv in range(len(VCTRL)) for code in codes]
     vectors = opcheck.node_names(c, name + "_names", deck(c, nbits, todo, AIDS[0][1], AIDS[0][0]),
                                  netlist)
-    values, shunt = {}, {}
+    values, shunt, aided = {}, {}, 0
     for k, (options, tmax) in enumerate(AIDS):
         got = run_deck(c, name if k == 0 else "%s_aid%d" % (name, k), netlist, nbits, todo,
                        options, tmax, vectors)
@@ -330,6 +329,8 @@ def run_seed(c, name, netlist, nbits, codes):
             values.update(v)
             shunt[g] = rshunt_of(options)
         todo = [g for g in todo if g not in got]
+        if k == 0:
+            aided = len(todo)
         if not todo:
             break
         log("%s: %d of its (vctrl, code) groups failed with '%s', %g ps cap: %s; next solver aid"
@@ -358,7 +359,7 @@ def run_seed(c, name, netlist, nbits, codes):
             settle = max(abs(qa - dq - values["qp_%sa" % tag]), abs(qb - dq - values["qp_%sb" % tag]))
             out[(vc, code)] = dict(q0=qa, q1=qb, phi1=phb, phi0=phi0, settle=settle,
                                    slope=(qb - qa) / phb)
-    return out
+    return out, aided
 
 
 def ring_f_of(c):
@@ -388,13 +389,14 @@ def main(c):
     if c.mc_seeds < 1:
         raise SimError("mc_seeds = %d: no mismatch seed to run" % c.mc_seeds)
     results = {}
-    results[0] = run_seed(c, "nominal", None, nbits, codes)
+    results[0], aided = run_seed(c, "nominal", None, nbits, codes)
     for seed in range(1, c.mc_seeds + 1):
         mtext, draws = mismatch_netlist(text, seed, c.vt_sigma_1fin)
         path = c.dir / ("cells_seed%02d.spice" % seed)
         path.write_text("* %s with delvtrand, seed %d, sigma %g V / sqrt(fins), %d devices\n"
                         % (c.netlist.name, seed, c.vt_sigma_1fin, len(draws)) + mtext)
-        results[seed] = run_seed(c, "seed%02d" % seed, path, nbits, codes)
+        results[seed], n = run_seed(c, "seed%02d" % seed, path, nbits, codes)
+        aided += n
     worst = None
     settle = 0.0
     for seed, pts in results.items():
@@ -415,6 +417,7 @@ def main(c):
     figure("code_lo", codes[0], "%d")
     figure("code_hi", codes[-1], "%d")
     figure("seeds", c.mc_seeds, "%d")
+    figure("aided_groups", aided, "%d")
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("spe %s: %.0f CPU-s in ngspice" % (c.name, r.ru_utime + r.ru_stime))
 
