@@ -19,8 +19,12 @@ POOLED_NICE: beside the single-run benches (the 14-minute transistor loop first 
 cores those leave, and never slow them (docs/notes/134).
 """
 
+import contextlib
+import fcntl
+import hashlib
 import heapq
 import itertools
+import json
 import os
 import re
 import signal
@@ -137,6 +141,66 @@ def run(corner, name, body, need=(), netlist=None, title=None):
     if missing:
         raise SimError("%s: no value printed for %s (log %s)" % (name, ", ".join(missing), logf))
     return values, folder
+
+
+# ---------------------------------------------------------------- runs shared by the benches of one corner
+_SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*")
+
+
+def _cells_used(text, body):
+    """The .subckt blocks of text that body's X lines reach, in a fixed order."""
+    blocks = {m.group(1).lower(): m.group(0) for m in _SUBCKT.finditer(text)}
+
+    def called(lines):
+        return [t.lower() for w in (line.split() for line in lines.splitlines())
+                if w and w[0][:1].lower() == "x" for t in w[1:] if t.lower() in blocks]
+
+    seen, todo = [], called(body)
+    if not todo:
+        raise SimError("shared run: the deck places no cell of the netlist")
+    while todo:
+        name = todo.pop()
+        if name not in seen:
+            seen.append(name)
+            todo += called(blocks[name])
+    return [blocks[n] for n in sorted(seen)]
+
+
+def shared_key(corner, body):
+    """Key of a deck at this corner: its header, the cells that body's X lines reach, body."""
+    cells = _cells_used(corner.netlist.read_text(), body)
+    return hashlib.sha256("\0".join([corner.header.read_text(), *cells, body.strip()])
+                          .encode()).hexdigest()[:20]
+
+
+@contextlib.contextmanager
+def shared_lock(corner, key):
+    """with shared_lock(corner, key) as store: the corner's store of shared runs, key's lock held."""
+    store = corner.dir.parents[1] / "shared-runs"
+    store.mkdir(parents=True, exist_ok=True)
+    with open(store / (key + ".lock"), "w") as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        yield store
+
+
+def run_shared(corner, name, body, need):
+    """run() of a deck that several benches at one corner give alike (the ring's table, say): the
+    first bench runs it, the others take its values (key: shared_key())."""
+    key = shared_key(corner, body)
+    with shared_lock(corner, key) as store:
+        done = store / (key + ".json")
+        if done.is_file():
+            got = json.loads(done.read_text())
+            missing = [k for k in need if k not in got["values"]]
+            if missing:
+                raise SimError("%s: shared run %s printed no %s" % (name, got["folder"], ", ".join(missing)))
+            log("%s: values of the same deck run in %s" % (name, got["folder"]))
+            return got["values"], Path(got["folder"])
+        values, folder = run(corner, name, body, need)
+        tmp = done.with_suffix(".tmp")
+        tmp.write_text(json.dumps({"folder": str(folder), "values": values}))
+        tmp.replace(done)
+        return values, folder
 
 
 def read_wrdata(path):

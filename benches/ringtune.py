@@ -1,8 +1,8 @@
 """The ring's frequency table and the logic's band choice, on transistors at the bench's corner.
 
-Benches share no results, so each bench that needs the ring at a target frequency (power, loop, model,
-pump, noise) measures it here from pll_vco loaded as in the loop (the divide-by-two and the output
-buffer with its 20 fF).
+Each bench that needs the ring at a target frequency (power, loop, model, pump, noise) reads it here
+from pll_vco loaded as in the loop (the divide-by-two and the output buffer with its 20 fF). A point
+measured by one bench at a corner is kept in the corner's store and read by the others (docs/notes/141).
 
     f_of = ringtune.table(corner, name)     # 16 bands x 5 control voltages, measured as read
     f_of(band, vctrl) -> Hz                 # exact at the five voltages, linear between them
@@ -37,6 +37,7 @@ A module-level RING may be replaced by a bench that loads the ring otherwise (mo
 keep the sources vc, vb0..vb3 and the ring's output net vco.
 """
 
+import json
 import math
 import sys
 from pathlib import Path
@@ -265,7 +266,7 @@ class LazyTable:
             pts.append((band, v))
         L.append(".endc")
         need = ["per%d" % i for i in range(len(pts))] + ["ts%d" % i for i in range(len(pts))]
-        values, _ = pllsim.run(self.corner, name, "\n".join(L), need=need)
+        values, _ = pllsim.run_shared(self.corner, name, "\n".join(L), need)
         out = []
         for i, (band, v) in enumerate(pts):
             per, ts = values["per%d" % i], values["ts%d" % i]
@@ -292,7 +293,31 @@ class LazyTable:
         todo = sorted({(b, round(v, 6)) for b, v in points if (b, round(v, 6)) not in self.freq},
                       key=lambda p: (p[0], order[p[1]]))
         if todo:
-            self._run(todo)
+            self._shared_run(todo)
+
+    def _shared_run(self, todo):
+        """_run(todo) for the points that no bench at this corner has measured yet; the rest taken from
+        the corner's store (each point runs alike in any batch: uic, its step from $pmid)."""
+        ring = self.ring or RING
+        base = pllsim.shared_key(self.corner, ring)
+        with pllsim.shared_lock(self.corner, base) as store:
+            def path(band, v):
+                return store / ("%s-%d-%.6f-%.10e.json" % (base, band, v, self.per[band]))
+            rest = []
+            for band, v in todo:
+                f = path(band, v)
+                if f.is_file():
+                    per = json.loads(f.read_text())["per"]
+                    self.freq[(band, v)] = 1.0 / per
+                else:
+                    rest.append((band, v))
+            if len(rest) < len(todo):
+                pllsim.log("%s: %d of %d points measured by another bench at this corner"
+                           % (self.name, len(todo) - len(rest), len(todo)))
+            if rest:
+                self._run(rest)
+                for band, v in rest:
+                    path(band, v).write_text(json.dumps({"per": 1.0 / self.freq[(band, v)]}))
 
     def _level(self, band, v):
         key = (band, v)

@@ -2,7 +2,8 @@
 
 The project's review table of the specification's `design-review.md`: the review of the plan (DR-1 to
 DR-9), the second review's cases (C-1 to C-3, filed as an issue), the review of the first cut (R-1 to
-R-5) and the review of the corners (J-1, L-1 to L-9). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
+R-5), the review of the corners (J-1, L-1 to L-9) and the review of the junction rework (S-1, S-2,
+L-10 to L-15). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
 not yet built (in which part). RUN_CI is the `.ci/run` on a clean clone named in the README; its figures
 are in the README's table. "Design run" is a `signoff sim` run of one bench at one corner while designing,
 named by bench, corner and time (UTC, 2026-12-22).
@@ -36,3 +37,11 @@ named by bench, corner and time (UTC, 2026-12-22).
 | L-7 | the loop bench's model side is fixed at N = 12 | `make loop-modes`: N = 8 at tt, N = 10 at ss_cold | not yet built (issue 14); signoff/pending `l7-loop-modulus` |
 | L-8 | the detector's clocks come from ideal sources | ref through a kit-cell driver, fb from pll_div456's output stage, in pfdcp, spe, lockwin, loop | not yet built (issue 14); signoff/pending `l8-clock-drivers` |
 | L-9 | clkout's duty cycle and edges have no bench figure | duty cycle and 20-80 % edges at the 6 GHz point at every corner | not yet built (issue 14); signoff/pending `l9-clkout-duty` |
+| S-1 | a write of N or band in a search's last cycle is taken as the new search's result | logic-bench cases `s1_write_n_sweep`, `s1_write_band_sweep`, `s1_write_after_fail` | not yet built (issue 19); signoff/pending `s1-write-race` |
+| S-2 | clkout runs through a new search after a loss of lock; its gate can cut a pulse | logic case `s2_loss_output_off`; bench `obuf` (`min_high_ps`, `min_low_ps`, every corner) | not yet built (issue 19); signoff/pending `s2-output-gate` |
+| L-10 | standby needs about four more reference edges | logic case `l10_standby_ref_stops` | not yet built (issue 19); signoff/pending `l10-standby-ref` |
+| L-11 | bench spe lives on solver aids at ss_cold; seed 8 singular at xp.af | bench spe at ss_cold, every seed on the first solver setting; `aided_groups` printed at every corner | in part: the first setting had no gmin stepping; with it, aided_groups 0 at ss_cold, tt, ss and ff_hot, and 6 at ff (seed 16, singular at xc.enb, not analysed); spe 17.675 ps at ss_cold (design runs of docs/notes/140, 18:36-18:48 UTC on 2026-12-23); signoff/pending `l11-spe-aids` |
+| L-12 | documents name the machine's folders | generators write paths relative to the project | not yet built (issue 19); signoff/pending `l12-machine-paths` |
+| L-13 | model/swap.py does not run with the 4-bit pump | mend or remove | not yet built (issue 19); signoff/pending `l13-swap-tool` |
+| L-14 | wake offset 160-195 ps against 100 ps, not listed | bench model's `wake_offset_ps` | listed: signoff/pending `l14-wake-offset` (issue 19) |
+| L-15 | the ring's phase noise is printed nowhere | bench model's `l_ring_1mhz_dbc` at every corner | not yet built (issue 19); signoff/pending `l15-ring-noise` |
