@@ -342,7 +342,7 @@ class Study:
         if row["bench"] not in self.benches:
             return {}, "no bench yet (no [[bench]] named %s)" % row["bench"]
         if which == 2 and self.benches[row["bench"]].get("no_corners"):
-            return {}, "not rerun: RTL in Icarus, no wire load (no_corners)"
+            return {}, "not rerun (no_corners: %s)" % self.benches[row["bench"]]["no_corners"]
         if which == 2 and not self.in_scope(2, row["bench"]):
             return {}, "not in this run (benches %s)" % ", ".join(self.scope_benches)
         if table is None:
@@ -686,6 +686,10 @@ def write(args, command):
         for c in study.bench_corners(b, 2):
             study.run_state(2, b, c)
     text = render(study, command)
+    for folder in (args.wire1, args.wire2):     # folders outside the project by their last parts
+        full = Path(folder).resolve()
+        if ROOT not in full.parents:
+            text = text.replace(str(folder), "/".join(full.parts[-3:]) + " (outside the project)")
     Path(args.out).write_text(text.rstrip("\n") + "\n")
     print("wrote %s" % args.out)
     for wire, what in dict.fromkeys(study.failures):
