@@ -4,11 +4,13 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 690bddd, 2026-12-23 14:37-15:04 UTC (the same values.csv
-as the run of f6b0b1e, 13:29-13:57 UTC, which these figures were first read from); every figure of each bench
-at each corner is in docs/figures.md. "Design run" marks a `signoff sim` run of one bench at one corner while
-designing. Only `SIGNOFF PASS` is a sign-off: RUN_CI ends in `SIGNOFF OPEN` (bench spe has no figures at
-ss_cold, a solver failure, on signoff/pending), and signoff/pending lists what the project still holds open.
+RUN_CI is the `.ci/run` on a clean clone of commit 65b66be, 2026-12-23 19:54-20:24 UTC: exit 0, `SIGNOFF PASS`,
+30 min 12 s wall on 8 cores, 227.7 CPU-minutes (docs/run-details.md). Its bench figures equal those of the CI run
+of 690bddd (14:37-15:04 UTC) except bench spe's: ss_cold is now measured (docs/notes/140), tt's spe_nominal_ps
+reads 3.359 ps (3.358 before), and the bench prints aided_groups. Every figure of each bench at each corner is
+in docs/figures.md. "Design run" marks a `signoff sim` run of one bench at one corner while designing. Only
+`SIGNOFF PASS` is a sign-off: RUN_CI ends in it, and signoff/pending lists what the project still holds open
+(budgets of the architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
 
 ## Operating conditions
 
@@ -108,7 +110,7 @@ read. Order of corners: tt, ss, ss_cold, ff, ff_hot.
 | counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.24-6.19 | 3.52-4.23 | 4.23-5.64 | 5.42-8.45 | 4.25-6.54 | 3-8 (8.45 at ff is over it) |
 | pump codes the logic gives them | 5-6 | 7-9 | 6-7 | 3-4 | 5-5 | mid-range |
 | band spread, top over bottom band at vmid | 3.14 | 3.61 | 3.87 | 2.61 | 2.47 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
-| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 5.7 | 1.8 | 1.8 | 9.2 | 5.8 | about 5 (not met at ss, ss_cold) |
+| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 5.7 | 1.8 | 1.8 | 9.2 | 5.8 | about 5 (not met at ss, ss_cold; 1.2 and 1.1 there at wire = 2, 6 GHz on band 14) |
 | ring power at 6 GHz (mW) | 1.86 | 1.30 | 1.26 | 2.89 | 3.05 | about 1.5-2 at tt |
 | ibias (uA) | 5.02 | 3.87 | 3.90 | 6.65 | 6.74 | 5 x (vdd/0.7)/rfac |
 | bias settled from a 100 ns vdd ramp (ns from ramp start) | 99.4 | 99.6 | 99.4 | 99.2 | 99.3 | <= 200 |
@@ -122,7 +124,7 @@ Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make pl
 | codes swept (lowest, highest) | 5, 6 | 7, 9 | 6, 7 | 3, 4 | 5, 5 |  |
 | gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 2.92 | 2.24 | 2.71 | 3.38 | 3.15 | <= 10 |
 | linear range (ns) | 1.96 | 1.94 | 1.95 | 1.96 | 1.96 | >= 1.9 |
-| dead time (ps) | 51.75 | 68.00 | 58.50 | 42.00 | 47.75 | <= 70 (wire = 2 figures are from the study of commit f93d927, before the junction areas; not rerun on this design) |
+| dead time (ps) | 51.75 | 68.00 | 58.50 | 42.00 | 47.75 | <= 70 (at wire = 2: 61.5, 81.5, 70.5, 49.25, 55.5; ss and ss_cold over, docs/wire-study.md) |
 | overlap, both currents on (ps) | 23.75 | 30.00 | 25.00 | 18.00 | 23.50 | >= 25 at ff (not met) |
 | net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.054 | 0.029 | 0.058 | 0.054 | 0.063 | <= 0.35 |
 | the same at the lowest code (fC) | 0.053 | 0.029 | 0.057 | 0.052 | 0.063 | <= 0.1 |
@@ -131,8 +133,9 @@ Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make pl
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 15.0 | 15.1 | not measured (solver failure, signoff/pending) | 18.7 | 12.4 | <= 30 |
-| the same without mismatch (ps) | 3.4 | 2.2 | not measured (solver failure, signoff/pending) | 3.4 | 3.5 |  |
+| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 15.0 | 15.1 | 17.7 | 18.7 | 12.4 | <= 30 |
+| the same without mismatch (ps) | 3.4 | 2.2 | 4.3 | 3.4 | 3.5 |  |
+| groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 6 | 0 | (docs/notes/140; ff's seed 16, signoff/pending `spe-solver-aids`) |
 | reference spur at 6 GHz (dBc) | -86.6 | -84.7 | -85.2 | -84.4 | -82.0 | <= -35 |
 | vctrl ripple at 500 MHz (uV) | 7.5 | 10.8 | 8.2 | 8.0 | 11.4 | <= 1000 |
 | 6 GHz band, code, vctrl (V) | 12, 6, 0.360 | 14, 9, 0.379 | 14, 7, 0.383 | 8, 4, 0.373 | 8, 5, 0.394 |  |
@@ -164,10 +167,10 @@ Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make pl
 | pump current over the codes used (uA) | 15.0-17.5 | 15.5-19.3 | 13.6-15.5 | 13.3-16.5 | 20.4-20.4 |  |
 | K_vco near lock, parabola through the ring table (GHz/V) | 3.63-6.49 | 3.01-5.25 | 4.72-6.90 | 4.35-9.67 | 3.41-7.06 | 3-8 (9.67 at ff is over it) |
 
-Phase noise by source at ss_cold: docs/plots/phase_noise.png (`model/noise.py bench`, a design run on the cells of
-commit e796fbe, before the junction areas and the resized ring and detector, with the ss_cold header of that commit's CI run,
-2026-12-23 00:28-00:31 UTC: band 14, the rule's nominal 17.5 uA, 1.49 ps; not rerun on this design; bench model gives
-1.46 ps there in RUN_CI with the pump current measured at the picked code).
+Phase noise by source at ss_cold: docs/plots/phase_noise.png (`model/noise.py bench`, a design run on the header and
+cells of RUN_CI's bench model at ss_cold, 2026-12-23 20:38-20:40 UTC: band 14, vctrl 0.383 V, the rule's nominal code 7,
+20 uA, 1.37 ps; ring L(1 MHz) -80.0 dBc/Hz there; bench model gives 1.456 ps there in RUN_CI with the pump current
+measured at the picked code).
 
 ### Band temperature (bench `bandtemp`, review C-3, RUN_CI)
 
@@ -179,7 +182,7 @@ band search at each, and each band and code held at the other end (vctrl solved 
 | cases of 6 whose band and code miss 0.25-0.45 V at the other end | 0 | 0 | 0 |
 | least vctrl margin (mV) | 42.9 | 55.3 | >= 0 |
 
-The wire = 2 figures are from the study of commit f93d927, before the junction areas; not rerun on this design. The V-to-I of docs/notes/68 (an sram
+At wire = 2 (the wire study): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 (an sram
 device under threshold on vctrl and a fixed share through 700 Ohm x rfac, both rising hot) holds the
 ring at vmid within -3.8 to +4.0 % between -40 and 125 C at ss and +2.7 to +4.8 % on ff's lower bands
 (3-15 % before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
@@ -187,7 +190,7 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-2.05 mW at tt (RUN_CI), against 12 mW. The wire = 2 figures are from the study of commit f93d927, before the junction areas; not rerun on this design.
+2.05 mW at tt (RUN_CI), against 12 mW; 2.07 mW at wire = 2 (the wire study).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
@@ -201,7 +204,8 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 | model against transistors, largest gap of the phase-step trajectories (%) | 5.3 | 5.5 | 8.9 | <= 20 |
 | cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.043 | 0.161 | 0.051 | <= 1 at tt (stretch) |
 
-The wire = 2 figures are from the study of commit f93d927, before the junction areas; not rerun on this design. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
+At wire = 2 (the wire study) the loop locks at tt, ss and ff: settled in 189, 109, 171 ns; model against
+transistors 5.31, 4.78, 8.87 %; cycle-to-cycle jitter 0.021 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
 peak-to-peak over the last 20 cycles).
 
 Run: 400 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
@@ -240,24 +244,28 @@ caught by `flow_derate` (RUN_CI's fault run).
 
 - docs/plots/tuning.png: every band at vctrl 0.25 V to 0.45 V, five corners (bench ring's bands.csv of RUN_CI, `make plots`).
 - docs/plots/lock_tt.png: the transistor loop's lock transient at tt with the model's (RUN_CI, `make plots`).
-- docs/plots/phase_noise.png: phase noise by source at ss_cold (`model/noise.py bench`, design run 2026-12-23 00:28-00:31 UTC on commit e796fbe, before the junction areas; not rerun on this design: 1.49 ps; bench model's rj_ps there is 1.46 ps in RUN_CI).
+- docs/plots/phase_noise.png: phase noise by source at ss_cold (`model/noise.py bench`, design run 2026-12-23 20:38-20:40 UTC on the header and cells of RUN_CI's bench model at ss_cold: 1.37 ps at the rule's nominal code 7; bench model's rj_ps there is 1.456 ps in RUN_CI; not drawn by CI).
 - docs/plots/beh_lock_tt.png: the behavioural loop alone at tt (`make beh-loop`, first cut's run).
 - docs/plots/flow_routed.png: the routed logic (`make flow-plot` from the bench flow of the CI run of commit bb615a8; not redrawn from RUN_CI).
 
 ## Wire loads doubled (docs/wire-study.md)
 
-The wire = 2 figures are from the study of commit f93d927, before the junction areas; not rerun on this design. docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds
-that study's figures: on those netlists, without the junction areas, every row of the specification kept
-at least 13.6 % of margin at wire = 2 and only the detector's rows DR-2 (dead time 84.75 ps at ss, linear
-range 1.6 %) were marked. None of these says how this design behaves at wire = 2.
+docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds the study against RUN_CI:
+commit 65b66be, 2026-12-23 20:34-21:00 UTC, 26.3 min wall, 170.5 CPU-minutes; benches loop, spe, model, ring,
+bandtemp, pfdcp, spur, lockwin, divider and power; flow and logic not rerun (no transistor corner bears on
+them). It exits 1: DR-2's dead time fails at wire = 2 (81.5 ps at ss, 70.5 at ss_cold, against 70), and
+DR-2's linear range keeps 1.6 % of margin (1.93 ns at ss); both are marked. Every other row with a margin
+in % keeps at least 12.3 % (range_low, 3.5085 GHz at ff_hot); range_high reads 7.0085 GHz at ss; the count
+rows read 0 and the loop locks at tt, ss and ff.
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: the static phase error at ss_cold, not measured in
-RUN_CI (bench spe's solver failure); the detector's dead time at wire = 2 (DR-2, 84.75 ps at ss in the
-wire study of commit f93d927, before the junction areas; not rerun on this design); budgets
+signoff/pending holds each with its figure and reason: the detector's dead time at wire = 2 (DR-2, 81.5 ps
+at ss and 70.5 at ss_cold in the wire study against RUN_CI); CI's wall time, 12 s over its 30-minute aim
+(`ci-time`); budgets
 of the architecture not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over
 8 GHz/V, fdiv high time at the fastest ring); DR-9's planted lag pole (not built); the loop bench's step
 grid (docs/notes/67). Of the corners review's findings, the junction areas on every device (J-1, issue 13)
 are now in the netlists (docs/notes/136); L-1 to L-9 (issue 14) are not built yet, each a row of
-signoff/pending.
+signoff/pending. Of the junction rework's review (issue 19), S-1, S-2, L-10, L-13 and L-15 are not
+built, L-11 and L-12 are in part and L-14 is listed, each a row of signoff/pending.

@@ -1,7 +1,7 @@
 # 12: oscillator gain relative to frequency moves 1.8 times between hot and cold
 
 **Seen.** Scratch runs of the ring (pll_vco as a plain-SPICE copy with the first cut's V-to-I, loaded by
-a stand-in inverter; /tmp/ring/ex.py, not kept), band 15, 02:12 UTC: K_vco/f over vlo..vhi was
+a stand-in inverter; a scratch script outside the project, not kept), band 15, 02:12 UTC: K_vco/f over vlo..vhi was
 1.30 /V at ss, 1.96 at ss_cold, 1.59 at ff, 1.10 at ff_hot and 1.49 at tt. The row needs K_vco 3-8 GHz/V
 at every band that locks 4, 5 or 6 GHz, that is K/f within 0.75-1.33 /V if it were the same at 4 and
 6 GHz: a ratio of 1.77 between the corners, and the first cut's 1.78 leaves no room.

@@ -17,6 +17,6 @@ pllsim.run), so merging runs saves nothing either. N_BIAS stays 32.
 **Where the noise time is.** The kicked transient: 48 kicks, 10 cycles apart, 200 steps a cycle on the
 loaded ring (about 100 000 steps). Halving the kicks would halve it, but the ISF then has 8 samples a
 node instead of 16. A scratch run of budget() with N_KICK = 24 at the tt operating point of that run
-(band 13, 0.3219 V, 6.35 GHz/V, 17.35 uA; /tmp/speed/scratch2, 43 CPU-s against about 90) gave rj 1.2922
+(band 13, 0.3219 V, 6.35 GHz/V, 17.35 uA; a scratch folder outside the project, 43 CPU-s against about 90) gave rj 1.2922
 ps against 1.3540 ps (ring share 1.030 against 1.107 ps, Gamma_rms 0.741-0.775): 4.6 % lower, far beyond
 the figure's noise. N_KICK stays 48.

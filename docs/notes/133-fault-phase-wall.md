@@ -1,6 +1,6 @@
 # 133: the fault phase's wall time: benches model and divider run their ngspice runs side by side (figures the same)
 
-**Seen.** CI of the issue-7 records (run folder /tmp/ci10/main/build/signoff/pll, 19:15-20:01 UTC on
+**Seen.** CI of the issue-7 records (run folder build/signoff/pll of that clone, 19:15-20:01 UTC on
 2026-12-22): 46 minutes against the 30-minute aim, of which the fault phase 18 minutes (19:43-20:01). Fault
 lf_r1_decimal_slip reran bench model at five corners, two at a time (its stage folders, `run/spec/model/*`:
 tt 19:43:10-19:48:42, ff_hot ending 20:01:26), each a chain of single ngspice runs: 316-410 CPU-s a corner

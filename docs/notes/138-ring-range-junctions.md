@@ -28,7 +28,7 @@ move up: 36 nm lifts ss's top band 15 % and ff's bottom band 8 %. The larger ban
 bands down and leaves the top band, whose capacitors hang off open switches, where it was.
 
 **Fix.** MP, MN and ME1 at 36 nm (fins unchanged), band unit 14 fF (14, 28, 56, 112 fF x cfac). Bench
-ring on the kept cell, scratch clone /tmp/rs/L36u14, 12:08-12:16 UTC:
+ring on the kept cell, in a scratch clone outside the project, 12:08-12:16 UTC:
 
 | figure | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|
