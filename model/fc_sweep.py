@@ -180,7 +180,11 @@ def main():
                                     text=True, check=True).stdout.strip()
         except (subprocess.CalledProcessError, OSError):
             commit = None
-    text, low = record(rows, a.run, commit)
+    shown = a.run
+    full = Path(a.run).resolve()
+    if Path(__file__).resolve().parent.parent not in full.parents:
+        shown = "/".join(full.parts[-3:]) + " (outside the project)"      # no machine folder
+    text, low = record(rows, shown, commit)
     if a.out:
         Path(a.out).write_text(text)
         print("fc_sweep: %s written; least phase margin %.1f deg" % (a.out, low))

@@ -268,4 +268,4 @@ of the architecture not met (band margin at ss and ss_cold, band spread, overlap
 grid (docs/notes/67). Of the corners review's findings, the junction areas on every device (J-1, issue 13)
 are now in the netlists (docs/notes/136); L-1 to L-9 (issue 14) are not built yet, each a row of
 signoff/pending. Of the junction rework's review (issue 19), S-1, S-2, L-10, L-13 and L-15 are not
-built, L-11 and L-12 are in part and L-14 is listed, each a row of signoff/pending.
+built, L-11 is in part and L-14 is listed, each a row of signoff/pending; L-12 is mended.

@@ -12,7 +12,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner (RUN_CI; at wire = 2 in the wire study): woken 5 % fast the loop leads by 568-768 ps; at ff and ff_hot lock rises 94-95 cycles after the wake edge with none of the 14 counted cycles beyond the window, and at tt, ss and ss_cold it stays low over the run's 120 cycles while the phase error still exceeds the window (bench model's logs, RUN_CI); tau_ld - overlap 67.4-79.2 ps over corners (bench lockwin, RUN_CI; 65.1-79.2 ps at wire = 2, the wire study) |
 | DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 42.0-68.0 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI of 65b66be; notes 137, 139); at wire = 2 the dead time fails: 81.5 ps at ss and 70.5 at ss_cold (the wire study against RUN_CI, 2026-12-23 20:34-21:00 UTC), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
-| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 62.0-65.6 deg over corners (RUN_CI), 62.0 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-23 01:48 UTC from the bench model logs of the CI run of commit d874f70; not rerun on RUN_CI): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 57.2 deg (ff_hot, N 8, band 3, f_c -30 %) |
+| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 62.0-65.6 deg over corners (RUN_CI), 62.0 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-23 21:31 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.6 deg (ff, N 8, band 2, code 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus` (RUN_CI's fault run) |
 | DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: three reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI and the wire study; docs/notes/45); pll_div2's stage 2 reordered (docs/notes/67); wake offset 159.5-194.8 ps over corners (bench model, RUN_CI), used by the relock run |
@@ -41,7 +41,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | S-2 | clkout runs through a new search after a loss of lock; its gate can cut a pulse | logic case `s2_loss_output_off`; bench `obuf` (`min_high_ps`, `min_low_ps`, every corner) | not yet built (issue 19); signoff/pending `s2-output-gate` |
 | L-10 | standby needs about four more reference edges | logic case `l10_standby_ref_stops` | not yet built (issue 19); signoff/pending `l10-standby-ref` |
 | L-11 | bench spe lives on solver aids at ss_cold; seed 8 singular at xp.af | bench spe at ss_cold, every seed on the first solver setting; `aided_groups` printed at every corner | in part: the first setting had no gmin stepping; with it, aided_groups 0 at ss_cold, tt, ss and ff_hot, and 6 at ff (seed 16, singular at xc.enb, not analysed); spe 17.675 ps at ss_cold (design runs of docs/notes/140, 18:36-18:48 UTC on 2026-12-23); signoff/pending `l11-spe-aids` |
-| L-12 | documents name the machine's folders | generators write paths relative to the project | in part: docs/figures.py and docs/wire_study.py write the run's folder relative to the project (docs/figures.md and wire-study.md of RUN_CI), notes 12, 131, 133 and 138 mended; docs/fc-sweep.md and 27 other notes still name machine folders (issue 19); signoff/pending `l12-machine-paths` |
+| L-12 | documents name the machine's folders | generators write paths relative to the project | met: docs/figures.py, docs/wire_study.py and model/fc_sweep.py write a run's folder relative to the project, or by its last parts marked outside the project (docs/figures.md, wire-study.md and fc-sweep.md regenerated from RUN_CI); every note names scratch folders as outside the project; no document names a machine folder (the before-stop hook's search, 2026-12-23 21:40 UTC) |
 | L-13 | model/swap.py does not run with the 4-bit pump | mend or remove | not yet built (issue 19); signoff/pending `l13-swap-tool` |
 | L-14 | wake offset 160-195 ps against 100 ps, not listed | bench model's `wake_offset_ps` | listed: signoff/pending `l14-wake-offset` (issue 19) |
 | L-15 | the ring's phase noise is printed nowhere | bench model's `l_ring_1mhz_dbc` at every corner | not yet built (issue 19); signoff/pending `l15-ring-noise` |

@@ -1,6 +1,6 @@
 # 14: ring power the same in every band, half of it in the bias branches
 
-**Seen.** Scratch runs at 16 times the first cut's fins (/tmp/ring/ex.py, tt, 02:20 UTC): the cell drew
+**Seen.** Scratch runs at 16 times the first cut's fins (a scratch file outside the project, tt, 02:20 UTC): the cell drew
 1.52 mW in band 8 (4.45 GHz) and 1.53 mW in band 15 (12.4 GHz), and the DC supply current with the ring
 stopped was over half of that.
 

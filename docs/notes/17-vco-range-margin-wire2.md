@@ -19,7 +19,7 @@ top bands' falling edge (K/f falls from 0.83 to 0.73 /V from band 0 to band 15).
 **Tried.** Scratch runs of four to six ring points a corner at wire = 2 (ss bands 13-15 and ss_cold bands
 14-15 at 0.25 and 0.45 V, ff and ff_hot band 0 at 0.25 V, ff band 8 over vlo..vhi; the cell's netlist
 written from a dict of sizes, benches/ringtune.py's measure() on the ring bench's deck;
-/tmp/ringscratch/quick.py, not kept; 16:02-16:17 UTC; the scratch HEAD point agreed with the bench to
+a scratch file outside the project, not kept; 16:02-16:17 UTC; the scratch HEAD point agreed with the bench to
 0.04 %), each change alone from HEAD, ss top / ff bottom / ss overlap of bands 14-15 / ff gain of band 8:
 
 | change from HEAD | ss f(15, 0.45 V) GHz | ff f(0, 0.25 V) GHz | ss overlap 14-15 % | ff K band 8 GHz/V |
@@ -32,7 +32,7 @@ written from a dict of sizes, benches/ringtune.py's measure() on the ring bench'
 | headers 370 fins | 6.423 | 3.871 | 11.8 | 7.30 |
 
 Combined (lvt ring n and stop switch, unit 12.2-13.2 fF, switches 20-30 fins a unit, MV/MB 20-24/14-16):
-the range ends met at many of them, but the whole table (/tmp/ringscratch/scan.py: the ring bench's
+the range ends met at many of them, but the whole table (a scratch file outside the project: the ring bench's
 table, overlap and model/rule.py's lockable() and search(), no f_max, power or bias runs; 16:17-16:41
 UTC, all five corners at wire 1 and 2 for two of them) showed the second limit: at ss the bands'
 counted windows vlo..vhi (0.266-0.399 V: 10.6-13 %) are narrower than the top steps (12-13 %), so a

@@ -24,7 +24,7 @@ at vdd) loses current hot, which is what keeps K/f within 0.81-1.35 /V over the 
 At ff the higher K/f at -40 C (1.12-1.33 /V) did not widen the 125 C windows (0.82-0.95 /V)
 enough to take the shift.
 
-**Tried.** A scratch check of the temperature shift at vmid and K/f over vlo..vhi (/tmp/ringscratch/tc.py,
+**Tried.** A scratch check of the temperature shift at vmid and K/f over vlo..vhi (a scratch file outside the project,
 not kept; wire = 1, 16:55-16:58 UTC): MB rvt 28 fins in place of slvt 14 took K/f to 0.44-0.83 /V and
 the shift to 6.3-12.5 % at ss and 15.0-18.8 % at ff (worse on both; the fixed share grew). Not kept.
 

@@ -30,7 +30,7 @@ bands hold each target at both ends (4 GHz: 0 and 1; 5 GHz: 5 and 6; 6 GHz: 9 an
 nearest-mid-window pick at -40 C takes a band whose target needs a vctrl that 125 C cannot give.
 
 **Tried.** (1) The search's acceptance window alone, on the tables of those three runs (a scratch
-script, /tmp/bandtemp/window_scan.py, not kept: model/rule.py's search() with its vlo/vmid/vhi fractions
+script, a scratch file outside the project, not kept: model/rule.py's search() with its vlo/vmid/vhi fractions
 set in the script, vmid midway, each from 0.35 to 0.70 vdd in steps of 0.005 vdd, the needed vctrl by
 the tables' interpolation): the best window leaves -31.2 mV at ss (0.35-0.56 vdd), -3.4 mV at ff
 (0.38-0.52 vdd) and -23.4 mV at ss with wire = 2; one window for all three, at best -72.7 mV (0.41-0.59

@@ -16,7 +16,7 @@ drain and iout, one dn switch (nmos, 6 fins) between the sink legs' common drain
 switches stay static at the sources (note 22 has the en = 0 pull devices). The current now stops with
 the switch. In pll_pfd the reset pull-up (MPAE, MPAU, MPAD) went from 2 to 4 fins and the reset
 inverter's nmos from 2 to 3 fins, which releases the reset sooner after up and dn fall and lengthens
-the overlap slightly. Probe decks at one edge pair (phi = 0, /tmp/h2/probe): ss reset released
+the overlap slightly. Probe decks at one edge pair (phi = 0, a scratch folder outside the project): ss reset released
 80.3 -> 78.6 ps, ff overlap 25.5 -> 27.2 ps. Faster first reset path (3-fin discharge pair) gave ss
 76.0 ps but ff overlap 24.8 ps, so it was not kept.
 

@@ -5,7 +5,7 @@ ideal 5 uA into ibias, iout swept 0.25-0.45 V: 10.1, 9.4, 8.8 nA flow out of the
 The budget is 2 nA for everything on vctrl at ff_hot.
 
 **Cause (shown).** Channel leakage of the current mirrors, not gate tunnelling. A DC deck at ff_hot
-printing each device's `[ids]`, `[igd]`, `[igs]` (2026-12-21, /tmp/h2/v3/leakdev.sp): every gate
+printing each device's `[ids]`, `[igd]`, `[igs]` (2026-12-21, a scratch file outside the project): every gate
 current is below 1 pA; each off pmos mirror leg leaks 2.3 nA per 6 fins (vgs = 0, rvt, 125 C), the
 nmos legs 0.95 nA per 4 fins, about 18 nA and 7.6 nA in all. That current has no way out but the off
 up and dn switches, whose far node floats until they pass it, so about the difference reaches iout.

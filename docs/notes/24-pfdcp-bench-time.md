@@ -17,7 +17,7 @@ points (against 1 ps at tt: Q moved 0.005 fC at most, the gain at +-20 ps 0.8 %)
 deck. The pump itself lost 7 devices (note 22).
 
 **Still open.** A 4 ps step cut a charge point from about 12 s to 6-8 s, but ended 6 of 55 transients at ss
-with "timestep too small" exactly at the stop time (scratch run /tmp/h2/sim_SS125_full), which
+with "timestep too small" exactly at the stop time (a scratch run outside the project), which
 pllsim rightly treats as a failure; 2 ps never did in about 170 transients. At 2 ps one charge point
 costs 8-14 s on the shared machine, so the bench takes more than the 8 minutes asked for (the final
 run times are in the report of this change).

@@ -13,7 +13,7 @@ ff_hot, under 0.1 V of droop in 2 ns). F2, a TSPC flop on ref, retimes the flag;
 inwin. The delay loads are two nmos gates of 80 fins (l = 20n) on the NAND outputs.
 
 **Failure met: a fixed capacitor as the delay load.** With 2.7 fF fixed capacitors on three line
-nodes (scratch bench runs, /tmp/h3/v2, same bench as committed): margin 58.0 ps at tt, 79.1 at
+nodes (scratch bench runs, a scratch folder outside the project, same bench as committed): margin 58.0 ps at tt, 79.1 at
 ss_cold, but 44.1 at ff_hot, where phi = +-50 ps read out (errors = 4). A characterisation deck of
 the two-pair line alone (ideal 15 ps input edge) showed why: with fixed capacitors the line's delay
 moves 1.53x from ff_hot to ss_cold (79 to 121 ps), while the detector's overlap moves 1.24x (33 to

@@ -6,7 +6,7 @@
 same cells read dead_ps tt 52.0, ss 67.5, ss_cold 58.75, ff 42.5, ff_hot 48.5 and an overlap of
 20.75 ps at ff.
 
-**Where the time goes** (scratch copy of the bench's edge deck, `python3 /tmp/pfdscratch/run.py ss 2
+**Where the time goes** (scratch copy of the bench's edge deck outside the project, `run.py ss 2
 base`, code 7, 16:29 UTC; times after the later edge, phi = +1.9 ns, fb late). fb rises; bf falls 5.6 ps;
 dn rises 15.0; rstb falls 31.1 (the 2-fin series pair of the reset AND, 16 ps); rst rises 39.8; af falls
 53.6 (first reset path, 14 ps); bf rises 62.4; dn falls 76.3 (14 ps into 2 fF of wire at wire = 2); the

@@ -2,7 +2,7 @@
 
 **Seen.** First schematic of `pll_div456` (9-transistor TSPC flops, stage 2 `b -> n(a) -> n(clk) -> vss`,
 stage 3 `y -> n(clk) -> n(b) -> n(rst_n) -> vss`), scratch deck with an ideal 6 GHz clock at tt
-(/tmp/h4/t1.sp, not kept): at every d2 rising edge a flop that holds 0 (y high) glitched, its state
+(a scratch file outside the project, not kept): at every d2 rising edge a flop that holds 0 (y high) glitched, its state
 inverter's output rising to 0.63 V for about 20 ps; the arm bit and q1 glitched together, and fdiv crossed
 mid-rail at 1.07 ns, at the first clock edge, instead of 12 cycles later. Doubling stage 2 (4 fins) in the
 same order still let the held ya dip to 0.08 V.

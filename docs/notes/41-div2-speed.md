@@ -1,7 +1,7 @@
 # 41: pll_div2 too slow for DR-8 in its first form
 
 **Seen.** First `pll_div2`: TSPC toggle flop with 2-fin stages, its dynamic output y driving one output
-inverter of 6 + 5 fins straight into d2. Scratch deck with ideal clocks at tt (/tmp/h4/d2s.sp, not
+inverter of 6 + 5 fins straight into d2. Scratch deck with ideal clocks at tt (a scratch file outside the project, not
 kept): it divided by two at 12 GHz and no more (14 GHz gave 1, 3, 1, 3 input cycles per d2 period;
 16 GHz gave 3). The ring's fastest frequency at tt (band 15, vctrl = vdd) is 10.7 GHz in the divider
 bench, so the margin was about 1.2, short of the 1.5 step and close to the 1.15 limit, and ff is faster.

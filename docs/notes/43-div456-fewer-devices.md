@@ -25,9 +25,9 @@ fdiv = !yo through one inverter skewed low (3 p, 4 n fins) against the dip of a 
 checked in Python from all 16 states for nsel 0..3 (nsel 3 acts as /6) before it was drawn.
 
 **Runs.** Scratch decks from every one of the 16 states (.ic on y1, y2, y3, yo), ideal d2 at 3 GHz (6 GHz
-ring), tt (/tmp/h4/v2/icP_tt_N.sp, not kept): every state settles to /6 (nsel 2) and /5 (nsel 1), fdiv high
+ring), tt (a scratch file outside the project, not kept): every state settles to /6 (nsel 2) and /5 (nsel 1), fdiv high
 647 ps, fdiv at most 5.4 mV while low after settling (nsel 0 and 3 likewise: /4 and /6). Glitch margin
-(note 40): one cell, nsel 2, ideal d2 at 3 GHz with 15 ps edges (/tmp/h4/v2/dip_C.sp, not kept): a raw output
+(note 40): one cell, nsel 2, ideal d2 at 3 GHz with 15 ps edges (a scratch file outside the project, not kept): a raw output
 held high across a d2 edge dips to 0.53 V at tt (y3; yo 0.55 V), 0.55 V at ff_hot, 0.51 V at ss_cold, against
 0.24 V for the held arm bit of the first cell; fdiv and the q inverters stay below 7 mV.
 

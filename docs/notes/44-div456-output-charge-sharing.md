@@ -6,7 +6,7 @@ after input edge 0 = N periods + 132.7 ps, 10 input edges before it; intervals [
 in the same deck, every N at 4, 5, 6 GHz and at f_ring_min were right; the first-cut ring (8.17 GHz) passed.
 
 **What the waveforms show.** The same deck, chain nsel 0 alone, with the cell's inner nets saved
-(/tmp/divider/p1.sp, not kept). Every d2 period holds two input cycles, and every fdiv period after the first
+(a scratch file outside the project, not kept). Every d2 period holds two input cycles, and every fdiv period after the first
 is 1048.6 ps = 8 T; the first is 1045.5 ps. The counter counts right; the delay from d2 to fdiv is 72.3 ps at
 the first fdiv rise and 69.1 ps at every later one (in /4 only: fdiv fell just two d2 periods before each later
 rise; N = 10 and 12 show 72.8 and 72.4 ps at every rise). So the chain's delay (d2 about 60.5 ps after the
@@ -23,13 +23,13 @@ earlier came 3.1 ps sooner than the first rise; which node carries that residue 
 the next state, not the output edge.
 
 **Fix.** MPo4 and MNo5 (the output flop's stage 3, driven by ob) from 2 to 3 fins each. The same probe on the
-fixed cell (/tmp/divider/p2.sp, not kept) shows ob sagging as before (0.354 V 60 ps after the d2 edge): the fix
+fixed cell (a scratch file outside the project, not kept) shows ob sagging as before (0.354 V 60 ps after the d2 edge): the fix
 does not remove the sag, it drives yo harder from the sagged ob (yo 0.288 V at 20 ps, 0.336 V before) and
 starts yo higher (0.60 V before the edge, 0.58 V before), so the first and the later d2-to-fdiv delays become
 53.0 and 51.5 ps and the chain's delay falls well under one ring period. The part that MPo4 alone plays was
 not isolated beyond the rows below. The clocked gates on d2 are unchanged (the divider bench's stand-in of
 12 p and 16 n fins still holds), and so is the device count (66).
-Scratch copies of the div_max deck with the subcircuit edited (/tmp/divider/exp.py, not kept), d2 to fdiv at
+Scratch copies of the div_max deck with the subcircuit edited (a scratch file outside the project, not kept), d2 to fdiv at
 the first and the later rises, nsel 0, ss_cold, 7.6293 GHz:
 
 | variant | first, later (ps) | input edges per fdiv period |
@@ -54,7 +54,7 @@ ss_cold (7.6293 GHz) and at ff (13 GHz, 0.4 ps between the first and later d2-to
 | ff | 0 | 0 | 1.50 | 655.8 | 344.6 | 3.604, 11.242 | 61.2 (89.0) | 2 min 31 s |
 | ff_hot | 0 | 0 | 1.50 | 662.1 | 419.7 | 3.353, 9.416 | 55.7 (106.2) | 2 min 27 s |
 
-Wake (scratch deck /tmp/divider/wake.py, not kept): pll_vco at band 15, vctrl = vdd (nsel 0, 1, 2) and band 0,
+Wake (a scratch deck outside the project, not kept): pll_vco at band 15, vctrl = vdd (nsel 0, 1, 2) and band 0,
 vctrl = 0.25 V (nsel 0, 2), each into its own pll_div2 + pll_div456; rst_n released at 0.2 ns while the ring
 is stopped (en = 0, vco resting high), en raised at 1.2 ns. At ss_cold and at ff every d2 rise j up to M comes
 between the ring's falls 2j and 2j + 1, the first fdiv rise follows d2 rise M (N ring falls after the first

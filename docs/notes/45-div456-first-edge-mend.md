@@ -6,7 +6,7 @@ other file of 4e909d8: `signoff sim signoff/pll.toml divider --corner ss_cold --
 build/signoff/check-pre-w2-ss_cold-1629` (ss_cold: 7nm_SS, -40 C, 0.665 V; 16:29-16:32 UTC, 2026-12-22):
 div_errors 1 (row dr5_div_modulus missed), first_edge_errors 0, f_ring_max 7.5586 GHz (T = 132.30 ps). Deck
 div_max, nsel 0 (N = 8): intervals [9, 8, 8, 8, 8], first fdiv rise N T + 128.0 ps. A probe of that deck
-(chain nsel 0 alone, inner nets of the output flop saved: /tmp/check-probe/probe.py, not kept; ngspice
+(chain nsel 0 alone, inner nets of the output flop saved: a scratch file outside the project, not kept; ngspice
 16:33 UTC) gives the first fdiv interval as 8.162 T, and the chain's delay (fdiv rise - N T - input edge 0)
 as 128.0 ps at the first rise and 149.4 ps at every later one: the first edge is 21.4 ps early. The later
 delay is over one period and the first under it, so the bench counts 9 input edges in the first interval.
@@ -67,7 +67,7 @@ chain delay 113.5 ps at ss_cold (note 44). The fdiv high time at the operating p
 wire 1 and 354.8 at wire 2, reported and not budgeted.
 
 **Fault.** tests/faults/div456_five_decode_slip.patch, applied with `patch -p1` to a copy of this worktree
-(/tmp/wt-check-fault), then `make netlists`. The run's netlist has MP1E and MN1E gated by nsel0. Command:
+(a scratch folder outside the project), then `make netlists`. The run's netlist has MP1E and MN1E gated by nsel0. Command:
 `signoff sim signoff/pll.toml divider --corner C -j 1 --out build/signoff/check-fault-C-1614`, 16:14-16:17
 UTC. tt: div_errors 20, first_edge_errors 2 (N = 8 counts 10 and N = 10 counts 8 in every deck, N = 12
 right), CPU 154.0 s. ss_cold: div_errors 18, first_edge_errors 2, the same pattern, CPU 176.9 s. The

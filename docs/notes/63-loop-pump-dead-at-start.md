@@ -9,7 +9,7 @@ the same start showed one rising cycle (271 -> 277 ps) and model_err_pct = 13.9.
 
 **Cause.** The deck started from zero with vdd ramped in 100 ps (note 61) and woke the loop at 4.5 ns.
 pll_bias and the pump's reference mirrors (100 fF x cfac each) then take 60-150 ns to settle: a scratch
-deck of pll_bias and pll_cp alone (/tmp/loop/bias, up held on, code 2, vctrl held at 0.35 V, from
+deck of pll_bias and pll_cp alone (a scratch folder outside the project, up held on, code 2, vctrl held at 0.35 V, from
 zero) gave 0.1 uA at 10 ns, 12.0 uA at 20 ns, 7.96 uA at 60 ns and 7.52 uA from 100 ns at tt, and
 -0.01, 8.2, 9.2, 6.06 and 5.90 uA at 10, 20, 40, 100 and 150 ns at ss. The loop ran its first cycles
 with no pump, then with too much: a start-up of the bench, not the standby start that the logic makes
@@ -20,5 +20,5 @@ pump_en low, the pump's output at the preset vctrl; the kit's operating point ne
 node, as in benches/pfdcp.py) gives every node of the two cells; the loop deck starts with vdd up and
 sets them by .ic (uic), with vctrl on both filter capacitors, the ring stopped and the dividers in
 reset. An operating point of the whole core failed at ff in both forms tried (singular matrix at a
-lock-window node; with rshunt too). Scratch run at ff, 30 ns (/tmp/loop/t1): 275 -> 243 -> 207 -> 164 ps,
+lock-window node; with rshunt too). Scratch run at ff, 30 ns (a scratch folder outside the project): 275 -> 243 -> 207 -> 164 ps,
 falling from the first cycle.

@@ -6,7 +6,7 @@ vctrl0 0.3685 V, pump_en at 5.5 ns): during the first up pulse after wake vctrl 
 fell by about 1 mV at each of the first two fdiv edges; the phase error rose 318 -> 321 -> 324 ps
 before it fell, and model_err_pct read 21.4 at ss (9.9 at tt).
 
-Scratch decks in /tmp/wake (ss header and cells of that run, one ngspice process at a time):
+Scratch decks outside the project (ss header and cells of that run, one ngspice process at a time):
 
 - `loop_asis.sp`: the run's own deck (`loop/loop.sp`), 20 ns. It repeats the run: phase 318.0 ->
   321.1 -> 323.7 -> 320.2 ps; vctrl slope while up alone is on 0.33, 4.88, 17.96, 29.4 mV/ns in

@@ -1,10 +1,10 @@
 # 67: the loop at ff, wire = 2, lost lock: pll_div2's slow y fall read through a step grid locked to the ring
 
 **Seen.** The wire study (`make wire-study` on commit 4bb2f0a, 19:51-20:17 UTC; run folder
-/tmp/ws/main/build/wire-study/spec/loop/ff_wire_2.0) ran bench loop at ff with `--at wire=2`: locked 0.
+build/wire-study/spec/loop/ff_wire_2.0 of that run's clone) ran bench loop at ff with `--at wire=2`: locked 0.
 The phase error sat at -3.94 ps from about 250 to 355 ns, then ran away (-3.95, -4.0, -4.5, -6.3,
 -9.3 ps at 390 ns) and snapped back to -1.75 ps: 7.5 ps peak-to-peak over the last 20 cycles against
-the lock test's 5 ps. At wire = 1 (RUN_CI, /tmp/ci10/main/build/signoff/pll/spec/loop/ff) it held.
+the lock test's 5 ps. At wire = 1 (RUN_CI, build/signoff/pll/spec/loop/ff of that run's clone) it held.
 
 That run's edges.txt, read cycle by cycle (scratch scripts in build/loopff/ of the loopff worktree, not
 committed, as every deck and script named below): the ring's mean period moved

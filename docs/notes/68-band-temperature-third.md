@@ -1,12 +1,12 @@
 # 68: review case C-3, third attempt: a V-to-I whose current and gain hold between -40 and 125 C
 
-**Seen.** RUN_CI (/tmp/ci10/main/build/signoff/pll/spec/bandtemp/) on the note 17 ring: c3_misses 1 at ss
+**Seen.** RUN_CI (build/signoff/pll/spec/bandtemp/ of that run's clone) on the note 17 ring: c3_misses 1 at ss
 (-50 mV, a bound), 3 at ff (-127.3 mV); every target picked at -40 C at ff needs 0.53-0.58 V at 125 C.
 
 **Analysis (it decided the attempt).** s is the shift of the lock vctrl at one band and frequency between
 the ends; W the window of lock vctrl that the search can leave (one band step in volts at vmid). From
 RUN_CI's bandtemp logs (s = the needed vctrl at the holding end less the pick's vctrl by the table) and
-RUN_CI's ring tables at ss, ss_cold, ff, ff_hot (W; a scratch script, /tmp/c3/ana.py, not kept):
+RUN_CI's ring tables at ss, ss_cold, ff, ff_hot (W; a scratch script, a scratch file outside the project, not kept):
 
 | corner | s, picked hot, held cold (mV) | s, picked cold, held hot (mV) | W at the target bands (mV) | 2 s + W (mV) |
 |---|---|---|---|---|
@@ -24,10 +24,10 @@ k W_cold <= 0.2 V with v0 placed inside, and v0 near vmid. What s must become: a
 60 mV cold to hot), at ss zero or negative hot to cold at the low end of the window (cold no faster than
 hot there) and k near 1. The shift was two things of the V-to-I: its fixed share (slvt, gate at vdd)
 carries 15 % less current at 125 C, and the slvt vctrl device, near its zero-temperature-coefficient
-bias (0.37-0.39 V), gains gm/I cold (DC scratch runs of the V-to-I alone, /tmp/c3/dc/, not kept).
+bias (0.37-0.39 V), gains gm/I cold (DC scratch runs of the V-to-I alone, a scratch folder outside the project, not kept).
 
 **Tried** (scratch: each variant's pll_vco through benches/bandtemp.py and ring.py with SIGNOFF_* set by
-/tmp/c3/run.sh, netlists in /tmp/c3/v/, ss and ff, wire = 1, 21:37-22:29 UTC; not kept):
+a scratch file outside the project, netlists in a scratch folder outside the project, ss and ff, wire = 1, 21:37-22:29 UTC; not kept):
 
 | V-to-I (MV slvt, second vctrl device, MB slvt at vdd, R vp to vss x rfac) | bandtemp ss: misses, margin | ff | note |
 |---|---|---|---|
@@ -65,7 +65,7 @@ before), ss_cold 3.82, ff 7.08, tt 4.76, ff_hot 6.45; ring_power_mw tt 1.814 (1.
 ff 2.900; f_max_ghz ss_cold 9.34 (8.37 before), ff 13.73 (11.88), tt 10.62 (9.44): at vctrl = vdd the
 sram device is fully on.
 
-Beyond the three targets, on the same ring tables (table interpolation, not transistors; /tmp/c3/ana.py):
+Beyond the three targets, on the same ring tables (table interpolation, not transistors; a scratch file outside the project):
 for 301 targets from 3.6 to 6.6 GHz both ways, ff misses none (least 1.5 mV; 278 misses before); ss
 misses 32 (least -30.4 mV; 110 before, least -90.5), and at ss the search finds no band for 28 more picks
 (1 before), targets between two bands' counted windows at 125 C (4.36-4.37, 4.88-4.92, 5.48-5.57,

@@ -4,11 +4,11 @@
 on 2026-12-22, on a copy of build/cells/pll_vco.spice taken at 02:08 UTC: the first-cut ring of git
 HEAD 5a65b3d (cells/pll_vco.sch then unmodified), with pll_div2 and pll_obuf of the tree. The ring was
 being resized in the tree during the run, so the copy ran through the bench's own decks under
-/tmp/noise/run_first_ss, with a header equal to the one that `signoff sim signoff/pll.toml noise
+a scratch folder outside the project, with a header equal to the one that `signoff sim signoff/pll.toml noise
 --corner ss` writes (build/signoff/pll.sim.noise/spec/noise/ss/header.spice; it differs only by
 `.option seed=1`). CPU time 123 s (30 s of it the band search and vctrl). A rerun at 04:00 UTC with
 the bench as it now stands (band search on ringtune.table(), kicks of 2 %, notes 71 and 73;
-/tmp/noise/run_first_ss_final) gave the same figures to 0.1 %: 6.96 ps, ring 6.86 ps.
+a scratch folder outside the project) gave the same figures to 0.1 %: 6.96 ps, ring 6.86 ps.
 
 **Operating point.** Band 15, vctrl 0.3347 V (6.0012 GHz in the kicked deck), K 8.26 GHz/V, dcount 47,
 pump code 4, I_cp 12.5 uA; R 8.4 kOhm, C1 13.8 pF, C2 0.657 pF; open-loop crossover 10.4 MHz.

@@ -1,6 +1,6 @@
 # 71: .noise at the ring's bias points stopped on "singular matrix"
 
-**Seen.** `python3 model/noise.py bench` at ss on the first-cut ring (02:12-02:20 UTC, /tmp/noise/run_first_ss):
+**Seen.** `python3 model/noise.py bench` at ss on the first-cut ring (02:12-02:20 UTC, a scratch folder outside the project):
 the deck of .noise with the three ring nodes held at their voltages of the running ring stopped with
 "Warning: singular matrix: check nodes xvco.o1 and vdd#branch" (also "xvco.o1 and vh3#branch",
 "n.xvco.nmpm#t"), first at the mid-swing point of the node capacitance deck, then at bias points 8 and 11
@@ -23,7 +23,7 @@ to 0.01 %. Each bias point keeps its running-ring `.nodeset` and is its own smal
 other.
 
 **Seen again.** The first-cut ring rerun with the bench as it now stands (04:00 UTC,
-/tmp/noise/run_first_ss_final; vctrl 0.3348 V where the first run had 0.3347 V): bias point 26 (r1 0.015,
+a scratch folder outside the project; vctrl 0.3348 V where the first run had 0.3347 V): bias point 26 (r1 0.015,
 r2 0.579, r3 0.416 V) met the same warning during source stepping, where gmin stepping, or ngspice's
 own order, ran clean. No single way is clean at every point.
 

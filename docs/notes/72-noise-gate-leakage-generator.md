@@ -1,7 +1,7 @@
 # 72: one bias point read 52 V/sqrt(Hz) of noise from a gate-leakage generator
 
 **Seen.** In a trial of the bias-point decks on the first-cut ring at ss (02:18 UTC,
-/tmp/noise/run_first_ss/noise_bias08), the weighted node current of bias point 8 read 52 V/sqrt(Hz)
+a scratch folder outside the project), the weighted node current of bias point 8 read 52 V/sqrt(Hz)
 (that is 52 rad/fC x A/sqrt(Hz)), flat from 1 MHz to 6 GHz, against 2-4e-12 at the other 31 points.
 The per-generator vectors put all of it on `onoise_n.xvco.nmo1p_igs` (52.1) and `_igd` (5.1): the gate
 tunnelling shot noise of the output inverter's p device, with r3 held at 0.144 V, which leaves its drain

@@ -1,9 +1,9 @@
 # 74: random jitter of the resized ring: 1.31 ps at ss, 1.37 ps at tt
 
 **Runs.** `signoff sim signoff/pll.toml noise --corner ss`, 03:45-03:49 UTC, and `--corner tt`,
-03:49-03:52 UTC, 2026-12-22, on the ring engineer's final pll_vco (/work/briefs/status-ring.txt, 03:44
+03:49-03:52 UTC, 2026-12-22, on the final pll_vco of the ring's design copy (outside the project, 03:44
 UTC; build/cells/pll_vco.spice of 03:41 UTC, md5 8f1058f6..., unchanged during both runs; a copy is at
-/tmp/noise/pll_vco.final.spice). Runs in build/signoff/pll.sim.noise/spec/noise/{ss,tt}; the plot
+a scratch file outside the project). Runs in build/signoff/pll.sim.noise/spec/noise/{ss,tt}; the plot
 docs/plots/phase_noise.png is the ss run (`python3 model/noise.py plot RUN/noise.json PNG`).
 CPU time: ss 218 s for the whole bench, of it budget() 91 s and the band search 126 s; tt 192 s
 (budget() 100 s).

@@ -2,7 +2,7 @@
 
 **Seen.** The wire study (`make wire-study` on 4bb2f0a, 2026-12-22 19:51-20:17 UTC) ran
 `signoff sim signoff/pll.toml model --corner ss_cold --at wire=2`: rj_ps = 3969.29 (limit 5 ps; 1.25-2.03
-ps at the other corners and at wire = 1). Run folder /tmp/ws/main/build/wire-study/spec/model/
+ps at the other corners and at wire = 1). Run folder build/wire-study/spec/model/ of that run's clone
 ss_cold_wire_2.0. Its log names bias point 26 (a singular-matrix warning under source stepping, then a
 clean run with gmin stepping), but point 26 is not where the figure came from. Its nz.txt was read again
 (21:33 UTC) and summed as budget() sums it, point by point. All points except one have a white density
@@ -11,7 +11,7 @@ at f0 of 2.0e5-9.4e5 (rad/s)^2/Hz; point 26 has 8.66e5, between its neighbours 2
 inverter's p device `n.xvco.nmo1p`: its source-resistance generator `rs` 1.30e14, with `igs` at 3.9e30
 (left out already, note 72). Point 10 ran by source stepping with no warning, so nothing was logged
 for it. One point 3e8 times over its neighbours lifts the mean over 32 points about 9e6 times, and
-sqrt(9e6) x 1.3 ps gives the 3969 ps. No other point of the ten model runs (CI run /tmp/ci10, five
+sqrt(9e6) x 1.3 ps gives the 3969 ps. No other point of the ten model runs (that CI run, five
 corners at wire = 1; the study, five corners at wire = 2) is more than 1.05e6.
 
 **Cause.** Point 10's operating point is not a solution of the held cell. Its deck was run again with
@@ -46,7 +46,7 @@ only. No node of any other point is outside the span at all.
   Every other figure is the same as in the study's run.
 - `signoff sim signoff/pll.toml model --corner ss_cold --out build/signoff/rj-ssc-w1` (wire = 1),
   21:46-21:52 UTC: **rj_ps = 1.80682**. This and every other figure are identical to CI's run
-  (/tmp/ci10/main/build/signoff/pll/spec/model/ss_cold/command.log). CI's 2.03 ps is at ss, not ss_cold.
+  (build/signoff/pll/spec/model/ss_cold/command.log of that run's clone). CI's 2.03 ps is at ss, not ss_cold.
 
 **Not run.** Bench model at ff, ff_hot, ss and tt (either wire) with the fix. Instead, their saved
 decks were replayed as above (identical nz.txt and cn, the op test passes at every point), so their rj

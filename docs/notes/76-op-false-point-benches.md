@@ -3,7 +3,7 @@
 **Seen.** Note 75: ngspice gave bench model's held ring a false operating point (an internal drain node at
 -9099 V after "Source stepping completed", no warning), and model/noise.py now rejects such a point. The
 pending row op-false-point lists the other benches that take an operating point. Where their points come
-from (read from the code and the saved logs of CI's run, /tmp/ci10/main/build/signoff/pll/spec):
+from (read from the code and the saved logs of CI's run, build/signoff/pll/spec of that run's clone):
 - pfdcp: every `tran` of decks `edges` (3) and `gain_cN` (11-12 a code) solves its own point (solver aids
   OP_AIDS: rshunt, gminsteps=0, noopiter); spe: every `tran`, two a (vctrl, code) group, six groups a
   deck, 21 decks a corner and the aid decks (AIDS); spur: decks `charge` (2), `charge2` (3, when run) and
@@ -70,7 +70,7 @@ build/signoff/opcheck-BENCH-tt`):
 
 **Replays** (scratch scripts in build/scratch/census, not project files; the saved folders read only).
 - Every pfdcp, spur and spe deck of CI's run (five corners, wire = 1) and of the wire study's
-  (/tmp/ws/main/build/wire-study/spec, five corners, wire = 2): 310 decks (30 pfdcp, 20 spur, 260 spe),
+  (build/wire-study/spec of that run's clone, five corners, wire = 2): 310 decks (30 pfdcp, 20 spur, 260 spe),
   22:15-22:43 UTC (census.py). (a) The 2858 "Initial Transient Solution" tables of their logs (each
   transient's circuit nodes and source currents) tested with fault(): one (vctrl, code) group fails, in
   both runs: spe at ss_cold, seed 5, vctrl 0.35 V, code 5, both transients, node qn at -10.58 mV (wire

@@ -1,7 +1,7 @@
 # 90: spe charge per cycle read from the held source's current depended on the time step (fixed)
 
 **Failure.** Scratch decks of the spe bench (pll_pfd + pll_cp + pll_bias, first-cut pump, tt, code 0,
-phi = 0, iout held at 0.35 V through 100 Ohm as in pfdcp; 2026-12-22, /tmp/spe/exp1): the net charge
+phi = 0, iout held at 0.35 V through 100 Ohm as in pfdcp; 2026-12-22, a scratch folder outside the project): the net charge
 of the sixth cycle from `meas tran integ i(Vout)` read 0.1786 fC at a 1 ps step cap, 0.2026 fC at
 2 ps and 0.2125 fC at 5 ps (trap), 0.196 fC at 2 ps with gear. At 5 uA, 0.025 fC is 5 ps of static
 phase error.

@@ -2,7 +2,7 @@
 
 **Failure 1.** To bring a transient of the spe deck (136 BSIM-CMG devices on the 4-bit pump, six
 reference cycles, 12.2 ns) under the 2 ps step cap of pfdcp (about 8-15 s of CPU each), the cap was
-raised. Scratch decks at tt (2026-12-22, /tmp/spe/exp1): with the default reltol (1e-3) every cap
+raised. Scratch decks at tt (2026-12-22, a scratch folder outside the project): with the default reltol (1e-3) every cap
 of 6 ps or more ended the run with "Timestep too small ... trouble with node up", at the detector's
 enable or at the first reset after the second reference edge (about 2.56 ns), for trap and gear
 alike; at 4 and 5 ps the charge was off by +0.006 and -0.015 fC.

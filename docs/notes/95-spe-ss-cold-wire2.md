@@ -71,7 +71,7 @@ At k = 4 the replica and the legs each hold about half of the remaining variance
 tried: it doubles the drain capacitance on pd and nd and the gate load on vp and ibias, and the switch edges
 of notes 28 and 32 depend on those.
 
-**Runs after the fix.** The cells of this change (worktree /tmp/wt-pump, uncommitted), `signoff sim signoff/pll.toml BENCH --corner C
+**Runs after the fix.** The cells of this change (a worktree outside the project, uncommitted), `signoff sim signoff/pll.toml BENCH --corner C
 [--at wire=2] --out build/signoff/pump-...-r4`, 2026-12-22, at most two at a time. CPU is `/usr/bin/time`'s
 user time.
 
