@@ -67,7 +67,8 @@ Every row below is from RUN_CI, `.ci/run` on a clean clone of commit 65b66be (20
 | Slew and load limits broken in the routed logic, worse library corner | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no wire load) | - | met |
 <!-- end of results table -->
 
-Open (signoff/pending): CI's wall time is 12 s over its 30-minute aim (`ci-time`); DR-2's dead time at
+Open (signoff/pending): CI's wall time is over its 30-minute aim (12 s in RUN_CI; 32 min 14 s and 243.5
+CPU-minutes in a check run of the final commit d423e7b, same figures; `ci-time`); DR-2's dead time at
 wire = 2 (`dr2-dead-time-wire2`); the architecture's budgets; the reviews' items L-1 to L-9 (issue 14)
 and S-1, S-2, L-10 to L-15 (issue 19). The moves of every row from the junction areas: docs/notes/136.
 

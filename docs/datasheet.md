@@ -261,7 +261,7 @@ rows read 0 and the loop locks at tt, ss and ff.
 ## Not met, open, or not built
 
 signoff/pending holds each with its figure and reason: the detector's dead time at wire = 2 (DR-2, 81.5 ps
-at ss and 70.5 at ss_cold in the wire study against RUN_CI); CI's wall time, 12 s over its 30-minute aim
+at ss and 70.5 at ss_cold in the wire study against RUN_CI); CI's wall time, over its 30-minute aim (12 s in RUN_CI; 32 min 14 s and 243.5 CPU-minutes in a check run of d423e7b)
 (`ci-time`); budgets
 of the architecture not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over
 8 GHz/V, fdiv high time at the fastest ring); DR-9's planted lag pole (not built); the loop bench's step

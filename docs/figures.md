@@ -28,6 +28,11 @@ Faults, each a patch applied to a copy (tests/faults/): `logic_one_sided_accept`
 `lf_r1_decimal_slip` (phase_margin), `div456_five_decode_slip` (dr5_div_modulus), `flow_derate_dropped`
 (flow_derate): all four caught.
 
+A check run of commit d423e7b (documents, pending and out-of-CI generators changed since 65b66be),
+`.ci/run` on a clean clone, 2026-12-23 21:38:38-22:11 UTC: exit 0, SIGNOFF PASS, 32 min 14 s wall and
+243.5 CPU-minutes (spec 1453 s, faults 476 s), over both aims; every bench figure line at every corner
+and values.csv equal to RUN_CI's.
+
 ## bandtemp
 
 | figure | ss | ff |

@@ -26,3 +26,10 @@ Design runs, out folders outside the project:
 - The same at ss with points kept one by one, 19:35-19:44 UTC. spe's ring table took 0 CPU-s
   (73 in CI) and model's 6 (70).
 - At both corners every figure line of the four benches equals the CI run's.
+
+**Result in CI.**
+- RUN_CI of 65b66be (19:54-20:24 UTC) took 30 min 12 s and 227.7 CPU-minutes.
+- A check run of d423e7b (21:38-22:11 UTC, same benches) took 32 min 14 s and 243.5 CPU-minutes.
+- Both printed the same figure lines as the run of 4d1ea12.
+- The same work varies by about 7 % in CPU time from run to run, so the saving is not seen in the total.
+- CI stays over its aim (signoff/pending `ci-time`).
