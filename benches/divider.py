@@ -62,6 +62,7 @@ WAIT = 2.0e-9           # clock stopped this long after rst_n rises (div_min: th
 WAIT_SHORT = 0.3e-9     # the same in div_ops and div_max, to save time (the dynamic hold is shown in div_min)
 WINDOW = 6.0e-9         # three reference periods
 NSEL = ((0, 8), (1, 10), (2, 12))
+FMAX_GUESS_GHZ = 6.0     # first run's guess of the fastest ring (band 15 at vdd)
 OPS = (4e9, 5e9, 6e9)    # input to the divide-by-two at the operating points, N = 8, 10, 12
 RATIOS = (1.0, 1.15, 1.3, 1.5)
 # Stand-in for pll_div456's clock input in the speed deck: as many p and n fins as the four flops' clocked
@@ -128,7 +129,7 @@ print vstop
 
 def stop_level(corner):
     """True when the stopped ring (en = 0) holds vco high: its first edge on restart is then a falling one."""
-    values, _ = pllsim.run(corner, "stop", STOP, need=("vstop",))
+    values, _ = pllsim.run_shared(corner, "stop", STOP, need=("vstop",))
     high = values["vstop"] > corner.vdd / 2
     log("stopped ring: vco = %.4f V, so its first edge on restart is %s" % (values["vstop"],
                                                                             "falling" if high else "rising"))
@@ -163,7 +164,7 @@ def ring_freq(corner, name, band, vc, guess_ghz):
         body = RING % dict(vc=vc, b0=bits[0], b1=bits[1], b2=bits[2], b3=bits[3], tstop=tstop,
                             d456p=D456_P, d456n=D456_N, j2=pllsim.junctions(2),
                             jp=pllsim.junctions(D456_P), jn=pllsim.junctions(D456_N))
-        _, folder = pllsim.run(corner, name, body)
+        _, folder = pllsim.run_shared(corner, name, body, need=())
         t, (v,) = pllsim.read_wrdata(folder / "ring.txt")
         tr = pllsim.crossings(t, v, corner.vdd / 2, rising=True)
         tr = tr[tr > SKIP][SKIP_CYCLES:]
@@ -200,7 +201,7 @@ def divider_deck(corner, name, freqs, high, wait):
                   chain(k, "cin%d" % k, nsel)]
         saves += ["v(cin%d)" % k, "v(d2_%d)" % k, "v(fdiv_%d)" % k]
     lines += [".tran 1p %.6g 0 1p uic" % tstop, ".control", "run", "wrdata div.txt %s" % " ".join(saves), ".endc"]
-    _, folder = pllsim.run(corner, name, "\n".join(lines))
+    _, folder = pllsim.run_shared(corner, name, "\n".join(lines), need=())
     t, waves = pllsim.read_wrdata(folder / "div.txt")
     vdd = corner.vdd
     out = []
@@ -291,7 +292,7 @@ def main(corner):
     # longest chain, ring_min -> div_min, first
     pllsim.set_workers(WORKERS)
     Task = pllsim.Task
-    t_fmax = Task(ring_freq, corner, "ring_max", 15, corner.vdd, 6.0, prio=1)
+    t_fmax = Task(ring_freq, corner, "ring_max", 15, corner.vdd, FMAX_GUESS_GHZ, prio=1)
     t_fmin = Task(ring_freq, corner, "ring_min", 0, 0.2, 1.2, prio=0)
     t_high = Task(stop_level, corner, prio=0)
     t_min = Task(lambda: divider_deck(corner, "div_min", [t_fmin.result()] * 3, t_high.result(), WAIT), prio=0)

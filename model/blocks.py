@@ -517,16 +517,14 @@ def divider_delay(corner, f, n_div, name="div_delay"):
     return d
 
 
-
-
 def dividers_ops(corner, high, name="div"):
-    """The first half of dividers(), which needs no ring table: each chain at its operating point, the
-    clock starting from the stopped ring's level high (divider.stop_level()). Returns wrong moduli."""
+    """DR-5 at the operating points (4, 5, 6 GHz), the clock starting from the stopped ring's level
+    high (divider.stop_level()). Returns wrong moduli."""
     return _div_run(corner, "%s_ops" % name, list(divider.OPS), high)
 
 
 def dividers_max(corner, fmax, high, name="div"):
-    """The second half of dividers(): the three chains at the fastest ring fmax (Hz). Returns wrong moduli."""
+    """DR-5 with the three chains at the fastest ring fmax (Hz). Returns wrong moduli."""
     return _div_run(corner, "%s_max" % name, [fmax] * 3, high)
 
 
@@ -537,20 +535,6 @@ def _div_run(corner, name, freqs, high):
         errs += e
         log("dividers %s at %.3f GHz, N %d: %s, %d wrong" % (corner.name, f / 1e9, n, counts, e))
     return errs
-
-
-def dividers(corner, f_of, name="div"):
-    """DR-5: benches/divider.py's decks, three chains pll_div2 + pll_div456 (N = 8, 10, 12), clock
-    started 0.3 ns after reset: each chain at its operating point (4, 5, 6 GHz: where the loop runs it),
-    then all three at the fastest ring (band 15 at vdd, measured on pll_vco by divider.ring_freq(); the
-    table's linear extrapolation to vdd read 11.73 GHz where the ring ran 11.13 GHz at tt). Wrong moduli
-    over three reference periods: div_errors (at the bench's 1 ps step cap). Bench divider holds the
-    slowest ring and the 2 ns wait of a wake (a third deck here, at 1.7 GHz at ss_cold, cost 61 CPU-s
-    with its ring run)."""
-    fmax = divider.ring_freq(corner, name + "_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9)
-    high = divider.stop_level(corner)
-    errs = dividers_ops(corner, high, name)
-    return errs + dividers_max(corner, fmax, high, name), fmax
 
 
 # ---------------------------------------------------------------- lock window

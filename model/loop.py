@@ -29,8 +29,7 @@ transistors) at 6 GHz, N = 12, from preset codes and vctrl with a phase error:
      under MIN_PHASE0_PS (figure phase0_ps);
   4. it runs RUN_NS of transient (trap, at most 1/50 of a 6 GHz cycle a step) and reads the
      reference and divided edges and the lock window's output inwin.
-RUN_NS: see its comment (settling time at the slowest of tt, ss, ff with margin, and the CPU budget of
-about 12 CPU-minutes a corner).
+RUN_NS: see its comment (settling time at the slowest of tt, ss, ff with margin; docs/notes/142).
 
 Phase error of a reference cycle: the divided rising edge nearest a reference rising edge, less it
 (both at vdd/2; positive when the divided clock lags), for each reference edge after pump enable.
@@ -83,13 +82,7 @@ NSEL = 2               # pll_div456: 0 -> /4, 1 -> /5, 2 -> /6
 F_TARGET = F_REF * N_DIV
 PHASE_PS = 100         # the ring starts this late after the wake edge, on top of its start-up delay
 MIN_PHASE0_PS = 200    # the run must start with at least this phase error
-RUN_NS = 400           # transient length. With the 4-bit pump, the redesigned ring and the standby start
-                       # with every held net preset (notes 63, 65) the loop settled into a 5 ps band
-                       # 277 ns after pump enable at ff, the slowest (design run 05:07-05:20 UTC; ss 215 ns
-                       # in the same runs, tt 185 ns at 04:01 before the .ic mend): 5.5 + 277 + 40 (the
-                       # 20 cycles judged) = 323 ns, and 77 ns of margin. The 320 ns run at ff ended with
-                       # a 7.3 ps spread over the last 20 cycles (locked = 0). The transient costs about
-                       # 1.7 CPU-s a ns at ss (about 12 CPU-minutes for the whole run)
+RUN_NS = 300           # transient length: worst settling 195 ns (tt) + 5.5 + 40 judged, note 142
 T_REF0 = 0.5e-9        # the reference's first rising edge (mid-swing)
 T_WAKE = T_REF0 + 4e-9  # reference rising edge at which ring_en rises (plus PHASE_PS)
 T_PUMP = T_WAKE + T_REF / 2   # pump_en rises on the next falling edge

@@ -120,11 +120,11 @@ def bench_model(corner):
         f_of = blocks.ring_table(corner)
         lk, picks = f_of.resolve(lambda f: (rule.lockable(f, vdd),
                                             {n: rule.search(f, n, vdd) for n in (8, 10, 12)}))
-        # the three voltages of each lockable band that its lock point's parabola reads (blocks.lock_levels())
-        # and band 15 at 0.45 V (the guess of the dividers' fastest ring), in one batch
+        # the three voltages of each lockable band that its lock point's parabola reads (blocks.lock_levels()),
+        # in one batch
         targets = sorted({(x["band"], x["n_div"] * rule.F_REF) for x in lk})
         levels = f_of.resolve(lambda t: [(b, v) for b, f in targets for v in blocks.lock_levels(t, b, f)[1]])
-        f_of.fetch(levels + [(15, f_of.vs[4])])
+        f_of.fetch(levels)
         f_of.log_cost()
         blocks.log_ring(corner, f_of)
         for x in lk:
@@ -158,7 +158,7 @@ def bench_model(corner):
     t_det = Task(blocks.detector, corner, p12["code"] if p12 else 0, v6, prio=P_DET)
     t_wake = Task(blocks.wake, corner, p12["band"], p12["code"], NSEL[12], 12, v6, prio=P_WAKE) if p12 else None
     t_dops = Task(lambda: blocks.dividers_ops(corner, t_high.result()), prio=P_DIV_OPS)
-    t_dmax_f = Task(divider.ring_freq, corner, "div_ring_max", 15, corner.vdd, f_of(15, 0.45) / 1e9,
+    t_dmax_f = Task(divider.ring_freq, corner, "div_ring_max", 15, corner.vdd, divider.FMAX_GUESS_GHZ,
                     prio=P_DIV_MAX)
     t_dmax = Task(lambda: blocks.dividers_max(corner, t_dmax_f.result(), t_high.result()), prio=P_DIV_MAX)
 

@@ -208,7 +208,7 @@ At wire = 2 (the wire study) the loop locks at tt, ss and ff: settled in 189, 10
 transistors 5.31, 4.78, 8.87 %; cycle-to-cycle jitter 0.021 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
 peak-to-peak over the last 20 cycles).
 
-Run: 400 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
+Run: 300 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
 (bias and pump at their operating point, every held net preset) with the ring started 100 ps late.
 
 ### Control logic (bench `logic`, RUN_CI)

@@ -1,0 +1,37 @@
+# 142: CI over 30 minutes: the loop's long tail and the dividers run twice
+
+**Seen.** RUN_CI of 65b66be took 30 min 12 s and 227.7 CPU-minutes; a check run of d423e7b took
+32 min 14 s and 243.5 (note 141). Both stages are bound by CPU time on 8 cores:
+- The spec stage: about 180 CPU-minutes (bench CPU from RUN_CI's run folders).
+- The faults stage: 407 s; lf_r1 reruns bench model and div456 bench divider at five corners each,
+  and flow_derate_dropped reruns the flow.
+
+**Cause.**
+- Bench loop ran 400 ns of transient at tt, ss and ff, 943 s of the 1014 s bench at tt in RUN_CI.
+  The loop settles in 93-195 ns (RUN_CI), so the run needs 5.5 + 195 + 40 ns (the 20 cycles judged).
+  The 400 ns came from the ring of an earlier cut, which settled in 277 ns at ff.
+- Bench model ran the same divider decks as bench divider at the same corner: the stopped ring's
+  level, band 15 at vdd, the three chains at 4, 5, 6 GHz and at the fastest ring. That is 85-88
+  CPU-s a corner (`model tt: dividers 85 CPU-s`, `divider tt: ... div_ops 49, div_max 38`).
+  Only the first run's guess of the fastest ring differed (6 GHz against the table's band 15 at
+  0.45 V), which changed the run's length and the fifth digit of its frequency.
+
+**Fix.**
+- model/loop.py: `RUN_NS = 300`.
+  - A replay of RUN_CI's loop waveforms cut at 300 ns (model/loop.py's `analyse()` on edges.txt)
+    read locked = 1 at all three corners.
+  - Settling: tt 185 ns (195 at 400 ns), ss 95 (93), ff 171 (171).
+  - Spread over the last 20 cycles: 0.61, 0.06 and 0.56 ps against 5.
+  - djcc_pp_ps 0.150 at tt (0.043 at 400 ns): the tail at tt still drifts by about 1 ps in 40 ns.
+- benches/divider.py: `stop_level()`, `ring_freq()` and `divider_deck()` go through
+  `pllsim.run_shared()`, and both benches start the fastest ring from `FMAX_GUESS_GHZ = 6.0`. The
+  first bench at a corner runs each deck, and the other takes its waveforms.
+  - blocks.dividers(), which nothing called, is removed.
+  - modelbench.py no longer fetches band 15 at 0.45 V for that guess.
+
+**Runs.**
+- Design run `signoff sim signoff/pll.toml loop --corner tt`, 23:06-23:16 UTC, out folder outside
+  the project: locked = 1, settle_ns 185, phase_final_ps -3.79, djcc_pp_ps 0.150, model_err_pct
+  5.012 (5.336 at 400 ns). 10 min 24 s on a shared machine.
+- Design runs of divider, then model, at tt (22:52-22:58 UTC): every figure line equals RUN_CI's at tt.
+  The four divider decks of bench model had the same keys as bench divider's in the shared store.
