@@ -100,7 +100,11 @@ def at_temperature(corner, name, temp):
                        "end's temperature in a copy" % (corner.header, len(lines)))
     corner.dir.mkdir(parents=True, exist_ok=True)
     header = corner.dir / ("header_%s.spice" % name)
-    header.write_text(_TEMP_LINE.sub(".temp %g" % temp, text))
+    text = _TEMP_LINE.sub(".temp %g" % temp, text)
+    # title line named for the other end: its runs then share the other corner's (pllsim.run_shared())
+    if text.startswith("* %s\n" % corner.name):
+        text = "* %s\n" % name + text[len(corner.name) + 3:]
+    header.write_text(text)
     other = copy.copy(corner)
     other.name, other.temp, other.header = name, temp, header
     return other

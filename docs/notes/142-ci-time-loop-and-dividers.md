@@ -15,6 +15,9 @@
   CPU-s a corner (`model tt: dividers 85 CPU-s`, `divider tt: ... div_ops 49, div_max 38`).
   Only the first run's guess of the fastest ring differed (6 GHz against the table's band 15 at
   0.45 V), which changed the run's length and the fifth digit of its frequency.
+- Bench bandtemp's copy of the header for the other temperature end differed from that corner's own
+  header only in its title line (`* ss` for ss_cold), so its ring points were not shared with the
+  benches at ss_cold or ff_hot.
 
 **Fix.**
 - model/loop.py: `RUN_NS = 300`.
@@ -28,6 +31,7 @@
   first bench at a corner runs each deck, and the other takes its waveforms.
   - blocks.dividers(), which nothing called, is removed.
   - modelbench.py no longer fetches band 15 at 0.45 V for that guess.
+- benches/bandtemp.py names the other end in its header copy's title line.
 
 **Runs.**
 - Design run `signoff sim signoff/pll.toml loop --corner tt`, 23:06-23:16 UTC, out folder outside
@@ -35,3 +39,5 @@
   5.012 (5.336 at 400 ns). 10 min 24 s on a shared machine.
 - Design runs of divider, then model, at tt (22:52-22:58 UTC): every figure line equals RUN_CI's at tt.
   The four divider decks of bench model had the same keys as bench divider's in the shared store.
+- Design run of bandtemp at ss (23:20-23:23 UTC): its ss_cold header equals RUN_CI's ss_cold header to
+  the byte, and every figure line equals RUN_CI's.
