@@ -27,6 +27,8 @@ export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.45
+# One free site each side: pin access about 4x cheaper (note 142)
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Every routing step checked
 export SKIP_LAST_GASP ?= 1

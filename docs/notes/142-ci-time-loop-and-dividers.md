@@ -32,6 +32,10 @@
   - blocks.dividers(), which nothing called, is removed.
   - modelbench.py no longer fetches band 15 at 0.45 V for that guess.
 - benches/bandtemp.py names the other end in its header copy's title line.
+- flow/config.mk: `CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1`. The flow ran twice in CI (spec stage and
+  flow_derate_dropped), and its detailed route took 404-425 CPU-s a run. Pin access ran in global
+  route and again in the router, about 45-50 CPU-s each. With one free site each side of every cell it
+  costs about 13 CPU-s each.
 
 **Runs.**
 - Design run `signoff sim signoff/pll.toml loop --corner tt`, 23:06-23:16 UTC, out folder outside
@@ -39,5 +43,15 @@
   5.012 (5.336 at 400 ns). 10 min 24 s on a shared machine.
 - Design runs of divider, then model, at tt (22:52-22:58 UTC): every figure line equals RUN_CI's at tt.
   The four divider decks of bench model had the same keys as bench divider's in the shared store.
+- Six design runs of the flow, one change each (23:02-23:30 UTC, out folders outside the project):
+  - `MAX_ROUTING_LAYER = M5` was worse: 472 CPU-s, with an extra pass of the router.
+  - The router's `-no_pin_access`: 333 CPU-s with the same route as before. Not kept: it needs
+    ORFS's override of the router's whole argument list.
+  - Tracks up to M7 only, or clock nets allowed on M2: no gain within the noise.
+  - The two full passes of the router (iterations 0 and 1) stayed at 140-160 CPU-s each in every
+    run, whatever the density, layers or violations.
+  - The padding alone: route 330.5 CPU-s (404 before), global route 27.5 (64.5). Figures: setup
+    0.1242 ns, hold 0.0225 ns (0.1283 and 0.0219), 0 violations, 0 slew or load faults, 1 untimed
+    endpoint, derate 5 %, 3194 instances, core 1110.1 um2.
 - Design run of bandtemp at ss (23:20-23:23 UTC): its ss_cold header equals RUN_CI's ss_cold header to
   the byte, and every figure line equals RUN_CI's.
