@@ -1,8 +1,9 @@
 """Block stage of the model: the loop's blocks measured on transistors at the bench's corner.
 
 Every function runs its own ngspice deck through benches/pllsim.py ($SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, one process, one thread, in its own folder) and returns what the model needs; nothing
-is cached and nothing is shared with another bench. The ring table's batches and leakage()'s two runs go
+$SIGNOFF_NETLIST, one process, one thread, in its own folder) and returns what the model needs. The
+ring's points and the divider decks are shared with the other benches at the corner
+(pllsim.run_shared(), docs/notes/141 and 142). The ring table's batches and leakage()'s two runs go
 side by side (pllsim.parallel(), within the bench's worker slots), logging in a fixed order.
 
   ring_table(corner, name)          f_of(band, vctrl): benches/ringtune.py's table() of the 16 bands
@@ -16,9 +17,8 @@ side by side (pllsim.parallel(), within the bench's worker slots), logging in a 
   lockwin(corner, name)             pll_pfd + pll_lockwin: the phase threshold of the lock window
   wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, three reference
                                     cycles of wake from standby in the logic's order (R-5, DR-6)
-  dividers(corner, f_of, name)      benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
-                                    points and at the fastest ring (DR-5); dividers_ops() and
-                                    dividers_max() are its two halves, to run as stages
+  dividers_ops(corner, high, name)  benches/divider.py's decks: modulus of N = 8, 10, 12 at the operating
+  dividers_max(corner, fmax, high)  points, and at the fastest ring (DR-5)
   filter_values(corner)             R, C1, C2 of pll_lf as the netlist under test gives them
   loop_params(corner, band, code, name)  the loop's parameters at one band and code, cheaply
 """
