@@ -4,13 +4,13 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 65b66be, 2026-12-23 19:54-20:24 UTC: exit 0, `SIGNOFF PASS`,
-30 min 12 s wall on 8 cores, 227.7 CPU-minutes (docs/run-details.md). Its bench figures equal those of the CI run
-of 690bddd (14:37-15:04 UTC) except bench spe's: ss_cold is now measured (docs/notes/140), tt's spe_nominal_ps
-reads 3.359 ps (3.358 before), and the bench prints aided_groups. Every figure of each bench at each corner is
-in docs/figures.md. "Design run" marks a `signoff sim` run of one bench at one corner while designing. Only
-`SIGNOFF PASS` is a sign-off: RUN_CI ends in it, and signoff/pending lists what the project still holds open
-(budgets of the architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
+RUN_CI is the `.ci/run` on a clean clone of commit 4fef3f8, 2026-12-23 23:32-23:57 UTC: exit 0, `SIGNOFF PASS`,
+24 min 26 s wall on 8 cores, 188.0 CPU-minutes (docs/run-details.md). Its bench figures equal those of the CI run
+of 65b66be (19:54-20:24 UTC) except bench loop's (a 300 ns run, docs/notes/142) and bench flow's (padded
+placement, the same note). Every figure of each bench at each corner is in docs/figures.md. "Design run"
+marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
+RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
+architecture, DR-2 at wire = 2, the reviews' items not built).
 
 ## Operating conditions
 
@@ -199,13 +199,13 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
 | band, pump code, K_vco at lock (GHz/V) | 12, 6, 6.19 | 14, 9, 5.36 | 8, 4, 7.49 |  |
 | initial phase error (ps) | +287.5 | +320.7 | +262.7 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 195 | 93 | 171 | |
-| final phase error, mean of the last 20 cycles (ps) | -2.7 | -3.9 | -1.6 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 5.3 | 5.5 | 8.9 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.043 | 0.161 | 0.051 | <= 1 at tt (stretch) |
+| settled into 5 ps of the final phase, from pump enable (ns) | 185 | 95 | 171 | |
+| final phase error, mean of the last 20 cycles (ps) | -3.8 | -3.7 | -1.6 | (the static phase error row is bench spe's) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 5.0 | 4.6 | 8.8 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.150 | 0.173 | 0.057 | <= 1 at tt (stretch) |
 
-At wire = 2 (the wire study) the loop locks at tt, ss and ff: settled in 189, 109, 171 ns; model against
-transistors 5.31, 4.78, 8.87 %; cycle-to-cycle jitter 0.021 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
+At wire = 2 (the wire study) the loop locks at tt, ss and ff: settled in 175, 109, 169 ns; model against
+transistors 5.03, 4.01, 8.84 %; cycle-to-cycle jitter 0.166 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
 peak-to-peak over the last 20 cycles).
 
 Run: 300 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
@@ -229,14 +229,15 @@ inwin inputs and every output at 400 ps of the reference; standby a false path (
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| setup slack (ns) | 0.1283 | 0.3446 | >= 0 |
-| hold slack (ns) | 0.0491 | 0.0219 | >= 0 |
+| setup slack (ns) | 0.1242 | 0.3431 | >= 0 |
+| hold slack (ns) | 0.0504 | 0.0225 | >= 0 |
 | derate measured on the worst register path (%) | 5.000 | 5.000 | >= 5 |
 | endpoints that no check reaches | 1 | 1 | <= 1 (project row `flow_untimed`: stby_s1's D, standby's false path) |
 | slew and load limits broken | 0 | 0 | 0 (project row `flow_drv`) |
 
 Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3194 instances (taps and fill
-included) on 1110.1 um2 of core (utilisation 30 %; the bench's `instances`, `core_area_um2`). The slip planted as a fault, the
+included) on 1110.1 um2 of core (utilisation 30 %, one free site each side of every cell in detailed
+placement, note 142; the bench's `instances`, `core_area_um2`). The slip planted as a fault, the
 derate left out of the constraints (tests/faults/flow_derate_dropped.patch), reads derate 0 % and is
 caught by `flow_derate` (RUN_CI's fault run).
 
@@ -251,7 +252,8 @@ caught by `flow_derate` (RUN_CI's fault run).
 ## Wire loads doubled (docs/wire-study.md)
 
 docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds the study against RUN_CI:
-commit 65b66be, 2026-12-23 20:34-21:00 UTC, 26.3 min wall, 170.5 CPU-minutes; benches loop, spe, model, ring,
+commit 2ef87bc (the benches of RUN_CI's 4fef3f8), 2026-12-23 23:59 to 2026-12-24 00:22 UTC, 22.7 min wall,
+141.6 CPU-minutes; benches loop, spe, model, ring,
 bandtemp, pfdcp, spur, lockwin, divider and power; flow and logic not rerun (no transistor corner bears on
 them). It exits 1: DR-2's dead time fails at wire = 2 (81.5 ps at ss, 70.5 at ss_cold, against 70), and
 DR-2's linear range keeps 1.6 % of margin (1.93 ns at ss); both are marked. Every other row with a margin
@@ -261,9 +263,7 @@ rows read 0 and the loop locks at tt, ss and ff.
 ## Not met, open, or not built
 
 signoff/pending holds each with its figure and reason: the detector's dead time at wire = 2 (DR-2, 81.5 ps
-at ss and 70.5 at ss_cold in the wire study against RUN_CI); CI's wall time, over its 30-minute aim (12 s in RUN_CI; 32 min 14 s and 243.5 CPU-minutes in a check run of d423e7b)
-(`ci-time`); budgets
-of the architecture not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over
+at ss and 70.5 at ss_cold in the wire study against RUN_CI); budgets of the architecture not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over
 8 GHz/V, fdiv high time at the fastest ring); DR-9's planted lag pole (not built); the loop bench's step
 grid (docs/notes/67). Of the corners review's findings, the junction areas on every device (J-1, issue 13)
 are now in the netlists (docs/notes/136); L-1 to L-9 (issue 14) are not built yet, each a row of

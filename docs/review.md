@@ -11,14 +11,14 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | item | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner (RUN_CI; at wire = 2 in the wire study): woken 5 % fast the loop leads by 568-768 ps; at ff and ff_hot lock rises 94-95 cycles after the wake edge with none of the 14 counted cycles beyond the window, and at tt, ss and ss_cold it stays low over the run's 120 cycles while the phase error still exceeds the window (bench model's logs, RUN_CI); tau_ld - overlap 67.4-79.2 ps over corners (bench lockwin, RUN_CI; 65.1-79.2 ps at wire = 2, the wire study) |
-| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 42.0-68.0 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI of 65b66be; notes 137, 139); at wire = 2 the dead time fails: 81.5 ps at ss and 70.5 at ss_cold (the wire study against RUN_CI, 2026-12-23 20:34-21:00 UTC), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
-| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 62.0-65.6 deg over corners (RUN_CI), 62.0 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-23 21:31 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.6 deg (ff, N 8, band 2, code 3, f_c -30 %) |
+| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 42.0-68.0 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI; notes 137, 139); at wire = 2 the dead time fails: 81.5 ps at ss and 70.5 at ss_cold (the wire study against RUN_CI, 2026-12-23 23:59 to 2026-12-24 00:22 UTC), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
+| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 62.0-65.6 deg over corners (RUN_CI), 62.0 deg and more at wire = 2 (the wire study); R1 written as 700 for 7k is caught by `phase_margin` (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-24 00:00 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.6 deg (ff, N 8, band 2, code 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus` (RUN_CI's fault run) |
 | DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: three reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI and the wire study; docs/notes/45); pll_div2's stage 2 reordered (docs/notes/67); wake offset 159.5-194.8 ps over corners (bench model, RUN_CI), used by the relock run |
 | DR-7 | standby droop twice its budget | bench `model`: leakage on vctrl in standby measured on transistors (pump off, clamps off, V-to-I gate), relock with it of both signs and, logged, with +-2 nA | met: `relock` 24-25 cycles at every corner (RUN_CI; 26 at most at wire = 2, the wire study), leakage at most 0.58 nA (ss), droop in 10 us at most 0.042 mV (ss), under the 2.4 mV budget (RUN_CI, bench model, docs/datasheet.md) |
-| DR-8 | slow and fast may swap with temperature | ring rows at all five corners; `ring.f_max_ghz`; own row `dr8_div2_speed` | met: ring rows and `div2_speed_ratio` = 1.5 at every corner (RUN_CI of 65b66be), at the ring's fastest frequency (14.46 GHz at ff with the ring of docs/notes/138); 1.5 at every corner at wire = 2 (the wire study against RUN_CI) |
-| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (195, 93, 171 ns), and so did the wire study's at wire = 2 (189, 109, 171 ns); the planted lag pole is not built (a fault on row `lock_typical` reruns bench loop at tt, about 17 min of wall time (1014 s in RUN_CI), after a spec stage of 1401 s in RUN_CI, which took 30 min 12 s in all; issue 14 asks for it as a recorded make target outside CI; signoff/pending `dr9-lag-pole-fault`); CI's times are in the README |
+| DR-8 | slow and fast may swap with temperature | ring rows at all five corners; `ring.f_max_ghz`; own row `dr8_div2_speed` | met: ring rows and `div2_speed_ratio` = 1.5 at every corner (RUN_CI), at the ring's fastest frequency (14.46 GHz at ff with the ring of docs/notes/138); 1.5 at every corner at wire = 2 (the wire study against RUN_CI) |
+| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (185, 95, 171 ns, 300 ns runs), and so did the wire study's at wire = 2 (175, 109, 169 ns); the planted lag pole is not built (a fault on row `lock_typical` reruns bench loop at tt, about 12 min of wall time (739 s in RUN_CI), after a spec stage of 1082 s in RUN_CI, which took 24 min 26 s in all; bounding the faults stage (382 s), it would bring CI to about 30 min; issue 14 asks for it as a recorded make target outside CI; signoff/pending `dr9-lag-pole-fault`); CI's times are in the README |
 | C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
 | C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 12.4-18.7 ps over corners, worst ff, 17.675 ps at ss_cold (RUN_CI; codes 3-9), 20.7 ps at ff and 20.3 ps at ss_cold with wire = 2 (the wire study); the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
 | C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.9 mV (ss) and 55.3 mV (ff) (RUN_CI), 51.4 and 54.4 mV at wire = 2 (the wire study); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
@@ -27,7 +27,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | R-3 | the ring's power is too low for the random-jitter row | `model/noise.py` on the first-cut ring at ss (6.96 ps, docs/notes/70), then the ring resized to about 1.6 mW at 6 GHz (tt); bench `model` prints rj_ps at every corner; docs/plots/phase_noise.png | met: `random_jitter` 1.24-1.58 ps over corners, worst ss (RUN_CI; 1.56 ps at most at wire = 2, the wire study; before the false operating point of docs/notes/75 was mended, the first wire study read 3969 ps at ss_cold); the pump, detector, divider and bias shares are estimates (signoff/pending `noise-estimates`); docs/plots/phase_noise.png is a design run at ss_cold on the header and cells of RUN_CI's bench model (2026-12-23 20:38-20:40 UTC: 1.37 ps at the rule's nominal code 7; bench model 1.456 ps) |
 | R-4 | ring gain too high for the pump's steps; a bench picks a code the logic wouldn't | ring with counted K_vco 3.6-8.0 GHz/V; pump of 16 steps of 2.5 uA; model/rule.py is the one rule, the RTL's table is generated from it; every bench (pfdcp, spe, spur, model, loop, power, bandtemp) picks band and code by it on its own ring measurement; logic cases `r4_code_sweep`, `r4_code_table` | met: codes 3-9 over corners (bench ring, RUN_CI); the rule's crossover moved to 9.5 MHz for the note 68 ring (docs/notes/69); counted K_vco 3.52-8.45 GHz/V and local K near lock up to 9.67 GHz/V at ff, over the 3-8 budget (signoff/pending `kvco-budget-ff`); the RTL's code equals the rule's over every dcount (bench logic, RUN_CI); bandwidth 9.62-19.68 MHz at every band and code (RUN_CI) |
 | R-5 | after standby the pump restarts late and with the wrong sign | pump references biased in standby, en cuts the legs; bench `model`'s wake stage (charge per cycle after wake); bench `loop` starts in standby | met on the cell: the first cycle after a true standby gives 99.3 % of the steady charge at ss and 98.3 % at tt (scratch decks, docs/notes/65 and 25-29); the loop bench's slow first cycles at ss were its own start (a node without .ic, docs/notes/65), mended in model/loop.py: model against transistors 5.5 % at ss in RUN_CI (21.4 % before the mend); relock 24-25 cycles (RUN_CI) |
-| J-1 | no FinFET carries junction area or perimeter | the rule in cells/nfet.sym and pfet.sym (ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm) and in the benches' own devices; cells/check_netlist.sh refuses a FinFET line without the four or a placed FinFET missing from the netlist; every row rerun (docs/notes/136, its table of row moves) | built and every row closed at wire = 1 (RUN_CI of 65b66be): every FinFET line of build/cells carries the four; ring at 36 nm with a 14 fF unit (note 138): 6 GHz locks at ss (band 14, 1.8 %) and ss_cold, range 7.07 GHz at ss and 3.51 at ff_hot; detector resized (notes 137, 139): dead time 42-68 ps; the loop locks at tt, ss and ff; static phase error measured at ss_cold, 17.675 ps (note 140); the wire study rerun on the junction netlists (docs/wire-study.md): range 7.0085 GHz at ss and 3.5085 at ff_hot, 6 GHz locks at ss and ss_cold on band 14 (1.2 % and 1.1 % margin), the loop locks at tt, ss and ff; pending: DR-2's dead time at wire = 2 fails (81.5 ps at ss, 70.5 at ss_cold; `dr2-dead-time-wire2`) |
+| J-1 | no FinFET carries junction area or perimeter | the rule in cells/nfet.sym and pfet.sym (ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm) and in the benches' own devices; cells/check_netlist.sh refuses a FinFET line without the four or a placed FinFET missing from the netlist; every row rerun (docs/notes/136, its table of row moves) | built and every row closed at wire = 1 (RUN_CI): every FinFET line of build/cells carries the four; ring at 36 nm with a 14 fF unit (note 138): 6 GHz locks at ss (band 14, 1.8 %) and ss_cold, range 7.07 GHz at ss and 3.51 at ff_hot; detector resized (notes 137, 139): dead time 42-68 ps; the loop locks at tt, ss and ff; static phase error measured at ss_cold, 17.675 ps (note 140); the wire study rerun on the junction netlists (docs/wire-study.md): range 7.0085 GHz at ss and 3.5085 at ff_hot, 6 GHz locks at ss and ss_cold on band 14 (1.2 % and 1.1 % margin), the loop locks at tt, ss and ff; pending: DR-2's dead time at wire = 2 fails (81.5 ps at ss, 70.5 at ss_cold; `dr2-dead-time-wire2`) |
 | L-1 | clamp wait short of 5 tau | a bias-and-filter deck at ss stepping vlo to vhi, vctrl read at the wait's end | not yet built (issue 14); signoff/pending `l1-clamp-wait` |
 | L-2 | the pump's dump buffer returns at most its tail current | periodic inputs at -600 ps for 10 cycles then 0 ps; the transistor loop from -300 ps | not yet built (issue 14); signoff/pending `l2-dump-buffer` |
 | L-3 | the DR-1 model case passes without being tried | the case run until the window is entered, cycles in it printed at every corner | not yet built (issue 14); signoff/pending `l3-dr1-tried` |

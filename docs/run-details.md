@@ -1,24 +1,22 @@
-RUN_CI: `.ci/run` on a clean clone of commit 65b66be, 2026-12-23 19:53:38-20:23:50 UTC, CI=true, empty
+RUN_CI: `.ci/run` on a clean clone of commit 4fef3f8, 2026-12-23 23:32:11-23:56:38 UTC, CI=true, empty
 HOME: exit 0, **SIGNOFF PASS** (no row of the specification failed; signoff/pending still lists the
-project's budgets and the review items not built), 30 min 12 s wall on 8 cores (make test 30 min 10 s)
-and 227.7 CPU-minutes (user + system of the whole job). The spec stage took 1401 s; faults 4 of 4 were
-caught in 407 s. On 2 cores that CPU time needs at least about 114 minutes (an estimate, not run).
+project's budgets and the review items not built), 24 min 26 s wall on 8 cores (make test 24 min 25 s)
+and 188.0 CPU-minutes (user + system of the whole job). The spec stage took 1082 s; faults 4 of 4 were
+caught in 382 s. On 2 cores that CPU time needs at least about 94 minutes (an estimate, not run).
 Netlists: every FinFET with its junction area and perimeter (docs/notes/136); the ring of note 138, the
 detector of notes 137 and 139; bench spe on its first solver setting with gmin stepping (note 140);
-the ring's points shared by the benches of a corner (note 141).
+the ring's points shared by the benches of a corner (note 141); bench loop's 300 ns run, the divider
+decks shared by benches divider and model, and the flow's padded placement (note 142).
 
-The run of commit 4d1ea12 (18:47-19:17 UTC, 29 min 26 s, 229.6 CPU-min, SIGNOFF PASS; spec 1358 s,
-faults 407 s), before the ring's points were shared, printed the same figure lines in every bench
-that was compared (spe, pfdcp, model, spur at tt and ss in the design runs of note 141).
+Against the run of commit 65b66be (19:53:38-20:23:50 UTC, 30 min 12 s, 227.7 CPU-minutes, SIGNOFF
+PASS; spec 1401 s, faults 407 s), every bench figure line at every corner is equal except bench loop's
+and bench flow's, which note 142 changed (values.csv: model_agreement 5.012 / 4.578 / 8.772 % at
+tt / ss / ff against 5.336 / 5.475 / 8.899; det_jitter 0.150 ps against 0.043; flow_setup 0.1242 ns
+against 0.1283; flow_hold 0.0225 ns against 0.0219).
 
-The closed transistor loop at 6 GHz (bench loop): tt settled in 195 ns (band 12, code 6), ss in 93 ns
-(band 14, code 9), ff in 171 ns (band 8, code 4).
+The closed transistor loop at 6 GHz (bench loop, 300 ns): tt settled in 185 ns (band 12, code 6), ss
+in 95 ns (band 14, code 9), ff in 171 ns (band 8, code 4).
 
 Faults, each a patch applied to a copy (tests/faults/): `logic_one_sided_accept` (logic_failures),
 `lf_r1_decimal_slip` (phase_margin), `div456_five_decode_slip` (dr5_div_modulus), `flow_derate_dropped`
 (flow_derate): all four caught.
-
-A check run of commit d423e7b (documents, pending and out-of-CI generators changed since 65b66be),
-`.ci/run` on a clean clone, 2026-12-23 21:38:38-22:11 UTC: exit 0, SIGNOFF PASS, 32 min 14 s wall and
-243.5 CPU-minutes (spec 1453 s, faults 476 s), over both aims; every bench figure line at every corner
-and values.csv equal to RUN_CI's.

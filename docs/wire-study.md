@@ -1,4 +1,4 @@
-Generated file: written by `python3 docs/wire_study.py write --wire1 build/signoff/pll (outside the project) --wire2 build/wire-study --out docs/wire-study.md --commit1 65b66be`; do not edit, rerun it. Generator: docs/wire_study.py.
+Generated file: written by `make wire-study` (`python3 docs/wire_study.py run -j 6 --wire1 build/signoff/pll (outside the project) --out build/wire-study --record docs/wire-study.md --commit1 4fef3f8`); do not edit, rerun it. Generator: docs/wire_study.py.
 
 # Wire study: every bench at doubled wire loads (issue 7)
 
@@ -16,12 +16,12 @@ wire = 2 it fails, is not measured, or keeps under 10 % of margin.
 |---|---|---|
 | folder | `build/signoff/pll (outside the project)` | `build/wire-study` |
 | command | `signoff run signoff/pll.toml` (a whole sign-off run) | `signoff sim signoff/pll.toml loop spe model ring bandtemp pfdcp spur lockwin divider power --at wire=2 -j 6 --out build/wire-study` |
-| commit | 65b66be (given) | 65b66bec31ac2e7cba70b791bed89c2d41f698ff |
+| commit | 4fef3f8 (given) | 2ef87bc1d40effabc2db813e37add00cf121519d |
 | tree | not read (the commit was given) | no uncommitted change to tracked files |
-| started | 2026-12-23 19:53:42 UTC (time of the folder's .signoff mark) | 2026-12-23 20:33:41 UTC |
-| ended | 2026-12-23 20:23:50 UTC (time of report.json) | 2026-12-23 21:00:01 UTC |
+| started | 2026-12-23 23:32:14 UTC (time of the folder's .signoff mark) | 2026-12-23 23:58:58 UTC |
+| ended | 2026-12-23 23:56:37 UTC (time of report.json) | 2026-12-24 00:21:39 UTC |
 | exit | verdict PASS (report.json) | 1 (a row missed or a run failed: see the record) |
-| wall, CPU | not recorded | 26.3 min wall, 170.5 CPU-min (signoff sim and every run it started) |
+| wall, CPU | not recorded | 22.7 min wall, 141.6 CPU-min (signoff sim and every run it started) |
 | scope | every row at its corners | benches loop, spe, model, ring, bandtemp, pfdcp, spur, lockwin, divider, power; each row at its own corners |
 
 ## Detector reset paths (bench pfdcp, command.log at each corner)
@@ -73,10 +73,10 @@ difference is computed here.
 | Power at 6 GHz, analog blocks and loaded buffer (power) | at most 12 mW | 2.048 at tt | +82.9 % | 2.0701 at tt | +82.7 % | +0.02201 | -0.2 points |  |
 | Closed transistor loop reaches and holds lock at 6 GHz, typical corner (lock_typical) | at least 1 | 1 at tt | pass/fail: met | 1 at tt | pass/fail: met | +0 | - |  |
 | Closed transistor loop reaches and holds lock at 6 GHz (lock) | at least 1 | 1 at tt | pass/fail: met | 1 at tt | pass/fail: met | +0 | - |  |
-| Model against transistors on the response to a phase step (model_agreement) | at most 20 % | 8.899 at ff | +55.5 % | 8.869 at ff | +55.7 % | -0.03 | +0.1 points |  |
-| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop (det_jitter, stretch) | at most 1 ps | 0.043119 at tt | +95.7 % | 0.021298 at tt | +97.9 % | -0.02182 | +2.2 points |  |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 0.1283 at tt | 0.1283 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.0219 at tt | 0.0219 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| Model against transistors on the response to a phase step (model_agreement) | at most 20 % | 8.772 at ff | +56.1 % | 8.837 at ff | +55.8 % | +0.065 | -0.3 points |  |
+| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop (det_jitter, stretch) | at most 1 ps | 0.15019 at tt | +85.0 % | 0.1662 at tt | +83.4 % | +0.01601 | -1.6 points |  |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 0.1242 at tt | 0.1242 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.0225 at tt | 0.0225 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | Routing violations of the routed logic (flow_violations) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | On-chip variation derate applied at sign-off timing of the logic (flow_derate) | at least 5 % | 5 at tt | +0.0 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) (pfdcp_gain) | at most 10 % | 3.38 at ff | +66.2 % | 3.7 at ff | +63.0 % | +0.32 | -3.2 points |  |
@@ -230,15 +230,15 @@ difference is computed here.
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 5.336 | +73.3 % | 5.311 | +73.4 % | -0.025 |
-| ss | 5.475 | +72.6 % | 4.78 | +76.1 % | -0.695 |
-| ff | 8.899 | +55.5 % | 8.869 | +55.7 % | -0.03 |
+| tt | 5.012 | +74.9 % | 5.031 | +74.8 % | +0.019 |
+| ss | 4.578 | +77.1 % | 4.009 | +80.0 % | -0.569 |
+| ff | 8.772 | +56.1 % | 8.837 | +55.8 % | +0.065 |
 
 ### det_jitter (loop.djcc_pp_ps), at most 1 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0.043119 | +95.7 % | 0.021298 | +97.9 % | -0.02182 |
+| tt | 0.15019 | +85.0 % | 0.1662 | +83.4 % | +0.01601 |
 
 ### pfdcp_gain (pfdcp.gain_err_pct), at most 10 %
 
@@ -331,15 +331,15 @@ Each run's figures (lines 'name = number' of its command.log) and its wall minut
 
 | bench | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|
-| loop | ok: 9 figures, 12.9 min | ok: 9 figures, 13.4 min | - | ok: 9 figures, 13.3 min | - |
+| loop | ok: 9 figures, 11.4 min | ok: 9 figures, 9.8 min | - | ok: 9 figures, 10.7 min | - |
 | flow | not rerun: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on |  |  |  |  |
-| spe | ok: 6 figures, 8.6 min | ok: 6 figures, 8.3 min | ok: 6 figures, 9.0 min | ok: 6 figures, 10.9 min | ok: 6 figures, 4.9 min |
-| model | ok: 18 figures, 1.9 min | ok: 18 figures, 2.0 min | ok: 18 figures, 4.8 min | ok: 18 figures, 3.8 min | ok: 18 figures, 3.4 min |
-| ring | ok: 14 figures, 1.9 min | ok: 14 figures, 2.1 min | ok: 14 figures, 2.5 min | ok: 14 figures, 1.7 min | ok: 14 figures, 1.5 min |
-| bandtemp | - | ok: 11 figures, 2.5 min | - | ok: 11 figures, 2.1 min | - |
-| pfdcp | ok: 8 figures, 5.8 min | ok: 8 figures, 5.3 min | ok: 8 figures, 4.7 min | ok: 8 figures, 5.2 min | ok: 8 figures, 2.7 min |
-| spur | ok: 7 figures, 0.9 min | ok: 7 figures, 0.9 min | ok: 7 figures, 0.9 min | ok: 7 figures, 0.9 min | ok: 7 figures, 0.8 min |
-| lockwin | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min | ok: 3 figures, 1.2 min |
-| divider | ok: 7 figures, 2.1 min | ok: 7 figures, 2.3 min | ok: 7 figures, 2.3 min | ok: 7 figures, 1.6 min | ok: 7 figures, 1.1 min |
-| power | ok: 2 figures, 1.4 min | - | - | - | - |
+| spe | ok: 6 figures, 9.1 min | ok: 6 figures, 8.7 min | ok: 6 figures, 9.6 min | ok: 6 figures, 9.6 min | ok: 6 figures, 5.4 min |
+| model | ok: 18 figures, 2.9 min | ok: 18 figures, 2.9 min | ok: 18 figures, 4.0 min | ok: 18 figures, 2.5 min | ok: 18 figures, 1.9 min |
+| ring | ok: 14 figures, 1.4 min | ok: 14 figures, 1.7 min | ok: 14 figures, 1.9 min | ok: 14 figures, 1.4 min | ok: 14 figures, 1.3 min |
+| bandtemp | - | ok: 11 figures, 2.1 min | - | ok: 11 figures, 1.9 min | - |
+| pfdcp | ok: 8 figures, 4.0 min | ok: 8 figures, 3.6 min | ok: 8 figures, 3.9 min | ok: 8 figures, 4.1 min | ok: 8 figures, 2.2 min |
+| spur | ok: 7 figures, 0.7 min | ok: 7 figures, 0.7 min | ok: 7 figures, 0.8 min | ok: 7 figures, 0.9 min | ok: 7 figures, 0.8 min |
+| lockwin | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min | ok: 3 figures, 1.1 min |
+| divider | ok: 7 figures, 1.0 min | ok: 7 figures, 1.2 min | ok: 7 figures, 1.3 min | ok: 7 figures, 0.9 min | ok: 7 figures, 1.0 min |
+| power | ok: 2 figures, 1.3 min | - | - | - | - |
 | logic | not rerun: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on |  |  |  |  |

@@ -32,4 +32,5 @@ Design runs, out folders outside the project:
 - A check run of d423e7b (21:38-22:11 UTC, same benches) took 32 min 14 s and 243.5 CPU-minutes.
 - Both printed the same figure lines as the run of 4d1ea12.
 - The same work varies by about 7 % in CPU time from run to run, so the saving is not seen in the total.
-- CI stays over its aim (signoff/pending `ci-time`).
+- CI stayed over its aim; note 142 cut the loop's run, the repeated divider decks and the flow's pin
+  access, and RUN_CI of 4fef3f8 took 24 min 26 s and 188.0 CPU-minutes.

@@ -55,3 +55,18 @@
     endpoint, derate 5 %, 3194 instances, core 1110.1 um2.
 - Design run of bandtemp at ss (23:20-23:23 UTC): its ss_cold header equals RUN_CI's ss_cold header to
   the byte, and every figure line equals RUN_CI's.
+
+**Result in CI.** RUN_CI of 4fef3f8 (`.ci/run` on a clean clone, 2026-12-23 23:32:11-23:56:38 UTC):
+- SIGNOFF PASS, 24 min 26 s wall and 188.0 CPU-minutes (30 min 12 s and 227.7 before).
+- The spec stage took 1082 s (1401 before) and the faults 382 s (407).
+- Bench loop took 661-739 s a corner (990-1030 before). Bench divider ran none of the shared decks
+  at any corner: bench model had run them first (`div_ops 0, div_max 0`).
+- Every figure line equals the run of 65b66be's except bench loop's (as in the design run above at
+  tt; ss settled in 95 ns, model_err_pct 4.578 %; ff 171 ns, 8.772 %) and bench flow's (setup
+  0.1242 ns, hold 0.0225 ns, as in the padded design run).
+- The fall in CPU time (40 CPU-minutes) is larger than the work removed (about 25 by the bench logs):
+  the same work varies by about 7 % from run to run (note 141).
+- The wire study against RUN_CI (`make wire-study`, J = 6, 2026-12-23 23:59 to 2026-12-24 00:22 UTC,
+  22.7 min wall, 141.6 CPU-minutes; 26.3 and 170.5 before) read every figure as before except bench
+  loop's: settled in 175, 109, 169 ns at tt, ss, ff (189, 109, 171 in 400 ns runs); model against
+  transistors 5.03, 4.01, 8.84 %; djcc_pp_ps 0.166 at tt.
