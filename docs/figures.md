@@ -31,6 +31,12 @@ Faults, each a patch applied to a copy (tests/faults/): `logic_one_sided_accept`
 `lf_r1_decimal_slip` (phase_margin), `div456_five_decode_slip` (dr5_div_modulus), `flow_derate_dropped`
 (flow_derate): all four caught.
 
+A check run of commit 7492184 (records only since 4fef3f8, and a docstring in 2ef87bc), `.ci/run` on a
+clean clone, 2026-12-24 00:27:48-00:56:12 UTC: exit 0, SIGNOFF PASS, 28 min 24 s wall (make test
+28 min 22 s) and 217.3 CPU-minutes (spec 1275 s, faults 424 s); every bench figure line at every corner
+(43 logs) and values.csv equal to RUN_CI's. The same work took 15 % more CPU time than in RUN_CI; on
+2 cores it needs at least about 109 minutes (an estimate, not run).
+
 ## bandtemp
 
 | figure | ss | ff |

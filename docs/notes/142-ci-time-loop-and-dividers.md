@@ -70,3 +70,7 @@
   22.7 min wall, 141.6 CPU-minutes; 26.3 and 170.5 before) read every figure as before except bench
   loop's: settled in 175, 109, 169 ns at tt, ss, ff (189, 109, 171 in 400 ns runs); model against
   transistors 5.03, 4.01, 8.84 %; djcc_pp_ps 0.166 at tt.
+- A check run of 7492184 (records only since 4fef3f8), 2026-12-24 00:27:48-00:56:12 UTC: SIGNOFF PASS,
+  28 min 24 s and 217.3 CPU-minutes (spec 1275 s, faults 424 s), every figure line equal to RUN_CI's.
+  The same work took 15 % more CPU time than in RUN_CI. Both runs are within the 30 min and 240
+  CPU-minutes, but the check run left 1.6 min of margin.
