@@ -9,6 +9,7 @@
 #   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
 #   make wire-study   every bench with corners at wire = 2 (J cores), docs/wire-study.md against WIRE1's run
+#   make dr9-lag-pole DR-9: the planted lag pole's loop run at tt on a copy, docs/dr9-lag-pole.md
 #   make fc-sweep     DR-3: phase margin with f_c moved -30 .. +30 %, docs/fc-sweep.md from RUN's bench model logs
 #   make flow         the logic through ORFS asap7 and sign-off timing (flow/), in build/flow
 #   make flow-plot    docs/plots/flow_routed.png from the last signoff run's bench flow
@@ -90,6 +91,12 @@ RUN ?= build/signoff/pll
 .PHONY: fc-sweep
 fc-sweep:
 	$(PYTHON) model/fc_sweep.py $(RUN) --out docs/fc-sweep.md $(if $(COMMIT),--commit $(COMMIT))
+
+# DR-9's planted lag pole (tests/faults/dr9_lag_pole.patch) on a copy of the tracked files: bench loop
+# at tt must fail lock_typical. About 13 minutes of one core; not part of CI.
+.PHONY: dr9-lag-pole
+dr9-lag-pole:
+	$(PYTHON) tests/fault_run.py tests/faults/dr9_lag_pole.patch --bench loop --corner tt --row lock_typical --record docs/dr9-lag-pole.md
 
 codes:
 	$(PYTHON) model/rule.py svh > rtl/pll_codes.svh
