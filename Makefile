@@ -8,6 +8,8 @@
 #   make plots        tuning curves and lock transient of the last signoff run, in docs/plots/
 #   make beh-loop     the behavioural loop (model/) at typical, in docs/plots/beh_lock_tt.png
 #   make loop-timing  the closed transistor loop at tt, ss and ff, timed, recorded in docs/loop-timing.md
+#   make loop-modes   the transistor loop at N = 8 (tt), N = 10 (ss_cold) and a leading start (ss),
+#                     recorded in docs/loop-modes.md (review L-7, L-2; not in CI)
 #   make wire-study   every bench with corners at wire = 2 (J cores), docs/wire-study.md against WIRE1's run
 #   make fc-sweep     DR-3: phase margin with f_c moved -30 .. +30 %, docs/fc-sweep.md from RUN's bench model logs
 #   make flow         the logic through ORFS asap7 and sign-off timing (flow/), in build/flow
@@ -72,6 +74,13 @@ beh-loop: osdi
 
 loop-timing: all
 	$(PYTHON) benches/loop_timing.py
+
+# Review L-7 and L-2: bench loop at N = 8 (tt) and N = 10 (ss_cold), and at N = 12 (ss) with fb leading at
+# the start, LOOP_MODES_J runs at once (one ngspice thread each); docs/loop-modes.md. Not part of CI.
+LOOP_MODES_J ?= 2
+.PHONY: loop-modes
+loop-modes: all
+	$(PYTHON) model/loop_modes.py -j $(LOOP_MODES_J)
 
 # The wire study (issue 7): every bench with corners rerun at doubled wire loads, each row at its own
 # corners, in build/wire-study; docs/wire-study.md from its values.csv and command.logs against the

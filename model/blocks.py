@@ -11,8 +11,8 @@ side by side (pllsim.parallel(), within the bench's worker slots), logging in a 
   ring_points(corner, pts, name)    f at (band, vctrl) points, one run
   lock_point(f_of, band, f)         a band's lock vctrl and gain K_vco there, from the table
   pump(corner, codes, vctrl, name)  source and sink current of pll_cp (+ pll_bias) at each code, DC
-                                    (pump_currents()), and leakage(): the current into vctrl in standby
-                                    over the window
+                                    (pump_currents(); pump_points() at (code, vctrl) pairs), and
+                                    leakage(): the current into vctrl in standby over the window
   detector(corner, code, vc, name)  pll_pfd + pll_cp + pll_bias, periodic inputs in lock: delays and overlap
   lockwin(corner, name)             pll_pfd + pll_lockwin: the phase threshold of the lock window
   wake(corner, ...)                 the whole core (spice/pll_core.spice), vctrl held, three reference
@@ -330,23 +330,33 @@ def pump(corner, codes, vctrl, name="pump", leak_points=(0.25, 0.30, 0.35, 0.40,
 
 def pump_currents(corner, codes, vctrl, name="pump"):
     """Source and sink current of the pump at each code, iout held at vctrl: {code: (i_up, i_dn)} (A)."""
+    cur = pump_points(corner, [(c, vctrl) for c in codes], name)
+    return {c: cur[(c, vctrl)] for c in codes}
+
+
+def pump_points(corner, points, name="pump"):
+    """Source and sink current of the pump at each (code, vctrl) of points, iout held at that vctrl,
+    all in one run: {(code, vctrl): (i_up, i_dn)} (A)."""
     vdd = corner.vdd
-    lines = _pump_deck(corner, vctrl, True)
+    points = list(dict.fromkeys(points))
+    lines = _pump_deck(corner, points[0][1], True)
     nb = code_bits(corner)
-    for c in codes:
+    for k, (c, v) in enumerate(points):
+        lines.append("alter vo dc = %g" % v)
         for b in range(nb):
             lines.append("alter vc%d dc = %g" % (b, vdd if (c >> b) & 1 else 0.0))
         for tag, u, d in (("up", vdd, 0), ("dn", 0, vdd)):
             lines += ["alter vup dc = %g" % u, "alter vdn dc = %g" % d,
-                      "op", "let i_%s%d = i(vo)" % (tag, c), "print i_%s%d" % (tag, c), "destroy all"]
+                      "op", "let i_%s%d = i(vo)" % (tag, k), "print i_%s%d" % (tag, k), "destroy all"]
     lines.append(".endc")
-    need = ["i_up%d" % c for c in codes] + ["i_dn%d" % c for c in codes]
+    need = ["i_up%d" % k for k in range(len(points))] + ["i_dn%d" % k for k in range(len(points))]
     values, _ = run_op(corner, name, "\n".join(lines), need=need)
     # i(vo) is the current into the source's + terminal from vout: what the blocks push into vctrl
-    cur = {c: (values["i_up%d" % c], -values["i_dn%d" % c]) for c in codes}
-    for c in codes:
+    cur = {}
+    for k, (c, v) in enumerate(points):
+        cur[(c, v)] = (values["i_up%d" % k], -values["i_dn%d" % k])
         log("pump %s code %2d at %.3f V: source %.3f uA, sink %.3f uA" % (
-            corner.name, c, vctrl, cur[c][0] * 1e6, cur[c][1] * 1e6))
+            corner.name, c, v, cur[(c, v)][0] * 1e6, cur[(c, v)][1] * 1e6))
     return cur
 
 

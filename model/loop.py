@@ -9,25 +9,30 @@
                                             not lock or its run failed (other rows: signoff's table)
 
 Bench `loop` runs the corner's whole transistor deck (spice/pll_core.spice, every leaf cell on
-transistors) at 6 GHz, N = 12, from preset codes and vctrl with a phase error:
+transistors) at N f_ref, from preset codes and vctrl with a phase error. One modulus N runs through
+the whole bench (ring band and code, the dividers' nsel, the model's parameters, the target N f_ref):
+N = 12 (6 GHz), or N_DIV from `signoff sim ... --at n_div=8` (or 10; $SIGNOFF_N_DIV, review L-7);
+`make loop-modes` runs N = 8 and 10 (model/loop_modes.py). CI runs N = 12.
   1. operating point (benches/spur.py lock_point(), measured here on the ring at this corner): the
-     band and pump code from the logic's own rule, model/rule.py search(f_of, 12, vdd), on the ring's
+     band and pump code from the logic's own rule, model/rule.py search(f_of, N, vdd), on the ring's
      frequencies (ringtune.table(): the 20 of its points that the search reads, in two runs);
      the 4-bit code (icp0..icp3, (code + 1) x 2.5 uA) comes from the counted gain over vlo..vhi, as
-     the logic computes it (review R-4); vctrl0 is the 6 GHz vctrl of that band, interpolated between
+     the logic computes it (review R-4); vctrl0 is the N f_ref vctrl of that band, interpolated between
      ring points 15 mV apart; kvco_ghz_per_v is the ring's gain there;
   2. the run starts in standby (uic): vdd up, pll_bias and the pump's references at their standby
      operating point (bias_state(): an operating point of pll_bias and pll_cp alone, pump_en low,
      written into the deck as .ic; started from zero instead, the bias and the pump's mirrors took
      60-150 ns to settle and the pump gave no current in the first cycles: note 63), vctrl0 on both
      filter capacitors, the ring stopped, the dividers in reset, everything else from zero;
-  3. it wakes the loop as the logic does, with the ring started PHASE_PS late on purpose: div_rst_n
-     first, ring_en PHASE_PS after a reference rising edge, pump_en on the next falling edge (both
-     detector inputs low); vctrl starts at vctrl0 on both filter capacitors (the node between
-     pll_lf's R and C1 is xlf.vr). The first divided edge then lags its reference edge by PHASE_PS
-     plus the ring's start-up and the dividers' delay; the bench fails if that initial phase error is
-     under MIN_PHASE0_PS (figure phase0_ps);
-  4. it runs RUN_NS of transient (trap, at most 1/50 of a 6 GHz cycle a step) and reads the
+  3. it wakes the loop as the logic does, with the ring started RING_START_PS after the wake edge on
+     purpose: div_rst_n first, ring_en RING_START_PS after a reference rising edge, pump_en on the
+     next falling edge (both detector inputs low); vctrl starts at vctrl0 on both filter capacitors
+     (the node between pll_lf's R and C1 is xlf.vr). The first divided edge then lags its reference
+     edge by RING_START_PS plus the ring's start-up and the dividers' delay (PHASE_PS = 100 ps in CI);
+     `--at ring_start_ps=-520` ($SIGNOFF_RING_START_PS) starts the ring before the wake edge, so that
+     the divided edge leads (review L-2, at ss by about 300 ps); the bench fails if the initial phase
+     error is under MIN_PHASE0_PS either way (figure phase0_ps);
+  4. it runs RUN_NS of transient (trap, at most 1/50 of an N f_ref cycle a step) and reads the
      reference and divided edges and the lock window's output inwin.
 RUN_NS: see its comment (settling time at the slowest of tt, ss, ff with margin; docs/notes/142).
 
@@ -60,6 +65,7 @@ compare.csv in the run folder. The behavioural loop's own settling is logged.
 """
 
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -77,10 +83,14 @@ import spur  # noqa: E402  (lock_point: band, code and vctrl as the logic picks 
 
 F_REF = 500e6
 T_REF = 1 / F_REF
-N_DIV = 12
-NSEL = 2               # pll_div456: 0 -> /4, 1 -> /5, 2 -> /6
+# the modulus: 12 unless signoff sim's --at n_div=8 or 10 sets it (review L-7)
+N_DIV = int(float(os.environ.get("SIGNOFF_N_DIV", "12")))
+NSEL_OF = {8: 0, 10: 1, 12: 2}   # pll_div456: 0 -> /4, 1 -> /5, 2 -> /6, after pll_div2
+NSEL = NSEL_OF.get(N_DIV)
 F_TARGET = F_REF * N_DIV
 PHASE_PS = 100         # the ring starts this late after the wake edge, on top of its start-up delay
+# ring_en's delay after the wake edge (ps): PHASE_PS unless --at ring_start_ps=X sets it (review L-2)
+RING_START_PS = float(os.environ.get("SIGNOFF_RING_START_PS", PHASE_PS))
 MIN_PHASE0_PS = 200    # the run must start with at least this phase error
 RUN_NS = 300           # transient length: settling (at most 195 ns) + 5.5 + 40 judged, note 142
 T_REF0 = 0.5e-9        # the reference's first rising edge (mid-swing)
@@ -163,7 +173,7 @@ def deck(corner, band, code, vc0, state):
     b = bits(band, 4)
     c = bits(code, 4)
     s = bits(NSEL, 2)
-    t_ring = T_WAKE + PHASE_PS * 1e-12
+    t_ring = T_WAKE + RING_START_PS * 1e-12
     t_pump = T_WAKE + T_REF / 2
     ics = "\n".join(".ic v(%s)=%.6g" % (k, v) for k, v in sorted(state.items()))
     # With uic a node without .ic starts at 0 V: vdd and every net held by a dc source are preset at
@@ -276,7 +286,7 @@ def compare_model(corner, lp, r, folder):
     except (ImportError, AttributeError) as err:
         pllsim.log("loop %s: model comparison not run: %s" % (corner.name, err))
         return None
-    params = loop_params(corner, lp["band"], lp["code"], "loop_params")
+    params = loop_params(corner, lp["band"], lp["code"], "loop_params", n_div=N_DIV)
     pllsim.log("loop %s: model parameters %s" % (corner.name, {k: v for k, v in params.items()
                                                                if not callable(v)}))
     t_ns = (r["t_ph"][-1] - r["t_ph"][0]) * 1e9 + 2 * T_REF * 1e9 + 1.0
@@ -311,6 +321,10 @@ def compare_model(corner, lp, r, folder):
 
 
 def bench_loop(corner):
+    if NSEL is None:
+        raise pllsim.SimError("loop: N = %d; the dividers give 8, 10 or 12" % N_DIV)
+    pllsim.log("loop %s: N %d (nsel %d), target %.3f GHz, ring_en %+.0f ps after the wake edge"
+               % (corner.name, N_DIV, NSEL, F_TARGET / 1e9, RING_START_PS))
     lp = spur.lock_point(corner, F_TARGET, N_DIV, name="loop_ring")
     band, code, vc0 = lp["band"], lp["code"], lp["vctrl"]
     pllsim.log("loop %s: band %d, code %d (%.1f uA at rfac 1), vctrl0 %.4f V, K at lock %.2f GHz/V, "

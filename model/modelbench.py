@@ -5,8 +5,9 @@
      measured when read); model/rule.py lockable() gives every (N, band, code) the logic can pick; each
      such band's lock vctrl and gain K_vco there from the table's three measured voltages nearest it
      (blocks.lock_point(); only those three of the band's outer points are measured);
-   - pump: source and sink current at every code used (iout held at the 6 GHz lock vctrl); the
-     leakage on vctrl in standby (pump off, clamps off, ring stopped, bias on) at 0.25 ... 0.45 V;
+   - pump: source and sink current at every (N, band, code) of lockable(), iout held at that band's
+     own lock vctrl (blocks.pump_points(), one run: review L-5), and at the 6 GHz code and lock vctrl;
+     the leakage on vctrl in standby (pump off, clamps off, ring stopped, bias on) at 0.25 ... 0.45 V;
    - detector (pll_pfd + pll_cp + pll_bias at the 6 GHz code and vctrl, periodic inputs at 0 and
      +-200 ps): ref -> up, fdiv -> dn, overlap, re-arm time (the detector's part of the dead time;
      bench pfdcp holds the whole dead time near a full period), net charge per cycle;
@@ -26,7 +27,8 @@
      -> relock_cycles = 999; div_errors > 0 -> relock_cycles = 999 (the relock model's divider is ideal).
 2. The model:
    - for each (N, band, code) of lockable(): the sampled loop (model/sampled.py) with I_cp the mean of
-     the measured source and sink current at that code, K_vco of that band near its lock vctrl,
+     the measured source and sink current at that code and that band's lock vctrl, K_vco of that band
+     near its lock vctrl,
      R, C1, C2 of pll_lf at the corner (rfac, cfac), tau = divider delay + fdiv -> dn, the hold over
      T_ref: bw_min_mhz, bw_max_mhz, pm_min_deg;
    - relock (model/relock.py) at the 6 GHz band and code the logic picks, after 10 us of standby with
@@ -46,8 +48,9 @@ of the lowest P_* priority: the ring table, then the longest chains after it. Th
 stages gave one at a time, and the log is printed stage by stage in the order above whatever finishes
 first; each stage's CPU-s line sums its own runs (wait4), the last line all child processes.
 Figures: bw_min_mhz, bw_max_mhz, pm_min_deg, relock_cycles, rj_ps, div_errors, wake_offset_ps,
-dr1_fast_out_cycles (DR-1's model case, model/dr1case.py: the relock loop woken 5 % fast; the cycles
-counted toward lock while beyond the window), and for information kvco_min_ghz_per_v, kvco_max_ghz_per_v, icp_min_ua, icp_max_ua, leak_max_na, tau_ld_ps,
+dr1_fast_out_cycles and dr1_in_window_cycles (DR-1's model case, model/dr1case.py: the relock loop
+woken 5 % fast, run until lock rises; the cycles counted toward lock while beyond the window, and the
+cycles inside the window up to lock's rise), and for information kvco_min_ghz_per_v, kvco_max_ghz_per_v, icp_min_ua, icp_max_ua, leak_max_na, tau_ld_ps,
 overlap_ps, rearm_ps, droop_max_mv, leak_lock_na (the standby leakage into vctrl at the 6 GHz lock vctrl,
 signed: positive raises vctrl).
 """
@@ -151,11 +154,13 @@ def bench_model(corner):
         v6 = loc[(p12["band"], 12 * rule.F_REF)][0]
     else:
         v6 = rule.VMID_FRAC * vdd
-    codes = sorted({x["code"] for x in lk} | ({p12["code"]} if p12 else set()))
+    det_code = p12["code"] if p12 else 0
+    # the pump at each lockable band's own code and lock vctrl, and at the 6 GHz code and vctrl (L-5)
+    pump_at = [(x["code"], loc[(x["band"], x["n_div"] * rule.F_REF)][0]) for x in lk] + [(det_code, v6)]
     # every stage after the ring table starts now; each waits inside for what it needs
-    t_cur = Task(blocks.pump_currents, corner, codes or [0], v6, prio=P_PUMP)
+    t_cur = Task(blocks.pump_points, corner, pump_at, prio=P_PUMP)
     t_leak = Task(blocks.leakage, corner, LEAK_POINTS, "pump_leak", prio=P_LEAK)
-    t_det = Task(blocks.detector, corner, p12["code"] if p12 else 0, v6, prio=P_DET)
+    t_det = Task(blocks.detector, corner, det_code, v6, prio=P_DET)
     t_wake = Task(blocks.wake, corner, p12["band"], p12["code"], NSEL[12], 12, v6, prio=P_WAKE) if p12 else None
     t_dops = Task(lambda: blocks.dividers_ops(corner, t_high.result()), prio=P_DIV_OPS)
     t_dmax_f = Task(divider.ring_freq, corner, "div_ring_max", 15, corner.vdd, divider.FMAX_GUESS_GHZ,
@@ -173,7 +178,7 @@ def bench_model(corner):
             band, code = p12["band"], p12["code"]
             v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
             cur = t_cur.result()
-            icp = 0.5 * (cur[code][0] + cur[code][1])
+            icp = 0.5 * (cur[(code, v_l)][0] + cur[(code, v_l)][1])
             return noise.budget(corner, band, v_l, kv, icp, 12)["rj_ps"]
         t_noise = Task(noise_stage, prio=P_NOISE)
 
@@ -186,7 +191,8 @@ def bench_model(corner):
         def relock_inputs():
             cur, det, wk = t_cur.result(), t_det.result(), t_wake.result()
             phi_pos, phi_neg, _tau_ld = t_lw.result()
-            params = dict(vdd=vdd, n_div=12, kvco=kv, v_lock=v_l, icp_up=cur[code][0], icp_dn=cur[code][1],
+            params = dict(vdd=vdd, n_div=12, kvco=kv, v_lock=v_l, icp_up=cur[(code, v_l)][0],
+                          icp_dn=cur[(code, v_l)][1],
                           r=r, c1=c1, c2=c2, t_ref_up=det["ref_up"], t_fb_dn=det["fb_dn"],
                           overlap=det["overlap"], t_div=wk["t_div"])
             return params, wk["offsets"][0], phi_pos, phi_neg, phi_pos + det["overlap"], phi_neg + det["overlap"]
@@ -225,15 +231,13 @@ def bench_model(corner):
 
     # block-stage checks
     pump_ok = True
-    for c in codes:
-        iu, idn = cur[c]
+    for (c, v), (iu, idn) in sorted(cur.items()):
         if not (iu > 0 and idn > 0) or abs(iu - idn) > MATCH_MAX * 0.5 * (iu + idn):
-            log("CHECK FAILED %s: pump code %d: source %.3f uA, sink %.3f uA" % (corner.name, c, iu * 1e6,
-                                                                                  idn * 1e6))
+            log("CHECK FAILED %s: pump code %d at %.3f V: source %.3f uA, sink %.3f uA"
+                % (corner.name, c, v, iu * 1e6, idn * 1e6))
             pump_ok = False
     # the detector-pump gain at +-200 ps: the net charge less its value at 0 against I_cp x phi
-    det_code = p12["code"] if p12 else 0
-    i_det = 0.5 * (cur[det_code][0] + cur[det_code][1])
+    i_det = 0.5 * (cur[(det_code, v6)][0] + cur[(det_code, v6)][1])
     for phi, q in det["q"].items():
         if phi and abs((q - det["q"][0.0]) / (i_det * phi) - 1) > MATCH_MAX:
             log("CHECK FAILED %s: detector-pump charge %+.3f fC at %+.0f ps, code %d: I_cp x phi = %+.3f fC"
@@ -259,7 +263,7 @@ def bench_model(corner):
     for x in lk:
         n, band, code = x["n_div"], x["band"], x["code"]
         v_l, kv = loc[(band, n * rule.F_REF)][:2]
-        icp = 0.5 * (cur[code][0] + cur[code][1])
+        icp = 0.5 * (cur[(code, v_l)][0] + cur[(code, v_l)][1])
         res = sampled.analyse(icp, kv, n, r, c1, c2, tau)
         bws.append(res["bw"])
         pms.append(res["pm_deg"])
@@ -288,10 +292,10 @@ def bench_model(corner):
                 worst = max(worst, res["cycles"])
         relock_cycles = worst
     log("model %s: relock %.0f CPU-s" % (corner.name, sum(t.cpu for t in t_relock)))
-    dr1_out = None
+    dr1_out = dr1_in = None
     if t_dr1 is not None and wk is not None:
         t_dr1.emit()
-        dr1_out = t_dr1.result()
+        dr1_out, dr1_in = t_dr1.result()
         log("model %s: dr1 case %.0f CPU-s" % (corner.name, t_dr1.cpu))
 
     # ---- random jitter
@@ -326,6 +330,7 @@ def bench_model(corner):
     figure("div_errors", div_errors, "%d")
     if dr1_out is not None:
         figure("dr1_fast_out_cycles", dr1_out, "%d")
+        figure("dr1_in_window_cycles", dr1_in, "%d")
     if wk is not None:
         figure("wake_offset_ps", wk["offsets"][0] * 1e12, "%.1f")
     if kvs:

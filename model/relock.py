@@ -188,11 +188,12 @@ def _run(folder, vals):
     return beh.read_vcd(vcd)
 
 
-def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p"):
+def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p", runs=(FIRST_CYCLES, RUN_CYCLES)):
     """One relock run. params: blocks.loop_params()-style dict (n_div, kvco, v_lock, icp_up, icp_dn,
     r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd); leak_i: [(v, i)] standby leakage into vctrl;
-    wake_offset (s); tau_up, tau_dn: widths of up and dn at which the lock window reads out (s).
-    Returns dict: cycles (RUN_CYCLES when no lock), v0, dv, phase errors per cycle, t_lock."""
+    wake_offset (s); tau_up, tau_dn: widths of up and dn at which the lock window reads out (s);
+    runs: run lengths in cycles after the wake edge, each tried in turn until lock rises.
+    Returns dict: cycles (the last run's length when no lock), v0, dv, phase errors per cycle, t_lock."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     n = int(params["n_div"])
@@ -227,13 +228,13 @@ def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p"):
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += ["osdi %s" % (ROOT / "build" / "osdi" / (x + ".osdi")) for x in beh.OSDI]
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    for run_cycles in (FIRST_CYCLES, RUN_CYCLES):
+    for k, run_cycles in enumerate(runs):
         vals["tstop"] = "%.6g" % (T_WAKE + (run_cycles + 0.5) * T_REF)
         e = _run(folder, vals)
         if len(e["lock"][e["lock"] > T_WAKE]):
             break
-        if run_cycles < RUN_CYCLES:
-            log("relock: no lock within %d cycles; again for %d" % (run_cycles, RUN_CYCLES))
+        if k + 1 < len(runs):
+            log("relock: no lock within %d cycles; again for %d" % (run_cycles, runs[k + 1]))
     ref, fdiv, lock = e["ref"], e["fdiv"], e["lock"]
     ref_w = ref[ref > T_WAKE + 0.5 * T_REF]
     pe = beh.phase_errors(ref_w, fdiv)
@@ -241,13 +242,13 @@ def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p"):
     if len(lock):
         cycles = int(math.floor((lock[0] - T_WAKE) / T_REF + 0.25))
     else:
-        cycles = RUN_CYCLES
+        cycles = run_cycles
     first_fdiv = fdiv[fdiv > T_WAKE][0] if len(fdiv[fdiv > T_WAKE]) else float("nan")
     log("relock: leakage %s, droop %+.3f mV (v %.4f -> %.4f V, f0 %.4f GHz); first fdiv %.1f ps after the "
         "reference edge after wake (wake offset %.1f ps); lock %s; phase error of the first cycles (ps) %s"
         % (", ".join("%.2f V %+.3f nA" % (a, b * 1e9) for a, b in leak_i), (v0 - params["v_lock"]) * 1e3,
            params["v_lock"], v0, f0 / 1e9, (first_fdiv - T_WAKE - T_REF) * 1e12, wake_offset * 1e12,
-           "after %d cycles" % cycles if len(lock) else "NOT within %d cycles" % RUN_CYCLES,
+           "after %d cycles" % cycles if len(lock) else "NOT within %d cycles" % run_cycles,
            " ".join("%.0f" % (x * 1e12) for x in pe[:12])))
     k_lock = min(len(pe) - 1, cycles) if len(pe) else 0
     return {"cycles": cycles, "locked": bool(len(lock)), "v0": v0, "dv": v0 - params["v_lock"],
