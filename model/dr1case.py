@@ -39,7 +39,7 @@ from pllsim import log
 FAST = 0.05
 COUNTED = 14          # cycles surely among the 16 the lock detector counted (one of slack each side)
 VOID_FIGURE = 99
-RUNS = (200, 480)     # run lengths (cycles); lock rose at cycle 136-145 here (docs/notes/147)
+RUNS = (200, 480)     # run lengths (cycles); lock rose at cycle 128 at tt, 160 at ss (docs/notes/147)
 
 
 def fast_start(params, wake_offset, tau_up, tau_dn, phi_pos, phi_neg, folder, tag):
