@@ -1,7 +1,7 @@
 # 148: bench loop's model side was fixed at N = 12, and the loop never started leading
 
 Two faults of bench loop (review L-7 and L-2). Runs: `make loop-modes` on commit b202283, 2026-12-24
-02:32-02:50 UTC, two at once, one ngspice thread each. It was run again on b7ae7aa (03:05-03:25 UTC,
+02:32-02:50 UTC, two at once, one ngspice thread each. It was run again on b7ae7aa (03:05-03:23 UTC,
 docs/loop-modes.md), and every figure was the same. Minutes below are those of the first run.
 
 ## L-7: one modulus through the bench
