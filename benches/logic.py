@@ -2,7 +2,8 @@
 
 Builds the RTL with tb/pll_loop_model.sv and tb/pll_tb.sv, runs every case below (one vvp run a case,
 fixed inputs, limits in reference cycles), checks what the bench prints against model/rule.py
-(the band of search(), the code of code_from_dcount() for the counts the RTL took: review R-4), checks
+(the band of search(), the code of code_from_dcount() for the counts the RTL took: review R-4; in the
+L-6 cases, whatever the RTL does against lockable(), both of the counter's readings included), checks
 that rtl/pll_codes.svh is what `python3 model/rule.py svh` writes, and synthesises pll_ctrl with Yosys
 (read_slang; synth) for latches and warnings. Prints
 
@@ -45,6 +46,10 @@ CASES = [
     ("dr4_ss_two_bands", "cold", "dr4_ss", 2, {"rfac": 1.2, "cfac": 1.15}),
     ("top_band_5p9", "cold", "top_5p9", 2, {}),
     ("top_band_5p7_6p3", "cold", "top_5p7_6p3", 2, {}),
+    # L-6: the top band counts 255.5 at vhi; the window's phase decides 255 (fails) or 256 (accepted);
+    # with C x 1.15 the filter's settling moves the phase (read 256 in the run of note 144)
+    ("l6_top_count_255p5", "cold", "top_255p5", 2, {"any_in_set": True}),
+    ("l6_top_count_255p5_c115", "cold", "top_255p5", 2, {"any_in_set": True, "cfac": 1.15}),
     ("bands_not_monotonic", "cold", "nonmono", 1, {}),
     ("c1_standby_write_n", "c1", "ring_tt", 0, {"nsel2": 2}),
     ("c1_standby_write_band", "c1", "ring_tt", 1, {"nsel2": 1, "wband": 3}),
@@ -110,7 +115,7 @@ def tab_file(name, wdir):
     with open(path, "w") as fh:
         fh.write("%.6f %s\n" % (vdd, " ".join("%.6f" % v for v in vp)))
         for r in rows:
-            fh.write(" ".join("%.6f" % f for f in r) + "\n")
+            fh.write(" ".join("%.8f" % f for f in r) + "\n")
     return path, (vdd, vp, rows)
 
 
@@ -143,6 +148,36 @@ class Case:
         self.checks += 1
         if not ok:
             self.fails.append("%s: %s" % (what, detail))
+
+
+def l6_check(c, name, f_of, n, vdd, failed, band, clo, chi, code, fine):
+    """L-6: the RTL's outcome within rule.lockable(); a failure only where no band is accepted under
+    every pair of readings."""
+    lk = rule.lockable(f_of, vdd, moduli=(n,))
+    vlo, vhi = rule.VLO_FRAC * vdd, rule.VHI_FRAC * vdd
+    exact = {b: (f_of(b, vlo) / n * rule.W_FINE / rule.F_REF, f_of(b, vhi) / n * rule.W_FINE / rule.F_REF)
+             for b in sorted({x["band"] for x in lk})}
+    log("case %s: rule.lockable() at N = %d: %s; nominal search(): %s" % (
+        name, n, "; ".join("band %d code %d (counts %d, %d; exact %.4f, %.4f)%s"
+                           % (x["band"], x["code"], x["clo"], x["chi"], exact[x["band"]][0],
+                              exact[x["band"]][1], " nominal" if x["nominal"] else "") for x in lk) or "empty",
+        "fails" if rule.search(f_of, n, vdd) is None else "band %d" % rule.search(f_of, n, vdd)["band"]))
+    if failed:
+        sure = [b for b in exact if all(a <= rule.W_FINE <= h
+                                        for a in rule.readings(f_of(b, vlo), n, rule.W_FINE)
+                                        for h in rule.readings(f_of(b, vhi), n, rule.W_FINE))]
+        log("case %s: the search failed; fine counts read %s" % (name, fine))
+        c.check("l6_fail_allowed", not sure, "bands accepted under every reading: %s" % sure)
+    else:
+        # an accepted pair of possible readings, and its code, among the set's
+        ok = (any(x["band"] == band and x["code"] == code for x in lk)
+              and clo in rule.readings(f_of(band, vlo), n, rule.W_FINE)
+              and chi in rule.readings(f_of(band, vhi), n, rule.W_FINE)
+              and clo <= rule.W_FINE <= chi and code == rule.code_from_dcount(chi - clo))
+        log("case %s: the RTL read %d, %d and picked band %d code %d; fine counts read %s"
+            % (name, clo, chi, band, code, fine))
+        c.check("l6_in_lockable", ok, "band %d code %d (counts %d, %d) not in rule.lockable()"
+                % (band, code, clo, chi))
 
 
 def main():
@@ -273,6 +308,8 @@ def main():
         vdd, vp, rows = table
         n1 = NSEL_N[nsel]
         b1, r1 = expected_band(vdd, vp, rows, n1)
+        if opt.get("any_in_set"):
+            b1 = -2   # any outcome, checked against rule.lockable() below (L-6)
         args = ["+case=%s" % scen, "+tab=%s" % tpath, "+nsel=%d" % nsel, "+exp_band=%d" % b1]
         b2 = None
         if "nsel2" in opt:
@@ -321,6 +358,10 @@ def main():
                               out, re.M):
             tag, failed, band, clo, chi, code = mm.group(1), int(mm.group(2)), int(mm.group(3)), \
                 int(mm.group(4)), int(mm.group(5)), int(mm.group(6))
+            if opt.get("any_in_set"):
+                fm = re.search(r"^RESULT fine %s (.*)$" % re.escape(tag), out, re.M)
+                l6_check(c, name, f_of_table(vdd, vp, rows), n1, vdd, failed, band, clo, chi, code,
+                         fm.group(1) if fm else "(no RESULT fine line)")
             if failed:
                 continue
             want_code = rule.code_from_dcount(chi - clo)

@@ -91,12 +91,22 @@ def search(f_of, n_div, vdd):
             "kvco": d * n_div * F_REF / W_FINE / (vhi - vlo), "accepted": accepted}
 
 
-def lockable(f_of, vdd, moduli=(8, 10, 12)):
-    """Every band that can lock each target within the window, with the code the logic gives it.
+def readings(f_vco, n_div, window):
+    """Counts the RTL's counter can read (pll_fcount): floor or floor + 1, with the window's phase."""
+    c = count(f_vco, n_div, window)
+    return (c, c + 1)
 
-    f_of(band, vctrl) -> Hz as in search(). A band can lock N f_ref when the logic would accept it:
-    count(vlo) <= W_FINE <= count(vhi). Returns a list of dicts (n_div, band, code, clo, chi, dcount,
-    kvco, picked): picked is True for the band that search() chooses for that modulus. The benches
+
+def lockable(f_of, vdd, moduli=(8, 10, 12)):
+    """Every band that the logic can accept for each target, with every code it can give it.
+
+    f_of(band, vctrl) -> Hz as in search(). The RTL reads floor or floor + 1 at vlo and at vhi
+    (readings(), review L-6), so a band is in the set when any of the four pairs of readings is
+    accepted, count(vlo) <= W_FINE <= count(vhi), and each accepted pair that gives a new code adds an
+    entry. Returns a list of dicts (n_div, band, code, clo, chi, dcount, kvco, picked, nominal): clo,
+    chi, dcount and code are that pair's; nominal is True for the floor pair (rule.count(), as search()
+    counts); kvco is the band's counted gain from the floor pair in each of its entries (for
+    information); picked is True on the nominal entry of the band that search() chooses. The benches
     that must run "at the lowest and highest code the logic can pick" take the codes from this list.
     """
     vlo, vhi = VLO_FRAC * vdd, VHI_FRAC * vdd
@@ -104,18 +114,28 @@ def lockable(f_of, vdd, moduli=(8, 10, 12)):
     for n in moduli:
         pick = search(f_of, n, vdd)
         for b in range(CODES):
-            clo = count(f_of(b, vlo), n, W_FINE)
-            chi = count(f_of(b, vhi), n, W_FINE)
-            if clo <= W_FINE <= chi:
-                d = chi - clo
-                out.append({"n_div": n, "band": b, "code": code_from_dcount(d), "clo": clo,
-                            "chi": chi, "dcount": d, "kvco": d * n * F_REF / W_FINE / (vhi - vlo),
-                            "picked": bool(pick and pick["band"] == b)})
+            lo_r = readings(f_of(b, vlo), n, W_FINE)
+            hi_r = readings(f_of(b, vhi), n, W_FINE)
+            kvco = (hi_r[0] - lo_r[0]) * n * F_REF / W_FINE / (vhi - vlo)
+            codes = set()
+            for clo in lo_r:
+                for chi in hi_r:
+                    if not clo <= W_FINE <= chi:
+                        continue
+                    d = chi - clo
+                    c = code_from_dcount(d)
+                    nominal = (clo, chi) == (lo_r[0], hi_r[0])
+                    if c in codes and not nominal:
+                        continue
+                    codes.add(c)
+                    out.append({"n_div": n, "band": b, "code": c, "clo": clo, "chi": chi, "dcount": d,
+                                "kvco": kvco, "nominal": nominal,
+                                "picked": bool(nominal and pick and pick["band"] == b)})
     return out
 
 
 def code_range(f_of, vdd):
-    """(lowest, highest) pump code over lockable(); SystemExit-free: None when no band can lock."""
+    """(lowest, highest) pump code over lockable(), both readings included; None when no band can lock."""
     codes = [x["code"] for x in lockable(f_of, vdd)]
     return (min(codes), max(codes)) if codes else None
 

@@ -41,10 +41,11 @@ module pll_bandsearch (
 );
   localparam logic [1:0] CL_VLO = 2'b01, CL_VMID = 2'b10, CL_VHI = 2'b11;
   localparam logic [11:0] W_COARSE = 12'd64, W_FINE = 12'd256;
-  // Wait after each clamp change: >= 5 (R + R_clamp) C1 with the slow corner's passives,
-  // R = 7 kOhm x 1.2, R_clamp = 1.3 kOhm (pll_lf's clamp switch at ss -40 C), C1 = 12 pF x 1.15:
-  // 5 x 9.7 kOhm x 13.8 pF = 669 ns = 335 reference cycles; 336 used.
-  localparam int unsigned CLAMP_WAIT = 336;
+  // Wait after each clamp change: >= 5 tau, tau = (R + R_ladder + R_switch) C1 at ss: R = 7 kOhm x 1.2,
+  // the clamp level's source in pll_bias's ladder 9.6 k || 14.4 k = 5.76 kOhm x 1.2, pll_lf's switch
+  // about 1.8 kOhm, C1 = 13.5 pF x 1.15: 17.1 kOhm x 15.5 pF = 266 ns (bench clamp's tau at ss, review
+  // L-1). 5 tau = 1329 ns = 665 reference cycles; 768 used (5.8 tau).
+  localparam int unsigned CLAMP_WAIT = 768;
   // Wait after a band change at a fixed clamp: pll_ctrl's output register and a few fdiv periods in
   // the new band before the count starts; vctrl stays clamped. The bank's own switching time is not
   // benched yet.
@@ -54,7 +55,7 @@ module pll_bandsearch (
     S_IDLE, S_WAIT, S_SAR_COUNT, S_FINE_SET, S_FINE_COUNT, S_DECIDE, S_CAL, S_FINAL
   } st_t;
   st_t         st;
-  logic [8:0]  timer;
+  logic [9:0]  timer;
   logic [1:0]  bitpos;      // SAR bit under trial, 3 down to 0
   logic [3:0]  base;        // SAR result b
   logic [1:0]  step;        // fine step: 0 b@vlo, 1 b@vhi, 2 b+1@vhi, 3 b+1@vlo
@@ -125,7 +126,7 @@ module pll_bandsearch (
       end else if (start) begin
         // Step 1 begins: clamp to vmid and wait; the first trial band is 8.
         st        <= S_WAIT;
-        timer     <= 9'(CLAMP_WAIT - 1);
+        timer     <= 10'(CLAMP_WAIT - 1);
         clamp     <= CL_VMID;
         bitpos    <= 2'd3;
         base      <= '0;
@@ -138,8 +139,8 @@ module pll_bandsearch (
         case (st)
           S_IDLE: ;
           S_WAIT: begin
-            if (timer != 9'd0) begin
-              timer <= timer - 9'd1;
+            if (timer != 10'd0) begin
+              timer <= timer - 10'd1;
             end else if (force_band) begin
               st    <= S_FINAL;
               timer <= '0;
@@ -165,7 +166,7 @@ module pll_bandsearch (
                 band[bitpos - 2'd1] <= 1'b1;
                 bitpos <= bitpos - 2'd1;
                 st     <= S_WAIT;
-                timer  <= 9'(BAND_WAIT - 1);
+                timer  <= 10'(BAND_WAIT - 1);
               end
             end
           end
@@ -177,12 +178,12 @@ module pll_bandsearch (
               2'd2: begin band <= base + 4'd1; clamp <= CL_VHI; end
               default: begin band <= base + 4'd1; clamp <= CL_VLO; end
             endcase
-            timer <= (step == 2'd2) ? 9'(BAND_WAIT - 1) : 9'(CLAMP_WAIT - 1);
+            timer <= (step == 2'd2) ? 10'(BAND_WAIT - 1) : 10'(CLAMP_WAIT - 1);
             st    <= S_FINE_COUNT;
           end
           S_FINE_COUNT: begin
-            if (timer != 9'd0) begin
-              timer <= timer - 9'd1;
+            if (timer != 10'd0) begin
+              timer <= timer - 10'd1;
             end else if (!waited_fc) begin
               fc_start  <= 1'b1;
               fc_wide   <= 1'b1;
@@ -219,7 +220,7 @@ module pll_bandsearch (
               cal_code <= code_w;
             end
             clamp <= CL_VMID;
-            timer <= 9'(CLAMP_WAIT - 1);
+            timer <= 10'(CLAMP_WAIT - 1);
             if (win_any) st <= S_FINAL;
             else         st <= S_IDLE;
             // A failed search ends here: clamp at vmid, ok low.
@@ -227,8 +228,8 @@ module pll_bandsearch (
           end
           S_FINAL: begin
             // vctrl back to vmid before the pump takes over.
-            if (timer != 9'd0) begin
-              timer <= timer - 9'd1;
+            if (timer != 10'd0) begin
+              timer <= timer - 10'd1;
             end else begin
               st   <= S_IDLE;
               ok   <= 1'b1;

@@ -11,7 +11,9 @@
 //   pump    (icp + 1) x 2.5 uA x pump_gain, plus an optional constant current into vctrl (leak_frac x I_cp)
 //   filter  R = 7 kOhm x rfac in series with C1 = 13.5 pF x cfac, C2 = C1 / 30 on vctrl; updated once
 //           a reference cycle from that cycle's pump charge (exact RC relaxation over the cycle)
-//   clamp   01/10/11 pull vctrl to 0.4/0.5/0.6 vdd through R_clamp = 1.3 kOhm: C1 through R + R_clamp
+//   clamp   01/10/11 pull vctrl to 0.4/0.5/0.6 vdd through R_clamp: the bias ladder's source
+//           resistance (5.76 kOhm x rfac at vlo and vhi, 6.0 kOhm x rfac at vmid) plus the clamp
+//           switch's 1.8 kOhm (bench clamp's time constant at ss, review L-1): C1 through R + R_clamp
 //   lockwin inwin for the last reference cycle: 1 unless an up or dn pulse outlasted tau_ld = 70 ps;
 //           set 0.2 ns after the reference edge (retimed, as pll_lockwin's output)
 module pll_loop_model (
@@ -28,7 +30,9 @@ module pll_loop_model (
 );
   localparam real T_REF = 2.0;        // ns
   localparam real TAU_LD = 0.070;     // ns
-  localparam real R_CLAMP = 1.3e3;
+  localparam real R_SW = 1.8e3;                    // clamp switch
+  localparam real R_LAD_END = 9.6e3 * 14.4e3 / 24e3; // ladder at vlo, vhi (rfac 1)
+  localparam real R_LAD_MID = 12e3 / 2.0;            // ladder at vmid (rfac 1)
 
   real vdd, vpt[0:3], ftab[0:15][0:3];
   real rfac, cfac, r_f, c1, c2;
@@ -163,7 +167,7 @@ module pll_loop_model (
 
   // Reference edge: detector, lock window, filter.
   always @(posedge ref_clk) begin : ref_edge
-    real now, lvl, d, qt, vbar, a, dt_run;
+    real now, lvl, r_cl, d, qt, vbar, a, dt_run;
     logic out;
     now = $realtime;
     ref_cycles = ref_cycles + 1;
@@ -192,8 +196,9 @@ module pll_loop_model (
     // filter over the cycle just ended
     if (clamp != 2'b00) begin
       lvl = (clamp == 2'b01) ? 0.4 * vdd : (clamp == 2'b10) ? 0.5 * vdd : 0.6 * vdd;
-      v1 = lvl + (v1 - lvl) * $exp(-T_REF * 1e-9 / ((r_f + R_CLAMP) * c1));
-      vc = lvl + (v1 - lvl) * R_CLAMP / (r_f + R_CLAMP);
+      r_cl = R_SW + rfac * ((clamp == 2'b10) ? R_LAD_MID : R_LAD_END);
+      v1 = lvl + (v1 - lvl) * $exp(-T_REF * 1e-9 / ((r_f + r_cl) * c1));
+      vc = lvl + (v1 - lvl) * r_cl / (r_f + r_cl);
       q = 0.0;
     end else begin
       if (pump_en === 1'b1) q = q + leak_frac * i_cp() * T_REF * 1e-9;

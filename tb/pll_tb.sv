@@ -3,7 +3,8 @@
 // One case a run, chosen by plusargs (benches/logic.py writes them):
 //   +case=NAME +tab=FILE (band table, as benches/logic.py writes it) +nsel=S (first modulus)
 //   +nsel2=S (modulus written later, where the case writes one) +exp_band=B +exp_band2=B
-//   (band expected from model/rule.py search(), -1 = search fails) +rfac=R +cfac=C +lead_ps=P
+//   (band expected from model/rule.py search(), -1 = search fails, -2 = any outcome: the bench checks
+//   it against model/rule.py lockable(), review L-6) +rfac=R +cfac=C +lead_ps=P
 //   +fstep=F (frequency step factor) +gains=FILE (R-4 sweep: one gain factor a line)
 //   +wband=B (case c1: write band B in standby, not N) +fband=B (case force: the band forced)
 // Prints "CHECK <case> <name> PASS|FAIL <detail>", "RESULT <key> <values>", "XOUT <n>", "END".
@@ -154,7 +155,14 @@ module pll_tb;
     reg_read(4'd5, st);
     $display("RESULT search %s failed=%0d band=%0d clo=%0d chi=%0d code=%0d", tag, st[3], b[3:0],
              lo, hi, c[3:0]);
-    if (expb < 0) begin
+    // the fine counts as read, failed searches too (L-6)
+    $display("RESULT fine %s base=%0d lo0=%0d hi0=%0d hi1=%0d lo1=%0d", tag, dut.u_bs.base, dut.u_bs.c_lo0,
+             dut.u_bs.c_hi0, dut.u_bs.c_hi1, dut.u_bs.c_lo1);
+    if (expb == -2) begin
+      // any outcome; a found band's code must reach the pump
+      check({tag, "_icp_out"}, st[3] === 1'b1 || icp === c[3:0] || pump_en !== 1'b1,
+            $sformatf("icp %0d, table entry %0d", icp, c[3:0]));
+    end else if (expb < 0) begin
       check({tag, "_fails"}, st[2] === 1'b1 && st[3] === 1'b1,
             $sformatf("done %b failed %b (model/rule.py search() fails)", st[2], st[3]));
     end else begin
@@ -272,9 +280,9 @@ module pll_tb;
       // Cold start: lock at the expected band, or a failed search that parks the loop.
       0: begin  // cold
         wait_lock_or_fail(40000, n);
-        if (exp_band < 0) wait_search_end(20000, n2);
+        if (exp_band == -1 || (exp_band == -2 && lock !== 1'b1)) wait_search_end(20000, n2);
         report_search("search", exp_band);
-        if (exp_band >= 0) begin
+        if (exp_band >= 0 || (exp_band == -2 && search_failed !== 1'b1)) begin
           check("lock_time", lock === 1'b1, $sformatf("lock after %0d cycles (limit 40000)", n));
           check_locked("cold", nsel0);
           cycles(2000);

@@ -24,7 +24,7 @@ def points(vdd):
     return (0.25, 0.4 * vdd, 0.6 * vdd, 0.45)
 
 
-def write(name, vdd, rows, source):
+def write(name, vdd, rows, source, digits=5):
     """rows: 16 lists of four frequencies (GHz) at points(vdd)."""
     path = os.path.join(HERE, "bands_%s.csv" % name)
     with open(path, "w") as fh:
@@ -35,7 +35,7 @@ def write(name, vdd, rows, source):
         fh.write("# v = %s\n" % ", ".join("%.4f" % v for v in points(vdd)))
         fh.write("band,f_025_ghz,f_vlo_ghz,f_vhi_ghz,f_045_ghz\n")
         for b, r in enumerate(rows):
-            fh.write("%d,%s\n" % (b, ",".join("%.5f" % f for f in r)))
+            fh.write("%d,%s\n" % (b, ",".join("%.*f" % (digits, f) for f in r)))
 
 
 def read(path):
@@ -85,6 +85,14 @@ Band 15: 6.38 GHz at vmid, 6.5 GHz/V. Bands 0-13: band 14 / %.3f^(14-b), same re
     rows = [linear(vdd, f15 * RHO ** (b - 15), 0.9 * f15 * RHO ** (b - 15)) for b in range(16)]
     write("top_5p9", vdd, rows, """Top band ending at 5.9 GHz (f at 0.45 V): f_mid(b) = %.4f x %.3f^(b-15) GHz,
 gain 0.9 f_mid per volt.""" % (f15, RHO))
+
+    # L-6 (tt, N = 12): the top band counts 255.5 at vhi over W_FINE, so the counter reads 255 or 256
+    # there: the rule's nominal search fails, and a reading of 256 accepts it.
+    f_hi = 255.5 * 12 * rule.F_REF / rule.W_FINE / 1e9
+    f15 = f_hi / (1 + 0.9 * (0.6 * vdd - 0.5 * vdd))
+    rows = [linear(vdd, f15 * RHO ** (b - 15), 0.9 * f15 * RHO ** (b - 15)) for b in range(16)]
+    write("top_255p5", vdd, rows, """L-6: the top band at %.8f GHz at vhi, 255.5 fine counts at N = 12: f_mid(b) = %.6f x %.3f^(b-15) GHz,
+gain 0.9 f_mid per volt.""" % (f_hi, f15, RHO), digits=8)
 
     # Top band at 5.7 GHz at vmid and 6.3 GHz at vhi (tt): band 15 holds 6 GHz.
     k15 = (6.3 - 5.7) / (0.6 * vdd - 0.5 * vdd)

@@ -1,0 +1,25 @@
+# 144: the rule's lockable set missed bands and codes the counter can read (review L-6)
+
+**Seen.** model/rule.py lockable() counted each band with count(), the floor of f W / (N f_ref), but
+pll_fcount reads floor or floor + 1 with the window's phase. Logic bench, new table bands_top_255p5
+(tt, the top band at 5.98828125 GHz at vhi: 255.5 fine counts at N = 12), 02:51 UTC:
+- case l6_top_count_255p5: the RTL read 225 at vlo and 255 at vhi; the search failed, as the rule's;
+- case l6_top_count_255p5_c115 (C x 1.15, which moves the window's phase): the RTL read 225 and 256,
+  accepted band 15 with code 7, and locked at vctrl 0.4223 V. The old lockable() of the same table is
+  empty: a band that the logic picks and runs was outside every bench's set.
+With the ring bands of the clean-clone CI run of 5a07375 (bench ring's bands.csv), the readings add
+codes, no bands: ss N = 12 band 14 (counts 236.07, 260.67: dcount 24, code 9) can read dcount 23,
+code 10; ff_hot adds codes 4 (N = 8, band 2) and 6 (N = 10, band 4; N = 12, band 8). The code ranges
+that benches pfdcp and spe run move from 7-9 to 7-10 at ss and from 5 to 4-6 at ff_hot; tt (5-6),
+ss_cold (6-7) and ff (3-4) stay.
+
+**Cause.** The rule took one reading where the hardware takes one of two.
+
+**Fix.** model/rule.py: readings() gives floor and floor + 1; lockable() keeps a band when any of its
+four pairs of readings is accepted, with one entry for each code an accepted pair gives (format
+unchanged, plus a key nominal; kvco stays the band's floor-pair gain in each entry, so bench bandtemp's
+check of it holds). search() stays the nominal rule, and picked marks its nominal entry. The code
+table (rtl/pll_codes.svh) and pll_regs' reset codes do not change. The logic bench checks the two
+cases above against lockable(): a found band must be an accepted pair of possible readings with its
+code in the set; a failure is allowed only where no band is accepted under every pair. With the
+planted one-sided accept (tests/faults), case l6_top_count_255p5 fails too (scratch copy, 02:49 UTC).
