@@ -23,3 +23,20 @@ table (rtl/pll_codes.svh) and pll_regs' reset codes do not change. The logic ben
 cases above against lockable(): a found band must be an accepted pair of possible readings with its
 code in the set; a failure is allowed only where no band is accepted under every pair. With the
 planted one-sided accept (tests/faults), case l6_top_count_255p5 fails too (scratch copy, 02:49 UTC).
+
+**Effect on other benches** (not mine to edit; run on this branch, `signoff sim signoff/pll.toml B
+--corner C`, against the clean-clone CI run of 5a07375):
+- pfdcp ss (02:53-02:58 UTC): codes 7 and 10 (were 7 and 9); gain_err_pct 2.238 (code 7, as before;
+  code 10 1.727), linear_max_ns 1.94, dead_ps 68: unchanged.
+- pfdcp ff_hot (02:58-03:03 UTC): codes 4 and 6 (were 5); gain_err_pct 3.149 -> 3.342 (code 4; code
+  6 2.787), q0_fc 0.0632 -> 0.0642 fC; linear_max_ns 1.96, dead_ps 47.75 unchanged.
+- spe ss (02:53-03:01 UTC): codes 7 and 10; spe_max_ps 15.095 (seed 5, 0.45 V, code 7): unchanged.
+- spe ff_hot (03:01-03:09 UTC): codes 4 and 6; spe_max_ps 12.384 -> 12.143, spe_nominal_ps 3.494 ->
+  4.181. The old figure came from code 5, which the bench no longer runs: spe and pfdcp run the ends
+  of code_range() only, and at ff_hot the middle code is the worse one for spe. A bench that must
+  hold "at every code the logic can pick" should run every code of the range (open; benches/spe.py
+  and benches/pfdcp.py are not this branch's).
+- model (not run here: it runs up to eight ngspice at once): it now also analyses ss N = 12 band 14 at
+  code 10 and ff_hot's codes 4 and 6. Scaled from the CI run's sampled loops (an estimate, not a run):
+  ss bw about 19 MHz at code 10 (bw_max 17.27 now), ff_hot N = 8 band 2 at code 4 about 9.6 MHz (bw_min
+  11.45 now), N = 10 band 4 at code 6 about 19.4 MHz; within 8-25 MHz.
