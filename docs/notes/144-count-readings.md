@@ -36,7 +36,11 @@ planted one-sided accept (tests/faults), case l6_top_count_255p5 fails too (scra
   of code_range() only, and at ff_hot the middle code is the worse one for spe. A bench that must
   hold "at every code the logic can pick" should run every code of the range (open; benches/spe.py
   and benches/pfdcp.py are not this branch's).
-- model (not run here: it runs up to eight ngspice at once): it now also analyses ss N = 12 band 14 at
-  code 10 and ff_hot's codes 4 and 6. Scaled from the CI run's sampled loops (an estimate, not a run):
-  ss bw about 19 MHz at code 10 (bw_max 17.27 now), ff_hot N = 8 band 2 at code 4 about 9.6 MHz (bw_min
-  11.45 now), N = 10 band 4 at code 6 about 19.4 MHz; within 8-25 MHz.
+- model, in a scratch copy of this branch with its WORKERS at 2 in place of 8 (two ngspice at once;
+  nothing else changed), 03:11-03:30 UTC: it now also analyses the codes that the readings add.
+  bw_min_mhz / bw_max_mhz / pm_min_deg against the CI run: ss 11.36 -> 10.09 (N = 10, band 13, code
+  7) / 17.27 -> 19.18 (N = 12, band 14, code 10) / 63.58 -> 62.42; ff_hot 11.45 -> 9.71 (N = 8, band
+  2, code 4) / 16.63 -> 19.65 (N = 10, band 4, code 6) / 63.61 -> 62.09; tt 10.95 / 15.64 -> 17.65
+  (N = 8, band 7, code 6) /
+  65.64 -> 65.00; ss_cold and ff unchanged. Every row still met (8-25 MHz, 55 deg); the other figures
+  (relock, rj, wake, leakage) unchanged.
