@@ -41,6 +41,9 @@ planted one-sided accept (tests/faults), case l6_top_count_255p5 fails too (scra
   bw_min_mhz / bw_max_mhz / pm_min_deg against the CI run: ss 11.36 -> 10.09 (N = 10, band 13, code
   7) / 17.27 -> 19.18 (N = 12, band 14, code 10) / 63.58 -> 62.42; ff_hot 11.45 -> 9.71 (N = 8, band
   2, code 4) / 16.63 -> 19.65 (N = 10, band 4, code 6) / 63.61 -> 62.09; tt 10.95 / 15.64 -> 17.65
-  (N = 8, band 7, code 6) /
-  65.64 -> 65.00; ss_cold and ff unchanged. Every row still met (8-25 MHz, 55 deg); the other figures
+  (N = 8, band 7, code 6) / 65.64 -> 65.00; ss_cold and ff unchanged. Every row still met (8-25 MHz, 55 deg); the other figures
   (relock, rj, wake, leakage) unchanged.
+- ring ss and ff_hot (03:30-03:35 UTC): code_max 9 -> 10 at ss, code_min / code_max 5 / 5 -> 4 / 6 at
+  ff_hot; every other figure equal.
+- bandtemp ss (03:31-03:34 UTC): every figure equal (c3_misses 0, c3_vmargin_mv 42.86); its check of
+  lockable()'s kvco held.
