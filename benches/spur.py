@@ -109,8 +109,8 @@ def lock_point(corner, f_target=F_TARGET, n_div=N_DIV, name="lockpt"):
             raise SimError("%s: the ring's frequency does not rise with vctrl on band %d" % (name, band))
         v_est = vs[1] + (f_target - fs[1]) / k
     else:
-        raise SimError("%s: 6 GHz not bracketed on band %d in %d ring runs at %s"
-                       % (name, band, MAX_VC_RUNS, corner.name))
+        raise SimError("%s: %.3f GHz not bracketed on band %d in %d ring runs at %s"
+                       % (name, f_target / 1e9, band, MAX_VC_RUNS, corner.name))
     log("%s %s: band %d, code %d (counts %d..%d, counted gain %.3f GHz/V), vctrl %.4f V, "
         "K_vco at lock %.3f GHz/V" % (name, corner.name, band, pick["code"], pick["clo"], pick["chi"],
                                       pick["kvco"] / 1e9, v_lock, k / 1e9))

@@ -70,14 +70,14 @@ spread). The benches that need "the code the logic picks" call the same rule on 
 |---|---|---|
 | reset release | BIAS: bias_en up, vctrl clamped at vmid | 128 (bias settles within 200 ns) |
 | DIVUP | div_rst_n up | 1 |
-| SEARCH | ring_en on the next rising edge; pump off, vctrl clamped: successive approximation of band[3:0] at vmid over 64-cycle counts, then the two bracketing bands counted at vlo and vhi over 256 cycles each; accept when count(vlo) <= 256 <= count(vhi); nearest mid-window wins; code from the counted gain; waits of 336 cycles after each clamp change (5 (R + R_clamp) C1 at ss) and 8 after each band change | about 3000 |
+| SEARCH | ring_en on the next rising edge; pump off, vctrl clamped: successive approximation of band[3:0] at vmid over 64-cycle counts, then the two bracketing bands counted at vlo and vhi over 256 cycles each; accept when count(vlo) <= 256 <= count(vhi); nearest mid-window wins; code from the counted gain; waits of 768 cycles after each clamp change (5.8 time constants of C1 through R, the bias ladder and the clamp switch at ss: bench `clamp`, review L-1) and 8 after each band change | about 5400 |
 | TRACK | clamp off, pump_en on the following falling edge | until lock; over 2048 cycles without lock returns to SEARCH |
 | LOCKED | after K = 16 consecutive in-window cycles; loss after 4 consecutive out-of-window cycles or an fdiv count off by more than +-2 over 256 cycles (sticky flag), back to SEARCH | |
 | standby | STOPPUMP (pump off, one cycle), then STANDBY: ring off, dividers in reset, clamp off (vctrl held on the filter), band and codes kept, lock cleared | 2 |
 | wake | div_rst_n first; ring_en on the next rising edge; pump_en on the following falling edge (both detector inputs low); TRACK, or SEARCH when N or band was written in standby or no search had completed (review C-1) | 1.5, then relock |
 
-Cold start to lock at N = 12 on the tt ring table: 3440 cycles (6.9 us) in the logic bench's model
-(bench `logic`, case cold_n12, RUN_CI). Each fdiv count is read 24 cycles after its window closes (the
+Cold start to lock at N = 12 on the tt ring table: 5598 cycles (11.2 us) in the logic bench's model
+(bench `logic`, case cold_n12, design run 2026-12-24 02:54 UTC; 3440 cycles with the 336-cycle wait). Each fdiv count is read 24 cycles after its window closes (the
 counter's carries settle within four edges of the slowest fdiv, docs/notes/135).
 
 ## Cells
