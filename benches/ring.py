@@ -162,7 +162,7 @@ def clk_stats(t, v, vdd, n_avg):
 def clkout(corner, band, points):
     """clk_stats() and the ring's duty at each (vctrl, f estimate)."""
     vdd = corner.vdd
-    lines = [RING, "cw4 clkout 0 {1f*wire}", ".control", "set noaskquit"]
+    lines = [RING, ".control", "set noaskquit"]
     bits = {"b%d" % b: (vdd if (band >> b) & 1 else 0.0) for b in range(4)}
     for i, (vc, f) in enumerate(points):
         # ps, on the 10 ps grid (note 10): start-up, the cycles at 0.8 of the estimate, two spare

@@ -66,6 +66,7 @@ xob vdd 0 vco vdd clkout pll_obuf
 cw1 vco 0 {1f*wire}
 cw2 d2 0 {1f*wire}
 cw3 vctrl 0 {1f*wire}
+cw4 clkout 0 {1f*wire}
 cl clkout 0 20f
 """
 
