@@ -1,6 +1,8 @@
 """Lock window bench (pll_pfd, pll_lockwin): the two-sided window of DR-1 on the real detector.
 
-One deck, one ngspice process: one detector and one lock window, ref and fb at 500 MHz, fb offset by
+One deck, one ngspice process: one detector, one lock window, and pll_cp with pll_bias on up and dn at
+the lowest code the logic can pick here (review L-4; the ring measured in the same bench). ref and fb
+come through their drivers (review L-8, as benches/pfdcp.py), at 500 MHz, fb offset by
 phi (phi > 0: fb lags, the detector pulses up; phi < 0: fb leads, it pulses dn). A .control block
 runs one transient a phase point, changing the edge times with alterparam. The supply ramps up from
 0 V (a trivial operating point) and the detector leaves reset (en rises) while both inputs are low;
@@ -24,17 +26,22 @@ Figures (standard output):
   the margin is their difference (to the first order it equals the phase threshold). The bracket is
   printed to standard error.
 Diagnostics (standard error): every read, widths, overlap, thresholds, supply current.
-Run time: 23 transients of 78 devices in one process, about 2 minutes a corner.
+Run time: 23 transients in one process, besides the ring's table (shared with the other benches
+of a corner in a signoff run).
 """
 
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import pllsim  # noqa: E402
+import ringtune  # noqa: E402
+import rule  # noqa: E402
 from pllsim import log, figure, SimError  # noqa: E402
 
 T = 2e-9            # reference period
@@ -75,21 +82,52 @@ def run_block(tag, edges, tstop, wfile, read_times, step):
     return lines
 
 
-def deck(c):
+def pump_code(c):
+    """Lowest pump code the logic can pick at this corner (benches/pfdcp.py's code_lo), from the ring
+    measured here; pll_cp's load on up and dn (its input inverters, dn's gate) is the same at any code."""
+    f_of = ringtune.table(c, "lwring")
+    cr = f_of.resolve(lambda f: rule.code_range(f, c.vdd))
+    f_of.log_cost()
+    if cr is None:
+        raise SimError("no band can lock 4, 5 or 6 GHz at %s: no code for the logic to pick" % c.name)
+    return cr[0]
+
+
+def deck(c, code=None):
     vdd = c.vdd
+    code = pump_code(c) if code is None else code
+    d_ref, d_fb = pllsim.driver_delays(c)
+    # sources ahead of the drivers, earlier by lead: the drivers' outputs cross vdd/2 at tdref + TR / 2
+    # and tdfb + TR / 2, as the ideal sources' edges did
+    lead_ref = d_ref + pllsim.REF_EDGE / 2 - TR / 2
+    lead_fb = d_fb + pllsim.FB_EDGE / 2 - TR / 2
+    if min(lead_ref, lead_fb) <= 0 or max(lead_ref, lead_fb) >= T0:
+        raise SimError("lockwin: driver leads %.4g, %.4g s out of 0..T0" % (lead_ref, lead_fb))
+    bits = ["vdd" if (code >> b) & 1 else "vss" for b in range(4)]
+    log("lockwin at %s: pump code %d; drivers %.2f ps (ref), %.2f ps (fb)"
+        % (c.name, code, d_ref * 1e12, d_fb * 1e12))
     lines = [
         ".options method=trap",
         ".param tdref=%g tdfb=%g" % edge_times(0.0),
         "Vdd vdd 0 pwl(0 0 %g %g)" % (T_VDD, vdd),
         "Vss vss 0 0",
-        "Vref ref 0 pulse(0 %g {tdref} %g %g %g %g)" % (vdd, TR, TR, T / 2 - TR, T),
-        "Vfb fb 0 pulse(0 %g {tdfb} %g %g %g %g)" % (vdd, TR, TR, T / 2 - TR, T),
+        "Vref refin 0 pulse(0 %g {tdref - %.6g} %g %g %g %g)"
+        % (vdd, lead_ref, pllsim.REF_EDGE, pllsim.REF_EDGE, T / 2 - pllsim.REF_EDGE, T),
+        "Vfb fbin 0 pulse(0 %g {tdfb - %.6g} %g %g %g %g)"
+        % (vdd, lead_fb, pllsim.FB_EDGE, pllsim.FB_EDGE, T / 2 - pllsim.FB_EDGE, T),
         "Ven en 0 pwl(0 0 %g 0 %g %g)" % (T_EN, T_EN + TR, vdd),
         "Xp vdd vss ref fb en up dn pll_pfd",
         "Xw vdd vss ref up dn inwin pll_lockwin",
+        # the pump on up and dn as in the loop (review L-4), vctrl held mid-window
+        "Xb vdd vss vdd ibias vlo vmid vhi pll_bias",
+        "Xc vdd vss up dn %s en ibias iout pll_cp" % " ".join(bits),
+        "R_io iout iouts 100",
+        "Vout iouts 0 pwl(0 0 %g 0.35)" % T_VDD,
         # nets between blocks: 1 fF x wire each
         "C_ref ref vss {1f*wire}", "C_fb fb vss {1f*wire}", "C_en en vss {1f*wire}",
         "C_up up vss {1f*wire}", "C_dn dn vss {1f*wire}", "C_iw inwin vss {1f*wire}",
+        "C_ib ibias vss {1f*wire}", "C_io iout vss {1f*wire}",
+    ] + pllsim.driver_lines() + [
         ".save v(up) v(dn) v(inwin) i(Vdd)",
         ".control",
     ]
@@ -146,7 +184,10 @@ def classify(v, vdd):
 
 def bench(c):
     log("lockwin at %s: vdd %g V, %g C, wire %g" % (c.name, c.vdd, c.temp, c.wire))
-    values, folder = pllsim.run(c, "lockwin", deck(c))
+    code = pump_code(c)
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("lockwin %s: ring table %.0f CPU-s" % (c.name, r.ru_utime + r.ru_stime))
+    values, folder = pllsim.run(c, "lockwin", deck(c, code))
     text = (folder / "lockwin.log").read_text(errors="replace")
     runs = re.findall(r"^LWRUN (.*)$", text, re.M)
     if len(runs) != len(PHIS) + 2 * N_BISECT:
@@ -180,7 +221,7 @@ def bench(c):
             log("  bisect %s |phi|=%6.1f ps read %d (%.3f V%s); lead width %.1f ps, overlap %.1f ps"
                 % (tag, mid * 1e12, read, v, "" if classify(v, c.vdd) >= 0 else ", half level",
                    lw * 1e12, ov * 1e12))
-    log("supply (detector + window, last cycle): %.4f .. %.4f mW"
+    log("supply (detector, window, pump, bias, drivers; last cycle): %.4f .. %.4f mW"
         % (min(powers) * 1e3, max(powers) * 1e3))
     margins = []
     for tag in ("pos", "neg"):
@@ -204,6 +245,8 @@ def bench(c):
     figure("errors", errors, "%d")
     figure("tau_ld_margin_min_ps", min(margins) * 1e12, "%.1f")
     figure("tau_ld_margin_max_ps", max(margins) * 1e12, "%.1f")
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log("lockwin %s: %.0f CPU-s in ngspice" % (c.name, r.ru_utime + r.ru_stime))
 
 
 if __name__ == "__main__":

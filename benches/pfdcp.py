@@ -5,6 +5,11 @@ Codes. The ring's bands are measured here (benches/ringtune.py's table(): pll_vc
 by pll_div2 and pll_obuf), and model/rule.py's code_range() gives the lowest and the highest code over
 every band that can lock 4, 5 or 6 GHz (code_lo, code_hi; one code when they are equal).
 
+Drive and loads (reviews L-4, L-8). ref comes through the kit's BUFx4 (spice/pll_refbuf.spice) and fb
+through a copy of pll_div456's output stage (spice/pll_fbdrv.spice); each source is set earlier by its
+driver's delay at this corner (pllsim.driver_delays()), so that the edges reach the detector's inputs
+at the times given below. pll_lockwin loads ref, up and dn (pllsim.lockwin_load()).
+
 Charge points. ref and fb run at 500 MHz, fb offset by phi (phi > 0: fb lags, up pulses); the leading
 input starts at T0, after the detector has left reset with both inputs low, and runs six cycles (the
 specification's steady state). iout sits on a 100 pF hold capacitor to the vctrl source, in parallel with
@@ -126,6 +131,17 @@ def pulse_vec(td, vdd):
     return "0 %g %g %g %g %g %g" % (vdd, td, TR, TR, T / 2 - TR, T)
 
 
+def ref_vec(c, td):
+    """Source ahead of the reference driver: its output crosses vdd/2 where an ideal pulse_vec(td)
+    edge would (td + TR / 2)."""
+    return pllsim.clock_pulse(c, "ref", td + TR / 2, T)
+
+
+def fb_vec(c, td):
+    """The same for the feedback driver."""
+    return pllsim.clock_pulse(c, "fb", td + TR / 2, T)
+
+
 def sources(c, code, hold_lines, opts=""):
     vdd = c.vdd
     b = code_bits(code, vdd)
@@ -133,8 +149,8 @@ def sources(c, code, hold_lines, opts=""):
         ".options method=trap %s %s" % (OP_AIDS[0], opts),
         "Vdd vdd 0 %g" % vdd,
         "Vss vss 0 0",
-        "Vref ref 0 pulse(%s)" % pulse_vec(T0, vdd),
-        "Vfb fb 0 pulse(%s)" % pulse_vec(T0, vdd),
+        "Vref refin 0 pulse(%s)" % ref_vec(c, T0),
+        "Vfb fbin 0 pulse(%s)" % fb_vec(c, T0),
         "Ven en 0 pwl(0 0 %g 0 %g %g)" % (T_EN, T_EN + TR, vdd),
         "Vpen pen 0 %g" % vdd,
         "Vc0 icp0 0 %g" % b[0], "Vc1 icp1 0 %g" % b[1], "Vc2 icp2 0 %g" % b[2], "Vc3 icp3 0 %g" % b[3],
@@ -142,7 +158,11 @@ def sources(c, code, hold_lines, opts=""):
         "C_dn dn vss {1f*wire}",
         "C_ref ref vss {1f*wire}",
         "C_fb fb vss {1f*wire}",
-    ] + hold_lines)
+        "C_iw inwin vss {1f*wire}",
+        # the lock window's load on ref, up and dn (review L-4; pllsim.lockwin_load(), note 149)
+        "XW vdd vss ref up dn inwin pll_lockwin_load",
+        pllsim.lockwin_load(c),
+    ] + pllsim.driver_lines() + hold_lines)
 
 
 def window(t_end=T_END):
@@ -170,8 +190,8 @@ def point_cmds(c, tag, phi, vout=None):
     kept in the variable s_TAG, the inputs and outputs to TAG.dat, then the plot freed."""
     tref, tfb = edges_at(phi)
     t1, t2 = window()
-    out = ["alter @vref[pulse] = [ %s ]" % pulse_vec(tref, c.vdd),
-           "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, c.vdd)]
+    out = ["alter @vref[pulse] = [ %s ]" % ref_vec(c, tref),
+           "alter @vfb[pulse] = [ %s ]" % fb_vec(c, tfb)]
     if vout is not None:
         out.append("alter vout dc = %g" % vout)
     # the deck's own lost-edge test (this script's edge count decides): the longer output must fall
@@ -306,8 +326,8 @@ def edge_deck(c, code):
         ".control", "set wr_singlescale", "set wr_vecnames"]
     for tag, phi in (("e0", 0.0), ("ep", TOP), ("em", -TOP)):
         tref, tfb = edges_at(phi)
-        lines += ["alter @vref[pulse] = [ %s ]" % pulse_vec(tref, c.vdd),
-                  "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, c.vdd),
+        lines += ["alter @vref[pulse] = [ %s ]" % ref_vec(c, tref),
+                  "alter @vfb[pulse] = [ %s ]" % fb_vec(c, tfb),
                   "tran 0.5p %g 0 %g" % (EDGE_STOP[tag], TMAX_EDGE),
                   "wrdata %s.dat v(ref) v(fb) v(up) v(dn) i(Vou) i(Vod) v(xp.rst)" % tag,
                   "echo %s_done = 1" % tag,

@@ -223,6 +223,82 @@ def crossings(t, v, level, rising=True):
     return t[idx] + frac * (t[idx + 1] - t[idx])
 
 
+# ---------------------------------------------------------------- the detector's clock drivers
+# Review L-8: ref through the kit's BUFx4 (spice/pll_refbuf.spice) from a source with REF_EDGE edges,
+# fb through a copy of pll_div456's output stage (spice/pll_fbdrv.spice) from an ideal pulse.
+REF_EDGE = 50e-12       # board reference into its on-chip buffer
+FB_EDGE = 20e-12        # d2's edge at the output stage, as the loop's old ideal edge
+DRIVERS = [ROOT / "spice" / "pll_refbuf.spice", ROOT / "spice" / "pll_fbdrv.spice"]
+
+
+def driver_lines():
+    """Deck lines: both drivers' subcircuits inline (a shared run's key then holds them), refin to ref
+    and fbin to fb."""
+    return [p.read_text() for p in DRIVERS] + ["XDR vdd vss refin ref pll_refbuf",
+                                               "XDF vdd vss fbin fb pll_fbdrv"]
+
+
+def lockwin_load(corner):
+    """pll_lockwin of the bench's netlist as subcircuit pll_lockwin_load, less its FinFETs whose drain,
+    source and bulk share one net (the delay line's MOS capacitors, two gates behind up, dn and ref):
+    in an operating point their inner nodes made the matrix singular (docs/notes/149)."""
+    m = re.search(r"(?ims)^\.subckt\s+pll_lockwin\s.*?^\.ends\b[^\n]*", corner.netlist.read_text())
+    if not m:
+        raise SimError("lockwin_load: no pll_lockwin in %s" % corner.netlist)
+    out, cut = [], 0
+    for line in m.group(0).splitlines():
+        w = line.split()
+        if w and w[0][:1] in "Nn" and len(w) > 4 and w[1] == w[3] == w[4]:
+            cut += 1
+            continue
+        out.append(line)
+    if cut != 2:
+        raise SimError("lockwin_load: %d MOS capacitors in pll_lockwin, 2 expected" % cut)
+    out[0] = re.sub(r"(?i)^\.subckt\s+pll_lockwin\b", ".subckt pll_lockwin_load", out[0])
+    return "\n".join(out)
+
+
+def driver_delays(corner):
+    """(ref, fb) rising delays (s) of the drivers at this corner, source mid-swing to vdd/2, each
+    loaded as in the loop: pll_pfd's inputs, pll_lockwin's ref, 1 fF x wire each (pll_cp loads neither).
+    One shared 5 ns run a corner, read at the third edge; kept on the corner."""
+    if getattr(corner, "drv_delays", None):
+        return corner.drv_delays
+    vdd, t3 = corner.vdd, 4.5e-9
+    body = "\n".join([".options method=trap"] + driver_lines() + [
+        "Vdd vdd 0 pwl(0 0 50p %g)" % vdd, "Vss vss 0 0",
+        "Vri refin 0 pulse(0 %g %g %g %g %g 2n)" % (vdd, 0.5e-9 - REF_EDGE / 2, REF_EDGE, REF_EDGE,
+                                                     1e-9 - REF_EDGE),
+        "Vfi fbin 0 pulse(0 %g %g %g %g %g 2n)" % (vdd, 0.5e-9 - FB_EDGE / 2, FB_EDGE, FB_EDGE,
+                                                    1e-9 - FB_EDGE),
+        "Ven en 0 pwl(0 0 0.15n 0 0.165n %g)" % vdd,
+        "XP vdd vss ref fb en up dn pll_pfd", "XW vdd vss ref up dn inwin pll_lockwin",
+        "C_ref ref vss {1f*wire}", "C_fb fb vss {1f*wire}", "C_up up vss {1f*wire}",
+        "C_dn dn vss {1f*wire}", "C_iw inwin vss {1f*wire}",
+        ".control", "tran 0.5p 5n 0 1p",
+        "meas tran tr when v(ref)=%g td=%g rise=1" % (vdd / 2, t3 - 0.2e-9),
+        "meas tran tf when v(fb)=%g td=%g rise=1" % (vdd / 2, t3 - 0.2e-9),
+        "let drv_ref = tr - %g" % t3, "let drv_fb = tf - %g" % t3, "print drv_ref drv_fb", ".endc"])
+    values, _ = run_shared(corner, "drivers", body, ("drv_ref", "drv_fb"))
+    d = (values["drv_ref"], values["drv_fb"])
+    if not all(0 < x < 0.3e-9 for x in d):
+        raise SimError("drivers: delays %.4g, %.4g s out of 0..300 ps" % d)
+    log("drivers at %s: ref %.2f ps, fb %.2f ps (source mid-swing to vdd/2)"
+        % (corner.name, d[0] * 1e12, d[1] * 1e12))
+    corner.drv_delays = d
+    return d
+
+
+def clock_pulse(corner, which, t_mid, period=2e-9):
+    """pulse() values of the source ahead of driver `which` ("ref" or "fb") whose output rises through
+    vdd/2 at t_mid, with a half-period high."""
+    edge = REF_EDGE if which == "ref" else FB_EDGE
+    td = t_mid - driver_delays(corner)[0 if which == "ref" else 1] - edge / 2
+    if td < 0:
+        raise SimError("%s driver: edge at %.4g s needs a source before 0" % (which, t_mid))
+    return "0 %g %.9g %g %g %.9g %g" % (corner.vdd, td, edge, edge, period / 2 - edge, period)
+
+
 # ---------------------------------------------------------------- worker slots and stages
 class _Ctx:
     """What a thread's child processes and log lines go to: lines (None: standard error), the CPU-s

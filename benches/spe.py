@@ -15,7 +15,8 @@ lowers |Vth| of both device types (scratch DC run at tt, nmos_rvt and pmos_rvt 2
 moved by -+10.0 mV, |Id| at |vgs| = |vds| = 0.35 V by +23/-20 % (nmos), +19/-17 % (pmos)); the draw
 is symmetric, so the sign convention does not matter. Seed 0 is the netlist as given (no mismatch).
 
-Drive. As benches/pfdcp.py: ref and fb at 500 MHz, fb offset by phi (phi > 0: fb lags, up pulses,
+Drive. As benches/pfdcp.py (drivers of ref and fb, pll_lockwin's load on ref, up and dn; reviews L-4,
+L-8): ref and fb at 500 MHz, phases taken at the detector's inputs, fb offset by phi (phi > 0: fb lags, up pulses,
 charge into vctrl), the detector leaves reset at T_EN with both inputs low, the leading input starts at
 T0. vctrl is held by a source through R_HOLD at 0.25, 0.35 and 0.45 V. Six reference cycles a point;
 the net charge of the sixth (the last whole period before the stop) is the charge per cycle. The charge
@@ -161,8 +162,6 @@ def code_bits(code, nbits, vdd):
     return [vdd if (code >> b) & 1 else 0.0 for b in range(nbits)]
 
 
-def pulse(td, vdd):
-    return pfdcp.pulse_vec(td, vdd)
 
 
 def deck(c, nbits, groups, tmax, options, names=None):
@@ -178,14 +177,15 @@ def deck(c, nbits, groups, tmax, options, names=None):
         ".options %s" % options,
         "Vdd vdd 0 %g" % vdd,
         "Vss vss 0 0",
-        "Vref ref 0 pulse(%s)" % pulse(T0, vdd),
-        "Vfb fb 0 pulse(%s)" % pulse(T0, vdd),
+        "* ref and fb through their drivers (review L-8), edges placed at the detector's inputs",
+        "Vref refin 0 pulse(%s)" % pfdcp.ref_vec(c, T0),
+        "Vfb fbin 0 pulse(%s)" % pfdcp.fb_vec(c, T0),
         "Ven en 0 pwl(0 0 %g 0 %g %g)" % (T_EN, T_EN + TR, vdd),
         "Vpen pen 0 %g" % vdd,
         "* ports that stand for nets between blocks: 1 fF x wire",
         "C_up up vss {1f*wire}", "C_dn dn vss {1f*wire}",
         "C_ref ref vss {1f*wire}", "C_fb fb vss {1f*wire}",
-        "C_ib ibias vss {1f*wire}",
+        "C_ib ibias vss {1f*wire}", "C_iw inwin vss {1f*wire}",
         "* vctrl held through R_HOLD as in pfdcp; Vsense at the pump's pin takes its current",
         "C_io iout vss {1f*wire}",
         "Vsense iout ioutr 0",
@@ -202,6 +202,10 @@ def deck(c, nbits, groups, tmax, options, names=None):
         "XB vdd vss pen ibias vlo vmid vhi pll_bias",
         "XP vdd vss ref fb en up dn pll_pfd",
         "XC vdd vss up dn %s pen ibias iout pll_cp" % ports,
+        "* the lock window's load on ref, up and dn (review L-4; pllsim.lockwin_load(), note 149)",
+        "XW vdd vss ref up dn inwin pll_lockwin_load",
+        pllsim.lockwin_load(c),
+    ] + pllsim.driver_lines() + [
         ".control",
         "set noaskquit",
     ]
@@ -220,8 +224,8 @@ def deck(c, nbits, groups, tmax, options, names=None):
 
     def phase(phi):
         tref, tfb = pfdcp.edges_at(phi)
-        return ["alter @vref[pulse] = [ %s ]" % pulse(tref, vdd),
-                "alter @vfb[pulse] = [ %s ]" % pulse(tfb, vdd)]
+        return ["alter @vref[pulse] = [ %s ]" % pfdcp.ref_vec(c, tref),
+                "alter @vfb[pulse] = [ %s ]" % pfdcp.fb_vec(c, tfb)]
 
     for iv, code in groups:
         tag = group_tag(iv, code)

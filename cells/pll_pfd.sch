@@ -59,8 +59,8 @@ C {lab_pin.sym} 420 370 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=ar}
 C {lab_pin.sym} 420 430 0 0 {name=l31 lab=br}
 C {lab_pin.sym} 420 400 0 0 {name=l32 lab=vdd}
-C {nfet.sym} 800 400 0 0 {name=MNEVr model=nmos_lvt nfin=6 l=20n}
-T {6 fins: the input edge pulls the output node low; 4 fins put 15 ps from the later input edge to up at ss (code 7, scratch edge decks of bench pfdcp), and the stronger pair lengthens the overlap against the 2-fin second reset path: dead time 66.0 -> 66.75 ps at ss, overlap 17.75 -> 20.0 ps at ff (docs/notes/32)} 860 340 0 0 0.15 0.15 {}
+C {nfet.sym} 800 400 0 0 {name=MNEVr model=nmos_slvt nfin=6 l=20n}
+T {6 fins: the input edge pulls the output node low; 4 fins put 15 ps from the later input edge to up at ss (code 7, scratch edge decks of bench pfdcp), and the stronger pair lengthens the overlap against the 2-fin second reset path: dead time 66.0 -> 66.75 ps at ss, overlap 17.75 -> 20.0 ps at ff (docs/notes/32); slvt so that the slower edge of a real driver (fb through pll_div456's output stage) is taken early: dead time 71.48 -> 68.22 ps at ss, overlap 18.5 ps at ff (docs/notes/150)} 860 340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 370 0 0 {name=l33 lab=br}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=ref}
 C {lab_pin.sym} 820 430 0 0 {name=l35 lab=yr}
@@ -149,8 +149,8 @@ C {lab_pin.sym} 1620 770 0 0 {name=l89 lab=vdd}
 C {lab_pin.sym} 1580 800 0 0 {name=l90 lab=af}
 C {lab_pin.sym} 1620 830 0 0 {name=l91 lab=bf}
 C {lab_pin.sym} 1620 800 0 0 {name=l92 lab=vdd}
-C {nfet.sym} 2000 800 0 0 {name=MNEVf model=nmos_lvt nfin=6 l=20n}
-T {6 fins: the input edge pulls the output node low; 4 fins put 15 ps from the later input edge to up at ss (code 7, scratch edge decks of bench pfdcp), and the stronger pair lengthens the overlap against the 2-fin second reset path: dead time 66.0 -> 66.75 ps at ss, overlap 17.75 -> 20.0 ps at ff (docs/notes/32)} 2060 740 0 0 0.15 0.15 {}
+C {nfet.sym} 2000 800 0 0 {name=MNEVf model=nmos_slvt nfin=6 l=20n}
+T {6 fins: the input edge pulls the output node low; 4 fins put 15 ps from the later input edge to up at ss (code 7, scratch edge decks of bench pfdcp), and the stronger pair lengthens the overlap against the 2-fin second reset path: dead time 66.0 -> 66.75 ps at ss, overlap 17.75 -> 20.0 ps at ff (docs/notes/32); slvt so that the slower edge of a real driver (fb through pll_div456's output stage) is taken early: dead time 71.48 -> 68.22 ps at ss, overlap 18.5 ps at ff (docs/notes/150)} 2060 740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2020 770 0 0 {name=l93 lab=bf}
 C {lab_pin.sym} 1980 800 0 0 {name=l94 lab=fb}
 C {lab_pin.sym} 2020 830 0 0 {name=l95 lab=yf}

@@ -182,7 +182,13 @@ def deck(corner, band, code, vc0, state):
 * operating point (bias_state(), .ic below), vctrl on both filter capacitors, the rest from zero
 vdd vdd 0 dc {{vdd}}
 * 500 MHz reference, 20 ps edges, first rising edge at 0.5 ns (mid-swing)
-vref ref 0 pulse(0 {{vdd}} {T_REF0 - 10e-12:.6g} 20p 20p 0.98n 2n)
+vref refin 0 pulse({pllsim.clock_pulse(corner, "ref", T_REF0, T_REF)})
+* review L-8: vref is the board's source; ref reaches pll_core through its on-chip buffer of kit cells
+* (spice/pll_refbuf.spice; ref's 1 fF of wire is pll_core's), the source earlier by the buffer's delay
+* at this corner (pllsim.driver_delays()), so ref still rises through vdd/2 at T_REF0
+.include {ROOT / 'spice' / 'pll_refbuf.spice'}
+xrefbuf vdd 0 refin ref pll_refbuf
+.ic v(xrefbuf.an)={vdd:.6g}
 vbias bias_en 0 dc {{vdd}}
 vrst div_rst_n 0 pulse(0 {{vdd}} 0.2n 10p 10p 1 2)
 vring ring_en 0 pulse(0 {{vdd}} {t_ring:.6g} 10p 10p 1 2)
