@@ -38,21 +38,44 @@ analyse_edges() on the changed netlist, /tmp/h14scratch/edge/edge.py, not kept),
 - ff, code 3: overlap 18.50 ps.
 Kept: cells/pll_pfd.sch MNEVr, MNEVf nmos_slvt.
 
-**Result.** Bench runs on the committed cells and benches (pll_lockwin_load of note 149, pll_fbdrv
-without MPOD/MNOD):
+**Result.** Bench runs on the committed cells and benches, 2026-12-24. They use pll_lockwin_load of
+note 149 and pll_fbdrv without MPOD/MNOD. The 5a07375 figures come from this machine (02:20-02:39 UTC)
+or, where marked, from RUN_CI.
 
-| run | UTC | figures | CPU-s (5a07375) |
+| bench, corner | UTC | figures (5a07375) | CPU-s (5a07375) |
 |---|---|---|---|
-| pfdcp ss | 03:04-03:12 | dead 68.22, reset 30.75, gain 2.25 %, linear 1.94 ns, q0 0.0469 fC, codes 7, 9 | 460 (275) |
+| pfdcp ss | 03:04-03:12 | dead 68.22 (68.00), reset 30.75 (30.00), gain 2.25 % (2.238), linear 1.94 ns (1.94), q0 0.0469 fC (0.029), codes 7, 9 | 460 (275) |
+| pfdcp ff | 03:12-03:21 | dead 42.28 (42.00), reset 18.50 (18.00), gain 3.378 % (3.38), linear 1.96 ns (1.96), q0 0.0715 fC (0.0539), codes 3, 4 | 522 (303) |
+| pfdcp ff_hot | 03:30-03:35 | dead 47.48 (47.75, RUN_CI), reset 24.0 (23.5), gain 3.147 % (3.149), linear 1.96 ns, q0 0.0737 fC, code 5 | 282 (not run) |
+| spe ss_cold | 03:04-03:21 | spe_max 18.389 ps (17.675), nominal 5.511 ps (4.308), codes 6, 7, aided_groups 6 (0) | 997 (519) |
+| lockwin tt | 03:21-03:25 | errors 0 (0), margin 70.9-71.3 ps (72.1-72.2), code 5 | 229, ring's table 53 of it (65) |
+| lockwin ss | 03:25-03:29 | errors 0, margin 77.8-78.4 ps (79.2-81.5), code 7 | 234, ring's 65 (64) |
+| lockwin ss_cold | 03:29-03:33 | errors 0, margin 76.5-77.5 ps (79.2-79.2), code 6 | 244, ring's 70 (65) |
+| lockwin ff | 03:21-03:25 | errors 0, margin 64.4-65.9 ps (67.4-67.5), code 3 | 204, ring's 47 (67) |
+| lockwin ff_hot | 03:25-03:28 | errors 0, margin 67.2-67.9 ps (69.8-69.8), code 5 | 215, ring's 52 (61) |
+
+Notes on the runs:
+- spe's six aided groups are one deck, seed 4. Its first setting logged "singular matrix: check nodes
+  xc.enb", the pump's enable of note 94 and spe-solver-aids; the second setting passed.
+- lockwin now measures the ring's table to pick its code. In a signoff run the benches of a corner
+  share that table (note 141), so there the bench costs its CPU-s less the ring's.
+- model/blocks.py's lockwin() builds its deck from benches/lockwin.py's deck(), so it now has the
+  pump and the drivers too. It was called on the tt run's header and cells (03:34-03:36 UTC):
+  thresholds 70.9 ps both signs, leading pulse 105.3 ps, 45 CPU-s.
 
 **Costs.**
 - q0_fc rose from 0.029 fC to 0.047-0.085 fC. Phase 0 is now taken at the detector's inputs, with a
   fast reference edge and a slow feedback edge, so the detector sees the two inputs' thresholds
   differently.
-- slvt on the evaluation devices leaks more at ff_hot; bench pfdcp at ff_hot was not run.
-- The benches' CPU time: the tables above and the final report.
+- slvt on the evaluation devices leaks more at ff_hot. Bench pfdcp at ff_hot lost no edge (above); the
+  standby leakage is bench model's, not run.
+- CPU time: with the ring's table shared as in CI, about +185 to +220 CPU-s a corner for pfdcp, +480
+  for spe and +100 for lockwin. Over five corners that is about 65 CPU-minutes more.
+- The new loads and drivers cause it: on four transients of spe's seed-1 deck at ss_cold (03:26-03:29
+  UTC), 14.1 s with both, 10.1 without the lock window's load, 11.3 without the drivers, 7.7 with
+  neither.
 
-**Not run.** pfdcp at tt, ss_cold and ff_hot, and at wire = 2. spur, model and loop with the changed
-detector. The loop bench is not run with the reference buffer: a scratch deck at tt (03:16 UTC) shows
+**Not run.** pfdcp at wire = 2 (the wire study); spe at any corner but ss_cold; spur, model and loop
+with the changed detector. The loop bench is not run with the reference buffer: a scratch deck at tt (03:16 UTC) shows
 the buffered ref rising through vdd/2 at 0.50005 ns and 2.50005 ns, with 31 mV on ref at the start
 under uic.
