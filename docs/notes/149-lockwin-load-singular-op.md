@@ -34,3 +34,18 @@
   MPD1A). They load none of those nets, so the load that L-4 asks for is whole.
 - Bench lockwin, the drivers' delay run and the loop keep the whole cell.
 - spice/pll_fbdrv.spice leaves out the gates of MPOD and MNOD: 3 fins, against fdiv's 1 fF of wire.
+
+**Open: the operating point at ss_cold.** Bench pfdcp at ss_cold on the committed benches (03:38-03:54
+UTC) solved every deck only on its third solver aid ('rshunt=1e9 noopiter'). With the first two aids
+(gminsteps 0) each deck's log read "source stepping failed", and so the run took 945 CPU-s. Note 27's
+first aid had solved 35 of 35 operating points over the five corners before.
+
+Scratch `op` runs of the edge deck's circuit at ss_cold with the first aid (03:56-04:02 UTC):
+- it failed as in the bench;
+- it passed without the lock window's load, and it passed without the drivers;
+- a nodeset of the drivers' and the delay line's states made the edge deck pass, but made gain_c6 fail,
+  where it had passed;
+- the edge and gain decks of tt, ss, ff and ff_hot passed with the first aid, with the nodeset or
+  without it.
+
+Nothing was changed for this: the order of the aids is bench pfdcp's, and a new order is untested.

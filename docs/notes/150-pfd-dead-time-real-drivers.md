@@ -47,6 +47,8 @@ or, where marked, from RUN_CI.
 | pfdcp ss | 03:04-03:12 | dead 68.22 (68.00), reset 30.75 (30.00), gain 2.25 % (2.238), linear 1.94 ns (1.94), q0 0.0469 fC (0.029), codes 7, 9 | 460 (275) |
 | pfdcp ff | 03:12-03:21 | dead 42.28 (42.00), reset 18.50 (18.00), gain 3.378 % (3.38), linear 1.96 ns (1.96), q0 0.0715 fC (0.0539), codes 3, 4 | 522 (303) |
 | pfdcp ff_hot | 03:30-03:35 | dead 47.48 (47.75, RUN_CI), reset 24.0 (23.5), gain 3.147 % (3.149), linear 1.96 ns, q0 0.0737 fC, code 5 | 282 (not run) |
+| pfdcp tt | 03:38-03:47 | dead 51.79 (51.75, RUN_CI), reset 24.5 (23.75), gain 2.921 % (2.917), linear 1.95 ns (1.96), q0 0.0758 fC, codes 5, 6 | 523 (not run) |
+| pfdcp ss_cold | 03:38-03:54 | dead 59.87 (58.50, RUN_CI), reset 24.75 (25.0), gain 2.719 % (2.711), linear 1.95 ns (1.95), q0 0.0922 fC, codes 6, 7; every deck on the third solver aid (note 149) | 945 (not run) |
 | spe ss_cold | 03:04-03:21 | spe_max 18.389 ps (17.675), nominal 5.511 ps (4.308), codes 6, 7, aided_groups 6 (0) | 997 (519) |
 | lockwin tt | 03:21-03:25 | errors 0 (0), margin 70.9-71.3 ps (72.1-72.2), code 5 | 229, ring's table 53 of it (65) |
 | lockwin ss | 03:25-03:29 | errors 0, margin 77.8-78.4 ps (79.2-81.5), code 7 | 234, ring's 65 (64) |
