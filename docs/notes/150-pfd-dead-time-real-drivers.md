@@ -33,10 +33,12 @@ stage comes before the reset loop, so the overlap (the loop from the later outpu
 depend on it.
 
 Attempt 1: MNEVr and MNEVf nmos_slvt, same 6 fins. Scratch edge deck (bench pfdcp's edge_deck() and
-analyse_edges() on the changed netlist, /tmp/h14scratch/edge/edge.py, not kept), 02:55-03:01 UTC:
+analyse_edges() on the changed netlist, /tmp/h14scratch/edge/edge.py, not kept; on the benches of the
+third row above), 02:55-03:01 UTC:
 - ss, code 7: dead 68.22 ps (phi = +1.9 ns: 68.08; phi = -1.9 ns: 68.22).
 - ff, code 3: overlap 18.50 ps.
-Kept: cells/pll_pfd.sch MNEVr, MNEVf nmos_slvt.
+Kept: cells/pll_pfd.sch MNEVr, MNEVf nmos_slvt. The first attempt met the row, so no second one
+was run; the bench runs below hold it at every corner.
 
 **Result.** Bench runs on the committed cells and benches, 2026-12-24. They use pll_lockwin_load of
 note 149 and pll_fbdrv without MPOD/MNOD. The 5a07375 figures come from this machine (02:20-02:39 UTC)
