@@ -399,32 +399,32 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l253 lab=vbuf}
 C {lab_pin.sym} 1180 2600 0 0 {name=l254 lab=dnb}
 C {lab_pin.sym} 1220 2630 0 0 {name=l255 lab=nd}
 C {lab_pin.sym} 1220 2600 0 0 {name=l256 lab=vss}
-C {nfet.sym} 1600 2600 0 0 {name=MBT model=nmos_rvt nfin=4 l=40n}
-T {4 fins, L 40n: buffer tail, 5 uA from the reference diode} 1660 2540 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 2600 0 0 {name=MBT model=nmos_rvt nfin=128 l=40n}
+T {128 fins, L 40n: buffer tail, 64 units (160 uA at tt) from the reference diode, four times the top code's leg (16 units) at every corner, as both follow ibias: the buffer returns a one-sided pulse's dumped leg current and holds vbuf within 20 mV of the window; 4 fins (5 uA) let vbuf walk until the legs lost headroom, 64 fins left it 24 mV past 0.45 V at ff_hot (review L-2, docs/notes/145)} 1660 2540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2570 0 0 {name=l257 lab=bt}
 C {lab_pin.sym} 1580 2600 0 0 {name=l258 lab=ibias}
 C {lab_pin.sym} 1620 2630 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 1620 2600 0 0 {name=l260 lab=vss}
-C {nfet.sym} 0 2800 0 0 {name=MB1 model=nmos_slvt nfin=8 l=20n}
-T {8 fins slvt: input on iout; in weak inversion the tail keeps 0.11 V at vctrl 0.25 V (tt, DC)} 60 2740 0 0 0.15 0.15 {}
+C {nfet.sym} 0 2800 0 0 {name=MB1 model=nmos_slvt nfin=256 l=20n}
+T {256 fins slvt: input on iout; 32 x the 8 fins of the 5 uA tail, the same density, so in weak inversion the tail keeps its headroom at vctrl 0.25 V (bt 0.13 V at ss, 0.06 V at ss_cold, DC)} 60 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 2770 0 0 {name=l261 lab=ba}
 C {lab_pin.sym} -20 2800 0 0 {name=l262 lab=iout}
 C {lab_pin.sym} 20 2830 0 0 {name=l263 lab=bt}
 C {lab_pin.sym} 20 2800 0 0 {name=l264 lab=vss}
-C {nfet.sym} 400 2800 0 0 {name=MB2 model=nmos_slvt nfin=8 l=20n}
-T {8 fins slvt: matches MB1, vbuf fed back, unity gain} 460 2740 0 0 0.15 0.15 {}
+C {nfet.sym} 400 2800 0 0 {name=MB2 model=nmos_slvt nfin=256 l=20n}
+T {256 fins slvt: matches MB1, vbuf fed back, unity gain} 460 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 2770 0 0 {name=l265 lab=vbuf}
 C {lab_pin.sym} 380 2800 0 0 {name=l266 lab=vbuf}
 C {lab_pin.sym} 420 2830 0 0 {name=l267 lab=bt}
 C {lab_pin.sym} 420 2800 0 0 {name=l268 lab=vss}
-C {pfet.sym} 800 2800 0 0 {name=MBL1 model=pmos_slvt nfin=2 l=40n}
-T {2 fins slvt, L 40n: load diode, 0.2 V or more left for the output at 0.45 V} 860 2740 0 0 0.15 0.15 {}
+C {pfet.sym} 800 2800 0 0 {name=MBL1 model=pmos_slvt nfin=64 l=40n}
+T {64 fins slvt, L 40n: load diode, 32 x the 2 fins of the 5 uA tail, the same density: 0.2 V or more left for the output at 0.45 V} 860 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 2770 0 0 {name=l269 lab=ba}
 C {lab_pin.sym} 780 2800 0 0 {name=l270 lab=ba}
 C {lab_pin.sym} 820 2830 0 0 {name=l271 lab=vdd}
 C {lab_pin.sym} 820 2800 0 0 {name=l272 lab=vdd}
-C {pfet.sym} 1200 2800 0 0 {name=MBL2 model=pmos_slvt nfin=2 l=40n}
-T {2 fins slvt: mirror load, drives vbuf} 1260 2740 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 2800 0 0 {name=MBL2 model=pmos_slvt nfin=64 l=40n}
+T {64 fins slvt: mirror load, drives vbuf; sources up to the whole tail} 1260 2740 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 2770 0 0 {name=l273 lab=vbuf}
 C {lab_pin.sym} 1180 2800 0 0 {name=l274 lab=ba}
 C {lab_pin.sym} 1220 2830 0 0 {name=l275 lab=vdd}
@@ -507,8 +507,8 @@ C {capa.sym} 800 3600 0 0 {name=CREP value="\{800f*cfac\}" m=1}
 T {dominant pole of the replica loop (estimate: about 30 MHz); 4 x 200 fF with the four-unit replica, whose conductance at rep is four times that of one unit, so the pole stays; vp is held low-ohmic by MPD} 820 3540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 800 3570 0 0 {name=l325 lab=rep}
 C {lab_pin.sym} 800 3630 0 0 {name=l326 lab=vss}
-C {capa.sym} 1200 3600 0 0 {name=CBUF value="\{200f*cfac\}" m=1}
-T {holds vbuf through a long pulse: 40 uA for 300 ps moves it 60 mV} 1220 3540 0 0 0.15 0.15 {}
+C {capa.sym} 1200 3600 0 0 {name=CBUF value="\{2p*cfac\}" m=1}
+T {2 pF: holds vbuf through a one-sided pulse: code 15 at 0.45 V, ff_hot, 600 ps at fb leading lifts it 13 mV past 0.45 V (1 pF: 16 mV) (docs/notes/145)} 1220 3540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1200 3570 0 0 {name=l327 lab=vbuf}
 C {lab_pin.sym} 1200 3630 0 0 {name=l328 lab=vss}
 C {capa.sym} 1600 3600 0 0 {name=CWSD0 value="\{0.15f*wire\}" m=1}
