@@ -104,8 +104,8 @@ l2_dump_recovery (recover_ps <= 1.5 ps, 5 % of the static phase error's limit) a
 | ff (03:32-03:37) | 0.425 | 0.136 | 0.883 | 14.22 | 6.78 | 4.5 min |
 
 At ff_hot the largest dump_exc_mv is at 0.25 V, code 15, with fb leading. vbuf rises there, which
-is the direction in which the dumped source leg gains headroom. Part of it is the buffer's DC offset
-at 0.25 V, where the legs' currents do not match (see below).
+is the direction in which the dumped source leg gains headroom. About 12 mV of it is the buffer's DC
+offset at 0.25 V (see below).
 
 **Other benches on attempt 3** (main branch figures from docs/figures.md, RUN_CI of 4fef3f8):
 - pfdcp, ss (03:11-03:17 UTC, 5.2 CPU-min). gain_err_pct 0.810 against 2.238. linear_max_ns 1.940,
@@ -126,14 +126,20 @@ at 0.25 V, where the legs' currents do not match (see below).
   against 0.01083, spe_ps -1.576 against -1.620. Band 14, code 9.
 - spur, ff_hot (03:37-03:38 UTC, 1.2 CPU-min). spur_dbc -81.514 against -81.950, ripple_mv 0.0120
   against 0.01141, spe_ps -2.221 against -2.348. Band 8, code 5.
-SPE2_ROWS
+- spe, ss (03:39-03:47 UTC, 8.3 CPU-min). spe_max_ps 9.088 against 15.095. spe_nominal_ps 3.107
+  against 2.218. Codes 7 and 9.
+- spe, tt (03:39-03:48 UTC, 8.5 CPU-min). spe_max_ps 8.937 against 14.965. spe_nominal_ps 3.445
+  against 3.359. Codes 5 and 6.
+- Not run on attempt 3: pfdcp at tt, ss_cold, ff and ff_hot; spe at ff_hot; spur at tt, ss_cold
+  and ff; the power, model and loop benches; the wire study (wire = 2).
 
 The static phase error with mismatch fell by 6-8 ps. This is probably the buffer pair's own mismatch
 offset: sigma 10 mV / sqrt(8), about 3.5 mV, at 8 fins, against 0.6 mV at 256. That offset put pd and
 nd off vctrl while dumped (R-2). This was not analysed further.
 
-**Cost.** Scratch operating points at tt, code 5, no pulses, pump and bias: the supply current was 92.1 uA on the main branch, 186.3 uA with attempt 2 and 286.8 uA with attempt 3. Attempt 3 adds 195 uA, about 136 uW at 0.7 V (03:32 UTC). Bench power was
-not run. The power row reads 2.05 mW of 12 mW on the main branch. The buffer stays on in standby
+**Cost.** Scratch operating points at tt, code 5, no pulses, pump and bias (02:56 UTC, attempt 3 at 03:32): the supply
+current was 92.1 uA on the main branch, 186.3 uA with attempt 2 and 286.8 uA with attempt 3.
+Attempt 3 adds 195 uA, about 136 uW at 0.7 V. Bench power was not run. The power row reads 2.05 mW of 12 mW on the main branch. The buffer stays on in standby
 (R-5), so the added current flows there too. In standby at ff_hot, the current into vctrl (the pair's
 gate tunnelling included) read 27.5 pA at 0.25 V, against 15 pA before.
 
