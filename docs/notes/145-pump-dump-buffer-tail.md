@@ -130,8 +130,22 @@ offset at 0.25 V (see below).
   against 2.218. Codes 7 and 9.
 - spe, tt (03:39-03:48 UTC, 8.5 CPU-min). spe_max_ps 8.937 against 14.965. spe_nominal_ps 3.445
   against 3.359. Codes 5 and 6.
-- Not run on attempt 3: pfdcp at tt, ss_cold, ff and ff_hot; spe at ff_hot; spur at tt, ss_cold
-  and ff; the power, model and loop benches; the wire study (wire = 2).
+- spe, ff_hot (03:48-03:53 UTC, 4.6 CPU-min). spe_max_ps 7.598 against 12.384. spe_nominal_ps
+  3.642 against 3.494. Code 5.
+- pfdcp, ff (03:48-03:54 UTC, 5.7 CPU-min). gain_err_pct 0.563 against 3.380. linear_max_ns 1.960,
+  unchanged. dead_ps 43.50 against 42.00. reset_ps 17.50 against 18.00. q0_fc 0.0546 against
+  0.0539, and q0_lo_fc 0.0524 against 0.0520. Codes 3 and 4.
+- pfdcp, ss_cold (03:55-04:01 UTC, 5.6 CPU-min). gain_err_pct 0.785 against 2.711. linear_max_ns
+  1.950, unchanged. dead_ps 59.25 against 58.50. reset_ps 24.75 against 25.00. q0_fc 0.0581
+  against 0.0584, and q0_lo_fc 0.0572 against 0.0565. Codes 6 and 7.
+- pfdcp, ff_hot (03:57-04:00 UTC, 3.2 CPU-min). gain_err_pct 0.822 against 3.149. linear_max_ns
+  1.960, unchanged. dead_ps 48.75 against 47.75. reset_ps 23.00 against 23.50. q0_fc and q0_lo_fc
+  0.0662 against 0.0632. Code 5.
+- pfdcp, tt (04:01-04:06 UTC, 5.5 CPU-min). gain_err_pct 0.649 against 2.917. linear_max_ns
+  1.960, unchanged. dead_ps 52.75 against 51.75. reset_ps 23.50 against 23.75. q0_fc 0.0552
+  against 0.0540, and q0_lo_fc 0.0545 against 0.0529. Codes 5 and 6.
+- Not run on attempt 3: spur at tt, ss_cold and ff; the power, model and loop benches; the wire study
+  (wire = 2).
 
 The static phase error with mismatch fell by 6-8 ps. This is probably the buffer pair's own mismatch
 offset: sigma 10 mV / sqrt(8), about 3.5 mV, at 8 fins, against 0.6 mV at 256. That offset put pd and
