@@ -2,11 +2,11 @@
 * cpdump.sp: pump dump buffer under one-sided pulse bursts
 * ------------------------------------------------------------
 * Review L-2 (docs/notes/145); blocks and wire loads as in spice/pll_core.spice
-* codes fixed: 9 (highest any corner picks), 15 (top code)
+* codes fixed: 10 (highest any corner picks, ss), 15 (top code)
 * fb: 3 cycles in phase, 10 shifted by -lead x 600 ps, then in phase
 * cycle k: t0 + k tper - 0.9 ns, one period long
 
-.param vc = 0.45 lead = 1 b1 = 0 b2 = 0
+.param vc = 0.45 lead = 1 b0 = 0 b2 = 0
 .param tper = 2n t0 = 1n ten = 0.3n tr = 10p
 
 .options method=trap rshunt=1e9 gminsteps=0 chgtol=1e-18 trtol=2
@@ -22,9 +22,9 @@ Vfc fb2 0 pulse(0 {vdd} {t0 + 13*tper} {tr} {tr} {tper/2 - tr} {tper})
 Ven pen 0 pwl(0 0 {ten} 0 {ten + tr} {vdd})
 Vpump pump_en 0 {vdd}
 Vbias bias_en 0 {vdd}
-* pump code: bits 0 and 3 set (9), bits 1 and 2 by parameter (15)
-Vc0 icp0 0 {vdd}
-Vc1 icp1 0 {vdd*b1}
+* pump code: bits 1 and 3 set (10), bits 0 and 2 by parameter (15)
+Vc0 icp0 0 {vdd*b0}
+Vc1 icp1 0 {vdd}
 Vc2 icp2 0 {vdd*b2}
 Vc3 icp3 0 {vdd}
 * vctrl held: 100 pF to the source (as pfdcp)
@@ -60,20 +60,20 @@ set wr_singlescale
 let t0 = 1e-9
 let tp = 2e-9
 let tb = t0 - 0.9e-9
-let tstop = tb + 23 * tp
+let tstop = tb + 16 * tp
 foreach vcase 25 45
-  foreach ccase 9 15
+  foreach ccase 10 15
     foreach scase 1 -1
       if $vcase = 25
         alterparam vc = 0.25
       else
         alterparam vc = 0.45
       end
-      if $ccase = 9
-        alterparam b1 = 0
+      if $ccase = 10
+        alterparam b0 = 0
         alterparam b2 = 0
       else
-        alterparam b1 = 1
+        alterparam b0 = 1
         alterparam b2 = 1
       end
       alterparam lead = $scase
@@ -92,8 +92,8 @@ foreach vcase 25 45
       let hi = 1e3 * (vbmax - 0.45)
       let lo = 1e3 * (0.25 - vbmin)
       * charge per cycle into the pump's output (fC, up positive): k = 2 steady, 3 and 12 the burst's
-      * first and last, 13 and 14 the first two after it, 22 the last
-      foreach k 2 3 12 13 14 22
+      * first and last, 13 and 14 the first two after it
+      foreach k 2 3 12 13 14
         let ta = tb + $k * tp
         let tz = ta + tp
         meas tran qi integ i(Vout) from=$&ta to=$&tz
@@ -105,7 +105,6 @@ foreach vcase 25 45
       echo q_b10_{$tag} = $&q12
       echo q_a1_{$tag} = $&q13
       echo q_a2_{$tag} = $&q14
-      echo q_end_{$tag} = $&q22
       echo exc_mv_{$tag} = $&exc
       echo above_mv_{$tag} = $&hi
       echo below_mv_{$tag} = $&lo

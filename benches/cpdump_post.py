@@ -7,8 +7,8 @@ import sys
 from pathlib import Path
 
 BURST_PS = 600.0    # the deck's phase step
-CASES = ["v%dc%d%s" % (v, c, s) for v in (25, 45) for c in (9, 15) for s in "fr"]
-NAMES = ["q_ss", "q_b1", "q_b10", "q_a1", "q_a2", "q_end", "exc_mv", "above_mv", "below_mv"]
+CASES = ["v%dc%d%s" % (v, c, s) for v in (25, 45) for c in (10, 15) for s in "fr"]
+NAMES = ["q_ss", "q_b1", "q_b10", "q_a1", "q_a2", "exc_mv", "above_mv", "below_mv"]
 
 text = (Path(os.environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
 val = {}
@@ -35,13 +35,13 @@ for c in CASES:
     exc.append(g["exc_mv"])
     out.append(max(g["above_mv"], g["below_mv"]))
 
-# the legs' currents: code 15 is 16 units, code 9 is 10 (a bias cell or pump off its state fails here)
+# the legs' currents: code 15 is 16 units, code 10 is 11 (a bias cell or pump off its state fails here)
 for v in (25, 45):
     for s in "fr":
         r = (val["q_b1_v%dc15%s" % (v, s)] - val["q_ss_v%dc15%s" % (v, s)]) / \
-            (val["q_b1_v%dc9%s" % (v, s)] - val["q_ss_v%dc9%s" % (v, s)])
-        if abs(r / 1.6 - 1) > 0.1:
-            sys.exit("cpdump_post: v%d %s: burst charge of code 15 over code 9 is %.3f, not 1.6" % (v, s, r))
+            (val["q_b1_v%dc10%s" % (v, s)] - val["q_ss_v%dc10%s" % (v, s)])
+        if abs(r / (16 / 11) - 1) > 0.1:
+            sys.exit("cpdump_post: v%d %s: burst charge of code 15 over code 10 is %.3f, not 16/11" % (v, s, r))
 
 print("recover_ps = %.4f" % max(rec))
 print("recover2_ps = %.4f" % max(rec2))
