@@ -88,6 +88,8 @@ N_DIV = int(float(os.environ.get("SIGNOFF_N_DIV", "12")))
 NSEL_OF = {8: 0, 10: 1, 12: 2}   # pll_div456: 0 -> /4, 1 -> /5, 2 -> /6, after pll_div2
 NSEL = NSEL_OF.get(N_DIV)
 F_TARGET = F_REF * N_DIV
+# step cap: 1/50 of the fastest target's cycle at every modulus (4 ps at N = 10 stopped, note 154)
+T_STEP_PS = 1e12 / (F_REF * 12) / 50
 PHASE_PS = 100         # the ring starts this late after the wake edge, on top of its start-up delay
 # ring_en's delay after the wake edge (ps): PHASE_PS unless --at ring_start_ps=X sets it (review L-2)
 RING_START_PS = float(os.environ.get("SIGNOFF_RING_START_PS", PHASE_PS))
@@ -224,7 +226,7 @@ cload clkout 0 20f
 .control
 set noaskquit
 save v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin) v(xcore.xcp.vp) v(xcore.ibias)
-tran 1p {RUN_NS}n 0 {1e12 / F_TARGET / 50:.4g}p uic
+tran 1p {RUN_NS}n 0 {T_STEP_PS:.4g}p uic
 meas tran vp_wake find v(xcore.xcp.vp) at={t_chk:.6g}
 meas tran ibias_wake find v(xcore.ibias) at={t_chk:.6g}
 wrdata edges.txt v(ref) v(fdiv) v(vctrl) v(clkout) v(inwin)
