@@ -344,7 +344,9 @@ def run_deck(c, name, body, need):
     names = opcheck.node_names(c, name + "_names", body)
     body = opcheck.watch(body, names)
     err = None
-    for aid in OP_AIDS:
+    # the aid that solved this corner's last deck first (ss_cold needed the third, note 149)
+    first = getattr(c, "pfdcp_aid", 0)
+    for aid in OP_AIDS[first:] + OP_AIDS[:first]:
         opcheck.clear(c.dir / name)
         try:
             values, folder = pllsim.run(c, name, body.replace(OP_AIDS[0], aid, 1), tuple(need))
@@ -359,6 +361,7 @@ def run_deck(c, name, body, need):
         why = opcheck.deck_fault(folder, (folder / (name + ".log")).read_text(errors="replace"),
                                  names, 0.0, c.vdd)
         if why is None:
+            c.pfdcp_aid = OP_AIDS.index(aid)
             return values, folder
         log("%s: false operating point with '%s', not used: %s; next solver aid" % (name, aid, why))
         err = SimError("%s: false operating point with '%s': %s" % (name, aid, why))
