@@ -170,3 +170,9 @@ Doubling the transconductance from attempt 2 to attempt 3 moved it little. So wh
 mostly systematic, not the legs' mismatch over the transconductance. The likely source is the mirror
 load: ba sits near 0.46 V (ss) while vbuf follows vctrl down to 0.25 V. This was not analysed
 further. pd and nd therefore still sit up to about 12 mV off vctrl while dumped (R-2).
+
+**Later change of the bench (after the merge).** Bench cpdump runs code 10 in place of 9 (since review
+L-6 the logic picks code 10 at ss) and stops three in-phase cycles after the burst (the first two are
+measured; the last cycle of the old run was printed for information only); its two rows hold at ss and
+ff_hot, for CI's time. Design run at ss on the merged tree, 04:08-04:11 UTC: recover_ps 0.701,
+dump_out_mv 6.09, 152 CPU-s.
