@@ -18,7 +18,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: three reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI and the wire study; docs/notes/45); pll_div2's stage 2 reordered (docs/notes/67); wake offset 159.5-194.8 ps over corners (bench model, RUN_CI), used by the relock run |
 | DR-7 | standby droop twice its budget | bench `model`: leakage on vctrl in standby measured on transistors (pump off, clamps off, V-to-I gate), relock with it of both signs and, logged, with +-2 nA | met: `relock` 24-25 cycles at every corner (RUN_CI; 26 at most at wire = 2, the wire study), leakage at most 0.58 nA (ss), droop in 10 us at most 0.042 mV (ss), under the 2.4 mV budget (RUN_CI, bench model, docs/datasheet.md) |
 | DR-8 | slow and fast may swap with temperature | ring rows at all five corners; `ring.f_max_ghz`; own row `dr8_div2_speed` | met: ring rows and `div2_speed_ratio` = 1.5 at every corner (RUN_CI), at the ring's fastest frequency (14.46 GHz at ff with the ring of docs/notes/138); 1.5 at every corner at wire = 2 (the wire study against RUN_CI) |
-| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (185, 95, 171 ns, 300 ns runs), and so did the wire study's at wire = 2 (175, 109, 169 ns); the planted lag pole is not built (a fault on row `lock_typical` reruns bench loop at tt, about 12 min of wall time (739 s in RUN_CI), after a spec stage of 1082 s in RUN_CI, which took 24 min 26 s in all; bounding the faults stage (382 s), it would bring CI to about 30 min; issue 14 asks for it as a recorded make target outside CI; signoff/pending `dr9-lag-pole-fault`); CI's times are in the README |
+| DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (185, 95, 171 ns, 300 ns runs), and so did the wire study's at wire = 2 (175, 109, 169 ns); the planted lag pole is a recorded make target outside CI (`make dr9-lag-pole`, tests/fault_run.py, tests/faults/dr9_lag_pole.patch: the V-to-I gates see vctrl through a first-order lag of about 3 MHz that the ring bench's static fit omits): on a copy of 6aab034, bench loop at tt read locked 0, the phase spread 123 ps over the last 20 cycles, final phase -129 ps, so row `lock_typical` missed: caught (docs/dr9-lag-pole.md, 2026-12-24 04:03-04:15 UTC; the first two forms of the pole voided the bench, docs/notes/153); CI's times are in the README |
 | C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
 | C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 12.4-18.7 ps over corners, worst ff, 17.675 ps at ss_cold (RUN_CI; codes 3-9), 20.7 ps at ff and 20.3 ps at ss_cold with wire = 2 (the wire study); the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
 | C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.9 mV (ss) and 55.3 mV (ff) (RUN_CI), 51.4 and 54.4 mV at wire = 2 (the wire study); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
@@ -28,15 +28,15 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | R-4 | ring gain too high for the pump's steps; a bench picks a code the logic wouldn't | ring with counted K_vco 3.6-8.0 GHz/V; pump of 16 steps of 2.5 uA; model/rule.py is the one rule, the RTL's table is generated from it; every bench (pfdcp, spe, spur, model, loop, power, bandtemp) picks band and code by it on its own ring measurement; logic cases `r4_code_sweep`, `r4_code_table` | met: codes 3-9 over corners (bench ring, RUN_CI); the rule's crossover moved to 9.5 MHz for the note 68 ring (docs/notes/69); counted K_vco 3.52-8.45 GHz/V and local K near lock up to 9.67 GHz/V at ff, over the 3-8 budget (signoff/pending `kvco-budget-ff`); the RTL's code equals the rule's over every dcount (bench logic, RUN_CI); bandwidth 9.62-19.68 MHz at every band and code (RUN_CI) |
 | R-5 | after standby the pump restarts late and with the wrong sign | pump references biased in standby, en cuts the legs; bench `model`'s wake stage (charge per cycle after wake); bench `loop` starts in standby | met on the cell: the first cycle after a true standby gives 99.3 % of the steady charge at ss and 98.3 % at tt (scratch decks, docs/notes/65 and 25-29); the loop bench's slow first cycles at ss were its own start (a node without .ic, docs/notes/65), mended in model/loop.py: model against transistors 5.5 % at ss in RUN_CI (21.4 % before the mend); relock 24-25 cycles (RUN_CI) |
 | J-1 | no FinFET carries junction area or perimeter | the rule in cells/nfet.sym and pfet.sym (ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm) and in the benches' own devices; cells/check_netlist.sh refuses a FinFET line without the four or a placed FinFET missing from the netlist; every row rerun (docs/notes/136, its table of row moves) | built and every row closed at wire = 1 (RUN_CI): every FinFET line of build/cells carries the four; ring at 36 nm with a 14 fF unit (note 138): 6 GHz locks at ss (band 14, 1.8 %) and ss_cold, range 7.07 GHz at ss and 3.51 at ff_hot; detector resized (notes 137, 139): dead time 42-68 ps; the loop locks at tt, ss and ff; static phase error measured at ss_cold, 17.675 ps (note 140); the wire study rerun on the junction netlists (docs/wire-study.md): range 7.0085 GHz at ss and 3.5085 at ff_hot, 6 GHz locks at ss and ss_cold on band 14 (1.2 % and 1.1 % margin), the loop locks at tt, ss and ff; pending: DR-2's dead time at wire = 2 fails (81.5 ps at ss, 70.5 at ss_cold; `dr2-dead-time-wire2`) |
-| L-1 | clamp wait short of 5 tau | a bias-and-filter deck at ss stepping vlo to vhi, vctrl read at the wait's end | not yet built (issue 14); signoff/pending `l1-clamp-wait` |
-| L-2 | the pump's dump buffer returns at most its tail current | periodic inputs at -600 ps for 10 cycles then 0 ps; the transistor loop from -300 ps | not yet built (issue 14); signoff/pending `l2-dump-buffer` |
-| L-3 | the DR-1 model case passes without being tried | the case run until the window is entered, cycles in it printed at every corner | not yet built (issue 14); signoff/pending `l3-dr1-tried` |
-| L-4 | the detector's outputs benched without each other's loads | pll_lockwin on up and dn in pfdcp and spe, the pump in lockwin; dead_ps at ss with and without | not yet built (issue 14); signoff/pending `l4-up-dn-loads` |
-| L-5 | every band's loop gain uses the 6 GHz point's pump current | bench model: the current at each band's own lock vctrl | not yet built (issue 14); signoff/pending `l5-icp-per-band` |
-| L-6 | the rule's count is exact, the counter's is not | the lockable set with floor and floor + 1; a logic case at 255.5 at vhi | not yet built (issue 14); signoff/pending `l6-count-floor` |
-| L-7 | the loop bench's model side is fixed at N = 12 | `make loop-modes`: N = 8 at tt, N = 10 at ss_cold | not yet built (issue 14); signoff/pending `l7-loop-modulus` |
-| L-8 | the detector's clocks come from ideal sources | ref through a kit-cell driver, fb from pll_div456's output stage, in pfdcp, spe, lockwin, loop | not yet built (issue 14); signoff/pending `l8-clock-drivers` |
-| L-9 | clkout's duty cycle and edges have no bench figure | duty cycle and 20-80 % edges at the 6 GHz point at every corner | not yet built (issue 14); signoff/pending `l9-clkout-duty` |
+| L-1 | clamp wait short of 5 tau | bench `clamp` (benches/clamp.sp, a plain deck: pll_bias, pll_lf and the pump off, the clamp stepped vlo to vhi, vctrl read when the RTL's CLAMP_WAIT ends); rows `l1_clamp_settle` (at most 0.5 mV) and `l1_clamp_wait_tau` (at least 5), every corner | met: the wait is 768 cycles (rtl/pll_bandsearch.sv, docs/notes/143); RUN14 reads CLAMP_SETTLE (tau 265.7 ns at ss in the design runs: 5.8 tau, 0.21 mV left, against 2.53 tau and 5.39 mV with 336 cycles); the search takes about 5400 cycles (10.7 us), cold start to lock 5598 cycles at N = 12 (bench `logic`) |
+| L-2 | the pump's dump buffer returns at most its tail current | bench `cpdump` (benches/cpdump.sp, a plain deck: detector, pump and bias, vctrl held at 0.25 and 0.45 V, codes 10 and 15, fb leading and lagging by 600 ps for 10 cycles, then in phase); rows `l2_dump_recovery` and `l2_dump_headroom` at ss and ff_hot; `make loop-modes`: the transistor loop at ss from a 300 ps lead | met: buffer tail four times the top code's leg, pair and loads scaled, hold capacitor 2 pF (docs/notes/145, third attempt); RUN14 reads CPDUMP (design runs of note 145 at all five corners: first cycle after the burst 0.43-0.70 ps off steady, dump node at most 13.4 mV beyond the window, against 12.82 ps and 117 mV on the old buffer at ss); the loop at ss from -302.6 ps locked, settled in 225 ns, model error 3.8 % (docs/loop-modes.md, 04:27-04:38 UTC); the dead time at ss rose by about 0.75 ps with it |
+| L-3 | the DR-1 model case passes without being tried | bench `model`: the DR-1 case runs until lock rises (200 cycles, then 480; 99 when it never rises, which fails `dr1_fast_start`), new figure `dr1_in_window_cycles` with row `l3_dr1_tried` (at least 16) | met: RUN14 reads DR1_IN (design runs of docs/notes/147: lock at cycle 128 at tt, 160 at ss, 158 at ss_cold, 19 cycles in the window, none beyond it) |
+| L-4 | the detector's outputs benched without each other's loads | pll_lockwin on ref, up and dn in benches pfdcp and spe (less its delay line's two MOS capacitors, docs/notes/149), pll_cp with pll_bias on up and dn in bench lockwin; dead time at ss with and without pll_lockwin | met: at ss the dead time read 68.00 ps without, 68.5 ps with the lock window alone (docs/notes/149), 71.48 ps with the lock window and the drivers, over 70, mended by slvt evaluation devices (docs/notes/150); with the pump of L-2 68.97 ps at ss (design run 04:27-04:38 UTC); RUN14 reads DEAD; lockwin errors 0 at every corner with the pump (RUN14); signoff/pending `l4-lockwin-caps` |
+| L-5 | every band's loop gain uses the 6 GHz point's pump current | bench `model`: one DC run of the pump at every (code, lock vctrl) the logic can pick (model/blocks.py pump_points()) | met: each band's bandwidth and margin at its own lock vctrl; bw_min moved by -0.13 to -0.19 MHz at tt, ss, ss_cold (design runs of docs/notes/147); RUN14 reads BW |
+| L-6 | the rule's count is exact, the counter's is not | model/rule.py lockable() takes both readings (floor and floor + 1) at vlo and vhi; logic-bench cases `l6_top_count_255p5` and `l6_top_count_255p5_c115` on a table whose top band counts 255.5 at vhi | met: the RTL read 255 (search failed) and 256 (band 15, code 7, locked), both inside the new set, which was empty before (bench `logic`, docs/notes/144); the code ranges widened: 7-10 at ss, 4-6 at ff_hot (RUN14) |
+| L-7 | the loop bench's model side is fixed at N = 12 | one modulus through bench loop (`--at n_div`); `make loop-modes` (model/loop_modes.py, docs/loop-modes.md, not in CI) | met: N = 8 at tt locked (settled 195 ns, final -6.0 ps, model error 3.4 %), N = 10 at ss_cold locked (193 ns, -8.5 ps, 6.1 %) (docs/loop-modes.md, 04:27-04:38 UTC); the first run on the merged tree stopped at N = 10 on a timestep too small (docs/notes/154) |
+| L-8 | the detector's clocks come from ideal sources | ref through the kit's BUFx4 on transistors (spice/pll_refbuf.spice) and fb through a copy of pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire, in benches pfdcp, spe and lockwin; ref through pll_refbuf in bench loop; dead_ps, reset_ps and gain at ss with the drivers | met: see L-4 for the dead time; RUN14 reads DRIVERS; signoff/pending `l8-spur-model-drivers` (bench spur and bench model's block stage still use ideal sources) |
+| L-9 | clkout's duty cycle and edges have no bench figure | bench `ring`: clkout at the 6 GHz point of the band the logic picks, 20 fF and 1 fF of wire; rows `l9_clkout_duty` (45-55 %), `l9_clkout_rise` and `l9_clkout_fall` (at most 25 ps), every corner | met: RUN14 reads CLKOUT (design runs of docs/notes/151: duty 49.3-50.3 %, slowest edge 20.8 ps at ss); pll_obuf unchanged |
 | S-1 | a write of N or band in a search's last cycle is taken as the new search's result | logic-bench cases `s1_write_n_sweep`, `s1_write_band_sweep`, `s1_write_after_fail` | not yet built (issue 19); signoff/pending `s1-write-race` |
 | S-2 | clkout runs through a new search after a loss of lock; its gate can cut a pulse | logic case `s2_loss_output_off`; bench `obuf` (`min_high_ps`, `min_low_ps`, every corner) | not yet built (issue 19); signoff/pending `s2-output-gate` |
 | L-10 | standby needs about four more reference edges | logic case `l10_standby_ref_stops` | not yet built (issue 19); signoff/pending `l10-standby-ref` |
