@@ -4,13 +4,12 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 4fef3f8, 2026-12-23 23:32-23:57 UTC: exit 0, `SIGNOFF PASS`,
-24 min 26 s wall on 8 cores, 188.0 CPU-minutes (docs/run-details.md). Its bench figures equal those of the CI run
-of 65b66be (19:54-20:24 UTC) except bench loop's (a 300 ns run, docs/notes/142) and bench flow's (padded
-placement, the same note). Every figure of each bench at each corner is in docs/figures.md. "Design run"
+RUN_CI is the `.ci/run` on a clean clone of commit 004798f, 2026-12-24 04:39-05:18 UTC: exit 0, `SIGNOFF PASS`,
+38 min 29 s wall on 8 cores, 269.5 CPU-minutes, over CI's aim of 30 min and 240 (docs/run-details.md,
+docs/notes/155, signoff/pending `ci-time`). Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
-architecture, DR-2 at wire = 2, the reviews' items not built).
+architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
 
 ## Operating conditions
 
@@ -77,15 +76,15 @@ spread). The benches that need "the code the logic picks" call the same rule on 
 | wake | div_rst_n first; ring_en on the next rising edge; pump_en on the following falling edge (both detector inputs low); TRACK, or SEARCH when N or band was written in standby or no search had completed (review C-1) | 1.5, then relock |
 
 Cold start to lock at N = 12 on the tt ring table: 5598 cycles (11.2 us) in the logic bench's model
-(bench `logic`, case cold_n12, design run 2026-12-24 02:54 UTC; 3440 cycles with the 336-cycle wait). Each fdiv count is read 24 cycles after its window closes (the
+(bench `logic`, case cold_n12, RUN_CI; 3440 cycles with the 336-cycle wait). Each fdiv count is read 24 cycles after its window closes (the
 counter's carries settle within four edges of the slowest fdiv, docs/notes/135).
 
 ## Cells
 
 | cell | devices | what it is | design point |
 |---|---|---|---|
-| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (first path 3 fins, second path 2 fins, evaluation pair 6 fins; docs/notes/32, 139), slvt reset AND and output stages (output 8 and 5 fins slvt; docs/notes/137, 139) | overlap 18.00-30.00 ps over corners (RUN_CI); en = 0 holds reset |
-| pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer; replica pair of four units (MNR 8, MPR 12 fins; docs/notes/95) and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
+| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (first path 3 fins, second path 2 fins, evaluation pair 6 fins; docs/notes/32, 139), slvt reset AND and output stages (output 8 and 5 fins slvt; docs/notes/137, 139), slvt evaluation devices (docs/notes/150: the real fb edge of review L-8) | overlap 18.00-30.00 ps over corners (RUN_CI); en = 0 holds reset |
+| pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer (tail 128 fins, four times the top code's leg; pair 256 fins; 2 pF hold: docs/notes/145, review L-2); replica pair of four units (MNR 8, MPR 12 fins; docs/notes/95) and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
 | pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.6, pole at 5.5 f_c (design f_c 9.5 MHz) |
 | pll_vco | 35 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 36 nm, docs/notes/138), V-to-I of a vctrl device (16 fins slvt) and an under-threshold one (60 fins sram) whose current and gain rise hot, beside a fixed device (4 fins slvt) and a fixed share through 700 Ohm x rfac that rises hot (docs/notes/68), mirrors at 40 nm, 4-bit binary capacitor bank (14 fF x cfac unit, docs/notes/138; switches 22 fins a unit), stop switch (docs/notes/17) | about 1.9 mW at 6 GHz (tt) |
 | pll_div2 | 19 | TSPC /2, reset, counts falling vco edges; stage 2 with its a-gated device above the clocked foot (docs/notes/67) | |
@@ -108,36 +107,49 @@ read. Order of corners: tt, ss, ss_cold, ff, ff_hot.
 | least band overlap (%) | 44.1 | 30.9 | 35.1 | 59.7 | 55.0 | >= 10 |
 | top band at vctrl = vdd (GHz) | 10.765 | 7.911 | 8.978 | 14.463 | 12.094 | (DR-8) |
 | counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.24-6.19 | 3.52-4.23 | 4.23-5.64 | 5.42-8.45 | 4.25-6.54 | 3-8 (8.45 at ff is over it) |
-| pump codes the logic gives them | 5-6 | 7-9 | 6-7 | 3-4 | 5-5 | mid-range |
+| pump codes the logic gives them (both counter readings, review L-6) | 5-6 | 7-10 | 6-7 | 3-4 | 4-6 | mid-range |
 | band spread, top over bottom band at vmid | 3.14 | 3.61 | 3.87 | 2.61 | 2.47 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
 | least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 5.7 | 1.8 | 1.8 | 9.2 | 5.8 | about 5 (not met at ss, ss_cold; 1.2 and 1.1 there at wire = 2, 6 GHz on band 14) |
 | ring power at 6 GHz (mW) | 1.86 | 1.30 | 1.26 | 2.89 | 3.05 | about 1.5-2 at tt |
 | ibias (uA) | 5.02 | 3.87 | 3.90 | 6.65 | 6.74 | 5 x (vdd/0.7)/rfac |
 | bias settled from a 100 ns vdd ramp (ns from ramp start) | 99.4 | 99.6 | 99.4 | 99.2 | 99.3 | <= 200 |
+| clkout duty cycle at the 6 GHz point, 20 fF (%) | 49.5 | 50.3 | 50.1 | 49.3 | 49.7 | 45-55 (review L-9) |
+| clkout 20-80 % rise, fall (ps) | 13.5, 12.7 | 20.8, 18.4 | 16.5, 15.8 | 9.0, 9.0 | 11.3, 10.8 | <= 25 (review L-9) |
 
 Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make plots`).
 
 ### Detector and pump (bench `pfdcp`, at the lowest and highest code the logic can pick)
 
+ref comes through the kit's BUFx4 on transistors (spice/pll_refbuf.spice) and fb through a copy of
+pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire; pll_lockwin loads ref, up and dn
+(reviews L-4, L-8; docs/notes/149, 150). Phase is taken at the detector's inputs.
+
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| codes swept (lowest, highest) | 5, 6 | 7, 9 | 6, 7 | 3, 4 | 5, 5 |  |
-| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 2.92 | 2.24 | 2.71 | 3.38 | 3.15 | <= 10 |
-| linear range (ns) | 1.96 | 1.94 | 1.95 | 1.96 | 1.96 | >= 1.9 |
-| dead time (ps) | 51.75 | 68.00 | 58.50 | 42.00 | 47.75 | <= 70 (at wire = 2: 61.5, 81.5, 70.5, 49.25, 55.5; ss and ss_cold over, docs/wire-study.md) |
-| overlap, both currents on (ps) | 23.75 | 30.00 | 25.00 | 18.00 | 23.50 | >= 25 at ff (not met) |
-| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.054 | 0.029 | 0.058 | 0.054 | 0.063 | <= 0.35 |
-| the same at the lowest code (fC) | 0.053 | 0.029 | 0.057 | 0.052 | 0.063 | <= 0.1 |
+| codes swept (lowest, highest) | 5, 6 | 7, 10 | 6, 7 | 3, 4 | 4, 6 |  |
+| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.62 | 1.08 | 0.77 | 0.48 | 0.88 | <= 10 |
+| linear range (ns) | 1.95 | 1.94 | 1.95 | 1.96 | 1.96 | >= 1.9 |
+| dead time (ps) | 52.79 | 68.97 | 60.28 | 43.78 | 48.73 | <= 70 (WIRE2_DEAD) |
+| overlap, both currents on (ps) | 24.00 | 30.75 | 24.75 | 18.50 | 23.75 | >= 25 at ff (not met) |
+| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.077 | 0.060 | 0.093 | 0.072 | 0.077 | <= 0.35 |
+| the same at the lowest code (fC) | 0.073 | 0.060 | 0.089 | 0.067 | 0.074 | <= 0.1 |
+
+The pump's dump buffer under one-sided bursts (bench `cpdump`, review L-2: vctrl held at 0.25 and 0.45 V,
+codes 10 and 15, fb leading and lagging by 600 ps for 10 cycles, then in phase): the first in-phase cycle's
+charge off its steady value, as phase error at the leg current, 0.70 ps at ss and 0.53 ps at ff_hot (<= 1.5);
+the dump node at most 6.1 mV (ss) and 13.4 mV (ff_hot) beyond 0.25-0.45 V (<= 20) (RUN_CI). Design runs
+of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old buffer read 12.82 ps and
+117 mV at ss.
 
 ### Static phase error and spur (benches `spe`, `spur`)
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 15.0 | 15.1 | 17.7 | 18.7 | 12.4 | <= 30 |
-| the same without mismatch (ps) | 3.4 | 2.2 | 4.3 | 3.4 | 3.5 |  |
-| groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 6 | 0 | (docs/notes/140; ff's seed 16, signoff/pending `spe-solver-aids`) |
-| reference spur at 6 GHz (dBc) | -86.6 | -84.7 | -85.2 | -84.4 | -82.0 | <= -35 |
-| vctrl ripple at 500 MHz (uV) | 7.5 | 10.8 | 8.2 | 8.0 | 11.4 | <= 1000 |
+| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.3 | 9.6 | 12.4 | 10.9 | 7.4 | <= 30 |
+| the same without mismatch (ps) | 3.7 | 3.6 | 5.5 | 3.9 | 4.1 |  |
+| groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 0 | 0 | (docs/notes/140; 6 at ff in the run of 4fef3f8, signoff/pending `spe-solver-aids`) |
+| reference spur at 6 GHz (dBc) | -86.5 | -84.6 | -85.7 | -82.6 | -81.9 | <= -35 |
+| vctrl ripple at 500 MHz (uV) | 7.7 | 11.0 | 7.8 | 9.9 | 11.5 | <= 1000 |
 | 6 GHz band, code, vctrl (V) | 12, 6, 0.360 | 14, 9, 0.379 | 14, 7, 0.383 | 8, 4, 0.373 | 8, 5, 0.394 |  |
 
 ### Lock window and dividers (benches `lockwin`, `divider`)
@@ -145,7 +157,7 @@ Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make pl
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
 | lock window reads wrong at +-20, 50, 200, 1000, 1900 ps | 0 | 0 | 0 | 0 | 0 | 0 (DR-1) |
-| tau_ld - overlap (ps) | 72.1 | 79.2 | 79.2 | 67.4 | 69.8 | 40-100 |
+| tau_ld - overlap, with the pump and drivers on its inputs (ps) | 70.9 | 77.8 | 76.5 | 64.4 | 67.2 | 40-100 |
 | wrong moduli, N = 8, 10, 12, slowest to fastest ring | 0 | 0 | 0 | 0 | 0 | 0 (DR-5) |
 | first fdiv rise not N ring cycles after restart | 0 | 0 | 0 | 0 | 0 | 0 (DR-6) |
 | divide-by-two works up to (x the ring's fastest) | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | >= 1.15 (DR-8; 1.5 is the top of the ladder tried) |
@@ -156,15 +168,16 @@ Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make pl
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least loop bandwidth over every band and code the logic can pick (MHz) | 10.95 | 11.36 | 14.59 | 9.62 | 11.45 | >= 8 |
-| greatest loop bandwidth (MHz) | 15.64 | 17.27 | 18.34 | 19.68 | 16.63 | <= 25 |
-| least phase margin, sampled loop (deg) | 65.6 | 63.6 | 63.0 | 62.0 | 63.6 | >= 55 |
-| relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 25 | 25 | 25 | 24 | <= 100 |
+| least loop bandwidth over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.81 | 9.93 | 14.46 | 9.51 | 9.57 | >= 8 |
+| greatest loop bandwidth (MHz) | 17.71 | 19.25 | 18.34 | 19.93 | 19.82 | <= 25 |
+| least phase margin, sampled loop (deg) | 65.0 | 62.4 | 63.0 | 61.9 | 61.9 | >= 55 |
+| relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 25 | 26 | 25 | 24 | <= 100 |
 | random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.43 | 1.58 | 1.46 | 1.24 | 1.28 | <= 5 |
-| wake offset, first fdiv edge after wake (ps) | 173 | 188 | 195 | 160 | 168 |  |
-| standby leakage on vctrl, largest over the window (nA) | 0.035 | 0.576 | 0.025 | 0.044 | 0.200 | <= 2 |
-| droop in 10 us (mV) | 0.011 | 0.042 | 0.009 | 0.018 | 0.029 | <= 2.4 |
-| pump current over the codes used (uA) | 15.0-17.5 | 15.5-19.3 | 13.6-15.5 | 13.3-16.5 | 20.4-20.4 |  |
+| wake offset, first fdiv edge after wake (ps) | 173 | 189 | 203 | 160 | 168 | 100 (plan; signoff/pending `l14-wake-offset`) |
+| standby leakage on vctrl, largest over the window (nA) | 0.036 | 0.583 | 0.025 | 0.043 | 0.212 | <= 2 |
+| droop in 10 us (mV) | 0.010 | 0.042 | 0.009 | 0.017 | 0.027 | <= 2.4 |
+| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 19, 0 | 19, 0 | 20, 0 | 18, 0 | 19, 0 | >= 16, 0 (reviews DR-1, L-3) |
+| pump current over the codes used, each at its band's lock vctrl (uA) | 14.8-17.6 | 15.3-21.3 | 13.5-15.5 | 13.1-16.7 | 16.8-23.9 |  |
 | K_vco near lock, parabola through the ring table (GHz/V) | 3.63-6.49 | 3.01-5.25 | 4.72-6.90 | 4.35-9.67 | 3.41-7.06 | 3-8 (9.67 at ff is over it) |
 
 Phase noise by source at ss_cold: docs/plots/phase_noise.png (`model/noise.py bench`, a design run on the header and
@@ -190,7 +203,7 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-2.05 mW at tt (RUN_CI), against 12 mW; 2.07 mW at wire = 2 (the wire study).
+2.185 mW at tt (RUN_CI), against 12 mW (2.048 mW before the pump's buffer of review L-2); WIRE2_POWER.
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
@@ -198,22 +211,28 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 |---|---|---|---|---|
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
 | band, pump code, K_vco at lock (GHz/V) | 12, 6, 6.19 | 14, 9, 5.36 | 8, 4, 7.49 |  |
-| initial phase error (ps) | +287.5 | +320.7 | +262.7 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 185 | 95 | 171 | |
-| final phase error, mean of the last 20 cycles (ps) | -3.8 | -3.7 | -1.6 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 5.0 | 4.6 | 8.8 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.150 | 0.173 | 0.057 | <= 1 at tt (stretch) |
+| initial phase error (ps) | +284.5 | +317.6 | +260.4 | >= 200 |
+| settled into 5 ps of the final phase, from pump enable (ns) | 175 | 95 | 181 | |
+| final phase error, mean of the last 20 cycles (ps) | -4.4 | -3.0 | -1.1 | (the static phase error row is bench spe's) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 3.8 | 4.3 | 6.0 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.044 | 0.137 | 0.056 | <= 1 at tt (stretch) |
 
 At wire = 2 (the wire study) the loop locks at tt, ss and ff: settled in 175, 109, 169 ns; model against
 transistors 5.03, 4.01, 8.84 %; cycle-to-cycle jitter 0.166 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
 peak-to-peak over the last 20 cycles).
 
 Run: 300 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
-(bias and pump at their operating point, every held net preset) with the ring started 100 ps late.
+(bias and pump at their operating point, every held net preset) with the ring started 100 ps late; ref
+through the kit's BUFx4 (review L-8).
+
+Other moduli and a leading start (`make loop-modes`, docs/loop-modes.md, 2026-12-24 04:27-04:38 UTC, not
+in CI; reviews L-7, L-2): N = 8 at tt locked (settled 195 ns, model 3.4 %), N = 10 at ss_cold locked
+(193 ns, 6.1 %), N = 12 at ss from fb leading by 302.6 ps locked (225 ns, 3.8 %). DR-9's planted lag pole
+(`make dr9-lag-pole`, docs/dr9-lag-pole.md, 04:03-04:15 UTC) fails lock_typical: caught.
 
 ### Control logic (bench `logic`, RUN_CI)
 
-21 cases, 0 failed checks, 0 outputs unknown after reset (Icarus); the planted one-sided band accept
+23 cases, 0 failed checks, 0 outputs unknown after reset (Icarus), among them the two at a count of 255.5 (review L-6); the planted one-sided band accept
 (tests/faults/logic_one_sided_accept.patch) is caught (`logic_failures` fails on the patched copy).
 Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 
@@ -229,13 +248,13 @@ inwin inputs and every output at 400 ps of the reference; standby a false path (
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| setup slack (ns) | 0.1242 | 0.3431 | >= 0 |
-| hold slack (ns) | 0.0504 | 0.0225 | >= 0 |
+| setup slack (ns) | 0.1244 | 0.3437 | >= 0 |
+| hold slack (ns) | 0.0526 | 0.0241 | >= 0 |
 | derate measured on the worst register path (%) | 5.000 | 5.000 | >= 5 |
 | endpoints that no check reaches | 1 | 1 | <= 1 (project row `flow_untimed`: stby_s1's D, standby's false path) |
 | slew and load limits broken | 0 | 0 | 0 (project row `flow_drv`) |
 
-Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3194 instances (taps and fill
+Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3211 instances (taps and fill
 included) on 1110.1 um2 of core (utilisation 30 %, one free site each side of every cell in detailed
 placement, note 142; the bench's `instances`, `core_area_um2`). The slip planted as a fault, the
 derate left out of the constraints (tests/faults/flow_derate_dropped.patch), reads derate 0 % and is
@@ -262,10 +281,12 @@ rows read 0 and the loop locks at tt, ss and ff.
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: the detector's dead time at wire = 2 (DR-2, 81.5 ps
-at ss and 70.5 at ss_cold in the wire study against RUN_CI); budgets of the architecture not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over
-8 GHz/V, fdiv high time at the fastest ring); DR-9's planted lag pole (not built); the loop bench's step
-grid (docs/notes/67). Of the corners review's findings, the junction areas on every device (J-1, issue 13)
-are now in the netlists (docs/notes/136); L-1 to L-9 (issue 14) are not built yet, each a row of
-signoff/pending. Of the junction rework's review (issue 19), S-1, S-2, L-10, L-13 and L-15 are not
-built, L-11 is in part and L-14 is listed, each a row of signoff/pending; L-12 is mended.
+signoff/pending holds each with its figure and reason: CI's time (38 min 29 s and 269.5 CPU-minutes in
+RUN_CI against 30 min and 240; docs/notes/155); the detector's dead time at wire = 2 (DR-2, WIRE2_DEADSHORT
+in the wire study against RUN_CI) and its margin at wire = 1 (68.97 ps at ss); budgets of the architecture
+not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high
+time at the fastest ring); the loop bench's step grid (docs/notes/67); the drivers not yet in bench spur
+and bench model's block stage; the codes between the lowest and the highest in pfdcp and spe; the
+pump buffer's offset. The corners review's findings (L-1 to L-9) are built and met (docs/review.md); of
+the junction rework's review (issue 19), S-1, S-2, L-10, L-13 and L-15 are not built, L-11 is in part and
+L-14 is listed, each a row of signoff/pending; L-12 is mended.
