@@ -12,7 +12,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner, run until lock rises (review L-3): 18-20 cycles in the window before lock, none beyond it (RUN_CI); tau_ld - overlap 64.4-77.8 ps over corners with the pump and drivers on the lock window's inputs (bench lockwin, RUN_CI) |
 | DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-68.97 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 81.5 ps at ss and 70.5 at ss_cold (the wire study against RUN_CI, 2026-12-23 23:59 to 2026-12-24 00:22 UTC), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
-| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 61.9-65.0 deg over corners, each band at its own lock vctrl's pump current (RUN_CI); R1 written as 700 for 7k is caught by `dr3_phase_margin_tt`, the same limit at tt (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-24 00:00 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.6 deg (ff, N 8, band 2, code 3, f_c -30 %) |
+| DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 61.9-65.0 deg over corners, each band at its own lock vctrl's pump current (RUN_CI); R1 written as 700 for 7k is caught by `dr3_phase_margin_tt`, the same limit at tt (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-24 05:23 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.4 deg (ff, N 8, band 2, code 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus_tt`, the same limit at tt (RUN_CI's fault run) |
 | DR-6 | wake alignment rests on reset states nothing checks | bench `divider` (own row `dr6_div_first_edge`); bench `model`'s wake stage: three reference cycles of transistor wake in the logic's order, pump charge per cycle, first-edge offset; the logic bench checks the wake order (pump_en on a falling edge) in every case | met for the dividers (`first_edge_errors` = 0, RUN_CI and the wire study; docs/notes/45); pll_div2's stage 2 reordered (docs/notes/67); wake offset 159.6-203.0 ps over corners (bench model, RUN_CI), used by the relock run |
