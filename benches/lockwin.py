@@ -1,6 +1,6 @@
 """Lock window bench (pll_pfd, pll_lockwin): the two-sided window of DR-1 on the real detector.
 
-One deck, one ngspice process: one detector, one lock window, and pll_cp with pll_bias on up and dn at
+Two decks: one detector, one lock window, and pll_cp with pll_bias on up and dn at
 the lowest code the logic can pick here (review L-4; the ring measured in the same bench). ref and fb
 come through their drivers (review L-8, as benches/pfdcp.py), at 500 MHz, fb offset by
 phi (phi > 0: fb lags, the detector pulses up; phi < 0: fb leads, it pulses dn). A .control block
@@ -26,8 +26,9 @@ Figures (standard output):
   the margin is their difference (to the first order it equals the phase threshold). The bracket is
   printed to standard error.
 Diagnostics (standard error): every read, widths, overlap, thresholds, supply current.
-Run time: 23 transients in one process, besides the ring's table (shared with the other benches
-of a corner in a signoff run).
+Run time: 23 transients in two processes, besides the ring's table: the first N_SHARED bisection steps
+of each sign in one deck that bench model's lock window runs alike (pllsim.run_shared(): one run serves
+both benches of a corner in a signoff run, note 156), the phase points and the last steps in the other.
 """
 
 import re
@@ -55,6 +56,7 @@ IN_WINDOW = {0.0: True, 20e-12: True, 50e-12: True, 200e-12: False, 1000e-12: Fa
              1900e-12: False}
 BIS_LO, BIS_HI = 10e-12, 160e-12     # bisection bracket of |phi|: in at LO, out at HI
 N_BISECT = 6
+N_SHARED = 4        # the first steps a sign, one deck shared with bench model's lock window
 # 2 ps maximum step: the edges move by less than 1 ps against a 1 ps step (note 31), and 1 ps
 # met an ngspice abort (timestep too small at a source breakpoint) at one bisection phase
 STEP = ("1p", "2p")
@@ -131,31 +133,57 @@ def deck(c, code=None):
         ".save v(up) v(dn) v(inwin) i(Vdd)",
         ".control",
     ]
+    return "\n".join(lines)
+
+
+def bisect_lines(vdd, sign, steps, lo=BIS_LO, hi=BIS_HI):
+    """Control lines of bisection steps `steps` (indices) of |phi| for one sign, from the bracket lo..hi:
+    3 cycles a run, inwin read after reference edge 2."""
+    tag = "pos" if sign > 0 else "neg"
+    ctl = ["setplot const", "let lo = %.6g" % lo, "let hi = %.6g" % hi]
+    for i in steps:
+        ctl += ["setplot const", "let mid = (lo + hi) / 2"]
+        # phi = sign * mid: the earlier edge at T0, the later at T0 + mid
+        if sign > 0:
+            ctl += ["let tr = %g" % T0, "let tf = %g + mid" % T0]
+        else:
+            ctl += ["let tr = %g + mid" % T0, "let tf = %g" % T0]
+        ctl += ["let trd = tr + %g" % (2 * T + T / 2), "set s_trd = \"$&trd\""]
+        ctl += run_block("bis %s %d $&mid $&tr" % (tag, i), ("$&tr", "$&tf"),
+                         T0 + BIS_HI + 2.5 * T + 20e-12, "w_%s_%d.txt" % (tag, i), ["$s_trd"], STEP)
+        ctl += ["let iwv = $s_iw0", "if iwv > %g" % (0.5 * vdd), "let lo = mid", "else", "let hi = mid",
+                "end"]
+    return ctl
+
+
+def bisect_deck(c, n_steps, code=None):
+    """The first n_steps bisection steps of both signs in one deck, run by pllsim.run_shared(): bench
+    model's lock window (model/blocks.py) runs the same deck at a corner, and one run serves both."""
     ctl = []
-    # the listed phase points, 4 cycles each; reads after reference edges 2 and 3
+    for sign in (1, -1):
+        ctl += bisect_lines(c.vdd, sign, range(n_steps))
+    return "\n".join(deck(c, code).split("\n") + ctl + [".endc"])
+
+
+def main_deck(c, code, brackets):
+    """The listed phase points, 4 cycles each (reads after reference edges 2 and 3), then bisection steps
+    N_SHARED..N_BISECT-1 of each sign from its bracket after the shared deck's steps."""
+    ctl = []
     for k, phi in enumerate(PHIS):
         tref, tfb = edge_times(phi)
         reads = ["%g" % (tref + (2 + j) * T + T / 2) for j in range(N_READ)]
         ctl += run_block("main %d %g %g" % (k, phi, tref), ("%g" % tref, "%g" % tfb),
                          tref + 3.5 * T + 20e-12, "w_main_%d.txt" % k, reads, STEP)
-    # bisection of |phi| for each sign: 3 cycles, read after reference edge 2
-    for sign, tag in ((1, "pos"), (-1, "neg")):
-        ctl += ["setplot const", "let lo = %g" % BIS_LO, "let hi = %g" % BIS_HI]
-        for i in range(N_BISECT):
-            ctl += ["setplot const", "let mid = (lo + hi) / 2"]
-            # phi = sign * mid: the earlier edge at T0, the later at T0 + mid
-            if sign > 0:
-                ctl += ["let tr = %g" % T0, "let tf = %g + mid" % T0]
-            else:
-                ctl += ["let tr = %g + mid" % T0, "let tf = %g" % T0]
-            ctl += ["let trd = tr + %g" % (2 * T + T / 2), "set s_trd = \"$&trd\""]
-            ctl += run_block("bis %s %d $&mid $&tr" % (tag, i), ("$&tr", "$&tf"),
-                             T0 + BIS_HI + 2.5 * T + 20e-12, "w_%s_%d.txt" % (tag, i), ["$s_trd"],
-                             STEP)
-            ctl += ["let iwv = $s_iw0",
-                    "if iwv > %g" % (0.5 * vdd), "let lo = mid", "else", "let hi = mid", "end"]
-    lines += ctl + [".endc"]
-    return "\n".join(lines)
+    for sign in (1, -1):
+        lo, hi = brackets[sign]
+        ctl += bisect_lines(c.vdd, sign, range(N_SHARED, N_BISECT), lo, hi)
+    return "\n".join(deck(c, code).split("\n") + ctl + [".endc"])
+
+
+def lwruns(folder, name):
+    """(LWRUN fields, folder) of a run's log."""
+    text = (folder / (name + ".log")).read_text(errors="replace")
+    return [(r.split(), folder) for r in re.findall(r"^LWRUN (.*)$", text, re.M)]
 
 
 def high_time(t, a, b, level, t_from, t_to):
@@ -187,17 +215,28 @@ def bench(c):
     code = pump_code(c)
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("lockwin %s: ring table %.0f CPU-s" % (c.name, r.ru_utime + r.ru_stime))
-    values, folder = pllsim.run(c, "lockwin", deck(c, code))
-    text = (folder / "lockwin.log").read_text(errors="replace")
-    runs = re.findall(r"^LWRUN (.*)$", text, re.M)
+    _, sfolder = pllsim.run_shared(c, "lockwin_bis", bisect_deck(c, N_SHARED, code), need=())
+    shared = lwruns(sfolder, sfolder.name)
+    if len(shared) != 2 * N_SHARED:
+        raise SimError("lockwin: %d shared bisection runs reported, %d expected (%s)"
+                       % (len(shared), 2 * N_SHARED, sfolder))
+    brackets = {}
+    for sign, tag in ((1, "pos"), (-1, "neg")):
+        lo, hi = BIS_LO, BIS_HI
+        for w, _f in shared:
+            if w[1] == tag:
+                mid = float(w[3])
+                lo, hi = (mid, hi) if float(w[7]) > 0.5 * c.vdd else (lo, mid)
+        brackets[sign] = (lo, hi)
+    _, folder = pllsim.run(c, "lockwin", main_deck(c, code, brackets))
+    runs = shared + lwruns(folder, "lockwin")
     if len(runs) != len(PHIS) + 2 * N_BISECT:
         raise SimError("lockwin: %d runs reported, %d expected (log %s)"
                        % (len(runs), len(PHIS) + 2 * N_BISECT, folder / "lockwin.log"))
     errors = 0
     bis = {"pos": [], "neg": []}
     powers = []
-    for r in runs:
-        w = r.split()
+    for w, folder in runs:
         if w[0] == "main":
             _k, phi, tref, wfile, idd = int(w[1]), float(w[2]), float(w[3]), w[4], float(w[5])
             reads = [classify(float(x), c.vdd) for x in w[6:6 + N_READ]]

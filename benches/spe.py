@@ -18,8 +18,10 @@ is symmetric, so the sign convention does not matter. Seed 0 is the netlist as g
 Drive. As benches/pfdcp.py (drivers of ref and fb, pll_lockwin's load on ref, up and dn; reviews L-4,
 L-8): ref and fb at 500 MHz, phases taken at the detector's inputs, fb offset by phi (phi > 0: fb lags, up pulses,
 charge into vctrl), the detector leaves reset at T_EN with both inputs low, the leading input starts at
-T0. vctrl is held by a source through R_HOLD at 0.25, 0.35 and 0.45 V. Six reference cycles a point;
-the net charge of the sixth (the last whole period before the stop) is the charge per cycle. The charge
+T0. vctrl is held by a source through R_HOLD at 0.25, 0.35 and 0.45 V. Six reference cycles at
+phi = 0; the net charge of the sixth (the last whole period before the stop) is the charge per cycle.
+The transient then stops, the phase steps to the second point while both inputs are low, and it
+resumes for two cycles, the second measured (docs/notes/156). The charge
 is the integral of the current out of the pump's pin (a 0 V source, Vsense), taken by a
 current-controlled current source into 1 pF (node qn): the simulator's own integration, not an
 integral of saved points (docs/notes/90-spe-charge-integration.md). The ring is loaded as in the loop
@@ -33,7 +35,7 @@ bench fails. One ngspice process a seed runs all its points in a .control loop; 
 groups whose operating point or transient failed run again in a second deck with the next solver aid
 (AIDS), and a group that fails with every aid fails the bench. A deck whose log shows a singular
 matrix (ngspice warns and goes on to source stepping, which may solve it) keeps none of its values:
-all its groups run again with the next aid. So does a group whose either transient started from a point
+all its groups run again with the next aid. So does a group whose transient started from a point
 that is not a true one (benches/opcheck.py; docs/notes/76-op-false-point-benches.md).
 
 Figures (standard output):
@@ -73,6 +75,9 @@ TR = pfdcp.TR
 R_HOLD = pfdcp.R_HOLD
 N_CYC = 6                    # reference cycles a point; the last is measured
 T_END = T0 + N_CYC * T - 0.3e-9   # the measured cycle ends 0.3 ns before the seventh edge
+N_CYC_B = 2                  # cycles of the second phase point after the step; the last is measured
+T_END_B = T_END + N_CYC_B * T
+T_RUN = T_END_B + 10e-12     # a transient's end: a measure at its very last point can fail
 C_Q = 1e-12                  # charge integrator, Q = C_Q x v(qn)
 # Solver: gear, trtol = 2, reltol = 1e-4, a 200 ps cap (steps are set by the edges). Scratch runs at tt
 # on the 4-bit pump (2026-12-22), zero crossings against trap with a 1 ps cap: nominal, codes 0 and 15,
@@ -169,9 +174,6 @@ def deck(c, nbits, groups, tmax, options, names=None):
     phase points each. names: the deck's vectors (opcheck.node_names()); each transient then prints its
     operating point (every vector at t = 0) to t0_TAG.txt."""
     vdd = c.vdd
-    t2 = T_END
-    t1 = t2 - T
-    t0 = t1 - T
     bits0 = code_bits(groups[0][1], nbits, vdd)
     lines = [
         ".options %s" % options,
@@ -209,10 +211,13 @@ def deck(c, nbits, groups, tmax, options, names=None):
         ".control",
         "set noaskquit",
     ]
-    tran = "tran 1p %dp 0 %dp" % (round(T_END * 1e12), round(tmax * 1e12))
+    # one transient a group: phi = 0 to T_END, stopped; the second phase point continues from there
+    tran = ["delete all", "stop when time = %.6g" % T_END,
+            "tran 1p %dp 0 %dp" % (round(T_RUN * 1e12), round(tmax * 1e12))]
 
-    def measure(tag):
-        return [tran] + (opcheck.t0_lines(names, tag) if names else []) + [
+    def measure(tag, t2):
+        t1, t0 = t2 - T, t2 - 2 * T
+        return [
             "meas tran qa_%s find v(qn) at=%.6g" % (tag, t1),
             "meas tran qb_%s find v(qn) at=%.6g" % (tag, t2),
             "meas tran qz_%s find v(qn) at=%.6g" % (tag, t0),
@@ -231,15 +236,16 @@ def deck(c, nbits, groups, tmax, options, names=None):
         tag = group_tag(iv, code)
         lines += ["alter vout dc = %g" % VCTRL[iv]]
         lines += ["alter vc%d dc = %g" % (k, b) for k, b in enumerate(code_bits(code, nbits, vdd))]
-        lines += phase(0.0) + measure(tag + "a")
-        # second point on the side of the zero crossing; a first point that failed leaves q_..a
-        # undefined, the `if` then fails and so does the group (rerun with the next aid)
-        lines += ["if q_%sa > 0" % tag, "echo phi_%sb = %g" % (tag, -PHI_STEP), "destroy all"]
+        lines += phase(0.0) + tran + (opcheck.t0_lines(names, tag + "a") if names else [])
+        lines += measure(tag + "a", T_END)
+        # second point on the side of the zero crossing, both inputs low at the step; a first point
+        # that failed leaves q_..a undefined, the `if` then fails and so does the group (next aid)
+        lines += ["if q_%sa > 0" % tag, "echo phi_%sb = %g" % (tag, -PHI_STEP)]
         lines += phase(-PHI_STEP)
-        lines += ["else", "echo phi_%sb = %g" % (tag, PHI_STEP), "destroy all"]
+        lines += ["else", "echo phi_%sb = %g" % (tag, PHI_STEP)]
         lines += phase(PHI_STEP)
-        lines += ["end"]
-        lines += measure(tag + "b") + ["destroy all"]
+        lines += ["end", "resume"]
+        lines += measure(tag + "b", T_END_B) + ["destroy all"]
     lines += [".endc"]
     return "\n".join(lines)
 
@@ -260,6 +266,8 @@ def group_names(iv, code):
 # values are then not kept, and every group runs again with the next aid (seen at tt, seed 14, on the note 17
 # ring: 'singular matrix: check node xc.enb' with rshunt 1 GOhm, before source stepping completed).
 _SINGULAR = re.compile(r"(?i)singular matrix")
+_STOP_MET = re.compile(r"(?im)^.*condition met: stop\s+when time")
+_STOPPED = re.compile(r"(?im)^\s*tran simulation interrupted\s*$")
 _POINT_FAIL = re.compile(
     r"(?i)(timestep too small|op failed|could not be simulated|stepping failed|simulation\(s\) aborted|"
     r"dc solution failed|transient solution failed|^\s*error: measure|meas\w* .* failed|out of interval|"
@@ -286,8 +294,13 @@ def run_deck(c, name, netlist, nbits, groups, options, tmax, vectors):
         proc = subprocess.run(["ngspice", "-b", deckf.name], cwd=folder, stdout=fh,
                               stderr=subprocess.STDOUT)
     out = logf.read_text(errors="replace")
+    # each group's stop at T_END prints one 'simulation interrupted'; no more may appear
+    stops = len(_STOP_MET.findall(out))
     bad = [m.group(0) for m in pllsim._FATAL.finditer(out)
-           if not pllsim._BENIGN.search(m.group(0)) and not _POINT_FAIL.search(m.group(0))]
+           if not pllsim._BENIGN.search(m.group(0)) and not _POINT_FAIL.search(m.group(0))
+           and not _STOPPED.search(m.group(0))]
+    if len(_STOPPED.findall(out)) > stops:
+        bad.append("simulation interrupted without its stop (%d stops)" % stops)
     if bad and all(_SINGULAR.search(b) for b in bad):
         log("%s: %s; none of this deck's values kept (log %s)" % (name, bad[0].strip(), logf))
         return {}
@@ -306,8 +319,8 @@ def run_deck(c, name, netlist, nbits, groups, options, tmax, vectors):
     for g in groups:
         names = group_names(*g)
         if all(k in values for k in names):
-            why = [w for w in (opcheck.tag_fault(folder, group_tag(*g) + s, vectors, 0.0, c.vdd)
-                               for s in "ab") if w]
+            why = [w for w in [opcheck.tag_fault(folder, group_tag(*g) + "a", vectors, 0.0, c.vdd)]
+                   if w]
             if why:
                 log("%s: vctrl %.2f V code %d: false operating point, not used: %s"
                     % (name, VCTRL[g[0]], g[1], why[0]))
@@ -360,8 +373,9 @@ def run_seed(c, name, netlist, nbits, codes):
                 raise SimError("%s: vctrl %.2f code %d: equal charge at 0 and %+g ps"
                                % (name, vc, code, phb * 1e12))
             phi0 = -qa * phb / (qb - qa)
-            settle = max(abs(qa - dq - values["qp_%sa" % tag]), abs(qb - dq - values["qp_%sb" % tag]))
-            out[(vc, code)] = dict(q0=qa, q1=qb, phi1=phb, phi0=phi0, settle=settle,
+            settle = abs(qa - dq - values["qp_%sa" % tag])
+            step = abs(qb - dq - values["qp_%sb" % tag])
+            out[(vc, code)] = dict(q0=qa, q1=qb, phi1=phb, phi0=phi0, settle=settle, step=step,
                                    slope=(qb - qa) / phb)
     return out, aided
 
@@ -402,17 +416,19 @@ def main(c):
         results[seed], n = run_seed(c, "seed%02d" % seed, path, nbits, codes)
         aided += n
     worst = None
-    settle = 0.0
+    settle = step = 0.0
     for seed, pts in results.items():
         for (vc, code), p in sorted(pts.items()):
             settle = max(settle, p["settle"])
+            step = max(step, p["step"])
             log("seed %2d vctrl %.2f code %2d: Q(0) %+.4f fC, Q(%+.0f ps) %+.4f fC, slope %.3f uA, "
                 "zero at %+.2f ps" % (seed, vc, code, p["q0"] * 1e15, p["phi1"] * 1e12,
                                       p["q1"] * 1e15, p["slope"] * 1e6, p["phi0"] * 1e12))
             if seed and (worst is None or abs(p["phi0"]) > abs(worst[3])):
                 worst = (seed, vc, code, p["phi0"])
-    log("steady state: largest change of the charge from the fifth to the sixth cycle %.4f fC"
-        % (settle * 1e15))
+    log("steady state: largest change of the charge from the fifth to the sixth cycle at phi = 0 %.4f fC;"
+        " from the first to the second cycle after the step to the second point %.4f fC"
+        % (settle * 1e15, step * 1e15))
     nominal = max(abs(p["phi0"]) for p in results[0].values())
     log("worst: seed %d, vctrl %.2f V, code %d: %+.2f ps" % (worst[0], worst[1], worst[2],
                                                           worst[3] * 1e12))

@@ -10,7 +10,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FLOW_HOME = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
-CORES = 2            # threads of the router
+CORES = 6            # threads of the router (note 156)
 BASE = "asap7/pll_ctrl/base"
 
 # One corner loaded a session

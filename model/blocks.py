@@ -554,25 +554,9 @@ def lockwin(corner, name="lockwin", n_bisect=4):
     BIS_LO (in) and BIS_HI (out). Returns (phi_pos, phi_neg, tau_ld): the phase errors at which a cycle
     reads out of window (s) and the leading pulse's width there (s)."""
     vdd = corner.vdd
-    lines = lockwin_bench.deck(corner).split("\n")
-    head = lines[:lines.index(".control") + 1]
-    ctl = []
-    T, T0 = lockwin_bench.T, lockwin_bench.T0
-    for sign, tag in ((1, "pos"), (-1, "neg")):
-        ctl += ["setplot const", "let lo = %g" % lockwin_bench.BIS_LO, "let hi = %g" % lockwin_bench.BIS_HI]
-        for i in range(n_bisect):
-            ctl += ["setplot const", "let mid = (lo + hi) / 2"]
-            if sign > 0:
-                ctl += ["let tr = %g" % T0, "let tf = %g + mid" % T0]
-            else:
-                ctl += ["let tr = %g + mid" % T0, "let tf = %g" % T0]
-            ctl += ["let trd = tr + %g" % (2 * T + T / 2), "set s_trd = \"$&trd\""]
-            ctl += lockwin_bench.run_block("bis %s %d $&mid $&tr" % (tag, i), ("$&tr", "$&tf"),
-                                     T0 + lockwin_bench.BIS_HI + 2.5 * T + 20e-12, "w_%s_%d.txt" % (tag, i),
-                                     ["$s_trd"], lockwin_bench.STEP)
-            ctl += ["let iwv = $s_iw0", "if iwv > %g" % (0.5 * vdd), "let lo = mid", "else",
-                    "let hi = mid", "end"]
-    _, folder = pllsim.run(corner, name, "\n".join(head + ctl + [".endc"]))
+    # the same deck as bench lockwin's first steps: one run serves both at a corner
+    _, folder = pllsim.run_shared(corner, name, lockwin_bench.bisect_deck(corner, n_bisect), need=())
+    name = folder.name
     text = (folder / (name + ".log")).read_text(errors="replace")
     runs = re.findall(r"^LWRUN (.*)$", text, re.M)
     if len(runs) != 2 * n_bisect:

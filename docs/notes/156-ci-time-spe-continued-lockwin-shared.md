@@ -1,0 +1,52 @@
+# 156: CI's time, fourth attempt: spe's second point continued, the lock window's bisection shared
+
+**Failure.** RUN_CI of 004798f took 38 min 29 s and 269.5 CPU-minutes against CI's aim of 30 min and
+240 (note 155). The spec stage was bound by CPU on 8 cores (about 7.9 busy); the faults stage (397 s)
+by the flow's rerun in flow_derate_dropped.
+
+**Cause, measured here** (design runs, `signoff sim ... --out` folders outside the project,
+2026-12-24 06:04-07:00 UTC, two to six at once):
+- bench spe at ss_cold: 1109 CPU-s, the ring table 98 of it. Each (vctrl, code) group ran two
+  transients of six cycles from two operating points; the second point, 30 ps to one side, repeated
+  the first's five settling cycles.
+- bench model at ss: 410 CPU-s, of which the lock window 86 (eight bisection runs of bench lockwin's
+  deck, the first four steps of each sign that bench lockwin also runs at the same corner), the
+  dividers 89 (shared with bench divider since note 142), the noise 119.
+- bench lockwin at ss 290 CPU-s (ring table 83), pfdcp at ss about 550, ring 168, power 134, spur 87.
+- the flow (`make flow`): 7 min wall, 10.5 CPU-minutes with two router threads on a busy machine; the
+  detailed route is 8 of those minutes of CPU, in four passes.
+
+**Fix.**
+1. benches/spe.py: one transient a group. The first point runs six cycles at phi = 0 as before and
+   stops (ngspice `stop when time`) 0.3 ns before the seventh edge, with both inputs low; the phase
+   steps to the second point (`alter` of the sources' delays) and the run resumes for two cycles, the
+   second measured. A deck's `tran simulation interrupted` lines are accepted only as many as the
+   stops that met their condition.
+   - Seed 1 at ss_cold, every group: the charge of the first cycle after the step is within 3 % of the
+     settled value, the second within 0.02 % (0.05 aC of 300-470 aC); a third cycle changes it by
+     0.02 aC more. The charges of the first point are the same to the printed digit.
+   - Bench spe at ss_cold (06:04-06:25 UTC base, 06:13-06:27 UTC after, beside each other):
+     spe_max_ps 12.366 -> 12.364, spe_nominal_ps 5.503 -> 5.502, aided_groups 0 and 0; the largest
+     change of one group's zero over the 126 groups 0.08 ps, the mean 0.001 ps; 1109 -> 705 CPU-s.
+   - The settle check is now two log figures: the change from the fifth to the sixth cycle at phi = 0,
+     and from the first to the second cycle after the step.
+2. benches/lockwin.py: the first four bisection steps of each sign run in one deck through
+   pllsim.run_shared(), the deck that model/blocks.py's lockwin() runs (the same function builds
+   both); the phase points and steps five and six run in a second deck from the shared deck's
+   bracket. At a corner of a signoff run one of the two benches runs the shared deck. Bench lockwin at
+   ss (06:49-06:54 UTC): every read, width, overlap and figure the same as the base run's
+   (tau_ld_margin 77.8 / 78.4 ps, errors 0).
+3. flow/flow.py: the router on six threads. `make flow` (06:25-06:30 UTC, machine nearly idle):
+   4 min 50 s wall, 11.9 CPU-minutes; the same figures (setup 0.1244 ns, hold 0.0241 ns, 3211
+   instances, no violation) and the same violation counts after each router pass (531, 32, 9, 0).
+   In the faults stage the flow is nearly alone; in the spec stage its threads share the machine.
+
+**Tried, not kept.** All six groups of a seed in one transient, the code and vctrl stepped by ramped
+sources between groups (seed 1 at ss_cold, 22.8 CPU-s against 26 for six transients): after a vctrl
+step the charge per cycle still changed by up to 25 % a cycle four cycles later (the pump's dump
+buffer and bias settle slowly), so each group would need its own operating point anyway. Stepping
+the code and vctrl sources with `alter` stopped the run ("timestep too small" at node up).
+
+**Estimate before the run.** About 30 CPU-minutes less in spe (five corners), about 6 less for the
+lock window; the spec stage near 27 minutes and the faults stage near 5 on an idle machine: still
+above 30 minutes. The outcome is the RUN_CI that follows this note (README).
