@@ -161,11 +161,20 @@ def count_figures(log):
                if (m := FIGURE.match(line)) and re.fullmatch(NUMBER, m.group(2)))
 
 
+def run_files(folder, settings):
+    """([logs], header) of one bench run: a command bench's command.log and header.spice; a deck
+    bench's run.log then its post script's post.log, and its deck run.sp (the header inline)."""
+    if settings.get("deck"):
+        return [folder / "run.log"] + ([folder / "post.log"] if settings.get("post") else []), folder / "run.sp"
+    return [folder / "command.log"], folder / "header.spice"
+
+
 def header_wire(path):
-    """The wire factor that signoff's header.spice of a run sets."""
+    """The wire factor that signoff's header.spice (or a deck bench's run.sp) of a run sets."""
     m = re.findall(r"(?im)^\.param\s+wire\s*=\s*(%s)\s*$" % NUMBER, path.read_text(errors="replace"))
-    if len(m) != 1:
-        raise ParseError("%s: %d lines '.param wire=NUMBER'" % (path, len(m)))
+    # a deck bench's run.sp gives the corner's parameters twice, before and after its own lines
+    if not m or len({float(x) for x in m}) != 1:
+        raise ParseError("%s: lines '.param wire=NUMBER' %s, one value expected" % (path, m))
     return float(m[0])
 
 
@@ -295,28 +304,29 @@ class Study:
         if key in self.logs:
             return self.logs[key]
         folder = self.run_dir(which, bench, corner)
-        log = folder / "command.log"
+        logs, header = run_files(folder, self.benches[bench])
         words, ok = "", False
         point = corner if which == 1 else "%s wire=%s" % (corner, self.wire)
         said = self.sim_runs.get((bench, point), "") if which == 2 else ""
         if not folder.is_dir():
             words = "no run folder %s" % folder
-        elif not log.is_file():
-            words = "no command.log in %s" % folder
-        elif not (folder / "header.spice").is_file():
-            words = "no header.spice in %s" % folder
+        elif not all(f.is_file() for f in logs):
+            words = "no %s in %s" % (" or ".join(f.name for f in logs if not f.is_file()), folder)
+        elif not header.is_file():
+            words = "no %s in %s" % (header.name, folder)
         else:
             want = 1.0 if which == 1 else self.wire
-            got = header_wire(folder / "header.spice") if not self.benches[bench].get("no_corners") else want
+            got = header_wire(header) if not self.benches[bench].get("no_corners") else want
             if got != want:
                 raise ParseError("%s: header sets wire=%g, the run is read as wire=%g" % (folder, got, want))
-            figures = count_figures(log)
+            figures = sum(count_figures(f) for f in logs)
+            log = logs[-1]
             if said and not re.match(r"\w+=", said):   # signoff sim's summary: figures, else the fault
                 words = "failed: %s" % said
             elif not figures:
-                words = "printed no figures (%s)" % log
+                words = "printed no figures (%s)" % ", ".join(str(f) for f in logs)
             else:
-                seconds = (log.stat().st_mtime - (folder / "header.spice").stat().st_mtime)
+                seconds = (log.stat().st_mtime - header.stat().st_mtime)
                 words, ok = "ok: %d figures, %.1f min" % (figures, seconds / 60), True
         if not ok:
             self.failures.append((str(which) if which == 1 else "%g" % self.wire, "%s at %s: %s" % (bench, point, words)))
@@ -327,7 +337,10 @@ class Study:
         ok, words = self.run_state(which, bench, corner)
         if not ok:
             return {n: "missing" for n in names}
-        got = read_figures(self.run_dir(which, bench, corner) / "command.log", names)
+        got = {}
+        for f in run_files(self.run_dir(which, bench, corner), self.benches[bench])[0]:
+            got.update({n: v for n, v in read_figures(f, names).items()
+                        if not isinstance(v, str) or n not in got})
         for n, v in got.items():
             if isinstance(v, str):
                 self.failures.append(("1" if which == 1 else "%g" % self.wire, "%s at %s: %s %s" % (bench, corner, n, v)))

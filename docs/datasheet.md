@@ -4,9 +4,9 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 004798f, 2026-12-24 04:39-05:18 UTC: exit 0, `SIGNOFF PASS`,
-38 min 29 s wall on 8 cores, 269.5 CPU-minutes, over CI's aim of 30 min and 240 (docs/run-details.md,
-docs/notes/155, signoff/pending `ci-time`). Every figure of each bench at each corner is in docs/figures.md. "Design run"
+RUN_CI is the `.ci/run` on a clean clone of commit ad1e263, 2026-12-24 06:49-07:22 UTC: exit 0, `SIGNOFF PASS`,
+32 min 48 s wall on 8 cores, 237.8 CPU-minutes: within CI's aim of 240 CPU-minutes, over its 30 min
+(docs/run-details.md, docs/notes/155 and 156, signoff/pending `ci-time`). Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
 architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
@@ -129,7 +129,7 @@ pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire; pll_lockw
 | codes swept (lowest, highest) | 5, 6 | 7, 10 | 6, 7 | 3, 4 | 4, 6 |  |
 | gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.62 | 1.08 | 0.77 | 0.48 | 0.88 | <= 10 |
 | linear range (ns) | 1.95 | 1.94 | 1.95 | 1.96 | 1.96 | >= 1.9 |
-| dead time (ps) | 52.79 | 68.97 | 60.28 | 43.78 | 48.73 | <= 70 (WIRE2_DEAD) |
+| dead time (ps) | 52.79 | 68.97 | 60.28 | 43.78 | 48.73 | <= 70 (82.97 at ss and 72.75 at ss_cold at wire = 2, not met) |
 | overlap, both currents on (ps) | 24.00 | 30.75 | 24.75 | 18.50 | 23.75 | >= 25 at ff (not met) |
 | net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.077 | 0.060 | 0.093 | 0.072 | 0.077 | <= 0.35 |
 | the same at the lowest code (fC) | 0.073 | 0.060 | 0.089 | 0.067 | 0.074 | <= 0.1 |
@@ -146,7 +146,7 @@ of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.3 | 9.6 | 12.4 | 10.9 | 7.4 | <= 30 |
-| the same without mismatch (ps) | 3.7 | 3.6 | 5.5 | 3.9 | 4.1 |  |
+| the same without mismatch (ps) | 3.7 | 3.6 | 5.5 | 3.9 | 4.0 |  |
 | groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 0 | 0 | (docs/notes/140; 6 at ff in the run of 4fef3f8, signoff/pending `spe-solver-aids`) |
 | reference spur at 6 GHz (dBc) | -86.5 | -84.6 | -85.7 | -82.6 | -81.9 | <= -35 |
 | vctrl ripple at 500 MHz (uV) | 7.7 | 11.0 | 7.8 | 9.9 | 11.5 | <= 1000 |
@@ -195,7 +195,7 @@ band search at each, and each band and code held at the other end (vctrl solved 
 | cases of 6 whose band and code miss 0.25-0.45 V at the other end | 0 | 0 | 0 |
 | least vctrl margin (mV) | 42.9 | 55.3 | >= 0 |
 
-At wire = 2 (the wire study): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 (an sram
+At wire = 2 (the wire study against RUN_CI): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 (an sram
 device under threshold on vctrl and a fixed share through 700 Ohm x rfac, both rising hot) holds the
 ring at vmid within -3.8 to +4.0 % between -40 and 125 C at ss and +2.7 to +4.8 % on ff's lower bands
 (3-15 % before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
@@ -203,7 +203,8 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-2.185 mW at tt (RUN_CI), against 12 mW (2.048 mW before the pump's buffer of review L-2); WIRE2_POWER.
+2.185 mW at tt (RUN_CI), against 12 mW (2.048 mW before the pump's buffer of review L-2); 2.207 mW at wire = 2
+(the wire study against RUN_CI).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
@@ -217,8 +218,8 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 | model against transistors, largest gap of the phase-step trajectories (%) | 3.8 | 4.3 | 6.0 | <= 20 |
 | cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.044 | 0.137 | 0.056 | <= 1 at tt (stretch) |
 
-At wire = 2 (the wire study) the loop locks at tt, ss and ff: settled in 175, 109, 169 ns; model against
-transistors 5.03, 4.01, 8.84 %; cycle-to-cycle jitter 0.166 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
+At wire = 2 (the wire study against RUN_CI) the loop locks at tt, ss and ff: settled in 185, 107, 163 ns;
+model against transistors 4.01, 4.31, 6.86 %; cycle-to-cycle jitter 0.152 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
 peak-to-peak over the last 20 cycles).
 
 Run: 300 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
@@ -271,19 +272,19 @@ caught by `flow_derate` (RUN_CI's fault run).
 ## Wire loads doubled (docs/wire-study.md)
 
 docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds the study against RUN_CI:
-commit 2ef87bc (the benches of RUN_CI's 4fef3f8), 2026-12-23 23:59 to 2026-12-24 00:22 UTC, 22.7 min wall,
-141.6 CPU-minutes; benches loop, spe, model, ring,
-bandtemp, pfdcp, spur, lockwin, divider and power; flow and logic not rerun (no transistor corner bears on
-them). It exits 1: DR-2's dead time fails at wire = 2 (81.5 ps at ss, 70.5 at ss_cold, against 70), and
-DR-2's linear range keeps 1.6 % of margin (1.93 ns at ss); both are marked. Every other row with a margin
-in % keeps at least 12.3 % (range_low, 3.5085 GHz at ff_hot); range_high reads 7.0085 GHz at ss; the count
-rows read 0 and the loop locks at tt, ss and ff.
+commit ad1e263, 2026-12-24 07:27 to 07:53 UTC, 25.8 min wall, 195.0 CPU-minutes; benches loop, spe,
+model, ring, bandtemp, pfdcp, spur, lockwin, divider, power, clamp and cpdump; flow and logic not rerun
+(no transistor corner bears on them). The study run exits 1: DR-2's dead time fails at wire = 2 (82.97
+ps at ss, 72.75 at ss_cold, against 70); DR-2's linear range keeps 1.6 % of margin (1.93 ns at ss) and
+clkout's duty cycle 6.4 % (51.48 % at ss against 45-55 %; 9.5 % at wire = 1); the three are marked.
+Every other row with a margin in % keeps at least 12.3 %; range_low reads 3.5085 GHz at ff_hot, range_high 7.0085 GHz at ss, the static
+phase error 15.4 ps at ss_cold; the count rows read 0 and the loop locks at tt, ss and ff.
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: CI's time (38 min 29 s and 269.5 CPU-minutes in
-RUN_CI against 30 min and 240; docs/notes/155); the detector's dead time at wire = 2 (DR-2, WIRE2_DEADSHORT
-in the wire study against RUN_CI) and its margin at wire = 1 (68.97 ps at ss); budgets of the architecture
+signoff/pending holds each with its figure and reason: CI's time (32 min 48 s and 237.8 CPU-minutes in
+RUN_CI against 30 min and 240; docs/notes/155 and 156); the detector's dead time at wire = 2 (DR-2, 82.97 ps at ss
+and 72.75 at ss_cold in the wire study against RUN_CI) and its margin at wire = 1 (68.97 ps at ss); budgets of the architecture
 not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high
 time at the fastest ring); the loop bench's step grid (docs/notes/67); the drivers not yet in bench spur
 and bench model's block stage; the codes between the lowest and the highest in pfdcp and spe; the

@@ -11,7 +11,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | item | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner, run until lock rises (review L-3): 18-20 cycles in the window before lock, none beyond it (RUN_CI); tau_ld - overlap 64.4-77.8 ps over corners with the pump and drivers on the lock window's inputs (bench lockwin, RUN_CI) |
-| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-68.97 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 81.5 ps at ss and 70.5 at ss_cold (the wire study against RUN_CI, 2026-12-23 23:59 to 2026-12-24 00:22 UTC), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
+| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-68.97 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 82.97 ps at ss and 72.75 at ss_cold (the wire study against RUN_CI, 2026-12-24 07:27-07:53 UTC; 81.5 and 70.5 ps before the drivers and loads of issue 14), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
 | DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 61.9-65.0 deg over corners, each band at its own lock vctrl's pump current (RUN_CI); R1 written as 700 for 7k is caught by `dr3_phase_margin_tt`, the same limit at tt (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-24 05:23 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.4 deg (ff, N 8, band 2, code 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus_tt`, the same limit at tt (RUN_CI's fault run) |
@@ -21,13 +21,13 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (175, 95, 181 ns, 300 ns runs); the planted lag pole is a recorded make target outside CI (`make dr9-lag-pole`, tests/fault_run.py, tests/faults/dr9_lag_pole.patch: the V-to-I gates see vctrl through a first-order lag of about 3 MHz that the ring bench's static fit omits): on a copy of 6aab034, bench loop at tt read locked 0, the phase spread 123 ps over the last 20 cycles, final phase -129 ps, so row `lock_typical` missed: caught (docs/dr9-lag-pole.md, 2026-12-24 04:03-04:15 UTC; the first two forms of the pole voided the bench, docs/notes/153); CI's times are in the README |
 | C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
 | C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 7.4-12.4 ps over corners, worst ss_cold (RUN_CI; codes 3-10, with the drivers and loads of L-4, L-8 and the pump of L-2); 12.4-18.7 ps before issue 14; the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
-| C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.9 mV (ss) and 55.3 mV (ff) (RUN_CI), 51.4 and 54.4 mV at wire = 2 (the wire study); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
+| C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.9 mV (ss) and 55.3 mV (ff) (RUN_CI), 51.4 and 54.4 mV at wire = 2 (the wire study against RUN_CI); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
 | R-1 | the gain row passes at code 3 and fails at the codes the loop uses | bench `pfdcp` sweeps at the lowest and highest code the logic can pick at its corner, and the row is the worse | met: `pfdcp_gain` 0.48-1.08 % at every corner, worse of the two codes (codes 3-10 over corners; RUN_CI; 2.2-3.4 % before the pump's buffer of L-2) |
 | R-2 | charge sharing makes the static phase error follow vctrl | `pll_cp` redesigned: each side's legs on one drain node steered to iout or to a branch held at vctrl by a unity-gain buffer; bench `spe` at vctrl 0.25, 0.35, 0.45 V, 20 seeds, both codes; `pfdcp` prints q0 over the window | met: `static_phase_error` 7.4-12.4 ps (RUN_CI); nominal zero-charge phase 3.6-5.5 ps over corners (bench spe's spe_nominal_ps, RUN_CI) against -79 to -19 ps in the first cut |
 | R-3 | the ring's power is too low for the random-jitter row | `model/noise.py` on the first-cut ring at ss (6.96 ps, docs/notes/70), then the ring resized to about 1.6 mW at 6 GHz (tt); bench `model` prints rj_ps at every corner; docs/plots/phase_noise.png | met: `random_jitter` 1.24-1.58 ps over corners, worst ss (RUN_CI; before the false operating point of docs/notes/75 was mended, the first wire study read 3969 ps at ss_cold); the pump, detector, divider and bias shares are estimates (signoff/pending `noise-estimates`); docs/plots/phase_noise.png is a design run at ss_cold on the header and cells of RUN_CI's bench model (2026-12-23 20:38-20:40 UTC: 1.37 ps at the rule's nominal code 7; bench model 1.456 ps) |
 | R-4 | ring gain too high for the pump's steps; a bench picks a code the logic wouldn't | ring with counted K_vco 3.6-8.0 GHz/V; pump of 16 steps of 2.5 uA; model/rule.py is the one rule, the RTL's table is generated from it; every bench (pfdcp, spe, spur, model, loop, power, bandtemp) picks band and code by it on its own ring measurement; logic cases `r4_code_sweep`, `r4_code_table` | met: codes 3-10 over corners with both counter readings (bench ring, RUN_CI; review L-6); the rule's crossover moved to 9.5 MHz for the note 68 ring (docs/notes/69); counted K_vco 3.52-8.45 GHz/V and local K near lock up to 9.67 GHz/V at ff, over the 3-8 budget (signoff/pending `kvco-budget-ff`); the RTL's code equals the rule's over every dcount (bench logic, RUN_CI); bandwidth 9.51-19.93 MHz at every band and code (RUN_CI) |
 | R-5 | after standby the pump restarts late and with the wrong sign | pump references biased in standby, en cuts the legs; bench `model`'s wake stage (charge per cycle after wake); bench `loop` starts in standby | met on the cell: the first cycle after a true standby gives 99.3 % of the steady charge at ss and 98.3 % at tt (scratch decks, docs/notes/65 and 25-29); the loop bench's slow first cycles at ss were its own start (a node without .ic, docs/notes/65), mended in model/loop.py: model against transistors 4.3 % at ss in RUN_CI (21.4 % before the mend); relock 24-26 cycles (RUN_CI) |
-| J-1 | no FinFET carries junction area or perimeter | the rule in cells/nfet.sym and pfet.sym (ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm) and in the benches' own devices; cells/check_netlist.sh refuses a FinFET line without the four or a placed FinFET missing from the netlist; every row rerun (docs/notes/136, its table of row moves) | built and every row closed at wire = 1 (RUN_CI): every FinFET line of build/cells carries the four; ring at 36 nm with a 14 fF unit (note 138): 6 GHz locks at ss (band 14, 1.8 %) and ss_cold, range 7.07 GHz at ss and 3.51 at ff_hot; detector resized (notes 137, 139, 150): dead time 43.8-69.0 ps; the loop locks at tt, ss and ff; static phase error 12.4 ps at ss_cold (note 140; RUN_CI); the wire study rerun on the junction netlists (docs/wire-study.md): range 7.0085 GHz at ss and 3.5085 at ff_hot, 6 GHz locks at ss and ss_cold on band 14 (1.2 % and 1.1 % margin), the loop locks at tt, ss and ff; pending: DR-2's dead time at wire = 2 fails (81.5 ps at ss, 70.5 at ss_cold; `dr2-dead-time-wire2`) |
+| J-1 | no FinFET carries junction area or perimeter | the rule in cells/nfet.sym and pfet.sym (ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm) and in the benches' own devices; cells/check_netlist.sh refuses a FinFET line without the four or a placed FinFET missing from the netlist; every row rerun (docs/notes/136, its table of row moves) | built and every row closed at wire = 1 (RUN_CI): every FinFET line of build/cells carries the four; ring at 36 nm with a 14 fF unit (note 138): 6 GHz locks at ss (band 14, 1.8 %) and ss_cold, range 7.07 GHz at ss and 3.51 at ff_hot; detector resized (notes 137, 139, 150): dead time 43.8-69.0 ps; the loop locks at tt, ss and ff; static phase error 12.4 ps at ss_cold (note 140; RUN_CI); the wire study rerun on the junction netlists (docs/wire-study.md): range 7.0085 GHz at ss and 3.5085 at ff_hot, 6 GHz locks at ss and ss_cold on band 14 (1.2 % and 1.1 % margin), the loop locks at tt, ss and ff; pending: DR-2's dead time at wire = 2 fails (82.97 ps at ss, 72.75 at ss_cold in the study against RUN_CI of ad1e263; `dr2-dead-time-wire2`) |
 | L-1 | clamp wait short of 5 tau | bench `clamp` (benches/clamp.sp, a plain deck: pll_bias, pll_lf and the pump off, the clamp stepped vlo to vhi, vctrl read when the RTL's CLAMP_WAIT ends); rows `l1_clamp_settle` (at most 0.5 mV) and `l1_clamp_wait_tau` (at least 5), every corner | met: the wait is 768 cycles (rtl/pll_bandsearch.sv, docs/notes/143); RUN_CI reads 0.2086 mV and 5.78 tau at ss, at most 0.19 mV elsewhere (tau 265.7 ns at ss: 5.8 tau, 0.21 mV left, against 2.53 tau and 5.39 mV with 336 cycles); the search takes about 5400 cycles (10.7 us), cold start to lock 5598 cycles at N = 12 (bench `logic`) |
 | L-2 | the pump's dump buffer returns at most its tail current | bench `cpdump` (benches/cpdump.sp, a plain deck: detector, pump and bias, vctrl held at 0.25 and 0.45 V, codes 10 and 15, fb leading and lagging by 600 ps for 10 cycles, then in phase); rows `l2_dump_recovery` and `l2_dump_headroom` at ss and ff_hot; `make loop-modes`: the transistor loop at ss from a 300 ps lead | met: buffer tail four times the top code's leg, pair and loads scaled, hold capacitor 2 pF (docs/notes/145, third attempt); RUN_CI reads 0.70 ps at ss and 0.53 ps at ff_hot, the dump node 6.1 and 13.4 mV beyond the window (design runs of note 145 at all five corners: first cycle after the burst 0.43-0.70 ps off steady, dump node at most 13.4 mV beyond the window, against 12.82 ps and 117 mV on the old buffer at ss); the loop at ss from -302.6 ps locked, settled in 225 ns, model error 3.8 % (docs/loop-modes.md, 04:27-04:38 UTC); the dead time at ss rose by about 0.75 ps with it |
 | L-3 | the DR-1 model case passes without being tried | bench `model`: the DR-1 case runs until lock rises (200 cycles, then 480; 99 when it never rises, which fails `dr1_fast_start`), new figure `dr1_in_window_cycles` with row `l3_dr1_tried` (at least 16) | met: RUN_CI reads 18-20 cycles in the window and none beyond it at every corner (design runs of docs/notes/147: lock at cycle 128 at tt, 160 at ss, 158 at ss_cold, 19 cycles in the window, none beyond it) |
@@ -36,7 +36,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | L-6 | the rule's count is exact, the counter's is not | model/rule.py lockable() takes both readings (floor and floor + 1) at vlo and vhi; logic-bench cases `l6_top_count_255p5` and `l6_top_count_255p5_c115` on a table whose top band counts 255.5 at vhi | met: the RTL read 255 (search failed) and 256 (band 15, code 7, locked), both inside the new set, which was empty before (bench `logic`, docs/notes/144); the code ranges widened: 7-10 at ss, 4-6 at ff_hot (RUN_CI) |
 | L-7 | the loop bench's model side is fixed at N = 12 | one modulus through bench loop (`--at n_div`); `make loop-modes` (model/loop_modes.py, docs/loop-modes.md, not in CI) | met: N = 8 at tt locked (settled 195 ns, final -6.0 ps, model error 3.4 %), N = 10 at ss_cold locked (193 ns, -8.5 ps, 6.1 %) (docs/loop-modes.md, 04:27-04:38 UTC); the first run on the merged tree stopped at N = 10 on a timestep too small (docs/notes/154) |
 | L-8 | the detector's clocks come from ideal sources | ref through the kit's BUFx4 on transistors (spice/pll_refbuf.spice) and fb through a copy of pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire, in benches pfdcp, spe and lockwin; ref through pll_refbuf in bench loop; dead_ps, reset_ps and gain at ss with the drivers | met: see L-4 for the dead time; RUN_CI with the drivers: pfdcp gain error 0.48-1.08 %, static phase error 7.4-12.4 ps, lockwin errors 0; signoff/pending `l8-spur-model-drivers` (bench spur and bench model's block stage still use ideal sources) |
-| L-9 | clkout's duty cycle and edges have no bench figure | bench `ring`: clkout at the 6 GHz point of the band the logic picks, 20 fF and 1 fF of wire; rows `l9_clkout_duty` (45-55 %), `l9_clkout_rise` and `l9_clkout_fall` (at most 25 ps), every corner | met: RUN_CI reads duty 49.3-50.3 % and the slowest edge 20.8 ps (ss) (design runs of docs/notes/151: duty 49.3-50.3 %, slowest edge 20.8 ps at ss); pll_obuf unchanged |
+| L-9 | clkout's duty cycle and edges have no bench figure | bench `ring`: clkout at the 6 GHz point of the band the logic picks, 20 fF and 1 fF of wire; rows `l9_clkout_duty` (45-55 %), `l9_clkout_rise` and `l9_clkout_fall` (at most 25 ps), every corner | met: RUN_CI reads duty 49.3-50.3 % and the slowest edge 20.8 ps (ss) (design runs of docs/notes/151: duty 49.3-50.3 %, slowest edge 20.8 ps at ss); at wire = 2 (the wire study) duty 49.8-51.5 % (6.4 % of margin, marked under 10 %) and the slowest edge 21.7 ps (ss); pll_obuf unchanged |
 | S-1 | a write of N or band in a search's last cycle is taken as the new search's result | logic-bench cases `s1_write_n_sweep`, `s1_write_band_sweep`, `s1_write_after_fail` | not yet built (issue 19); signoff/pending `s1-write-race` |
 | S-2 | clkout runs through a new search after a loss of lock; its gate can cut a pulse | logic case `s2_loss_output_off`; bench `obuf` (`min_high_ps`, `min_low_ps`, every corner) | not yet built (issue 19); signoff/pending `s2-output-gate` |
 | L-10 | standby needs about four more reference edges | logic case `l10_standby_ref_stops` | not yet built (issue 19); signoff/pending `l10-standby-ref` |

@@ -1,7 +1,7 @@
 # 149: pll_lockwin on up and dn made the benches' operating points singular
 
 **Seen.** Review L-4 puts pll_lockwin on up, dn and ref in benches pfdcp and spe, as in the loop.
-- Bench pfdcp with that change alone (ideal sources, a copy of 5a07375 in /tmp/h14l4, `signoff sim
+- Bench pfdcp with that change alone (ideal sources, a copy of 5a07375 outside the project, `signoff sim
   signoff/pll.toml pfdcp --corner ss --out build/pf_ss`, 2026-12-24 02:26-02:39 UTC) failed.
 - With every solver aid, the gain deck's log read "Warning: singular matrix: check nodes
   n.xw.nmcd1#di and vss#branch" (also nmcd2#di and nmcd2#t). pllsim counts that line as fatal.

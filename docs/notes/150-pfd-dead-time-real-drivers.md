@@ -33,7 +33,7 @@ stage comes before the reset loop, so the overlap (the loop from the later outpu
 depend on it.
 
 Attempt 1: MNEVr and MNEVf nmos_slvt, same 6 fins. Scratch edge deck (bench pfdcp's edge_deck() and
-analyse_edges() on the changed netlist, /tmp/h14scratch/edge/edge.py, not kept; on the benches of the
+analyse_edges() on the changed netlist, a scratch script outside the project, not kept; on the benches of the
 third row above), 02:55-03:01 UTC:
 - ss, code 7: dead 68.22 ps (phi = +1.9 ns: 68.08; phi = -1.9 ns: 68.22).
 - ff, code 3: overlap 18.50 ps.

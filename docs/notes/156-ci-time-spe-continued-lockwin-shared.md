@@ -48,5 +48,24 @@ buffer and bias settle slowly), so each group would need its own operating point
 the code and vctrl sources with `alter` stopped the run ("timestep too small" at node up).
 
 **Estimate before the run.** About 30 CPU-minutes less in spe (five corners), about 6 less for the
-lock window; the spec stage near 27 minutes and the faults stage near 5 on an idle machine: still
-above 30 minutes. The outcome is the RUN_CI that follows this note (README).
+lock window; the spec stage near 27 minutes and the faults stage near 5 on an idle machine: still above
+30 minutes.
+
+**Outcome (RUN_CI of ad1e263, 2026-12-24 06:49-07:22 UTC).** SIGNOFF PASS in 32 min 48 s and 237.8
+CPU-minutes (spec 1706 s, faults 252 s): the CPU aim is met, the wall aim is 2.8 min over.
+- Bench spe 588-705 CPU-s a corner (3160 in all, 4959 before); its figures moved by at most 0.002 ps
+  in spe_max_ps and 0.072 ps in spe_nominal_ps (ff_hot, 4.071 -> 3.999): the old second point was a
+  fresh six-cycle run whose charge carried the solver's cycle-to-cycle noise (note 93, up to 0.45 ps in
+  one group's zero); the continued point is settled to 0.02 %.
+- Bench lockwin 118-122 CPU-s a corner (170-189 before); every corner's shared deck was run by bench
+  model and read by bench lockwin; every lockwin and model figure the same.
+- The flow and every other figure the same at every corner (docs/figures.md against the run of 004798f).
+- Where the rest goes (file times of the run folders): the loop 14.0-14.3 min a corner, spe 11.3-13.2,
+  pfdcp 7.1-12.7 (ss_cold, where each gain deck fails twice before the third solver aid), model 4.3-5.7
+  on up to eight runs at once. Busy cores averaged about 7.8 in the spec stage: the order of the benches
+  costs about a minute at the end, the CPU time the rest.
+
+**Open.** About 22 CPU-minutes more would bring the spec stage near 25 minutes. Not tried yet, each
+with its figure moves to measure: the first phase point at four cycles (its charge is within 2e-4 of the
+sixth cycle's by the third cycle in seed 1 at ss_cold, group 0.25 V, code 6), pfdcp's solver aid at ss_cold, bench ring's full
+table shared with the other benches' points.
