@@ -100,10 +100,10 @@ command, `make test`: every view built from source, `signoff run` on each config
 (every bench at its corners, and the planted faults), and the list of open items, `signoff/pending`,
 printed; it ends with its wall time and CPU time.
 
-The main job was tried as a new user would on a fresh clone of commit 004798f (RUN_CI's) with a new
-empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only), 2026-12-24 05:22:56 to 05:40:31 UTC,
-beside the wire study: the loop locked at tt (settled in 175 ns, as in RUN_CI), the plot was drawn and
-the job exited 0, in 17 min 35 s. The test command ran as RUN_CI above.
+The main job was tried as a new user would on a fresh clone of commit 1c7c602 (RUN_CI's ad1e263 with
+its records) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only), 2026-12-24
+07:54:10 to 08:04:59 UTC, beside one design run of bench spe: the loop locked at tt (settled in 175 ns,
+as in RUN_CI), the plot was drawn and the job exited 0, in 10 min 48 s. The test command ran as RUN_CI above.
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at

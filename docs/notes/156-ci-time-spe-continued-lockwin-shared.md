@@ -65,7 +65,11 @@ CPU-minutes (spec 1706 s, faults 252 s): the CPU aim is met, the wall aim is 2.8
   on up to eight runs at once. Busy cores averaged about 7.8 in the spec stage: the order of the benches
   costs about a minute at the end, the CPU time the rest.
 
-**Open.** About 22 CPU-minutes more would bring the spec stage near 25 minutes. Not tried yet, each
-with its figure moves to measure: the first phase point at four cycles (its charge is within 2e-4 of the
-sixth cycle's by the third cycle in seed 1 at ss_cold, group 0.25 V, code 6), pfdcp's solver aid at ss_cold, bench ring's full
-table shared with the other benches' points.
+**Open.** About 22 CPU-minutes more would bring the spec stage near 25 minutes.
+- Measured after RUN_CI, not landed (a design run on a copy of 1c7c602 with N_CYC = 4, `signoff sim ...
+  spe --corner ss_cold`, 07:56-08:05 UTC): the first phase point at four cycles gives spe_max_ps 12.364
+  and spe_nominal_ps 5.502 (the same), the largest move of one group's zero 0.01 ps over 126 groups,
+  the change from the third to the fourth cycle at most 0.0001 fC, and 523 CPU-s against 705: about
+  13 CPU-minutes over five corners, not enough alone.
+- Not tried yet: pfdcp's solver aid at ss_cold (12.7 min there against 7.1-9.5 elsewhere), bench
+  ring's full table shared with the other benches' points.
