@@ -548,7 +548,7 @@ def _div_run(corner, name, freqs, high):
 
 
 # ---------------------------------------------------------------- lock window
-def lockwin(corner, name="lockwin", n_bisect=4):
+def lockwin(corner, name="lockwin", n_bisect=lockwin_bench.N_SHARED):
     """Phase threshold of the lock window on pll_pfd + pll_lockwin, both signs: benches/lockwin.py's
     bisection (3 cycles a run, inwin read after reference edge 2), n_bisect steps a sign between its
     BIS_LO (in) and BIS_HI (out). Returns (phi_pos, phi_neg, tau_ld): the phase errors at which a cycle
