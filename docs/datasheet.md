@@ -4,9 +4,10 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit ad1e263, 2026-12-24 06:49-07:22 UTC: exit 0, `SIGNOFF PASS`,
-32 min 48 s wall on 8 cores, 237.8 CPU-minutes: within CI's aim of 240 CPU-minutes, over its 30 min
-(docs/run-details.md, docs/notes/155 and 156, signoff/pending `ci-time`). Every figure of each bench at each corner is in docs/figures.md. "Design run"
+RUN_CI is the `.ci/run` on a clean clone of commit 4b5f74b, 2026-12-24 08:11-08:41 UTC: exit 0, `SIGNOFF PASS`,
+29 min 42 s wall on 8 cores, 214.6 CPU-minutes, within CI's aim of 30 min and 240; the run of ad1e263 before
+it (the same benches, every figure the same) took 32 min 48 s and 237.8 (docs/run-details.md, docs/notes/156,
+signoff/pending `ci-time`). The wire study is against the run of ad1e263. Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
 architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
@@ -195,7 +196,7 @@ band search at each, and each band and code held at the other end (vctrl solved 
 | cases of 6 whose band and code miss 0.25-0.45 V at the other end | 0 | 0 | 0 |
 | least vctrl margin (mV) | 42.9 | 55.3 | >= 0 |
 
-At wire = 2 (the wire study against RUN_CI): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 (an sram
+At wire = 2 (the wire study against the run of ad1e263): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 (an sram
 device under threshold on vctrl and a fixed share through 700 Ohm x rfac, both rising hot) holds the
 ring at vmid within -3.8 to +4.0 % between -40 and 125 C at ss and +2.7 to +4.8 % on ff's lower bands
 (3-15 % before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
@@ -204,7 +205,7 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
 2.185 mW at tt (RUN_CI), against 12 mW (2.048 mW before the pump's buffer of review L-2); 2.207 mW at wire = 2
-(the wire study against RUN_CI).
+(the wire study against the run of ad1e263).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
@@ -218,7 +219,7 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 | model against transistors, largest gap of the phase-step trajectories (%) | 3.8 | 4.3 | 6.0 | <= 20 |
 | cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.044 | 0.137 | 0.056 | <= 1 at tt (stretch) |
 
-At wire = 2 (the wire study against RUN_CI) the loop locks at tt, ss and ff: settled in 185, 107, 163 ns;
+At wire = 2 (the wire study against the run of ad1e263) the loop locks at tt, ss and ff: settled in 185, 107, 163 ns;
 model against transistors 4.01, 4.31, 6.86 %; cycle-to-cycle jitter 0.152 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
 peak-to-peak over the last 20 cycles).
 
@@ -271,8 +272,8 @@ caught by `flow_derate` (RUN_CI's fault run).
 
 ## Wire loads doubled (docs/wire-study.md)
 
-docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds the study against RUN_CI:
-commit ad1e263, 2026-12-24 07:27 to 07:53 UTC, 25.8 min wall, 195.0 CPU-minutes; benches loop, spe,
+docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds the study against the run of ad1e263
+(RUN_CI's figures): 2026-12-24 07:27 to 07:53 UTC, 25.8 min wall, 195.0 CPU-minutes; benches loop, spe,
 model, ring, bandtemp, pfdcp, spur, lockwin, divider, power, clamp and cpdump; flow and logic not rerun
 (no transistor corner bears on them). The study run exits 1: DR-2's dead time fails at wire = 2 (82.97
 ps at ss, 72.75 at ss_cold, against 70); DR-2's linear range keeps 1.6 % of margin (1.93 ns at ss) and
@@ -282,9 +283,10 @@ phase error 15.4 ps at ss_cold; the count rows read 0 and the loop locks at tt, 
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: CI's time (32 min 48 s and 237.8 CPU-minutes in
-RUN_CI against 30 min and 240; docs/notes/155 and 156); the detector's dead time at wire = 2 (DR-2, 82.97 ps at ss
-and 72.75 at ss_cold in the wire study against RUN_CI) and its margin at wire = 1 (68.97 ps at ss); budgets of the architecture
+signoff/pending holds each with its figure and reason: CI's time (29 min 42 s and 214.6 CPU-minutes in
+RUN_CI, 32 min 48 s and 237.8 in the run of ad1e263 before it, against 30 min and 240: not reliably
+under; docs/notes/155 and 156); the detector's dead time at wire = 2 (DR-2, 82.97 ps at ss
+and 72.75 at ss_cold in the wire study against the run of ad1e263) and its margin at wire = 1 (68.97 ps at ss); budgets of the architecture
 not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high
 time at the fastest ring); the loop bench's step grid (docs/notes/67); the drivers not yet in bench spur
 and bench model's block stage; the codes between the lowest and the highest in pfdcp and spe; the

@@ -65,7 +65,14 @@ CPU-minutes (spec 1706 s, faults 252 s): the CPU aim is met, the wall aim is 2.8
   on up to eight runs at once. Busy cores averaged about 7.8 in the spec stage: the order of the benches
   costs about a minute at the end, the CPU time the rest.
 
-**Open.** About 22 CPU-minutes more would bring the spec stage near 25 minutes.
+**Second run.** `.ci/run` on a clean clone of 4b5f74b (these benches, the records, and model/blocks.py's
+lock-window steps defaulting to bench lockwin's N_SHARED, the same number), 2026-12-24 08:11-08:41 UTC:
+SIGNOFF PASS in 29 min 42 s and 214.6 CPU-minutes (spec 1541 s, faults 239 s), every figure at every
+corner the same as the run of ad1e263. The same work took about 10 % less CPU in the second run (spe
+2814 against 3160 CPU-s, model 1662 against 1767); nothing else ran on the machine in either. CI's aim
+is met in that run by 18 s, not reliably: signoff/pending `ci-time` stays.
+
+**Open.** About 22 CPU-minutes more would bring the spec stage near 25 minutes in a run like ad1e263's.
 - Measured after RUN_CI, not landed (a design run on a copy of 1c7c602 with N_CYC = 4, `signoff sim ...
   spe --corner ss_cold`, 07:56-08:05 UTC): the first phase point at four cycles gives spe_max_ps 12.364
   and spe_nominal_ps 5.502 (the same), the largest move of one group's zero 0.01 ps over 126 groups,
