@@ -69,6 +69,7 @@ SIGNOFF_RUN := build/signoff/pll/spec
 plots:
 	$(PYTHON) benches/plot_tuning.py docs/plots/tuning.png $(foreach c,ss_cold ss tt ff_hot ff,$(SIGNOFF_RUN)/ring/$(c)/bands.csv)
 	$(PYTHON) model/loop.py plot $(SIGNOFF_RUN)/loop/tt/loop docs/plots/lock_tt.png
+	$(PYTHON) model/noise.py plot $(SIGNOFF_RUN)/model/ss_cold/noise.json docs/plots/phase_noise.png
 
 beh-loop: osdi
 	$(PYTHON) model/beh.py --plot docs/plots/beh_lock_tt.png

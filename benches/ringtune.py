@@ -33,7 +33,7 @@ measured frequencies, and returns (band, vctrl, kvco_hz_per_v), kvco being the c
 logic counts it: dcount f_ref N / (W_FINE (vhi - vlo)) over the fine window, i.e. rule.search()'s "kvco".
 The pump code that goes with it is rule.code_from_dcount(); tune_info() returns the whole search dict.
 
-A module-level RING may be replaced by a bench that loads the ring otherwise (model/swap.py does): it must
+A module-level RING may be replaced by a bench that loads the ring otherwise: it must
 keep the sources vc, vb0..vb3 and the ring's output net vco.
 """
 

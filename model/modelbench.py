@@ -47,7 +47,8 @@ leakage, detector, wake and lock window). A free slot goes to the waiting run
 of the lowest P_* priority: the ring table, then the longest chains after it. The decks are the ones the
 stages gave one at a time, and the log is printed stage by stage in the order above whatever finishes
 first; each stage's CPU-s line sums its own runs (wait4), the last line all child processes.
-Figures: bw_min_mhz, bw_max_mhz, pm_min_deg, relock_cycles, rj_ps, div_errors, wake_offset_ps,
+Figures: bw_min_mhz, bw_max_mhz, pm_min_deg, relock_cycles, rj_ps, l_ring_1mhz_dbc (the free ring's
+phase noise at 1 MHz from the same budget), div_errors, wake_offset_ps,
 dr1_fast_out_cycles and dr1_in_window_cycles (DR-1's model case, model/dr1case.py: the relock loop
 woken 5 % fast, run until lock rises; the cycles counted toward lock while beyond the window, and the
 cycles inside the window up to lock's rise), and for information kvco_min_ghz_per_v, kvco_max_ghz_per_v, icp_min_ua, icp_max_ua, leak_max_na, tau_ld_ps,
@@ -55,6 +56,7 @@ overlap_ps, rearm_ps, droop_max_mv, leak_lock_na (the standby leakage into vctrl
 signed: positive raises vctrl).
 """
 
+import json
 import resource
 import sys
 from pathlib import Path
@@ -179,7 +181,9 @@ def bench_model(corner):
             v_l, kv = loc[(band, 12 * rule.F_REF)][:2]
             cur = t_cur.result()
             icp = 0.5 * (cur[(code, v_l)][0] + cur[(code, v_l)][1])
-            return noise.budget(corner, band, v_l, kv, icp, 12)["rj_ps"]
+            res = noise.budget(corner, band, v_l, kv, icp, 12)
+            (corner.dir / "noise.json").write_text(json.dumps(res))   # make plots
+            return res
         t_noise = Task(noise_stage, prio=P_NOISE)
 
     # relock at the 6 GHz band and code, four leakage cases side by side, once their inputs are in
@@ -304,7 +308,11 @@ def bench_model(corner):
         log("rj_ps: model/noise.py budget() does not exist yet; no figure")
     elif t_noise is not None:
         t_noise.emit()
-        rj = t_noise.result()
+        nres = t_noise.result()
+        rj = nres["rj_ps"]
+        log("model %s: ring phase noise L(1 MHz) %.2f dBc/Hz at band %d, flicker corner %s"
+            % (corner.name, nres["l_ring_1mhz_dbc"], nres["band"],
+               "%.2f MHz" % (nres["flicker_corner_hz"] / 1e6) if nres["flicker_corner_hz"] else "none"))
     log("model %s: noise %.0f CPU-s" % (corner.name, t_noise.cpu if t_noise else 0.0))
 
     # ---- figures
@@ -327,6 +335,7 @@ def bench_model(corner):
         figure("relock_cycles", relock_cycles, "%d")
     if rj is not None:
         figure("rj_ps", rj)
+        figure("l_ring_1mhz_dbc", nres["l_ring_1mhz_dbc"], "%.2f")
     figure("div_errors", div_errors, "%d")
     if dr1_out is not None:
         figure("dr1_fast_out_cycles", dr1_out, "%d")

@@ -1,8 +1,8 @@
 # 135: the logic misses setup at the slow corner: the fdiv counter's ripple and the code table's path
 
 **Seen.** The first run of the logic through ORFS asap7 (flow/config.mk with CORE_UTILIZATION 45,
-PLACE_DENSITY 0.60; flow/constraint.sdc with fdiv at 550 ps and a 5 % derate; a run outside signoff in
-/tmp, 2026-12-23 07:35-07:41 UTC, RTL of commit ced724d): routed with no violation, but worst setup
+PLACE_DENSITY 0.60; flow/constraint.sdc with fdiv at 550 ps and a 5 % derate; a run outside signoff in a
+scratch folder outside the project, 2026-12-23 07:35-07:41 UTC, RTL of commit ced724d): routed with no violation, but worst setup
 slack -179.9 ps at the slow corner (finish report of the flow). Two paths:
 - fdiv domain, -179.9 ps: pll_fcount's 12-bit count, `cnt_f + 1` with its saturation compare, became
   a chain of twelve half adders (arrival 759 ps at the capture flop against a 550 ps period).

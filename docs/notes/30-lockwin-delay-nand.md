@@ -3,7 +3,7 @@
 **Seen.** First run of the lockwin bench at tt (scratch copy of the bench, pll_lockwin with 8 delay
 pairs, real pll_pfd): all ten phase points, +-20 to +-1900 ps, read inwin = 1 on every read, while
 the detector's up/dn pulses were 52 to 1935 ps wide (overlap 31 ps). A two-copy debug deck with ideal
-up pulses (lockwin alone, /tmp scratch) showed the sample clock `ck` never rose.
+up pulses (lockwin alone, in a scratch folder outside the project) showed the sample clock `ck` never rose.
 
 **Cause.** The delay line copies the detector's reset NAND with its second input held high, as
 during a reset. The generator tied the second NAND's p device gate to vss instead of vdd: that p
