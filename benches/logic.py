@@ -62,6 +62,12 @@ CASES = [
     ("loss_by_count", "count_loss", "ring_tt", 0, {"fstep": 1.02}),
     ("r4_code_sweep", "r4_sweep", "r4", 0, {}),
     ("reset_x", "reset_x", "ring_tt", 2, {}),
+    # S-1: writes landing at each of the last 16 cycles of a search
+    ("s1_write_n_sweep", "s1_n_sweep", "ring_tt", 1, {"exp_n": True}),
+    ("s1_write_band_sweep", "s1_band_sweep", "ring_tt", 2, {"fband": 12}),
+    ("s1_write_after_fail", "s1_fail_write", "gap", 1, {"nsel2": 0}),
+    ("s2_loss_output_off", "s2_loss", "ring_tt", 1, {"fstep": 1.03}),
+    ("l10_standby_ref_stops", "l10_standby", "ring_tt", 1, {}),
     ("lockdet_alone", "lockdet", None, 2, {}),
     ("r4_code_table", "codetab", None, 2, {}),
 ]
@@ -318,6 +324,8 @@ def main():
         if "fstep" in opt:
             b2, _ = expected_band(vdd, vp, rows, n1, fscale=opt["fstep"])
             args += ["+fstep=%g" % opt["fstep"], "+exp_band2=%d" % b2]
+        if opt.get("exp_n"):
+            args += ["+exp_n%d=%d" % (nn, expected_band(vdd, vp, rows, nn)[0]) for nn in (8, 10, 12)]
         for k in ("rfac", "cfac", "lead_ps", "wband", "fband"):
             if k in opt:
                 args.append("+%s=%g" % (k, opt[k]))
@@ -371,6 +379,9 @@ def main():
             g = gain_now.get(int(tag[1:]), 1.0) if scen == "r4_sweep" else 1.0
             fs = opt.get("fstep", 1.0) if tag == "after_step" else 1.0
             nn = NSEL_N[opt["nsel2"]] if tag == "second" else n1
+            mn = re.match(r"n(\d+)_from\d+_", tag)
+            if mn:
+                nn = int(mn.group(1))
             f_of = f_of_table(vdd, vp, rows, fscale=fs, gscale=g)
             if clo or chi:   # 0, 0 when the band was forced
                 mlo = rule.count(f_of(band, rule.VLO_FRAC * vdd), nn, rule.W_FINE)
@@ -384,7 +395,7 @@ def main():
             log("case %s: %d searches, codes written %s" % (name, len(gains), sorted(codes_seen)))
             c.check("sweep_length", len(gain_now) == len(gains),
                     "%d of %d gains run" % (len(gain_now), len(gains)))
-        for mm in re.finditer(r"^RESULT (locked|relock_cycles) (.*)$", out, re.M):
+        for mm in re.finditer(r"^RESULT (locked|relock_cycles|l10_order\S*) (.*)$", out, re.M):
             log("case %s: %s %s" % (name, mm.group(1), mm.group(2)))
         failures += len(c.fails)
         log("case %s: %d checks, %d failed" % (name, c.checks, len(c.fails)))

@@ -21,7 +21,9 @@ module pll_tb;
   logic [3:0]  band, icp;
   logic [1:0]  nsel, clamp;
 
-  always #1.0 ref_clk = ~ref_clk;  // 500 MHz: rising edges at 1, 3, 5 ns ...
+  logic        ref_run = 1'b1;
+  // 500 MHz: rising edges at 1, 3, 5 ns ...; held low while ref_run is 0, restarted on the same grid
+  always #1.0 ref_clk = ref_run ? ~ref_clk : 1'b0;
 
   pll_ctrl dut (
       .clk(ref_clk), .rst_n, .standby, .fdiv, .inwin, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
@@ -76,10 +78,30 @@ module pll_tb;
                        clamp, lock, loss, search_done, search_failed};
   always @(negedge ref_clk) if (xmon) for (int i = 0; i < 46; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) xseen[i] = 1'b1;
 
+  // Rising reference edges so far
+  integer cyc = 0;
+  always @(posedge ref_clk) cyc <= cyc + 1;
+
   // Lock history and sequencing rules, checked on every edge of every case.
   integer lock_rises = 0, wake_order_errs = 0, pump_edge_errs = 0, stop_order_errs = 0;
+  integer obuf_lock_errs = 0;
   real    t_div_rise = -1.0, t_ring_rise = -1.0, t_pump_rise = -1.0;
-  always @(posedge lock) lock_rises = lock_rises + 1;
+  real    t_lock_rise = -1.0, t_obuf_rise = -1.0;
+  real    t_pump_fall = -1.0, t_ring_fall = -1.0, t_obuf_fall = -1.0;
+  always @(posedge lock) begin
+    lock_rises = lock_rises + 1;
+    t_lock_rise = $realtime;
+  end
+  always @(posedge obuf_en) t_obuf_rise = $realtime;
+  always @(negedge pump_en) t_pump_fall = $realtime;
+  always @(negedge ring_en) t_ring_fall = $realtime;
+  always @(negedge obuf_en) t_obuf_fall = $realtime;
+
+  // Output buffer only with lock, sampled once both have settled in their time step
+  always @(obuf_en or lock) begin
+    #0.001;
+    if (obuf_en === 1'b1 && lock !== 1'b1) obuf_lock_errs = obuf_lock_errs + 1;
+  end
   always @(posedge div_rst_n) t_div_rise = $realtime;
   always @(posedge ring_en) begin
     t_ring_rise = $realtime;
@@ -89,11 +111,16 @@ module pll_tb;
   end
   always @(pump_en) begin
     if (pump_en === 1'b1) t_pump_rise = $realtime;
-    // pump_en moves only on falling reference edges
-    if (ref_clk !== 1'b0) pump_edge_errs = pump_edge_errs + 1;
+    // pump_en moves only on falling reference edges, or falls with standby
+    if (ref_clk !== 1'b0 && !(pump_en === 1'b0 && standby === 1'b1)) pump_edge_errs = pump_edge_errs + 1;
     if (pump_en === 1'b1 && ring_en !== 1'b1) pump_edge_errs = pump_edge_errs + 1;
   end
-  always @(negedge ring_en) if (pump_en !== 1'b0) stop_order_errs = stop_order_errs + 1;
+
+  // Standby stops pump and ring in one time step, so the order is read once both have settled.
+  always @(negedge ring_en) begin
+    #0.001;
+    if (pump_en !== 1'b0) stop_order_errs = stop_order_errs + 1;
+  end
 
   // Phase error over the last 32 cycles, and the fdiv edges per cycle.
   real pe_hist[0:31];
@@ -232,10 +259,115 @@ module pll_tb;
           $sformatf("%0d cycles with an output out of standby; first: %s", bad, what));
   endtask
 
+  // ------------------------------------------------------------------ writes at the end of a search
+  function automatic integer n_of(input integer s);
+    return (s == 0) ? 8 : (s == 1) ? 10 : 12;
+  endfunction
+
+  // Cycles from the next rising edge to the edge where the running band search registers done, read
+  // at a falling edge; -1 where the state gives no count. A search known to fail ends in S_CAL, three
+  // edges after the last count's done.
+  function automatic integer to_done(input bit fails);
+    logic last;
+    last = (dut.u_bs.step == 2'd3) || (dut.u_bs.step == 2'd1 && dut.u_bs.base == 4'd15);
+    if (!fails && dut.u_bs.st == 4'd7) return dut.u_bs.timer;
+    if (fails && dut.u_bs.st == 4'd6) return 0;
+    if (fails && dut.u_bs.st == 4'd5) return 1;
+    if (fails && dut.u_bs.st == 4'd4 && last && dut.u_fc.st == 2'd3) return dut.u_fc.timer + 3;
+    return -1;
+  endfunction
+
+  // Write register a so that it lands at the edge d cycles from the edge where the running search
+  // registers done (d < 0: before it). w_edge is the write's edge; done_seen the edge of a done seen
+  // from one cycle before the write to two after (0: none).
+  integer w_edge, done_seen;
+  task automatic write_at_done(input integer d, input logic [3:0] a, input logic [15:0] v, input bit fails,
+                               output bit found);
+    integer n;
+    n = 0;
+    @(negedge ref_clk);
+    while (n < 40000 && to_done(fails) != 20) begin
+      @(negedge ref_clk);
+      n = n + 1;
+    end
+    found = (to_done(fails) == 20);
+    if (!found) return;
+    repeat (20 + d) @(negedge ref_clk);
+    reg_addr = a;
+    reg_wdata = v;
+    reg_we = 1'b1;
+    w_edge = cyc + 1;
+    done_seen = 0;
+    for (int i = 0; i < 3; i++) begin
+      if (dut.u_bs.done === 1'b1 && done_seen == 0) done_seen = cyc;
+      @(negedge ref_clk);
+      reg_we = 1'b0;
+    end
+    if (dut.u_bs.done === 1'b1 && done_seen == 0) done_seen = cyc;
+  endtask
+
+  // One run of S-1: start a search with a write of (a0, v0), write (a1, v1) d cycles from its done,
+  // then lock in band expb (-1: parked), one search after the write; fb: the band is forced.
+  // From reset to the first search's start
+  task automatic wait_first_search();
+    integer n;
+    n = 0;
+    while (n < 1000 && dut.u_seq.st != 4'd2) begin
+      @(posedge ref_clk);
+      n = n + 1;
+    end
+  endtask
+
+  task automatic s1_run(input string tag, input logic [3:0] a0, input logic [15:0] v0,
+                        input logic [3:0] a1, input logic [15:0] v1, input integer d, input bit fails,
+                        input integer expb, input integer ns_exp, input bit fb);
+    bit found;
+    integer s0, s1, r0, n, want_done;
+    logic [15:0] rd;
+    reg_write(a0, v0);
+    cycles(20);
+    reg_read(4'd8, rd);
+    s0 = rd;
+    r0 = lock_rises;
+    write_at_done(d, a1, v1, fails, found);
+    want_done = (d >= -1 && d <= 1) ? w_edge - d : 0;
+    check({tag, "_position"}, found && done_seen == want_done,
+          $sformatf("write at edge %0d, old done at edge %0d (expected %0d)", w_edge, done_seen, want_done));
+    wait_lock_or_fail(8000, n);
+    if (expb < 0) wait_search_end(8000, n);
+    reg_read(4'd8, rd);
+    s1 = rd;
+    check({tag, "_one_search"}, s1 == s0 + 1, $sformatf("searches %0d -> %0d", s0, s1));
+    if (fb) begin
+      reg_read(4'd1, rd);
+      check({tag, "_forced_band"}, band === expb[3:0] && rd[4:0] == {1'b1, expb[3:0]},
+            $sformatf("band %0d, BAND %0d force %b, written %0d", band, rd[3:0], rd[4], expb));
+    end else begin
+      report_search(tag, expb);
+    end
+    if (expb >= 0) begin
+      check({tag, "_lock_time"}, lock === 1'b1 && lock_rises == r0 + 1,
+            $sformatf("lock %b %0d cycles after the write, lock rose %0d times", lock, n, lock_rises - r0));
+      check_locked(tag, ns_exp);
+    end else begin
+      cycles(200);
+      check({tag, "_parked"}, search_failed === 1'b1 && pump_en === 1'b0 && lock === 1'b0 &&
+            lock_rises == r0, $sformatf("failed %b pump_en %b lock %b", search_failed, pump_en, lock));
+    end
+  endtask
+
   // ------------------------------------------------------------------ cases
-  integer n, n2, searches0, searches1, k, scen;
+  integer n, n2, searches0, searches1, k, scen, exp_n[0:2];
   logic [15:0] rd;
   real pe_lo, pe_hi;
+  integer pair_from[0:4] = '{1, 1, 2, 0, 2};
+  integer pair_to[0:4]   = '{0, 2, 1, 2, 0};
+  integer obuf_on, search_cycles, stop_bad, rules0[0:3], rules_gated[0:3];
+  bit     seen_standby, seen_search;
+  real    vc0, vc1, dv, t_sb;
+  logic [2:0] enables;
+  logic   lock_stop;
+  integer state_stop;
 
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
@@ -251,6 +383,12 @@ module pll_tb;
     if (!$value$plusargs("rfac=%f", rfac)) rfac = 1.0;
     if (!$value$plusargs("cfac=%f", cfac)) cfac = 1.0;
     if (!$value$plusargs("fstep=%f", fstep)) fstep = 1.0;
+    if (!$value$plusargs("exp_n8=%d", k)) k = -1;
+    exp_n[0] = k;
+    if (!$value$plusargs("exp_n10=%d", k)) k = -1;
+    exp_n[1] = k;
+    if (!$value$plusargs("exp_n12=%d", k)) k = -1;
+    exp_n[2] = k;
     if (tab != "") m.load_table(tab);
     else begin
       m.vdd = 0.7;
@@ -276,6 +414,11 @@ module pll_tb;
     if (case_name == "count_loss") scen = 8;
     if (case_name == "r4_sweep") scen = 9;
     if (case_name == "force") scen = 10;
+    if (case_name == "s1_n_sweep") scen = 11;
+    if (case_name == "s1_band_sweep") scen = 12;
+    if (case_name == "s1_fail_write") scen = 13;
+    if (case_name == "s2_loss") scen = 14;
+    if (case_name == "l10_standby") scen = 15;
     case (scen)
       // Cold start: lock at the expected band, or a failed search that parks the loop.
       0: begin  // cold
@@ -503,6 +646,181 @@ module pll_tb;
         check_locked("forced", nsel0);
       end
 
+      // S-1: a write of N at each of the last 16 cycles of a search, for five pairs of moduli.
+      11: begin  // s1_n_sweep
+        wait_first_search();
+        for (int p = 0; p < 5; p++)
+          for (int d = -14; d <= 1; d++)
+            s1_run($sformatf("n%0d_from%0d_d%0d", n_of(pair_to[p]), n_of(pair_from[p]), d),
+                   4'd0, pair_from[p], 4'd0, pair_to[p], d, 1'b0, exp_n[pair_to[p]], pair_to[p], 1'b0);
+      end
+
+      // S-1: a forced band written at the same cycles is kept.
+      12: begin  // s1_band_sweep
+        check("premise_band_differs", fband != exp_band, $sformatf("forced band %0d, search's band %0d",
+              fband, exp_band));
+        wait_first_search();
+        for (int d = -14; d <= 1; d++)
+          s1_run($sformatf("b%0d_d%0d", fband, d), 4'd1, 16'h0000, 4'd1, 16'h0010 | fband[15:0], d, 1'b0,
+                 fband, nsel0, 1'b1);
+      end
+
+      // S-1: a write of a lockable N at the last cycles of a failed search.
+      13: begin  // s1_fail_write
+        wait_first_search();
+        for (int d = -14; d <= 1; d++)
+          s1_run($sformatf("n%0d_from%0d_d%0d", n_of(nsel2), n_of(nsel0), d), 4'd0, nsel0[15:0], 4'd0,
+                 nsel2[15:0], d, 1'b1, exp_band2, nsel2, 1'b0);
+      end
+
+      // S-2: after a loss of lock the output buffer stays off through the search until the next lock.
+      14: begin  // s2_loss
+        wait_lock_or_fail(40000, n);
+        report_search("first", exp_band);
+        check_locked("first", nsel0);
+        m.fscale = fstep;
+        n = 0;
+        while (n < 1000 && lock === 1'b1) begin
+          @(negedge ref_clk);
+          n = n + 1;
+        end
+        check("lock_lost", lock === 1'b0, $sformatf("lock %b %0d cycles after the step", lock, n));
+        obuf_on = 0;
+        search_cycles = 0;
+        n = 0;
+        while (n < 40000 && lock !== 1'b1) begin
+          if (obuf_en !== 1'b0) obuf_on = obuf_on + 1;
+          if (dut.u_seq.st == 4'd2) search_cycles = search_cycles + 1;
+          @(negedge ref_clk);
+          n = n + 1;
+        end
+        check("obuf_off_to_lock", obuf_on == 0 && search_cycles > 0,
+              $sformatf("obuf_en high %0d of %0d cycles from the loss to the next lock, %0d cycles in search",
+                        obuf_on, n, search_cycles));
+        cycles(4);
+        check("obuf_up_with_lock", t_obuf_rise >= t_lock_rise && t_obuf_rise - t_lock_rise < 2.01,
+              $sformatf("obuf_en up %.3f ns after lock", t_obuf_rise - t_lock_rise));
+        report_search("after_step", exp_band2);
+        check_locked("after_step", nsel0);
+        check("loss_flag", loss === 1'b1, $sformatf("loss %b", loss));
+      end
+
+      // L-10: standby with the reference stopped one edge after it rose, 10 us, back for 8 edges and
+      // more while standby is high, then wake; then, reported only, standby falls before the reference
+      // returns, after 0 to 5 edges.
+      15: begin  // l10_standby
+        wait_lock_or_fail(40000, n);
+        report_search("first", exp_band);
+        check_locked("first", nsel0);
+        reg_read(4'd8, rd);
+        searches0 = rd;
+        vc0 = m.vc;
+        @(posedge ref_clk);
+        #0.5;
+        standby = 1'b1;
+        t_sb = $realtime;
+        @(posedge ref_clk);
+        ref_run = 1'b0;
+        stop_bad = 0;
+        repeat (1000) begin
+          #10;
+          if (pump_en !== 1'b0 || ring_en !== 1'b0 || obuf_en !== 1'b0) stop_bad = stop_bad + 1;
+        end
+        lock_stop = lock;
+        ref_run = 1'b1;
+        seen_standby = 0;
+        repeat (12) begin
+          @(negedge ref_clk);
+          if (dut.u_seq.st == 4'd7) seen_standby = 1;
+        end
+        vc1 = m.vc;
+        check("enables_with_standby", t_pump_fall == t_sb && t_ring_fall == t_sb && t_obuf_fall == t_sb,
+              $sformatf("standby at %.3f ns; pump_en, ring_en, obuf_en fell at %.3f, %.3f, %.3f ns", t_sb,
+                        t_pump_fall, t_ring_fall, t_obuf_fall));
+        check("off_without_ref", stop_bad == 0,
+              $sformatf("%0d of 1000 samples in 10 us without reference with an enable high", stop_bad));
+        check("vctrl_held", vc1 - vc0 < 1e-3 && vc0 - vc1 < 1e-3,
+              $sformatf("vctrl %.4f V before standby, %.4f V after the reference returned", vc0, vc1));
+        check("standby_state", seen_standby && lock === 1'b0,
+              $sformatf("STANDBY seen %0d, lock %b (lock %b while the reference was stopped)", seen_standby,
+                        lock, lock_stop));
+        standby = 1'b0;
+        n = 0;
+        while (n < 2000 && lock !== 1'b1) begin
+          @(posedge ref_clk);
+          n = n + 1;
+        end
+        reg_read(4'd8, rd);
+        searches1 = rd;
+        check("relock", lock === 1'b1 && n <= 100 && searches1 == searches0,
+              $sformatf("lock %0d cycles after standby falls, searches %0d -> %0d", n, searches0, searches1));
+        $display("RESULT relock_cycles %0d", n);
+        check_locked("wake", nsel0);
+
+        // The other order, reported only: its rule breaks are counted apart from the case's own.
+        rules_gated[0] = wake_order_errs;
+        rules_gated[1] = pump_edge_errs;
+        rules_gated[2] = stop_order_errs;
+        rules_gated[3] = obuf_lock_errs;
+        rules0[0] = wake_order_errs;
+        rules0[1] = pump_edge_errs;
+        rules0[2] = stop_order_errs;
+        rules0[3] = obuf_lock_errs;
+        for (int e = 0; e <= 5; e++) begin
+          n = 0;
+          while (n < 40000 && !(lock === 1'b1 && dut.u_seq.st == 4'd4)) begin
+            @(posedge ref_clk);
+            n = n + 1;
+          end
+          cycles(300);
+          vc0 = m.vc;
+          reg_read(4'd8, rd);
+          searches0 = rd;
+          @(posedge ref_clk);
+          #0.5;
+          standby = 1'b1;
+          repeat (e) @(posedge ref_clk);
+          ref_run = 1'b0;
+          #1;
+          state_stop = dut.u_seq.st;
+          #9999;
+          standby = 1'b0;
+          #0.01;
+          enables = {pump_en, ring_en, obuf_en};
+          lock_stop = lock;
+          #1000;
+          ref_run = 1'b1;
+          seen_standby = 0;
+          seen_search = 0;
+          dv = 0.0;
+          n = 0;
+          k = 0;
+          while (n < 20000 && !(n > 8 && lock === 1'b1 && dut.u_seq.st == 4'd4)) begin
+            @(negedge ref_clk);
+            n = n + 1;
+            if (dut.u_seq.st == 4'd7) seen_standby = 1;
+            if (dut.u_seq.st == 4'd2) seen_search = 1;
+            if (lock !== 1'b1) k = k + 1;
+            if (m.vc - vc0 > dv) dv = m.vc - vc0;
+            if (vc0 - m.vc > dv) dv = vc0 - m.vc;
+          end
+          reg_read(4'd8, rd);
+          $display("RESULT l10_order edges=%0d state_at_stop=%0d lock_at_fall=%b pump_ring_obuf_at_fall=%b standby_state=%0d search=%0d searches=%0d lock_low_cycles=%0d relock_cycles=%0d vctrl_max_step_mv=%.1f",
+                   e, state_stop, lock_stop, enables, seen_standby, seen_search, rd - searches0, k, n, dv * 1e3);
+          $display("RESULT l10_order_rules edges=%0d wake_order=%0d pump_edges=%0d stop_order=%0d obuf_lock=%0d",
+                   e, wake_order_errs - rules0[0], pump_edge_errs - rules0[1], stop_order_errs - rules0[2],
+                   obuf_lock_errs - rules0[3]);
+          rules0[0] = wake_order_errs;
+          rules0[1] = pump_edge_errs;
+          rules0[2] = stop_order_errs;
+          rules0[3] = obuf_lock_errs;
+        end
+        wake_order_errs = rules_gated[0];
+        pump_edge_errs  = rules_gated[1];
+        stop_order_errs = rules_gated[2];
+        obuf_lock_errs  = rules_gated[3];
+      end
+
       default: begin
         check("known_case", 1'b0, {"no case ", case_name});
       end
@@ -515,6 +833,8 @@ module pll_tb;
           $sformatf("%0d pump_en changes off the falling edge or with the ring off", pump_edge_errs));
     check("stop_order", stop_order_errs == 0,
           $sformatf("%0d ring stops with the pump on", stop_order_errs));
+    check("obuf_with_lock", obuf_lock_errs == 0,
+          $sformatf("%0d changes that left obuf_en high with lock low", obuf_lock_errs));
     k = 0;
     for (int i = 0; i < 46; i++) if (xseen[i]) k = k + 1;
     check("known_outputs", k == 0, $sformatf("%0d output bits unknown after reset", k));
