@@ -54,7 +54,7 @@ module pll_ctrl (
   logic        ld_enable, ld_lock, ld_loss;
   logic [3:0]  seq_state;
   logic        s_bias_en, s_div_rst_n, s_ring_en, s_pump_req, s_obuf_en, in_search, clamp_mid, hold_outs;
-  logic        bs_start, bs_abort, mon_start, loss_set, s_done, s_failed;
+  logic        bs_start, bs_abort, mon_start, loss_set, s_done, s_failed, found_we;
   logic        pump_q;
   logic        loss_sticky;
 
@@ -72,7 +72,7 @@ module pll_ctrl (
       .clk, .rst_n, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
       .nsel(r_nsel), .band(r_band), .force_band(r_force), .k(r_k), .icp(r_icp), .icp_band(r_band),
       .nb_written, .cal_we, .cal_band, .cal_code,
-      .found_we(bs_done && bs_ok && in_search), .found(bs_found), .clo(bs_clo), .chi(bs_chi),
+      .found_we, .found(bs_found), .clo(bs_clo), .chi(bs_chi),
       .search_start(bs_start),
       .lock(ld_lock), .loss_set, .done(s_done), .failed(s_failed), .state(seq_state),
       .loss_sticky
@@ -80,7 +80,7 @@ module pll_ctrl (
 
   pll_seq u_seq (
       .clk, .rst_n, .standby(stby_s2), .nb_written, .bs_done, .bs_ok, .ld_lock, .ld_loss,
-      .fc_done, .fc_count, .state_o(seq_state),
+      .fc_done, .fc_count, .state_o(seq_state), .found_we,
       .bias_en(s_bias_en), .div_rst_n(s_div_rst_n), .ring_en(s_ring_en), .pump_req(s_pump_req),
       .obuf_en(s_obuf_en), .ld_enable, .in_search, .clamp_mid, .hold_outs, .bs_start, .bs_abort, .mon_start,
       .fc_stop, .loss_set, .search_done(s_done), .search_failed(s_failed)

@@ -25,6 +25,7 @@ module pll_seq (
     input  logic        fc_done,
     input  logic [11:0] fc_count,
     output logic [3:0]  state_o,
+    output logic        found_we,     // the search's end is taken: store its band
     output logic        bias_en,
     output logic        div_rst_n,
     output logic        ring_en,
@@ -62,9 +63,15 @@ module pll_seq (
   logic        mon_wait;
   logic        cnt_bad;
   logic        obuf_hold;
+  logic        bs_end;      // done of the search now running
 
   assign cnt_bad = fc_done && mon_wait && st == LOCKED &&
                    (fc_count > W_MON + MON_TOL || fc_count + MON_TOL < W_MON);
+
+  // bs_start reaches pll_bandsearch one cycle after it is registered here, and its done comes back
+  // one cycle late, so a done that arrives while a start is in flight ends the previous search.
+  assign bs_end   = bs_done && !bs_start;
+  assign found_we = (st == SEARCH) && bs_end && bs_ok && !standby && !nb_written;
 
   always_comb begin
     st_n    = st;
@@ -82,8 +89,8 @@ module pll_seq (
       SEARCH: begin
         if (standby)          st_n = STOPPUMP;
         else if (nb_written)  restart = 1'b1;
-        else if (bs_done && bs_ok) st_n = TRACK;
-        else if (bs_done)     st_n = PARK;
+        else if (bs_end && bs_ok) st_n = TRACK;
+        else if (bs_end)      st_n = PARK;
       end
       TRACK: begin
         if (standby)          st_n = STOPPUMP;
@@ -141,7 +148,7 @@ module pll_seq (
         valid         <= 1'b0;
         search_done   <= 1'b0;
         search_failed <= 1'b0;
-      end else if (st == SEARCH && bs_done && !standby && !nb_written) begin
+      end else if (st == SEARCH && bs_end && !standby && !nb_written) begin
         search_done   <= 1'b1;
         search_failed <= !bs_ok;
         valid         <= bs_ok;
