@@ -6,8 +6,7 @@
 //   nsel[1:0]  0 -> divide by 4 (N = 8), 1 -> 5 (N = 10), 2 -> 6 (N = 12)
 //   clamp[1:0] 00 none, 01 vlo, 10 vmid, 11 vhi (pll_lf)
 //   band[3:0], icp[3:0] ring band and pump code
-//   bias_en, pump_en, ring_en, div_rst_n, obuf_en (up from the first lock after reset or wake, kept
-//   while the loop relocks after a loss, down in standby, when parked and at reset)
+//   bias_en, pump_en, ring_en, div_rst_n, obuf_en (up only while locked)
 // Inputs from the core: fdiv (counted in its own clock domain, pll_fcount) and inwin (pll_lockwin,
 // retimed to the reference). standby is asynchronous to clk and synchronised here (two flops).
 // Register interface and status bits: pll_regs (its header has the map). The status bits are also
@@ -126,7 +125,8 @@ module pll_ctrl (
       bias_en       <= s_bias_en;
       ring_en       <= s_ring_en;
       div_rst_n     <= s_div_rst_n;
-      obuf_en       <= s_obuf_en;
+      // ld_lock falls one cycle before the sequencer leaves LOCKED, so the buffer stops with lock.
+      obuf_en       <= s_obuf_en && ld_lock;
       pump_q        <= s_pump_req;
       // Standby keeps band and code as they were, a trial band of an interrupted search included.
       if (!hold_outs) begin

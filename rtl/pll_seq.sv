@@ -62,7 +62,6 @@ module pll_seq (
   logic        restart;     // SEARCH re-entered (a write during search)
   logic        mon_wait;
   logic        cnt_bad;
-  logic        obuf_hold;
   logic        bs_end;      // done of the search now running
 
   assign cnt_bad = fc_done && mon_wait && st == LOCKED &&
@@ -118,7 +117,6 @@ module pll_seq (
       timer         <= 12'(BIAS_WAIT - 1);
       valid         <= 1'b0;
       mon_wait      <= 1'b0;
-      obuf_hold     <= 1'b0;
       bias_en       <= 1'b0;
       div_rst_n     <= 1'b0;
       ring_en       <= 1'b0;
@@ -169,19 +167,13 @@ module pll_seq (
         mon_wait <= 1'b0;
       end
 
-      // obuf_en: up from the first lock; a loss keeps it up while the loop relocks; down in
-      // standby, when parked, and at reset.
-      if (st_n == LOCKED) obuf_hold <= 1'b1;
-      else if (st_n == STOPPUMP || st_n == STANDBY || st_n == PARK) obuf_hold <= 1'b0;
-
       bias_en   <= 1'b1;
       div_rst_n <= (st_n != BIAS) && (st_n != STANDBY);
       ring_en   <= (st_n == SEARCH) || (st_n == TRACK) || (st_n == LOCKED) || (st_n == PARK) ||
                    (st_n == STOPPUMP);
       pump_req  <= (st_n == TRACK) || (st_n == LOCKED);
       ld_enable <= (st_n == TRACK) || (st_n == LOCKED);
-      obuf_en   <= (st_n == LOCKED) ||
-                   (obuf_hold && (st_n == TRACK || st_n == SEARCH));
+      obuf_en   <= (st_n == LOCKED);
       in_search <= (st_n == SEARCH);
       clamp_mid <= (st_n == BIAS) || (st_n == DIVUP) || (st_n == PARK);
       hold_outs <= (st_n == STOPPUMP) || (st_n == STANDBY);
