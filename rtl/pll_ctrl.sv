@@ -1,22 +1,13 @@
 `timescale 1ns / 1ps
-// pll_ctrl: the PLL's control logic, clocked from the reference (clk = ref, 500 MHz).
-// Analog-facing outputs (names of spice/pll_core.spice) leave from one register stage on the
-// reference's rising edge, except pump_en, which leaves from a falling-edge register so that the
-// detector leaves reset when both its inputs are low (review DR-6).
-//   nsel[1:0]  0 -> divide by 4 (N = 8), 1 -> 5 (N = 10), 2 -> 6 (N = 12)
-//   clamp[1:0] 00 none, 01 vlo, 10 vmid, 11 vhi (pll_lf)
-//   band[3:0], icp[3:0] ring band and pump code
-//   bias_en, pump_en, ring_en, div_rst_n, obuf_en (up only while locked)
-// Inputs from the core: fdiv (counted in its own clock domain, pll_fcount) and inwin (pll_lockwin,
-// retimed to the reference). standby is asynchronous to clk and synchronised here (two flops).
-// Register interface and status bits: pll_regs (its header has the map). The status bits are also
-// outputs: lock, loss (sticky), search_done, search_failed.
+// ===========================================================================
+// pll_ctrl.sv: PLL control logic, clocked by the reference
+// ===========================================================================
 module pll_ctrl (
-    input  logic        clk,
+    input  logic        clk,          // reference, 500 MHz
     input  logic        rst_n,
-    input  logic        standby,
+    input  logic        standby,      // asynchronous to clk
     input  logic        fdiv,
-    input  logic        inwin,
+    input  logic        inwin,        // pll_lockwin, retimed to the reference
     input  logic        reg_we,
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -28,10 +19,10 @@ module pll_ctrl (
     output logic        obuf_en,
     output logic [3:0]  band,
     output logic [3:0]  icp,
-    output logic [1:0]  nsel,
-    output logic [1:0]  clamp,
+    output logic [1:0]  nsel,         // 0, 1, 2: N = 8, 10, 12
+    output logic [1:0]  clamp,        // 00 none, 01 vlo, 10 vmid, 11 vhi
     output logic        lock,
-    output logic        loss,
+    output logic        loss,         // sticky
     output logic        search_done,
     output logic        search_failed
 );
@@ -54,7 +45,7 @@ module pll_ctrl (
   logic [3:0]  seq_state;
   logic        s_bias_en, s_div_rst_n, s_ring_en, s_pump_req, s_obuf_en, in_search, clamp_mid, hold_outs;
   logic        bs_start, bs_abort, mon_start, loss_set, s_done, s_failed, found_we;
-  logic        pump_q;
+  logic        pump_q, pump_fall_q, ring_q, obuf_q;
   logic        loss_sticky;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -105,13 +96,13 @@ module pll_ctrl (
       .clk, .rst_n, .enable(ld_enable), .inwin, .k(r_k), .lock(ld_lock), .loss(ld_loss)
   );
 
-  // Output registers (rising edge).
+  // Output registers, rising edge
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       bias_en       <= 1'b0;
-      ring_en       <= 1'b0;
+      ring_q        <= 1'b0;
       div_rst_n     <= 1'b0;
-      obuf_en       <= 1'b0;
+      obuf_q        <= 1'b0;
       pump_q        <= 1'b0;
       band          <= 4'd0;
       icp           <= 4'd0;
@@ -123,10 +114,10 @@ module pll_ctrl (
       search_failed <= 1'b0;
     end else begin
       bias_en       <= s_bias_en;
-      ring_en       <= s_ring_en;
+      ring_q        <= s_ring_en;
       div_rst_n     <= s_div_rst_n;
       // ld_lock falls one cycle before the sequencer leaves LOCKED, so the buffer stops with lock.
-      obuf_en       <= s_obuf_en && ld_lock;
+      obuf_q        <= s_obuf_en && ld_lock;
       pump_q        <= s_pump_req;
       // Standby keeps band and code as they were, a trial band of an interrupted search included.
       if (!hold_outs) begin
@@ -142,9 +133,15 @@ module pll_ctrl (
     end
   end
 
-  // pump_en follows pump_q at the next falling edge: up half a cycle after ring_en at a wake.
+  // pump_en follows pump_q at the next falling edge, half a cycle after ring_en at a wake, so the
+  // detector leaves reset while both its inputs are low.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) pump_en <= 1'b0;
-    else        pump_en <= pump_q;
+    if (!rst_n) pump_fall_q <= 1'b0;
+    else        pump_fall_q <= pump_q;
   end
+
+  // Standby stops pump, ring and buffer at once, with or without reference edges.
+  assign pump_en = pump_fall_q && !standby;
+  assign ring_en = ring_q && !standby;
+  assign obuf_en = obuf_q && !standby;
 endmodule
