@@ -1,24 +1,6 @@
-"""Bench `logic`: the control logic (rtl/) in Icarus, loops closed around the model (tb/), and Yosys.
-
-Builds the RTL with tb/pll_loop_model.sv and tb/pll_tb.sv, runs every case below (one vvp run a case,
-fixed inputs, limits in reference cycles), checks what the bench prints against model/rule.py
-(the band of search(), the code of code_from_dcount() for the counts the RTL took: review R-4; in the
-L-6 cases, whatever the RTL does against lockable(), both of the counter's readings included), checks
-that rtl/pll_codes.svh is what `python3 model/rule.py svh` writes, and synthesises pll_ctrl with Yosys
-(read_slang; synth) for latches and warnings. Prints
-
-    failures = N     checks failed, over every case, the code table and the synthesis
-    cases = N        simulation cases run
-    x_outputs = N    output bits of pll_ctrl unknown (x or z) after reset, over every case
-
-and lists each case with a failed check on stderr as a miss. Exits non-zero when a tool can't run or
-a run's output can't be read.
-
-Icarus 13 does not take the unpacked array parameter of rtl/pll_codes.svh ("sorry: unpacked array
-parameters are not supported yet"): the simulation reads rtl/pll_codetab.sv through Yosys (read_slang;
-proc; opt; write_verilog), and case r4_code_table runs that netlist over every dcount 0..4095 against
-model/rule.py code_from_dcount(). docs/notes/80-icarus-unpacked-parameter.md.
-"""
+# ===========================================================================
+# benches/logic.py: control logic in Icarus, loops closed around the model
+# ===========================================================================
 
 import os
 import re
@@ -208,6 +190,9 @@ def main():
         failures += 1
         misses.append("code_table: rtl/pll_codes.svh differs from `python3 model/rule.py svh`")
     env = dict(os.environ, TMPDIR="/tmp")
+
+    # Icarus 13 can't take the unpacked array parameter of rtl/pll_codes.svh, so the simulation
+    # reads pll_codetab as Yosys writes it.
     codetab = os.path.join(wdir, "pll_codetab_yosys.v")
     rc, out = run(["yosys", "-q", "-p", "read_slang -I %s %s --top pll_codetab; proc; opt; write_verilog -noattr %s"
                    % (os.path.join(ROOT, "rtl"), os.path.join(ROOT, "rtl", "pll_codetab.sv"), codetab)],
@@ -402,6 +387,8 @@ def main():
         if c.fails:
             misses.append("%s: %s" % (name, "; ".join(c.fails)))
 
+    # Figures: checks failed over every case, the code table and the synthesis; simulation cases
+    # run; output bits of pll_ctrl unknown after reset. Each case with a failed check is a miss.
     for mline in misses:
         log("miss: " + mline)
     log("CPU time of the bench and its children: %.1f s" % (

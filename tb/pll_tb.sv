@@ -1,13 +1,7 @@
 `timescale 1ns / 1fs
-// pll_tb: self-checking bench of pll_ctrl with its loops closed around pll_loop_model.
-// One case a run, chosen by plusargs (benches/logic.py writes them):
-//   +case=NAME +tab=FILE (band table, as benches/logic.py writes it) +nsel=S (first modulus)
-//   +nsel2=S (modulus written later, where the case writes one) +exp_band=B +exp_band2=B
-//   (band expected from model/rule.py search(), -1 = search fails, -2 = any outcome: the bench checks
-//   it against model/rule.py lockable(), review L-6) +rfac=R +cfac=C +lead_ps=P
-//   +fstep=F (frequency step factor) +gains=FILE (R-4 sweep: one gain factor a line)
-//   +wband=B (case c1: write band B in standby, not N) +fband=B (case force: the band forced)
-// Prints "CHECK <case> <name> PASS|FAIL <detail>", "RESULT <key> <values>", "XOUT <n>", "END".
+// ===========================================================================
+// tb/pll_tb.sv: pll_ctrl around pll_loop_model, one case a run
+// ===========================================================================
 module pll_tb;
   logic        ref_clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -370,6 +364,8 @@ module pll_tb;
   integer state_stop;
 
   initial begin
+    // Plusargs from benches/logic.py. Expected bands come from model/rule.py search(): -1 means
+    // the search fails, -2 any outcome, which the bench checks against rule.py lockable().
     if (!$value$plusargs("case=%s", case_name)) case_name = "none";
     if (!$value$plusargs("tab=%s", tab)) tab = "";
     if (!$value$plusargs("nsel=%d", nsel0)) nsel0 = 2;
@@ -826,7 +822,7 @@ module pll_tb;
       end
     endcase
 
-    // Rules that hold in every case.
+    // Rules that hold in every case; benches/logic.py reads the CHECK, RESULT, XOUT and END lines.
     check("wake_order", wake_order_errs == 0,
           $sformatf("%0d ring_en rises not one cycle after div_rst_n", wake_order_errs));
     check("pump_edges", pump_edge_errs == 0,
