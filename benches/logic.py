@@ -44,7 +44,7 @@ CASES = [
     ("loss_by_count", "count_loss", "ring_tt", 0, {"fstep": 1.02}),
     ("r4_code_sweep", "r4_sweep", "r4", 0, {}),
     ("reset_x", "reset_x", "ring_tt", 2, {}),
-    # S-1: writes landing at each of the last 16 cycles of a search
+    # Writes at the end of a search, the output buffer after a loss, standby without a reference
     ("s1_write_n_sweep", "s1_n_sweep", "ring_tt", 1, {"exp_n": True}),
     ("s1_write_band_sweep", "s1_band_sweep", "ring_tt", 2, {"fband": 12}),
     ("s1_write_after_fail", "s1_fail_write", "gap", 1, {"nsel2": 0}),

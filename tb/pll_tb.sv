@@ -300,8 +300,6 @@ module pll_tb;
     if (dut.u_bs.done === 1'b1 && done_seen == 0) done_seen = cyc;
   endtask
 
-  // One run of S-1: start a search with a write of (a0, v0), write (a1, v1) d cycles from its done,
-  // then lock in band expb (-1: parked), one search after the write; fb: the band is forced.
   // From reset to the first search's start
   task automatic wait_first_search();
     integer n;
@@ -312,6 +310,8 @@ module pll_tb;
     end
   endtask
 
+  // One run of a write sweep: a write of (a0, v0) starts a search, a write of (a1, v1) lands d cycles
+  // from its done, then the loop locks in band expb (-1: parks) after one search; fb: band forced.
   task automatic s1_run(input string tag, input logic [3:0] a0, input logic [15:0] v0,
                         input logic [3:0] a1, input logic [15:0] v1, input integer d, input bit fails,
                         input integer expb, input integer ns_exp, input bit fb);
@@ -642,7 +642,7 @@ module pll_tb;
         check_locked("forced", nsel0);
       end
 
-      // S-1: a write of N at each of the last 16 cycles of a search, for five pairs of moduli.
+      // A write of N at each of the last 16 cycles of a search, for five pairs of moduli.
       11: begin  // s1_n_sweep
         wait_first_search();
         for (int p = 0; p < 5; p++)
@@ -651,7 +651,7 @@ module pll_tb;
                    4'd0, pair_from[p], 4'd0, pair_to[p], d, 1'b0, exp_n[pair_to[p]], pair_to[p], 1'b0);
       end
 
-      // S-1: a forced band written at the same cycles is kept.
+      // A forced band written at the same cycles is kept.
       12: begin  // s1_band_sweep
         check("premise_band_differs", fband != exp_band, $sformatf("forced band %0d, search's band %0d",
               fband, exp_band));
@@ -661,7 +661,7 @@ module pll_tb;
                  fband, nsel0, 1'b1);
       end
 
-      // S-1: a write of a lockable N at the last cycles of a failed search.
+      // A write of a lockable N at the last cycles of a failed search.
       13: begin  // s1_fail_write
         wait_first_search();
         for (int d = -14; d <= 1; d++)
@@ -669,7 +669,7 @@ module pll_tb;
                  nsel2[15:0], d, 1'b1, exp_band2, nsel2, 1'b0);
       end
 
-      // S-2: after a loss of lock the output buffer stays off through the search until the next lock.
+      // After a loss of lock the output buffer stays off through the search until the next lock.
       14: begin  // s2_loss
         wait_lock_or_fail(40000, n);
         report_search("first", exp_band);
@@ -701,7 +701,7 @@ module pll_tb;
         check("loss_flag", loss === 1'b1, $sformatf("loss %b", loss));
       end
 
-      // L-10: standby with the reference stopped one edge after it rose, 10 us, back for 8 edges and
+      // Standby with the reference stopped one edge after it rose, 10 us, back for 8 edges and
       // more while standby is high, then wake; then, reported only, standby falls before the reference
       // returns, after 0 to 5 edges.
       15: begin  // l10_standby
@@ -801,11 +801,13 @@ module pll_tb;
             if (vc0 - m.vc > dv) dv = vc0 - m.vc;
           end
           reg_read(4'd8, rd);
-          $display("RESULT l10_order edges=%0d state_at_stop=%0d lock_at_fall=%b pump_ring_obuf_at_fall=%b standby_state=%0d search=%0d searches=%0d lock_low_cycles=%0d relock_cycles=%0d vctrl_max_step_mv=%.1f",
+          $display({"RESULT l10_order edges=%0d state_at_stop=%0d lock_at_fall=%b pump_ring_obuf_at_fall=%b",
+                    " standby_state=%0d search=%0d searches=%0d lock_low_cycles=%0d relock_cycles=%0d",
+                    " vctrl_max_step_mv=%.1f"},
                    e, state_stop, lock_stop, enables, seen_standby, seen_search, rd - searches0, k, n, dv * 1e3);
-          $display("RESULT l10_order_rules edges=%0d wake_order=%0d pump_edges=%0d stop_order=%0d obuf_lock=%0d",
-                   e, wake_order_errs - rules0[0], pump_edge_errs - rules0[1], stop_order_errs - rules0[2],
-                   obuf_lock_errs - rules0[3]);
+          $display({"RESULT l10_order_rules edges=%0d wake_order=%0d pump_edges=%0d stop_order=%0d",
+                    " obuf_lock=%0d"}, e, wake_order_errs - rules0[0], pump_edge_errs - rules0[1],
+                   stop_order_errs - rules0[2], obuf_lock_errs - rules0[3]);
           rules0[0] = wake_order_errs;
           rules0[1] = pump_edge_errs;
           rules0[2] = stop_order_errs;
