@@ -1,24 +1,6 @@
-"""Bench `logic`: the control logic (rtl/) in Icarus, loops closed around the model (tb/), and Yosys.
-
-Builds the RTL with tb/pll_loop_model.sv and tb/pll_tb.sv, runs every case below (one vvp run a case,
-fixed inputs, limits in reference cycles), checks what the bench prints against model/rule.py
-(the band of search(), the code of code_from_dcount() for the counts the RTL took: review R-4; in the
-L-6 cases, whatever the RTL does against lockable(), both of the counter's readings included), checks
-that rtl/pll_codes.svh is what `python3 model/rule.py svh` writes, and synthesises pll_ctrl with Yosys
-(read_slang; synth) for latches and warnings. Prints
-
-    failures = N     checks failed, over every case, the code table and the synthesis
-    cases = N        simulation cases run
-    x_outputs = N    output bits of pll_ctrl unknown (x or z) after reset, over every case
-
-and lists each case with a failed check on stderr as a miss. Exits non-zero when a tool can't run or
-a run's output can't be read.
-
-Icarus 13 does not take the unpacked array parameter of rtl/pll_codes.svh ("sorry: unpacked array
-parameters are not supported yet"): the simulation reads rtl/pll_codetab.sv through Yosys (read_slang;
-proc; opt; write_verilog), and case r4_code_table runs that netlist over every dcount 0..4095 against
-model/rule.py code_from_dcount(). docs/notes/80-icarus-unpacked-parameter.md.
-"""
+# ===========================================================================
+# benches/logic.py: control logic in Icarus, loops closed around the model
+# ===========================================================================
 
 import os
 import re
@@ -62,6 +44,12 @@ CASES = [
     ("loss_by_count", "count_loss", "ring_tt", 0, {"fstep": 1.02}),
     ("r4_code_sweep", "r4_sweep", "r4", 0, {}),
     ("reset_x", "reset_x", "ring_tt", 2, {}),
+    # Writes at the end of a search, the output buffer after a loss, standby without a reference
+    ("s1_write_n_sweep", "s1_n_sweep", "ring_tt", 1, {"exp_n": True}),
+    ("s1_write_band_sweep", "s1_band_sweep", "ring_tt", 2, {"fband": 12}),
+    ("s1_write_after_fail", "s1_fail_write", "gap", 1, {"nsel2": 0}),
+    ("s2_loss_output_off", "s2_loss", "ring_tt", 1, {"fstep": 1.03}),
+    ("l10_standby_ref_stops", "l10_standby", "ring_tt", 1, {}),
     ("lockdet_alone", "lockdet", None, 2, {}),
     ("r4_code_table", "codetab", None, 2, {}),
 ]
@@ -202,6 +190,9 @@ def main():
         failures += 1
         misses.append("code_table: rtl/pll_codes.svh differs from `python3 model/rule.py svh`")
     env = dict(os.environ, TMPDIR="/tmp")
+
+    # Icarus 13 can't take the unpacked array parameter of rtl/pll_codes.svh, so the simulation
+    # reads pll_codetab as Yosys writes it.
     codetab = os.path.join(wdir, "pll_codetab_yosys.v")
     rc, out = run(["yosys", "-q", "-p", "read_slang -I %s %s --top pll_codetab; proc; opt; write_verilog -noattr %s"
                    % (os.path.join(ROOT, "rtl"), os.path.join(ROOT, "rtl", "pll_codetab.sv"), codetab)],
@@ -318,6 +309,8 @@ def main():
         if "fstep" in opt:
             b2, _ = expected_band(vdd, vp, rows, n1, fscale=opt["fstep"])
             args += ["+fstep=%g" % opt["fstep"], "+exp_band2=%d" % b2]
+        if opt.get("exp_n"):
+            args += ["+exp_n%d=%d" % (nn, expected_band(vdd, vp, rows, nn)[0]) for nn in (8, 10, 12)]
         for k in ("rfac", "cfac", "lead_ps", "wband", "fband"):
             if k in opt:
                 args.append("+%s=%g" % (k, opt[k]))
@@ -371,6 +364,9 @@ def main():
             g = gain_now.get(int(tag[1:]), 1.0) if scen == "r4_sweep" else 1.0
             fs = opt.get("fstep", 1.0) if tag == "after_step" else 1.0
             nn = NSEL_N[opt["nsel2"]] if tag == "second" else n1
+            mn = re.match(r"n(\d+)_from\d+_", tag)
+            if mn:
+                nn = int(mn.group(1))
             f_of = f_of_table(vdd, vp, rows, fscale=fs, gscale=g)
             if clo or chi:   # 0, 0 when the band was forced
                 mlo = rule.count(f_of(band, rule.VLO_FRAC * vdd), nn, rule.W_FINE)
@@ -384,13 +380,15 @@ def main():
             log("case %s: %d searches, codes written %s" % (name, len(gains), sorted(codes_seen)))
             c.check("sweep_length", len(gain_now) == len(gains),
                     "%d of %d gains run" % (len(gain_now), len(gains)))
-        for mm in re.finditer(r"^RESULT (locked|relock_cycles) (.*)$", out, re.M):
+        for mm in re.finditer(r"^RESULT (locked|relock_cycles|l10_order\S*) (.*)$", out, re.M):
             log("case %s: %s %s" % (name, mm.group(1), mm.group(2)))
         failures += len(c.fails)
         log("case %s: %d checks, %d failed" % (name, c.checks, len(c.fails)))
         if c.fails:
             misses.append("%s: %s" % (name, "; ".join(c.fails)))
 
+    # Figures: checks failed over every case, the code table and the synthesis; simulation cases
+    # run; output bits of pll_ctrl unknown after reset. Each case with a failed check is a miss.
     for mline in misses:
         log("miss: " + mline)
     log("CPU time of the bench and its children: %.1f s" % (

@@ -25,6 +25,7 @@ module pll_seq (
     input  logic        fc_done,
     input  logic [11:0] fc_count,
     output logic [3:0]  state_o,
+    output logic        found_we,     // the search's end is taken: store its band
     output logic        bias_en,
     output logic        div_rst_n,
     output logic        ring_en,
@@ -61,10 +62,15 @@ module pll_seq (
   logic        restart;     // SEARCH re-entered (a write during search)
   logic        mon_wait;
   logic        cnt_bad;
-  logic        obuf_hold;
+  logic        bs_end;      // done of the search now running
 
   assign cnt_bad = fc_done && mon_wait && st == LOCKED &&
                    (fc_count > W_MON + MON_TOL || fc_count + MON_TOL < W_MON);
+
+  // bs_start reaches pll_bandsearch one cycle after it is registered here, and its done comes back
+  // one cycle late, so a done that arrives while a start is in flight ends the previous search.
+  assign bs_end   = bs_done && !bs_start;
+  assign found_we = (st == SEARCH) && bs_end && bs_ok && !standby && !nb_written;
 
   always_comb begin
     st_n    = st;
@@ -82,8 +88,8 @@ module pll_seq (
       SEARCH: begin
         if (standby)          st_n = STOPPUMP;
         else if (nb_written)  restart = 1'b1;
-        else if (bs_done && bs_ok) st_n = TRACK;
-        else if (bs_done)     st_n = PARK;
+        else if (bs_end && bs_ok) st_n = TRACK;
+        else if (bs_end)      st_n = PARK;
       end
       TRACK: begin
         if (standby)          st_n = STOPPUMP;
@@ -111,7 +117,6 @@ module pll_seq (
       timer         <= 12'(BIAS_WAIT - 1);
       valid         <= 1'b0;
       mon_wait      <= 1'b0;
-      obuf_hold     <= 1'b0;
       bias_en       <= 1'b0;
       div_rst_n     <= 1'b0;
       ring_en       <= 1'b0;
@@ -141,7 +146,7 @@ module pll_seq (
         valid         <= 1'b0;
         search_done   <= 1'b0;
         search_failed <= 1'b0;
-      end else if (st == SEARCH && bs_done && !standby && !nb_written) begin
+      end else if (st == SEARCH && bs_end && !standby && !nb_written) begin
         search_done   <= 1'b1;
         search_failed <= !bs_ok;
         valid         <= bs_ok;
@@ -162,19 +167,13 @@ module pll_seq (
         mon_wait <= 1'b0;
       end
 
-      // obuf_en: up from the first lock; a loss keeps it up while the loop relocks; down in
-      // standby, when parked, and at reset.
-      if (st_n == LOCKED) obuf_hold <= 1'b1;
-      else if (st_n == STOPPUMP || st_n == STANDBY || st_n == PARK) obuf_hold <= 1'b0;
-
       bias_en   <= 1'b1;
       div_rst_n <= (st_n != BIAS) && (st_n != STANDBY);
       ring_en   <= (st_n == SEARCH) || (st_n == TRACK) || (st_n == LOCKED) || (st_n == PARK) ||
                    (st_n == STOPPUMP);
       pump_req  <= (st_n == TRACK) || (st_n == LOCKED);
       ld_enable <= (st_n == TRACK) || (st_n == LOCKED);
-      obuf_en   <= (st_n == LOCKED) ||
-                   (obuf_hold && (st_n == TRACK || st_n == SEARCH));
+      obuf_en   <= (st_n == LOCKED);
       in_search <= (st_n == SEARCH);
       clamp_mid <= (st_n == BIAS) || (st_n == DIVUP) || (st_n == PARK);
       hold_outs <= (st_n == STOPPUMP) || (st_n == STANDBY);
