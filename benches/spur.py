@@ -11,7 +11,8 @@ ring's gain (loaded as in the loop by pll_div2 and pll_obuf: benches/ringtune.py
      that brackets 6 GHz (the bracket moves, at most MAX_VC_RUNS runs); K_vco at lock is the slope of
      that bracketing pair (30 mV wide, about 2 mV from v_lock at worst after interpolation).
   2. Static phase error (deck "charge"): detector, pump (at the code) and filter, with vctrl held at
-     v_lock by a source through R_HOLD, periodic ref and fb at 500 MHz (fb lagging by phi), N_CYC cycles
+     v_lock by a source through R_HOLD, periodic ref and fb at 500 MHz (fb lagging by phi; each through
+     its driver, below), N_CYC cycles
      from an operating point with the detector in reset; the net charge per cycle is the charge through
      the holding source over the last N_MEAS whole periods (the pump's, and the filter's clamp leakage).
      Points at PHIS (-40 and +40 ps, within the detector's overlap, where Q is a straight line), one
@@ -22,6 +23,11 @@ ring's gain (loaded as in the loop by pll_div2 and pll_obuf: benches/ringtune.py
      its least-squares line (the residual drift of a phase error known to a fraction of a picosecond),
      is resampled on a uniform grid and its Fourier component at f_ref taken: V_ripple, its amplitude.
   4. spur_dbc = 20 log10(K_vco V_ripple / (2 f_ref)): narrow-band FM, sideband over carrier.
+
+Drive (review L-8). ref comes through the kit's BUFx4 (spice/pll_refbuf.spice) and fb through a copy
+of pll_div456's output stage (spice/pll_fbdrv.spice), as in benches pfdcp and spe (pllsim.driver_lines());
+each source is set earlier by its driver's delay at this corner (pllsim.clock_pulse()), so that the
+driven ref and fb, the detector's inputs, cross vdd/2 where the ideal edges did, and phi is taken there.
 
 The ring's own gate on vctrl is not on the ripple deck (architecture, benches: the ring enters the spur
 by its gain only). lock_point() also serves bench loop (model/loop.py), which imports it.
@@ -139,8 +145,15 @@ def instance(corner, name, cell, nodes):
     return "%s %s %s" % (name, " ".join(nodes[x] for x in p), cell)
 
 
-def pulse_vec(td, vdd):
-    return "0 %g %g %g %g %g %g" % (vdd, td, TR, TR, T / 2 - TR, T)
+def ref_vec(corner, td):
+    """Source ahead of the reference driver: the driven ref crosses vdd/2 where an ideal pulse with
+    TR edges from td would (td + TR / 2)."""
+    return pllsim.clock_pulse(corner, "ref", td + TR / 2, T)
+
+
+def fb_vec(corner, td):
+    """The same for the feedback driver."""
+    return pllsim.clock_pulse(corner, "fb", td + TR / 2, T)
 
 
 def edges_at(phi):
@@ -160,8 +173,9 @@ def circuit(corner, code, v_lock, held):
         nodes["icp%d" % b] = "icp%d" % b
     lines = [".options method=trap %s" % OP_AIDS[0],
              "vdd vdd 0 %g" % vdd,
-             "vref ref 0 pulse(%s)" % pulse_vec(T0, vdd),
-             "vfb fb 0 pulse(%s)" % pulse_vec(T0, vdd),
+             "vss vss 0 0",
+             "vref refin 0 pulse(%s)" % ref_vec(corner, T0),
+             "vfb fbin 0 pulse(%s)" % fb_vec(corner, T0),
              "ven en 0 pwl(0 0 %g 0 %g %g)" % (T_EN, T_EN + TR, vdd),
              "vpen pen 0 %g" % vdd]
     ncode = sum(1 for x in cp_ports if re.fullmatch(r"icp\d", x))
@@ -174,6 +188,8 @@ def circuit(corner, code, v_lock, held):
               instance(corner, "xpfd", "pll_pfd", nodes),
               instance(corner, "xcp", "pll_cp", cp_nodes),
               instance(corner, "xlf", "pll_lf", nodes)]
+    # ref and fb through their drivers (review L-8)
+    lines += pllsim.driver_lines()
     # nets between blocks: 1 fF x wire each
     for n in ("ref", "fb", "up", "dn", "ibias", "vctrl", "vlo", "vmid", "vhi"):
         lines.append("cw_%s %s 0 {1f*wire}" % (n, n))
@@ -185,8 +201,8 @@ def circuit(corner, code, v_lock, held):
 
 def point(corner, tag, phi, n_cyc, vectors):
     tref, tfb = edges_at(phi)
-    return ["alter @vref[pulse] = [ %s ]" % pulse_vec(tref, corner.vdd),
-            "alter @vfb[pulse] = [ %s ]" % pulse_vec(tfb, corner.vdd),
+    return ["alter @vref[pulse] = [ %s ]" % ref_vec(corner, tref),
+            "alter @vfb[pulse] = [ %s ]" % fb_vec(corner, tfb),
             "tran 0.5p %g 0 %g" % (T0 + n_cyc * T + 0.5e-9, TMAX),
             "wrdata %s.dat %s" % (tag, vectors),
             "echo %s_done = 1" % tag,
