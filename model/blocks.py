@@ -402,17 +402,22 @@ DET_TAIL = 0.3e-9
 def detector(corner, code, vctrl, name="detector", phis=(0.0, 200e-12, -200e-12)):
     """pll_pfd + pll_cp + pll_bias, ref and fb periodic at 500 MHz, fb offset by phi, iout held at
     vctrl, the pump enabled throughout and the detector leaving reset at 0.3 ns with both inputs low,
-    cycles 2 and 3 measured (each run stops DET_TAIL after them), 2 ps steps at most. Returns delays
-    in seconds: ref -> up rise, fb -> dn rise (vdd/2 crossings, phi = 0), overlap (both up and dn
+    cycles 2 and 3 measured (each run stops DET_TAIL after them), 2 ps steps at most. ref and fb come
+    through their drivers (review L-8; pllsim.driver_lines()), each source earlier by its driver's delay
+    (pllsim.clock_pulse()), so that the driven ref and fb cross vdd/2 where the ideal 10 ps edges did.
+    Returns delays in seconds, from the driven ref and fb (the detector's inputs, as the loop sees
+    them): ref -> up rise, fb -> dn rise (vdd/2 crossings, phi = 0), overlap (both up and dn
     above vdd/2, phi = 0), and the net pump charge per cycle at each phi; rearm: from the later input
     edge until the detector's reset node (xp.rst) and both up and dn are back under vdd/2 (phi = 0):
     the detector's part of the dead time (bench pfdcp measures the whole dead time, pump recovery
     included, near a full period)."""
     vdd, tr = corner.vdd, 10e-12
-    pulse = lambda td: "pulse(0 %g %g %g %g %g %g)" % (vdd, td, tr, tr, T_REF / 2 - tr, T_REF)
+    # the source ahead of a driver whose output crosses vdd/2 where an ideal edge from td would
+    drive = lambda which, td: pllsim.clock_pulse(corner, which, td + tr / 2, T_REF)
     lines = [".options {aid}", ".options method=trap",
              "Vdd vdd 0 %g" % vdd, "Vss vss 0 0",
-             "Vref ref 0 %s" % pulse(DET_T0), "Vfb fb 0 %s" % pulse(DET_T0),
+             "Vref refin 0 pulse(%s)" % drive("ref", DET_T0),
+             "Vfb fbin 0 pulse(%s)" % drive("fb", DET_T0),
              "Ven en 0 pwl(0 0 0.3n 0 0.31n %g)" % vdd, "Vbe ben 0 %g" % vdd, "Vpe pen 0 %g" % vdd,
              "Vo vout 0 %g" % vctrl]
     lines += code_lines(corner, code)
@@ -420,13 +425,13 @@ def detector(corner, code, vctrl, name="detector", phis=(0.0, 200e-12, -200e-12)
               "XP vdd vss ref fb en up dn pll_pfd",
               cp_inst(corner, "XC", "up", "dn", "pen", "ibias", "vout"),
               "C_ref ref vss {1f*wire}", "C_fb fb vss {1f*wire}", "C_up up vss {1f*wire}",
-              "C_dn dn vss {1f*wire}", "C_o vout vss {1f*wire}", "C_ib ibias vss {1f*wire}",
-              ".control", "set noaskquit"]
+              "C_dn dn vss {1f*wire}", "C_o vout vss {1f*wire}", "C_ib ibias vss {1f*wire}"]
+    lines += pllsim.driver_lines() + [".control", "set noaskquit"]
     for k, phi in enumerate(phis):
         tref, tfb = DET_T0 + max(0.0, -phi), DET_T0 + max(0.0, phi)
         tstop = tref + (DET_CYC - 1) * T_REF - 0.25 * T_REF + DET_TAIL
-        lines += ["alter @vref[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tref, tr, tr, T_REF / 2 - tr, T_REF),
-                  "alter @vfb[pulse] = [ 0 %g %g %g %g %g %g ]" % (vdd, tfb, tr, tr, T_REF / 2 - tr, T_REF),
+        lines += ["alter @vref[pulse] = [ %s ]" % drive("ref", tref),
+                  "alter @vfb[pulse] = [ %s ]" % drive("fb", tfb),
                   "tran 0.5p %g 0 2p" % tstop,
                   "wrdata det%d.txt v(ref) v(fb) v(up) v(dn) i(vo) v(xp.rst)" % k,
                   "echo det%d_done = 1" % k, "destroy all"]
@@ -598,7 +603,8 @@ WAKE_OP_AIDS = ("rshunt=1e9 noopiter gminsteps=0", "rshunt=1e10 noopiter gminste
 
 def _wake_deck(corner, band, code, nsel, n_div, vctrl, t0, aid):
     """The wake deck: from the standby operating point (aid: its solver aid), or from zero (aid None)
-    with vdd and the bias cell rising together; the reference's first edge at t0."""
+    with vdd and the bias cell rising together; the reference's first edge at t0, at pll_core's ref
+    (after the reference's driver, review L-8: the source earlier by the driver's delay)."""
     vdd = corner.vdd
     bits = lambda val, n: ["%g" % (vdd if (val >> i) & 1 else 0.0) for i in range(n)]
     b, c, s = bits(band, 4), bits(code, 4), bits(nsel, 2)
@@ -613,7 +619,11 @@ def _wake_deck(corner, band, code, nsel, n_div, vctrl, t0, aid):
 .options method=trap {aid or ""}
 * standby until the reference's first edge (bias on, pump and ring off, dividers in reset, vctrl held)
 vdd vdd 0 {supply}
-vref ref 0 pulse(0 {{vdd}} {t0 - 10e-12:.6g} 20p 20p 0.98n 2n)
+vref refin 0 pulse({pllsim.clock_pulse(corner, "ref", t0, T_REF)})
+* ref reaches pll_core through its on-chip buffer of kit cells, as in bench loop (ref's 1 fF of wire is
+* pll_core's); fb is pll_core's own fdiv, from pll_div456's output stage
+.include {ROOT / 'spice' / 'pll_refbuf.spice'}
+xrefbuf vdd 0 refin ref pll_refbuf
 vbias bias_en 0 {supply}
 vrst div_rst_n 0 pwl(0 0 {t_rst:.6g} 0 {t_rst + 10e-12:.6g} {{vdd}})
 vring ring_en 0 pwl(0 0 {t_ring:.6g} 0 {t_ring + 10e-12:.6g} {{vdd}})

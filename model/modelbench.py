@@ -9,11 +9,13 @@
      own lock vctrl (blocks.pump_points(), one run: review L-5), and at the 6 GHz code and lock vctrl;
      the leakage on vctrl in standby (pump off, clamps off, ring stopped, bias on) at 0.25 ... 0.45 V;
    - detector (pll_pfd + pll_cp + pll_bias at the 6 GHz code and vctrl, periodic inputs at 0 and
-     +-200 ps): ref -> up, fdiv -> dn, overlap, re-arm time (the detector's part of the dead time;
-     bench pfdcp holds the whole dead time near a full period), net charge per cycle;
-   - wake (spice/pll_core.spice, vctrl held at the 6 GHz lock vctrl, N = 12): from the standby
-     operating point, three reference cycles in the logic's order: wake_offset_ps (first fdiv rise
-     minus its reference edge), pump charge per cycle, the divider's delay from the ring's edge to fdiv;
+     +-200 ps, ref and fb each through its driver, review L-8): ref -> up, fdiv -> dn from the driven
+     inputs, overlap, re-arm time (the detector's part of the dead time; bench pfdcp holds the whole
+     dead time near a full period), net charge per cycle;
+   - wake (spice/pll_core.spice, ref through its buffer, vctrl held at the 6 GHz lock vctrl, N = 12):
+     from the standby operating point, three reference cycles in the logic's order: wake_offset_ps
+     (first fdiv rise minus its reference edge at pll_core's ref), pump charge per cycle, the
+     divider's delay from the ring's edge to fdiv;
    - dividers (benches/divider.py's decks at its 1 ps step cap): N = 8, 10, 12 at the
      operating points (4, 5, 6 GHz) and at the fastest ring (band 15 at vdd), wrong moduli over three
      reference periods: div_errors (bench divider holds the slowest ring);
