@@ -265,6 +265,16 @@ def check_edges(t, vref, vfb, vup, vdn, t1, t2, vdd, tag):
                 raise SimError("%s: %s edge at %.3f ns has %d output rises" % (tag, what, e * 1e9, n))
 
 
+def at_inputs(t, vref, vfb, t1, t2, vdd):
+    """Mean phase (s) of fb's rises against the nearest ref rise in [t1, t2), at vdd/2 on the driven
+    nets: the drivers' delays were measured under pll_lockwin's load, which this deck leaves off ref."""
+    er, ef = pllsim.crossings(t, vref, vdd / 2), pllsim.crossings(t, vfb, vdd / 2)
+    er = er[(er >= t1) & (er < t2)]
+    if len(er) == 0 or len(ef) == 0:
+        raise SimError("no ref or fb rise in the measured window")
+    return float(np.mean([ef[np.argmin(np.abs(ef - e))] - e for e in er]))
+
+
 def charges(corner, code, v_lock, phis, name):
     """Net charge per cycle (C, into vctrl) at each phi, vctrl held at v_lock."""
     tags = ["q%d" % i for i in range(len(phis))]
@@ -285,7 +295,9 @@ def charges(corner, code, v_lock, phis, name):
         # vctrl leaves through rhold into the source, so the net charge into vctrl is its integral
         q = integrate(t, ih, t1, t2) / N_MEAS
         out.append(q)
-        log("%s: phi %+7.2f ps: net charge into vctrl %+.4f fC a cycle" % (name, phi * 1e12, q * 1e15))
+        got = at_inputs(t, vref, vfb, t1, t2, corner.vdd)
+        log("%s: phi %+7.2f ps (%+7.2f ps at the detector's inputs): net charge into vctrl %+.4f fC a cycle"
+            % (name, phi * 1e12, got * 1e12, q * 1e15))
     return out
 
 
