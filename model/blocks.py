@@ -662,8 +662,8 @@ def wake(corner, band, code, nsel, n_div, vctrl, name="wake"):
     standby in the logic's order (architecture: div_rst_n first, ring_en on the next reference rising
     edge, pump_en on the following falling edge), WAKE_CYCLES reference cycles. The standby is its operating
     point, found by source stepping (1 GOhm from every node to ground holds the dividers' dynamic
-    nodes, which float in reset); where no aid finds it (ss_cold), a run from zero with WAKE_STBY of
-    standby: the wake offset is the same (tt: 206.8 ps after 20 and after 40 ns), but the first cycles'
+    nodes, which float in reset); where no aid finds it (ss_cold before the reference buffer went in;
+    with it the third aid solves there, note 171), a run from zero with WAKE_STBY of standby: the wake offset is the same (tt: 206.8 ps after 20 and after 40 ns), but the first cycles'
     pump charge is high while the bias settles (tt, code 6, fdiv +207 ps: +6.2 fC after 20 ns, +4.7 fC
     after 40 ns) and a wake 4 ns after vdd read the wrong sign (note 59). Returns dict: offsets (first
     fdiv rise minus the reference edge after ring_en's, then each cycle's, s), q (pump charge into
