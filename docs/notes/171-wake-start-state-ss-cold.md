@@ -17,7 +17,7 @@ row holds (relock 26 cycles in each run), but the figure moved by 8 ps.
 The ring's first edge (121.9 ps after ring_en) and the divider's delay (82.6 ps) are the same in
 both runs. From the operating point the ring runs 0.4 % fast and stays there.
 
-**Looked at.** Scratch copies of the two wake decks, outside the project (15:37-15:50 UTC):
+**Looked at.** Scratch copies of the two wake decks, outside the project (15:37-15:42 UTC):
 - The operating point is not a false one: none of its 905 vectors at t = 0 lies outside 0..vdd.
 - With 10 ns more standby after the operating point, the figures were the same: 195.0 ps, 6.0306 GHz.
   The state holds.
