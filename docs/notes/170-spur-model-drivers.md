@@ -11,7 +11,7 @@ window.
 
 **Runs.** 2026-12-24, `signoff sim signoff/pll.toml BENCH --corner C`. "Before" is RUN_CI of 4b5f74b,
 and the same figures came from design runs of 0cbdc67 (a copy outside the project: spur ss, ff_hot at
-15:09-15:10 UTC; model tt, ss, ss_cold at 15:19-15:37 UTC). "After" is commit 8bfed55: spur at
+15:10-15:11 UTC; model tt, ss, ss_cold at 15:19-15:37 UTC). "After" is commit 8bfed55: spur at
 15:23-15:33 UTC, model tt 15:15, ss 15:17, ss_cold 15:26 UTC.
 
 | bench | figure | tt | ss | ss_cold | ff | ff_hot |
