@@ -8,6 +8,7 @@ measured by one bench at a corner is kept in the corner's store and read by the 
     f_of(band, vctrl) -> Hz                 # exact at the five voltages, linear between them
     x = f_of.resolve(lambda f: rule.search(f, 12, vdd))   # the points fn reads, in batches
     band, vctrl, kvco = ringtune.tune(corner, 6e9, name)
+    python3 benches/ringtune.py tune 6e9    # prints band = N, vctrl = V, f_ghz = F
 
 The table's points are every band at vctrl = 0.25 V, 0.4 vdd (vlo), 0.5 vdd (vmid), 0.6 vdd (vhi) and
 0.45 V: each point is a transient from a vdd ramp (uic), 50 steps a cycle or more and never above 2.5 ps,
@@ -409,6 +410,12 @@ def tune(corner, f_target, name="ringtune"):
 
     The band is rule.search()'s over table(); vctrl is solved on transistors (secant, to 0.05 %);
     kvco is the counted gain the logic computes the pump code from (rule.search()'s "kvco")."""
+    band, vctrl, kvco, _ = tune_point(corner, f_target, name)
+    return band, vctrl, kvco
+
+
+def tune_point(corner, f_target, name="ringtune"):
+    """tune()'s (band, vctrl, kvco_hz_per_v) and the frequency measured at that vctrl (Hz)."""
     f_of = table(corner, name + "_table")
     pick = tune_info(corner, f_target, name, f_of)
     band = pick["band"]
@@ -443,4 +450,26 @@ def tune(corner, f_target, name="ringtune"):
         raise pllsim.SimError("ringtune: vctrl for %.3f GHz not found in 4 secant steps at %s"
                               % (f_target / 1e9, corner.name))
     pllsim.log("ringtune %s: band %d, vctrl %.4f V gives %.4f GHz" % (corner.name, band, v1, f1 / 1e9))
-    return band, v1, pick["kvco"]
+    return band, v1, pick["kvco"], f1
+
+
+def main(argv):
+    """`ringtune.py tune F`: the band the logic picks for F (Hz) and the vctrl of F, as 'name = number'."""
+    if len(argv) != 3 or argv[1] != "tune":
+        raise SystemExit("usage: python3 benches/ringtune.py tune FREQUENCY_HZ (under signoff's SIGNOFF_* variables)")
+    try:
+        f_target = float(argv[2])
+    except ValueError:
+        raise SystemExit("ringtune: %r is not a frequency in Hz" % argv[2])
+
+    def bench(corner):
+        band, vctrl, _, f = tune_point(corner, f_target)
+        pllsim.figure("band", band, "%d")
+        pllsim.figure("vctrl", vctrl, "%.6f")
+        pllsim.figure("f_ghz", f / 1e9, "%.6f")
+
+    pllsim.main(bench)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
