@@ -1,7 +1,9 @@
 # Core clock PLL on ASAP7: builds every view from source and runs the sign-off.
 #   make netlists     xschem netlists each leaf cell (cells/*.sch) into build/cells/ through cells/xschemrc
 #   make osdi         OpenVAF compiles model/*.va into build/osdi/
-#   make test         builds everything, runs `signoff run` on each configuration, prints signoff/pending
+#   make test         builds everything, runs the Tcl measurement tests and `signoff run` on each
+#                     configuration, prints signoff/pending
+#   make tcl-tests    the tests of the benches' Tcl measurements (tests/*_test.tcl)
 #   make lock-plot    the closed transistor loop at typical, its lock transient in docs/plots/lock_tt.png,
 #                     the bench's verdict; fails only when the loop itself fails
 #   make codes        rtl/pll_codes.svh, the RTL's pump-code table, from model/rule.py
@@ -25,7 +27,7 @@ OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists osdi test signoff pending lock-plot plots beh-loop loop-timing codes clean
+.PHONY: all netlists osdi test tcl-tests signoff pending lock-plot plots beh-loop loop-timing codes clean
 
 all: netlists osdi
 
@@ -46,7 +48,10 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf -o $@ $<
 
-test: all signoff pending
+test: all tcl-tests signoff pending
+
+tcl-tests:
+	@for t in tests/*_test.tcl; do echo "== tclsh $$t"; tclsh $$t || exit 1; done
 
 signoff: all
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc

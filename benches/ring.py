@@ -8,12 +8,8 @@ or more. The logic's rule (model/rule.py) runs on that table: lockable() gives e
 4.0, 5.0 or 6.0 GHz and the pump code the logic gives it, search() the band it picks.
 Two more runs: the top band at vctrl = vdd (DR-8), and the 6 GHz point: the band that search() picks
 for N = 12 at the vctrl where it runs at 6 GHz (from the table, then one secant step on transistors),
-where the ring's own supply current times vdd is the ring's power.
-clkout (review L-9): one more run, three transients on the band search() picks for N = 12, at the 6 GHz
-vctrl and at 0.25 and 0.45 V, with clkout's 20 fF and 1 fF x wire as in the loop (spice/pll_core.spice)
-and steps of at most 1 ps; after the first 0.35 ns and CLK_SKIP cycles, CLK_AVG cycles of clkout at
-vdd/2 give the duty cycle (high time over period, averaged), and each rising and falling edge its
-20-80 % time (the slowest of each kind is the figure).
+where the ring's own supply current times vdd is the ring's power. clkout's duty cycle and edges
+(review L-9) are bench obuf's (benches/obuf.tcl).
 
 Bias (pll_bias): vdd ramps from 0 in 100 ns with en = 1; ibias feeds an nmos diode (the pump's) with
 1 fF x wire; each clamp level carries 1 fF x wire. ibias_ua is the diode current at the end of the run,
@@ -25,9 +21,7 @@ kvco_min_ghz_per_v, kvco_max_ghz_per_v (counted gain over vlo..vhi, as the logic
 lockable band), code_min, code_max (their pump codes), band_spread (top band over bottom band at vmid),
 targets_missed (targets 4, 5, 6 GHz that no band can lock), margin_min_pct (least distance of a target to
 the window edge f(vlo), f(vhi) of the band the logic picks, in %), ring_power_mw, ibias_ua,
-bias_settle_ns, clkout_duty_pct, clkout_rise_ps, clkout_fall_ps (at the 6 GHz point),
-clkout_duty_025_pct, clkout_duty_045_pct (same band, control window ends; for information). Every band's
-frequencies go to standard error and to bands.csv (make plots).
+bias_settle_ns. Every band's frequencies go to standard error and to bands.csv (make plots).
 """
 
 import sys
@@ -40,7 +34,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import pllsim  # noqa: E402
 import ringtune  # noqa: E402
 import rule  # noqa: E402
-from pllsim import SimError, crossings, figure, log  # noqa: E402
+from pllsim import SimError, figure, log  # noqa: E402
 
 BANDS = list(range(16))
 TARGETS = (8, 10, 12)          # moduli: 4.0, 5.0, 6.0 GHz from the 500 MHz reference
@@ -67,20 +61,6 @@ meas tran iq avg i(vring) from=$&ta to=$&tb
 print per
 print iq
 .endc
-"""
-
-# clkout: cycles skipped after 0.35 ns, cycles measured; largest step (ps)
-CLK_SKIP, CLK_AVG, CLK_STEP = 6, 16, 1.0
-
-CLK_TRAN = """
-alter vb0 dc = {b0}
-alter vb1 dc = {b1}
-alter vb2 dc = {b2}
-alter vb3 dc = {b3}
-alter vc dc = {vc:.6f}
-tran {ts}p {tp}p 0 {ts}p uic
-wrdata clk{i}.txt v(clkout) v(vco)
-destroy all
 """
 
 BIAS_BODY = """
@@ -120,69 +100,6 @@ def point(corner, name, band, vc, f_fast, n_avg=8):
         raise SimError("%s: %.1f steps a cycle, fewer than %d" % (name, per / (ts * 1e-12),
                                                                     ringtune.STEPS_A_CYCLE))
     return 1.0 / per, -values["iq"]
-
-
-def edges(t, v, vdd, rising):
-    """20-80 % times of v's edges (s)."""
-    a, b = crossings(t, v, 0.2 * vdd, rising), crossings(t, v, 0.8 * vdd, rising)
-    first, last = (a, b) if rising else (b, a)
-    out = []
-    for x in first:
-        nxt = last[last > x]
-        if len(nxt):
-            out.append(nxt[0] - x)
-    return np.array(out)
-
-
-def duty_cycles(t, v, vdd, n_avg):
-    """Rises at vdd/2, duty of each cycle."""
-    r, f = crossings(t, v, vdd / 2, True), crossings(t, v, vdd / 2, False)
-    if len(r) < n_avg + 1:
-        raise SimError("clkout: %d rises at vdd/2 after the start-up, %d needed" % (len(r), n_avg + 1))
-    r = r[:n_avg + 1]
-    duty = []
-    for x, y in zip(r, r[1:]):
-        fall = f[(f > x) & (f < y)]
-        if len(fall) != 1:
-            raise SimError("clkout: %d falls in one cycle" % len(fall))
-        duty.append((fall[0] - x) / (y - x))
-    return r, np.array(duty)
-
-
-def clk_stats(t, v, vdd, n_avg):
-    """f, mean duty, slowest rise, slowest fall, duty range."""
-    r, duty = duty_cycles(t, v, vdd, n_avg)
-    keep = (t >= r[0]) & (t <= r[-1])
-    tr, tf = edges(t[keep], v[keep], vdd, True), edges(t[keep], v[keep], vdd, False)
-    if len(tr) < n_avg - 1 or len(tf) < n_avg - 1:
-        raise SimError("clkout: %d rising, %d falling full edges in %d cycles" % (len(tr), len(tf), n_avg))
-    return n_avg / (r[-1] - r[0]), duty.mean(), tr.max(), tf.max(), duty.min(), duty.max()
-
-
-def clkout(corner, band, points):
-    """clk_stats() and the ring's duty at each (vctrl, f estimate)."""
-    vdd = corner.vdd
-    lines = [RING, ".control", "set noaskquit"]
-    bits = {"b%d" % b: (vdd if (band >> b) & 1 else 0.0) for b in range(4)}
-    for i, (vc, f) in enumerate(points):
-        # ps, on the 10 ps grid (note 10): start-up, the cycles at 0.8 of the estimate, two spare
-        tp = int(np.ceil((350.0 + (CLK_SKIP + CLK_AVG + 2) * 1e12 / (0.8 * f)) / 10.0) * 10)
-        lines.append(CLK_TRAN.format(i=i, vc=vc, ts="%g" % CLK_STEP, tp=tp, **bits))
-    lines.append(".endc")
-    _, folder = pllsim.run(corner, "clkout", "\n".join(lines))
-    out = []
-    for i in range(len(points)):
-        t, (vo, vr) = pllsim.read_wrdata(folder / ("clk%d.txt" % i))
-        r = crossings(t, vo, vdd / 2, True)
-        r = r[r > 0.35e-9]
-        if len(r) <= CLK_SKIP:
-            raise SimError("clkout: run %d has %d rises after 0.35 ns" % (i, len(r)))
-        keep = t >= r[CLK_SKIP]
-        st = clk_stats(t[keep], vo[keep], vdd, CLK_AVG)
-        # vco leads clkout: one cycle fewer
-        ring_duty = duty_cycles(t[keep], vr[keep], vdd, CLK_AVG - 1)[1].mean()
-        out.append(st + (ring_duty,))
-    return out
 
 
 def bias(corner):
@@ -290,11 +207,6 @@ def main(corner):
     p6 = i6 * vdd
     log("6 GHz point: band %d, vctrl %.4f V: %.4f GHz, ring supply current %.1f uA, %.3f mW"
         % (b6, v6, f6 / 1e9, i6 * 1e6, p6 * 1e3))
-    clk = clkout(corner, b6, [(v6, f6), (v25, f_of(b6, v25)), (v45, f_of(b6, v45))])
-    for vc, (fc, du, tr, tf, dmin, dmax, dring) in zip((v6, v25, v45), clk):
-        log("clkout, band %d, vctrl %.4f V: %.4f GHz, duty %.2f %% (cycles %.2f-%.2f), slowest 20-80 %% "
-            "rise %.2f ps, fall %.2f ps; ring's own duty at vdd/2 %.2f %%"
-            % (b6, vc, fc / 1e9, du * 100, dmin * 100, dmax * 100, tr * 1e12, tf * 1e12, dring * 100))
     ib, settle = bias(corner)
 
     figure("f_low_ghz", f_low)
@@ -311,11 +223,6 @@ def main(corner):
     figure("ring_power_mw", p6 * 1e3)
     figure("ibias_ua", ib * 1e6)
     figure("bias_settle_ns", settle * 1e9)
-    figure("clkout_duty_pct", clk[0][1] * 100)
-    figure("clkout_rise_ps", clk[0][2] * 1e12)
-    figure("clkout_fall_ps", clk[0][3] * 1e12)
-    figure("clkout_duty_025_pct", clk[1][1] * 100)
-    figure("clkout_duty_045_pct", clk[2][1] * 100)
 
 
 if __name__ == "__main__":
