@@ -38,7 +38,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=clockn}
 C {lab_pin.sym} 1620 30 0 0 {name=l19 lab=clock}
 C {lab_pin.sym} 1620 0 0 0 {name=l20 lab=vdd}
-T {5 fins (not 4): clock opens the NAND; the faster rise lengthens clkout's high time toward 50 %} 1650 -75 0 0 0.15 0.15 {}
+T {5 fins (not 4): clock opens the NAND; its faster rise lengthens clkout's high time (duty 47.7 % at tt with 4 here and 2 in MNC1)} 1650 -75 0 0 0.15 0.15 {}
 C {nfet.sym} 2000 0 0 0 {name=MNC2 model=nmos_rvt nfin=3 l=20n}
 C {lab_pin.sym} 2020 -30 0 0 {name=l21 lab=clock}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=clockn}
@@ -212,19 +212,19 @@ C {lab_pin.sym} 1220 970 0 0 {name=l133 lab=drive2}
 C {lab_pin.sym} 1180 1000 0 0 {name=l134 lab=drive1}
 C {lab_pin.sym} 1220 1030 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l136 lab=vss}
-T {12 fins (not 11): a faster clkout rise, duty about 0.4 % nearer 50 %} 1250 925 0 0 0.15 0.15 {}
+T {12 fins (not 11): clkout rises earlier, duty 49.3-50.9 % at the five corners (bench obuf)} 1250 925 0 0 0.15 0.15 {}
 C {pfet.sym} 1600 1000 0 0 {name=MP5 model=pmos_rvt nfin=32 l=20n}
 C {lab_pin.sym} 1620 970 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 1580 1000 0 0 {name=l138 lab=drive2}
 C {lab_pin.sym} 1620 1030 0 0 {name=l139 lab=clkout}
 C {lab_pin.sym} 1620 1000 0 0 {name=l140 lab=vdd}
-T {32 fins: 20-80 rise about 21 ps into 21 fF at ss 125 C} 1650 925 0 0 0.15 0.15 {}
+T {32 fins: 20-80 rise 20.4 ps into 21 fF at ss 125 C (bench obuf)} 1650 925 0 0 0.15 0.15 {}
 C {nfet.sym} 2000 1000 0 0 {name=MN5 model=nmos_rvt nfin=27 l=20n}
 C {lab_pin.sym} 2020 970 0 0 {name=l141 lab=clkout}
 C {lab_pin.sym} 1980 1000 0 0 {name=l142 lab=drive2}
 C {lab_pin.sym} 2020 1030 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l144 lab=vss}
-T {27 fins: 20-80 fall about 18 ps into 21 fF at ss 125 C} 2050 925 0 0 0.15 0.15 {}
+T {27 fins: 20-80 fall 18.2 ps into 21 fF at ss 125 C (bench obuf)} 2050 925 0 0 0.15 0.15 {}
 C {capa.sym} 0 1400 0 0 {name=CW1 value="\{0.15f*wire\}" m=1}
 C {lab_pin.sym} 0 1370 0 0 {name=l145 lab=vcob}
 C {lab_pin.sym} 0 1430 0 0 {name=l146 lab=vss}
