@@ -140,6 +140,7 @@ foreach name {min_high_ps min_low_ps} {
     figure $name [dict get $m $name]
 }
 figure runts [dict get $m runts] %d
+figure stray_pulses [dict get $m stray_pulses] %d
 foreach name {clkout_duty_pct clkout_rise_ps clkout_fall_ps clkout_ghz} {
     figure $name [dict get $m $name]
 }

@@ -221,6 +221,31 @@ proc obufw::runts {switches highs lows glitches limit} {
     return $count
 }
 
+# clkout rises with en low over the whole span before them (a pulse en never asked for)
+proc obufw::strays {rises on off span} {
+    set count 0
+    foreach r $rises {
+        set asked 0
+        foreach a $on {
+            set b Inf
+            foreach f $off {
+                if {$f > $a} {
+                    set b $f
+                    break
+                }
+            }
+            if {$a < $r && $b > $r - $span} {
+                set asked 1
+                break
+            }
+        }
+        if {!$asked} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # clkout over the first enable stretch: dict duty, ghz, rise, fall, cycles
 proc obufw::steady {t v vdd on off {skip 2} {need 12}} {
     set half [expr {$vdd / 2.0}]
@@ -330,6 +355,9 @@ proc obufw::measure {waves vdd tstop} {
         error "obuf: [expr {[llength $on] - [llength $lat_on]}] enable rises without a clkout pulse"
     }
 
+    # pulses with en low for three periods before them: the flop's retiming takes at most two
+    set nstray [strays $crises $on $off [expr {3 * $period}]]
+
     # clkout over the last period, en low
     set tail -Inf
     foreach time $t x $clk {
@@ -350,6 +378,7 @@ proc obufw::measure {waves vdd tstop} {
         min_high_ps [expr {[tcl::mathfunc::min {*}$wh] * 1e12}] \
         min_low_ps [expr {[tcl::mathfunc::min {*}$wl] * 1e12}] \
         runts $nrunt \
+        stray_pulses $nstray \
         glitches [llength $glitch] \
         pulses [llength $highs] \
         clkout_duty_pct [expr {[dict get $st duty] * 100}] \

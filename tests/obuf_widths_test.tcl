@@ -148,6 +148,15 @@ test runts-by-switching "a partial pulse or a glitch marks the switching before 
          [obufw::runts {0.9e-9 1.9e-9 2.9e-9} {{1.0e-9 83e-12}} {{1.083e-9 50e-12}} {} 66.67e-12]
 } -result {1 2 1}
 
+test strays "a pulse with en low for three periods before it is stray, one within them is not" -body {
+    set on {1.0e-9 3.0e-9}
+    set off {2.0e-9 4.0e-9}
+    set span [expr {3 * $period}]
+    list [obufw::strays {0.4e-9 1.2e-9 2.3e-9 2.6e-9 3.2e-9} $on $off $span] \
+         [obufw::strays {2.6e-9 0.4e-9} $on $off $span] [obufw::strays {4.4e-9} $on $off $span] \
+         [obufw::strays {4.6e-9} $on $off $span]
+} -result {2 2 0 1}
+
 test measure-whole-run "every figure of a synthetic run with one runt" -body {
     global period dt
     set tend 7e-9
@@ -169,8 +178,8 @@ test measure-whole-run "every figure of a synthetic run with one runt" -body {
     list [format %.2f [dict get $m min_high_ps]] [format %.2f [dict get $m min_low_ps]] [dict get $m runts] \
          [format %.2f [dict get $m clkout_duty_pct]] [format %.3f [dict get $m clkout_ghz]] \
          [format %.2f [dict get $m clkout_rise_ps]] [dict get $m en_rises] [dict get $m en_falls] \
-         [format %.2f [dict get $m on_latency_min_cycles]]
-} -result {30.00 83.67 1 49.80 6.000 6.00 3 3 2.50}
+         [format %.2f [dict get $m on_latency_min_cycles]] [dict get $m stray_pulses]
+} -result {30.00 83.67 1 49.80 6.000 6.00 3 3 2.50 0}
 
 test measure-ends-high "a run that ends with clkout high fails" -body {
     global period dt
