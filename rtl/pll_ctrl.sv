@@ -140,8 +140,10 @@ module pll_ctrl (
     else        pump_fall_q <= pump_q;
   end
 
-  // Standby stops pump, ring and buffer at once, with or without reference edges.
+  // Standby stops pump and buffer at once, with or without reference edges. ring_en keeps the
+  // sequencer's order: pll_obuf's retiming flop needs ring edges after obuf_en falls, so the ring
+  // stops two or more reference edges later (STANDBY), never on the pin.
   assign pump_en = pump_fall_q && !standby;
-  assign ring_en = ring_q && !standby;
+  assign ring_en = ring_q;
   assign obuf_en = obuf_q && !standby;
 endmodule

@@ -110,10 +110,12 @@ module pll_tb;
     if (pump_en === 1'b1 && ring_en !== 1'b1) pump_edge_errs = pump_edge_errs + 1;
   end
 
-  // Standby stops pump and ring in one time step, so the order is read once both have settled.
+  // Ring stop order: pump off, and obuf_en low for at least two cycles of the slowest ring (1.2 ns)
   always @(negedge ring_en) begin
     #0.001;
     if (pump_en !== 1'b0) stop_order_errs = stop_order_errs + 1;
+    if (rst_n === 1'b1 && (obuf_en !== 1'b0 || (t_obuf_fall >= 0.0 && $realtime - t_obuf_fall < 1.2)))
+      stop_order_errs = stop_order_errs + 1;
   end
 
   // Phase error over the last 32 cycles, and the fdiv edges per cycle.
@@ -720,7 +722,7 @@ module pll_tb;
         stop_bad = 0;
         repeat (1000) begin
           #10;
-          if (pump_en !== 1'b0 || ring_en !== 1'b0 || obuf_en !== 1'b0) stop_bad = stop_bad + 1;
+          if (pump_en !== 1'b0 || obuf_en !== 1'b0) stop_bad = stop_bad + 1;
         end
         lock_stop = lock;
         ref_run = 1'b1;
@@ -730,11 +732,11 @@ module pll_tb;
           if (dut.u_seq.st == 4'd7) seen_standby = 1;
         end
         vc1 = m.vc;
-        check("enables_with_standby", t_pump_fall == t_sb && t_ring_fall == t_sb && t_obuf_fall == t_sb,
-              $sformatf("standby at %.3f ns; pump_en, ring_en, obuf_en fell at %.3f, %.3f, %.3f ns", t_sb,
-                        t_pump_fall, t_ring_fall, t_obuf_fall));
+        check("enables_with_standby", t_pump_fall == t_sb && t_obuf_fall == t_sb && t_ring_fall > t_sb + 10000.0,
+              $sformatf("standby at %.3f ns; pump_en, ring_en, obuf_en fell at %.3f, %.3f, %.3f ns (ring after the reference returns)",
+                        t_sb, t_pump_fall, t_ring_fall, t_obuf_fall));
         check("off_without_ref", stop_bad == 0,
-              $sformatf("%0d of 1000 samples in 10 us without reference with an enable high", stop_bad));
+              $sformatf("%0d of 1000 samples in 10 us without reference with pump_en or obuf_en high", stop_bad));
         check("vctrl_held", vc1 - vc0 < 1e-3 && vc0 - vc1 < 1e-3,
               $sformatf("vctrl %.4f V before standby, %.4f V after the reference returned", vc0, vc1));
         check("standby_state", seen_standby && lock === 1'b0,
@@ -830,7 +832,7 @@ module pll_tb;
     check("pump_edges", pump_edge_errs == 0,
           $sformatf("%0d pump_en changes off the falling edge or with the ring off", pump_edge_errs));
     check("stop_order", stop_order_errs == 0,
-          $sformatf("%0d ring stops with the pump on", stop_order_errs));
+          $sformatf("%0d ring stops with the pump on or obuf_en not low for 1.2 ns", stop_order_errs));
     check("obuf_with_lock", obuf_lock_errs == 0,
           $sformatf("%0d changes that left obuf_en high with lock low", obuf_lock_errs));
     k = 0;

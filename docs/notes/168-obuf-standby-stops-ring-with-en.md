@@ -34,3 +34,13 @@ whole pulse and samples disabled before the ring stops. pll_seq's STOPPUMP gave 
 (2 ns) when ring_en came from the register. The L-10 gating could keep obuf_en on the standby pin and
 give ring_en the standby pin through a delay of kit cells longer than that. The cell's ports give it no
 way to see a stop coming. Bench obuf runs the ring free and does not cover this case.
+
+**Fix taken (rtl/pll_ctrl.sv).** ring_en is no longer gated by the standby pin: it keeps the
+sequencer's registered order, so the ring stops at STANDBY, at least two reference edges (4 ns) after
+obuf_en fell on the pin. pump_en and obuf_en still fall on the pin. With the reference stopped the ring
+runs on with the pump and clkout off until the reference returns (the datasheet gives it). The logic
+bench's rule `stop_order` now also fails a ring stop with obuf_en high or low for less than 1.2 ns, in
+every case; bench logic read failures = 0 over 28 cases (`signoff sim signoff/pll.toml logic`,
+2026-12-24 15:55-15:57 UTC, on the merge of the logic and buffer work). An asynchronous reset while
+running still stops both at once: it can cut the last pulse, and latch 1 can keep "enabled" so that the
+ring's next start passes one pulse (signoff/pending `obuf-reset-running`).
