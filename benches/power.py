@@ -4,7 +4,7 @@ It finds its own 6 GHz band and vctrl on transistors (benches/ringtune.py; bench
 results), then runs the whole core (spice/pll_core.spice) with the reference at 500 MHz, N = 12, the
 pump enabled and vctrl held by an ideal source at the 6 GHz value (the loop in lock, less the
 filter's ripple). power_mw is vdd times the mean vdd current over the last 10 reference cycles; the
-ideal vctrl source and the bench's sources are not counted (they are not on vdd).
+ideal vctrl source, the bench's sources and the reference's buffer (the kit's BUFx4 on its own supply) are not counted (they are not on vdd).
 """
 
 import sys
@@ -29,7 +29,11 @@ def bench(corner):
 .options method=trap
 * vdd ramps from 0 in 100 ps and the run starts from zero (uic): the bias starts up as on power-up
 vdd vdd 0 pwl(0 0 100p {{vdd}})
-vref ref 0 pulse(0 {{vdd}} 0.49n 20p 20p 0.98n 2n)
+* ref through the kit's BUFx4 on its own supply (the board's buffer is not the IP's power)
+.include {ROOT / 'spice' / 'pll_refbuf.spice'}
+vddref vddref 0 pwl(0 0 100p {{vdd}})
+vref refin 0 pulse(0 {{vdd}} 0.465n 50p 50p 0.95n 2n)
+xrefbuf vddref 0 refin ref pll_refbuf
 vbias bias_en 0 pwl(0 0 100p {{vdd}})
 vrst div_rst_n 0 pulse(0 {{vdd}} 0.2n 10p 10p 1 2)
 vring ring_en 0 pulse(0 {{vdd}} 2.5n 10p 10p 1 2)
