@@ -5,7 +5,9 @@
 
 Rewrites the table between README's two table marks: each row's status from the signoff run's
 spec/table.md, its worst and margin at wire = 1 and wire = 2 from the wire study's "Every row" section
-(made against that same run). A row of one file missing from the other stops the command."""
+(made against an earlier run). A row of the study missing from the run stops the command; a row of the
+run missing from the study (new since the study) gets its limit and margin from the run, and "not in
+the study" at wire = 2."""
 
 import re
 import sys
@@ -38,15 +40,35 @@ def study_rows(path):
     return out
 
 
+def own_margin(r):
+    """[row, limit, -, margin, 'not in the study', '-'] of a run's row that the study lacks."""
+    unit = (" " + r["Unit"]) if r.get("Unit") else ""
+    worst = float(r["Worst"])
+    lo = re.search(r"at least ([-+0-9.eE]+)", r["Limit"])
+    hi = re.search(r"at most ([-+0-9.eE]+)", r["Limit"])
+    margins = []
+    for m, sign in ((lo, 1.0), (hi, -1.0)):
+        if m:
+            lim = float(m.group(1))
+            margins.append(sign * (worst - lim) / abs(lim) * 100.0 if lim else None)
+    if None in margins:
+        margin = "%g%s, limit 0" % (worst, unit)
+    elif margins:
+        margin = "%+.1f %%" % min(margins)
+    else:
+        raise SystemExit("row %s: limit %r can't be read" % (r["Row"], r["Limit"]))
+    return [r["Row"], r["Limit"] + unit, "-", margin, "not in the study", "-"]
+
+
 def main(spec, study, readme):
     run, wire = table_rows(Path(spec) / "table.md"), study_rows(study)
-    missing = [r for r in run if r not in wire]
-    if missing:
-        raise SystemExit("rows of the run not in the wire study: %s" % "; ".join(missing))
+    gone = [r for r in wire if r not in run]
+    if gone:
+        raise SystemExit("rows of the wire study not in the run: %s" % "; ".join(gone))
     out = ["| Row | Limit | Worst, wire = 1 | Margin | Worst, wire = 2 | Margin | Status |",
            "|---|---|---|---|---|---|---|"]
     for row, r in run.items():
-        w = wire[row]
+        w = wire.get(row) or own_margin(r)
         w2 = "not rerun (no wire load)" if w[4].startswith("not rerun (no_corners") else w[4]
         out.append("| %s | %s | %s at %s | %s | %s | %s | %s |" % (
             row, w[1], r["Worst"], r["Where"], w[3], w2, w[5], r["Status"]))

@@ -30,10 +30,10 @@ architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
 | vdd, vss | supply | | 0.70 V +-5 % |
 | ref | in | board | 500 MHz reference |
 | bias_en | in | pll_ctrl | bias on (stays on in standby) |
-| pump_en | in | pll_ctrl | pump legs on; low holds the detector in reset |
+| pump_en | in | pll_ctrl | pump legs on; low holds the detector in reset; falls with the standby pin |
 | ring_en | in | pll_ctrl | ring runs; low stops it |
 | div_rst_n | in | pll_ctrl | dividers out of reset |
-| obuf_en | in | pll_ctrl | output buffer on |
+| obuf_en | in | pll_ctrl | clkout on (retimed by the ring inside pll_obuf); only while locked; falls with the standby pin |
 | band[3:0] | in | pll_ctrl | ring band (higher code faster) |
 | icp[3:0] | in | pll_ctrl | pump current (code + 1) x 2.5 uA at rfac = 1 (R-referenced) |
 | nsel[1:0] | in | pll_ctrl | 0 -> N = 8, 1 -> N = 10, 2 -> N = 12 |
@@ -73,12 +73,49 @@ spread). The benches that need "the code the logic picks" call the same rule on 
 | SEARCH | ring_en on the next rising edge; pump off, vctrl clamped: successive approximation of band[3:0] at vmid over 64-cycle counts, then the two bracketing bands counted at vlo and vhi over 256 cycles each; accept when count(vlo) <= 256 <= count(vhi); nearest mid-window wins; code from the counted gain; waits of 768 cycles after each clamp change (5.8 time constants of C1 through R, the bias ladder and the clamp switch at ss: bench `clamp`, review L-1) and 8 after each band change | about 5400 |
 | TRACK | clamp off, pump_en on the following falling edge | until lock; over 2048 cycles without lock returns to SEARCH |
 | LOCKED | after K = 16 consecutive in-window cycles; loss after 4 consecutive out-of-window cycles or an fdiv count off by more than +-2 over 256 cycles (sticky flag), back to SEARCH | |
-| standby | STOPPUMP (pump off, one cycle), then STANDBY: ring off, dividers in reset, clamp off (vctrl held on the filter), band and codes kept, lock cleared | 2 |
+| standby | pump_en and obuf_en fall with the standby pin itself, with no reference edge; after the two-flop synchroniser, STOPPUMP (one cycle), then STANDBY: ring off, dividers in reset, clamp off (vctrl held on the filter), band and codes kept, lock cleared | 4 (5 edges, see below) |
 | wake | div_rst_n first; ring_en on the next rising edge; pump_en on the following falling edge (both detector inputs low); TRACK, or SEARCH when N or band was written in standby or no search had completed (review C-1) | 1.5, then relock |
 
 Cold start to lock at N = 12 on the tt ring table: 5598 cycles (11.2 us) in the logic bench's model
 (bench `logic`, case cold_n12, RUN_CI; 3440 cycles with the 336-cycle wait). Each fdiv count is read 24 cycles after its window closes (the
 counter's carries settle within four edges of the slowest fdiv, docs/notes/135).
+
+## The output clock through every mode change
+
+clkout is either whole pulses at the locked frequency or low. pll_ctrl raises obuf_en one reference
+cycle after lock rises and drops it at the edge where lock falls, whatever the cause, so the core never
+sees the ring while the loop searches or settles. Inside pll_obuf a two-latch flop clocked from the
+ring retimes obuf_en: it is sampled as vco rises and the gate opens or closes only between pulses, so
+the first and the last pulse of clkout are whole (bench `obuf`). clkout is high while vco is low.
+After obuf_en rises the first rising edge of clkout follows within 0.9-2.2 ring cycles; after it falls
+the last pulse ends within 0.34-1.6 cycles (design runs of bench obuf at the five corners, docs/notes/169).
+With obuf_en low, and whenever the ring is stopped (vco = 1), clkout is low.
+
+The table gives what clkout, lock and the sticky loss flag do at each event. The lock flag tells the
+core's clock control that clkout runs at the target, and the sticky loss flag tells it that the clock
+stopped because lock was lost rather than by a write or standby.
+
+| event | clkout | lock | sticky loss (STATUS[1]) |
+|---|---|---|---|
+| power-up and reset release | low through BIAS, SEARCH and TRACK; first pulse one cycle after lock | rises after K = 16 consecutive in-window cycles | 0 |
+| loss, lock detector (4 cycles out of window) | stops at the edge where lock falls, low through the new search, back one cycle after the next lock | falls | set 2 cycles after lock falls |
+| loss, fdiv count off by more than +-2 over 256 cycles | stops one cycle before lock falls, then as above | falls | set when lock falls |
+| write of NSEL or BAND while locked | stops 2 cycles after the write | falls 3 cycles after | not set |
+| write during a search, the last cycles included | stays low; the search restarts for the new setting, a written forced band is kept | low | not set |
+| failed search (PARK), track timeout | low | low | not set; search_failed is set on a failed search |
+| standby, reference running | stops at once with the pin, with the pump; the ring stops at STANDBY, 2 or more edges later | cleared at the 5th rising edge after standby rises | unchanged |
+| standby, reference stopped within 5 edges | stops at once with the pin, with the pump; the ring runs on until the reference returns | keeps its last value until the reference returns, cleared at the 5th edge (edges before the stop and after the restart count) | unchanged |
+| wake (standby falls) | back one cycle after relock | div_rst_n at the 4th edge, ring_en at the 5th, pump_en half a cycle later; lock about 21 cycles after standby falls (bench logic's model) | unchanged |
+
+Standby must stay high for at least five rising reference edges before it falls (six when it rises
+asynchronously, since the first flop can miss the first edge); edges before a stop of the reference
+and after its restart both count, and once standby is high the reference may stop at any time. The
+ring is stopped by the sequencer, never by the pin, so that pll_obuf's flop closes on a whole pulse
+before the ring stops (docs/notes/168); with the reference stopped the ring's power is spent until it
+returns (signoff/pending `standby-ring-no-ref`). Standby that falls before five edges leaves the
+enables as they were and can pump vctrl away while the reference is stopped (bench logic, case
+`l10_standby_ref_stops`, which reports that order; docs/notes/162). An asynchronous reset while running
+stops the ring and obuf_en together and can cut the last pulse (signoff/pending `obuf-reset-running`).
 
 ## Cells
 
@@ -92,7 +129,7 @@ counter's carries settle within four edges of the slowest fdiv, docs/notes/135).
 | pll_div456 | 66 | TSPC /4/5/6 counter, self-correcting, arm flop for the first edge | fdiv = q1 AND arm |
 | pll_lockwin | 40 | two-sided window: reset-path copy as tau_ld, TSPC flops | tau_ld - overlap 40-100 ps |
 | pll_bias | 16 | R-referenced mirror (0.6 vdd over R), start-up, clamp ladder 0.4, 0.5, 0.6 vdd | ibias = 5 uA x (vdd/0.7)/rfac |
-| pll_obuf | 10 | enable NAND and inverters, taper about 3 | |
+| pll_obuf | 38 | input inverter on vco (the ring's old load, 1 p and 2 n fins), clock buffers, the enable retimed by a two-latch C2MOS flop clocked from the ring with en inverted ahead of it (docs/notes/165, 166), a NAND gating the inverted ring phase, three inverters (output 32 p, 27 n fins) | clkout high while vco is low; whole first and last pulses at any phase of en (bench `obuf`) |
 
 ## Figures at every corner (RUN_CI)
 
