@@ -5,9 +5,9 @@
 
 Rewrites the table between README's two table marks: each row's status from the signoff run's
 spec/table.md, its worst and margin at wire = 1 and wire = 2 from the wire study's "Every row" section
-(made against an earlier run). A row of the study missing from the run stops the command; a row of the
-run missing from the study (new since the study) gets its limit and margin from the run, and "not in
-the study" at wire = 2."""
+(made against an earlier run). A row of the study missing from the run (renamed or moved since) is
+left out and named on standard error; a row of the run missing from the study (new since the study)
+gets its limit and margin from the run, and "not in the study" at wire = 2."""
 
 import re
 import sys
@@ -62,13 +62,15 @@ def own_margin(r):
 
 def main(spec, study, readme):
     run, wire = table_rows(Path(spec) / "table.md"), study_rows(study)
-    gone = [r for r in wire if r not in run]
-    if gone:
-        raise SystemExit("rows of the wire study not in the run: %s" % "; ".join(gone))
+    for r in wire:
+        if r not in run:
+            sys.stderr.write("readme_table: row of the wire study not in the run, left out: %s\n" % r)
     out = ["| Row | Limit | Worst, wire = 1 | Margin | Worst, wire = 2 | Margin | Status |",
            "|---|---|---|---|---|---|---|"]
     for row, r in run.items():
-        w = wire.get(row) or own_margin(r)
+        w = list(wire.get(row) or own_margin(r))
+        if row in wire and w[2].split(" ")[0] != r["Worst"]:
+            w[3] = own_margin(r)[3]     # the figure moved since the study's run: margin from this run
         w2 = "not rerun (no wire load)" if w[4].startswith("not rerun (no_corners") else w[4]
         out.append("| %s | %s | %s at %s | %s | %s | %s | %s |" % (
             row, w[1], r["Worst"], r["Where"], w[3], w2, w[5], r["Status"]))

@@ -4,10 +4,9 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 4b5f74b, 2026-12-24 08:11-08:41 UTC: exit 0, `SIGNOFF PASS`,
-29 min 42 s wall on 8 cores, 214.6 CPU-minutes, within CI's aim of 30 min and 240; the run of ad1e263 before
-it (the same benches, every figure the same) took 32 min 48 s and 237.8 (docs/run-details.md, docs/notes/156,
-signoff/pending `ci-time`). The wire study is against the run of ad1e263. Every figure of each bench at each corner is in docs/figures.md. "Design run"
+RUN_CI is the `.ci/run` on a clean clone of commit 52163e3, 2026-12-24 15:53-16:29 UTC: exit 0, `SIGNOFF PASS`,
+35 min 4 s wall on 8 cores and 253.8 CPU-minutes, over CI's aim of 30 min and 240 (docs/run-details.md,
+signoff/pending `ci-time`). The wire study is against the earlier run of ad1e263, before the output buffer's flop. Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
 architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
@@ -149,12 +148,34 @@ read. Order of corners: tt, ss, ss_cold, ff, ff_hot.
 | band spread, top over bottom band at vmid | 3.14 | 3.61 | 3.87 | 2.61 | 2.47 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
 | least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 5.7 | 1.8 | 1.8 | 9.2 | 5.8 | about 5 (not met at ss, ss_cold; 1.2 and 1.1 there at wire = 2, 6 GHz on band 14) |
 | ring power at 6 GHz (mW) | 1.86 | 1.30 | 1.26 | 2.89 | 3.05 | about 1.5-2 at tt |
+| free ring's phase noise at 1 MHz from 6 GHz (dBc/Hz; bench model's noise budget, review L-15) | -80.96 | -80.45 | -80.01 | -82.29 | -83.36 | (estimate from impulse sensitivity and .noise) |
 | ibias (uA) | 5.02 | 3.87 | 3.90 | 6.65 | 6.74 | 5 x (vdd/0.7)/rfac |
 | bias settled from a 100 ns vdd ramp (ns from ramp start) | 99.4 | 99.6 | 99.4 | 99.2 | 99.3 | <= 200 |
-| clkout duty cycle at the 6 GHz point, 20 fF (%) | 49.5 | 50.3 | 50.1 | 49.3 | 49.7 | 45-55 (review L-9) |
-| clkout 20-80 % rise, fall (ps) | 13.5, 12.7 | 20.8, 18.4 | 16.5, 15.8 | 9.0, 9.0 | 11.3, 10.8 | <= 25 (review L-9) |
 
 Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make plots`).
+
+### Output buffer (bench `obuf`)
+
+pll_vco with pll_div2 on vco drives pll_obuf into 20 fF and 1 fF x wire at the band and vctrl of 6 GHz
+that the logic picks. The enable comes through the kit's BUFx2 on transistors and is switched on and
+off 17 times each way: a steady stretch, then 16 bursts whose edges fall a sixteenth of a ring cycle
+further along each time (the phases are measured in the run).
+
+| figure | tt | ss | ss_cold | ff | ff_hot | limit |
+|---|---|---|---|---|---|---|
+| shortest high time of clkout over every pulse (ps) | 83.85 | 81.94 | 82.49 | 84.63 | 83.93 | >= 66.67 (review S-2) |
+| shortest low time (ps) | 82.59 | 84.39 | 83.98 | 81.90 | 82.51 | >= 66.67 (review S-2) |
+| partial pulses, pulses with en low | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
+| largest gap between the measured phases of en's rises, falls (% of a cycle) | 6.51, 6.51 | 6.48, 6.48 | 6.48, 6.48 | 6.51, 6.51 | 6.49, 6.49 | (a sixteenth is 6.25) |
+| clkout duty cycle, steady stretch (%) | 50.37 | 49.26 | 49.56 | 50.83 | 50.44 | 45-55 (review L-9) |
+| clkout 20-80 % rise, fall (ps) | 13.24, 12.54 | 20.45, 18.15 | 16.24, 15.55 | 8.80, 8.86 | 10.97, 10.56 | <= 25 (review L-9) |
+| first clkout rise after en rises (ring cycles) | 1.07-2.00 | 1.29-2.23 | 1.20-2.14 | 0.90-1.83 | 0.96-1.90 | |
+| end of the last pulse after en falls (ring cycles) | 0.50-1.43 | 0.65-1.59 | 0.56-1.49 | 0.34-1.27 | 0.39-1.33 | |
+
+At the crossings (design runs of docs/notes/169, not in CI) the buffer holds 80.9-85.7 ps with no runt
+at ss_cold with R -20 %, C -15 %, at ff and ff_hot with R +20 %, C +15 %, at ff_hot at 0.665 V and at tt
+with R -20 % and +20 %. At ss with R -20 %, C -15 % the bench finds no 6 GHz point, since the rule
+accepts no band there (review X-1, docs/notes/167).
 
 ### Detector and pump (bench `pfdcp`, at the lowest and highest code the logic can pick)
 
@@ -186,8 +207,8 @@ of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old
 | static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.3 | 9.6 | 12.4 | 10.9 | 7.4 | <= 30 |
 | the same without mismatch (ps) | 3.7 | 3.6 | 5.5 | 3.9 | 4.0 |  |
 | groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 0 | 0 | (docs/notes/140; 6 at ff in the run of 4fef3f8, signoff/pending `spe-solver-aids`) |
-| reference spur at 6 GHz (dBc) | -86.5 | -84.6 | -85.7 | -82.6 | -81.9 | <= -35 |
-| vctrl ripple at 500 MHz (uV) | 7.7 | 11.0 | 7.8 | 9.9 | 11.5 | <= 1000 |
+| reference spur at 6 GHz, ref and fb through their drivers (dBc) | -85.2 | -84.6 | -85.4 | -84.2 | -81.1 | <= -35 |
+| vctrl ripple at 500 MHz (uV) | 8.9 | 11.0 | 8.1 | 8.2 | 12.6 | <= 1000 |
 | 6 GHz band, code, vctrl (V) | 12, 6, 0.360 | 14, 9, 0.379 | 14, 7, 0.383 | 8, 4, 0.373 | 8, 5, 0.394 |  |
 
 ### Lock window and dividers (benches `lockwin`, `divider`)
@@ -207,21 +228,20 @@ of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
 | least loop bandwidth over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.81 | 9.93 | 14.46 | 9.51 | 9.57 | >= 8 |
-| greatest loop bandwidth (MHz) | 17.71 | 19.25 | 18.34 | 19.93 | 19.82 | <= 25 |
+| greatest loop bandwidth (MHz) | 17.72 | 19.25 | 18.35 | 19.93 | 19.82 | <= 25 |
 | least phase margin, sampled loop (deg) | 65.0 | 62.4 | 63.0 | 61.9 | 61.9 | >= 55 |
 | relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 25 | 26 | 25 | 24 | <= 100 |
 | random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.43 | 1.58 | 1.46 | 1.24 | 1.28 | <= 5 |
-| wake offset, first fdiv edge after wake (ps) | 173 | 189 | 203 | 160 | 168 | 100 (plan; signoff/pending `l14-wake-offset`) |
+| wake offset, first fdiv edge after wake, ref through its buffer (ps) | 173 | 189 | 203 | 159 | 168 | 100 (plan; signoff/pending `wake-offset`) |
 | standby leakage on vctrl, largest over the window (nA) | 0.036 | 0.583 | 0.025 | 0.043 | 0.212 | <= 2 |
 | droop in 10 us (mV) | 0.010 | 0.042 | 0.009 | 0.017 | 0.027 | <= 2.4 |
-| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 19, 0 | 19, 0 | 20, 0 | 18, 0 | 19, 0 | >= 16, 0 (reviews DR-1, L-3) |
+| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 19, 0 | 20, 0 | 18, 0 | 18, 0 | 19, 0 | >= 16, 0 (reviews DR-1, L-3) |
 | pump current over the codes used, each at its band's lock vctrl (uA) | 14.8-17.6 | 15.3-21.3 | 13.5-15.5 | 13.1-16.7 | 16.8-23.9 |  |
 | K_vco near lock, parabola through the ring table (GHz/V) | 3.63-6.49 | 3.01-5.25 | 4.72-6.90 | 4.35-9.67 | 3.41-7.06 | 3-8 (9.67 at ff is over it) |
 
-Phase noise by source at ss_cold: docs/plots/phase_noise.png (`model/noise.py bench`, a design run on the header and
-cells of RUN_CI's bench model at ss_cold, 2026-12-23 20:38-20:40 UTC: band 14, vctrl 0.383 V, the rule's nominal code 7,
-20 uA, 1.37 ps; ring L(1 MHz) -80.0 dBc/Hz there; bench model gives 1.456 ps there in RUN_CI with the pump current
-measured at the picked code).
+Phase noise by source at ss_cold: docs/plots/phase_noise.png, drawn by `make plots` from bench model's
+noise budget in RUN_CI (band 14, vctrl 0.384 V, 15.5 uA at the picked code, 1.46 ps). The detector and
+pump decks of bench model take ref and fb through their drivers (review L-8, docs/notes/170).
 
 ### Band temperature (bench `bandtemp`, review C-3, RUN_CI)
 
@@ -241,7 +261,7 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-2.185 mW at tt (RUN_CI), against 12 mW (2.048 mW before the pump's buffer of review L-2); 2.207 mW at wire = 2
+2.196 mW at tt (RUN_CI), against 12 mW (2.185 mW before pll_obuf's flop, 2.048 mW before the pump's buffer of review L-2); ref through the kit's BUFx4 on its own supply, not counted; 2.207 mW at wire = 2 on the earlier buffer
 (the wire study against the run of ad1e263).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
@@ -251,10 +271,10 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
 | band, pump code, K_vco at lock (GHz/V) | 12, 6, 6.19 | 14, 9, 5.36 | 8, 4, 7.49 |  |
 | initial phase error (ps) | +284.5 | +317.6 | +260.4 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 175 | 95 | 181 | |
+| settled into 5 ps of the final phase, from pump enable (ns) | 173 | 95 | 181 | |
 | final phase error, mean of the last 20 cycles (ps) | -4.4 | -3.0 | -1.1 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 3.8 | 4.3 | 6.0 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.044 | 0.137 | 0.056 | <= 1 at tt (stretch) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 3.9 | 4.3 | 6.0 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.462 | 0.087 | 0.108 | <= 1 at tt (stretch; 0.044 at tt before pll_obuf's flop, not analysed: signoff/pending `djcc-obuf`) |
 
 At wire = 2 (the wire study against the run of ad1e263) the loop locks at tt, ss and ff: settled in 185, 107, 163 ns;
 model against transistors 4.01, 4.31, 6.86 %; cycle-to-cycle jitter 0.152 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
@@ -271,7 +291,7 @@ in CI; reviews L-7, L-2): N = 8 at tt locked (settled 195 ns, model 3.4 %), N = 
 
 ### Control logic (bench `logic`, RUN_CI)
 
-23 cases, 0 failed checks, 0 outputs unknown after reset (Icarus), among them the two at a count of 255.5 (review L-6); the planted one-sided band accept
+28 cases, 0 failed checks, 0 outputs unknown after reset (Icarus), among them the two at a count of 255.5 (review L-6) and the five of reviews S-1, S-2 and L-10 (a write at each of the last 16 cycles of a search for five pairs of N, a forced band at the same cycles, a write after a failed search, obuf_en through a loss, standby with the reference stopped); the planted one-sided band accept
 (tests/faults/logic_one_sided_accept.patch) is caught (`logic_failures` fails on the patched copy).
 Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 
@@ -287,14 +307,14 @@ inwin inputs and every output at 400 ps of the reference; standby a false path (
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| setup slack (ns) | 0.1244 | 0.3437 | >= 0 |
-| hold slack (ns) | 0.0526 | 0.0241 | >= 0 |
+| setup slack (ns) | 0.1231 | 0.3434 | >= 0 |
+| hold slack (ns) | 0.0506 | 0.0219 | >= 0 |
 | derate measured on the worst register path (%) | 5.000 | 5.000 | >= 5 |
 | endpoints that no check reaches | 1 | 1 | <= 1 (project row `flow_untimed`: stby_s1's D, standby's false path) |
 | slew and load limits broken | 0 | 0 | 0 (project row `flow_drv`) |
 
-Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3211 instances (taps and fill
-included) on 1110.1 um2 of core (utilisation 30 %, one free site each side of every cell in detailed
+Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3230 instances (taps and fill
+included) on 1124.5 um2 of core (utilisation 30 %, one free site each side of every cell in detailed
 placement, note 142; the bench's `instances`, `core_area_um2`). The slip planted as a fault, the
 derate left out of the constraints (tests/faults/flow_derate_dropped.patch), reads derate 0 % and is
 caught by `flow_derate` (RUN_CI's fault run).
@@ -303,7 +323,7 @@ caught by `flow_derate` (RUN_CI's fault run).
 
 - docs/plots/tuning.png: every band at vctrl 0.25 V to 0.45 V, five corners (bench ring's bands.csv of RUN_CI, `make plots`).
 - docs/plots/lock_tt.png: the transistor loop's lock transient at tt with the model's (RUN_CI, `make plots`).
-- docs/plots/phase_noise.png: phase noise by source at ss_cold (`model/noise.py bench`, design run 2026-12-23 20:38-20:40 UTC on the header and cells of RUN_CI's bench model at ss_cold: 1.37 ps at the rule's nominal code 7; bench model's rj_ps there is 1.456 ps in RUN_CI; not drawn by CI).
+- docs/plots/phase_noise.png: phase noise by source at ss_cold, from bench model's noise budget in RUN_CI (`make plots`).
 - docs/plots/beh_lock_tt.png: the behavioural loop alone at tt (`make beh-loop`, first cut's run).
 - docs/plots/flow_routed.png: the routed logic (`make flow-plot` from the bench flow of the CI run of commit bb615a8; not redrawn from RUN_CI).
 
@@ -320,13 +340,16 @@ phase error 15.4 ps at ss_cold; the count rows read 0 and the loop locks at tt, 
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason: CI's time (29 min 42 s and 214.6 CPU-minutes in
-RUN_CI, 32 min 48 s and 237.8 in the run of ad1e263 before it, against 30 min and 240: not reliably
-under; docs/notes/155 and 156); the detector's dead time at wire = 2 (DR-2, 82.97 ps at ss
-and 72.75 at ss_cold in the wire study against the run of ad1e263) and its margin at wire = 1 (68.97 ps at ss); budgets of the architecture
-not met (band margin at ss and ss_cold, band spread, overlap at ff, K_vco at ff over 8 GHz/V, fdiv high
-time at the fastest ring); the loop bench's step grid (docs/notes/67); the drivers not yet in bench spur
-and bench model's block stage; the codes between the lowest and the highest in pfdcp and spe; the
-pump buffer's offset. The corners review's findings (L-1 to L-9) are built and met (docs/review.md); of
-the junction rework's review (issue 19), S-1, S-2, L-10, L-13 and L-15 are not built, L-11 is in part and
-L-14 is listed, each a row of signoff/pending; L-12 is mended.
+signoff/pending holds each with its figure and reason. CI's time is over its aim (35 min 4 s and 253.8
+CPU-minutes in RUN_CI, against 30 min and 240; about 127 minutes on 2 cores). The detector's dead time
+fails at wire = 2 (DR-2, 82.97 ps at ss and 72.75 at ss_cold in the wire study against the run of
+ad1e263), and keeps 1.5 % of margin at wire = 1 (68.97 ps at ss). Budgets of the architecture are not
+met for the band margin at ss and ss_cold, the band spread, the overlap at ff, K_vco at ff over 8 GHz/V,
+the fdiv high time at the fastest ring and the wake offset (159-203 ps against 100). Also open are the
+loop bench's step grid (docs/notes/67), the codes between the lowest and the highest in pfdcp and spe,
+the pump buffer's offset, the lock window's load in bench spur and bench model's detector deck, the
+false lock on an overshoot seen once in the logic bench's model (docs/notes/163), the asynchronous reset
+while running (docs/notes/168), the ring left running in standby while the reference is stopped, the
+wake deck's start state (docs/notes/171) and the cycle-to-cycle jitter's move with pll_obuf's flop. The
+items of the reviews up to the junction rework's are built, each with its test or run in
+docs/review.md; those of the corners repairs' review (X-1, X-2, W-1, W-2, M-1 to M-5) are not built yet.

@@ -2,8 +2,8 @@
 
 The project's review table of the specification's `design-review.md`: the review of the plan (DR-1 to
 DR-9), the second review's cases (C-1 to C-3, filed as an issue), the review of the first cut (R-1 to
-R-5), the review of the corners (J-1, L-1 to L-9) and the review of the junction rework (S-1, S-2,
-L-10 to L-15). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
+R-5), the review of the corners (J-1, L-1 to L-9), the review of the junction rework (S-1, S-2,
+L-10 to L-15) and the review of the corners repairs (X-1, X-2, W-1, W-2, M-1 to M-5). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
 not yet built (in which part). RUN_CI is the `.ci/run` on a clean clone named in the README; its figures
 are in the README's table. "Design run" is a `signoff sim` run of one bench at one corner while designing,
 named by bench, corner and time (UTC, 2026-12-22 or 23).
@@ -35,13 +35,22 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | L-5 | every band's loop gain uses the 6 GHz point's pump current | bench `model`: one DC run of the pump at every (code, lock vctrl) the logic can pick (model/blocks.py pump_points()) | met: each band's bandwidth and margin at its own lock vctrl; bw_min moved by -0.13 to -0.19 MHz at tt, ss, ss_cold (design runs of docs/notes/147); RUN_CI: bandwidth 9.51-19.93 MHz, phase margin 61.9 deg at least |
 | L-6 | the rule's count is exact, the counter's is not | model/rule.py lockable() takes both readings (floor and floor + 1) at vlo and vhi; logic-bench cases `l6_top_count_255p5` and `l6_top_count_255p5_c115` on a table whose top band counts 255.5 at vhi | met: the RTL read 255 (search failed) and 256 (band 15, code 7, locked), both inside the new set, which was empty before (bench `logic`, docs/notes/144); the code ranges widened: 7-10 at ss, 4-6 at ff_hot (RUN_CI) |
 | L-7 | the loop bench's model side is fixed at N = 12 | one modulus through bench loop (`--at n_div`); `make loop-modes` (model/loop_modes.py, docs/loop-modes.md, not in CI) | met: N = 8 at tt locked (settled 195 ns, final -6.0 ps, model error 3.4 %), N = 10 at ss_cold locked (193 ns, -8.5 ps, 6.1 %) (docs/loop-modes.md, 04:27-04:38 UTC); the first run on the merged tree stopped at N = 10 on a timestep too small (docs/notes/154) |
-| L-8 | the detector's clocks come from ideal sources | ref through the kit's BUFx4 on transistors (spice/pll_refbuf.spice) and fb through a copy of pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire, in benches pfdcp, spe and lockwin; ref through pll_refbuf in bench loop; dead_ps, reset_ps and gain at ss with the drivers | met: see L-4 for the dead time; RUN_CI with the drivers: pfdcp gain error 0.48-1.08 %, static phase error 7.4-12.4 ps, lockwin errors 0; signoff/pending `l8-spur-model-drivers` (bench spur and bench model's block stage still use ideal sources) |
-| L-9 | clkout's duty cycle and edges have no bench figure | bench `ring`: clkout at the 6 GHz point of the band the logic picks, 20 fF and 1 fF of wire; rows `l9_clkout_duty` (45-55 %), `l9_clkout_rise` and `l9_clkout_fall` (at most 25 ps), every corner | met: RUN_CI reads duty 49.3-50.3 % and the slowest edge 20.8 ps (ss) (design runs of docs/notes/151: duty 49.3-50.3 %, slowest edge 20.8 ps at ss); at wire = 2 (the wire study) duty 49.8-51.5 % (6.4 % of margin, marked under 10 %) and the slowest edge 21.7 ps (ss); pll_obuf unchanged |
-| S-1 | a write of N or band in a search's last cycle is taken as the new search's result | logic-bench cases `s1_write_n_sweep`, `s1_write_band_sweep`, `s1_write_after_fail` | not yet built (issue 19); signoff/pending `s1-write-race` |
-| S-2 | clkout runs through a new search after a loss of lock; its gate can cut a pulse | logic case `s2_loss_output_off`; bench `obuf` (`min_high_ps`, `min_low_ps`, every corner) | not yet built (issue 19); signoff/pending `s2-output-gate` |
-| L-10 | standby needs about four more reference edges | logic case `l10_standby_ref_stops` | not yet built (issue 19); signoff/pending `l10-standby-ref` |
-| L-11 | bench spe lives on solver aids at ss_cold; seed 8 singular at xp.af | bench spe at ss_cold, every seed on the first solver setting; `aided_groups` printed at every corner | in part: the first setting had no gmin stepping; with it, aided_groups 0 at ss_cold, tt, ss and ff_hot, and 6 at ff (seed 16, singular at xc.enb, not analysed); spe 17.675 ps at ss_cold (design runs of docs/notes/140, 18:36-18:48 UTC on 2026-12-23); signoff/pending `l11-spe-aids` |
+| L-8 | the detector's clocks come from ideal sources | ref through the kit's BUFx4 on transistors (spice/pll_refbuf.spice) and fb through a copy of pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire, in benches pfdcp, spe and lockwin; ref through pll_refbuf in bench loop; dead_ps, reset_ps and gain at ss with the drivers | met: see L-4 for the dead time; RUN_CI with the drivers: pfdcp gain error 0.48-1.08 %, static phase error 7.4-12.4 ps, lockwin errors 0; signoff/pending `l8-spur-model-drivers` (bench spur and bench model's block stage still use ideal sources); bench spur and bench model's detector and wake decks drive ref and fb through the same drivers, bench power ref through its buffer on its own supply (docs/notes/170, 171): spur -81.07 dBc at worst (ff_hot), relock 24-26 cycles (RUN_CI) |
+| L-9 | clkout's duty cycle and edges have no bench figure | bench `obuf` (its steady stretch): clkout at the 6 GHz point of the band the logic picks, 20 fF and 1 fF of wire; rows `l9_clkout_duty` (45-55 %), `l9_clkout_rise` and `l9_clkout_fall` (at most 25 ps), every corner (bench ring's clkout runs, docs/notes/151, until pll_obuf's flop) | met: RUN_CI reads duty 49.26-50.83 % and the slowest edge 20.45 ps (ss) on the retimed pll_obuf; 49.3-50.3 % and 20.8 ps on the earlier buffer |
+| S-1 | a write of N or band in a search's last cycle is taken as the new search's result | logic-bench cases `s1_write_n_sweep` (a write of N at each of the last 16 cycles of a search for 10 -> 8, 10 -> 12, 12 -> 10, 8 -> 12, 12 -> 8: 80 runs), `s1_write_band_sweep` (a forced band written at the same cycles), `s1_write_after_fail` | met: pll_seq drops a done that meets its own restart in flight and stores the found band only in the cycle where it takes the search's end (docs/notes/160); on the RTL before the mend the cases failed 37 checks (N 10 -> 8, 10 -> 12, 12 -> 10 locked in the old band with vctrl at 0.159, 0.646 and 0.133 V; a design run of bench logic, 15:13 UTC); bench logic, failures = 0 over 28 cases (RUN_CI): each of the 80 runs locks in the rule's band with one search, vctrl 0.319-0.382 V, the forced band kept in all 16, the write after a failed search locks band 6 |
+| S-2 | clkout runs through a new search after a loss of lock; its gate can cut a pulse | logic case `s2_loss_output_off` (the table stepped 3 % after lock) and the rule `obuf_with_lock` in every case; bench `obuf` (rows `s2_obuf_min_high`, `s2_obuf_min_low`, every corner: pll_vco at the logic's 6 GHz point, en from the kit's BUFx2, switched at 16 measured ring phases each way) | met: obuf_en only while locked (docs/notes/161), high in 0 of 5463 cycles from the loss to the next lock; pll_obuf retimes en by a two-latch flop clocked from the ring and gates the inverted ring phase (docs/notes/165, 166); shortest high time 81.94-84.63 ps and low time 81.90-84.39 ps against 66.67, no runt, no pulse with en low (RUN_CI); at the crossings 80.9-85.7 ps (docs/notes/169; ss with R -20 %, C -15 % finds no 6 GHz point, X-1, note 167); the ring stops in the sequencer's order, at least two reference edges after obuf_en falls (docs/notes/168); open: an asynchronous reset while running (signoff/pending `obuf-reset-running`); the datasheet's section on the output clock gives clkout, lock and the loss flag at every mode change |
+| L-10 | standby needs about four more reference edges | logic case `l10_standby_ref_stops` (the reference stops one edge after standby rises, 10 us, returns with standby high; the other order reported for 0-5 edges) | met: pump_en and obuf_en fall with the standby pin (docs/notes/162), in the same time step; vctrl held; STANDBY reached once the reference returns; relock 22 cycles without a search (bench logic, RUN_CI); the datasheet gives the rule, five rising edges with standby high before it falls; the ring runs on while the reference is stopped (signoff/pending `standby-ring-no-ref`, docs/notes/168) |
+| L-11 | bench spe lives on solver aids at ss_cold; seed 8 singular at xp.af | bench spe at ss_cold, every seed on the first solver setting; `aided_groups` printed at every corner | met: the singular matrix came from Newton iterates in the armed node's keeper, and the first setting now has ngspice's gmin stepping (docs/notes/140); aided_groups 0 at every corner (RUN_CI); the singular node xc.enb of ff's seed 16 on the pump before review L-2 was not analysed and no longer appears (signoff/pending `spe-solver-aids`) |
 | L-12 | documents name the machine's folders | generators write paths relative to the project | met: docs/figures.py, docs/wire_study.py and model/fc_sweep.py write a run's folder relative to the project, or by its last parts marked outside the project (docs/figures.md, wire-study.md and fc-sweep.md regenerated from RUN_CI); every note names scratch folders as outside the project; no document names a machine folder (the before-stop hook's search, 2026-12-23 21:40 UTC) |
-| L-13 | model/swap.py does not run with the 4-bit pump | mend or remove | not yet built (issue 19); signoff/pending `l13-swap-tool` |
-| L-14 | wake offset 160-195 ps against 100 ps, not listed | bench model's `wake_offset_ps` | listed: signoff/pending `l14-wake-offset` (issue 19) |
-| L-15 | the ring's phase noise is printed nowhere | bench model's `l_ring_1mhz_dbc` at every corner | not yet built (issue 19); signoff/pending `l15-ring-noise` |
+| L-13 | model/swap.py does not run with the 4-bit pump | mend or remove | met: model/swap.py and its record docs/swap-ladder.md removed; the loop on transistors is bench loop |
+| L-14 | wake offset 160-195 ps against 100 ps, not listed | bench model's `wake_offset_ps` | listed: signoff/pending `wake-offset`, 159.4-203.0 ps over the corners with ref through its buffer (RUN_CI) against the plan's 100 ps; relock 24-26 cycles against 100 |
+| L-15 | the ring's phase noise is printed nowhere | bench model's `l_ring_1mhz_dbc` at every corner | met: -80.96 / -80.45 / -80.01 / -82.29 / -83.36 dBc/Hz at tt / ss / ss_cold / ff / ff_hot (RUN_CI), in the datasheet beside the ring's power; bench model saves its budget, and `make plots` draws docs/plots/phase_noise.png from it |
+| X-1 | with slow devices and fast passives 6 GHz can't be locked | the crossings' make target; a ring row at ss with R -20 %, C -15 % | not yet built; signoff/pending `x1-ring-crossing`; seen again by bench obuf there (docs/notes/167) |
+| X-2 | with slow devices and fast passives at -40 C the bandwidth falls under 8 MHz | a model row at ss_cold with R -20 %, C -15 % | not yet built; signoff/pending `x2-bandwidth-crossing` |
+| W-1 | every wake clamps vctrl to vmid for one cycle | a logic case that wakes with a valid search and fails on any clamp | not yet built; signoff/pending `w1-wake-clamp` |
+| W-2 | the dead-time row is judged on a lighter fb net than the core's | pfdcp at ss and ss_cold with the divider's whole output load | not yet built; signoff/pending `w2-fb-load` |
+| M-1 | inwin is sampled on the edge that retimes it | bench lockwin prints inwin's delay after ref | not yet built; signoff/pending `m1-inwin-sample` |
+| M-2 | the lock detector runs before the pump | a logic case counting compared cycles before lock | not yet built; signoff/pending `m2-lockdet-pump` |
+| M-3 | a forced band runs on the reset pump code | a logic case on ss's table, bench model at that code | not yet built; signoff/pending `m3-forced-band-code` |
+| M-4 | the pump's buffer tail stays on in standby | bench power's standby power at ff_hot | not yet built; signoff/pending `m4-buffer-standby` |
+| M-5 | ring_en's delay at wake is bounded by nothing | the flow reports ring_en's output delay at both corners | not yet built; signoff/pending `m5-ring-en-delay` |

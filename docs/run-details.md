@@ -1,39 +1,44 @@
-RUN_CI: `.ci/run` on a clean clone of commit 4b5f74b, 2026-12-24 08:11:11-08:40:54 UTC, CI=true, empty
-HOME: exit 0, **SIGNOFF PASS** (no row of the specification or of the project failed; signoff/pending
-still lists the project's budgets and the review items not built), 29 min 42 s wall on 8 cores and
-214.6 CPU-minutes (212.9 user + 1.8 system of the whole job): within CI's aim of 30 min and 240
-CPU-minutes, by 18 s of wall time. The spec stage took 1541 s; faults 4 of 4 were caught in 239 s. On 2
-cores that CPU time needs at least about 107 minutes (an estimate, not run).
-The run before it, of commit ad1e263 (the same benches and netlists; 4b5f74b adds records and gives the
-model's lock-window steps their default from bench lockwin's constant, the same number), 2026-12-24
-06:49:29-07:22:17 UTC, also SIGNOFF PASS, took 32 min 48 s and 237.8 CPU-minutes (spec 1706 s, faults
-252 s) with every figure the same at every corner: the same work has moved by about 10 % between runs
-on this machine (signoff/pending `ci-time`, docs/notes/155 and 156). The wire study is against that run.
-Netlists: those of issue 14 (the corners review, L-1 to L-9; notes 143-151), unchanged since the run of
-004798f. Benches: bench spe's second phase point continued from the first in one transient a group,
-bench lockwin's first bisection steps in a deck shared with bench model's lock window, and the flow's
-router on six threads (note 156).
+RUN_CI: `.ci/run` on a clean clone of commit 52163e3, 2026-12-24 15:53:37-16:28:43 UTC, CI=true, empty
+HOME: exit 0, **SIGNOFF PASS** (45 of 45 spec items; signoff/pending still lists the project's budgets,
+the finds and the open review items), 35 min 4 s wall on 8 cores and 253.8 CPU-minutes (250.7 user +
+3.1 system of the whole job): over CI's aim of 30 min and 240 CPU-minutes (signoff/pending `ci-time`).
+The spec stage took 1860 s; faults 4 of 4 were caught in 242 s. On 2 cores that CPU time needs at least
+about 127 minutes (an estimate, not run), over CI's 120.
 
-Against the run of 004798f (2026-12-24 04:39-05:18 UTC, 38 min 29 s, 269.5 CPU-minutes, SIGNOFF PASS),
-before note 156, every figure of every bench at every corner is the same except bench spe's: spe_max_ps 9.323 / 12.364 /
-10.918 / 7.356 at tt / ss_cold / ff / ff_hot (9.324 / 12.366 / 10.919 / 7.357; ss 9.629 in both) and
-spe_nominal_ps 5.502 at ss_cold (5.503) and 3.999 at ff_hot (4.071), as note 156 gives.
+What changed since the run of 4b5f74b: the logic's write race, output enable and standby (reviews S-1,
+S-2, L-10: rtl/, five logic cases, docs/notes/160-163, 168), pll_obuf with its enable retimed by a flop
+clocked from the ring and the new bench obuf, which also carries L-9's rows (docs/notes/165-169; bench
+ring no longer runs clkout), ref and fb through their drivers in bench spur and bench model's detector
+and wake decks, ref through its buffer in bench power (review L-8, docs/notes/170, 171), and bench
+model's ring phase noise at 1 MHz (review L-15).
 
-Against the run of 4fef3f8 (2026-12-23 23:32-23:56 UTC, 24 min 26 s, 188.0 CPU-minutes, SIGNOFF PASS,
-before issue 14), the figures moved as issue 14's notes say: static phase error 7.4-12.4 ps
-(12.4-18.7), pfdcp gain error 0.48-1.08 % (2.2-3.4), dead time 43.8-68.97 ps (42.0-68.0), bandwidth
-9.51-19.93 MHz (9.62-19.68), phase margin 61.9 deg (62.0), relock 24-26 cycles (24-25), power 2.185 mW
-(2.048), model against transistors 3.8-6.0 % (4.6-8.8), ring figures equal.
+Against the run of 4b5f74b (2026-12-24 08:11-08:41 UTC, 29 min 42 s, 214.6 CPU-minutes):
+- Bench obuf is new: min_high_ps 81.94-84.63 and min_low_ps 81.90-84.39 against 66.67, no runt and no
+  stray pulse; L-9's duty 49.26-50.83 % and slowest edge 20.45 ps (ss) now come from it (49.3-50.3 % and
+  20.8 ps from bench ring's clkout before).
+- Bench spur with the drivers: spur -81.07 dBc at worst (ff_hot; -81.87 before), its spe_ps 2.47-4.45 ps
+  negative (1.25-2.37 before): the driven fb edge is slower than the ideal one (docs/notes/170).
+- Bench model with the drivers: overlap_ps 0.2-0.9 ps less, rearm_ps up to 1.2 ps more, bandwidth within
+  0.002 MHz, phase margin within 0.01 deg, dr1_in_window_cycles 20 at ss and 18 at ss_cold (19, 20), wake
+  offset within 0.2 ps (203.0 ps at ss_cold as before; a design run of docs/notes/171 read 195.0 there),
+  and the new l_ring_1mhz_dbc -83.36 to -80.01 dBc/Hz.
+- Bench power 2.196 mW (2.185): pll_obuf's flop.
+- The loop: locked at tt, ss and ff as before, model against transistors 3.93 / 4.30 / 6.03 % (3.81 /
+  4.29 / 5.99), settled at tt in 173 ns (175), and the cycle-to-cycle jitter of clkout 0.462 / 0.087 /
+  0.108 ps (0.044 / 0.137 / 0.056): clkout now passes pll_obuf's flop-gated NAND; not analysed
+  (signoff/pending `djcc-obuf`); the stretch row asks at most 1 ps at tt.
+- The flow: setup slack 0.1231 ns (0.1244), hold 0.0219 ns (0.0241), 3230 instances on 1124.5 um2.
+- Bench logic: 28 cases (23), failures 0, x_outputs 0.
+- Every figure of benches ring, bandtemp, pfdcp, spe, lockwin, divider, clamp and cpdump the same to
+  the printed digit or within 0.005 %; spe's aided_groups 0 at every corner (review L-11).
 
-The closed transistor loop at 6 GHz (bench loop, 300 ns): tt settled in 175 ns (band 12, code 6), ss
-in 95 ns (band 14, code 9), ff in 181 ns (band 8, code 4); djcc 0.044 ps at tt.
-
-Faults, each a patch applied to a copy (tests/faults/): `logic_one_sided_accept` (logic_failures),
-`lf_r1_decimal_slip` (dr3_phase_margin_tt), `div456_five_decode_slip` (dr5_div_modulus_tt),
-`flow_derate_dropped` (flow_derate): all four caught.
-
-CPU time of the heaviest benches in RUN_CI, from their logs (ngspice children): spe 529-622 s a corner
-(2814 s in all; 3160 s in the run of ad1e263, 4959 s in that of 004798f), model 303-376 s (1662 s),
-lockwin 113-116 s (575 s; 894 s in the run of 004798f), divider 58-80 s. Wall time from the run
-folders' file times: the loop 11.7-12.6 min a corner (started first), pfdcp 6.3-11.7 min (ss_cold the
-longest), spe 9.8-11.7 min.
+CPU time of the heaviest benches, from their logs (ngspice children): spe 572-690 s a corner (3088 s in
+all; 2814 s in the run of 4b5f74b), model 397-515 s (2192 s; 1662 s), lockwin 130-144 s (681 s; 575 s),
+divider 68-93 s, obuf 39-51 s wall a corner, logic 143 s. Benches whose decks did not change took more
+CPU than in the run of 4b5f74b (spe 10 %, lockwin 18 %, divider about 16 %), and bench model, whose
+detector and wake decks gained the drivers, 32 % more (a design run of docs/notes/170 read its CPU time
+within the run-to-run spread); the same work has varied by 7-10 % between runs on this machine before
+(docs/notes/141, 156), and these figures were not taken apart further.
+Wall time from the run folders' file times: the loop 13.8-14.7 min a corner (started first), spe
+10.5-13.0 min, pfdcp 6.6-13.2 min (ss_cold the longest, started at 16:09 and last but one to end),
+model 4.5-7.4 min; cpdump at ff_hot started last (16:22:01) and ended the spec stage at 16:24:41.

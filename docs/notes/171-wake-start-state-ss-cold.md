@@ -52,3 +52,9 @@ during a real standby was not measured.
 after lock would give these nodes the levels they have with the ring locked (a run or a saved state).
 That is a change to the deck's start, not to the drivers, and it was not made here. The spread above
 (175-203 ps at ss_cold) is larger than any move that the drivers caused.
+
+**In RUN_CI (.ci/run of 52163e3, 2026-12-24 15:53-16:29 UTC).** At ss_cold all three solver settings
+failed the standby operating point again (singular at n.xcore.xlw.nmcd1, then source stepping), so the
+deck started from zero and read 203.0 ps, the figure of the runs before the buffer. The design run's
+operating point at ss_cold was not found again in CI's run; why the same deck solved once and not the
+other time was not analysed.
