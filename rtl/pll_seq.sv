@@ -1,18 +1,7 @@
 `timescale 1ns / 1ps
-// pll_seq: the sequencer of pll_ctrl (architecture, Logic; review C-1, DR-6).
-//   reset -> BIAS (bias_en, wait) -> DIVUP (div_rst_n) -> SEARCH (ring_en) -> TRACK (pump) -> LOCKED
-//   LOCKED -> SEARCH on loss of lock: 4 out-of-window cycles (pll_lockdet) or an fdiv count over 256
-//             cycles off by more than +-2 (counted here, through pll_fcount, while locked)
-//   TRACK  -> SEARCH when lock has not come within TRACK_TIMEOUT cycles
-//   SEARCH/TRACK/LOCKED/PARK -> SEARCH on a write of N or band
-//   SEARCH -> PARK on a failed search: pump off, clamp at vmid, flag set
-//   any running state -> STOPPUMP (pump off, one cycle, ring still running) -> STANDBY: ring off,
-//             divider in reset, clamp off so vctrl holds on the filter, lock cleared, band and codes
-//             kept; the fdiv counter is cleared
-//   STANDBY -> DIVUP (div_rst_n rises) -> next rising edge ring_en -> SEARCH, or TRACK when a search
-//             has completed and neither N nor band has been written since (then pump_req rises with
-//             ring_en, and pll_ctrl's falling-edge register puts pump_en up half a cycle later)
-// Outputs are registered: each is a function of the next state, taken at the same edge as the state.
+// ===========================================================================
+// pll_seq.sv: start-up, search, lock and standby sequencer
+// ===========================================================================
 module pll_seq (
     input  logic        clk,
     input  logic        rst_n,
