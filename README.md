@@ -103,10 +103,11 @@ command, `make test`: every view built from source, the tests of the benches' Tc
 (every bench at its corners, and the planted faults), and the list of open items, `signoff/pending`,
 printed; it ends with its wall time and CPU time.
 
-The main job was tried as a new user would on a fresh clone of commit 1c7c602 (RUN_CI's ad1e263 with
-its records) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only), 2026-12-24
-07:54:10 to 08:04:59 UTC, beside one design run of bench spe: the loop locked at tt (settled in 175 ns,
-as in RUN_CI), the plot was drawn and the job exited 0, in 10 min 48 s. The test command ran as RUN_CI above.
+The main job was tried as a new user would on a fresh clone of commit dc53704 (RUN_CI's 52163e3 with
+datasheet text) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only),
+2026-12-24 16:34:19 to 16:45:39 UTC, on an otherwise idle machine: the loop locked at tt (settled in
+173 ns, as in RUN_CI), the plot was drawn and the job exited 0, in 11 min 20 s. The test command ran as
+RUN_CI above. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at
