@@ -89,7 +89,7 @@ LOOP_MODES_J ?= 2
 loop-modes: all
 	$(PYTHON) model/loop_modes.py -j $(LOOP_MODES_J)
 
-# The wire study (issue 7): every bench with corners rerun at doubled wire loads, each row at its own
+# The wire study: every bench with corners rerun at doubled wire loads, each row at its own
 # corners, in build/wire-study; docs/wire-study.md from its values.csv and command.logs against the
 # whole signoff run in WIRE1 (COMMIT1: the commit that run was made from, else read from its tree).
 J ?= 8

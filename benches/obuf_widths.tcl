@@ -221,19 +221,23 @@ proc obufw::runts {switches highs lows glitches limit} {
     return $count
 }
 
+# first time of a sorted list after x, Inf if none
+proc obufw::next_after {times x} {
+    foreach y $times {
+        if {$y > $x} {
+            return $y
+        }
+    }
+    return Inf
+}
+
 # clkout rises with en low over the whole span before them (a pulse en never asked for)
 proc obufw::strays {rises on off span} {
     set count 0
     foreach r $rises {
         set asked 0
         foreach a $on {
-            set b Inf
-            foreach f $off {
-                if {$f > $a} {
-                    set b $f
-                    break
-                }
-            }
+            set b [next_after $off $a]
             if {$a < $r && $b > $r - $span} {
                 set asked 1
                 break
@@ -334,13 +338,7 @@ proc obufw::measure {waves vdd tstop} {
     }
     set lat_off {}
     foreach x $off {
-        set next Inf
-        foreach y $on {
-            if {$y > $x} {
-                set next $y
-                break
-            }
-        }
+        set next [next_after $on $x]
         set last {}
         foreach f $cfalls {
             if {$f > $x && $f < $next} {

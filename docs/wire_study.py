@@ -1,4 +1,4 @@
-"""The wire study (issue 7): every bench with corners rerun at doubled wire loads, and its record.
+"""The wire study: every bench with corners rerun at doubled wire loads, and its record.
 
     python3 docs/wire_study.py run [-j 8] [--wire1 build/signoff/pll] [--out build/wire-study]
                                    [--record docs/wire-study.md] [--benches B,B] [--corner C,C]
@@ -518,7 +518,7 @@ def render(study, command):
     say = out.append
     say("Generated file: written by %s; do not edit, rerun it. Generator: docs/wire_study.py." % command)
     say("")
-    say("# Wire study: every bench at doubled wire loads (issue 7)")
+    say("# Wire study: every bench at doubled wire loads")
     say("")
     say("Wire loads are 0.15 fF x wire on every local net and 1 fF x wire on every net between blocks; wire = 1")
     say("is the corner grid, wire = %g the study. Rows and limits are those of signoff/pll.toml and" % study.wire)

@@ -11,7 +11,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | item | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner, run until lock rises (review L-3): 18-20 cycles in the window before lock, none beyond it (RUN_CI); tau_ld - overlap 64.4-77.8 ps over corners with the pump and drivers on the lock window's inputs (bench lockwin, RUN_CI) |
-| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-68.97 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 82.97 ps at ss and 72.75 at ss_cold (the wire study against the run of ad1e263, 2026-12-24 07:27-07:53 UTC; 81.5 and 70.5 ps before the drivers and loads of issue 14), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
+| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-68.97 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 82.97 ps at ss and 72.75 at ss_cold (the wire study against the run of ad1e263, 2026-12-24 07:27-07:53 UTC; 81.5 and 70.5 ps before the drivers and loads of review L-4 and L-8), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
 | DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 61.9-65.0 deg over corners, each band at its own lock vctrl's pump current (RUN_CI); R1 written as 700 for 7k is caught by `dr3_phase_margin_tt`, the same limit at tt (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-24 05:23 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.4 deg (ff, N 8, band 2, code 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus_tt`, the same limit at tt (RUN_CI's fault run) |
@@ -20,7 +20,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | DR-8 | slow and fast may swap with temperature | ring rows at all five corners; `ring.f_max_ghz`; own row `dr8_div2_speed` | met: ring rows and `div2_speed_ratio` = 1.5 at every corner (RUN_CI), at the ring's fastest frequency (14.46 GHz at ff with the ring of docs/notes/138); 1.5 at every corner at wire = 2 (the wire study against the run of ad1e263) |
 | DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (175, 95, 181 ns, 300 ns runs); the planted lag pole is a recorded make target outside CI (`make dr9-lag-pole`, tests/fault_run.py, tests/faults/dr9_lag_pole.patch: the V-to-I gates see vctrl through a first-order lag of about 3 MHz that the ring bench's static fit omits): on a copy of 6aab034, bench loop at tt read locked 0, the phase spread 123 ps over the last 20 cycles, final phase -129 ps, so row `lock_typical` missed: caught (docs/dr9-lag-pole.md, 2026-12-24 04:03-04:15 UTC; the first two forms of the pole voided the bench, docs/notes/153); CI's times are in the README |
 | C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
-| C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 7.4-12.4 ps over corners, worst ss_cold (RUN_CI; codes 3-10, with the drivers and loads of L-4, L-8 and the pump of L-2); 12.4-18.7 ps before issue 14; the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
+| C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 7.4-12.4 ps over corners, worst ss_cold (RUN_CI; codes 3-10, with the drivers and loads of L-4, L-8 and the pump of L-2); 12.4-18.7 ps before the corners review's repairs; the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
 | C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.9 mV (ss) and 55.3 mV (ff) (RUN_CI), 51.4 and 54.4 mV at wire = 2 (the wire study against the run of ad1e263); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
 | R-1 | the gain row passes at code 3 and fails at the codes the loop uses | bench `pfdcp` sweeps at the lowest and highest code the logic can pick at its corner, and the row is the worse | met: `pfdcp_gain` 0.48-1.08 % at every corner, worse of the two codes (codes 3-10 over corners; RUN_CI; 2.2-3.4 % before the pump's buffer of L-2) |
 | R-2 | charge sharing makes the static phase error follow vctrl | `pll_cp` redesigned: each side's legs on one drain node steered to iout or to a branch held at vctrl by a unity-gain buffer; bench `spe` at vctrl 0.25, 0.35, 0.45 V, 20 seeds, both codes; `pfdcp` prints q0 over the window | met: `static_phase_error` 7.4-12.4 ps (RUN_CI); nominal zero-charge phase 3.6-5.5 ps over corners (bench spe's spe_nominal_ps, RUN_CI) against -79 to -19 ps in the first cut |

@@ -1,6 +1,6 @@
 Generated file: written by `python3 docs/wire_study.py write --wire1 build/signoff/pll (outside the project) --commit1 ad1e263 --wire2 build/wire-study --out docs/wire-study.md`; do not edit, rerun it. Generator: docs/wire_study.py.
 
-# Wire study: every bench at doubled wire loads (issue 7)
+# Wire study: every bench at doubled wire loads
 
 Wire loads are 0.15 fF x wire on every local net and 1 fF x wire on every net between blocks; wire = 1
 is the corner grid, wire = 2 the study. Rows and limits are those of signoff/pll.toml and

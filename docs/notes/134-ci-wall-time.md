@@ -1,6 +1,6 @@
 # 134: CI over its 30-minute aim with the loop's rows first: the late single runs and bench model's chain
 
-**Seen.** RUN_CI of issue 7 (commit d874f70): 32 min 48 s on 8 cores, 203.9 CPU-minutes (spec 1551 s,
+**Seen.** RUN_CI of the wire study's repairs (commit d874f70): 32 min 48 s on 8 cores, 203.9 CPU-minutes (spec 1551 s,
 faults 415 s). The locked file now lists the transistor loop's rows first; a CI run with that order
 took 31.7 min (spec 24.3, faults 7.4; known-here.md). The loop starts at once, so it no longer sets the
 end.

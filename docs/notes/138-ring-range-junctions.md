@@ -1,4 +1,4 @@
-# 138: with junctions the ring at ss no longer reaches 6 GHz (issue 13)
+# 138: with junctions the ring at ss no longer reaches 6 GHz (the junction rework)
 
 **Seen.** Bench ring at ss on the cells of note 136 (ring devices at 45 nm, 13.2 fF band unit;
 `signoff sim signoff/pll.toml ring --corner ss`, 2026-12-23 10:46-10:48 UTC): band 15 covers

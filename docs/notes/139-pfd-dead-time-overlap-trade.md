@@ -1,4 +1,4 @@
-# 139: the dead time at ss met again, for overlap at ff (issue 13, second attempt)
+# 139: the dead time at ss met again, for overlap at ff (the junction rework, second attempt)
 
 **Seen.** With note 137's detector (k6) the dead time at ss read 76.75 ps against 70 (bench pfdcp,
 run pfd-ss-k6 of note 137), while the overlap at ff kept 25.5 ps, 0.5 ps over the architecture's 25.

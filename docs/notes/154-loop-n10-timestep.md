@@ -1,6 +1,6 @@
 # 154: the loop at N = 10, ss_cold, stopped on a timestep too small
 
-Failure: `make loop-modes` on 6aab034 (the merged pump, detector and reference buffer of issue 14),
+Failure: `make loop-modes` on 6aab034 (the merged pump, detector and reference buffer of reviews L-2 and L-8),
 2026-12-24 04:03-04:05 UTC: bench loop at ss_cold with `--at n_div=10` stopped at 31.45 ns, "Timestep
 too small ... trouble with node vk0#branch". The same case had locked on the branch before the merge
 (note 148). N = 8 at tt and the leading start at ss (N = 12) locked in the same run.

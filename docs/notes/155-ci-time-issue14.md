@@ -1,4 +1,4 @@
-# 155: CI over its time with issue 14's loads and benches
+# 155: CI over its time with the corners review's loads and benches
 
 Failure: RUN_CI of 004798f (2026-12-24 04:39:18-05:17:48 UTC) passed sign-off in 38 min 29 s and
 269.5 CPU-minutes, against CI's aim of 30 min and 240 CPU-minutes (the run of 4fef3f8: 24 min 26 s,

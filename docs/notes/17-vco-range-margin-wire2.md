@@ -1,4 +1,4 @@
-# 17: ring range held 3.6 % of margin at ss and 7.1 % at ff with doubled wire loads (issue 7)
+# 17: ring range held 3.6 % of margin at ss and 7.1 % at ff with doubled wire loads (the wire study)
 
 **Seen.** Bench ring on the HEAD f4fd355 cell at wire = 2, `signoff sim signoff/pll.toml ring --corner C
 --at wire=2 --out build/signoff/ring-head-C-w2-1557` (C = ss, ff, ss_cold; 15:57-16:00 UTC): f_high_ghz

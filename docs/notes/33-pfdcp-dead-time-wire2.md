@@ -1,7 +1,7 @@
-# 33: detector-pump dead time at doubled wire loads (issue 7, DR-2 repair; open)
+# 33: detector-pump dead time at doubled wire loads (the wire study, DR-2 repair; open)
 
 **Seen.** Bench pfdcp on the committed cells (commit 4e909d8), `signoff sim signoff/pll.toml pfdcp
---corner ss --at wire=2` (design run 2026-12-22 16:18-16:28 UTC): dead_ps 84.75 (row 70, issue 7's
+--corner ss --at wire=2` (design run 2026-12-22 16:18-16:28 UTC): dead_ps 84.75 (row 70, the wire study's
 10 % margin 63), reset_ps 44.75, gain_err_pct 2.58, linear_max_ns 1.93, q0_fc 0.0412. At wire = 1 the
 same cells read dead_ps tt 52.0, ss 67.5, ss_cold 58.75, ff 42.5, ff_hot 48.5 and an overlap of
 20.75 ps at ff.

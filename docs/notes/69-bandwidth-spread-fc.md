@@ -6,7 +6,7 @@ MHz and pm 60.84 deg, both at N 10 band 7 code 3, a band that locks 5 GHz at 0.2
 (4.85 GHz/V) is two thirds of its counted gain (7.17 GHz/V); at tt bw 9.18-15.74 MHz (helper runs of note
 68, `signoff sim signoff/pll.toml model --corner C --out build/signoff/c3-model-C-w1`, 22:45-23:05 UTC).
 At wire = 2 (ff, the same cells, `... model --corner ff --at wire=2`, 23:08-23:12 UTC): bw_min 8.86 MHz,
-pm 60.98 deg. bandwidth_low kept 9.5 % of margin at wire = 1, under issue 7's 10 %.
+pm 60.98 deg. bandwidth_low kept 9.5 % of margin at wire = 1, under the wire study's aim of 10 %.
 
 **Cause.** The pump code normalises the counted gain over vlo..vhi; the local gain at the lock vctrl
 moves more about it on the bent curve (0.64-1.39 of it at ff), so the lowest bandwidth falls at the
@@ -23,4 +23,4 @@ MHz, pm 63.08 deg; tt bw 9.178-17.503 MHz, pm 65.08 deg; every model row met; be
 table (`... logic --out build/signoff/integ-logic`, 23:09 UTC): 0 failures, 21 cases, 0 unknown outputs.
 
 **Not run here.** The other corners and wire = 2 with F_C = 9.5 MHz: the CI run and the wire study of
-issue 7's close give them.
+the wire study's close give them.

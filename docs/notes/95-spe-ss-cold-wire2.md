@@ -2,7 +2,7 @@
 
 **Seen.** The wire study on commit 4bb2f0a (`make wire-study`, 19:51-20:17 UTC; bench spe at ss_cold with
 `--at wire=2`, run folder build/wire-study/spec/spe/ss_cold_wire_2.0 of that run) read spe_max_ps 28.568 ps.
-The limit is 30 ps, so the margin was 4.8 % against issue 7's 10 %. The worst point was seed 14, vctrl 0.25 V,
+The limit is 30 ps, so the margin was 4.8 % against the wire study's aim of 10 %. The worst point was seed 14, vctrl 0.25 V,
 code 4, at +28.57 ps, and spe_nominal_ps was 7.458. RUN_CI (wire = 1) read 23.446 ps at ss_cold, from the same
 seed and group. That seed's Q(0) was -0.194 fC at wire = 2 and -0.158 fC at wire = 1. Its slope, which is the
 up current for phi > 0, was 6.8 uA against the nominal 9.5 uA. Over the 20 seeds the slope at code 4 ran from
