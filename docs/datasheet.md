@@ -4,9 +4,9 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 52163e3, 2026-12-24 15:53-16:29 UTC: exit 0, `SIGNOFF PASS`,
-35 min 4 s wall on 8 cores and 253.8 CPU-minutes, over CI's aim of 30 min and 240 (docs/run-details.md,
-signoff/pending `ci-time`). The wire study is against the earlier run of ad1e263, before the output buffer's flop. Every figure of each bench at each corner is in docs/figures.md. "Design run"
+RUN_CI is the `.ci/run` on a clean clone of commit 2ecb466, 2026-12-24 17:00-17:35 UTC: exit 0, `SIGNOFF PASS`,
+34 min 46 s wall on 8 cores and 259.8 CPU-minutes, over CI's aim of 30 min and 240 (docs/run-details.md,
+signoff/pending `ci-time`); the run of 52163e3 before it gave every figure the same. The wire study is against the earlier run of ad1e263, before the output buffer's flop. Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
 architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
@@ -340,8 +340,8 @@ phase error 15.4 ps at ss_cold; the count rows read 0 and the loop locks at tt, 
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason. CI's time is over its aim (35 min 4 s and 253.8
-CPU-minutes in RUN_CI, against 30 min and 240; about 127 minutes on 2 cores). The detector's dead time
+signoff/pending holds each with its figure and reason. CI's time is over its aim (34 min 46 s and 259.8
+CPU-minutes in RUN_CI, against 30 min and 240; about 130 minutes on 2 cores). The detector's dead time
 fails at wire = 2 (DR-2, 82.97 ps at ss and 72.75 at ss_cold in the wire study against the run of
 ad1e263), and keeps 1.5 % of margin at wire = 1 (68.97 ps at ss). Budgets of the architecture are not
 met for the band margin at ss and ss_cold, the band spread, the overlap at ff, K_vco at ff over 8 GHz/V,

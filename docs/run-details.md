@@ -1,9 +1,15 @@
-RUN_CI: `.ci/run` on a clean clone of commit 52163e3, 2026-12-24 15:53:37-16:28:43 UTC, CI=true, empty
+RUN_CI: `.ci/run` on a clean clone of commit 2ecb466, 2026-12-24 17:00:35-17:35:23 UTC, CI=true, empty
 HOME: exit 0, **SIGNOFF PASS** (45 of 45 spec items; signoff/pending still lists the project's budgets,
-the finds and the open review items), 35 min 4 s wall on 8 cores and 253.8 CPU-minutes (250.7 user +
-3.1 system of the whole job): over CI's aim of 30 min and 240 CPU-minutes (signoff/pending `ci-time`).
-The spec stage took 1860 s; faults 4 of 4 were caught in 242 s. On 2 cores that CPU time needs at least
-about 127 minutes (an estimate, not run), over CI's 120.
+the finds and the open review items), 34 min 46 s wall on 8 cores and 259.8 CPU-minutes (256.5 user +
+3.3 system of the whole job): over CI's aim of 30 min and 240 CPU-minutes (signoff/pending `ci-time`).
+The spec stage took 1806 s; faults 4 of 4 were caught in 278 s. On 2 cores that CPU time needs at least
+about 130 minutes (an estimate, not run), over CI's 120.
+The run before it, of commit 52163e3 (2026-12-24 15:53:37-16:28:43 UTC), was also SIGNOFF PASS, in 35 min
+4 s and 253.8 CPU-minutes (spec 1860 s, faults 242 s), with every figure at every corner the same.
+2ecb466 adds records, issue numbers worded out of the notes, one Tcl proc in bench obuf's measurement
+(bench obuf's figures the same), a comment banner in rtl/pll_seq.sv, and bench cpdump's rows moved first
+of the project's own: in the run of 52163e3 cpdump started last (16:22:01) and ended the spec stage
+alone at 16:24:41; here it ran 17:25-17:28 and the spec stage ended with bench lockwin at 17:30:46.
 
 What changed since the run of 4b5f74b: the logic's write race, output enable and standby (reviews S-1,
 S-2, L-10: rtl/, five logic cases, docs/notes/160-163, 168), pll_obuf with its enable retimed by a flop
@@ -39,6 +45,7 @@ CPU than in the run of 4b5f74b (spe 10 %, lockwin 18 %, divider about 16 %), and
 detector and wake decks gained the drivers, 32 % more (a design run of docs/notes/170 read its CPU time
 within the run-to-run spread); the same work has varied by 7-10 % between runs on this machine before
 (docs/notes/141, 156), and these figures were not taken apart further.
-Wall time from the run folders' file times: the loop 13.8-14.7 min a corner (started first), spe
-10.5-13.0 min, pfdcp 6.6-13.2 min (ss_cold the longest, started at 16:09 and last but one to end),
-model 4.5-7.4 min; cpdump at ff_hot started last (16:22:01) and ended the spec stage at 16:24:41.
+CPU and wall times above are those of the run of 52163e3; in the run of 2ecb466 spe took 581-691 CPU-s
+a corner and model 376-489. Wall time from the run folders' file times in the run of 52163e3: the loop
+13.8-14.7 min a corner (started first), spe 10.5-13.0 min, pfdcp 6.6-13.2 min (ss_cold the longest),
+model 4.5-7.4 min.
