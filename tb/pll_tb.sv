@@ -64,6 +64,19 @@ module pll_tb;
     d = reg_rdata;
   endtask
 
+  // Wake: standby falls, cycles to lock (at most 2000), then the search count
+  task automatic wake_to_lock(output integer cycles, output integer searches);
+    logic [15:0] d;
+    standby = 1'b0;
+    cycles = 0;
+    while (cycles < 2000 && lock !== 1'b1) begin
+      @(posedge ref_clk);
+      cycles = cycles + 1;
+    end
+    reg_read(4'd8, d);
+    searches = d;
+  endtask
+
   // ------------------------------------------------------------------ monitors
   // Unknown outputs: a bit counts once if it is ever x or z from 1 ns after reset assertion on.
   logic [45:0] xseen = '0;
@@ -473,14 +486,7 @@ module pll_tb;
         reg_read(4'd8, rd);
         searches0 = rd;
         hold_standby("wake", 5000);
-        standby = 1'b0;
-        n = 0;
-        while (n < 2000 && lock !== 1'b1) begin
-          @(posedge ref_clk);
-          n = n + 1;
-        end
-        reg_read(4'd8, rd);
-        searches1 = rd;
+        wake_to_lock(n, searches1);
         check("no_search", searches1 == searches0, $sformatf("searches %0d -> %0d", searches0, searches1));
         check("pump_after_ring", t_pump_rise - t_ring_rise > 0.99 && t_pump_rise - t_ring_rise < 1.01,
               $sformatf("pump_en %.3f ns after ring_en", t_pump_rise - t_ring_rise));
@@ -742,14 +748,7 @@ module pll_tb;
         check("standby_state", seen_standby && lock === 1'b0,
               $sformatf("STANDBY seen %0d, lock %b (lock %b while the reference was stopped)", seen_standby,
                         lock, lock_stop));
-        standby = 1'b0;
-        n = 0;
-        while (n < 2000 && lock !== 1'b1) begin
-          @(posedge ref_clk);
-          n = n + 1;
-        end
-        reg_read(4'd8, rd);
-        searches1 = rd;
+        wake_to_lock(n, searches1);
         check("relock", lock === 1'b1 && n <= 100 && searches1 == searches0,
               $sformatf("lock %0d cycles after standby falls, searches %0d -> %0d", n, searches0, searches1));
         $display("RESULT relock_cycles %0d", n);

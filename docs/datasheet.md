@@ -172,7 +172,9 @@ further along each time (the phases are measured in the run).
 | first clkout rise after en rises (ring cycles) | 1.07-2.00 | 1.29-2.23 | 1.20-2.14 | 0.90-1.83 | 0.96-1.90 | |
 | end of the last pulse after en falls (ring cycles) | 0.50-1.43 | 0.65-1.59 | 0.56-1.49 | 0.34-1.27 | 0.39-1.33 | |
 
-At the crossings (design runs of docs/notes/169, not in CI) the buffer holds 80.9-85.7 ps with no runt
+Over the control window (vctrl 0.25 and 0.45 V at ss and ff on the 6 GHz band, design runs of
+docs/notes/169, not in CI) the shortest high and low times are 73.6-97.4 ps, duty 48.5-51.4 %, with no
+runt. At the crossings (design runs of docs/notes/169, not in CI) the buffer holds 80.9-85.7 ps with no runt
 at ss_cold with R -20 %, C -15 %, at ff and ff_hot with R +20 %, C +15 %, at ff_hot at 0.665 V and at tt
 with R -20 % and +20 %. At ss with R -20 %, C -15 % the bench finds no 6 GHz point, since the rule
 accepts no band there (review X-1, docs/notes/167).

@@ -63,3 +63,20 @@ crossings as corners (not committed), plus `--at` on signoff/pll.toml. They ran 
 
 Every phase gap was 6.47-6.53 %. At ss with fast passives the buffer was run on a scratch copy of the
 deck instead (note 167): 80.97 / 85.53 ps, duty 48.62 %, 20.45 / 18.15 ps.
+
+## Over the control window
+
+Bench obuf runs at the 6 GHz lock point. The buffer was also run at the window's ends, on scratch copies
+of RUN_CI's bench obuf decks (commit 2ecb466) with vctrl and the deck's period and length set for the
+band's frequency there (bench ring's bands.csv of RUN_CI), measured by benches/obuf_widths.tcl, 2026-12-24
+17:44-17:47 UTC:
+
+| corner, band | vctrl V | ring GHz | min_high_ps | min_low_ps | runts | stray_pulses | duty % | rise / fall ps |
+|---|---|---|---|---|---|---|---|---|
+| ss, 14 | 0.25 | 5.490 | 91.13 | 90.79 | 0 | 0 | 50.09 | 20.45 / 18.15 |
+| ss, 14 | 0.45 | 6.424 | 75.46 | 79.97 | 0 | 0 | 48.54 | 20.45 / 18.15 |
+| ff, 8 | 0.25 | 5.275 | 97.45 | 92.07 | 0 | 0 | 51.43 | 8.80 / 8.86 |
+| ff, 8 | 0.45 | 6.758 | 74.22 | 73.65 | 0 | 0 | 50.19 | 8.80 / 8.86 |
+
+Every switching gave a whole pulse; the phases' largest gap was 6.59-6.84 % of a cycle, since the
+deck's period was set from the table, not measured. These runs are not in CI.
