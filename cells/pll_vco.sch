@@ -20,7 +20,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {nfet.sym} 400 0 0 0 {name=MB model=nmos_slvt nfin=4 l=40n}
-T {4 fins slvt, 2x min L, gate at vdd: the part of the fixed share that falls hot (15 % from -40 to 125 C); 4 (not 14) against RMR's share, which rises hot: with them the ring at vmid moves 2.7-4.8 % between -40 and 125 C at ff's bands 0-10 and -3.8 to +4.0 % at ss (10.5-12.5 % and 2.4-9.6 % before; note 68)} 450 40 0 0 0.15 0.15 {}
+T {4 fins slvt, 2x min L, gate at vdd: the fixed share's part that falls hot (note 68)} 450 40 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vp}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=vss}
@@ -377,9 +377,23 @@ C {lab_pin.sym} 20 2370 0 0 {name=l215 lab=vp}
 C {lab_pin.sym} -20 2400 0 0 {name=l216 lab=vctrl}
 C {lab_pin.sym} 20 2430 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 20 2400 0 0 {name=l218 lab=vss}
-C {res.sym} 400 2400 0 0 {name=RMR value="\{700*rfac\}" m=1}
-T {700 x rfac, vp to vss: fixed share that rises hot (vp = vdd less the p diode's Vsg, which falls hot: about 10 % more current at 125 C than at -40 C); in place of 10 of MB's fins, whose share falls hot (note 68)} 430 2440 0 0 0.15 0.15 {}
-C {lab_pin.sym} 400 2370 0 0 {name=l219 lab=vp}
-C {lab_pin.sym} 400 2430 0 0 {name=l220 lab=vss}
-T {pll_vco: three-stage starved ring; V-to-I: a slvt and a sram device on vctrl beside a fixed share (slvt at vdd and a resistor from vp, falling and rising hot); 4-bit switched-capacitor band bank; stop switch; output inverters} -400 -600 0 0 0.2 0.2 {}
+C {nfet.sym} 400 2400 0 0 {name=MR model=nmos_slvt nfin=29 l=40n}
+T {fixed share set by a device: K/f holds with R at either end (note 176)} 450 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 2370 0 0 {name=l219 lab=vp}
+C {lab_pin.sym} 380 2400 0 0 {name=l220 lab=vg}
+C {lab_pin.sym} 420 2430 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 420 2400 0 0 {name=l222 lab=vss}
+C {res.sym} 800 2400 0 0 {name=RGT value="\{4.5k*rfac\}" m=1}
+T {gate at 0.55 vdd, a ratio} 830 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 800 2370 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 800 2430 0 0 {name=l224 lab=vg}
+C {res.sym} 1200 2400 0 0 {name=RGB value="\{5.5k*rfac\}" m=1}
+T {64 uA at tt} 1230 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1200 2370 0 0 {name=l225 lab=vg}
+C {lab_pin.sym} 1200 2430 0 0 {name=l226 lab=vss}
+C {capa.sym} 1600 2400 0 0 {name=CW25 value="\{0.15f*wire\}" m=1}
+T {wire load, local net vg} 1630 2440 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1600 2370 0 0 {name=l227 lab=vg}
+C {lab_pin.sym} 1600 2430 0 0 {name=l228 lab=vss}
+T {pll_vco: three-stage starved ring; V-to-I: a slvt and a sram device on vctrl beside a fixed share (slvt at vdd, slvt at 0.55 vdd); 4-bit switched-capacitor band bank; stop switch; output inverters} -400 -600 0 0 0.2 0.2 {}
 T {higher band code = fewer caps = higher frequency; en = 0 stops the ring with vco high; all V-to-I, mirror, header and footer devices at 2x min L (flicker)} -400 -575 0 0 0.2 0.2 {}
