@@ -190,23 +190,26 @@ def main(corner):
     log("top band at vctrl = vdd: %.3f GHz" % (fmax / 1e9))
 
     # the ring's power at 6 GHz, at the band the logic picks and the vctrl where it runs at 6 GHz
+    # no band for 6 GHz: the miss is counted in targets_missed, and no power figure is printed
     pick = rule.search(f_of, 12, vdd)
+    p6 = None
     if pick is None:
-        raise SimError("the band search fails for 6 GHz: no power point")
-    b6 = pick["band"]
-    lo, hi = v25, v45
-    for _ in range(40):
-        mid = 0.5 * (lo + hi)
-        lo, hi = (mid, hi) if f_of(b6, mid) < F_POWER else (lo, mid)
-    v6 = 0.5 * (lo + hi)
-    f6, i6 = point(corner, "p6a", b6, v6, 1.4 * F_POWER)
-    k6 = (f_of(b6, vhi) - f_of(b6, vlo)) / (vhi - vlo)
-    if abs(f6 / F_POWER - 1) > 0.005:
-        v6 = v6 + (F_POWER - f6) / k6
-        f6, i6 = point(corner, "p6b", b6, v6, 1.4 * F_POWER)
-    p6 = i6 * vdd
-    log("6 GHz point: band %d, vctrl %.4f V: %.4f GHz, ring supply current %.1f uA, %.3f mW"
-        % (b6, v6, f6 / 1e9, i6 * 1e6, p6 * 1e3))
+        log("the band search fails for 6 GHz: no power point, ring_power_mw not printed")
+    else:
+        b6 = pick["band"]
+        lo, hi = v25, v45
+        for _ in range(40):
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if f_of(b6, mid) < F_POWER else (lo, mid)
+        v6 = 0.5 * (lo + hi)
+        f6, i6 = point(corner, "p6a", b6, v6, 1.4 * F_POWER)
+        k6 = (f_of(b6, vhi) - f_of(b6, vlo)) / (vhi - vlo)
+        if abs(f6 / F_POWER - 1) > 0.005:
+            v6 = v6 + (F_POWER - f6) / k6
+            f6, i6 = point(corner, "p6b", b6, v6, 1.4 * F_POWER)
+        p6 = i6 * vdd
+        log("6 GHz point: band %d, vctrl %.4f V: %.4f GHz, ring supply current %.1f uA, %.3f mW"
+            % (b6, v6, f6 / 1e9, i6 * 1e6, p6 * 1e3))
     ib, settle = bias(corner)
 
     figure("f_low_ghz", f_low)
@@ -220,7 +223,8 @@ def main(corner):
     figure("band_spread", spread)
     figure("targets_missed", missed, "%d")
     figure("margin_min_pct", min(margins))
-    figure("ring_power_mw", p6 * 1e3)
+    if p6 is not None:
+        figure("ring_power_mw", p6 * 1e3)
     figure("ibias_ua", ib * 1e6)
     figure("bias_settle_ns", settle * 1e9)
 
