@@ -15,6 +15,7 @@
 #   make wire-study   every bench with corners at wire = 2 (J cores), docs/wire-study.md against WIRE1's run
 #   make dr9-lag-pole DR-9: the planted lag pole's loop run at tt on a copy, docs/dr9-lag-pole.md
 #   make fc-sweep     DR-3: phase margin with f_c moved -30 .. +30 %, docs/fc-sweep.md from RUN's bench model logs
+#   make crossings    each block's shortest bench at the corners' crossings (J runs at once), docs/crossings.md
 #   make flow         the logic through ORFS asap7 and sign-off timing (flow/), in build/flow
 #   make flow-plot    docs/plots/flow_routed.png from the last signoff run's bench flow
 SHELL := /bin/bash
@@ -112,6 +113,18 @@ fc-sweep:
 .PHONY: dr9-lag-pole
 dr9-lag-pole:
 	$(PYTHON) tests/fault_run.py tests/faults/dr9_lag_pole.patch --bench loop --corner tt --row lock_typical --record docs/dr9-lag-pole.md
+
+# The corners' crossings (benches/crossings.toml): 11 benches at 7 crossings, 77 runs of `signoff sim`,
+# J at once, each in build/crossings/CROSSING/BENCH; BENCHES and CROSSINGS (with commas) run a part, and
+# RECORD_ONLY=1 rewrites the record from the run folders. Benches model and divider run up to 8 and 3
+# ngspice of their own at niceness 5. docs/crossings.md is written either way; the target exits 1 on any
+# miss or failure. Not part of CI.
+BENCHES ?=
+CROSSINGS ?=
+RECORD_ONLY ?=
+.PHONY: crossings
+crossings: all
+	tclsh benches/crossings.tcl -j $(J) $(if $(BENCHES),-benches $(BENCHES)) $(if $(CROSSINGS),-crossings $(CROSSINGS)) $(if $(RECORD_ONLY),-record-only)
 
 codes:
 	$(PYTHON) model/rule.py svh > rtl/pll_codes.svh
