@@ -580,7 +580,7 @@ proc crossings::record {runs corners command full} {
 
     set line [list]
     if {[dict size $commits] == 1} {
-        lappend line "Commit [lindex [dict keys $commits] 0]."
+        lappend line "Commit [string map {unknown "not recorded"} [lindex [dict keys $commits] 0]]."
     } else {
         lappend line "Commits: [join [lmap {key count} $commits {format "%s (%d runs)" $key $count}] {; }]."
     }
@@ -592,7 +592,11 @@ proc crossings::record {runs corners command full} {
         lappend line "No run recorded its start and end"
     }
     set most [lsort -unique $jobs]
-    lappend text "[join $line { }], at most [join $most { or }] at once, one ngspice thread a run (benches model and divider run up to 8 and 3 of their own)."
+    if {$most eq ""} {
+        lappend text "[join $line { }], so the number of runs at once is unknown."
+    } else {
+        lappend text "[join $line { }], at most [join $most { or }] at once, one ngspice thread a run (benches model and divider run up to 8 and 3 of their own)."
+    }
     set count [llength $runs]
     if {$count != $full} {
         lappend text "" "This record holds $count of the $full runs: benches [join [lmap bench $benches {expr {$bench in [lmap run $runs {dict get $run bench}] ? $bench : [continue]}}] {, }] at [join [dict keys $corners] {, }]."
