@@ -123,7 +123,7 @@ stops the ring and obuf_en together and can cut the last pulse (signoff/pending 
 | pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (first path 3 fins, second path 2 fins, evaluation pair 6 fins; docs/notes/32, 139), slvt reset AND and output stages (output 8 and 5 fins slvt; docs/notes/137, 139), slvt evaluation devices (docs/notes/150: the real fb edge of review L-8) | overlap 18.00-30.00 ps over corners (RUN_CI); en = 0 holds reset |
 | pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer (tail 128 fins, four times the top code's leg; pair 256 fins; 2 pF hold: docs/notes/145, review L-2); replica pair of four units (MNR 8, MPR 12 fins; docs/notes/95) and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
 | pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.6, pole at 5.5 f_c (design f_c 9.5 MHz) |
-| pll_vco | 35 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 36 nm, docs/notes/138), V-to-I of a vctrl device (16 fins slvt) and an under-threshold one (60 fins sram) whose current and gain rise hot, beside a fixed device (4 fins slvt) and a fixed share through 700 Ohm x rfac that rises hot (docs/notes/68), mirrors at 40 nm, 4-bit binary capacitor bank (14 fF x cfac unit, docs/notes/138; switches 22 fins a unit), stop switch (docs/notes/17) | about 1.9 mW at 6 GHz (tt) |
+| pll_vco | 36 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 36 nm, docs/notes/138), V-to-I of a vctrl device (16 fins slvt) and an under-threshold one (60 fins sram) whose current and gain rise hot, beside a fixed device (4 fins slvt, gate at vdd) and a fixed share set by a device (29 fins slvt, gate at 0.55 vdd from a ratio divider), so the ring's gain does not follow the resistors (docs/notes/68, 176), mirrors at 40 nm, 4-bit binary capacitor bank (14 fF x cfac unit, docs/notes/138; switches 22 fins a unit), stop switch (docs/notes/17) | about 1.9 mW at 6 GHz (tt) |
 | pll_div2 | 19 | TSPC /2, reset, counts falling vco edges; stage 2 with its a-gated device above the clocked foot (docs/notes/67) | |
 | pll_div456 | 66 | TSPC /4/5/6 counter, self-correcting, arm flop for the first edge | fdiv = q1 AND arm |
 | pll_lockwin | 40 | two-sided window: reset-path copy as tau_ld, TSPC flops | tau_ld - overlap 40-100 ps |
@@ -255,10 +255,9 @@ band search at each, and each band and code held at the other end (vctrl solved 
 | cases of 6 whose band and code miss 0.25-0.45 V at the other end | 0 | 0 | 0 |
 | least vctrl margin (mV) | 42.9 | 55.3 | >= 0 |
 
-At wire = 2 (the wire study against the run of ad1e263): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 (an sram
-device under threshold on vctrl and a fixed share through 700 Ohm x rfac, both rising hot) holds the
-ring at vmid within -3.8 to +4.0 % between -40 and 125 C at ss and +2.7 to +4.8 % on ff's lower bands
-(3-15 % before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
+At wire = 2 (the wire study against the run of ad1e263): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 and 176 (an sram
+device under threshold on vctrl, and a fixed share set by a slvt device whose gate sits at 0.55 vdd)
+holds each band and code between the temperature ends (3-15 % of drift at vmid before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
 at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c3-other-targets`).
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
