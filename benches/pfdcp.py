@@ -82,6 +82,10 @@ N_MEAS = 2          # last whole periods measured
 # 4 of 5 ops failed at ss_cold and 2 of 5 at ff; rshunt 1 GOhm solved 35 of 35 over the five corners,
 # docs/notes/27-pfdcp-cold-operating-point.md). rshunt 1 GOhm: 0.45 nA at most a node.
 OP_AIDS = ["rshunt=1e9 gminsteps=0", "rshunt=1e10 gminsteps=0", "rshunt=1e9 noopiter", "rshunt=1e10"]
+# Before a gain deck runs with an aid, its operating points are solved alone in the deck's order of
+# vctrl (op_probe()): at ss_cold a second operating point at vctrl 0.40 V or more stalls in source
+# stepping where the lock window's load and the reset detector's outputs fold (vdd near 0.163 V), so
+# the deck would fail only on its last point. A probe costs 1-25 CPU-s, a deck minutes (note 172).
 TR = 10e-12         # input edge time
 VOUT = 0.35         # vctrl of the gain sweep
 VQ0 = (0.25, 0.45)  # the other vctrl of the charge at phi = 0
@@ -335,12 +339,30 @@ def edge_deck(c, code):
     return "\n".join(lines + [".endc"])
 
 
-def run_deck(c, name, body, need):
+def solver_failure(e):
+    """Whether a SimError is an operating point that did not solve (the next solver aid may)."""
+    return any(w in str(e) for w in ("operating point", "stepping failed", "singular", "no value printed",
+                                     "op failed", "initial timepoint"))
+
+
+def op_probe(c, name, body, aid, vouts):
+    """The deck's operating points alone, in its order of vctrl, with one solver aid: raises SimError
+    when one fails. One ngspice process, a few CPU-s."""
+    circuit = body.split("\n.control", 1)[0].replace(OP_AIDS[0], aid, 1)
+    lines = [circuit, ".control"]
+    for v in vouts:
+        lines += ["alter vout dc = %g" % v, "op"]
+    lines += ["let probe_done = 1", "print probe_done", ".endc"]
+    pllsim.run(c, name + "_op", "\n".join(lines), ("probe_done",))
+
+
+def run_deck(c, name, body, need, vouts=None):
     """Runs one deck (one ngspice process, its points in turn); on a failed operating point, or one
     that is not a true one (opcheck.fault(): a node outside 0..vdd, internal nodes included, or a value
     that is not a number, docs/notes/76-op-false-point-benches.md), the same deck is run again with the
     next solver aid. Each transient's own starting point is read at t = 0 (opcheck.watch()).
-    Returns (values, folder)."""
+    vouts: the deck's vctrl values in its order; an aid runs the deck only when op_probe() solves
+    them all. Returns (values, folder)."""
     names = opcheck.node_names(c, name + "_names", body)
     body = opcheck.watch(body, names)
     err = None
@@ -348,12 +370,20 @@ def run_deck(c, name, body, need):
     first = getattr(c, "pfdcp_aid", 0)
     for aid in OP_AIDS[first:] + OP_AIDS[:first]:
         opcheck.clear(c.dir / name)
+        if vouts:
+            try:
+                op_probe(c, name, body, aid, vouts)
+            except SimError as e:
+                if not solver_failure(e):
+                    raise
+                log("%s: operating points alone failed with '%s' (%s), next solver aid"
+                    % (name, aid, str(e)[:200]))
+                err = e
+                continue
         try:
             values, folder = pllsim.run(c, name, body.replace(OP_AIDS[0], aid, 1), tuple(need))
         except SimError as e:
-            if "operating point" not in str(e) and "stepping failed" not in str(e) \
-                    and "singular" not in str(e) and "no value printed" not in str(e) \
-                    and "op failed" not in str(e) and "initial timepoint" not in str(e):
+            if not solver_failure(e):
                 raise
             log("%s: failed with '%s' (%s), next solver aid" % (name, aid, str(e)[:200]))
             err = e
@@ -404,7 +434,8 @@ def gain_code(c, code, hint=None, dead=None):
     fixed = base + [TOP, -TOP]
     need = ["q_%s" % tag_of(p) for p in fixed] + ["q_v%d" % int(round(v * 100)) for v in VQ0] + \
         ["slope", "top_fail"]
-    values, folder = run_deck(c, "gain_c%d" % code, gain_deck(c, code, hint, dead), need)
+    values, folder = run_deck(c, "gain_c%d" % code, gain_deck(c, code, hint, dead), need,
+                              [VOUT] + list(VQ0))
     phis = list(fixed)
     for m in DR2_UP + DR2_DOWN:
         for phi in (m, -m):
