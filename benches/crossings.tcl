@@ -303,10 +303,19 @@ proc crossings::read_run {folder bench crossing rows} {
             set closed 1
         } elseif {[regexp {^SIGNOFF ERROR: (.*)$} $line -> text]} {
             dict lappend run problems "signoff sim: $text"
-        } elseif {[regexp {^(\S+) (\S+?)( mismatch)?: (.*)$} $line -> name where - text] && $name eq $bench} {
+        } elseif {[regexp {^(\S+) (\S+?)((?: [\w]+=[^\s:]+)*)( mismatch)?: (.*)$} $line -> name where at - text] && $name eq $bench} {
             incr summaries
+            # a row's own parameters (at = {...}) run as a second set: its figures keep the label
             if {$where ne $crossing} {
                 dict lappend run problems "sim.log line $n is of corner $where, not $crossing"
+            } elseif {$at ne ""} {
+                if {[catch {summary_figures $text} figures]} {
+                    dict lappend run problems $figures
+                } else {
+                    dict set run figures [concat [dict get $run figures] [lmap figure $figures {
+                        list "[lindex $figure 0] ([string trim $at])" [lindex $figure 1]
+                    }]]
+                }
             } elseif {[catch {summary_figures $text} figures]} {
                 set fault $figures
                 dict lappend run problems $fault
@@ -393,7 +402,7 @@ proc crossings::read_run {folder bench crossing rows} {
 
 # a printed verdict with its values: {row dict} or {problem text}
 proc crossings::judge_row {name verdict rest values} {
-    if {![regexp {^(\S+)(?: (.+?))? \(([^()]*)\) at (\S+)(?:; .*)?$} $rest -> shown unit limit where]} {
+    if {![regexp {^(\S+)(?: (.+?))? \(([^()]*)\) at (\S+)((?: [\w]+=[^\s;]+)*)(?:; .*)?$} $rest -> shown unit limit where at]} {
         return [list problem "row $name: '$rest' not understood"]
     }
     if {[catch {limits $limit} bars]} {
@@ -409,6 +418,9 @@ proc crossings::judge_row {name verdict rest values} {
     set margin [margin $value $bars]
     if {$verdict eq "measured" ? $bars ne "" : ($verdict eq "met") != ($margin >= 0)} {
         return [list problem "row $name: signoff says $verdict, the margin to '$limit' is $margin"]
+    }
+    if {$at ne ""} {
+        set name "$name (its own[string map {" " " "} $at])"
     }
     return [list row [dict create row $name value $value unit $unit limit $limit \
         margin [margin_percent $value $bars] verdict $verdict]]
@@ -601,7 +613,7 @@ proc crossings::record {runs corners command full} {
     if {$count != $full} {
         lappend text "" "This record holds $count of the $full runs: benches [join [lmap bench $benches {expr {$bench in [lmap run $runs {dict get $run bench}] ? $bench : [continue]}}] {, }] at [join [dict keys $corners] {, }]."
     }
-    lappend text "" "Margin is in % of the limit: (value - limit) / |limit| for a least, (limit - value) / |limit| for a most, the nearer end for a row with both. A row whose limit is 0 gives its distance in the row's unit. A negative margin is a miss. Values are the rows' worst as signoff sim wrote them (spec/values.csv)."
+    lappend text "" "Margin is in % of the limit: (value - limit) / |limit| for a least, (limit - value) / |limit| for a most, the nearer end for a row with both. A row whose limit is 0 gives its distance in the row's unit. A negative margin is a miss. Values are the rows' worst as signoff sim wrote them (spec/values.csv). A row marked '(its own rfac=... cfac=...)' is a project row with its own passives (`at = {...}` in signoff/pll.toml): signoff sim runs it a second time at the crossing's process, supply and temperature with those passives in place of the crossing's, and its figures carry the same mark."
 
     # one section a crossing
     set misses {}

@@ -70,6 +70,14 @@ test known-figures "figures no row judges, and no failure" -body {
     list [dict get $run figures] [dict get $run problems] [dict get $run status exit]
 } -result {{{f_max_ghz 7.9112} {ring_power_mw 1.3046}} {} 1}
 
+# a row with its own passives (at = {...}): a second set, labelled
+test own-at-rows "a row's own passives are read and labelled" -body {
+    set rows [concat $::ring_rows {x1_ring_crossing_targets targets_missed x1_ring_crossing_overlap overlap_min_pct}]
+    set run [crossings::read_run [file join $::cases own_at] ring x_ss_rc $rows]
+    list [lmap row [dict get $run rows] {list [dict get $row row] [dict get $row value] [dict get $row verdict]}] \
+        [dict get $run problems] [lsearch -inline -index 0 [dict get $run figures] {targets_missed (cfac=0.85 rfac=0.8)}]
+} -result {{{range_low 1.92433 met} {range_high 7.03795 met} {band_overlap 54.9056 met} {{x1_ring_crossing_targets (its own cfac=0.85 rfac=0.8)} 0.0 met} {{x1_ring_crossing_overlap (its own cfac=0.85 rfac=0.8)} 54.9056 met}} {} {{targets_missed (cfac=0.85 rfac=0.8)} 0}}
+
 test known-record "the record holds the miss, with its sign" -body {
     set text [crossings::record [list [run_of known]] {x_ss_rc {process ss vdd 0.665 temp 125 rfac 0.8 cfac 0.85}} "tclsh benches/crossings.tcl" 77]
     list [string match "Generated file: *benches/crossings.tcl*" [lindex [split $text \n] 0]] \
@@ -133,7 +141,7 @@ test summary-garbled "a figures line with a stray word is the bench's fault" -bo
 # configuration
 test config-rows "the rows of bench ring in the configuration" -body {
     crossings::bench_rows benches/crossings.toml ring
-} -result {range_low f_low_ghz range_high f_high_ghz band_overlap overlap_min_pct}
+} -result {range_low f_low_ghz range_high f_high_ghz band_overlap overlap_min_pct x1_ring_crossing_targets targets_missed x1_ring_crossing_overlap overlap_min_pct}
 
 test config-crossings "the seven crossings and their passives" -body {
     set corners [crossings::corners benches/crossings.toml]
