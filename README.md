@@ -112,7 +112,7 @@ RUN_CI above. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at
 typical), `make loop-timing` (the transistor loop at tt, ss and ff, timed, recorded in
-`docs/loop-timing.md`), `make wire-study` (every bench with corners at wire = 2, docs/wire-study.md), `make loop-modes` (the transistor loop at N = 8 and 10 and from a leading start, docs/loop-modes.md), `make dr9-lag-pole` (DR-9's planted lag pole on a copy, docs/dr9-lag-pole.md),
+`docs/loop-timing.md`), `make wire-study` (every bench with corners at wire = 2, docs/wire-study.md), `make crossings` (each block's shortest bench at the corners' crossings of benches/crossings.toml, docs/crossings.md; about 70 min on 8 cores, not in CI), `make loop-modes` (the transistor loop at N = 8 and 10 and from a leading start, docs/loop-modes.md), `make dr9-lag-pole` (DR-9's planted lag pole on a copy, docs/dr9-lag-pole.md),
 `make fc-sweep` (DR-3: phase margin with the crossover moved -30 .. +30 %, docs/fc-sweep.md, from a
 `signoff run` folder's bench model logs), `make flow` (the logic through the flow and sign-off timing,
 bench flow's command, in build/flow), `make flow-plot` (docs/plots/flow_routed.png from the last `signoff

@@ -4,9 +4,10 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 2ecb466, 2026-12-24 17:00-17:35 UTC: exit 0, `SIGNOFF PASS`,
-34 min 46 s wall on 8 cores and 259.8 CPU-minutes, over CI's aim of 30 min and 240 (docs/run-details.md,
-signoff/pending `ci-time`); the run of 52163e3 before it gave every figure the same. The wire study is against the earlier run of ad1e263, before the output buffer's flop. Every figure of each bench at each corner is in docs/figures.md. "Design run"
+RUN_CI is the `.ci/run` on a clean clone of commit 5590e89, 2026-12-24 21:15-21:54 UTC: exit 0, `SIGNOFF PASS`,
+48 of 48 spec items, 39 min 7 s wall on 8 cores and 291.4 CPU-minutes, over CI's aim of 30 min and 240
+(docs/run-details.md, signoff/pending `ci-time`). The wire study (ring and model only) is against it; the
+corners' crossings (docs/crossings.md) are runs of commit a6c2764, whose cells are RUN_CI's. Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
 architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
@@ -118,9 +119,11 @@ stops the ring and obuf_en together and can cut the last pulse (signoff/pending 
 
 ## Cells
 
+The cells of the analog core, with their device counts and design points:
+
 | cell | devices | what it is | design point |
 |---|---|---|---|
-| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (first path 3 fins, second path 2 fins, evaluation pair 6 fins; docs/notes/32, 139), slvt reset AND and output stages (output 8 and 5 fins slvt; docs/notes/137, 139), slvt evaluation devices (docs/notes/150: the real fb edge of review L-8) | overlap 18.00-30.00 ps over corners (RUN_CI); en = 0 holds reset |
+| pll_pfd | 40 | precharged dynamic PFD (Johansson), two reset paths (first path 3 fins, second path 2 fins, evaluation pair 6 fins; docs/notes/32, 139), slvt reset AND and output stages (output 8 and 5 fins slvt; docs/notes/137, 139), slvt evaluation devices (docs/notes/150: the real fb edge of review L-8) | overlap 18.50-31.25 ps over corners (RUN_CI); en = 0 holds reset |
 | pll_cp | 80 | switched source and sink mirrors, binary legs 1, 2, 4, 8 on one drain node a side, steered to iout or to a branch held at vctrl by a unity-gain buffer (tail 128 fins, four times the top code's leg; pair 256 fins; 2 pF hold: docs/notes/145, review L-2); replica pair of four units (MNR 8, MPR 12 fins; docs/notes/95) and trim amplifier for up/dn match; en cuts only the legs | I = (code + 1) x 2.5 uA at rfac = 1 |
 | pll_lf | 28 | R 7 kOhm, C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); clamp to vlo, vmid, vhi | zero at f_c/5.6, pole at 5.5 f_c (design f_c 9.5 MHz) |
 | pll_vco | 36 | 3-stage starved ring (530 rvt p and 396 lvt n fins at 36 nm, docs/notes/138), V-to-I of a vctrl device (16 fins slvt) and an under-threshold one (60 fins sram) whose current and gain rise hot, beside a fixed device (4 fins slvt, gate at vdd) and a fixed share set by a device (29 fins slvt, gate at 0.55 vdd from a ratio divider), so the ring's gain does not follow the resistors (docs/notes/68, 176), mirrors at 40 nm, 4-bit binary capacitor bank (14 fF x cfac unit, docs/notes/138; switches 22 fins a unit), stop switch (docs/notes/17) | about 1.9 mW at 6 GHz (tt) |
@@ -137,20 +140,32 @@ read. Order of corners: tt, ss, ss_cold, ff, ff_hot.
 
 ### Oscillator and bias (bench `ring`)
 
+The ring's 16 bands over the control window, the logic's band and code for 4, 5 and 6 GHz, and the bias:
+
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| lowest frequency covered, vctrl 0.25-0.45 V (GHz) | 2.356 | 1.676 | 1.550 | 3.458 | 3.510 | <= 4.0 |
-| highest frequency covered (GHz) | 9.009 | 7.066 | 7.374 | 11.349 | 10.408 | >= 6.0 |
-| least band overlap (%) | 44.1 | 30.9 | 35.1 | 59.7 | 55.0 | >= 10 |
-| top band at vctrl = vdd (GHz) | 10.765 | 7.911 | 8.978 | 14.463 | 12.094 | (DR-8) |
-| counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.24-6.19 | 3.52-4.23 | 4.23-5.64 | 5.42-8.45 | 4.25-6.54 | 3-8 (8.45 at ff is over it) |
-| pump codes the logic gives them (both counter readings, review L-6) | 5-6 | 7-10 | 6-7 | 3-4 | 4-6 | mid-range |
-| band spread, top over bottom band at vmid | 3.14 | 3.61 | 3.87 | 2.61 | 2.47 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
-| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 5.7 | 1.8 | 1.8 | 9.2 | 5.8 | about 5 (not met at ss, ss_cold; 1.2 and 1.1 there at wire = 2, 6 GHz on band 14) |
-| ring power at 6 GHz (mW) | 1.86 | 1.30 | 1.26 | 2.89 | 3.05 | about 1.5-2 at tt |
-| free ring's phase noise at 1 MHz from 6 GHz (dBc/Hz; bench model's noise budget, review L-15) | -80.96 | -80.45 | -80.01 | -82.29 | -83.36 | (estimate from impulse sensitivity and .noise) |
+| lowest frequency covered, vctrl 0.25-0.45 V (GHz) | 2.298 | 1.554 | 1.446 | 3.588 | 3.442 | <= 4.0 |
+| highest frequency covered (GHz) | 9.115 | 7.030 | 7.364 | 11.750 | 10.530 | >= 6.0 |
+| least band overlap (%) | 52.8 | 49.1 | 49.4 | 61.5 | 61.7 | >= 10 |
+| top band at vctrl = vdd (GHz) | 10.847 | 7.937 | 9.035 | 14.621 | 12.178 | (DR-8) |
+| counted K_vco over every band that can lock 4, 5, 6 GHz (GHz/V) | 4.80-7.37 | 4.82-6.17 | 5.52-7.75 | 5.74-8.45 | 5.00-7.49 | 3-8 (8.45 at ff is over it) |
+| pump codes the logic gives them (both counter readings, review L-6) | 4-5 | 5-6 | 4-5 | 3-4 | 4-5 | mid-range |
+| band spread, top over bottom band at vmid | 3.15 | 3.65 | 3.90 | 2.58 | 2.47 | about 2.5 (wider at tt, ss, ss_cold: range at wire = 2, docs/notes/17) |
+| least margin of a picked band's target inside [f(vlo), f(vhi)] (%) | 6.9 | 2.7 | 2.9 | 6.9 | 7.1 | about 5 (not met at ss, ss_cold; 1.2 and 1.1 there at wire = 2 in the wire study, before the ring of docs/notes/176) |
+| ring power at 6 GHz (mW) | 1.91 | 1.16 | 1.08 | 3.16 | 3.12 | about 1.5-2 at tt |
+| free ring's phase noise at 1 MHz from 6 GHz (dBc/Hz; bench model's noise budget, review L-15) | -79.77 | -78.46 | -77.43 | -81.86 | -82.46 | (estimate from impulse sensitivity and .noise) |
 | ibias (uA) | 5.02 | 3.87 | 3.90 | 6.65 | 6.74 | 5 x (vdd/0.7)/rfac |
 | bias settled from a 100 ns vdd ramp (ns from ramp start) | 99.4 | 99.6 | 99.4 | 99.2 | 99.3 | <= 200 |
+
+The ring of docs/notes/176 widens the overlaps (30.9 % at ss before) and raises the counted gain, so the
+logic picks lower pump codes. Reviews X-1 and X-2 hold it with slow devices and fast passives (R -20 %,
+C -15 %; RUN_CI's rows x1_ring_crossing_targets, x1_ring_crossing_overlap and x2_bandwidth_crossing):
+bench ring at ss misses 0 of the targets 4, 5, 6 GHz with a least overlap of 54.9 %, and bench model at
+ss_cold reads a least bandwidth of 11.89 MHz (>= 8); before that ring, 6 GHz had no band there and the
+bandwidth was 7.78 MHz (docs/notes/176). `make crossings` (docs/crossings.md, runs of commit a6c2764,
+2026-12-24 20:00-21:09 UTC, not in CI) ran every block's shortest bench at the seven crossings with
+0 rows missed; its tightest rows are DR-2's dead time, 69.22 ps at ss with R -20 %, C -15 % (limit 70),
+and the linear range, 1.94 ns (limit 1.9).
 
 Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make plots`).
 
@@ -163,21 +178,21 @@ further along each time (the phases are measured in the run).
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| shortest high time of clkout over every pulse (ps) | 83.85 | 81.94 | 82.49 | 84.63 | 83.93 | >= 66.67 (review S-2) |
-| shortest low time (ps) | 82.59 | 84.39 | 83.98 | 81.90 | 82.51 | >= 66.67 (review S-2) |
+| shortest high time of clkout over every pulse (ps) | 83.84 | 83.12 | 83.76 | 84.12 | 83.93 | >= 66.67 (review S-2) |
+| shortest low time (ps) | 82.60 | 83.30 | 82.59 | 82.40 | 82.54 | >= 66.67 (review S-2) |
 | partial pulses, pulses with en low | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | |
-| largest gap between the measured phases of en's rises, falls (% of a cycle) | 6.51, 6.51 | 6.48, 6.48 | 6.48, 6.48 | 6.51, 6.51 | 6.49, 6.49 | (a sixteenth is 6.25) |
-| clkout duty cycle, steady stretch (%) | 50.37 | 49.26 | 49.56 | 50.83 | 50.44 | 45-55 (review L-9) |
+| largest gap between the measured phases of en's rises, falls (% of a cycle) | 6.51, 6.51 | 6.50, 6.50 | 6.52, 6.52 | 6.51, 6.51 | 6.50, 6.49 | (a sixteenth is 6.25) |
+| clkout duty cycle, steady stretch (%) | 50.37 | 49.94 | 50.30 | 50.52 | 50.43 | 45-55 (review L-9) |
 | clkout 20-80 % rise, fall (ps) | 13.24, 12.54 | 20.45, 18.15 | 16.24, 15.55 | 8.80, 8.86 | 10.97, 10.56 | <= 25 (review L-9) |
-| first clkout rise after en rises (ring cycles) | 1.07-2.00 | 1.29-2.23 | 1.20-2.14 | 0.90-1.83 | 0.96-1.90 | |
-| end of the last pulse after en falls (ring cycles) | 0.50-1.43 | 0.65-1.59 | 0.56-1.49 | 0.34-1.27 | 0.39-1.33 | |
+| first clkout rise after en rises (ring cycles) | 1.06-2.00 | 1.28-2.21 | 1.18-2.11 | 0.90-1.83 | 0.96-1.89 | |
+| end of the last pulse after en falls (ring cycles) | 0.50-1.43 | 0.64-1.58 | 0.61-1.54 | 0.33-1.27 | 0.39-1.33 | |
 
 Over the control window (vctrl 0.25 and 0.45 V at ss and ff on the 6 GHz band, design runs of
-docs/notes/169, not in CI) the shortest high and low times are 73.6-97.4 ps, duty 48.5-51.4 %, with no
-runt. At the crossings (design runs of docs/notes/169, not in CI) the buffer holds 80.9-85.7 ps with no runt
-at ss_cold with R -20 %, C -15 %, at ff and ff_hot with R +20 %, C +15 %, at ff_hot at 0.665 V and at tt
-with R -20 % and +20 %. At ss with R -20 %, C -15 % the bench finds no 6 GHz point, since the rule
-accepts no band there (review X-1, docs/notes/167).
+docs/notes/169 on the ring before docs/notes/176, not in CI) the shortest high and low times are
+73.6-97.4 ps, duty 48.5-51.4 %, with no runt. At the seven crossings of `make crossings`
+(docs/crossings.md, commit a6c2764, not in CI) the buffer holds 82.02-84.45 ps with no runt, at ss with
+R -20 %, C -15 % among them, where before the ring of docs/notes/176 the bench found no 6 GHz point
+(review X-1, docs/notes/167).
 
 ### Detector and pump (bench `pfdcp`, at the lowest and highest code the logic can pick)
 
@@ -187,13 +202,16 @@ pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire; pll_lockw
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
-| codes swept (lowest, highest) | 5, 6 | 7, 10 | 6, 7 | 3, 4 | 4, 6 |  |
-| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.62 | 1.08 | 0.77 | 0.48 | 0.88 | <= 10 |
+| codes swept (lowest, highest) | 4, 5 | 5, 6 | 4, 5 | 3, 4 | 4, 5 |  |
+| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.72 | 0.96 | 1.09 | 0.48 | 1.40 | <= 10 |
 | linear range (ns) | 1.95 | 1.94 | 1.95 | 1.96 | 1.96 | >= 1.9 |
-| dead time (ps) | 52.79 | 68.97 | 60.28 | 43.78 | 48.73 | <= 70 (82.97 at ss and 72.75 at ss_cold at wire = 2, not met) |
-| overlap, both currents on (ps) | 24.00 | 30.75 | 24.75 | 18.50 | 23.75 | >= 25 at ff (not met) |
-| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.077 | 0.060 | 0.093 | 0.072 | 0.077 | <= 0.35 |
-| the same at the lowest code (fC) | 0.073 | 0.060 | 0.089 | 0.067 | 0.074 | <= 0.1 |
+| dead time (ps) | 53.79 | 69.72 | 62.03 | 43.78 | 48.73 | <= 70 (82.97 at ss and 72.75 at ss_cold at wire = 2, not met) |
+| overlap, both currents on (ps) | 24.25 | 31.25 | 24.75 | 18.50 | 23.75 | >= 25 at ff (not met) |
+| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.073 | 0.060 | 0.082 | 0.072 | 0.078 | <= 0.35 |
+| the same at the lowest code (fC) | 0.069 | 0.060 | 0.076 | 0.067 | 0.074 | <= 0.1 |
+
+The codes follow the ring of docs/notes/176 (lower codes as its gain rises); the dead time at ss, 69.72 ps,
+is 0.28 ps inside its limit.
 
 The pump's dump buffer under one-sided bursts (bench `cpdump`, review L-2: vctrl held at 0.25 and 0.45 V,
 codes 10 and 15, fb leading and lagging by 600 ps for 10 cycles, then in phase): the first in-phase cycle's
@@ -204,16 +222,20 @@ of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old
 
 ### Static phase error and spur (benches `spe`, `spur`)
 
+The locked loop's phase error with and without mismatch, and the spur and ripple at the 6 GHz point:
+
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.3 | 9.6 | 12.4 | 10.9 | 7.4 | <= 30 |
-| the same without mismatch (ps) | 3.7 | 3.6 | 5.5 | 3.9 | 4.0 |  |
+| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.3 | 10.8 | 12.9 | 10.9 | 7.4 | <= 30 |
+| the same without mismatch (ps) | 4.0 | 4.8 | 6.8 | 3.9 | 4.0 |  |
 | groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 0 | 0 | (docs/notes/140; 6 at ff in the run of 4fef3f8, signoff/pending `spe-solver-aids`) |
-| reference spur at 6 GHz, ref and fb through their drivers (dBc) | -85.2 | -84.6 | -85.4 | -84.2 | -81.1 | <= -35 |
-| vctrl ripple at 500 MHz (uV) | 8.9 | 11.0 | 8.1 | 8.2 | 12.6 | <= 1000 |
-| 6 GHz band, code, vctrl (V) | 12, 6, 0.360 | 14, 9, 0.379 | 14, 7, 0.383 | 8, 4, 0.373 | 8, 5, 0.394 |  |
+| reference spur at 6 GHz, ref and fb through their drivers (dBc) | -84.0 | -88.7 | -89.2 | -84.1 | -80.9 | <= -35 |
+| vctrl ripple at 500 MHz (uV) | 8.5 | 6.8 | 5.0 | 7.7 | 11.4 | <= 1000 |
+| 6 GHz band, code, vctrl (V) | 12, 5, 0.361 | 15, 6, 0.298 | 15, 5, 0.293 | 7, 4, 0.388 | 8, 4, 0.388 |  |
 
 ### Lock window and dividers (benches `lockwin`, `divider`)
+
+The lock window's readings and the dividers' moduli, first edges and speed:
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
@@ -223,26 +245,31 @@ of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old
 | first fdiv rise not N ring cycles after restart | 0 | 0 | 0 | 0 | 0 | 0 (DR-6) |
 | divide-by-two works up to (x the ring's fastest) | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | >= 1.15 (DR-8; 1.5 is the top of the ladder tried) |
 | fdiv high time at the operating points (ps) | 663 | 662 | 661 | 664 | 664 | >= 400 |
-| fdiv high time at the ring's fastest frequency (ps) | 368 | 501 | 440 | 274 | 328 | (no operating point) |
+| fdiv high time at the ring's fastest frequency (ps) | 365 | 499 | 437 | 271 | 326 | (no operating point) |
 
 ### The model (bench `model`: block stage on transistors, then the sampled loop and relock)
 
+The sampled loop over every band and code the logic can pick, relock, jitter and standby:
+
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least loop bandwidth over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.81 | 9.93 | 14.46 | 9.51 | 9.57 | >= 8 |
-| greatest loop bandwidth (MHz) | 17.72 | 19.25 | 18.35 | 19.93 | 19.82 | <= 25 |
-| least phase margin, sampled loop (deg) | 65.0 | 62.4 | 63.0 | 61.9 | 61.9 | >= 55 |
-| relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 25 | 26 | 25 | 24 | <= 100 |
-| random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.43 | 1.58 | 1.46 | 1.24 | 1.28 | <= 5 |
-| wake offset, first fdiv edge after wake, ref through its buffer (ps) | 173 | 189 | 203 | 159 | 168 | 100 (plan; signoff/pending `wake-offset`) |
-| standby leakage on vctrl, largest over the window (nA) | 0.036 | 0.583 | 0.025 | 0.043 | 0.212 | <= 2 |
-| droop in 10 us (mV) | 0.010 | 0.042 | 0.009 | 0.017 | 0.027 | <= 2.4 |
-| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 19, 0 | 20, 0 | 18, 0 | 18, 0 | 19, 0 | >= 16, 0 (reviews DR-1, L-3) |
-| pump current over the codes used, each at its band's lock vctrl (uA) | 14.8-17.6 | 15.3-21.3 | 13.5-15.5 | 13.1-16.7 | 16.8-23.9 |  |
-| K_vco near lock, parabola through the ring table (GHz/V) | 3.63-6.49 | 3.01-5.25 | 4.72-6.90 | 4.35-9.67 | 3.41-7.06 | 3-8 (9.67 at ff is over it) |
+| least loop bandwidth over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.13 | 11.67 | 10.24 | 10.19 | 11.95 | >= 8 |
+| greatest loop bandwidth (MHz) | 20.42 | 16.61 | 17.63 | 19.57 | 18.35 | <= 25 |
+| least phase margin, sampled loop (deg) | 63.9 | 64.0 | 63.4 | 62.6 | 63.9 | >= 55 |
+| relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 27 | 28 | 25 | 25 | <= 100 |
+| random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.60 | 2.14 | 2.08 | 1.24 | 1.45 | <= 5 |
+| wake offset, first fdiv edge after wake, ref through its buffer (ps) | 173 | 179 | 204 | 157 | 168 | 100 (plan; signoff/pending `wake-offset`) |
+| standby leakage on vctrl, largest over the window (nA) | 0.036 | 0.582 | 0.024 | 0.044 | 0.212 | <= 2 |
+| droop in 10 us (mV) | 0.011 | 0.026 | 0.003 | 0.021 | 0.023 | <= 2.4 |
+| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 19, 0 | 19, 0 | 18, 0 | 18, 0 | 18, 0 | >= 16, 0 (reviews DR-1, L-3) |
+| pump current over the codes used, each at its band's lock vctrl (uA) | 12.3-15.2 | 11.7-13.7 | 9.6-11.7 | 13.1-16.7 | 16.8-20.6 |  |
+| K_vco near lock, parabola through the ring table (GHz/V) | 4.73-7.67 | 5.17-7.16 | 5.40-8.85 | 4.69-9.84 | 4.33-8.00 | 3-8 (8.85 at ss_cold and 9.84 at ff are over it) |
 
+The ring of docs/notes/176 moves the 6 GHz lock to band 15 at ss and ss_cold, near vlo, with lower pump
+codes; random jitter at ss rises to 2.14 ps (1.58 before), most of it the ring's own noise.
 Phase noise by source at ss_cold: docs/plots/phase_noise.png, drawn by `make plots` from bench model's
-noise budget in RUN_CI (band 14, vctrl 0.384 V, 15.5 uA at the picked code, 1.46 ps). The detector and
+noise budget in RUN_CI (band 15, vctrl 0.294 V, 11.4 uA at the picked code, 2.08 ps; band 14, 1.46 ps
+before the ring of docs/notes/176). The detector and
 pump decks of bench model take ref and fb through their drivers (review L-8, docs/notes/170).
 
 ### Band temperature (bench `bandtemp`, review C-3, RUN_CI)
@@ -253,29 +280,32 @@ band search at each, and each band and code held at the other end (vctrl solved 
 | figure | ss (with ss_cold) | ff (with ff_hot) | limit |
 |---|---|---|---|
 | cases of 6 whose band and code miss 0.25-0.45 V at the other end | 0 | 0 | 0 |
-| least vctrl margin (mV) | 42.9 | 55.3 | >= 0 |
+| least vctrl margin (mV) | 42.7 | 16.0 | >= 0 |
 
-At wire = 2 (the wire study against the run of ad1e263): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 and 176 (an sram
+The margin at ff falls from 55.3 mV with the ring of docs/notes/176 (its Costs; still met). At wire = 2 (the wire study against the run of
+ad1e263, before that ring): 0 cases missed at ss and at ff, least vctrl margin 51.4 mV (ss) and 54.4 mV (ff). The V-to-I of docs/notes/68 and 176 (an sram
 device under threshold on vctrl, and a fixed share set by a slvt device whose gate sits at 0.55 vdd)
 holds each band and code between the temperature ends (3-15 % of drift at vmid before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
 at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c3-other-targets`).
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-2.196 mW at tt (RUN_CI), against 12 mW (2.185 mW before pll_obuf's flop, 2.048 mW before the pump's buffer of review L-2); ref through the kit's BUFx4 on its own supply, not counted; 2.207 mW at wire = 2 on the earlier buffer
+2.245 mW at tt (RUN_CI), against 12 mW (2.196 mW before the ring of docs/notes/176, 2.185 mW before pll_obuf's flop, 2.048 mW before the pump's buffer of review L-2); ref through the kit's BUFx4 on its own supply, not counted; 2.207 mW at wire = 2 on the earlier buffer
 (the wire study against the run of ad1e263).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
+The whole core on transistors, locking from the standby state (the run is described below the table):
+
 | figure | tt | ss | ff | limit |
 |---|---|---|---|---|
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
-| band, pump code, K_vco at lock (GHz/V) | 12, 6, 6.19 | 14, 9, 5.36 | 8, 4, 7.49 |  |
-| initial phase error (ps) | +284.5 | +317.6 | +260.4 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 173 | 95 | 181 | |
-| final phase error, mean of the last 20 cycles (ps) | -4.4 | -3.0 | -1.1 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 3.9 | 4.3 | 6.0 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.462 | 0.087 | 0.108 | <= 1 at tt (stretch; 0.044 at tt before pll_obuf's flop, not analysed: signoff/pending `djcc-obuf`) |
+| band, pump code, K_vco at lock (GHz/V) | 12, 5, 7.46 | 15, 6, 5.41 | 7, 4, 8.13 |  |
+| initial phase error (ps) | +283.9 | +316.5 | +258.4 | >= 200 |
+| settled into 5 ps of the final phase, from pump enable (ns) | 173 | 119 | 175 | |
+| final phase error, mean of the last 20 cycles (ps) | -4.7 | -2.2 | -1.7 | (the static phase error row is bench spe's) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 3.4 | 6.3 | 9.6 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.372 | 0.083 | 0.187 | <= 1 at tt (stretch; 0.044 at tt before pll_obuf's flop, not analysed: signoff/pending `djcc-obuf`) |
 
 At wire = 2 (the wire study against the run of ad1e263) the loop locks at tt, ss and ff: settled in 185, 107, 163 ns;
 model against transistors 4.01, 4.31, 6.86 %; cycle-to-cycle jitter 0.152 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
@@ -286,7 +316,7 @@ Run: 300 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, f
 through the kit's BUFx4 (review L-8).
 
 Other moduli and a leading start (`make loop-modes`, docs/loop-modes.md, 2026-12-24 04:27-04:38 UTC, not
-in CI; reviews L-7, L-2): N = 8 at tt locked (settled 195 ns, model 3.4 %), N = 10 at ss_cold locked
+in CI, on the ring before docs/notes/176; reviews L-7, L-2): N = 8 at tt locked (settled 195 ns, model 3.4 %), N = 10 at ss_cold locked
 (193 ns, 6.1 %), N = 12 at ss from fb leading by 302.6 ps locked (225 ns, 3.8 %). DR-9's planted lag pole
 (`make dr9-lag-pole`, docs/dr9-lag-pole.md, 04:03-04:15 UTC) fails lock_typical: caught.
 
@@ -301,8 +331,9 @@ Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 pll_ctrl through the kit's stock OpenROAD flow (flow/config.mk, ORFS asap7, RVT cells): synthesis at the
 slow corner (CORNER = WC), repair at the slow and fast library corners (CORNERS, hold margin 10 ps),
 then sign-off timing of the routed block with its extracted parasitics, one library corner loaded a
-session (flow/flow.py). Constraints (flow/constraint.sdc, ps): ref at 2000 ps; fdiv at 550 ps (the ring's
-fastest, 14.46 GHz at ff, over 8: 553 ps); the two domains asynchronous (synchronisers); bus, reset and
+session (flow/flow.py). Constraints (flow/constraint.sdc, ps): ref at 2000 ps; fdiv at 550 ps (set from the ring's
+fastest before docs/notes/176, 14.46 GHz at ff, over 8: 553 ps; RUN_CI's ring reaches 14.62 GHz at ff,
+547 ps over 8, faster than the constraint); the two domains asynchronous (synchronisers); bus, reset and
 inwin inputs and every output at 400 ps of the reference; standby a false path (two-flop synchroniser);
 -early 0.95 and -late 1.05 on every cell and net.
 
@@ -341,16 +372,18 @@ phase error 15.4 ps at ss_cold; the count rows read 0 and the loop locks at tt, 
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason. CI's time is over its aim (34 min 46 s and 259.8
-CPU-minutes in RUN_CI, against 30 min and 240; about 130 minutes on 2 cores). The detector's dead time
-fails at wire = 2 (DR-2, 82.97 ps at ss and 72.75 at ss_cold in the wire study against the run of
-ad1e263), and keeps 1.5 % of margin at wire = 1 (68.97 ps at ss). Budgets of the architecture are not
+signoff/pending holds each with its figure and reason. CI's time is over its aim (39 min 7 s and 291.4
+CPU-minutes in RUN_CI, against 30 min and 240; about 146 minutes on 2 cores). The detector's dead time
+failed at wire = 2 in the last whole wire study (DR-2, 82.97 ps at ss and 72.75 at ss_cold, against the run of
+ad1e263, before the ring of docs/notes/176; not rerun since), and keeps 0.4 % of margin at wire = 1 (69.72 ps at ss). Budgets of the architecture are not
 met for the band margin at ss and ss_cold, the band spread, the overlap at ff, K_vco at ff over 8 GHz/V,
-the fdiv high time at the fastest ring and the wake offset (159-203 ps against 100). Also open are the
+the fdiv high time at the fastest ring and the wake offset (157-204 ps against 100); the flow's fdiv clock
+(550 ps) is slower than the fastest ring's fdiv (547 ps at ff). Also open are the
 loop bench's step grid (docs/notes/67), the codes between the lowest and the highest in pfdcp and spe,
 the pump buffer's offset, the lock window's load in bench spur and bench model's detector deck, the
 false lock on an overshoot seen once in the logic bench's model (docs/notes/163), the asynchronous reset
 while running (docs/notes/168), the ring left running in standby while the reference is stopped, the
 wake deck's start state (docs/notes/171) and the cycle-to-cycle jitter's move with pll_obuf's flop. The
 items of the reviews up to the junction rework's are built, each with its test or run in
-docs/review.md; those of the corners repairs' review (X-1, X-2, W-1, W-2, M-1 to M-5) are not built yet.
+docs/review.md, and of the corners repairs' review X-1 and X-2 (docs/notes/176, docs/crossings.md);
+W-1, W-2 and M-1 to M-5 are not built yet.

@@ -11,7 +11,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | item | finding, in short | test or run that shows it | state |
 |---|---|---|---|
 | DR-1 | lock window blind to a leading feedback edge | bench `lockwin` (own row `dr1_lockwin_two_sided`: +-20, 50, 200, 1000, 1900 ps, every corner); logic-bench case `dr1_fb_leads_300ps`; the model case (model/dr1case.py, own row `dr1_fast_start`): bench model's relock loop woken 5 % fast, the RTL lock detector through d_cosim, the cycles counted toward lock while beyond the window | met: `lockwin.errors` = 0 at every corner (RUN_CI, and at wire = 2 in the wire study); logic case `dr1_fb_leads_300ps`: lock never rises, the track timeout returns to search (bench `logic`, RUN_CI); model case: `dr1_fast_out_cycles` = 0 at every corner, run until lock rises (review L-3): 18-20 cycles in the window before lock, none beyond it (RUN_CI); tau_ld - overlap 64.4-77.8 ps over corners with the pump and drivers on the lock window's inputs (bench lockwin, RUN_CI) |
-| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-68.97 ps over corners, worst ss, linear range 1.94 ns at ss (RUN_CI, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 82.97 ps at ss and 72.75 at ss_cold (the wire study against the run of ad1e263, 2026-12-24 07:27-07:53 UTC; 81.5 and 70.5 ps before the drivers and loads of review L-4 and L-8), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
+| DR-2 | detector dead time is one budget, <= 70 ps | bench `pfdcp` (own rows `dr2_dead_time`, `dr2_linear_range`; periodic inputs, the DR-2 sweep where it decides linear_max_ns); the wire study at wire = 2 (docs/wire-study.md) | met at wire = 1 with junctions: dead time 43.78-69.72 ps over corners, worst ss (69.22 ps at ss with R -20 %, C -15 %, docs/crossings.md), linear range 1.94 ns at ss (RUN_CI, on the ring of docs/notes/176, with the drivers and loads of L-4 and L-8 and the pump of L-2; notes 137, 139, 150); at wire = 2 the dead time fails: 82.97 ps at ss and 72.75 at ss_cold (the wire study against the run of ad1e263, 2026-12-24 07:27-07:53 UTC, docs/wire-study.md as of commit 4b5f74b; 81.5 and 70.5 ps before the drivers and loads of review L-4 and L-8), and the linear range keeps 1.6 % of margin (1.93 ns at ss); out of reach by the attempts of notes 21, 28, 32, 33, and with junctions notes 137 (91.75 ps at ss) and 139 (signoff/pending `dr2-dead-time-wire2`); overlap at ff 18.0 ps against 25 (`pfd-overlap-ff`) |
 | DR-3 | phase margin capped by C1/C2 = 12 | `pll_lf` with C1 13.5 pF, C2 0.45 pF (C1/C2 = 30, docs/notes/66); bench `model`: pm_min_deg from the sampled loop (divider and pump delays, hold over T_ref) for every band and code the logic can pick; the filter fault `lf_r1_decimal_slip` | met: `phase_margin` 61.9-65.0 deg over corners, each band at its own lock vctrl's pump current (RUN_CI); R1 written as 700 for 7k is caught by `dr3_phase_margin_tt`, the same limit at tt (RUN_CI's fault run); `make fc-sweep` (model/fc_sweep.py, docs/fc-sweep.md, generated 2026-12-24 05:23 UTC from RUN_CI's bench model logs): with f_c moved -30 .. +30 % on every lockable loop of every corner, the least margin is 56.4 deg (ff, N 8, band 2, code 3, f_c -30 %) |
 | DR-4 | band search keeps a band that cannot reach the target | logic-bench cases `dr4_ss_two_bands` (ends in band 15, vctrl settled in the window), `top_band_5p9` (search fails, lock never rises), `top_band_5p7_6p3` (succeeds), `bands_not_monotonic`; the logic fault `logic_one_sided_accept` | met: bench `logic`, failures = 0 (RUN_CI); the one-sided accept planted as a fault is caught by `logic_failures` (RUN_CI's fault run) |
 | DR-5 | dividers' /8 and /10 never run on transistors | bench `divider` (own row `dr5_div_modulus`, every corner); bench `model` prints div_errors at 4, 5, 6 GHz and the fastest ring and fails relock on a wrong modulus; the cell fault `div456_five_decode_slip` | met: `div_errors` = 0 at every corner in both benches (RUN_CI) and at wire = 2 (the wire study); the planted /5 decode slip (N = 8 divides by 10) is caught by `dr5_div_modulus_tt`, the same limit at tt (RUN_CI's fault run) |
@@ -21,7 +21,7 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | DR-9 | CI fallback chosen by failure | `make loop-timing` record decides the run at each corner beforehand; planted lag pole in the V-to-I fails `lock` | met for the record: on an otherwise idle machine the loop took 14.2, 13.9, 14.2 min at tt, ss, ff (docs/loop-timing.md, 07:00-07:16 UTC), so the full transistor loop serves every corner, and a loop that does not settle fails `lock`; RUN_CI: the loop at tt, ss, ff locked (175, 95, 181 ns, 300 ns runs); the planted lag pole is a recorded make target outside CI (`make dr9-lag-pole`, tests/fault_run.py, tests/faults/dr9_lag_pole.patch: the V-to-I gates see vctrl through a first-order lag of about 3 MHz that the ring bench's static fit omits): on a copy of 6aab034, bench loop at tt read locked 0, the phase spread 123 ps over the last 20 cycles, final phase -129 ps, so row `lock_typical` missed: caught (docs/dr9-lag-pole.md, 2026-12-24 04:03-04:15 UTC; the first two forms of the pole voided the bench, docs/notes/153); CI's times are in the README |
 | C-1 | changing N in standby leaves the loop in track with no lock and no flag | logic-bench cases `c1_standby_write_n` (lock at N = 8, standby, write N = 12, wake), `c1_standby_write_band`, `wake_no_write`, `standby_mid_search`, `write_n_locked` | met: bench `logic`, failures = 0 (RUN_CI) |
 | C-2 | static phase error passes at a mid code and fails at the code the logic picks | bench `spe` at the lowest and highest code the logic can pick at the corner (rule.code_range on the ring measured in the bench); `pfdcp` at the same two codes | met: `static_phase_error` 7.4-12.4 ps over corners, worst ss_cold (RUN_CI; codes 3-10, with the drivers and loads of L-4, L-8 and the pump of L-2); 12.4-18.7 ps before the corners review's repairs; the pump's replica at four units (docs/notes/95) took it from 23.4 / 28.6 ps |
-| C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.9 mV (ss) and 55.3 mV (ff) (RUN_CI), 51.4 and 54.4 mV at wire = 2 (the wire study against the run of ad1e263); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
+| C-3 | a band found at one temperature may not hold at the other | bench `bandtemp` (own rows `c3_band_temp_misses`, `c3_band_temp_margin` at ss and ff): the ring at both temperature ends of the process, the logic's search at each, each band and code held at the other end on transistors | met: 0 of 6 cases missed at ss and at ff, least vctrl margin 42.69 mV (ss) and 15.98 mV (ff) (RUN_CI, on the ring of docs/notes/176; 42.9 and 55.3 mV before it), 51.4 and 54.4 mV at wire = 2 (the wire study against the run of ad1e263); third attempt (docs/notes/68): a V-to-I whose current and gain hold between -40 and 125 C (an sram device under threshold on vctrl, a fixed share through 700 Ohm x rfac, a smaller fixed device), after two recorded attempts (docs/notes/19, 18); for targets other than 4, 5, 6 GHz C-3 at ss is out of reach by note 68's analysis (signoff/pending `c3-other-targets`) |
 | R-1 | the gain row passes at code 3 and fails at the codes the loop uses | bench `pfdcp` sweeps at the lowest and highest code the logic can pick at its corner, and the row is the worse | met: `pfdcp_gain` 0.48-1.08 % at every corner, worse of the two codes (codes 3-10 over corners; RUN_CI; 2.2-3.4 % before the pump's buffer of L-2) |
 | R-2 | charge sharing makes the static phase error follow vctrl | `pll_cp` redesigned: each side's legs on one drain node steered to iout or to a branch held at vctrl by a unity-gain buffer; bench `spe` at vctrl 0.25, 0.35, 0.45 V, 20 seeds, both codes; `pfdcp` prints q0 over the window | met: `static_phase_error` 7.4-12.4 ps (RUN_CI); nominal zero-charge phase 3.6-5.5 ps over corners (bench spe's spe_nominal_ps, RUN_CI) against -79 to -19 ps in the first cut |
 | R-3 | the ring's power is too low for the random-jitter row | `model/noise.py` on the first-cut ring at ss (6.96 ps, docs/notes/70), then the ring resized to about 1.6 mW at 6 GHz (tt); bench `model` prints rj_ps at every corner; docs/plots/phase_noise.png | met: `random_jitter` 1.24-1.58 ps over corners, worst ss (RUN_CI; before the false operating point of docs/notes/75 was mended, the first wire study read 3969 ps at ss_cold); the pump, detector, divider and bias shares are estimates (signoff/pending `noise-estimates`); docs/plots/phase_noise.png is a design run at ss_cold on the header and cells of RUN_CI's bench model (2026-12-23 20:38-20:40 UTC: 1.37 ps at the rule's nominal code 7; bench model 1.456 ps) |
@@ -45,8 +45,8 @@ named by bench, corner and time (UTC, 2026-12-22 or 23).
 | L-13 | model/swap.py does not run with the 4-bit pump | mend or remove | met: model/swap.py and its record docs/swap-ladder.md removed; the loop on transistors is bench loop |
 | L-14 | wake offset 160-195 ps against 100 ps, not listed | bench model's `wake_offset_ps` | listed: signoff/pending `wake-offset`, 159.4-203.0 ps over the corners with ref through its buffer (RUN_CI) against the plan's 100 ps; relock 24-26 cycles against 100 |
 | L-15 | the ring's phase noise is printed nowhere | bench model's `l_ring_1mhz_dbc` at every corner | met: -80.96 / -80.45 / -80.01 / -82.29 / -83.36 dBc/Hz at tt / ss / ss_cold / ff / ff_hot (RUN_CI), in the datasheet beside the ring's power; bench model saves its budget, and `make plots` draws docs/plots/phase_noise.png from it |
-| X-1 | with slow devices and fast passives 6 GHz can't be locked | the crossings' make target; a ring row at ss with R -20 %, C -15 % | not yet built; signoff/pending `x1-ring-crossing`; seen again by bench obuf there (docs/notes/167) |
-| X-2 | with slow devices and fast passives at -40 C the bandwidth falls under 8 MHz | a model row at ss_cold with R -20 %, C -15 % | not yet built; signoff/pending `x2-bandwidth-crossing` |
+| X-1 | with slow devices and fast passives 6 GHz can't be locked | `make crossings` (benches/crossings.toml, benches/crossings.tcl, docs/crossings.md: every block's shortest bench at seven crossings); own rows `x1_ring_crossing_targets` and `x1_ring_crossing_overlap` (bench ring at ss with R -20 %, C -15 %) | met: the V-to-I's fixed share is a 29-fin slvt device with its gate at 0.55 vdd from a ratio divider in place of 700 Ohm x rfac (docs/notes/176, three gate ratios tried); at ss with R -20 %, C -15 % 0 targets missed, overlap 54.9 %, target margin 2.62 % (RUN_CI; the old cell read 2 targets missed there, note 176); every corner's overlap 49.1-61.7 % and C-3 margins 42.69 mV (ss) and 15.98 mV (ff; 55.29 before) (RUN_CI); the crossings run of a6c2764 missed 0 rows of 77 runs, bench obuf included (signoff/pending `obuf-ss-fast-passives` closed) |
+| X-2 | with slow devices and fast passives at -40 C the bandwidth falls under 8 MHz | own row `x2_bandwidth_crossing` (bench model at ss_cold with R -20 %, C -15 %); the crossings run | met: with the ring's gain no longer following R, the pump's R-referenced current keeps I_cp R K: least bandwidth 11.89 MHz there (RUN_CI; 7.78 in the review's run); at ff with R +20 %, C +15 % 9.14-19.86 MHz, and 9.14-20.83 MHz over the seven crossings (docs/crossings.md); the rule (model/rule.py) is unchanged |
 | W-1 | every wake clamps vctrl to vmid for one cycle | a logic case that wakes with a valid search and fails on any clamp | not yet built; signoff/pending `w1-wake-clamp` |
 | W-2 | the dead-time row is judged on a lighter fb net than the core's | pfdcp at ss and ss_cold with the divider's whole output load | not yet built; signoff/pending `w2-fb-load` |
 | M-1 | inwin is sampled on the edge that retimes it | bench lockwin prints inwin's delay after ref | not yet built; signoff/pending `m1-inwin-sample` |
