@@ -115,7 +115,9 @@ def read_values(path, rows, corners, wire):
             if not m:
                 raise ParseError("%s:%d: where %r: %r is not NAME=NUMBER" % (path, n, where, word))
             changes[m.group(1)] = float(m.group(2))
-        wanted = {} if wire is None else {"wire": float(wire)}
+        wanted = {k: float(v) for k, v in known[name].get("at", {}).items()}   # a row's own passives
+        if wire is not None:
+            wanted["wire"] = float(wire)
         if changes != wanted:
             raise ParseError("%s:%d: where %r: this run is read as %s" % (
                 path, n, where, "a corner-grid run" if wire is None else "wire=%g" % wire))

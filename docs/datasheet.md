@@ -361,14 +361,13 @@ caught by `flow_derate` (RUN_CI's fault run).
 
 ## Wire loads doubled (docs/wire-study.md)
 
-docs/wire-study.md (`make wire-study`, every bench with corners at wire = 2) holds the study against the run of ad1e263
-(RUN_CI's figures): 2026-12-24 07:27 to 07:53 UTC, 25.8 min wall, 195.0 CPU-minutes; benches loop, spe,
-model, ring, bandtemp, pfdcp, spur, lockwin, divider, power, clamp and cpdump; flow and logic not rerun
-(no transistor corner bears on them). The study run exits 1: DR-2's dead time fails at wire = 2 (82.97
-ps at ss, 72.75 at ss_cold, against 70); DR-2's linear range keeps 1.6 % of margin (1.93 ns at ss) and
-clkout's duty cycle 6.4 % (51.48 % at ss against 45-55 %; 9.5 % at wire = 1); the three are marked.
-Every other row with a margin in % keeps at least 12.3 %; range_low reads 3.5085 GHz at ff_hot, range_high 7.0085 GHz at ss, the static
-phase error 15.4 ps at ss_cold; the count rows read 0 and the loop locks at tt, ss and ff.
+docs/wire-study.md holds benches ring and model at wire = 2 against RUN_CI (`docs/wire_study.py run
+--benches ring,model`, 2026-12-24 21:58-22:10 UTC, 11.6 min wall, 81.5 CPU-minutes; exit 0, every row
+met): range_low 3.5863 GHz at ff (+10.3 %), range_high 6.9723 GHz at ss (+16.2 %), overlap 50.0 %,
+bandwidth 10.22-20.52 MHz, phase margin 62.62 deg, relock 28 cycles, rj 2.09 ps, and at ss_cold with
+R -20 %, C -15 % a least bandwidth of 12.05 MHz. The other benches were not rerun at wire = 2 on the ring
+of docs/notes/176; the last whole study (against the run of ad1e263, docs/wire-study.md as of commit
+4b5f74b) failed DR-2's dead time at wire = 2 (82.97 ps at ss, 72.75 at ss_cold, against 70).
 
 ## Not met, open, or not built
 

@@ -1,4 +1,4 @@
-Generated file: written by `python3 docs/wire_study.py write --wire1 build/signoff/pll (outside the project) --commit1 ad1e263 --wire2 build/wire-study --out docs/wire-study.md`; do not edit, rerun it. Generator: docs/wire_study.py.
+Generated file: written by `python3 docs/wire_study.py write --wire1 build/signoff/pll --commit1 5590e89 --wire2 build/wire-study --benches ring,model --out docs/wire-study.md`; do not edit, rerun it. Generator: docs/wire_study.py.
 
 # Wire study: every bench at doubled wire loads
 
@@ -14,15 +14,15 @@ wire = 2 it fails, is not measured, or keeps under 10 % of margin.
 
 | | wire = 1 | wire = 2 |
 |---|---|---|
-| folder | `build/signoff/pll (outside the project)` | `build/wire-study` |
-| command | `signoff run signoff/pll.toml` (a whole sign-off run) | `signoff sim signoff/pll.toml loop spe model ring bandtemp pfdcp spur lockwin divider power clamp cpdump --at wire=2 -j 8 --out build/wire-study` |
-| commit | ad1e263 (given) | ad1e263f555a66926075f2d2b6be68d84d077f03 |
-| tree | not read (the commit was given) | 2 tracked files changed against it (docs/notes/149-lockwin-load-singular-op.md, docs/notes/150-pfd-dead-time-real-drivers.md) |
-| started | 2026-12-24 06:49:39 UTC (time of the folder's .signoff mark) | 2026-12-24 07:26:59 UTC |
-| ended | 2026-12-24 07:22:17 UTC (time of report.json) | 2026-12-24 07:52:45 UTC |
-| exit | verdict PASS (report.json) | 1 (a row missed or a run failed: see the record) |
-| wall, CPU | not recorded | 25.8 min wall, 195.0 CPU-min (signoff sim and every run it started) |
-| scope | every row at its corners | benches loop, spe, model, ring, bandtemp, pfdcp, spur, lockwin, divider, power, clamp, cpdump; each row at its own corners |
+| folder | `build/signoff/pll` | `build/wire-study` |
+| command | `signoff run signoff/pll.toml` (a whole sign-off run) | `signoff sim signoff/pll.toml ring model --at wire=2 -j 8 --out build/wire-study` |
+| commit | 5590e89 (given) | 5590e89bf5e9a81e444ae26510509e1584d2986b |
+| tree | not read (the commit was given) | no uncommitted change to tracked files |
+| started | 2026-12-24 21:15:18 UTC (time of the folder's .signoff mark) | 2026-12-24 21:58:21 UTC |
+| ended | 2026-12-24 21:54:20 UTC (time of report.json) | 2026-12-24 22:09:56 UTC |
+| exit | verdict PASS (report.json) | 0 (every row met) |
+| wall, CPU | not recorded | 11.6 min wall, 81.5 CPU-min (signoff sim and every run it started) |
+| scope | every row at its corners | benches ring, model; each row at its own corners |
 
 ## Detector reset paths (bench pfdcp, command.log at each corner)
 
@@ -34,11 +34,11 @@ of the lowest and highest pump code that the logic picks at the corner (code_lo,
 
 | corner | dead_ps w1 | dead_ps w2 | reset_ps w1 | reset_ps w2 | linear_max_ns w1 | linear_max_ns w2 | gain_err_pct w1 | gain_err_pct w2 | codes w1 | codes w2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 52.79 | 62.74 | 24 | 27.75 | 1.95 | 1.95 | 0.622 | 0.784 | 5, 6 | 5, 6 |
-| ss | 68.97 | 82.97 | 30.75 | 36 | 1.94 | 1.93 | 1.077 | 0.976 | 7, 10 | 7, 9 |
-| ss_cold | 60.28 | 72.75 | 24.75 | 28 | 1.95 | 1.94 | 0.767 | 0.904 | 6, 7 | 6, 7 |
-| ff | 43.78 | 51.77 | 18.5 | 22.75 | 1.96 | 1.96 | 0.479 | 0.561 | 3, 4 | 3, 4 |
-| ff_hot | 48.73 | 56.73 | 23.75 | 27.25 | 1.96 | 1.95 | 0.875 | 0.888 | 4, 6 | 5, 6 |
+| tt | 53.79 | not in this run | 24.25 | not in this run | 1.95 | not in this run | 0.721 | not in this run | 4, 5 | not in this run |
+| ss | 69.72 | not in this run | 31.25 | not in this run | 1.94 | not in this run | 0.956 | not in this run | 5, 6 | not in this run |
+| ss_cold | 62.03 | not in this run | 24.75 | not in this run | 1.95 | not in this run | 1.092 | not in this run | 4, 5 | not in this run |
+| ff | 43.78 | not in this run | 18.5 | not in this run | 1.96 | not in this run | 0.479 | not in this run | 3, 4 | not in this run |
+| ff_hot | 48.73 | not in this run | 23.75 | not in this run | 1.96 | not in this run | 1.404 | not in this run | 4, 5 | not in this run |
 
 ## Lock window: tau_ld - overlap (bench lockwin; bench model's detector and window stage)
 
@@ -49,60 +49,65 @@ difference is computed here.
 
 | corner | lockwin margin min w1 | w2 | lockwin margin max w1 | w2 | model tau_ld w1 | w2 | model overlap w1 | w2 | model tau_ld - overlap w1 | w2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 70.9 | 68.8 | 71.3 | 68.8 | 105.3 | 111.9 | 34.7 | 41.1 | 70.6 | 70.8 |
-| ss | 77.8 | 75.5 | 78.4 | 76.2 | 126.2 | 130.9 | 46.5 | 55.7 | 79.7 | 75.2 |
-| ss_cold | 76.5 | 74.8 | 77.5 | 76.8 | 114.6 | 122.6 | 39 | 46.9 | 75.6 | 75.7 |
-| ff | 64.4 | 63.8 | 65.9 | 64.3 | 88.8 | 93.4 | 27.4 | 31.9 | 61.4 | 61.5 |
-| ff_hot | 67.2 | 65.4 | 67.9 | 67.4 | 102.8 | 103.5 | 32.3 | 37.7 | 70.5 | 65.8 |
+| tt | 70.9 | not in this run | 71.3 | not in this run | 105.3 | 111.9 | 34.1 | 40.4 | 71.2 | 71.5 |
+| ss | 77.8 | not in this run | 78.4 | not in this run | 126.2 | 130.9 | 45.8 | 55.2 | 80.4 | 75.7 |
+| ss_cold | 76.5 | not in this run | 77.5 | not in this run | 114.6 | 122.6 | 38.1 | 45.7 | 76.5 | 76.9 |
+| ff | 64.4 | not in this run | 65.9 | not in this run | 88.8 | 93.4 | 26.9 | 31.3 | 61.9 | 62.1 |
+| ff_hot | 67.2 | not in this run | 67.9 | not in this run | 102.8 | 103.5 | 32.1 | 37.5 | 70.7 | 66 |
 
 ## Every row: worst over its corners at wire = 1 and wire = 2
 
 | Row | Limit | wire 1: worst | margin | wire 2: worst | margin | move | margin's move | mark |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V (range_low) | at most 4 GHz | 3.5097 at ff_hot | +12.3 % | 3.5085 at ff_hot | +12.3 % | -0.00114 | +0.0 points |  |
-| Highest frequency covered by the bands, Vctrl 0.25-0.45 V (range_high) | at least 6 GHz | 7.0663 at ss | +17.8 % | 7.0085 at ss | +16.8 % | -0.05774 | -1.0 points |  |
-| Least overlap of adjacent bands, in % of the narrower band (band_overlap) | at least 10 % | 30.92 at ss | +209.2 % | 31.14 at ss | +211.4 % | +0.2197 | +2.2 points |  |
-| DR-8: highest input frequency that the divide-by-two divides, over the ring's fastest (dr8_div2_speed) | at least 1.15 | 1.5 at tt | +30.4 % | 1.5 at tt | +30.4 % | +0 | +0.0 points |  |
-| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) (static_phase_error) | at most 30 ps | 12.364 at ss_cold | +58.8 % | 15.415 at ss_cold | +48.6 % | +3.051 | -10.2 points |  |
-| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain (ref_spur) | at most -35 dBc | -81.872 at ff_hot | +133.9 % | -80.756 at ff_hot | +130.7 % | +1.116 | -3.2 points |  |
-| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_low) | at least 8 MHz | 9.5062 at ff | +18.8 % | 9.5426 at ff | +19.3 % | +0.0364 | +0.5 points |  |
-| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_high) | at most 25 MHz | 19.93 at ff | +20.3 % | 20.101 at ff | +19.6 % | +0.1711 | -0.7 points |  |
-| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz (phase_margin) | at least 55 deg | 61.875 at ff | +12.5 % | 61.885 at ff | +12.5 % | +0.0102 | +0.0 points |  |
-| Reference cycles from wake after a 10 us standby to lock-detect assertion (relock) | at most 100 cycles | 26 at ss_cold | +74.0 % | 26 at tt | +74.0 % | +0 | +0.0 points |  |
-| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise (random_jitter) | at most 5 ps | 1.5807 at ss | +68.4 % | 1.561 at ss | +68.8 % | -0.01973 | +0.4 points |  |
-| Power at 6 GHz, analog blocks and loaded buffer (power) | at most 12 mW | 2.185 at tt | +81.8 % | 2.2073 at tt | +81.6 % | +0.02225 | -0.2 points |  |
-| Closed transistor loop reaches and holds lock at 6 GHz, typical corner (lock_typical) | at least 1 | 1 at tt | pass/fail: met | 1 at tt | pass/fail: met | +0 | - |  |
-| Closed transistor loop reaches and holds lock at 6 GHz (lock) | at least 1 | 1 at tt | pass/fail: met | 1 at tt | pass/fail: met | +0 | - |  |
-| Model against transistors on the response to a phase step (model_agreement) | at most 20 % | 5.99 at ff | +70.0 % | 6.855 at ff | +65.7 % | +0.865 | -4.3 points |  |
-| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop (det_jitter, stretch) | at most 1 ps | 0.043757 at tt | +95.6 % | 0.15157 at tt | +84.8 % | +0.1078 | -10.8 points |  |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 0.1244 at tt | 0.1244 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.0241 at tt | 0.0241 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| Lowest frequency covered by the bands, Vctrl 0.25-0.45 V (range_low) | at most 4 GHz | 3.5875 at ff | +10.3 % | 3.5863 at ff | +10.3 % | -0.00125 | +0.0 points |  |
+| Highest frequency covered by the bands, Vctrl 0.25-0.45 V (range_high) | at least 6 GHz | 7.0299 at ss | +17.2 % | 6.9723 at ss | +16.2 % | -0.05762 | -1.0 points |  |
+| Least overlap of adjacent bands, in % of the narrower band (band_overlap) | at least 10 % | 49.099 at ss | +391.0 % | 50.045 at ss | +400.5 % | +0.9463 | +9.5 points |  |
+| DR-8: highest input frequency that the divide-by-two divides, over the ring's fastest (dr8_div2_speed) | at least 1.15 | 1.5 at tt | +30.4 % | not in this run (benches ring, model) | - | - | - |  |
+| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) (static_phase_error) | at most 30 ps | 12.937 at ss_cold | +56.9 % | not in this run (benches ring, model) | - | - | - |  |
+| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain (ref_spur) | at most -35 dBc | -80.903 at ff_hot | +131.2 % | not in this run (benches ring, model) | - | - | - |  |
+| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_low) | at least 8 MHz | 10.126 at tt | +26.6 % | 10.223 at ff | +27.8 % | +0.0968 | +1.2 points |  |
+| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_high) | at most 25 MHz | 20.419 at tt | +18.3 % | 20.518 at tt | +17.9 % | +0.0997 | -0.4 points |  |
+| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz (phase_margin) | at least 55 deg | 62.624 at ff | +13.9 % | 62.62 at ff | +13.9 % | -0.0044 | -0.0 points |  |
+| Reference cycles from wake after a 10 us standby to lock-detect assertion (relock) | at most 100 cycles | 28 at ss_cold | +72.0 % | 28 at ss | +72.0 % | +0 | +0.0 points |  |
+| Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise (random_jitter) | at most 5 ps | 2.141 at ss | +57.2 % | 2.09 at ss | +58.2 % | -0.05095 | +1.0 points |  |
+| Power at 6 GHz, analog blocks and loaded buffer (power) | at most 12 mW | 2.2449 at tt | +81.3 % | not in this run (benches ring, model) | - | - | - |  |
+| Closed transistor loop reaches and holds lock at 6 GHz, typical corner (lock_typical) | at least 1 | 1 at tt | pass/fail: met | not in this run (benches ring, model) | - | - | - |  |
+| Closed transistor loop reaches and holds lock at 6 GHz (lock) | at least 1 | 1 at tt | pass/fail: met | not in this run (benches ring, model) | - | - | - |  |
+| Model against transistors on the response to a phase step (model_agreement) | at most 20 % | 9.637 at ff | +51.8 % | not in this run (benches ring, model) | - | - | - |  |
+| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop (det_jitter, stretch) | at most 1 ps | 0.37226 at tt | +62.8 % | not in this run (benches ring, model) | - | - | - |  |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 0.1231 at tt | 0.1231 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.0219 at tt | 0.0219 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | Routing violations of the routed logic (flow_violations) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | On-chip variation derate applied at sign-off timing of the logic (flow_derate) | at least 5 % | 5 at tt | +0.0 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
-| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) (pfdcp_gain) | at most 10 % | 1.077 at ss | +89.2 % | 0.976 at ss | +90.2 % | -0.101 | +1.0 points |  |
+| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) (pfdcp_gain) | at most 10 % | 1.404 at ff_hot | +86.0 % | not in this run (benches ring, model) | - | - | - |  |
 | Failed checks of the self-checking logic bench, loops closed around the model (logic_failures) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
-| Cases run by the logic bench, the one where calibration can't succeed among them (logic_cases) | at least 6 | 23 at tt | +283.3 % | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
+| Cases run by the logic bench, the one where calibration can't succeed among them (logic_cases) | at least 6 | 28 at tt | +366.7 % | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
 | Outputs unknown after reset, in Icarus (logic_reset_x) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
-| C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other (c3_band_temp_misses) | at most 0 | 0 at ss | count 0, limit 0 | 0 at ss | count 0, limit 0 | +0 | count +0 |  |
-| C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) (c3_band_temp_margin) | at least 0 mV | 42.86 at ss | 42.86 mV, limit 0 | 51.43 at ss | 51.43 mV, limit 0 | +8.57 | count +8.57 |  |
-| DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring (dr5_div_modulus) | at most 0 | 0 at tt | count 0, limit 0 | 0 at tt | count 0, limit 0 | +0 | count +0 |  |
-| DR-3: least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz, typical corner (dr3_phase_margin_tt) | at least 55 deg | 64.979 at tt | +18.1 % | 64.828 at tt | +17.9 % | -0.1515 | -0.3 points |  |
-| DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring, typical corner (dr5_div_modulus_tt) | at most 0 | 0 at tt | count 0, limit 0 | 0 at tt | count 0, limit 0 | +0 | count +0 |  |
-| DR-6: first fdiv rise not exactly N ring cycles after reset release (dr6_div_first_edge) | at most 0 | 0 at tt | count 0, limit 0 | 0 at tt | count 0, limit 0 | +0 | count +0 |  |
+| X-2: least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz, ss_cold with R -20 %, C -15 % (x2_bandwidth_crossing) | at least 8 MHz | 11.891 at ss_cold | +48.6 % | 12.047 at ss_cold | +50.6 % | +0.1558 | +1.9 points |  |
+| X-1: targets 4.0, 5.0, 6.0 GHz for which the logic's search picks no band, ss with R -20 %, C -15 % (x1_ring_crossing_targets) | at most 0 | 0 at ss | count 0, limit 0 | 0 at ss | count 0, limit 0 | +0 | count +0 |  |
+| X-1: least overlap of adjacent bands over 0.25-0.45 V, ss with R -20 %, C -15 % (x1_ring_crossing_overlap) | at least 10 % | 54.906 at ss | +449.1 % | 55.93 at ss | +459.3 % | +1.024 | +10.2 points |  |
+| L-2: net charge of the first in-phase cycle after 10 cycles at +-600 ps, off the steady in-phase charge, over the leg current (phase error, ps); worst of vctrl 0.25/0.45 V, codes 10/15, both signs; 1.5 ps is 5 % of the static phase error's limit (l2_dump_recovery) | at most 1.5 ps | 0.7011 at ss | +53.3 % | not in this run (benches ring, model) | - | - | - |  |
+| L-2: largest distance of the dump node (vbuf) beyond 0.25-0.45 V in the same runs; 20 mV past either end costs a code-15 leg at most 2 % of its current at that end (DC, ss and ff_hot), so a dumped leg stays in saturation (l2_dump_headroom) | at most 20 mV | 13.4 at ff_hot | +33.0 % | not in this run (benches ring, model) | - | - | - |  |
+| C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other (c3_band_temp_misses) | at most 0 | 0 at ss | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
+| C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) (c3_band_temp_margin) | at least 0 mV | 15.98 at ff | 15.98 mV, limit 0 | not in this run (benches ring, model) | - | - | - |  |
+| DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring (dr5_div_modulus) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
+| DR-3: least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz, typical corner (dr3_phase_margin_tt) | at least 55 deg | 63.94 at tt | +16.3 % | 63.833 at tt | +16.1 % | -0.1065 | -0.2 points |  |
+| DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring, typical corner (dr5_div_modulus_tt) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
+| DR-6: first fdiv rise not exactly N ring cycles after reset release (dr6_div_first_edge) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | DR-1 model case: the relock loop woken 5 % fast counts no cycle beyond the lock window toward lock (dr1_fast_start) | at most 0 | 0 at tt | count 0, limit 0 | 0 at tt | count 0, limit 0 | +0 | count +0 |  |
-| L-3: the DR-1 case runs until lock rises, after at least the 16 in-window cycles that the lock detector counts (l3_dr1_tried) | at least 16 | 18 at ff | +12.5 % | 18 at ff | +12.5 % | +0 | +0.0 points |  |
-| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered (dr2_dead_time) | at most 70 ps | 68.97 at ss | +1.5 % | 82.97 at ss | -18.5 % | +14 | -20.0 points | **MARKED: fails** |
-| DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs (dr2_linear_range) | at least 1.9 ns | 1.94 at ss | +2.1 % | 1.93 at ss | +1.6 % | -0.01 | -0.5 points | **MARKED: margin under 10 %** |
-| DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs (dr1_lockwin_two_sided) | at most 0 | 0 at tt | count 0, limit 0 | 0 at tt | count 0, limit 0 | +0 | count +0 |  |
+| L-3: the DR-1 case runs until lock rises, after at least the 16 in-window cycles that the lock detector counts (l3_dr1_tried) | at least 16 | 18 at ss_cold | +12.5 % | 18 at ss | +12.5 % | +0 | +0.0 points |  |
+| DR-2: one dead time, later input edge to a new edge accepted and the pump recovered (dr2_dead_time) | at most 70 ps | 69.72 at ss | +0.4 % | not in this run (benches ring, model) | - | - | - |  |
+| DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs (dr2_linear_range) | at least 1.9 ns | 1.94 at ss | +2.1 % | not in this run (benches ring, model) | - | - | - |  |
+| DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs (dr1_lockwin_two_sided) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | Endpoints of the routed logic that no timing check reaches, worse library corner (standby's first synchroniser flop, its input a false path) (flow_untimed) | at most 1 | 1 at tt | +0.0 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | Slew and load limits broken in the routed logic, worse library corner (flow_drv) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
-| L-9: clkout's duty cycle at 6 GHz into 20 fF, the plan's pll_obuf budget of 45-55 % (architecture.md) (l9_clkout_duty) | at least 45, at most 55 % | 49.255 at ff | +9.5 % | 51.483 at ss | +6.4 % | +2.229 | -3.1 points | **MARKED: margin under 10 %** |
-| L-9: clkout's slowest 20-80 % rise at 6 GHz into 20 fF, the plan's pll_obuf budget of 25 ps (architecture.md) (l9_clkout_rise) | at most 25 ps | 20.795 at ss | +16.8 % | 21.691 at ss | +13.2 % | +0.8963 | -3.6 points |  |
-| L-9: clkout's slowest 20-80 % fall at 6 GHz into 20 fF, the plan's pll_obuf budget of 25 ps (architecture.md) (l9_clkout_fall) | at most 25 ps | 18.445 at ss | +26.2 % | 19.236 at ss | +23.1 % | +0.7908 | -3.2 points |  |
-| L-1: vctrl's distance from its final value when the band search's clamp wait (rtl/pll_bandsearch.sv CLAMP_WAIT) ends, after the widest clamp step, vlo to vhi (l1_clamp_settle) | at most 0.5 mV | 0.2086 at ss | +58.3 % | 0.2087 at ss | +58.3 % | +0.0001 | -0.0 points |  |
-| L-1: the clamp wait over vctrl's slow time constant (C1 through R, the bias ladder and the clamp switch), from the error's fall from 10 % to 1 % of the step (l1_clamp_wait_tau) | at least 5 | 5.78 at ss | +15.6 % | 5.78 at ss | +15.6 % | +0 | +0.0 points |  |
-| L-2: net charge of the first in-phase cycle after 10 cycles at +-600 ps, off the steady in-phase charge, over the leg current (phase error, ps); worst of vctrl 0.25/0.45 V, codes 10/15, both signs; 1.5 ps is 5 % of the static phase error's limit (l2_dump_recovery) | at most 1.5 ps | 0.7011 at ss | +53.3 % | 0.7596 at ss | +49.4 % | +0.0585 | -3.9 points |  |
-| L-2: largest distance of the dump node (vbuf) beyond 0.25-0.45 V in the same runs; 20 mV past either end costs a code-15 leg at most 2 % of its current at that end (DC, ss and ff_hot), so a dumped leg stays in saturation (l2_dump_headroom) | at most 20 mV | 13.4 at ff_hot | +33.0 % | 13.4 at ff_hot | +33.0 % | +0 | +0.0 points |  |
+| S-2: clkout's shortest high time at vdd/2 over every pulse of bench obuf's run (en switched on and off at 16 ring phases each, a steady stretch before), 40 % of the 6 GHz period (s2_obuf_min_high) | at least 66.67 ps | 83.123 at ss | +24.7 % | not in this run (benches ring, model) | - | - | - |  |
+| S-2: clkout's shortest low time at vdd/2 between two pulses over bench obuf's run, 40 % of the 6 GHz period (s2_obuf_min_low) | at least 66.67 ps | 82.398 at ff | +23.6 % | not in this run (benches ring, model) | - | - | - |  |
+| L-9: clkout's duty cycle at 6 GHz into 20 fF over a steady stretch of bench obuf, the plan's pll_obuf budget of 45-55 % (architecture.md) (l9_clkout_duty) | at least 45, at most 55 % | 50.524 at ff | +8.1 % | not in this run (benches ring, model) | - | - | - |  |
+| L-9: clkout's slowest 20-80 % rise at 6 GHz into 20 fF over a steady stretch of bench obuf, the plan's pll_obuf budget of 25 ps (architecture.md) (l9_clkout_rise) | at most 25 ps | 20.448 at ss | +18.2 % | not in this run (benches ring, model) | - | - | - |  |
+| L-9: clkout's slowest 20-80 % fall at 6 GHz into 20 fF over a steady stretch of bench obuf, the plan's pll_obuf budget of 25 ps (architecture.md) (l9_clkout_fall) | at most 25 ps | 18.151 at ss | +27.4 % | not in this run (benches ring, model) | - | - | - |  |
+| L-1: vctrl's distance from its final value when the band search's clamp wait (rtl/pll_bandsearch.sv CLAMP_WAIT) ends, after the widest clamp step, vlo to vhi (l1_clamp_settle) | at most 0.5 mV | 0.2086 at ss | +58.3 % | not in this run (benches ring, model) | - | - | - |  |
+| L-1: the clamp wait over vctrl's slow time constant (C1 through R, the bias ladder and the clamp switch), from the error's fall from 10 % to 1 % of the step (l1_clamp_wait_tau) | at least 5 | 5.78 at ss | +15.6 % | not in this run (benches ring, model) | - | - | - |  |
 
 ## Each analog row at each of its corners
 
@@ -110,201 +115,265 @@ difference is computed here.
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 2.3561 | +41.1 % | 2.3553 | +41.1 % | -0.00076 |
-| ss | 1.6758 | +58.1 % | 1.6752 | +58.1 % | -0.00055 |
-| ss_cold | 1.5499 | +61.3 % | 1.5494 | +61.3 % | -0.00051 |
-| ff | 3.4576 | +13.6 % | 3.4565 | +13.6 % | -0.00106 |
-| ff_hot | 3.5097 | +12.3 % | 3.5085 | +12.3 % | -0.00114 |
+| tt | 2.2977 | +42.6 % | 2.2969 | +42.6 % | -0.00075 |
+| ss | 1.5544 | +61.1 % | 1.5539 | +61.2 % | -0.00049 |
+| ss_cold | 1.4463 | +63.8 % | 1.4458 | +63.9 % | -0.00045 |
+| ff | 3.5875 | +10.3 % | 3.5863 | +10.3 % | -0.00125 |
+| ff_hot | 3.4418 | +14.0 % | 3.4407 | +14.0 % | -0.0011 |
 
 ### range_high (ring.f_high_ghz), at least 6 GHz
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 9.009 | +50.1 % | 8.9417 | +49.0 % | -0.06723 |
-| ss | 7.0663 | +17.8 % | 7.0085 | +16.8 % | -0.05774 |
-| ss_cold | 7.3738 | +22.9 % | 7.3108 | +21.8 % | -0.063 |
-| ff | 11.349 | +89.2 % | 11.276 | +87.9 % | -0.0729 |
-| ff_hot | 10.408 | +73.5 % | 10.345 | +72.4 % | -0.0632 |
+| tt | 9.1145 | +51.9 % | 9.047 | +50.8 % | -0.06757 |
+| ss | 7.0299 | +17.2 % | 6.9723 | +16.2 % | -0.05762 |
+| ss_cold | 7.3644 | +22.7 % | 7.3014 | +21.7 % | -0.06307 |
+| ff | 11.75 | +95.8 % | 11.675 | +94.6 % | -0.0749 |
+| ff_hot | 10.53 | +75.5 % | 10.466 | +74.4 % | -0.0636 |
 
 ### band_overlap (ring.overlap_min_pct), at least 10 %
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 44.126 | +341.3 % | 45.24 | +352.4 % | +1.114 |
-| ss | 30.92 | +209.2 % | 31.14 | +211.4 % | +0.2197 |
-| ss_cold | 35.133 | +251.3 % | 36.49 | +264.9 % | +1.357 |
-| ff | 59.654 | +496.5 % | 60.519 | +505.2 % | +0.8651 |
-| ff_hot | 54.988 | +449.9 % | 55.924 | +459.2 % | +0.9356 |
+| tt | 52.83 | +428.3 % | 53.775 | +437.7 % | +0.9443 |
+| ss | 49.099 | +391.0 % | 50.045 | +400.5 % | +0.9463 |
+| ss_cold | 49.419 | +394.2 % | 50.348 | +403.5 % | +0.9286 |
+| ff | 61.508 | +515.1 % | 62.325 | +523.2 % | +0.817 |
+| ff_hot | 61.749 | +517.5 % | 62.547 | +525.5 % | +0.7977 |
 
 ### dr8_div2_speed (divider.div2_speed_ratio), at least 1.15
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 1.5 | +30.4 % | 1.5 | +30.4 % | +0 |
-| ss | 1.5 | +30.4 % | 1.5 | +30.4 % | +0 |
-| ss_cold | 1.5 | +30.4 % | 1.5 | +30.4 % | +0 |
-| ff | 1.5 | +30.4 % | 1.5 | +30.4 % | +0 |
-| ff_hot | 1.5 | +30.4 % | 1.5 | +30.4 % | +0 |
+| tt | 1.5 | +30.4 % | not in this run | - | - |
+| ss | 1.5 | +30.4 % | not in this run | - | - |
+| ss_cold | 1.5 | +30.4 % | not in this run | - | - |
+| ff | 1.5 | +30.4 % | not in this run | - | - |
+| ff_hot | 1.5 | +30.4 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### static_phase_error (spe.spe_max_ps), at most 30 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 9.323 | +68.9 % | 11.078 | +63.1 % | +1.755 |
-| ss | 9.629 | +67.9 % | 10.567 | +64.8 % | +0.938 |
-| ss_cold | 12.364 | +58.8 % | 15.415 | +48.6 % | +3.051 |
-| ff | 10.918 | +63.6 % | 12.331 | +58.9 % | +1.413 |
-| ff_hot | 7.356 | +75.5 % | 8.094 | +73.0 % | +0.738 |
+| tt | 9.323 | +68.9 % | not in this run | - | - |
+| ss | 10.785 | +64.0 % | not in this run | - | - |
+| ss_cold | 12.937 | +56.9 % | not in this run | - | - |
+| ff | 10.918 | +63.6 % | not in this run | - | - |
+| ff_hot | 7.427 | +75.2 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### ref_spur (spur.spur_dbc), at most -35 dBc
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | -86.5 | +147.1 % | -84.816 | +142.3 % | +1.684 |
-| ss | -84.566 | +141.6 % | -82.69 | +136.3 % | +1.876 |
-| ss_cold | -85.681 | +144.8 % | -83.064 | +137.3 % | +2.617 |
-| ff | -82.567 | +135.9 % | -83.47 | +138.5 % | -0.903 |
-| ff_hot | -81.872 | +133.9 % | -80.756 | +130.7 % | +1.116 |
+| tt | -83.995 | +140.0 % | not in this run | - | - |
+| ss | -88.742 | +153.5 % | not in this run | - | - |
+| ss_cold | -89.216 | +154.9 % | not in this run | - | - |
+| ff | -84.084 | +140.2 % | not in this run | - | - |
+| ff_hot | -80.903 | +131.2 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### bandwidth_low (model.bw_min_mhz), at least 8 MHz
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 10.81 | +35.1 % | 10.902 | +36.3 % | +0.092 |
-| ss | 9.932 | +24.1 % | 10.391 | +29.9 % | +0.4586 |
-| ss_cold | 14.46 | +80.7 % | 14.693 | +83.7 % | +0.2333 |
-| ff | 9.5062 | +18.8 % | 9.5426 | +19.3 % | +0.0364 |
-| ff_hot | 9.5715 | +19.6 % | 11.351 | +41.9 % | +1.779 |
+| tt | 10.126 | +26.6 % | 10.328 | +29.1 % | +0.202 |
+| ss | 11.674 | +45.9 % | 12.17 | +52.1 % | +0.4963 |
+| ss_cold | 10.238 | +28.0 % | 12.96 | +62.0 % | +2.723 |
+| ff | 10.189 | +27.4 % | 10.223 | +27.8 % | +0.0336 |
+| ff_hot | 11.949 | +49.4 % | 11.998 | +50.0 % | +0.0482 |
 
 ### bandwidth_high (model.bw_max_mhz), at most 25 MHz
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 17.714 | +29.1 % | 17.967 | +28.1 % | +0.2535 |
-| ss | 19.25 | +23.0 % | 17.725 | +29.1 % | -1.524 |
-| ss_cold | 18.344 | +26.6 % | 18.749 | +25.0 % | +0.4046 |
-| ff | 19.93 | +20.3 % | 20.101 | +19.6 % | +0.1711 |
-| ff_hot | 19.824 | +20.7 % | 19.832 | +20.7 % | +0.0081 |
+| tt | 20.419 | +18.3 % | 20.518 | +17.9 % | +0.0997 |
+| ss | 16.608 | +33.6 % | 16.779 | +32.9 % | +0.1712 |
+| ss_cold | 17.63 | +29.5 % | 17.821 | +28.7 % | +0.1905 |
+| ff | 19.567 | +21.7 % | 19.62 | +21.5 % | +0.0529 |
+| ff_hot | 18.351 | +26.6 % | 18.374 | +26.5 % | +0.023 |
 
 ### phase_margin (model.pm_min_deg), at least 55 deg
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 64.979 | +18.1 % | 64.828 | +17.9 % | -0.1515 |
-| ss | 62.386 | +13.4 % | 63.238 | +15.0 % | +0.8522 |
-| ss_cold | 62.971 | +14.5 % | 62.653 | +13.9 % | -0.3182 |
-| ff | 61.875 | +12.5 % | 61.885 | +12.5 % | +0.0102 |
-| ff_hot | 61.933 | +12.6 % | 63.509 | +15.5 % | +1.577 |
+| tt | 63.94 | +16.3 % | 63.833 | +16.1 % | -0.1065 |
+| ss | 63.966 | +16.3 % | 63.792 | +16.0 % | -0.1743 |
+| ss_cold | 63.394 | +15.3 % | 63.207 | +14.9 % | -0.187 |
+| ff | 62.624 | +13.9 % | 62.62 | +13.9 % | -0.0044 |
+| ff_hot | 63.912 | +16.2 % | 63.893 | +16.2 % | -0.019 |
 
 ### relock (model.relock_cycles), at most 100 cycles
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
 | tt | 25 | +75.0 % | 26 | +74.0 % | +1 |
-| ss | 25 | +75.0 % | 26 | +74.0 % | +1 |
-| ss_cold | 26 | +74.0 % | 26 | +74.0 % | +0 |
+| ss | 27 | +73.0 % | 28 | +72.0 % | +1 |
+| ss_cold | 28 | +72.0 % | 28 | +72.0 % | +0 |
 | ff | 25 | +75.0 % | 26 | +74.0 % | +1 |
-| ff_hot | 24 | +76.0 % | 26 | +74.0 % | +2 |
+| ff_hot | 25 | +75.0 % | 26 | +74.0 % | +1 |
 
 ### random_jitter (model.rj_ps), at most 5 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 1.4318 | +71.4 % | 1.4237 | +71.5 % | -0.00814 |
-| ss | 1.5807 | +68.4 % | 1.561 | +68.8 % | -0.01973 |
-| ss_cold | 1.4565 | +70.9 % | 1.4412 | +71.2 % | -0.01527 |
-| ff | 1.2403 | +75.2 % | 1.251 | +75.0 % | +0.01067 |
-| ff_hot | 1.2825 | +74.4 % | 1.281 | +74.4 % | -0.0015 |
+| tt | 1.6039 | +67.9 % | 1.5951 | +68.1 % | -0.00888 |
+| ss | 2.141 | +57.2 % | 2.09 | +58.2 % | -0.05095 |
+| ss_cold | 2.0803 | +58.4 % | 2.0231 | +59.5 % | -0.05723 |
+| ff | 1.2426 | +75.1 % | 1.2375 | +75.2 % | -0.00507 |
+| ff_hot | 1.4506 | +71.0 % | 1.4488 | +71.0 % | -0.0018 |
 
 ### power (power.power_mw), at most 12 mW
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 2.185 | +81.8 % | 2.2073 | +81.6 % | +0.02225 |
+| tt | 2.2449 | +81.3 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### lock_typical (loop.locked), at least 1
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 1 | pass/fail: met | 1 | pass/fail: met | +0 |
+| tt | 1 | pass/fail: met | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### lock (loop.locked), at least 1
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 1 | pass/fail: met | 1 | pass/fail: met | +0 |
-| ss | 1 | pass/fail: met | 1 | pass/fail: met | +0 |
-| ff | 1 | pass/fail: met | 1 | pass/fail: met | +0 |
+| tt | 1 | pass/fail: met | not in this run | - | - |
+| ss | 1 | pass/fail: met | not in this run | - | - |
+| ff | 1 | pass/fail: met | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### model_agreement (loop.model_err_pct), at most 20 %
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 3.806 | +81.0 % | 4.014 | +79.9 % | +0.208 |
-| ss | 4.287 | +78.6 % | 4.313 | +78.4 % | +0.026 |
-| ff | 5.99 | +70.0 % | 6.855 | +65.7 % | +0.865 |
+| tt | 3.391 | +83.0 % | not in this run | - | - |
+| ss | 6.329 | +68.4 % | not in this run | - | - |
+| ff | 9.637 | +51.8 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### det_jitter (loop.djcc_pp_ps), at most 1 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0.043757 | +95.6 % | 0.15157 | +84.8 % | +0.1078 |
+| tt | 0.37226 | +62.8 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### pfdcp_gain (pfdcp.gain_err_pct), at most 10 %
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0.622 | +93.8 % | 0.784 | +92.2 % | +0.162 |
-| ss | 1.077 | +89.2 % | 0.976 | +90.2 % | -0.101 |
-| ss_cold | 0.767 | +92.3 % | 0.904 | +91.0 % | +0.137 |
-| ff | 0.479 | +95.2 % | 0.561 | +94.4 % | +0.082 |
-| ff_hot | 0.875 | +91.2 % | 0.888 | +91.1 % | +0.013 |
+| tt | 0.721 | +92.8 % | not in this run | - | - |
+| ss | 0.956 | +90.4 % | not in this run | - | - |
+| ss_cold | 1.092 | +89.1 % | not in this run | - | - |
+| ff | 0.479 | +95.2 % | not in this run | - | - |
+| ff_hot | 1.404 | +86.0 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
+
+### x2_bandwidth_crossing (model.bw_min_mhz), at least 8 MHz
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| ss_cold | 11.891 | +48.6 % | 12.047 | +50.6 % | +0.1558 |
+
+### x1_ring_crossing_targets (ring.targets_missed), at most 0
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| ss | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
+
+### x1_ring_crossing_overlap (ring.overlap_min_pct), at least 10 %
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| ss | 54.906 | +449.1 % | 55.93 | +459.3 % | +1.024 |
+
+### l2_dump_recovery (cpdump.recover_ps), at most 1.5 ps
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| ss | 0.7011 | +53.3 % | not in this run | - | - |
+| ff_hot | 0.5299 | +64.7 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
+
+### l2_dump_headroom (cpdump.dump_out_mv), at most 20 mV
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| ss | 6.09 | +69.5 % | not in this run | - | - |
+| ff_hot | 13.4 | +33.0 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### c3_band_temp_misses (bandtemp.c3_misses), at most 0
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| ss | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
+| ss | 0 | count 0, limit 0 | not in this run | - | - |
+| ff | 0 | count 0, limit 0 | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### c3_band_temp_margin (bandtemp.c3_vmargin_mv), at least 0 mV
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| ss | 42.86 | 42.86 mV, limit 0 | 51.43 | 51.43 mV, limit 0 | +8.57 |
-| ff | 55.28 | 55.28 mV, limit 0 | 54.36 | 54.36 mV, limit 0 | -0.92 |
+| ss | 42.69 | 42.69 mV, limit 0 | not in this run | - | - |
+| ff | 15.98 | 15.98 mV, limit 0 | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### dr5_div_modulus (divider.div_errors), at most 0
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ss | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ss_cold | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff_hot | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
+| tt | 0 | count 0, limit 0 | not in this run | - | - |
+| ss | 0 | count 0, limit 0 | not in this run | - | - |
+| ss_cold | 0 | count 0, limit 0 | not in this run | - | - |
+| ff | 0 | count 0, limit 0 | not in this run | - | - |
+| ff_hot | 0 | count 0, limit 0 | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### dr3_phase_margin_tt (model.pm_min_deg), at least 55 deg
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 64.979 | +18.1 % | 64.828 | +17.9 % | -0.1515 |
+| tt | 63.94 | +16.3 % | 63.833 | +16.1 % | -0.1065 |
 
 ### dr5_div_modulus_tt (divider.div_errors), at most 0
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
+| tt | 0 | count 0, limit 0 | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### dr6_div_first_edge (divider.first_edge_errors), at most 0
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ss | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ss_cold | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff_hot | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
+| tt | 0 | count 0, limit 0 | not in this run | - | - |
+| ss | 0 | count 0, limit 0 | not in this run | - | - |
+| ss_cold | 0 | count 0, limit 0 | not in this run | - | - |
+| ff | 0 | count 0, limit 0 | not in this run | - | - |
+| ff_hot | 0 | count 0, limit 0 | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### dr1_fast_start (model.dr1_fast_out_cycles), at most 0
 
@@ -321,104 +390,130 @@ difference is computed here.
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
 | tt | 19 | +18.8 % | 19 | +18.8 % | +0 |
-| ss | 19 | +18.8 % | 20 | +25.0 % | +1 |
-| ss_cold | 20 | +25.0 % | 20 | +25.0 % | +0 |
-| ff | 18 | +12.5 % | 18 | +12.5 % | +0 |
-| ff_hot | 19 | +18.8 % | 18 | +12.5 % | -1 |
+| ss | 19 | +18.8 % | 18 | +12.5 % | -1 |
+| ss_cold | 18 | +12.5 % | 19 | +18.8 % | +1 |
+| ff | 18 | +12.5 % | 19 | +18.8 % | +1 |
+| ff_hot | 18 | +12.5 % | 18 | +12.5 % | +0 |
 
 ### dr2_dead_time (pfdcp.dead_ps), at most 70 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 52.79 | +24.6 % | 62.74 | +10.4 % | +9.95 |
-| ss | 68.97 | +1.5 % | 82.97 | -18.5 % | +14 |
-| ss_cold | 60.28 | +13.9 % | 72.75 | -3.9 % | +12.47 |
-| ff | 43.78 | +37.5 % | 51.77 | +26.0 % | +7.99 |
-| ff_hot | 48.73 | +30.4 % | 56.73 | +19.0 % | +8 |
+| tt | 53.79 | +23.2 % | not in this run | - | - |
+| ss | 69.72 | +0.4 % | not in this run | - | - |
+| ss_cold | 62.03 | +11.4 % | not in this run | - | - |
+| ff | 43.78 | +37.5 % | not in this run | - | - |
+| ff_hot | 48.73 | +30.4 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### dr2_linear_range (pfdcp.linear_max_ns), at least 1.9 ns
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 1.95 | +2.6 % | 1.95 | +2.6 % | +0 |
-| ss | 1.94 | +2.1 % | 1.93 | +1.6 % | -0.01 |
-| ss_cold | 1.95 | +2.6 % | 1.94 | +2.1 % | -0.01 |
-| ff | 1.96 | +3.2 % | 1.96 | +3.2 % | +0 |
-| ff_hot | 1.96 | +3.2 % | 1.95 | +2.6 % | -0.01 |
+| tt | 1.95 | +2.6 % | not in this run | - | - |
+| ss | 1.94 | +2.1 % | not in this run | - | - |
+| ss_cold | 1.95 | +2.6 % | not in this run | - | - |
+| ff | 1.96 | +3.2 % | not in this run | - | - |
+| ff_hot | 1.96 | +3.2 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### dr1_lockwin_two_sided (lockwin.errors), at most 0
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ss | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ss_cold | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
-| ff_hot | 0 | count 0, limit 0 | 0 | count 0, limit 0 | +0 |
+| tt | 0 | count 0, limit 0 | not in this run | - | - |
+| ss | 0 | count 0, limit 0 | not in this run | - | - |
+| ss_cold | 0 | count 0, limit 0 | not in this run | - | - |
+| ff | 0 | count 0, limit 0 | not in this run | - | - |
+| ff_hot | 0 | count 0, limit 0 | not in this run | - | - |
 
-### l9_clkout_duty (ring.clkout_duty_pct), at least 45, at most 55 %
+wire 2: not in this run (benches ring, model)
 
-| corner | wire 1 | margin | wire 2 | margin | move |
-|---|---|---|---|---|---|
-| tt | 49.48 | +10.0 % | 50.304 | +8.5 % | +0.8233 |
-| ss | 50.26 | +8.6 % | 51.483 | +6.4 % | +1.224 |
-| ss_cold | 50.071 | +9.0 % | 51.19 | +6.9 % | +1.119 |
-| ff | 49.255 | +9.5 % | 49.814 | +10.7 % | +0.5594 |
-| ff_hot | 49.698 | +10.4 % | 50.344 | +8.5 % | +0.6466 |
-
-### l9_clkout_rise (ring.clkout_rise_ps), at most 25 ps
+### s2_obuf_min_high (obuf.min_high_ps), at least 66.67 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 13.491 | +46.0 % | 14.068 | +43.7 % | +0.5766 |
-| ss | 20.795 | +16.8 % | 21.691 | +13.2 % | +0.8963 |
-| ss_cold | 16.509 | +34.0 % | 17.215 | +31.1 % | +0.706 |
-| ff | 9.0045 | +64.0 % | 9.3794 | +62.5 % | +0.3749 |
-| ff_hot | 11.254 | +55.0 % | 11.729 | +53.1 % | +0.4758 |
+| tt | 83.839 | +25.8 % | not in this run | - | - |
+| ss | 83.123 | +24.7 % | not in this run | - | - |
+| ss_cold | 83.762 | +25.6 % | not in this run | - | - |
+| ff | 84.116 | +26.2 % | not in this run | - | - |
+| ff_hot | 83.934 | +25.9 % | not in this run | - | - |
 
-### l9_clkout_fall (ring.clkout_fall_ps), at most 25 ps
+wire 2: not in this run (benches ring, model)
+
+### s2_obuf_min_low (obuf.min_low_ps), at least 66.67 ps
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 12.729 | +49.1 % | 13.268 | +46.9 % | +0.5393 |
-| ss | 18.445 | +26.2 % | 19.236 | +23.1 % | +0.7908 |
-| ss_cold | 15.757 | +37.0 % | 16.425 | +34.3 % | +0.6685 |
-| ff | 8.9966 | +64.0 % | 9.3719 | +62.5 % | +0.3753 |
-| ff_hot | 10.752 | +57.0 % | 11.205 | +55.2 % | +0.453 |
+| tt | 82.595 | +23.9 % | not in this run | - | - |
+| ss | 83.296 | +24.9 % | not in this run | - | - |
+| ss_cold | 82.593 | +23.9 % | not in this run | - | - |
+| ff | 82.398 | +23.6 % | not in this run | - | - |
+| ff_hot | 82.537 | +23.8 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
+
+### l9_clkout_duty (obuf.clkout_duty_pct), at least 45, at most 55 %
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| tt | 50.368 | +8.4 % | not in this run | - | - |
+| ss | 49.944 | +11.0 % | not in this run | - | - |
+| ss_cold | 50.301 | +8.5 % | not in this run | - | - |
+| ff | 50.524 | +8.1 % | not in this run | - | - |
+| ff_hot | 50.432 | +8.3 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
+
+### l9_clkout_rise (obuf.clkout_rise_ps), at most 25 ps
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| tt | 13.236 | +47.1 % | not in this run | - | - |
+| ss | 20.448 | +18.2 % | not in this run | - | - |
+| ss_cold | 16.243 | +35.0 % | not in this run | - | - |
+| ff | 8.7979 | +64.8 % | not in this run | - | - |
+| ff_hot | 10.969 | +56.1 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
+
+### l9_clkout_fall (obuf.clkout_fall_ps), at most 25 ps
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| tt | 12.538 | +49.8 % | not in this run | - | - |
+| ss | 18.151 | +27.4 % | not in this run | - | - |
+| ss_cold | 15.555 | +37.8 % | not in this run | - | - |
+| ff | 8.8603 | +64.6 % | not in this run | - | - |
+| ff_hot | 10.557 | +57.8 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### l1_clamp_settle (clamp.l1_clamp_settle_mv), at most 0.5 mV
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0.01955 | +96.1 % | 0.01985 | +96.0 % | +0.0003 |
-| ss | 0.2086 | +58.3 % | 0.2087 | +58.3 % | +0.0001 |
-| ss_cold | 0.1914 | +61.7 % | 0.1919 | +61.6 % | +0.0005 |
-| ff | 0.0002064 | +100.0 % | 0.0003441 | +99.9 % | +0.0001377 |
-| ff_hot | 0.0004685 | +99.9 % | 0.0006811 | +99.9 % | +0.0002126 |
+| tt | 0.01955 | +96.1 % | not in this run | - | - |
+| ss | 0.2086 | +58.3 % | not in this run | - | - |
+| ss_cold | 0.1914 | +61.7 % | not in this run | - | - |
+| ff | 0.0002064 | +100.0 % | not in this run | - | - |
+| ff_hot | 0.0004685 | +99.9 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
 
 ### l1_clamp_wait_tau (clamp.l1_clamp_wait_tau), at least 5
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 8.164 | +63.3 % | 8.157 | +63.1 % | -0.007 |
-| ss | 5.78 | +15.6 % | 5.78 | +15.6 % | +0 |
-| ss_cold | 5.853 | +17.1 % | 5.851 | +17.0 % | -0.002 |
-| ff | 12.188 | +143.8 % | 12.206 | +144.1 % | +0.018 |
-| ff_hot | 12.019 | +140.4 % | 12.019 | +140.4 % | +0 |
+| tt | 8.164 | +63.3 % | not in this run | - | - |
+| ss | 5.78 | +15.6 % | not in this run | - | - |
+| ss_cold | 5.853 | +17.1 % | not in this run | - | - |
+| ff | 12.188 | +143.8 % | not in this run | - | - |
+| ff_hot | 12.019 | +140.4 % | not in this run | - | - |
 
-### l2_dump_recovery (cpdump.recover_ps), at most 1.5 ps
-
-| corner | wire 1 | margin | wire 2 | margin | move |
-|---|---|---|---|---|---|
-| ss | 0.7011 | +53.3 % | 0.7596 | +49.4 % | +0.0585 |
-| ff_hot | 0.5299 | +64.7 % | 0.5457 | +63.6 % | +0.0158 |
-
-### l2_dump_headroom (cpdump.dump_out_mv), at most 20 mV
-
-| corner | wire 1 | margin | wire 2 | margin | move |
-|---|---|---|---|---|---|
-| ss | 6.09 | +69.5 % | 6.1 | +69.5 % | +0.01 |
-| ff_hot | 13.4 | +33.0 % | 13.4 | +33.0 % | +0 |
+wire 2: not in this run (benches ring, model)
 
 ## Bench runs at wire = 2
 
@@ -427,17 +522,18 @@ Each run's figures (lines 'name = number' of its command.log) and its wall minut
 
 | bench | tt | ss | ss_cold | ff | ff_hot |
 |---|---|---|---|---|---|
-| loop | ok: 9 figures, 10.5 min | ok: 9 figures, 10.1 min | - | ok: 9 figures, 11.1 min | - |
+| loop | - | - | - | - | - |
 | flow | not rerun: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on |  |  |  |  |
-| spe | ok: 6 figures, 10.5 min | ok: 6 figures, 10.0 min | ok: 6 figures, 11.8 min | ok: 6 figures, 12.2 min | ok: 6 figures, 10.6 min |
-| model | ok: 19 figures, 4.0 min | ok: 19 figures, 4.2 min | ok: 19 figures, 4.8 min | ok: 19 figures, 6.7 min | ok: 19 figures, 4.0 min |
-| ring | ok: 19 figures, 1.9 min | ok: 19 figures, 2.3 min | ok: 19 figures, 2.6 min | ok: 19 figures, 1.9 min | ok: 19 figures, 1.7 min |
-| bandtemp | - | ok: 11 figures, 2.3 min | - | ok: 11 figures, 2.0 min | - |
-| pfdcp | ok: 8 figures, 8.3 min | ok: 8 figures, 6.9 min | ok: 8 figures, 12.5 min | ok: 8 figures, 8.4 min | ok: 8 figures, 6.5 min |
-| spur | ok: 7 figures, 0.8 min | ok: 7 figures, 0.8 min | ok: 7 figures, 0.8 min | ok: 7 figures, 0.8 min | ok: 7 figures, 0.9 min |
-| lockwin | ok: 3 figures, 2.1 min | ok: 3 figures, 2.1 min | ok: 3 figures, 2.1 min | ok: 3 figures, 2.1 min | ok: 3 figures, 2.1 min |
-| divider | ok: 7 figures, 1.3 min | ok: 7 figures, 1.5 min | ok: 7 figures, 1.5 min | ok: 7 figures, 1.1 min | ok: 7 figures, 1.0 min |
-| power | ok: 2 figures, 1.6 min | - | - | - | - |
+| spe | - | - | - | - | - |
+| model | ok: 20 figures, 7.9 min | ok: 20 figures, 8.9 min | ok: 20 figures, 9.9 min | ok: 20 figures, 8.8 min | ok: 20 figures, 7.0 min |
+| ring | ok: 14 figures, 3.6 min | ok: 14 figures, 4.1 min | ok: 14 figures, 4.4 min | ok: 14 figures, 2.7 min | ok: 14 figures, 3.1 min |
+| bandtemp | - | - | - | - | - |
+| pfdcp | - | - | - | - | - |
+| spur | - | - | - | - | - |
+| lockwin | - | - | - | - | - |
+| divider | - | - | - | - | - |
+| power | - | - | - | - | - |
 | logic | not rerun: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on |  |  |  |  |
-| clamp | ok: 9 figures, 0.1 min | ok: 9 figures, 0.1 min | ok: 9 figures, 0.1 min | ok: 9 figures, 0.1 min | ok: 9 figures, 0.1 min |
-| cpdump | - | ok: 69 figures, 2.8 min | - | - | ok: 69 figures, 2.9 min |
+| cpdump | - | - | - | - | - |
+| obuf | - | - | - | - | - |
+| clamp | - | - | - | - | - |
