@@ -107,10 +107,10 @@ command, `make test`: every view built from source, the tests of the benches' Tc
 (every bench at its corners, and the planted faults), and the list of open items, `signoff/pending`,
 printed; it ends with its wall time and CPU time.
 
-The main job was tried as a new user would on a fresh clone of commit dc53704 (the run of 52163e3 with
-datasheet text; RUN_CI's benches and figures) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only),
-2026-12-24 16:34:19 to 16:45:39 UTC, on an otherwise idle machine: the loop locked at tt (settled in
-173 ns, as in RUN_CI), the plot was drawn and the job exited 0, in 11 min 20 s. The test command ran as
+The main job was tried as a new user would on a fresh clone of commit 0ce5166 (RUN_CI's benches and
+cells, with its records) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only),
+2026-12-24 22:11:20 to 22:25:22 UTC, while nothing else ran: the loop locked at tt (settled in 173 ns, as
+in RUN_CI), the plot was drawn and the job exited 0, in 14 min 2 s. The test command ran as
 RUN_CI above. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
