@@ -111,7 +111,7 @@ The main job was tried as a new user would on a fresh clone of commit 0ce5166 (R
 cells, with its records) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only),
 2026-12-24 22:11:20 to 22:25:22 UTC, while nothing else ran: the loop locked at tt (settled in 173 ns, as
 in RUN_CI), the plot was drawn and the job exited 0, in 14 min 2 s. The test command ran as
-RUN_CI above. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
+RUN_CI above, and once more on a clean clone of 0b06ab9 (22:28-23:08 UTC): SIGNOFF PASS, 39 min 19 s, 297.0 CPU-minutes. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at

@@ -5,6 +5,8 @@ CPU-minutes (287.9 user + 3.5 system of the whole job): over CI's aim of 30 min 
 (signoff/pending `ci-time`). The spec stage took 2076 s; faults 4 of 4 were caught in 265 s. On 2 cores
 that CPU time needs at least about 146 minutes (an estimate, not run), over CI's 120.
 
+A second `.ci/run` on a clean clone of 0b06ab9 (RUN_CI's tree with its records; 2026-12-24 22:28-23:08 UTC, CI=true, empty HOME) ended the same: exit 0, SIGNOFF PASS, 48 of 48 spec items (spec 2090 s, faults 267 s), make test 39 min 19 s and 297.0 CPU-minutes (293.6 user + 3.4 system), also over the aim. Its figures were not compared with RUN_CI's here.
+
 What changed since the run of 2ecb466 (2026-12-24 17:00-17:35 UTC, 34 min 46 s, 259.8 CPU-minutes):
 pll_vco's fixed share is set by a 29-fin slvt device at 0.55 vdd in place of 700 Ohm x rfac (review
 X-1, docs/notes/176); three project rows run bench ring at ss and bench model at ss_cold with R -20 %,
