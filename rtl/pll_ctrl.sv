@@ -7,7 +7,7 @@ module pll_ctrl (
     input  logic        rst_n,
     input  logic        standby,      // asynchronous to clk
     input  logic        fdiv,
-    input  logic        inwin,        // pll_lockwin, retimed to the reference
+    input  logic        inwin,        // pll_lockwin, retimed on the reference's rise
     input  logic        reg_we,
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -41,7 +41,7 @@ module pll_ctrl (
   logic [3:0]  cal_band, cal_code;
   logic        fc_start, fc_wide, fc_stop, fc_busy, fc_done;
   logic [11:0] fc_count;
-  logic        ld_enable, ld_lock, ld_loss;
+  logic        ld_enable, ld_pump, ld_lock, ld_loss;
   logic [3:0]  seq_state;
   logic        s_bias_en, s_div_rst_n, s_ring_en, s_pump_req, s_obuf_en, in_search, clamp_mid, hold_outs;
   logic        bs_start, bs_abort, mon_start, loss_set, s_done, s_failed, found_we;
@@ -92,8 +92,12 @@ module pll_ctrl (
       .busy(fc_busy), .done(fc_done), .count(fc_count)
   );
 
+  // The lock detector runs with the pump. pump_fall_q, pump_en's own flop, rises 1.5 cycles
+  // after ld_enable; ld_enable falls first, with the sequencer's state, so lock clears as before.
+  assign ld_pump = ld_enable && pump_fall_q;
+
   pll_lockdet u_ld (
-      .clk, .rst_n, .enable(ld_enable), .inwin, .k(r_k), .lock(ld_lock), .loss(ld_loss)
+      .clk, .rst_n, .enable(ld_pump), .inwin, .k(r_k), .lock(ld_lock), .loss(ld_loss)
   );
 
   // Output registers, rising edge
