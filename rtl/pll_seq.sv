@@ -22,7 +22,7 @@ module pll_seq (
     output logic        obuf_en,
     output logic        ld_enable,
     output logic        in_search,    // band and clamp come from pll_bandsearch
-    output logic        clamp_mid,    // clamp at vmid (bias wait, divider start, park)
+    output logic        clamp_mid,    // clamp at vmid (bias wait, first divider start, park)
     output logic        hold_outs,    // standby: band and code outputs kept as they were
     output logic        bs_start,
     output logic        bs_abort,
@@ -164,7 +164,9 @@ module pll_seq (
       ld_enable <= (st_n == TRACK) || (st_n == LOCKED);
       obuf_en   <= (st_n == LOCKED);
       in_search <= (st_n == SEARCH);
-      clamp_mid <= (st_n == BIAS) || (st_n == DIVUP) || (st_n == PARK);
+      // A wake passes DIVUP unclamped, so vctrl keeps what the filter held through standby; a
+      // search after it clamps for itself.
+      clamp_mid <= (st_n == BIAS) || (st_n == DIVUP && st == BIAS) || (st_n == PARK);
       hold_outs <= (st_n == STOPPUMP) || (st_n == STANDBY);
     end
   end
