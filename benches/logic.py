@@ -50,6 +50,12 @@ CASES = [
     ("s1_write_after_fail", "s1_fail_write", "gap", 1, {"nsel2": 0}),
     ("s2_loss_output_off", "s2_loss", "ring_tt", 1, {"fstep": 1.03}),
     ("l10_standby_ref_stops", "l10_standby", "ring_tt", 1, {}),
+    # No clamp from standby to lock (W-1), verdicts counted with the pump (M-2), a forced band's
+    # code at ss (M-3): the band the search finds for 5 GHz, forced from reset, with ss's passives;
+    # at N = 10 its reset code (6) differs from the rule's (5) on ss's table
+    ("w1_wake_no_clamp", "w1_wake", "ring_tt", 1, {}),
+    ("m2_compared_cycles", "m2_compare", "ring_tt", 1, {}),
+    ("m3_forced_band_ss", "m3_forced", "ring_ss", 1, {"fband": "search", "rfac": 1.2, "cfac": 1.15}),
     ("lockdet_alone", "lockdet", None, 2, {}),
     ("r4_code_table", "codetab", None, 2, {}),
 ]
@@ -301,6 +307,10 @@ def main():
         b1, r1 = expected_band(vdd, vp, rows, n1)
         if opt.get("any_in_set"):
             b1 = -2   # any outcome, checked against rule.lockable() below (L-6)
+        if opt.get("fband") == "search":
+            if b1 < 0:
+                die("case %s: model/rule.py search() finds no band to force on bands_%s" % (name, tabname))
+            opt = dict(opt, fband=b1)
         args = ["+case=%s" % scen, "+tab=%s" % tpath, "+nsel=%d" % nsel, "+exp_band=%d" % b1]
         b2 = None
         if "nsel2" in opt:
@@ -368,11 +378,13 @@ def main():
             if mn:
                 nn = int(mn.group(1))
             f_of = f_of_table(vdd, vp, rows, fscale=fs, gscale=g)
-            if clo or chi:   # 0, 0 when the band was forced
-                mlo = rule.count(f_of(band, rule.VLO_FRAC * vdd), nn, rule.W_FINE)
-                mhi = rule.count(f_of(band, rule.VHI_FRAC * vdd), nn, rule.W_FINE)
-                c.check("%s_counts" % tag, abs(clo - mlo) <= 1 and abs(chi - mhi) <= 1,
-                        "RTL counts %d, %d; model %d, %d" % (clo, chi, mlo, mhi))
+            mlo = rule.count(f_of(band, rule.VLO_FRAC * vdd), nn, rule.W_FINE)
+            mhi = rule.count(f_of(band, rule.VHI_FRAC * vdd), nn, rule.W_FINE)
+            c.check("%s_counts" % tag, abs(clo - mlo) <= 1 and abs(chi - mhi) <= 1,
+                    "RTL counts %d, %d; model %d, %d" % (clo, chi, mlo, mhi))
+            if tag == "forced":
+                log("case %s: forced band %d, RTL counts %d, %d (code %d); model counts %d, %d, code %d"
+                    % (name, band, clo, chi, code, mlo, mhi, rule.code_from_dcount(mhi - mlo)))
             if scen == "r4_sweep":
                 eb, _ = expected_band(vdd, vp, rows, nn, gscale=g)
                 c.check("%s_band_rule" % tag, band == eb, "band %d, model/rule.py %d" % (band, eb))
@@ -380,7 +392,8 @@ def main():
             log("case %s: %d searches, codes written %s" % (name, len(gains), sorted(codes_seen)))
             c.check("sweep_length", len(gain_now) == len(gains),
                     "%d of %d gains run" % (len(gain_now), len(gains)))
-        for mm in re.finditer(r"^RESULT (locked|relock_cycles|l10_order\S*) (.*)$", out, re.M):
+        for mm in re.finditer(r"^RESULT (locked|relock_cycles|l10_order\S*|w1_wake|m2_compared|m3_forced) (.*)$",
+                              out, re.M):
             log("case %s: %s %s" % (name, mm.group(1), mm.group(2)))
         failures += len(c.fails)
         log("case %s: %d checks, %d failed" % (name, c.checks, len(c.fails)))

@@ -11,8 +11,9 @@
 //   4. the winner's code comes from dcount = count(vhi) - count(vlo) through pll_codetab and is
 //      written into the winner's entry of the pump-code table (cal_we).
 //   Then vctrl is clamped to vmid again, to start tracking from mid-window, and done pulses.
-// With force = 1 (band forced by a register write) steps 1-4 are skipped: the forced band is used
-// with its table entry as it stands.
+// With force = 1 (band forced by a register write) steps 1 and 3 are skipped: the forced band is
+// counted at vlo and vhi as b in step 2 and gets its code as in step 4, accepted or not, so a forced
+// band runs on the code of its own counted gain.
 module pll_bandsearch (
     input  logic        clk,
     input  logic        rst_n,
@@ -33,7 +34,7 @@ module pll_bandsearch (
     output logic        done,      // one-cycle pulse at the end of a search, ok or not
     output logic        ok,        // last search found a band (held until the next start)
     output logic [3:0]  found,     // the band found (or the forced band)
-    output logic [11:0] clo,       // the found band's counts at vlo and vhi (0 when forced or failed)
+    output logic [11:0] clo,       // the found or forced band's counts at vlo and vhi (0 when failed)
     output logic [11:0] chi,
     output logic        cal_we,    // one-cycle pulse: write cal_code into table entry cal_band
     output logic [3:0]  cal_band,
@@ -61,6 +62,8 @@ module pll_bandsearch (
   logic [1:0]  step;        // fine step: 0 b@vlo, 1 b@vhi, 2 b+1@vhi, 3 b+1@vlo
   logic [11:0] c_lo0, c_hi0, c_lo1, c_hi1;
   logic        waited_fc;   // a count has been started and its done is awaited
+  logic        forced_run;  // this search counts the forced band alone
+  logic        taken;       // a band is taken: the forced band, or an accepted one
   logic [3:0]  code_w;
   logic        accept0, accept1;
   logic [12:0] dist0, dist1;
@@ -89,6 +92,8 @@ module pll_bandsearch (
     end
   end
 
+  assign taken = forced_run || win_any;
+
   // Code from the winner's counts as registered in S_DECIDE (one cycle before S_CAL uses it)
   pll_codetab u_codetab (.dcount(chi - clo), .code(code_w));
 
@@ -104,6 +109,7 @@ module pll_bandsearch (
       c_lo1     <= '0;
       c_hi1     <= '0;
       waited_fc <= 1'b0;
+      forced_run <= 1'b0;
       band      <= '0;
       clamp     <= CL_VMID;
       fc_start  <= 1'b0;
@@ -124,27 +130,27 @@ module pll_bandsearch (
         st        <= S_IDLE;
         waited_fc <= 1'b0;
       end else if (start) begin
-        // Step 1 begins: clamp to vmid and wait; the first trial band is 8.
-        st        <= S_WAIT;
-        timer     <= 10'(CLAMP_WAIT - 1);
-        clamp     <= CL_VMID;
-        bitpos    <= 2'd3;
-        base      <= '0;
-        band      <= force_band ? forced : 4'b1000;
-        ok        <= 1'b0;
-        clo       <= '0;
-        chi       <= '0;
-        waited_fc <= 1'b0;
+        // Step 1 begins: clamp to vmid and wait; the first trial band is 8. A forced band goes
+        // straight to its two counts.
+        timer      <= 10'(CLAMP_WAIT - 1);
+        clamp      <= CL_VMID;
+        bitpos     <= 2'd3;
+        base       <= force_band ? forced : 4'd0;
+        step       <= 2'd0;
+        band       <= force_band ? forced : 4'b1000;
+        ok         <= 1'b0;
+        clo        <= '0;
+        chi        <= '0;
+        waited_fc  <= 1'b0;
+        forced_run <= force_band;
+        if (force_band) st <= S_FINE_SET;
+        else            st <= S_WAIT;
       end else begin
         case (st)
           S_IDLE: ;
           S_WAIT: begin
             if (timer != 10'd0) begin
               timer <= timer - 10'd1;
-            end else if (force_band) begin
-              st    <= S_FINAL;
-              timer <= '0;
-              found <= band;
             end else begin
               st        <= S_SAR_COUNT;
               fc_start  <= 1'b1;
@@ -196,8 +202,9 @@ module pll_bandsearch (
                 2'd2: c_hi1 <= fc_count;
                 default: c_lo1 <= fc_count;
               endcase
-              // Band 15 has no upper neighbour: stop after its two counts.
-              if (step == 2'd3 || (step == 2'd1 && base == 4'd15)) begin
+              // Band 15 has no upper neighbour, and a forced band is counted alone: stop after
+              // its two counts.
+              if (step == 2'd3 || (step == 2'd1 && (base == 4'd15 || forced_run))) begin
                 st <= S_DECIDE;
               end else begin
                 step <= step + 2'd1;
@@ -207,24 +214,31 @@ module pll_bandsearch (
           end
           S_DECIDE: begin
             // Counts are stored; the winner is combinational (win_*), registered here.
-            found <= win_band;
-            band  <= win_any ? win_band : band;
-            clo   <= win_any ? win_lo : 12'd0;
-            chi   <= win_any ? win_hi : 12'd0;
+            if (forced_run) begin
+              found <= base;
+              band  <= base;
+              clo   <= c_lo0;
+              chi   <= c_hi0;
+            end else begin
+              found <= win_band;
+              band  <= win_any ? win_band : band;
+              clo   <= win_any ? win_lo : 12'd0;
+              chi   <= win_any ? win_hi : 12'd0;
+            end
             st    <= S_CAL;
           end
           S_CAL: begin
-            if (win_any) begin
+            if (taken) begin
               cal_we   <= 1'b1;
               cal_band <= found;
               cal_code <= code_w;
             end
             clamp <= CL_VMID;
             timer <= 10'(CLAMP_WAIT - 1);
-            if (win_any) st <= S_FINAL;
-            else         st <= S_IDLE;
+            if (taken) st <= S_FINAL;
+            else       st <= S_IDLE;
             // A failed search ends here: clamp at vmid, ok low.
-            done  <= !win_any;
+            done  <= !taken;
           end
           S_FINAL: begin
             // vctrl back to vmid before the pump takes over.

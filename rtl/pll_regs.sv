@@ -8,14 +8,15 @@
 //                             is ignored. A write while running restarts the band search; in standby
 //                             it makes the wake search again.
 //   1     BAND      [3:0] rw  band in use (found by the search, or written); [4] rw force: the search
-//                             then keeps the written band and its table entry. A write acts as NSEL's.
+//                             then counts the written band alone and writes its table entry from its
+//                             counted gain. A write acts as NSEL's.
 //   2     CODE_SEL  [3:0] rw  table entry that CODE reads and writes
 //   3     CODE      [3:0] rw  pump code of band CODE_SEL; a search writes its band's entry
 //   4     K         [5:0] rw  in-window cycles for lock (reset 16)
 //   5     STATUS    ro [0] lock, [1] loss of lock (sticky; write 1 to bit 1 to clear), [2] search
 //                   done, [3] search failed, [7:4] sequencer state (pll_seq): 0 BIAS, 1 DIVUP,
 //                   2 SEARCH, 3 TRACK, 4 LOCKED, 5 PARK, 6 STOPPUMP, 7 STANDBY
-//   6     CLO       [11:0] ro count at vlo over 256 cycles of the band found (0 if forced or failed)
+//   6     CLO       [11:0] ro count at vlo over 256 cycles of the band found or forced (0 if failed)
 //   7     CHI       [11:0] ro count at vhi, same
 //   8     SEARCHES  [15:0] ro searches started since reset (wraps)
 // Pump-code table reset values: the codes model/rule.py gives each band from the ring bench's

@@ -131,6 +131,63 @@ module pll_tb;
       stop_order_errs = stop_order_errs + 1;
   end
 
+  // W-1: clamp at each edge from standby's rise to lock, and the wake's edges after standby falls
+  bit     clamp_watch = 1'b0;
+  integer clamp_bad = 0;
+  string  clamp_first = "";
+  real    t_clamp_watch = -1.0;
+  always @(ref_clk) begin
+    #0.01;
+    if (clamp_watch && clamp !== 2'b00) begin
+      if (clamp_bad == 0)
+        clamp_first = $sformatf("clamp %b at %.2f ns after standby's rise", clamp, $realtime - t_clamp_watch);
+      clamp_bad = clamp_bad + 1;
+    end
+  end
+
+  // M-2: the verdicts that the lock detector counts. The verdict that pll_lockwin retimes on rising
+  // edge X covers the cycle (X-1, X]; a cycle has the pump when pump_en is high throughout it. The
+  // detector counts the verdict of edge Y-1 at edge Y (its run grows, or lock rises).
+  bit     pump_gap = 1'b1;    // pump_en low at some time since the last rising edge
+  bit     pump_full_cur = 1'b0, pump_full_prev = 1'b0;
+  integer counted = 0, counted_off = 0, counted_out = 0, ld_locks = 0;
+  integer counted_at_lock[0:3], off_at_lock[0:3], out_at_lock[0:3];
+  logic [5:0] run_in_last = '0;
+  logic       ld_lock_last = 1'b0;
+  always @(pump_en) if (pump_en !== 1'b1) pump_gap = 1'b1;
+  always @(posedge ref_clk) begin
+    pump_full_prev = pump_full_cur;
+    pump_full_cur  = !pump_gap && pump_en === 1'b1;
+    pump_gap       = (pump_en !== 1'b1);
+    #0.05;
+    if (ld_lock_last !== 1'b1) begin
+      if (dut.u_ld.lock === 1'b1 || dut.u_ld.run_in == run_in_last + 6'd1) begin
+        counted = counted + 1;
+        if (!pump_full_prev) counted_off = counted_off + 1;
+        if (m.inwin !== 1'b1) counted_out = counted_out + 1;
+        if (dut.u_ld.lock === 1'b1) begin
+          if (ld_locks < 4) begin
+            counted_at_lock[ld_locks] = counted;
+            off_at_lock[ld_locks] = counted_off;
+            out_at_lock[ld_locks] = counted_out;
+          end
+          ld_locks = ld_locks + 1;
+        end
+      end else if (dut.u_ld.run_in == 6'd0) begin
+        counted = 0;
+        counted_off = 0;
+        counted_out = 0;
+      end
+    end
+    if (dut.u_ld.lock === 1'b1) begin
+      counted = 0;
+      counted_off = 0;
+      counted_out = 0;
+    end
+    run_in_last  = dut.u_ld.run_in;
+    ld_lock_last = dut.u_ld.lock;
+  end
+
   // Phase error over the last 32 cycles, and the fdiv edges per cycle.
   real pe_hist[0:31];
   integer pe_i = 0;
@@ -377,6 +434,8 @@ module pll_tb;
   logic [2:0] enables;
   logic   lock_stop;
   integer state_stop;
+  integer e_div, e_ring, e_pump;
+  string  clamp_seq;
 
   initial begin
     // Plusargs from benches/logic.py. Expected bands come from model/rule.py search(): -1 means
@@ -430,6 +489,9 @@ module pll_tb;
     if (case_name == "s1_fail_write") scen = 13;
     if (case_name == "s2_loss") scen = 14;
     if (case_name == "l10_standby") scen = 15;
+    if (case_name == "w1_wake") scen = 16;
+    if (case_name == "m2_compare") scen = 17;
+    if (case_name == "m3_forced") scen = 18;
     case (scen)
       // Cold start: lock at the expected band, or a failed search that parks the loop.
       0: begin  // cold
@@ -623,8 +685,8 @@ module pll_tb;
         end
       end
 
-      // A band forced by a register write (BAND with bit 4): the search keeps it and its table
-      // entry, takes no counts, and the loop locks in it.
+      // A band forced by a register write (BAND with bit 4): the search keeps it, counts it at vlo
+      // and vhi, writes its table entry from its counted gain (M-3), and the loop locks in it.
       10: begin  // force
         wait_lock_or_fail(40000, n);
         report_search("first", exp_band);
@@ -644,9 +706,10 @@ module pll_tb;
         n2 = rd;
         reg_read(4'd7, rd);
         n2 = n2 + rd;
-        check("forced_band", band === fband[3:0] && icp === k[3:0] && searches1 == searches0 + 1 && n2 == 0,
-              $sformatf("band %0d icp %0d (entry %0d), searches %0d -> %0d, counts %0d", band, icp, k,
+        check("forced_band", band === fband[3:0] && searches1 == searches0 + 1 && n2 != 0,
+              $sformatf("band %0d icp %0d (entry before %0d), searches %0d -> %0d, counts %0d", band, icp, k,
                         searches0, searches1, n2));
+        report_search("forced", fband);
         check_locked("forced", nsel0);
       end
 
@@ -818,6 +881,98 @@ module pll_tb;
         pump_edge_errs  = rules_gated[1];
         stop_order_errs = rules_gated[2];
         obuf_lock_errs  = rules_gated[3];
+      end
+
+      // W-1: lock, standby for 10 us, wake with a valid search: the clamp stays off on every edge
+      // from standby's rise to lock and vctrl is as standby held it when the ring starts. The
+      // wake's edges are reported in rising edges after standby falls (x.5: the falling edge after
+      // rising edge x).
+      16: begin  // w1_wake
+        wait_lock_or_fail(40000, n);
+        report_search("first", exp_band);
+        check_locked("first", nsel0);
+        reg_read(4'd8, rd);
+        searches0 = rd;
+        @(posedge ref_clk);
+        #0.5;
+        vc0 = m.vc;
+        standby = 1'b1;
+        t_clamp_watch = $realtime;
+        clamp_watch = 1'b1;
+        cycles(5000);
+        @(posedge ref_clk);
+        #0.5;
+        standby = 1'b0;
+        n = 0;
+        e_div = -1;
+        e_ring = -1;
+        e_pump = -1;
+        vc1 = -1.0;
+        clamp_seq = "";
+        while (n < 400 && lock !== 1'b1) begin
+          @(ref_clk);
+          #0.01;
+          n = n + 1;
+          if (div_rst_n === 1'b1 && e_div < 0) e_div = n;
+          if (ring_en === 1'b1 && e_ring < 0) begin
+            e_ring = n;
+            vc1 = m.vc;
+          end
+          if (pump_en === 1'b1 && e_pump < 0) e_pump = n;
+          if (n % 2 == 0 && n <= 16) clamp_seq = {clamp_seq, $sformatf(" %b", clamp)};
+        end
+        clamp_watch = 1'b0;
+        reg_read(4'd8, rd);
+        check("clamp_none_to_lock", clamp_bad == 0 && lock === 1'b1,
+              $sformatf("%0d edges with a clamp from standby's rise to lock (lock %b); first: %s", clamp_bad,
+                        lock, clamp_first));
+        check("vctrl_at_ring_start", vc1 - vc0 < 1e-4 && vc0 - vc1 < 1e-4,
+              $sformatf("vctrl %.5f V at standby, %.5f V when ring_en rose", vc0, vc1));
+        check("no_search", rd == searches0, $sformatf("searches %0d -> %0d", searches0, rd));
+        check("relock", lock === 1'b1 && n / 2 <= 100, $sformatf("lock %0d cycles after standby falls", n / 2));
+        $display("RESULT relock_cycles %0d", n / 2);
+        $display("RESULT w1_wake div_rst_n=%.1f ring_en=%.1f pump_en=%.1f lock=%.1f clamp_edges_1_8=%s clamp_bad=%0d",
+                 e_div / 2.0, e_ring / 2.0, e_pump / 2.0, n / 2.0, clamp_seq, clamp_bad);
+        check_locked("wake", nsel0);
+      end
+
+      // M-2: the verdicts that the lock detector counts toward lock, at a cold start and at a wake:
+      // exactly K, each from a cycle with the pump on throughout and in window.
+      17: begin  // m2_compare
+        wait_lock_or_fail(40000, n);
+        report_search("first", exp_band);
+        check_locked("first", nsel0);
+        hold_standby("m2", 2000);
+        wake_to_lock(n, searches1);
+        $display("RESULT relock_cycles %0d", n);
+        check_locked("wake", nsel0);
+        reg_read(4'd4, rd);
+        check("two_locks", ld_locks == 2, $sformatf("the lock detector locked %0d times", ld_locks));
+        for (int i = 0; i < 2 && i < ld_locks; i++) begin
+          check($sformatf("lock%0d_compared", i),
+                counted_at_lock[i] == rd[5:0] && off_at_lock[i] == 0 && out_at_lock[i] == 0,
+                $sformatf("%0d verdicts counted to lock (K = %0d), %0d from cycles with pump_en low, %0d out of window",
+                          counted_at_lock[i], rd[5:0], off_at_lock[i], out_at_lock[i]));
+          $display("RESULT m2_compared lock=%0d compared=%0d k=%0d pump_off=%0d out=%0d", i, counted_at_lock[i],
+                   rd[5:0], off_at_lock[i], out_at_lock[i]);
+        end
+      end
+
+      // M-3: a band forced from reset, so that no search has calibrated it: the forced search counts
+      // it and writes the code of its counted gain over the table's reset code.
+      18: begin  // m3_forced
+        reg_write(4'd2, fband[15:0]);
+        reg_read(4'd3, rd);
+        k = rd;
+        reg_write(4'd1, 16'h0010 | fband[15:0]);
+        wait_lock_or_fail(40000, n);
+        reg_read(4'd8, rd);
+        check("one_search", rd == 1 && lock === 1'b1 && band === fband[3:0],
+              $sformatf("searches %0d, lock %b, band %0d (forced %0d)", rd, lock, band, fband));
+        report_search("forced", fband);
+        reg_read(4'd3, rd);
+        $display("RESULT m3_forced band=%0d reset_code=%0d code=%0d icp=%0d", band, k, rd[3:0], icp);
+        check_locked("forced", nsel0);
       end
 
       default: begin
