@@ -399,11 +399,11 @@ C {lab_pin.sym} 1220 2570 0 0 {name=l253 lab=vbuf}
 C {lab_pin.sym} 1180 2600 0 0 {name=l254 lab=dnb}
 C {lab_pin.sym} 1220 2630 0 0 {name=l255 lab=nd}
 C {lab_pin.sym} 1220 2600 0 0 {name=l256 lab=vss}
-C {nfet.sym} 1600 2600 0 0 {name=MBT model=nmos_rvt nfin=128 l=40n}
-T {128 fins, L 40n: buffer tail, 64 units (160 uA at tt) from the reference diode, four times the top code's leg (16 units) at every corner, as both follow ibias: the buffer returns a one-sided pulse's dumped leg current and holds vbuf within 20 mV of the window; 4 fins (5 uA) let vbuf walk until the legs lost headroom, 64 fins left it 24 mV past 0.45 V at ff_hot (review L-2, docs/notes/145)} 1660 2540 0 0 0.15 0.15 {}
+C {nfet.sym} 1600 2600 0 0 {name=MBT model=nmos_rvt nfin=120 l=40n}
+T {120 fins, L 40n: switched buffer tail; with MBS it draws what the one 128-fin tail drew (64 units, four times the top code's leg: review L-2, docs/notes/145), since the 8 further fins make up for MBTS's source drop (within 2.5 % of the 128-fin tail at every corner, DC, docs/notes/185)} 1660 2540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2570 0 0 {name=l257 lab=bt}
 C {lab_pin.sym} 1580 2600 0 0 {name=l258 lab=ibias}
-C {lab_pin.sym} 1620 2630 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 1620 2630 0 0 {name=l259 lab=st}
 C {lab_pin.sym} 1620 2600 0 0 {name=l260 lab=vss}
 C {nfet.sym} 0 2800 0 0 {name=MB1 model=nmos_slvt nfin=256 l=20n}
 T {256 fins slvt: input on iout; 32 x the 8 fins of the 5 uA tail, the same density, so in weak inversion the tail keeps its headroom at vctrl 0.25 V (bt 0.13 V at ss, 0.06 V at ss_cold, DC)} 60 2740 0 0 0.15 0.15 {}
@@ -659,5 +659,37 @@ C {capa.sym} 0 5200 0 0 {name=CWCP4 value="\{0.15f*wire\}" m=1}
 T {wire load, local net cp4} 20 5140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 5170 0 0 {name=l401 lab=cp4}
 C {lab_pin.sym} 0 5230 0 0 {name=l402 lab=vss}
+C {nfet.sym} 0 5400 0 0 {name=MBTS model=nmos_lvt nfin=120 l=20n}
+T {120 fins lvt: en's switch of the large tail, one fin a tail fin so that its drop stays near 10 mV; lvt, not slvt, for its leakage in standby} 60 5340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 5370 0 0 {name=l403 lab=st}
+C {lab_pin.sym} -20 5400 0 0 {name=l404 lab=ent}
+C {lab_pin.sym} 20 5430 0 0 {name=l405 lab=vss}
+C {lab_pin.sym} 20 5400 0 0 {name=l406 lab=vss}
+C {nfet.sym} 400 5400 0 0 {name=MBS model=nmos_rvt nfin=24 l=40n}
+T {24 fins, L 40n: standby tail, always on, 12 units (30 uA at tt); it holds vbuf within 20 mV of vctrl in standby, which keeps the off output switches' current into vctrl under 0.13 nA at ss (filter budget 2 nA); 16 fins left 24 mV and 0.18 nA (docs/notes/185)} 460 5340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 5370 0 0 {name=l407 lab=bt}
+C {lab_pin.sym} 380 5400 0 0 {name=l408 lab=ibias}
+C {lab_pin.sym} 420 5430 0 0 {name=l409 lab=vss}
+C {lab_pin.sym} 420 5400 0 0 {name=l410 lab=vss}
+C {pfet.sym} 800 5400 0 0 {name=MPET model=pmos_rvt nfin=3 l=20n}
+T {3 fins: drives MBTS's gate (about 8 fF) from enb, so en's own load grows by one small gate} 860 5340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 820 5370 0 0 {name=l411 lab=ent}
+C {lab_pin.sym} 780 5400 0 0 {name=l412 lab=enb}
+C {lab_pin.sym} 820 5430 0 0 {name=l413 lab=vdd}
+C {lab_pin.sym} 820 5400 0 0 {name=l414 lab=vdd}
+C {nfet.sym} 1200 5400 0 0 {name=MNET model=nmos_rvt nfin=2 l=20n}
+T {2 fins: pulls MBTS's gate low in standby} 1260 5340 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1220 5370 0 0 {name=l415 lab=ent}
+C {lab_pin.sym} 1180 5400 0 0 {name=l416 lab=enb}
+C {lab_pin.sym} 1220 5430 0 0 {name=l417 lab=vss}
+C {lab_pin.sym} 1220 5400 0 0 {name=l418 lab=vss}
+C {capa.sym} 0 5600 0 0 {name=CWST value="\{0.15f*wire\}" m=1}
+T {wire load, local net st} 20 5540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 0 5570 0 0 {name=l419 lab=st}
+C {lab_pin.sym} 0 5630 0 0 {name=l420 lab=vss}
+C {capa.sym} 400 5600 0 0 {name=CWENT value="\{0.15f*wire\}" m=1}
+T {wire load, local net ent} 420 5540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 400 5570 0 0 {name=l421 lab=ent}
+C {lab_pin.sym} 400 5630 0 0 {name=l422 lab=vss}
 T {pll_cp: switched source and sink mirrors, binary legs (I = (code + 1) x 2.5 uA from the 5 uA reference); each leg's current is steered to iout during its pulse and to vbuf otherwise} -400 -300 0 0 0.2 0.2 {}
-T {vbuf follows iout through a unity-gain buffer, so pd and nd sit at vctrl in both states (R-2); en cuts only the legs, the references and the buffer stay biased (R-5)} -400 -275 0 0 0.2 0.2 {}
+T {vbuf follows iout through a unity-gain buffer, so pd and nd sit at vctrl in both states (R-2); en cuts the legs and the buffer's large tail; the references and the standby tail stay biased, so vbuf waits at vctrl (R-5, M-4)} -400 -275 0 0 0.2 0.2 {}
