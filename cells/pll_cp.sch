@@ -400,7 +400,7 @@ C {lab_pin.sym} 1180 2600 0 0 {name=l254 lab=dnb}
 C {lab_pin.sym} 1220 2630 0 0 {name=l255 lab=nd}
 C {lab_pin.sym} 1220 2600 0 0 {name=l256 lab=vss}
 C {nfet.sym} 1600 2600 0 0 {name=MBT model=nmos_rvt nfin=120 l=40n}
-T {120 fins, L 40n: switched buffer tail; with MBS it draws what the one 128-fin tail drew (64 units, four times the top code's leg: review L-2, docs/notes/145), since the 8 further fins make up for MBTS's source drop (within 2.5 % of the 128-fin tail at every corner, DC, docs/notes/185)} 1660 2540 0 0 0.15 0.15 {}
+T {120 fins, L 40n: switched buffer tail; with MBS it draws what the one 128-fin tail drew (64 units, four times the top code's leg: review L-2, docs/notes/145), since the 16 further fins make up for MBTS's 6-10 mV source drop (supply current within 2.5 % of the 128-fin tail's at every corner, DC, docs/notes/185)} 1660 2540 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1620 2570 0 0 {name=l257 lab=bt}
 C {lab_pin.sym} 1580 2600 0 0 {name=l258 lab=ibias}
 C {lab_pin.sym} 1620 2630 0 0 {name=l259 lab=st}
@@ -660,19 +660,19 @@ T {wire load, local net cp4} 20 5140 0 0 0.15 0.15 {}
 C {lab_pin.sym} 0 5170 0 0 {name=l401 lab=cp4}
 C {lab_pin.sym} 0 5230 0 0 {name=l402 lab=vss}
 C {nfet.sym} 0 5400 0 0 {name=MBTS model=nmos_lvt nfin=120 l=20n}
-T {120 fins lvt: en's switch of the large tail, one fin a tail fin so that its drop stays near 10 mV; lvt, not slvt, for its leakage in standby} 60 5340 0 0 0.15 0.15 {}
+T {120 fins lvt: en's switch of the large tail, one fin a tail fin, a 6-10 mV drop at the tail's current; lvt, not slvt, for its leakage in standby} 60 5340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 5370 0 0 {name=l403 lab=st}
 C {lab_pin.sym} -20 5400 0 0 {name=l404 lab=ent}
 C {lab_pin.sym} 20 5430 0 0 {name=l405 lab=vss}
 C {lab_pin.sym} 20 5400 0 0 {name=l406 lab=vss}
 C {nfet.sym} 400 5400 0 0 {name=MBS model=nmos_rvt nfin=24 l=40n}
-T {24 fins, L 40n: standby tail, always on, 12 units (30 uA at tt); it holds vbuf within 20 mV of vctrl in standby, which keeps the off output switches' current into vctrl under 0.13 nA at ss (filter budget 2 nA); 16 fins left 24 mV and 0.18 nA (docs/notes/185)} 460 5340 0 0 0.15 0.15 {}
+T {24 fins, L 40n: standby tail, always on, 12 units (30 uA at tt); it holds vbuf within 20 mV of vctrl in standby, so the off slvt output switches put at most 0.12 nA into vctrl (ss, 0.45 V; the filter's budget is 2 nA); 2 fins left 77 mV and 1.9 nA, as the load diode MBL1 starves (docs/notes/185)} 460 5340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 5370 0 0 {name=l407 lab=bt}
 C {lab_pin.sym} 380 5400 0 0 {name=l408 lab=ibias}
 C {lab_pin.sym} 420 5430 0 0 {name=l409 lab=vss}
 C {lab_pin.sym} 420 5400 0 0 {name=l410 lab=vss}
 C {pfet.sym} 800 5400 0 0 {name=MPET model=pmos_rvt nfin=3 l=20n}
-T {3 fins: drives MBTS's gate (about 8 fF) from enb, so en's own load grows by one small gate} 860 5340 0 0 0.15 0.15 {}
+T {3 fins: drives MBTS's gate (about 10 fF) from enb, so en's own load grows by one small gate} 860 5340 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 5370 0 0 {name=l411 lab=ent}
 C {lab_pin.sym} 780 5400 0 0 {name=l412 lab=enb}
 C {lab_pin.sym} 820 5430 0 0 {name=l413 lab=vdd}
