@@ -126,8 +126,8 @@ and fb rose in phase at 3 ns and every 2 ns after that. vctrl was held through 1
 | 0.45 V | 8.8 / 4.0 / -0.6 | 2.93 / 3.81 | -0.405 (+0.024) |
 
 The buffer settles within 1 mV about 2.6-2.9 ns after en. At the first reference edge, 1 ns after en, it
-is still 3.5-4.6 mV above its final offset. The first cycles' charge moves by about 0.01 fC (0.7 ps at
-the leg current), and from the fourth cycle on it is within 0.001 fC of the steady charge.
+is still 3.5-4.6 mV above its final offset. The charge of the first cycles after it moves by about 0.01 fC.
+From the fourth cycle on it is within 0.002 fC of the old cell's, and by the eighth within 0.0003 fC.
 
 The en cycle's charge is new. When the large tail turns on, bt falls by 63 mV (0.268 to 0.205 V at ss,
 0.35 V), and the input device MB1's gate capacitance, about 5.4 fF, takes about 0.4 fC from vctrl.
@@ -136,8 +136,20 @@ Standby entry gives back the same charge. A scratch cycle of en falling, then ri
 the charge lands on C2 first, a dip of about 0.9 mV that decays through R in about 3.5 ns. That is
 worth about 4 ps of output phase at 8 GHz/V. This is an estimate from the filter's RC, not a run.
 
-Bench model's wake stage (first-cycle charge, relock) sees the cell as it is. For its run at ss, see
-the report of this change.
+Bench model at ss shows the same. It ran in scratch copies of the tree with WORKERS = 2 in place of
+8, to keep to two cores: the cell of 6326c9c at 00:33-00:38 UTC, and 0923b3a at 00:43-00:48 UTC, which
+read as RUN_CI.
+- The wake stage's pump charge per cycle reads -0.42, +2.39 and +2.33 fC, against -0.00, +2.42 and
+  +2.38 fC.
+- Rows and wake figures: relock_cycles 27, unchanged. wake_offset_ps 179.5 against 179.4.
+  dr1_in_window_cycles 20 against 19. Bandwidth, phase margin and jitter are unchanged to their fifth
+  digit.
+- Leakage: leak_max_na 0.457 against 0.582, leak_lock_na 0.0499 against 0.0414, droop_max_mv 0.0311
+  against 0.0258. The pump's share of the vctrl leakage is now positive at 0.45 V, where the rest of
+  vctrl's leakage is negative.
+- The row x2_bandwidth_crossing's run (ss with R -20 %, C -15 %): bw_min_mhz 9.7784 against 9.7785,
+  relock 27, wake_offset_ps 191.3 against 191.4, leak_max_na 0.490 against 0.614.
 
-**Not run:** cpdump at tt, ss_cold and ff; pfdcp, spe and spur at the other corners; the loop; the wire
-study. Bench power has a row only at tt, so its ff_hot run is a design run.
+**Not run:** cpdump at tt, ss_cold and ff; pfdcp, spe and spur at the other corners; bench model at
+tt, ss_cold, ff and ff_hot; the loop; the wire study. Bench power at ff_hot is a design run. The new row
+m4_pump_standby (signoff/pll.toml) judges its standby_cp_mw at ff_hot against 0.1 mW.
