@@ -87,8 +87,11 @@ model/blocks.py's leakage() does; 00:26-00:28 UTC):
 | tt (00:10-00:14) | 2.244 | 0.167 | 0.818 | 0.040 |
 | ff_hot (00:15-00:19) | 3.570 | 0.241 | 1.287 | 0.059 |
 
-In standby the pump now draws 0.040 mW at tt and 0.059 mW at ff_hot, against the plan's 0.1 mW and
-0.16-0.23 mW before. With the pump running, cp_mw is 0.167 mW at tt, so the running pump exceeds its
+The same bench on the old cell ran in a copy of 0923b3a with this branch's benches/power.py (00:48-00:52
+UTC). It read power_mw 2.245 and 3.572, cp_mw 0.168 and 0.243, standby_mw 0.932 and 1.455, and
+standby_cp_mw 0.154 and 0.228 (tt and ff_hot). In standby the pump now draws 0.040 mW at tt and
+0.059 mW at ff_hot, against the plan's 0.1 mW for the pump. That is 0.114 and 0.169 mW less than
+before, which is the review's 0.11 and 0.16 mW. With the pump running, cp_mw is 0.167 mW at tt, so the running pump exceeds its
 0.1 mW allocation. That has been so since the buffer of note 145, and it is unchanged here. power_mw at
 tt reads 2.244 against 2.245 in RUN_CI.
 

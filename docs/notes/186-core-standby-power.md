@@ -21,6 +21,9 @@ spice/pll_core.spice. The bench fails if the ring still swings over the standby 
 | tt | 2.244 | 0.818 | 0.040 |
 | ff_hot | 3.570 | 1.287 | 0.059 |
 
+With the pump of 0923b3a, whose buffer tail ran through standby, the same bench read standby_mw 0.932
+at tt and 1.455 at ff_hot (docs/notes/185).
+
 A scratch copy of the tt deck put a meter in each block's vdd pin (00:22-00:25 UTC). In standby it
 read:
 
