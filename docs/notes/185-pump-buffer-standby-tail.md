@@ -117,6 +117,11 @@ RUN_CI (docs/figures.md).
     comes from the cell and not from the run. Every other point of the gain deck moved by less than
     0.0004 fC. The limit is 10 %.
 
+- pfdcp, ss (8c66cb9, 00:53-01:01 UTC): every figure as in RUN_CI. gain_err_pct 0.956, linear_max_ns
+  1.94, dead_ps 69.72, reset_ps 31.25, q0_fc 0.0603, q0_lo_fc 0.0595, codes 5 and 6. The dead time at ss
+  keeps its 0.28 ps.
+- power, tt: power_mw 2.244 against 2.245 (above).
+
 **Wake.** en now switches the large tail, so vbuf must settle after en rises. The deck was a scratch
 deck of pll_bias, pll_pfd and pll_cp at ss (00:29-00:33 UTC). It started from the standby operating
 point. en rose through the kit's BUFx4 at 2 ns, the falling edge on which pll_ctrl raises pump_en. ref
@@ -153,6 +158,6 @@ read as RUN_CI.
 - The row x2_bandwidth_crossing's run (ss with R -20 %, C -15 %): bw_min_mhz 9.7784 against 9.7785,
   relock 27, wake_offset_ps 191.3 against 191.4, leak_max_na 0.490 against 0.614.
 
-**Not run:** cpdump at tt, ss_cold and ff; pfdcp, spe and spur at the other corners; bench model at
+**Not run:** cpdump at tt, ss_cold and ff; pfdcp at ss_cold, ff and ff_hot; spe and spur; bench model at
 tt, ss_cold, ff and ff_hot; the loop; the wire study. Bench power at ff_hot is a design run. The new row
 m4_pump_standby (signoff/pll.toml) judges its standby_cp_mw at ff_hot against 0.1 mW.
