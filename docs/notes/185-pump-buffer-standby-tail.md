@@ -24,7 +24,7 @@ pulse after a wake. Review L-2 then raised the tail from 4 to 128 fins.
   ent is driven from enb by a new inverter (MPET 3 fins, MNET 2 fins). en's own load does not change.
 
 With en high the two tails together draw what the single 128-fin tail drew. The 16 extra fins make up
-for MBTS's drop of about 10 mV at the source. The pair, the loads and CBUF are unchanged.
+for MBTS's drop of 6-10 mV at the source. The pair, the loads and CBUF are unchanged.
 
 **Sizing, tried in scratch DC runs** (23:56-00:02 UTC). Each variant's netlist was edited outside the
 tree. Two figures set the size of the standby tail:
@@ -37,7 +37,7 @@ The switches MPSW and MNSW are slvt. In standby each carries its off current tim
 draw the whole off current. At ss MPSW's off current is about 2 nA.
 
 In the first trial the 128-fin tail went through a 64-fin switch, and each standby tail had an
-always-on replica switch of half its fins in its source. These runs were at rshunt 0, with no solver
+always-on replica switch of half its fins in its source. These runs had no rshunt and no solver
 aid:
 
 | standby tail (large tail off) | largest standby offset, ss / ff_hot (mV) | current into vctrl at ss, 0.45 V (nA) | pump in standby, ff_hot (uA) |
@@ -53,11 +53,11 @@ At one unit, the load diode MBL1 (64 fins slvt) carries 1.25 uA and has only 25 
 (ba 0.641 V against vdd 0.665 V). That is less than kT/q, so the mirror copies unequally. Each doubling
 of the tail then takes less off the offset than the one before (72, 47, 32, 22 and 16 mV at ss). The
 kept tail holds the pump's share of the vctrl leakage at 0.117 nA, 6 % of the budget. That is the
-largest value over 0.25-0.45 V and the five corners. It is the same tail as 32 fins with the replica
-switch, with fewer fins, and it draws 56-60 uW at ff_hot.
+largest value over 0.25-0.45 V and the five corners. Without a replica switch, 24 fins draw about what
+32 fins draw with one. The pump then takes 56-60 uW at ff_hot.
 
 The switch's drop set the split. Against the old tail, the enabled supply current at vctrl 0.25 / 0.45 V
-read as follows (worst corner):
+read as follows (range over the five corners):
 
 | variant | change in enabled supply current |
 |---|---|
@@ -91,8 +91,9 @@ The same bench on the old cell ran in a copy of 0923b3a with this branch's bench
 UTC). It read power_mw 2.245 and 3.572, cp_mw 0.168 and 0.243, standby_mw 0.932 and 1.455, and
 standby_cp_mw 0.154 and 0.228 (tt and ff_hot). In standby the pump now draws 0.040 mW at tt and
 0.059 mW at ff_hot, against the plan's 0.1 mW for the pump. That is 0.114 and 0.169 mW less than
-before, which is the review's 0.11 and 0.16 mW. With the pump running, cp_mw is 0.167 mW at tt, so the running pump exceeds its
-0.1 mW allocation. That has been so since the buffer of note 145, and it is unchanged here. power_mw at
+before, which is the review's 0.11 and 0.16 mW.
+
+With the pump running, cp_mw is 0.167 mW at tt, so the running pump exceeds its 0.1 mW allocation. That has been so since the buffer of note 145, and it is unchanged here. power_mw at
 tt reads 2.244 against 2.245 in RUN_CI.
 
 **Nothing else moved, with en high.** The bench runs below are on this branch. The comparison is with
@@ -114,9 +115,8 @@ RUN_CI (docs/figures.md).
     +0.3418, and the phase-0 charge at 0.35 V reads 0.0394 against 0.0400 fC. 0.0015 fC at 20 ps is
     0.5 % of the gain.
   - The main branch's pump rerun in a copy of 0923b3a (00:15-00:26 UTC) gave 0.721 again. So the move
-    comes from the cell and not from the run. Every other point of the gain deck moved by less than
-    0.0004 fC. The limit is 10 %.
-
+    comes from the cell and not from the run. Every other phase point of the gain deck moved by
+    0.0003 fC or less. The limit is 10 %.
 - pfdcp, ss (8c66cb9, 00:53-01:01 UTC): every figure as in RUN_CI. gain_err_pct 0.956, linear_max_ns
   1.94, dead_ps 69.72, reset_ps 31.25, q0_fc 0.0603, q0_lo_fc 0.0595, codes 5 and 6. The dead time at ss
   keeps its 0.28 ps.
@@ -138,7 +138,8 @@ is still 3.5-4.6 mV above its final offset. The charge of the first cycles after
 From the fourth cycle on it is within 0.002 fC of the old cell's, and by the eighth within 0.0003 fC.
 
 The en cycle's charge is new. When the large tail turns on, bt falls by 63 mV (0.268 to 0.205 V at ss,
-0.35 V), and the input device MB1's gate capacitance, about 5.4 fF, takes about 0.4 fC from vctrl.
+0.35 V), and through the input device MB1's gate capacitance
+(5.4 fF in standby, more as it turns on) about 0.4 fC leaves vctrl.
 Standby entry gives back the same charge. A scratch cycle of en falling, then rising 10 ns later, read
 +0.439 fC at entry and -0.462 fC at wake, so what stays on the filter over a standby is nil. At a wake
 the charge lands on C2 first, a dip of about 0.9 mV that decays through R in about 3.5 ns. That is
