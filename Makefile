@@ -4,6 +4,7 @@
 #   make test         builds everything, runs the Tcl measurement tests and `signoff run` on each
 #                     configuration, prints signoff/pending
 #   make tcl-tests    the tests of the benches' Tcl measurements (tests/*_test.tcl)
+#   make py-tests     the tests of the benches' Python measurements (tests/*_test.py)
 #   make lock-plot    the closed transistor loop at typical, its lock transient in docs/plots/lock_tt.png,
 #                     the bench's verdict; fails only when the loop itself fails
 #   make codes        rtl/pll_codes.svh, the RTL's pump-code table, from model/rule.py
@@ -28,7 +29,7 @@ OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists osdi test tcl-tests signoff pending lock-plot plots beh-loop loop-timing codes clean
+.PHONY: all netlists osdi test tcl-tests py-tests signoff pending lock-plot plots beh-loop loop-timing codes clean
 
 all: netlists osdi
 
@@ -49,10 +50,13 @@ build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf -o $@ $<
 
-test: all tcl-tests signoff pending
+test: all tcl-tests py-tests signoff pending
 
 tcl-tests:
 	@for t in tests/*_test.tcl; do echo "== tclsh $$t"; tclsh $$t || exit 1; done
+
+py-tests:
+	@for t in tests/*_test.py; do echo "== $(PYTHON) $$t"; $(PYTHON) $$t || exit 1; done
 
 signoff: all
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
