@@ -1,11 +1,20 @@
 * ------------------------------------------------------------
-* pll_fbdrv.spice: copy of pll_div456's output stage
+* pll_fbdrv.spice: pll_div456's output stage with fdiv's whole load
 * ------------------------------------------------------------
 * cells/pll_div456.sch's last stage (MPo4, MNo5, MNo4, MPoR on yo) and output inverter (MPF, MNF),
 * sizes and models as there. Input a stands for d2 on the clocked foot MNo4 and for ob on MPo4; MNo5's
-* gate (ob) is held high, as ob is at the d2 rise that raises fdiv. Output y is fdiv. Left out: the
-* gates of MPOD and MNOD (3 fins) that fdiv drives inside the divider; as devices with drain, source
-* and bulk on one rail they made the benches' operating points singular (docs/notes/149).
+* gate (ob) is held high, as ob is at the d2 rise that raises fdiv. Output y is fdiv.
+*
+* fdiv's load inside the divider: the gates of MPOD and MNOD, each in its own stack as in the divider
+* (drain and source on their own nets; a device with drain, source and bulk on one net made the
+* benches' operating points singular, docs/notes/149). In the divider y2 turns on either MPOC or MNOC;
+* here both are on, so that each gate sees a channel tied to its rail, the heavier state of each.
+*
+* pll_ctrl's load: the flow's clock tree puts the kit's BUFx8_ASAP7_75t_R (clkbuf_0_fdiv, pin A) on
+* fdiv, the only cell on the port after clock tree synthesis (16 DFFASRHQNx1 clock pins behind it).
+* Its transistors as in netlist/asap7sc7p5t_28_R.cdl, kit w= dropped (BSIM-CMG takes nfin); its output
+* carries the two BUFx8 inputs of the tree's next level (0.80 fF each, the kit's slow liberty) and
+* 1 fF x wire.
 .subckt pll_fbdrv vdd vss a y
 * MPo4: 3 fins, raises yo (fdiv falls)
 NMPo4 yo a vdd vdd pmos_rvt nfin=3 l=20n asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={3 * 27n + 68n} pdej={3 * 27n + 68n}
@@ -18,7 +27,29 @@ NMPoR yo vdd vdd vdd pmos_rvt nfin=1 l=20n asej={1 * 27n * 34n} adej={1 * 27n * 
 * MPF, MNF: 3 and 4 fins, output inverter
 NMPF y yo vdd vdd pmos_rvt nfin=3 l=20n asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={3 * 27n + 68n} pdej={3 * 27n + 68n}
 NMNF y yo vss vss nmos_rvt nfin=4 l=20n asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={4 * 27n + 68n} pdej={4 * 27n + 68n}
-* inner nets' wire, as in the divider (CW23, CW34)
-CWOZ oz vss {0.15f*wire}
-CWYO yo vss {0.15f*wire}
+
+* MPOD's stack: MPOC and MPOA on, 2 fins each as in the divider
+NMPOC oe1 vss vdd vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
+NMPOD oe  y   oe1 vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
+NMPOA oe  vss vdd vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
+* MNOD's stack: MNOC on, 2 fins as in the divider
+NMNOC on2 vdd vss vss nmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
+NMNOD on2 y   vss vss nmos_rvt nfin=1 l=20n asej={1 * 27n * 34n} adej={1 * 27n * 34n} psej={1 * 27n + 68n} pdej={1 * 27n + 68n}
+
+* pll_ctrl's clock root BUFx8_ASAP7_75t_R: kit MM0, MM2 input inverter, 4 fins each
+NMM0 an y vdd vdd pmos_rvt nfin=4 l=20n asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={4 * 27n + 68n} pdej={4 * 27n + 68n}
+NMM2 an y vss vss nmos_rvt nfin=4 l=20n asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={4 * 27n + 68n} pdej={4 * 27n + 68n}
+* kit MM1, MM3: output inverter, 24 fins each
+NMM1 ck an vdd vdd pmos_rvt nfin=24 l=20n asej={24 * 27n * 34n} adej={24 * 27n * 34n} psej={24 * 27n + 68n} pdej={24 * 27n + 68n}
+NMM3 ck an vss vss nmos_rvt nfin=24 l=20n asej={24 * 27n * 34n} adej={24 * 27n * 34n} psej={24 * 27n + 68n} pdej={24 * 27n + 68n}
+* the tree's next level: two BUFx8 inputs and the net's wire
+CCK ck vss {2 * 0.80f + 1f*wire}
+
+* inner nets' wire, as in the divider (CW23, CW34, CW24, CW25, CW27) and the buffer
+CWOZ  oz  vss {0.15f*wire}
+CWYO  yo  vss {0.15f*wire}
+CWOE  oe  vss {0.15f*wire}
+CWOE1 oe1 vss {0.15f*wire}
+CWON2 on2 vss {0.15f*wire}
+CWAN  an  vss {0.15f*wire}
 .ends pll_fbdrv
