@@ -25,6 +25,11 @@ Figures (standard output):
   overlap the time with both up and dn above vdd/2 in the same cycle, each the mean of the two runs;
   the margin is their difference (to the first order it equals the phase threshold). The bracket is
   printed to standard error.
+  inwin_delay_ps        inwin's delay after ref's rise (review M-1): from ref's crossing of vdd/2 at the
+                        lock window's input to inwin's next crossing of vdd/2, rising or falling, the
+                        worst over every crossing after the first reference rise in the phase points'
+                        runs (the eleven of errors, 4 cycles each); benches/inwin_delay.tcl measures it
+                        and fails when inwin crosses nowhere or more than T/2 after a reference rise.
 Diagnostics (standard error): every read, widths, overlap, thresholds, supply current.
 Run time: 23 transients in two processes, besides the ring's table: the first N_SHARED bisection steps
 of each sign in one deck that bench model's lock window runs alike (pllsim.run_shared(): one run serves
@@ -33,6 +38,7 @@ both benches of a corner in a signoff run, note 156), the phase points and the l
 
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -77,7 +83,7 @@ def run_block(tag, edges, tstop, wfile, read_times, step):
     for j, tr in enumerate(read_times):
         lines += ["meas tran iw%d find v(inwin) at=%s" % (j, tr),
                   "set s_iw%d = \"$&iw%d\"" % (j, j)]
-    lines.append("wrdata %s v(up) v(dn) v(inwin)" % wfile)
+    lines.append("wrdata %s v(ref) v(up) v(dn) v(inwin)" % wfile)
     lines += ["setplot const", "destroy all"]
     reads = " ".join("$s_iw%d" % j for j in range(len(read_times)))
     lines.append("echo \"LWRUN %s %s $s_idd %s\"" % (tag, wfile, reads))
@@ -130,7 +136,7 @@ def deck(c, code=None):
         "C_up up vss {1f*wire}", "C_dn dn vss {1f*wire}", "C_iw inwin vss {1f*wire}",
         "C_ib ibias vss {1f*wire}", "C_io iout vss {1f*wire}",
     ] + pllsim.driver_lines() + [
-        ".save v(up) v(dn) v(inwin) i(Vdd)",
+        ".save v(ref) v(up) v(dn) v(inwin) i(Vdd)",
         ".control",
     ]
     return "\n".join(lines)
@@ -198,12 +204,42 @@ def high_time(t, a, b, level, t_from, t_to):
 
 def widths(c, folder, wfile, phi, tref):
     """Leading pulse width and overlap in cycle 1 (between reference edges 1 and 2)."""
-    t, (up, dn, _iw) = pllsim.read_wrdata(folder / wfile)
+    t, (_ref, up, dn, _iw) = pllsim.read_wrdata(folder / wfile)
     half = c.vdd / 2
     w0 = tref + T + min(phi, 0.0) - 30e-12
     lead = up if phi >= 0 else dn
     return (high_time(t, lead, None, half, w0, w0 + T),
             high_time(t, up, dn, half, w0, w0 + T))
+
+
+# inwin's delay after ref's rise: benches/inwin_delay.tcl (columns of run_block()'s wrdata)
+DELAY_TCL = Path(__file__).resolve().parent / "inwin_delay.tcl"
+REF_COLUMN, INWIN_COLUMN = 1, 7
+DELAY_LIMIT = T / 2     # inwin moves on ref's rise; a crossing later than this fails
+
+
+def inwin_delay(c, files, what):
+    """Worst delay (s) from ref's rise through vdd/2 to inwin's crossing of vdd/2 over the waveform
+    files (either direction, each crossing against the last reference rise before it)."""
+    proc = subprocess.run(["tclsh", str(DELAY_TCL), "%g" % c.vdd, "%g" % DELAY_LIMIT, str(REF_COLUMN),
+                           str(INWIN_COLUMN)] + [str(f) for f in files],
+                          capture_output=True, text=True)
+    if proc.returncode != 0:
+        raise SimError("lockwin %s: inwin delay: %s" % (what, proc.stderr.strip()[:300]))
+    worst, n = None, {"rise": 0, "fall": 0}
+    for line in proc.stdout.splitlines():
+        w = line.split()
+        if w[:1] == ["crossing"]:
+            n[w[2]] += 1
+            log("  inwin %s %s after ref's rise at %.4f ns: %.1f ps"
+                % (Path(w[1]).name, w[2], float(w[3]) * 1e9, float(w[4]) * 1e12))
+        elif w[:2] == ["inwin_delay", "="]:
+            worst = float(w[2])
+    if worst is None:
+        raise SimError("lockwin %s: inwin delay: no value printed" % what)
+    log("lockwin %s: inwin delay after ref's rise at most %.1f ps (%d rises, %d falls)"
+        % (what, worst * 1e12, n["rise"], n["fall"]))
+    return worst
 
 
 def classify(v, vdd):
@@ -236,6 +272,7 @@ def bench(c):
     errors = 0
     bis = {"pos": [], "neg": []}
     powers = []
+    main_files, bis_files = [], []
     for w, folder in runs:
         if w[0] == "main":
             _k, phi, tref, wfile, idd = int(w[1]), float(w[2]), float(w[3]), w[4], float(w[5])
@@ -244,6 +281,7 @@ def bench(c):
             wrong = sum(1 for x in reads if x != (1 if want else 0))
             errors += wrong
             lw, ov = widths(c, folder, wfile, phi, tref)
+            main_files.append(folder / wfile)
             powers.append(-idd * c.vdd)
             log("phi=%7.0f ps want %s reads %s (1 in, 0 out, -1 unclear) wrong %d; lead width "
                 "%.1f ps, overlap %.1f ps" % (phi * 1e12, "in " if want else "out", reads, wrong,
@@ -256,6 +294,7 @@ def bench(c):
             read = 1 if v > 0.5 * c.vdd else 0
             phi = mid if tag == "pos" else -mid
             lw, ov = widths(c, folder, wfile, phi, tref)
+            bis_files.append(folder / wfile)
             bis[tag].append((mid, read, lw, ov))
             log("  bisect %s |phi|=%6.1f ps read %d (%.3f V%s); lead width %.1f ps, overlap %.1f ps"
                 % (tag, mid * 1e12, read, v, "" if classify(v, c.vdd) >= 0 else ", half level",
@@ -281,9 +320,16 @@ def bench(c):
             % (tag, last_in[0] * 1e12, first_out[0] * 1e12, tau_ld * 1e12, overlap * 1e12,
                (tau_ld - overlap) * 1e12, 0.5 * (first_out[2] - last_in[2]) * 1e12))
         margins.append(tau_ld - overlap)
+    delay = inwin_delay(c, main_files, "phase points")
+    # the bisection runs sit at the window's edge, where the flops may settle slowly: logged only
+    try:
+        inwin_delay(c, bis_files, "bisection runs")
+    except SimError as e:
+        log("lockwin: bisection runs' inwin delay not read: %s" % e)
     figure("errors", errors, "%d")
     figure("tau_ld_margin_min_ps", min(margins) * 1e12, "%.1f")
     figure("tau_ld_margin_max_ps", max(margins) * 1e12, "%.1f")
+    figure("inwin_delay_ps", delay * 1e12, "%.1f")
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("lockwin %s: %.0f CPU-s in ngspice" % (c.name, r.ru_utime + r.ru_stime))
 
