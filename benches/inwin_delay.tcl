@@ -90,27 +90,31 @@ proc delays {times ref inwin vdd limit {name waveform}} {
     return $out
 }
 
-# worst delay over files; prints each crossing
-proc worst_delay {vdd limit ref_col inwin_col files} {
+# largest and least delay over files: {max min}; prints each crossing
+proc delay_range {vdd limit ref_col inwin_col files} {
     if {[llength $files] == 0} {
         error "inwin_delay: no waveform file given"
     }
-    set worst ""
+    set most ""
+    set least ""
     foreach f $files {
         set data [read_columns $f [list 0 $ref_col $inwin_col]]
         foreach d [delays [dict get $data 0] [dict get $data $ref_col] [dict get $data $inwin_col] \
                        $vdd $limit $f] {
             lassign $d dir ref_time delay
             puts [format "crossing %s %s %.6e %.6e" $f $dir $ref_time $delay]
-            if {$worst eq "" || $delay > $worst} {
-                set worst $delay
+            if {$most eq "" || $delay > $most} {
+                set most $delay
+            }
+            if {$least eq "" || $delay < $least} {
+                set least $delay
             }
         }
     }
-    if {$worst eq ""} {
+    if {$most eq ""} {
         error "inwin_delay: inwin crosses vdd/2 after a reference rise in none of [llength $files] files"
     }
-    return $worst
+    return [list $most $least]
 }
 
 # command line: VDD LIMIT REF_COLUMN INWIN_COLUMN FILE...
@@ -120,9 +124,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     lassign $argv vdd limit ref_col inwin_col
-    if {[catch {worst_delay $vdd $limit $ref_col $inwin_col [lrange $argv 4 end]} worst]} {
-        puts stderr $worst
+    if {[catch {delay_range $vdd $limit $ref_col $inwin_col [lrange $argv 4 end]} range]} {
+        puts stderr $range
         exit 1
     }
-    puts [format "inwin_delay = %.6e" $worst]
+    puts [format "inwin_delay = %.6e" [lindex $range 0]]
+    puts [format "inwin_delay_min = %.6e" [lindex $range 1]]
 }

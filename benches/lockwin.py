@@ -30,6 +30,7 @@ Figures (standard output):
                         worst over every crossing after the first reference rise in the phase points'
                         runs (the eleven of errors, 4 cycles each); benches/inwin_delay.tcl measures it
                         and fails when inwin crosses nowhere or more than T/2 after a reference rise.
+  inwin_delay_min_ps    the least of the same delays (for the hold side of pll_ctrl's inwin input).
 Diagnostics (standard error): every read, widths, overlap, thresholds, supply current.
 Run time: 23 transients in two processes, besides the ring's table: the first N_SHARED bisection steps
 of each sign in one deck that bench model's lock window runs alike (pllsim.run_shared(): one run serves
@@ -219,14 +220,15 @@ DELAY_LIMIT = T / 2     # inwin moves on ref's rise; a crossing later than this 
 
 
 def inwin_delay(c, files, what):
-    """Worst delay (s) from ref's rise through vdd/2 to inwin's crossing of vdd/2 over the waveform
-    files (either direction, each crossing against the last reference rise before it)."""
+    """(largest, least) delay (s) from ref's rise through vdd/2 to inwin's crossing of vdd/2 over the
+    waveform files (either direction, each crossing against the last reference rise before it)."""
     proc = subprocess.run(["tclsh", str(DELAY_TCL), "%g" % c.vdd, "%g" % DELAY_LIMIT, str(REF_COLUMN),
                            str(INWIN_COLUMN)] + [str(f) for f in files],
                           capture_output=True, text=True)
     if proc.returncode != 0:
         raise SimError("lockwin %s: inwin delay: %s" % (what, proc.stderr.strip()[:300]))
-    worst, n = None, {"rise": 0, "fall": 0}
+    most = least = None
+    n = {"rise": 0, "fall": 0}
     for line in proc.stdout.splitlines():
         w = line.split()
         if w[:1] == ["crossing"]:
@@ -234,12 +236,14 @@ def inwin_delay(c, files, what):
             log("  inwin %s %s after ref's rise at %.4f ns: %.1f ps"
                 % (Path(w[1]).name, w[2], float(w[3]) * 1e9, float(w[4]) * 1e12))
         elif w[:2] == ["inwin_delay", "="]:
-            worst = float(w[2])
-    if worst is None:
+            most = float(w[2])
+        elif w[:2] == ["inwin_delay_min", "="]:
+            least = float(w[2])
+    if most is None or least is None:
         raise SimError("lockwin %s: inwin delay: no value printed" % what)
-    log("lockwin %s: inwin delay after ref's rise at most %.1f ps (%d rises, %d falls)"
-        % (what, worst * 1e12, n["rise"], n["fall"]))
-    return worst
+    log("lockwin %s: inwin delay after ref's rise %.1f to %.1f ps (%d rises, %d falls)"
+        % (what, least * 1e12, most * 1e12, n["rise"], n["fall"]))
+    return most, least
 
 
 def classify(v, vdd):
@@ -320,7 +324,7 @@ def bench(c):
             % (tag, last_in[0] * 1e12, first_out[0] * 1e12, tau_ld * 1e12, overlap * 1e12,
                (tau_ld - overlap) * 1e12, 0.5 * (first_out[2] - last_in[2]) * 1e12))
         margins.append(tau_ld - overlap)
-    delay = inwin_delay(c, main_files, "phase points")
+    delay, delay_min = inwin_delay(c, main_files, "phase points")
     # the bisection runs sit at the window's edge, where the flops may settle slowly: logged only
     try:
         inwin_delay(c, bis_files, "bisection runs")
@@ -330,6 +334,7 @@ def bench(c):
     figure("tau_ld_margin_min_ps", min(margins) * 1e12, "%.1f")
     figure("tau_ld_margin_max_ps", max(margins) * 1e12, "%.1f")
     figure("inwin_delay_ps", delay * 1e12, "%.1f")
+    figure("inwin_delay_min_ps", delay_min * 1e12, "%.1f")
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
     log("lockwin %s: %.0f CPU-s in ngspice" % (c.name, r.ru_utime + r.ru_stime))
 

@@ -59,30 +59,30 @@ test known-signal {a rise and a fall, each at its known delay} -body {
     set d
 } -result {rise {500.0 30.00} fall {2500.0 55.00}}
 
-test worst-both-orders {the larger delay whatever the files' order} -body {
+test range-both-orders {the largest and least delays whatever the files' order} -body {
     set files [list [file join $scratch a.txt] [file join $scratch b.txt]]
-    set w1 [worst_delay $vdd $limit 1 3 $files]
-    set w2 [worst_delay $vdd $limit 1 3 [lreverse $files]]
-    format "%.2f %.2f" [expr {$w1 * 1e12}] [expr {$w2 * 1e12}]
-} -output {*} -match glob -result {80.00 80.00}
+    set r1 [delay_range $vdd $limit 1 3 $files]
+    set r2 [delay_range $vdd $limit 1 3 [lreverse $files]]
+    lmap x [concat $r1 $r2] {format %.2f [expr {$x * 1e12}]}
+} -output {*} -match glob -result {80.00 30.00 80.00 30.00}
 
 test off-edge {a crossing far from any reference rise fails} -body {
     write_waves [file join $scratch late.txt] $ref {{0 0} {1.99e-9 0} {2.01e-9 0.7}}
-    worst_delay $vdd 0.5e-9 1 3 [list [file join $scratch late.txt]]
+    delay_range $vdd 0.5e-9 1 3 [list [file join $scratch late.txt]]
 } -returnCodes error -match glob -result {*1500.0 ps after ref's rise*}
 
 test missing-file {a file that is not there fails} -body {
-    worst_delay $vdd $limit 1 3 [list [file join $scratch none.txt]]
+    delay_range $vdd $limit 1 3 [list [file join $scratch none.txt]]
 } -returnCodes error -match glob -result {*no file*}
 
 test no-reference {a reference that never rises fails} -body {
     write_waves [file join $scratch flat.txt] {{0 0} {4e-9 0}} $inwin_a
-    worst_delay $vdd $limit 1 3 [list [file join $scratch flat.txt]]
+    delay_range $vdd $limit 1 3 [list [file join $scratch flat.txt]]
 } -returnCodes error -match glob -result {*ref never rises*}
 
 test no-crossing {inwin that never moves in any file fails} -body {
     write_waves [file join $scratch held.txt] $ref {{0 0.7} {4e-9 0.7}}
-    worst_delay $vdd $limit 1 3 [list [file join $scratch held.txt]]
+    delay_range $vdd $limit 1 3 [list [file join $scratch held.txt]]
 } -returnCodes error -match glob -result {*in none of 1 files*}
 
 test garbled {a line without a number fails} -body {
@@ -90,11 +90,11 @@ test garbled {a line without a number fails} -body {
     puts $fh "0 0 0 0"
     puts $fh "1e-12 0 1e-12 x"
     close $fh
-    worst_delay $vdd $limit 1 3 [list [file join $scratch garbled.txt]]
+    delay_range $vdd $limit 1 3 [list [file join $scratch garbled.txt]]
 } -returnCodes error -match glob -result {*line 2: no number in column 3*}
 
 test no-files {no file given fails} -body {
-    worst_delay $vdd $limit 1 3 {}
+    delay_range $vdd $limit 1 3 {}
 } -returnCodes error -match glob -result {*no waveform file*}
 
 cleanupTests
