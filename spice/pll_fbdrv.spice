@@ -7,8 +7,9 @@
 *
 * fdiv's load inside the divider: the gates of MPOD and MNOD, each in its own stack as in the divider
 * (drain and source on their own nets; a device with drain, source and bulk on one net made the
-* benches' operating points singular, docs/notes/149). In the divider y2 turns on either MPOC or MNOC;
-* here both are on, so that each gate sees a channel tied to its rail, the heavier state of each.
+* benches' operating points singular, docs/notes/149). y2, the gate of MPOC and MNOC, is held high:
+* MNOC ties MNOD's drain to vss. With MPOC on as well (a state the divider never has) bench spe's
+* operating points went singular at MPOD in three seeds at ss_cold (docs/notes/180).
 *
 * pll_ctrl's load: the flow's clock tree puts the kit's BUFx8_ASAP7_75t_R (clkbuf_0_fdiv, pin A) on
 * fdiv, the only cell on the port after clock tree synthesis (16 DFFASRHQNx1 clock pins behind it).
@@ -28,11 +29,11 @@ NMPoR yo vdd vdd vdd pmos_rvt nfin=1 l=20n asej={1 * 27n * 34n} adej={1 * 27n * 
 NMPF y yo vdd vdd pmos_rvt nfin=3 l=20n asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={3 * 27n + 68n} pdej={3 * 27n + 68n}
 NMNF y yo vss vss nmos_rvt nfin=4 l=20n asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={4 * 27n + 68n} pdej={4 * 27n + 68n}
 
-* MPOD's stack: MPOC and MPOA on, 2 fins each as in the divider
-NMPOC oe1 vss vdd vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
+* MPOD's stack: MPOC off (y2 high), MPOA on, 2 fins each as in the divider
+NMPOC oe1 vdd vdd vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
 NMPOD oe  y   oe1 vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
 NMPOA oe  vss vdd vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
-* MNOD's stack: MNOC on, 2 fins as in the divider
+* MNOD's stack: MNOC on (y2 high), 2 fins as in the divider
 NMNOC on2 vdd vss vss nmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
 NMNOD on2 y   vss vss nmos_rvt nfin=1 l=20n asej={1 * 27n * 34n} adej={1 * 27n * 34n} psej={1 * 27n + 68n} pdej={1 * 27n + 68n}
 
