@@ -6,7 +6,8 @@ by pll_div2 and pll_obuf), and model/rule.py's code_range() gives the lowest and
 every band that can lock 4, 5 or 6 GHz (code_lo, code_hi; one code when they are equal).
 
 Drive and loads (reviews L-4, L-8). ref comes through the kit's BUFx4 (spice/pll_refbuf.spice) and fb
-through a copy of pll_div456's output stage (spice/pll_fbdrv.spice); each source is set earlier by its
+through a copy of pll_div456's output stage carrying fdiv's whole load (spice/pll_fbdrv.spice: the
+divider's MPOD and MNOD, pll_ctrl's clock root BUFx8; review W-2); each source is set earlier by its
 driver's delay at this corner (pllsim.driver_delays()), so that the edges reach the detector's inputs
 at the times given below. pll_lockwin loads ref, up and dn (pllsim.lockwin_load()).
 

@@ -225,7 +225,8 @@ def crossings(t, v, level, rising=True):
 
 # ---------------------------------------------------------------- the detector's clock drivers
 # Review L-8: ref through the kit's BUFx4 (spice/pll_refbuf.spice) from a source with REF_EDGE edges,
-# fb through a copy of pll_div456's output stage (spice/pll_fbdrv.spice) from an ideal pulse.
+# fb through a copy of pll_div456's output stage with fdiv's whole load (spice/pll_fbdrv.spice, review
+# W-2) from an ideal pulse.
 REF_EDGE = 50e-12       # board reference into its on-chip buffer
 FB_EDGE = 20e-12        # d2's edge at the output stage, as the loop's old ideal edge
 DRIVERS = [ROOT / "spice" / "pll_refbuf.spice", ROOT / "spice" / "pll_fbdrv.spice"]
@@ -241,7 +242,7 @@ def driver_lines():
 def lockwin_load(corner):
     """pll_lockwin of the bench's netlist as subcircuit pll_lockwin_load, less its FinFETs whose drain,
     source and bulk share one net (the delay line's MOS capacitors, two gates behind up, dn and ref):
-    in an operating point their inner nodes made the matrix singular (docs/notes/149)."""
+    in an operating point their inner nodes made the matrix singular (docs/notes/149, 181)."""
     m = re.search(r"(?ims)^\.subckt\s+pll_lockwin\s.*?^\.ends\b[^\n]*", corner.netlist.read_text())
     if not m:
         raise SimError("lockwin_load: no pll_lockwin in %s" % corner.netlist)
