@@ -92,6 +92,7 @@ a time; CPU-s are user seconds):
 
 | lockwin ss_cold | 01:12-01:17 | errors 0, margin 76.8-77.2 | 0, 76.8-77.2 (00:38-00:43) | 0, 76.5-77.5 | 305 (311) |
 | lockwin ff | 01:07-01:12 | errors 0, margin 64.3-66.0 | 0, 64.3-66.0 (00:33-00:38) | 0, 64.4-65.9 | 303 (285) |
+| lockwin ff_hot | 01:18-01:22 | errors 0, margin 67.3-67.8 | not run | 0, 67.2-67.9 | 273 |
 | spur ff_hot | 01:12-01:14 | spur -81.306 dBc, spe_ps -3.151, band 8, code 4 | not run | -80.903, -3.144 | 117 |
 | spur ss | 01:14-01:16 | spur -88.781 dBc, spe_ps -2.413, band 15, code 6 | not run | -88.742, -2.436 | 102 |
 

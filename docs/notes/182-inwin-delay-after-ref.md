@@ -44,6 +44,7 @@ from the log) and 418ea47 (ff, ss_cold). Figures in ps:
 | ss | 01:01-01:06 | 41.4: 27.1, 41.0-41.4 | 27.1 | 27.1-41.1 | 41.4, 27.1 | 335 (304) |
 | ss_cold | 01:12-01:17 | 36.2 | 24.0 | 24.0-35.7 | 36.2, 24.0 | 305 (311) |
 | ff | 01:07-01:12 | 22.1 | 14.9 | 14.9-21.9 | 22.1, 14.9 | 303 (285) |
+| ff_hot | 01:18-01:22 | 25.3 | 16.8 | 16.8-25.2 | not run | 273 |
 
 The slowest is ss: 41.4 ps, a fall. The fastest is ff: 14.9 ps, a rise. The feedback net's load
 moves neither.
