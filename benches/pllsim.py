@@ -229,7 +229,8 @@ def crossings(t, v, level, rising=True):
 # W-2) from an ideal pulse.
 REF_EDGE = 50e-12       # board reference into its on-chip buffer
 FB_EDGE = 20e-12        # d2's edge at the output stage, as the loop's old ideal edge
-DRIVERS = [ROOT / "spice" / "pll_refbuf.spice", ROOT / "spice" / "pll_fbdrv.spice"]
+DRIVERS = [ROOT / "spice" / "pll_refbuf.spice", ROOT / "spice" / "pll_clkroot.spice",
+           ROOT / "spice" / "pll_fbdrv.spice"]
 
 
 def driver_lines():

@@ -50,6 +50,7 @@ def bench(corner):
     ns = lambda t: "%gn" % (t * 1e9)
     body = f"""
 {core}
+.include {ROOT / 'spice' / 'pll_clkroot.spice'}
 .options method=trap
 * vdd ramps from 0 in 100 ps and the run starts from zero (uic): the bias starts up as on power-up
 vdd vdd 0 pwl(0 0 100p {{vdd}})

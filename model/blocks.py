@@ -616,6 +616,7 @@ def _wake_deck(corner, band, code, nsel, n_div, vctrl, t0, aid):
     supply = "dc {vdd}" if aid else "pwl(0 0 100p {vdd})"
     body = f"""
 .include {ROOT / 'spice' / 'pll_core.spice'}
+.include {ROOT / 'spice' / 'pll_clkroot.spice'}
 .options method=trap {aid or ""}
 * standby until the reference's first edge (bias on, pump and ring off, dividers in reset, vctrl held)
 vdd vdd 0 {supply}

@@ -189,6 +189,7 @@ def deck(corner, band, code, vc0, state):
     t_chk = t_pump - 20e-12
     return f"""
 .include {ROOT / 'spice' / 'pll_core.spice'}
+.include {ROOT / 'spice' / 'pll_clkroot.spice'}
 .options method=trap
 * the run starts (uic) in standby: vdd up, the bias and the pump's references at their standby
 * operating point (bias_state(), .ic below), vctrl on both filter capacitors, the rest from zero

@@ -14,6 +14,8 @@ xdiv2 vdd vss vco div_rst_n d2 pll_div2
 xdiv vdd vss d2 nsel0 nsel1 div_rst_n fdiv pll_div456
 xlw vdd vss ref up dn inwin pll_lockwin
 xob vdd vss vco obuf_en clkout pll_obuf
+* pll_ctrl's clock root on fdiv (spice/pll_clkroot.spice)
+xclkroot vdd vss fdiv pll_clkroot
 * wire loads of the nets between blocks (clkout's 20 fF load belongs to the bench)
 cw_ref ref vss {1f*wire}
 cw_ibias ibias vss {1f*wire}

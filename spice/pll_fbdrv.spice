@@ -11,11 +11,7 @@
 * MNOC ties MNOD's drain to vss. With MPOC on as well (a state the divider never has) bench spe's
 * operating points went singular at MPOD in three seeds at ss_cold (docs/notes/180).
 *
-* pll_ctrl's load: the flow's clock tree puts the kit's BUFx8_ASAP7_75t_R (clkbuf_0_fdiv, pin A) on
-* fdiv, the only cell on the port after clock tree synthesis (16 DFFASRHQNx1 clock pins behind it).
-* Its transistors as in netlist/asap7sc7p5t_28_R.cdl, kit w= dropped (BSIM-CMG takes nfin); its output
-* carries the two BUFx8 inputs of the tree's next level (0.80 fF each, the kit's slow liberty) and
-* 1 fF x wire.
+* pll_ctrl's load: its clock-tree root, the kit's BUFx8_ASAP7_75t_R (spice/pll_clkroot.spice).
 .subckt pll_fbdrv vdd vss a y
 * MPo4: 3 fins, raises yo (fdiv falls)
 NMPo4 yo a vdd vdd pmos_rvt nfin=3 l=20n asej={3 * 27n * 34n} adej={3 * 27n * 34n} psej={3 * 27n + 68n} pdej={3 * 27n + 68n}
@@ -37,20 +33,13 @@ NMPOA oe  vss vdd vdd pmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n *
 NMNOC on2 vdd vss vss nmos_rvt nfin=2 l=20n asej={2 * 27n * 34n} adej={2 * 27n * 34n} psej={2 * 27n + 68n} pdej={2 * 27n + 68n}
 NMNOD on2 y   vss vss nmos_rvt nfin=1 l=20n asej={1 * 27n * 34n} adej={1 * 27n * 34n} psej={1 * 27n + 68n} pdej={1 * 27n + 68n}
 
-* pll_ctrl's clock root BUFx8_ASAP7_75t_R: kit MM0, MM2 input inverter, 4 fins each
-NMM0 an y vdd vdd pmos_rvt nfin=4 l=20n asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={4 * 27n + 68n} pdej={4 * 27n + 68n}
-NMM2 an y vss vss nmos_rvt nfin=4 l=20n asej={4 * 27n * 34n} adej={4 * 27n * 34n} psej={4 * 27n + 68n} pdej={4 * 27n + 68n}
-* kit MM1, MM3: output inverter, 24 fins each
-NMM1 ck an vdd vdd pmos_rvt nfin=24 l=20n asej={24 * 27n * 34n} adej={24 * 27n * 34n} psej={24 * 27n + 68n} pdej={24 * 27n + 68n}
-NMM3 ck an vss vss nmos_rvt nfin=24 l=20n asej={24 * 27n * 34n} adej={24 * 27n * 34n} psej={24 * 27n + 68n} pdej={24 * 27n + 68n}
-* the tree's next level: two BUFx8 inputs and the net's wire
-CCK ck vss {2 * 0.80f + 1f*wire}
+* pll_ctrl's clock root
+xclkroot vdd vss y pll_clkroot
 
-* inner nets' wire, as in the divider (CW23, CW34, CW24, CW25, CW27) and the buffer
+* inner nets' wire, as in the divider (CW23, CW34, CW24, CW25, CW27)
 CWOZ  oz  vss {0.15f*wire}
 CWYO  yo  vss {0.15f*wire}
 CWOE  oe  vss {0.15f*wire}
 CWOE1 oe1 vss {0.15f*wire}
 CWON2 on2 vss {0.15f*wire}
-CWAN  an  vss {0.15f*wire}
 .ends pll_fbdrv
