@@ -7,8 +7,8 @@ current_design pll_ctrl
 set ref_period 2000
 create_clock -name ref -period $ref_period [get_ports clk]
 
-# fdiv: ring at most 14.46 GHz over 8 (553 ps)
-set fdiv_period 550
+# fdiv: ring at most 14.62 GHz over 8 (547 ps), 1.3 % margin
+set fdiv_period 540
 create_clock -name fdiv -period $fdiv_period [get_ports fdiv]
 
 # Domains meet only through synchronisers
@@ -18,6 +18,14 @@ set_clock_groups -asynchronous -group [get_clocks ref] -group [get_clocks fdiv]
 set bus_in [get_ports {rst_n inwin reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay [expr 0.2 * $ref_period] -clock ref $bus_in
 set_output_delay [expr 0.2 * $ref_period] -clock ref [all_outputs]
+
+# Wake enables, in ps after their launching edge at the clock pin (docs/notes/187): each ps of
+# ring_en's adds to the wake offset; pump_en, launched on the fall, frees the detector long before
+# the next rise, when the first compare comes
+set ring_en_max 320
+set pump_en_max 500
+set_output_delay -max [expr $ref_period - $ring_en_max] -clock ref [get_ports ring_en]
+set_output_delay -max [expr $ref_period / 2 - $pump_en_max] -clock ref [get_ports pump_en]
 
 # standby: two-flop synchronised
 set_false_path -from [get_ports standby]

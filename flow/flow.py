@@ -27,11 +27,22 @@ proc worst {{kind}} {{
   }}
   return $w
 }}
+# Clock-to-output of a port from the launching edge (rise or fall) at the clock's pin
+proc clock_to_output {{port edge}} {{
+  set clk [get_clocks ref]
+  set pe [lindex [find_timing_paths -path_delay max -${{edge}}_from $clk -to [get_ports $port]] 0]
+  if {{$pe eq ""}} {{ error "no path from the $edge of ref to $port" }}
+  set at [lindex [$clk waveform] [expr {{$edge eq "rise" ? 0 : 1}}]]
+  return [expr {{[$pe data_arrival_time] - $at}}]
+}}
 puts "STA setup_s [worst max]"
 puts "STA hold_s [worst min]"
 # Endpoints that no check times (the tool prints a count only when there are some)
 check_setup -verbose -unconstrained_endpoints
 puts "STA checked 1"
+# Wake enables: ring_en's flop fires on the rise, pump_en's on the fall
+puts "STA ring_en_s [clock_to_output ring_en rise]"
+puts "STA pump_en_s [clock_to_output pump_en fall]"
 # Slew and load limits (no fanout limit in the kit)
 puts "STA drv [expr {{[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}}]"
 # Derate as applied: the worst register path, with and without
@@ -104,7 +115,7 @@ def sta(work, corner, libs):
             sys.stderr.write("flow: untimed at %s: %s\n" % (corner, pin))
     try:
         return {k: float(got[k]) for k in ("setup_s", "hold_s", "late_ratio", "early_ratio",
-                                           "unconstrained", "drv")}
+                                           "unconstrained", "drv", "ring_en_s", "pump_en_s")}
     except (KeyError, ValueError):
         die("sign-off timing at %s printed no figure it can read (%s)" % (corner, log))
 
@@ -162,11 +173,16 @@ def main():
     for c, r in corners.items():
         print("setup_%s_ns = %.4f" % (c, r["setup_s"] * 1e9))
         print("hold_%s_ns = %.4f" % (c, r["hold_s"] * 1e9))
+        print("ring_en_delay_%s_ps = %.1f" % (c, r["ring_en_s"] * 1e12))
+        print("pump_en_delay_%s_ps = %.1f" % (c, r["pump_en_s"] * 1e12))
     # STA keeps delays in single precision: 1.0499999 reads 5.000
     derate = min(min((r["late_ratio"] - 1.0) * 100.0, (1.0 - r["early_ratio"]) * 100.0)
                  for r in corners.values())
     print("setup_slack_ns = %.4f" % (min(r["setup_s"] for r in corners.values()) * 1e9))
     print("hold_slack_ns = %.4f" % (min(r["hold_s"] for r in corners.values()) * 1e9))
+    # the later of the two corners: every ps of ring_en's adds to the wake offset
+    print("ring_en_delay_ps = %.1f" % (max(r["ring_en_s"] for r in corners.values()) * 1e12))
+    print("pump_en_delay_ps = %.1f" % (max(r["pump_en_s"] for r in corners.values()) * 1e12))
     print("unconstrained_endpoints = %d" % max(r["unconstrained"] for r in corners.values()))
     print("drv_violations = %d" % max(r["drv"] for r in corners.values()))
     print("instances = %d" % inst)
