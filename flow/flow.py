@@ -27,14 +27,7 @@ proc worst {{kind}} {{
   }}
   return $w
 }}
-# Clock-to-output of a port from the launching edge (rise or fall) at the clock's pin
-proc clock_to_output {{port edge}} {{
-  set clk [get_clocks ref]
-  set pe [lindex [find_timing_paths -path_delay max -${{edge}}_from $clk -to [get_ports $port]] 0]
-  if {{$pe eq ""}} {{ error "no path from the $edge of ref to $port" }}
-  set at [lindex [$clk waveform] [expr {{$edge eq "rise" ? 0 : 1}}]]
-  return [expr {{[$pe data_arrival_time] - $at}}]
-}}
+source {proc}
 puts "STA setup_s [worst max]"
 puts "STA hold_s [worst min]"
 # Endpoints that no check times (the tool prints a count only when there are some)
@@ -97,7 +90,8 @@ def sta(work, corner, libs):
             die("the flow wrote no %s" % f)
     tcl = os.path.join(work, "sta_%s.tcl" % corner)
     with open(tcl, "w") as f:
-        f.write(STA.format(libs=" ".join(libs), **files))
+        f.write(STA.format(libs=" ".join(libs), proc=os.path.join(ROOT, "flow", "clock_to_output.tcl"),
+                           **files))
     log = os.path.join(work, "sta_%s.log" % corner)
     with open(log, "w") as f:
         p = subprocess.run(["openroad", "-no_init", "-exit", tcl], cwd=work, stdout=f,
@@ -118,6 +112,11 @@ def sta(work, corner, libs):
                                            "unconstrained", "drv", "ring_en_s", "pump_en_s")}
     except (KeyError, ValueError):
         die("sign-off timing at %s printed no figure it can read (%s)" % (corner, log))
+
+
+def later(corners, key):
+    """The larger of a delay over the library corners: the later edge binds the wake."""
+    return max(r[key] for r in corners.values())
 
 
 def violations(work):
@@ -180,9 +179,8 @@ def main():
                  for r in corners.values())
     print("setup_slack_ns = %.4f" % (min(r["setup_s"] for r in corners.values()) * 1e9))
     print("hold_slack_ns = %.4f" % (min(r["hold_s"] for r in corners.values()) * 1e9))
-    # the later of the two corners: every ps of ring_en's adds to the wake offset
-    print("ring_en_delay_ps = %.1f" % (max(r["ring_en_s"] for r in corners.values()) * 1e12))
-    print("pump_en_delay_ps = %.1f" % (max(r["pump_en_s"] for r in corners.values()) * 1e12))
+    print("ring_en_delay_ps = %.1f" % (later(corners, "ring_en_s") * 1e12))
+    print("pump_en_delay_ps = %.1f" % (later(corners, "pump_en_s") * 1e12))
     print("unconstrained_endpoints = %d" % max(r["unconstrained"] for r in corners.values()))
     print("drv_violations = %d" % max(r["drv"] for r in corners.values()))
     print("instances = %d" % inst)
