@@ -586,7 +586,17 @@ def lockwin(corner, name="lockwin", n_bisect=lockwin_bench.N_SHARED):
 
 
 # ---------------------------------------------------------------- wake
-WAKE_EDGE = 2                # ring_en rises on reference rising edge 2 (div_rst_n on edge 1)
+# The logic's wake (rtl/pll_seq.sv, rtl/pll_ctrl.sv; bench logic checks the order): div_rst_n on reference
+# rising edge 1, ring_en on edge 2, pump_en on the falling edge after it, the clamp none throughout
+# (review W-1). Each enable leaves pll_ctrl its clock-to-output delay after its edge, the worse of the
+# flow's slow and fast library corners: bench flow's ring_en_delay_ps and pump_en_delay_ps, both at the
+# slow corner, run of 681be75 at 00:08-00:15 UTC on 2026-12-25 (docs/notes/187). pll_ctrl's clock pin is
+# taken to see the reference edge when pll_core's ref does.
+WAKE_EDGE = 2
+RING_EN_DELAY = 288.4e-12
+PUMP_EN_DELAY = 320.9e-12
+WAKE_CLAMP = 0               # clamp[1:0] none from standby to lock
+ENABLE_EDGE = 10e-12         # 0-100 % ramp of the enables' sources, centred on vdd/2
 # Reference cycles run from ring_en's edge. The model reads the first fdiv rise's offset, the divider's
 # delay (both in the first cycle after ring_en) and the second cycle's pump charge; the checks need three
 # fdiv rises. Three cycles hold all of them: the third rise comes about 3.1 cycles after ring_en's edge
@@ -610,7 +620,10 @@ def _wake_deck(corner, band, code, nsel, n_div, vctrl, t0, aid):
     b, c, s = bits(band, 4), bits(code, 4), bits(nsel, 2)
     t_rst = t0 + (WAKE_EDGE - 1) * T_REF
     t_ring = t0 + WAKE_EDGE * T_REF
-    t_pump = t_ring + T_REF / 2
+    # each enable's source starts half its ramp before it crosses vdd/2
+    t_ring_en = t_ring + RING_EN_DELAY - ENABLE_EDGE / 2
+    t_pump_en = t_ring + T_REF / 2 + PUMP_EN_DELAY - ENABLE_EDGE / 2
+    clamp = bits(WAKE_CLAMP, 2)
     tstop = t_ring + (WAKE_CYCLES + 0.5) * T_REF
     f_max = 1.4 * n_div * rule.F_REF
     supply = "dc {vdd}" if aid else "pwl(0 0 100p {vdd})"
@@ -626,8 +639,9 @@ vref refin 0 pulse({pllsim.clock_pulse(corner, "ref", t0, T_REF)})
 xrefbuf vdd 0 refin ref pll_refbuf
 vbias bias_en 0 {supply}
 vrst div_rst_n 0 pwl(0 0 {t_rst:.6g} 0 {t_rst + 10e-12:.6g} {{vdd}})
-vring ring_en 0 pwl(0 0 {t_ring:.6g} 0 {t_ring + 10e-12:.6g} {{vdd}})
-vpump pump_en 0 pwl(0 0 {t_pump:.6g} 0 {t_pump + 10e-12:.6g} {{vdd}})
+* ring_en and pump_en: their reference edges plus pll_ctrl's clock-to-output delays
+vring ring_en 0 pwl(0 0 {t_ring_en:.6g} 0 {t_ring_en + ENABLE_EDGE:.6g} {{vdd}})
+vpump pump_en 0 pwl(0 0 {t_pump_en:.6g} 0 {t_pump_en + ENABLE_EDGE:.6g} {{vdd}})
 vob obuf_en 0 dc {{vdd}}
 vb0 band0 0 dc {b[0]}
 vb1 band1 0 dc {b[1]}
@@ -639,8 +653,9 @@ vc2 icp2 0 dc {c[2]}
 vc3 icp3 0 dc {c[3]}
 vn0 nsel0 0 dc {s[0]}
 vn1 nsel1 0 dc {s[1]}
-vk0 clamp0 0 dc 0
-vk1 clamp1 0 dc 0
+* clamp as the logic drives it from standby to lock
+vk0 clamp0 0 dc {clamp[0]}
+vk1 clamp1 0 dc {clamp[1]}
 * vctrl held at the lock value: the source takes the pump's charge; C1 starts charged to it
 vhold vctrl 0 dc {vctrl:.6g}
 .ic v(xcore.xlf.vr)={vctrl:.6g}
@@ -660,14 +675,16 @@ wrdata wake.txt v(ref) v(fdiv) v(vco) i(vhold)
 def wake(corner, band, code, nsel, n_div, vctrl, name="wake"):
     """The whole core (spice/pll_core.spice) with vctrl held by a source at the lock vctrl, woken from
     standby in the logic's order (architecture: div_rst_n first, ring_en on the next reference rising
-    edge, pump_en on the following falling edge), WAKE_CYCLES reference cycles. The standby is its operating
+    edge, pump_en on the following falling edge, each enable RING_EN_DELAY or PUMP_EN_DELAY after its
+    edge; the clamp none), WAKE_CYCLES reference cycles. The standby is its operating
     point, found by source stepping (1 GOhm from every node to ground holds the dividers' dynamic
     nodes, which float in reset); where no aid finds it (ss_cold before the reference buffer went in;
     with it the third aid solves there, note 171), a run from zero with WAKE_STBY of standby: the wake offset is the same (tt: 206.8 ps after 20 and after 40 ns), but the first cycles'
     pump charge is high while the bias settles (tt, code 6, fdiv +207 ps: +6.2 fC after 20 ns, +4.7 fC
     after 40 ns) and a wake 4 ns after vdd read the wrong sign (note 59). Returns dict: offsets (first
     fdiv rise minus the reference edge after ring_en's, then each cycle's, s), q (pump charge into
-    vctrl per reference cycle from ring_en's edge, C), t_div (ring edge -> fdiv, s), from_op."""
+    vctrl per reference cycle from ring_en's reference edge, C), t_div (ring edge -> fdiv, s),
+    startup (ring_en's rise -> the ring's first edge, s), from_op."""
     folder, from_op = None, True
     for aid in WAKE_OP_AIDS:
         body, t_ring = _wake_deck(corner, band, code, nsel, n_div, vctrl, WAKE_T0, aid)
@@ -699,7 +716,7 @@ def wake(corner, band, code, nsel, n_div, vctrl, name="wake"):
         offsets.append(x - edges_after[j])
     # the first fdiv rise is N ring cycles (2 N edges) after the ring's first edge, plus the chain's delay
     t_div = fr[0] - ve[2 * n_div]
-    startup = ve[0] - t_ring
+    startup = ve[0] - (t_ring + RING_EN_DELAY)
     # charge per cycle: the current that the blocks push into vctrl is i(vhold) (it enters the
     # source's + node)
     q = []
@@ -707,9 +724,11 @@ def wake(corner, band, code, nsel, n_div, vctrl, name="wake"):
         a, b2 = t_ring + k * T_REF, t_ring + (k + 1) * T_REF
         sel = (t >= a) & (t <= b2)
         q.append(_integral(ih[sel], t[sel]))
-    log("wake %s band %d code %d vctrl %.4f V (%s): ring's first edge %.1f ps after ring_en, divider "
+    log("wake %s band %d code %d vctrl %.4f V (%s): ring_en %.1f ps and pump_en %.1f ps after their "
+        "reference edges, clamp %d; ring's first edge %.1f ps after ring_en, divider "
         "delay %.1f ps; phase error of each cycle (ps) %s; pump charge per cycle (fC) %s"
         % (corner.name, band, code, vctrl, "from the standby operating point" if from_op else
-           "from zero, %.0f ns of standby" % (WAKE_STBY * 1e9), startup * 1e12, t_div * 1e12,
+           "from zero, %.0f ns of standby" % (WAKE_STBY * 1e9), RING_EN_DELAY * 1e12,
+           PUMP_EN_DELAY * 1e12, WAKE_CLAMP, startup * 1e12, t_div * 1e12,
            " ".join("%+.1f" % (o * 1e12) for o in offsets), " ".join("%+.2f" % (x * 1e15) for x in q)))
     return {"offsets": offsets, "q": q, "t_div": float(t_div), "startup": float(startup), "from_op": from_op}

@@ -13,9 +13,10 @@
      inputs, overlap, re-arm time (the detector's part of the dead time; bench pfdcp holds the whole
      dead time near a full period), net charge per cycle;
    - wake (spice/pll_core.spice, ref through its buffer, vctrl held at the 6 GHz lock vctrl, N = 12):
-     from the standby operating point, three reference cycles in the logic's order: wake_offset_ps
-     (first fdiv rise minus its reference edge at pll_core's ref), pump charge per cycle, the
-     divider's delay from the ring's edge to fdiv;
+     from the standby operating point, three reference cycles in the logic's order (the clamp none,
+     ring_en and pump_en each its clock-to-output delay from bench flow after its reference edge,
+     blocks.RING_EN_DELAY and PUMP_EN_DELAY): wake_offset_ps (first fdiv rise minus its reference edge
+     at pll_core's ref), pump charge per cycle, the divider's delay from the ring's edge to fdiv;
    - dividers (benches/divider.py's decks at its 1 ps step cap): N = 8, 10, 12 at the
      operating points (4, 5, 6 GHz) and at the fastest ring (band 15 at vdd), wrong moduli over three
      reference periods: div_errors (bench divider holds the slowest ring);
@@ -200,7 +201,7 @@ def bench_model(corner):
             params = dict(vdd=vdd, n_div=12, kvco=kv, v_lock=v_l, icp_up=cur[(code, v_l)][0],
                           icp_dn=cur[(code, v_l)][1],
                           r=r, c1=c1, c2=c2, t_ref_up=det["ref_up"], t_fb_dn=det["fb_dn"],
-                          overlap=det["overlap"], t_div=wk["t_div"])
+                          overlap=det["overlap"], t_div=wk["t_div"], pump_en_delay=blocks.PUMP_EN_DELAY)
             return params, wk["offsets"][0], phi_pos, phi_neg, phi_pos + det["overlap"], phi_neg + det["overlap"]
 
         def relock_case(k):

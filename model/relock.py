@@ -6,10 +6,14 @@ d_cosim (Icarus):
   - standby: the pump is off and the ring stopped for T_STBY = 10 us; the filter's two capacitors
     move together under the leakage on vctrl, dV/dt = I_leak(V) / (C1 + C2) (the R C1 C2 / (C1 + C2)
     time constant, a few ns, is short beside 10 us), so the loop wakes at v_lock + dV;
-  - wake edge t_wake: ring_en rises on a reference rising edge; the ring's first divided edge comes
-    T_ref + wake_offset after it (wake_offset measured on transistors at the lock vctrl, blocks.wake()),
-    scaled for the drooped frequency: t_fdiv1 = t_wake + (wake_offset + T_ref - N / f_lock) + N / f0;
-  - pump_en rises on the following falling reference edge: until then the detector is held in reset;
+  - the clamp stays none from standby to lock, as the logic drives it (review W-1): the filter keeps its
+    charge;
+  - wake edge t_wake: the reference rising edge on which the logic raises ring_en; the ring's first
+    divided edge comes T_ref + wake_offset after it (wake_offset measured on transistors at the lock
+    vctrl, blocks.wake(), with ring_en its clock-to-output delay after the edge), scaled for the drooped
+    frequency: t_fdiv1 = t_wake + (wake_offset + T_ref - N / f_lock) + N / f0;
+  - pump_en rises on the following falling reference edge plus its clock-to-output delay
+    (params["pump_en_delay"], blocks.PUMP_EN_DELAY): until then the detector is held in reset;
   - lock window (pll_lockwin, modelled in the wrapper relock_top): a cycle is out of window when its
     up pulse outlasts TAU_UP or its dn pulse outlasts TAU_DN, the widths at which pll_lockwin reads out
     on transistors (blocks.lockwin(): the phase threshold plus the detector's overlap); the verdict is
@@ -190,7 +194,7 @@ def _run(folder, vals):
 
 def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p", runs=(FIRST_CYCLES, RUN_CYCLES)):
     """One relock run. params: blocks.loop_params()-style dict (n_div, kvco, v_lock, icp_up, icp_dn,
-    r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd); leak_i: [(v, i)] standby leakage into vctrl;
+    r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd, pump_en_delay); leak_i: [(v, i)] standby leakage into vctrl;
     wake_offset (s); tau_up, tau_dn: widths of up and dn at which the lock window reads out (s);
     runs: run lengths in cycles after the wake edge, each tried in turn until lock rises.
     Returns dict: cycles (the last run's length when no lock), v0, dv, phase errors per cycle, t_lock."""
@@ -209,7 +213,7 @@ def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p", runs=
         raise SimError("relock: the ring's first edge would come before the run starts")
     ph0 = math.ceil(f0 * t_s) - f0 * t_s
     t_gate = t_s - 0.5 / f0
-    t_pen = T_WAKE + T_REF / 2
+    t_pen = T_WAKE + T_REF / 2 + params["pump_en_delay"]
     overlap = max(params["overlap"], 3e-12)
     trr = 1e-12
     vals = dict(vdd="%.6g" % params["vdd"], vh="%.6g" % (params["vdd"] / 2), n=n, nhalf=n // 2,
