@@ -599,10 +599,10 @@ WAKE_CLAMP = 0               # clamp[1:0] none from standby to lock
 ENABLE_EDGE = 10e-12         # 0-100 % ramp of the enables' sources, centred on vdd/2
 # Reference cycles run from ring_en's edge. The model reads the first fdiv rise's offset, the divider's
 # delay (both in the first cycle after ring_en) and the second cycle's pump charge; the checks need three
-# fdiv rises. Three cycles hold all of them: the third rise comes about 3.1 cycles after ring_en's edge
-# (wake offsets 165-192 ps at tt and ss), the run stops at 3.5. Each is a prefix of the same transient
-# as with four or ten cycles, whose later cycles were only logged (the step cap and the first step do
-# not depend on the stop time).
+# fdiv rises. Three cycles hold all of them: the third rise comes about 3.25 cycles after ring_en's
+# reference edge (wake offsets 456-463 ps at tt and ss with the enables' delays), the run stops at 3.5.
+# Each is a prefix of the same transient as with four or ten cycles, whose later cycles were only
+# logged (the step cap and the first step do not depend on the stop time).
 WAKE_CYCLES = 3
 WAKE_T0 = 0.5e-9             # first reference rising edge after the standby operating point
 WAKE_STBY = 20e-9            # standby from zero before it, where no operating point is found

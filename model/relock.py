@@ -194,7 +194,8 @@ def _run(folder, vals):
 
 def relock(params, leak_i, wake_offset, tau_up, tau_dn, folder, tmax="2p", runs=(FIRST_CYCLES, RUN_CYCLES)):
     """One relock run. params: blocks.loop_params()-style dict (n_div, kvco, v_lock, icp_up, icp_dn,
-    r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd, pump_en_delay); leak_i: [(v, i)] standby leakage into vctrl;
+    r, c1, c2, t_ref_up, t_fb_dn, overlap, t_div, vdd, pump_en_delay); leak_i: [(v, i)] standby
+    leakage into vctrl;
     wake_offset (s); tau_up, tau_dn: widths of up and dn at which the lock window reads out (s);
     runs: run lengths in cycles after the wake edge, each tried in turn until lock rises.
     Returns dict: cycles (the last run's length when no lock), v0, dv, phase errors per cycle, t_lock."""
