@@ -28,37 +28,47 @@ them more tightly than the other outputs. The model measured the wake with ideal
     more than six re-arm times.
   - Bench flow prints each delay at both library corners, and the later of the two. Rows
     m5_ring_en_delay and m5_pump_en_delay hold them to the bounds.
-- Model. The wake deck raises ring_en at its reference edge plus 288.4 ps and pump_en at its falling
-  edge plus 320.9 ps: the later corner of the flow run below (model/blocks.py RING_EN_DELAY,
-  PUMP_EN_DELAY). The clamp stays none from standby to lock, as the logic now drives it (review W-1).
-  Relock's pump_en takes the same delay. The ring's start is already in the measured wake offset.
-  pll_ctrl's clock pin is taken to see the reference edge when pll_core's ref does.
+- Model. The wake deck raises ring_en at its reference edge plus the later corner's delay, and
+  pump_en at its falling edge plus its own (model/blocks.py RING_EN_DELAY, PUMP_EN_DELAY). The clamp
+  stays none from standby to lock, as the logic now drives it (review W-1). Relock's pump_en takes
+  the same delay. The ring's start is already in the measured wake offset. pll_ctrl's clock pin is
+  taken to see the reference edge when pll_core's ref does.
 
-**Runs.**
-- Bench flow, commit 681be75, 2026-12-25 00:08-00:15 UTC (router on two threads in a copy of the
-  branch). ring_en 288.4 ps at slow and 143.1 at fast; pump_en 320.9 and 157.3. Setup slack 0.0316 ns
-  at slow: ring_en's bound now binds.
-- Bench model at tt, commit 98eb59f, 00:16-00:21 UTC. Against RUN_CI:
-  - wake_offset_ps 172.7 -> 456.1. The ring's first edge comes 114.1 ps after ring_en; the divider's
-    delay is 66.5 ps.
-  - relock_cycles 25 -> 29.
-  - Every other figure is the same.
-- Bench model at ss, commit 98eb59f, 00:22-00:28 UTC. Against RUN_CI:
-  - wake_offset_ps 179.4 -> 462.8.
-  - relock_cycles 27 -> 32.
-  - dr1_in_window_cycles 19 -> 20.
-  - Every other figure is the same.
+**Runs.** Bench flow ran with the router on two threads, in a copy of the branch. Bench model ran at
+two workers, then one, since signoff also ran the row x2_bandwidth_crossing's case (R -20 %,
+C -15 %) beside each corner.
+- Bench flow, commit 681be75 (RTL of 0923b3a), 2026-12-25 00:08-00:15 UTC:
+  - ring_en 288.4 ps at slow and 143.1 at fast; pump_en 320.9 and 157.3;
+  - setup slack 0.0316 ns at slow: ring_en's bound now binds.
+- Bench flow, commit 0b856da (the logic of reviews W-1 and M-1 to M-3 merged), 00:51-00:57 UTC:
+  - ring_en 286.6 / 140.9 ps; pump_en 346.1 / 167.1 ps (pump_en's flop now also enables the lock
+    detector);
+  - setup slack 0.0334 ns; 3290 instances, 1144.5 um2; no routing violations.
+  - The model's delays are this run's.
+- Bench model against RUN_CI. Every figure not listed is the same, except 0.0002 MHz of bw_max and
+  0.0003 deg of pm_min at tt (the divider's delay read in the wake, 66.4 in place of 66.5 ps):
 
-Each run of bench model also ran its R -20 %, C -15 % case, which row x2_bandwidth_crossing names, at
-the same corner. The forced-leakage cases of DR-7 are logged only. Against an earlier run whose
-figures equal RUN_CI's:
+| corner | commit, UTC | wake_offset_ps | relock_cycles | dr1_in_window_cycles |
+|---|---|---|---|---|
+| tt | 5a86714, 00:58-01:07 | 172.7 -> 454.2 | 25 -> 29 | 19 |
+| ss | 5a86714, 01:07-01:17 | 179.4 -> 461.0 | 27 -> 32 | 19 -> 20 |
+| ss_cold | e891bdc (RTL of 0923b3a, enables 288.4 and 320.9 ps), 00:38-00:48 | 203.6 -> 487.0 | 28 -> 32 | 18 -> 19 |
+
+  At tt and ss the runs on 98eb59f read the same relock and wake offsets within 2 ps. That was with
+  the lock detector before reviews M-1 and M-2 and the enables of the first flow run. At ss_cold the
+  wake deck started from zero: its standby operating point failed, as in RUN_CI (note 171).
+
+The forced-leakage cases of DR-7 are logged only. These runs and the crossing cases are compared with
+an earlier run whose figures equal RUN_CI's:
 
 | case | before | now |
 |---|---|---|
 | tt, forced +2 nA | 24 cycles | 53 cycles |
-| tt, R -20 %, C -15 %, measured leakage | 25 cycles | 56 cycles |
-| tt, R -20 %, C -15 %, forced +2 nA | 24 cycles | 63 cycles |
+| tt, R -20 %, C -15 %, measured leakage | 25 cycles | 55 cycles |
+| tt, R -20 %, C -15 %, forced +2 nA | 24 cycles | 62 cycles |
 | ss, R -20 %, C -15 %, forced +2 nA | 26 cycles | 73 cycles |
+| ss_cold, R -20 %, C -15 %, measured leakage (row x2's case) | 26 cycles | 29 cycles |
+| ss_cold, R -20 %, C -15 %, forced +2 nA | 24 cycles | 57 cycles |
 
 **Cause of the longer relocks.** From about 460 ps the loop pulls in and overshoots. At tt with fast
 passives the phase error reaches -75 ps, and -93 ps with +2 nA. That is at or past the lock window's
@@ -71,5 +81,5 @@ not on the offset alone.
 - Taking the delay out needs the ring to start ahead of the reference edge by its start-up and the
   enable's delay (review L-14's fix), or ring_en from a flop ahead of pll_ctrl's clock tree. Both are
   in the logic or the core, not in the flow.
-- ss_cold (203.6 ps before), ff and ff_hot were not run here.
+- ff and ff_hot were not run here, and ss_cold only on the logic before the merge.
 - Bench loop's wake (model/loop.py) still raises its enables on the edge.

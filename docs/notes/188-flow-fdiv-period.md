@@ -13,9 +13,11 @@ RUN_CI's at ff. The top band at vctrl = vdd is no lock point, but the band searc
 
 **Runs.** Bench flow (`signoff sim signoff/pll.toml flow`), in a copy of the branch with the router on
 two threads in place of six, nothing else changed:
-- 540 ps alone, on main's 0923b3a with only that line changed, 2026-12-24 23:55-00:02 UTC: setup slack 0.1128 ns at slow
-  (0.1231 at 550 ps in RUN_CI), 0.3332 at fast; hold 0.0507 / 0.0228 ns; 3229 instances; no routing
-  violations, derate 5.000 %.
+- 540 ps alone, on main's 0923b3a with only that line changed, 2026-12-24 23:55-00:02 UTC: setup
+  slack 0.1128 ns at slow (0.1231 at 550 ps in RUN_CI), 0.3332 at fast; hold 0.0507 / 0.0228 ns;
+  3229 instances; no routing violations, derate 5.000 %.
 - With the wake enables' bounds of note 187, commit 681be75, 2026-12-25 00:08-00:15 UTC: setup slack
   0.0316 ns at slow (ring_en's bound now binds), 0.1769 at fast; hold 0.0518 / 0.0236 ns; 3227
   instances; no routing violations; derate 5.000 %; one untimed endpoint (standby's first flop).
+- The same on the logic of reviews W-1 and M-1 to M-3, commit 0b856da, 00:51-00:57 UTC: setup slack
+  0.0334 / 0.1791 ns, hold 0.0525 / 0.0241 ns, 3290 instances, no routing violations, derate 5.000 %.
