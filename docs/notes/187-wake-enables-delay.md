@@ -45,18 +45,28 @@ C -15 %) beside each corner.
     detector);
   - setup slack 0.0334 ns; 3290 instances, 1144.5 um2; no routing violations.
   - The model's delays are this run's.
-- Bench model against RUN_CI. Every figure not listed is the same, except 0.0002 MHz of bw_max and
-  0.0003 deg of pm_min at tt (the divider's delay read in the wake, 66.4 in place of 66.5 ps):
+- Bench model against RUN_CI, on commit 616298f (the pump's cell of note 185 merged as well).
+  Besides the table:
+  - the standby leakage of that cell: leak_max_na 0.0359 -> 0.0349 at tt and 0.582 -> 0.457 at ss,
+    leak_lock_na -0.0150 -> -0.0125 and 0.0414 -> 0.0499, droop_max_mv 0.0107 -> 0.0090 and
+    0.0258 -> 0.0311;
+  - 0.0002 MHz of bw_max and 0.0003 deg of pm_min at tt, and 0.0001 deg of pm_min at ss: the
+    divider's delay read in the wake, 66.4 in place of 66.5 ps.
+  - Every other figure is the same.
 
 | corner | commit, UTC | wake_offset_ps | relock_cycles | dr1_in_window_cycles |
 |---|---|---|---|---|
-| tt | 5a86714, 00:58-01:07 | 172.7 -> 454.2 | 25 -> 29 | 19 |
-| ss | 5a86714, 01:07-01:17 | 179.4 -> 461.0 | 27 -> 32 | 19 -> 20 |
+| tt | 616298f, 01:18-01:27 | 172.7 -> 454.2 | 25 -> 29 | 19 |
+| ss | 616298f, 01:28-01:37 | 179.4 -> 461.1 | 27 -> 32 | 19 -> 20 |
 | ss_cold | e891bdc (RTL of 0923b3a, enables 288.4 and 320.9 ps), 00:38-00:48 | 203.6 -> 487.0 | 28 -> 32 | 18 -> 19 |
 
-  At tt and ss the runs on 98eb59f read the same relock and wake offsets within 2 ps. That was with
-  the lock detector before reviews M-1 and M-2 and the enables of the first flow run. At ss_cold the
-  wake deck started from zero: its standby operating point failed, as in RUN_CI (note 171).
+  Earlier runs read the same relock and wake offsets within 2 ps:
+  - on 98eb59f (the lock detector before reviews M-1 and M-2, the enables of the first flow run),
+    tt 00:16-00:21 and ss 00:22-00:28;
+  - on 5a86714 (before the pump's cell), tt 00:58-01:07 and ss 01:07-01:17.
+
+  At ss_cold the wake deck started from zero: its standby operating point failed, as in RUN_CI
+  (note 171).
 
 The forced-leakage cases of DR-7 are logged only. These runs and the crossing cases are compared with
 an earlier run whose figures equal RUN_CI's:
