@@ -14,9 +14,14 @@ create_clock -name fdiv -period $fdiv_period [get_ports fdiv]
 # Domains meet only through synchronisers
 set_clock_groups -asynchronous -group [get_clocks ref] -group [get_clocks fdiv]
 
-# Bus, reset, inwin: synchronous to ref
-set bus_in [get_ports {rst_n inwin reg_we reg_addr[*] reg_wdata[*]}]
+# Bus, reset: synchronous to ref
+set bus_in [get_ports {rst_n reg_we reg_addr[*] reg_wdata[*]}]
 set_input_delay [expr 0.2 * $ref_period] -clock ref $bus_in
+
+# inwin: pll_lockwin's flop after ref's rise, 14.9-41.4 ps over the corners (bench lockwin,
+# docs/notes/182), with about 10 ps of margin each way; pll_lockdet samples it on the fall
+set_input_delay -max 50 -clock ref [get_ports inwin]
+set_input_delay -min 10 -clock ref [get_ports inwin]
 set_output_delay [expr 0.2 * $ref_period] -clock ref [all_outputs]
 
 # Wake enables, in ps after their launching edge at the clock pin (docs/notes/187): each ps of
