@@ -588,13 +588,14 @@ def lockwin(corner, name="lockwin", n_bisect=lockwin_bench.N_SHARED):
 # ---------------------------------------------------------------- wake
 # The logic's wake (rtl/pll_seq.sv, rtl/pll_ctrl.sv; bench logic checks the order): div_rst_n on reference
 # rising edge 1, ring_en on edge 2, pump_en on the falling edge after it, the clamp none throughout
-# (review W-1). Each enable leaves pll_ctrl its clock-to-output delay after its edge, the worse of the
-# flow's slow and fast library corners: bench flow's ring_en_delay_ps and pump_en_delay_ps, both at the
-# slow corner, run of 0b856da at 00:51-00:57 UTC on 2026-12-25 (docs/notes/187). pll_ctrl's clock pin is
-# taken to see the reference edge when pll_core's ref does.
+# (review W-1). Each enable leaves pll_ctrl at the bound that flow/constraint.sdc puts on it after its
+# edge, 320 ps for ring_en and 500 ps for pump_en (rows m5_ring_en_delay, m5_pump_en_delay), the latest
+# that routed logic may give; bench flow read 289.9 and 348.0 ps at the slow library corner (design run
+# of 2026-12-25 01:38-01:45 UTC, docs/notes/187). pll_ctrl's clock pin is taken to see the reference
+# edge when pll_core's ref does.
 WAKE_EDGE = 2
-RING_EN_DELAY = 286.6e-12
-PUMP_EN_DELAY = 346.1e-12
+RING_EN_DELAY = 320e-12
+PUMP_EN_DELAY = 500e-12
 WAKE_CLAMP = 0               # clamp[1:0] none from standby to lock
 ENABLE_EDGE = 10e-12         # 0-100 % ramp of the enables' sources, centred on vdd/2
 # Reference cycles run from ring_en's edge. The model reads the first fdiv rise's offset, the divider's

@@ -14,7 +14,7 @@
      dead time near a full period), net charge per cycle;
    - wake (spice/pll_core.spice, ref through its buffer, vctrl held at the 6 GHz lock vctrl, N = 12):
      from the standby operating point, three reference cycles in the logic's order (the clamp none,
-     ring_en and pump_en each its clock-to-output delay from bench flow after its reference edge,
+     ring_en and pump_en each at the bound of flow/constraint.sdc after its reference edge,
      blocks.RING_EN_DELAY and PUMP_EN_DELAY): wake_offset_ps (first fdiv rise minus its reference edge
      at pll_core's ref), pump charge per cycle, the divider's delay from the ring's edge to fdiv;
    - dividers (benches/divider.py's decks at its 1 ps step cap): N = 8, 10, 12 at the

@@ -30,7 +30,7 @@ architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
 | vdd, vss | supply | | 0.70 V +-5 % |
 | ref | in | board | 500 MHz reference |
 | bias_en | in | pll_ctrl | bias on (stays on in standby) |
-| pump_en | in | pll_ctrl | pump legs on; low holds the detector in reset; falls with the standby pin |
+| pump_en | in | pll_ctrl | pump legs and the dump buffer's large tail on; low holds the detector in reset; falls with the standby pin |
 | ring_en | in | pll_ctrl | ring runs; low stops it |
 | div_rst_n | in | pll_ctrl | dividers out of reset |
 | obuf_en | in | pll_ctrl | clkout on (retimed by the ring inside pll_obuf); only while locked; falls with the standby pin |
@@ -50,12 +50,12 @@ Register interface: reg_we, reg_addr[3:0], reg_wdata[15:0], reg_rdata[15:0] (wri
 | addr | name | bits | access | reset | meaning |
 |---|---|---|---|---|---|
 | 0 | NSEL | [1:0] | rw | 2 (N = 12) | divider select; 3 is ignored; a write while running restarts the band search, in standby it makes the wake search again |
-| 1 | BAND | [3:0], [4] force | rw | 0, force 0 | band in use (found or written); force keeps the written band and its code |
+| 1 | BAND | [3:0], [4] force | rw | 0, force 0 | band in use (found or written); force keeps the written band; the search counts it at vlo and vhi and writes its pump code from its counted gain (review M-3) |
 | 2 | CODE_SEL | [3:0] | rw | 0 | table entry that CODE reads and writes |
 | 3 | CODE | [3:0] | rw | per band: 5 for bands 7, 8, 9, 11; 6 for the others | pump code of band CODE_SEL; the band search writes its band's entry (from model/rule.py at tt, tests/cases/logic_bands.py) |
 | 4 | K | [5:0] | rw | 16 | in-window cycles for lock |
 | 5 | STATUS | [0] lock, [1] sticky loss (write 1 clears), [2] search done, [3] search failed, [7:4] state | ro | 0 | states: 0 BIAS, 1 DIVUP, 2 SEARCH, 3 TRACK, 4 LOCKED, 5 PARK, 6 STOPPUMP, 7 STANDBY |
-| 6 | CLO | [11:0] | ro | 0 | fdiv count at vlo over 256 cycles, band found |
+| 6 | CLO | [11:0] | ro | 0 | fdiv count at vlo over 256 cycles, band found or forced |
 | 7 | CHI | [11:0] | ro | 0 | fdiv count at vhi, same |
 | 8 | SEARCHES | [15:0] | ro | 0 | band searches since reset |
 
@@ -69,12 +69,21 @@ spread). The benches that need "the code the logic picks" call the same rule on 
 | step | what | cycles |
 |---|---|---|
 | reset release | BIAS: bias_en up, vctrl clamped at vmid | 128 (bias settles within 200 ns) |
-| DIVUP | div_rst_n up | 1 |
+| DIVUP | div_rst_n up; vctrl clamped at vmid only after the bias wait | 1 |
 | SEARCH | ring_en on the next rising edge; pump off, vctrl clamped: successive approximation of band[3:0] at vmid over 64-cycle counts, then the two bracketing bands counted at vlo and vhi over 256 cycles each; accept when count(vlo) <= 256 <= count(vhi); nearest mid-window wins; code from the counted gain; waits of 768 cycles after each clamp change (5.8 time constants of C1 through R, the bias ladder and the clamp switch at ss: bench `clamp`, review L-1) and 8 after each band change | about 5400 |
 | TRACK | clamp off, pump_en on the following falling edge | until lock; over 2048 cycles without lock returns to SEARCH |
-| LOCKED | after K = 16 consecutive in-window cycles; loss after 4 consecutive out-of-window cycles or an fdiv count off by more than +-2 over 256 cycles (sticky flag), back to SEARCH | |
+| LOCKED | after K = 16 consecutive in-window cycles, counted from the first whole cycle with pump_en high; inwin sampled on the falling edge of ref (reviews M-1, M-2); loss after 4 consecutive out-of-window cycles or an fdiv count off by more than +-2 over 256 cycles (sticky flag), back to SEARCH | |
 | standby | pump_en and obuf_en fall with the standby pin itself, with no reference edge; after the two-flop synchroniser, STOPPUMP (one cycle), then STANDBY: ring off, dividers in reset, clamp off (vctrl held on the filter), band and codes kept, lock cleared | 4 (5 edges, see below) |
-| wake | div_rst_n first; ring_en on the next rising edge; pump_en on the following falling edge (both detector inputs low); TRACK, or SEARCH when N or band was written in standby or no search had completed (review C-1) | 1.5, then relock |
+| wake | div_rst_n first; ring_en on the next rising edge; pump_en on the following falling edge (both detector inputs low); clamp off from standby to lock (review W-1; a wake that must search is clamped by the search); TRACK, or SEARCH when N or band was written in standby or no search had completed (review C-1) | 1.5, then relock |
+
+vctrl through standby and wake: from the standby pin to lock no clamp is driven and the pump is off
+until pump_en, so vctrl stays on the filter (C1 and C2 through R), moved only by the standby leakage
+(bench model's leak_max_na) and by about 0.4 fC that the dump buffer's large tail takes as pump_en
+rises (docs/notes/185). ring_en leaves pll_ctrl at most 320 ps and pump_en at most 500 ps after their
+launching edges (flow/constraint.sdc, rows m5_ring_en_delay and m5_pump_en_delay; review M-5).
+A forced band (BAND with force) is counted at vlo and vhi after the 768-cycle clamp waits and gets the
+code of its counted gain, accepted or not: a forced search takes 2875 cycles at N = 10 (bench logic,
+case m3_forced_band_ss; docs/notes/179).
 
 Cold start to lock at N = 12 on the tt ring table: 5598 cycles (11.2 us) in the logic bench's model
 (bench `logic`, case cold_n12, RUN_CI; 3440 cycles with the 336-cycle wait). Each fdiv count is read 24 cycles after its window closes (the
