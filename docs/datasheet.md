@@ -114,7 +114,7 @@ stopped because lock was lost rather than by a write or standby.
 | failed search (PARK), track timeout | low | low | not set; search_failed is set on a failed search |
 | standby, reference running | stops at once with the pin, with the pump; the ring stops at STANDBY, 2 or more edges later | cleared at the 5th rising edge after standby rises | unchanged |
 | standby, reference stopped within 5 edges | stops at once with the pin, with the pump; the ring runs on until the reference returns | keeps its last value until the reference returns, cleared at the 5th edge (edges before the stop and after the restart count) | unchanged |
-| wake (standby falls) | back one cycle after relock | div_rst_n at the 4th edge, ring_en at the 5th, pump_en half a cycle later; lock about 21 cycles after standby falls (bench logic's model) | unchanged |
+| wake (standby falls) | back one cycle after relock | div_rst_n at the 4th edge, ring_en at the 5th, pump_en half a cycle later; clamp none throughout; lock about 24 cycles after standby falls (bench logic's model, case w1_wake_no_clamp) | unchanged |
 
 Standby must stay high for at least five rising reference edges before it falls (six when it rises
 asynchronously, since the first flop can miss the first edge); edges before a stop of the reference
@@ -206,26 +206,34 @@ R -20 %, C -15 % among them, where before the ring of docs/notes/176 the bench f
 ### Detector and pump (bench `pfdcp`, at the lowest and highest code the logic can pick)
 
 ref comes through the kit's BUFx4 on transistors (spice/pll_refbuf.spice) and fb through a copy of
-pll_div456's output stage (spice/pll_fbdrv.spice), each with its wire; pll_lockwin loads ref, up and dn
-(reviews L-4, L-8; docs/notes/149, 150). Phase is taken at the detector's inputs.
+pll_div456's output stage carrying fdiv's whole load (spice/pll_fbdrv.spice): the divider's MPOD and
+MNOD in their own stacks and pll_ctrl's clock-tree root, the kit's BUFx8 on transistors
+(spice/pll_clkroot.spice, which pll_core places on fdiv as well; review W-2, docs/notes/180), each net
+with its wire. pll_lockwin, less its delay line's two MOS capacitors, loads ref, up and dn (reviews L-4,
+L-8; docs/notes/149, 150, 181). Phase is taken at the detector's inputs.
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
 | codes swept (lowest, highest) | 4, 5 | 5, 6 | 4, 5 | 3, 4 | 4, 5 |  |
-| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.72 | 0.96 | 1.09 | 0.48 | 1.40 | <= 10 |
+| gain error, 20 ps to 1.9 ns, both signs, worse code (%) | 0.50 | 1.19 | 0.63 | 0.51 | 0.73 | <= 10 |
 | linear range (ns) | 1.95 | 1.94 | 1.95 | 1.96 | 1.96 | >= 1.9 |
-| dead time (ps) | 53.79 | 69.72 | 62.03 | 43.78 | 48.73 | <= 70 (82.97 at ss and 72.75 at ss_cold at wire = 2, not met) |
-| overlap, both currents on (ps) | 24.25 | 31.25 | 24.75 | 18.50 | 23.75 | >= 25 at ff (not met) |
-| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.073 | 0.060 | 0.082 | 0.072 | 0.078 | <= 0.35 |
-| the same at the lowest code (fC) | 0.069 | 0.060 | 0.076 | 0.067 | 0.074 | <= 0.1 |
+| dead time (ps) | 53.79 | 69.72 | 62.28 | 43.78 | 48.73 | <= 70 (82.97 at ss and 72.75 at ss_cold at wire = 2, not met) |
+| overlap, both currents on (ps) | 24.25 | 31.00 | 24.75 | 18.25 | 23.75 | >= 25 at ff (not met) |
+| net charge a cycle at phase 0, worst over vctrl 0.25-0.45 V and both codes (fC) | 0.076 | 0.060 | 0.085 | 0.074 | 0.076 | <= 0.35 |
+| the same at the lowest code (fC) | 0.071 | 0.059 | 0.079 | 0.068 | 0.074 | <= 0.1 |
 
 The codes follow the ring of docs/notes/176 (lower codes as its gain rises); the dead time at ss, 69.72 ps,
-is 0.28 ps inside its limit.
+is 0.28 ps inside its limit, the same with fdiv's whole load: its worst sign at ss is ref as the later
+edge, and fb's side reads 68.11 ps (docs/notes/180).
 
 The pump's dump buffer under one-sided bursts (bench `cpdump`, review L-2: vctrl held at 0.25 and 0.45 V,
 codes 10 and 15, fb leading and lagging by 600 ps for 10 cycles, then in phase): the first in-phase cycle's
 charge off its steady value, as phase error at the leg current, 0.70 ps at ss and 0.53 ps at ff_hot (<= 1.5);
-the dump node at most 6.1 mV (ss) and 13.4 mV (ff_hot) beyond 0.25-0.45 V (<= 20) (RUN_CI). Design runs
+the dump node at most 6.1 mV (ss) and 13.5 mV (ff_hot) beyond 0.25-0.45 V (<= 20) (RUN_CI). The buffer's
+tail is a 24-fin standby tail, always on, and a 120-fin tail switched by en (review M-4, docs/notes/185):
+in standby it holds vbuf within 20 mV of vctrl, so the off switches put at most 0.12 nA into vctrl (ss,
+0.45 V, design run); after en rises it settles within 1 mV in 2.6-2.9 ns at ss, and the en edge takes
+about 0.4 fC from vctrl, which standby entry returns. Design runs
 of docs/notes/145 at all five corners read 0.43-0.70 ps and 3.4-13.4 mV; the old buffer read 12.82 ps and
 117 mV at ss.
 
@@ -235,11 +243,11 @@ The locked loop's phase error with and without mismatch, and the spur and ripple
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.3 | 10.8 | 12.9 | 10.9 | 7.4 | <= 30 |
-| the same without mismatch (ps) | 4.0 | 4.8 | 6.8 | 3.9 | 4.0 |  |
-| groups that needed a solver aid (aided_groups) | 0 | 0 | 0 | 0 | 0 | (docs/notes/140; 6 at ff in the run of 4fef3f8, signoff/pending `spe-solver-aids`) |
-| reference spur at 6 GHz, ref and fb through their drivers (dBc) | -84.0 | -88.7 | -89.2 | -84.1 | -80.9 | <= -35 |
-| vctrl ripple at 500 MHz (uV) | 8.5 | 6.8 | 5.0 | 7.7 | 11.4 | <= 1000 |
+| static phase error, 20 seeds, vctrl 0.25/0.35/0.45 V, both codes, worst (ps) | 9.0 | 10.7 | 12.9 | 10.9 | 7.0 | <= 30 |
+| the same without mismatch (ps) | 4.5 | 5.1 | 7.2 | 4.0 | 3.6 |  |
+| groups that needed a solver aid (aided_groups) | 0 | 0 | 1 | 0 | 0 | (docs/notes/140; 6 at ff in the run of 4fef3f8, signoff/pending `spe-solver-aids`) |
+| reference spur at 6 GHz, ref and fb through their drivers (dBc) | -83.6 | -88.8 | -88.9 | -83.6 | -81.3 | <= -35 |
+| vctrl ripple at 500 MHz (uV) | 8.9 | 6.7 | 5.2 | 8.1 | 10.9 | <= 1000 |
 | 6 GHz band, code, vctrl (V) | 12, 5, 0.361 | 15, 6, 0.298 | 15, 5, 0.293 | 7, 4, 0.388 | 8, 4, 0.388 |  |
 
 ### Lock window and dividers (benches `lockwin`, `divider`)
@@ -249,7 +257,8 @@ The lock window's readings and the dividers' moduli, first edges and speed:
 | figure | tt | ss | ss_cold | ff | ff_hot | limit or budget |
 |---|---|---|---|---|---|---|
 | lock window reads wrong at +-20, 50, 200, 1000, 1900 ps | 0 | 0 | 0 | 0 | 0 | 0 (DR-1) |
-| tau_ld - overlap, with the pump and drivers on its inputs (ps) | 70.9 | 77.8 | 76.5 | 64.4 | 67.2 | 40-100 |
+| tau_ld - overlap, with the pump and drivers on its inputs (ps) | 71.0 | 77.9 | 76.8 | 64.3 | 67.3 | 40-100 |
+| inwin's delay after ref's rise, largest / least over the phase points (ps) | 30.2 / 19.9 | 41.4 / 27.1 | 36.2 / 24.0 | 22.1 / 14.9 | 25.3 / 16.8 | flow/constraint.sdc: 10-50 (review M-1) |
 | wrong moduli, N = 8, 10, 12, slowest to fastest ring | 0 | 0 | 0 | 0 | 0 | 0 (DR-5) |
 | first fdiv rise not N ring cycles after restart | 0 | 0 | 0 | 0 | 0 | 0 (DR-6) |
 | divide-by-two works up to (x the ring's fastest) | 1.50 | 1.50 | 1.50 | 1.50 | 1.50 | >= 1.15 (DR-8; 1.5 is the top of the ladder tried) |
@@ -265,12 +274,12 @@ The sampled loop over every band and code the logic can pick, relock, jitter and
 | least loop bandwidth over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.13 | 11.67 | 10.24 | 10.19 | 11.95 | >= 8 |
 | greatest loop bandwidth (MHz) | 20.42 | 16.61 | 17.63 | 19.57 | 18.35 | <= 25 |
 | least phase margin, sampled loop (deg) | 63.9 | 64.0 | 63.4 | 62.6 | 63.9 | >= 55 |
-| relock after 10 us standby, worst sign of the measured leakage (cycles) | 25 | 27 | 28 | 25 | 25 | <= 100 |
+| relock after 10 us standby, worst sign of the measured leakage (cycles) | 29 | 33 | 32 | 59 | 55 | <= 100 |
 | random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.60 | 2.14 | 2.08 | 1.24 | 1.45 | <= 5 |
-| wake offset, first fdiv edge after wake, ref through its buffer (ps) | 173 | 179 | 204 | 157 | 168 | 100 (plan; signoff/pending `wake-offset`) |
-| standby leakage on vctrl, largest over the window (nA) | 0.036 | 0.582 | 0.024 | 0.044 | 0.212 | <= 2 |
-| droop in 10 us (mV) | 0.011 | 0.026 | 0.003 | 0.021 | 0.023 | <= 2.4 |
-| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 19, 0 | 19, 0 | 18, 0 | 18, 0 | 18, 0 | >= 16, 0 (reviews DR-1, L-3) |
+| wake offset, first fdiv edge after wake, ref through its buffer, enables at their bounds (ps) | 489 | 497 | 511 | 473 | 484 | 100 (plan; signoff/pending `wake-offset`) |
+| standby leakage on vctrl, largest over the window (nA) | 0.035 | 0.457 | 0.026 | 0.043 | 0.231 | <= 2 |
+| droop in 10 us (mV) | 0.009 | 0.031 | 0.003 | 0.020 | 0.013 | <= 2.4 |
+| DR-1 case woken 5 % fast: cycles in the window before lock, cycles beyond it counted | 18, 0 | 21, 0 | 18, 0 | 19, 0 | 19, 0 | >= 16, 0 (reviews DR-1, L-3) |
 | pump current over the codes used, each at its band's lock vctrl (uA) | 12.3-15.2 | 11.7-13.7 | 9.6-11.7 | 13.1-16.7 | 16.8-20.6 |  |
 | K_vco near lock, parabola through the ring table (GHz/V) | 4.73-7.67 | 5.17-7.16 | 5.40-8.85 | 4.69-9.84 | 4.33-8.00 | 3-8 (8.85 at ss_cold and 9.84 at ff are over it) |
 
@@ -280,6 +289,13 @@ Phase noise by source at ss_cold: docs/plots/phase_noise.png, drawn by `make plo
 noise budget in RUN_CI (band 15, vctrl 0.294 V, 11.4 uA at the picked code, 2.08 ps; band 14, 1.46 ps
 before the ring of docs/notes/176). The detector and
 pump decks of bench model take ref and fb through their drivers (review L-8, docs/notes/170).
+The wake deck and relock drive the clamp none from standby to lock and raise ring_en and pump_en at
+their reference edges plus the flow's bounds, 320 and 500 ps (reviews W-1, M-5; docs/notes/187). From
+an offset near 480 ps the loop overshoots; at ff and ff_hot it reaches the lock window's edge and the
+in-window count starts again, so relock takes 59 and 55 cycles there (25 with ideal enables). For a
+forced band the logic writes the code of its counted gain (review M-3): on ss's table band 13 at
+N = 10 gets code 5, where bench model's sampled loop at ss reads bandwidth 13.90 MHz and phase
+margin 65.4 deg (RUN_CI, the logic's pick N = 10, band 13, code 5).
 
 ### Band temperature (bench `bandtemp`, review C-3, RUN_CI)
 
@@ -299,8 +315,16 @@ at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 
-2.245 mW at tt (RUN_CI), against 12 mW (2.196 mW before the ring of docs/notes/176, 2.185 mW before pll_obuf's flop, 2.048 mW before the pump's buffer of review L-2); ref through the kit's BUFx4 on its own supply, not counted; 2.207 mW at wire = 2 on the earlier buffer
-(the wire study against the run of ad1e263).
+2.246 mW at tt and 3.572 mW at ff_hot (RUN_CI), against 12 mW (2.245 mW before fdiv's whole load in pll_core, 2.196 mW before the ring of docs/notes/176, 2.185 mW before pll_obuf's flop, 2.048 mW before the pump's buffer of review L-2); ref through the kit's BUFx4 on its own supply, not counted; 2.207 mW at wire = 2 on the earlier buffer
+(the wire study against the run of ad1e263). Of it the pump draws 0.167 mW at tt and 0.241 mW at ff_hot,
+over the plan's 0.1 mW since the dump buffer of review L-2 (signoff/pending `cp-running-power`).
+
+Standby (the same run continued into standby in pll_ctrl's order: pump and output buffer off, ring
+stopped, dividers in reset, bias on, reference running): 0.818 mW at tt and 1.287 mW at ff_hot
+(RUN_CI, `standby_mw`), most of it pll_vco's V-to-I, which stays on (docs/notes/186; the plan sets no
+standby budget for the core, signoff/pending `core-standby-power`). The pump draws 0.040 and 0.059 mW
+of it against the plan's 0.1 mW (row m4_pump_standby at ff_hot; 0.154 and 0.228 mW before review M-4,
+design runs of docs/notes/185).
 
 ### Closed transistor loop (bench `loop`, 6 GHz, N = 12, RUN_CI)
 
@@ -310,11 +334,11 @@ The whole core on transistors, locking from the standby state (the run is descri
 |---|---|---|---|---|
 | locked (last 20 cycles: counts equal, phase error within 5 ps, vctrl within 1 mV; inwin in over the last 16) | 1 | 1 | 1 | 1 |
 | band, pump code, K_vco at lock (GHz/V) | 12, 5, 7.46 | 15, 6, 5.41 | 7, 4, 8.13 |  |
-| initial phase error (ps) | +283.9 | +316.5 | +258.4 | >= 200 |
-| settled into 5 ps of the final phase, from pump enable (ns) | 173 | 119 | 175 | |
-| final phase error, mean of the last 20 cycles (ps) | -4.7 | -2.2 | -1.7 | (the static phase error row is bench spe's) |
-| model against transistors, largest gap of the phase-step trajectories (%) | 3.4 | 6.3 | 9.6 | <= 20 |
-| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.372 | 0.083 | 0.187 | <= 1 at tt (stretch; 0.044 at tt before pll_obuf's flop, not analysed: signoff/pending `djcc-obuf`) |
+| initial phase error (ps) | +286.0 | +318.9 | +260.9 | >= 200 |
+| settled into 5 ps of the final phase, from pump enable (ns) | 179 | 119 | 185 | |
+| final phase error, mean of the last 20 cycles (ps) | -4.6 | -2.4 | -1.5 | (the static phase error row is bench spe's) |
+| model against transistors, largest gap of the phase-step trajectories (%) | 3.5 | 6.2 | 9.8 | <= 20 |
+| cycle-to-cycle jitter of clkout, peak-to-peak, last 20 cycles (ps) | 0.393 | 0.069 | 0.047 | <= 1 at tt (stretch; 0.044 at tt before pll_obuf's flop, not analysed: signoff/pending `djcc-obuf`) |
 
 At wire = 2 (the wire study against the run of ad1e263) the loop locks at tt, ss and ff: settled in 185, 107, 163 ns;
 model against transistors 4.01, 4.31, 6.86 %; cycle-to-cycle jitter 0.152 ps at tt. Before docs/notes/67 the loop had lost lock at ff at wire = 2 on the pll_div2 (7.5 ps
@@ -322,7 +346,9 @@ peak-to-peak over the last 20 cycles).
 
 Run: 300 ns of transient a corner, trap, at most 1/50 of a 6 GHz cycle a step, from the standby state
 (bias and pump at their operating point, every held net preset) with the ring started 100 ps late; ref
-through the kit's BUFx4 (review L-8).
+through the kit's BUFx4 (review L-8); fdiv carries pll_ctrl's clock root (spice/pll_clkroot.spice,
+review W-2). The loop's wake raises ring_en and pump_en on their edges, without the flow's delays that
+bench model carries (signoff/pending `loop-enable-delays`).
 
 Other moduli and a leading start (`make loop-modes`, docs/loop-modes.md, 2026-12-24 04:27-04:38 UTC, not
 in CI, on the ring before docs/notes/176; reviews L-7, L-2): N = 8 at tt locked (settled 195 ns, model 3.4 %), N = 10 at ss_cold locked
@@ -331,7 +357,7 @@ in CI, on the ring before docs/notes/176; reviews L-7, L-2): N = 8 at tt locked 
 
 ### Control logic (bench `logic`, RUN_CI)
 
-28 cases, 0 failed checks, 0 outputs unknown after reset (Icarus), among them the two at a count of 255.5 (review L-6) and the five of reviews S-1, S-2 and L-10 (a write at each of the last 16 cycles of a search for five pairs of N, a forced band at the same cycles, a write after a failed search, obuf_en through a loss, standby with the reference stopped); the planted one-sided band accept
+31 cases, 0 failed checks, 0 outputs unknown after reset (Icarus), among them the two at a count of 255.5 (review L-6), the five of reviews S-1, S-2 and L-10 (a write at each of the last 16 cycles of a search for five pairs of N, a forced band at the same cycles, a write after a failed search, obuf_en through a loss, standby with the reference stopped) and the three of the corners repairs' review: `w1_wake_no_clamp` (clamp none on every edge from standby to lock, vctrl unchanged at the ring's start), `m2_compared_cycles` (16 verdicts counted at the cold and the wake lock, none from a cycle with pump_en low) and `m3_forced_band_ss` (band 13 forced at N = 10 on ss's table: counts 236 and 275, code 5 written over the reset code 6); a wake without a write relocks in 25 cycles in the logic's model (22 before the detector waited for the pump); the planted one-sided band accept
 (tests/faults/logic_one_sided_accept.patch) is caught (`logic_failures` fails on the patched copy).
 Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 
@@ -340,22 +366,26 @@ Yosys synthesises pll_ctrl with no latch (benches/logic.py).
 pll_ctrl through the kit's stock OpenROAD flow (flow/config.mk, ORFS asap7, RVT cells): synthesis at the
 slow corner (CORNER = WC), repair at the slow and fast library corners (CORNERS, hold margin 10 ps),
 then sign-off timing of the routed block with its extracted parasitics, one library corner loaded a
-session (flow/flow.py). Constraints (flow/constraint.sdc, ps): ref at 2000 ps; fdiv at 550 ps (set from the ring's
-fastest before docs/notes/176, 14.46 GHz at ff, over 8: 553 ps; RUN_CI's ring reaches 14.62 GHz at ff,
-547 ps over 8, faster than the constraint); the two domains asynchronous (synchronisers); bus, reset and
-inwin inputs and every output at 400 ps of the reference; standby a false path (two-flop synchroniser);
--early 0.95 and -late 1.05 on every cell and net.
+session (flow/flow.py). Constraints (flow/constraint.sdc, ps): ref at 2000 ps; fdiv at 540 ps (the
+ring's fastest, 14.62 GHz at ff, over 8 is 547 ps; docs/notes/188); the two domains asynchronous
+(synchronisers); bus and reset inputs and every output at 400 ps of the reference; inwin 10 to 50 ps
+after ref's rise (bench lockwin's inwin delays, 14.9-41.4 ps over the corners in design runs of
+docs/notes/182), captured on ref's fall (review M-1); ring_en at most 320 ps after the reference's rise
+and pump_en at most 500 ps after its fall, at pll_ctrl's clock pin (review M-5, docs/notes/187);
+standby a false path (two-flop synchroniser); -early 0.95 and -late 1.05 on every cell and net.
 
 | figure | slow | fast | limit |
 |---|---|---|---|
-| setup slack (ns) | 0.1231 | 0.3434 | >= 0 |
-| hold slack (ns) | 0.0506 | 0.0219 | >= 0 |
+| setup slack (ns) | 0.0301 | 0.1752 | >= 0 |
+| hold slack (ns) | 0.0501 | 0.0216 | >= 0 |
+| ring_en after the reference's rise at pll_ctrl's clock pin (ps) | 289.9 | 144.8 | <= 320 (project row `m5_ring_en_delay`) |
+| pump_en after the reference's fall (ps) | 348.0 | 169.9 | <= 500 (project row `m5_pump_en_delay`) |
 | derate measured on the worst register path (%) | 5.000 | 5.000 | >= 5 |
 | endpoints that no check reaches | 1 | 1 | <= 1 (project row `flow_untimed`: stby_s1's D, standby's false path) |
 | slew and load limits broken | 0 | 0 | 0 (project row `flow_drv`) |
 
-Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3230 instances (taps and fill
-included) on 1124.5 um2 of core (utilisation 30 %, one free site each side of every cell in detailed
+Routing: 0 DRC violations and 0 antenna nets (the router's own report); 3290 instances (taps and fill
+included) on 1144.5 um2 of core (utilisation 30 %, one free site each side of every cell in detailed
 placement, note 142; the bench's `instances`, `core_area_um2`). The slip planted as a fault, the
 derate left out of the constraints (tests/faults/flow_derate_dropped.patch), reads derate 0 % and is
 caught by `flow_derate` (RUN_CI's fault run).
@@ -371,27 +401,30 @@ caught by `flow_derate` (RUN_CI's fault run).
 ## Wire loads doubled (docs/wire-study.md)
 
 docs/wire-study.md holds benches ring and model at wire = 2 against RUN_CI (`docs/wire_study.py run
---benches ring,model`, 2026-12-24 21:58-22:10 UTC, 11.6 min wall, 81.5 CPU-minutes; exit 0, every row
+--benches ring,model`, 2026-12-25 02:34-02:50 UTC, 15.3 min wall, 74.4 CPU-minutes; exit 0, every row
 met): range_low 3.5863 GHz at ff (+10.3 %), range_high 6.9723 GHz at ss (+16.2 %), overlap 50.0 %,
-bandwidth 10.22-20.52 MHz, phase margin 62.62 deg, relock 28 cycles, rj 2.09 ps, and at ss_cold with
-R -20 %, C -15 % a least bandwidth of 12.05 MHz. The other benches were not rerun at wire = 2 on the ring
+bandwidth 10.22-20.52 MHz, phase margin 62.62 deg, relock 59 cycles at ff (as at wire = 1), rj 2.09 ps,
+and at ss_cold with R -20 %, C -15 % a least bandwidth of 12.05 MHz. The other benches were not rerun at wire = 2 on the ring
 of docs/notes/176; the last whole study (against the run of ad1e263, docs/wire-study.md as of commit
 4b5f74b) failed DR-2's dead time at wire = 2 (82.97 ps at ss, 72.75 at ss_cold, against 70).
 
 ## Not met, open, or not built
 
-signoff/pending holds each with its figure and reason. CI's time is over its aim (39 min 7 s and 291.4
-CPU-minutes in RUN_CI, against 30 min and 240; about 146 minutes on 2 cores). The detector's dead time
+signoff/pending holds each with its figure and reason. CI's time is over its aim (38 min 3 s and 287.7
+CPU-minutes in RUN_CI, against 30 min and 240; about 144 minutes on 2 cores). The detector's dead time
 failed at wire = 2 in the last whole wire study (DR-2, 82.97 ps at ss and 72.75 at ss_cold, against the run of
-ad1e263, before the ring of docs/notes/176; not rerun since), and keeps 0.4 % of margin at wire = 1 (69.72 ps at ss). Budgets of the architecture are not
+ad1e263, before the ring of docs/notes/176; not rerun since), and keeps 0.4 % of margin at wire = 1 (69.72 ps at ss, with fdiv's whole load). Budgets of the architecture are not
 met for the band margin at ss and ss_cold, the band spread, the overlap at ff, K_vco at ff over 8 GHz/V,
-the fdiv high time at the fastest ring and the wake offset (157-204 ps against 100); the flow's fdiv clock
-(550 ps) is slower than the fastest ring's fdiv (547 ps at ff). Also open are the
-loop bench's step grid (docs/notes/67), the codes between the lowest and the highest in pfdcp and spe,
+the fdiv high time at the fastest ring, the running pump's power (0.167 mW against 0.1) and the wake
+offset (473-511 ps against 100 with the enables at their bounds; relock 29-59 cycles against the row's
+100). Also open are the
+loop bench's step grid (docs/notes/67) and its wake without the enables' delays, the codes between the lowest and the highest in pfdcp and spe,
+the lock window's two MOS capacitors in pfdcp and spe (docs/notes/181),
 the pump buffer's offset, the lock window's load in bench spur and bench model's detector deck, the
 false lock on an overshoot seen once in the logic bench's model (docs/notes/163), the asynchronous reset
 while running (docs/notes/168), the ring left running in standby while the reference is stopped, the
+lock detector's verdicts on the way into standby (docs/notes/178), the core's standby power, the
 wake deck's start state (docs/notes/171) and the cycle-to-cycle jitter's move with pll_obuf's flop. The
-items of the reviews up to the junction rework's are built, each with its test or run in
-docs/review.md, and of the corners repairs' review X-1 and X-2 (docs/notes/176, docs/crossings.md);
-W-1, W-2 and M-1 to M-5 are not built yet.
+items of the reviews are built, each with its test or run in docs/review.md: up to the junction
+rework's, and of the corners repairs' review X-1 and X-2 (docs/notes/176, docs/crossings.md), W-1,
+W-2 and M-1 to M-5 (docs/notes/177-188).

@@ -1,4 +1,4 @@
-Generated file: written by `python3 docs/wire_study.py write --wire1 build/signoff/pll --commit1 5590e89 --wire2 build/wire-study --benches ring,model --out docs/wire-study.md`; do not edit, rerun it. Generator: docs/wire_study.py.
+Generated file: written by `python3 docs/wire_study.py run -j 8 --benches ring,model --wire1 build/signoff/pll --commit1 e019d28 --out build/wire-study --record docs/wire-study.md`; do not edit, rerun it. Generator: docs/wire_study.py.
 
 # Wire study: every bench at doubled wire loads
 
@@ -16,12 +16,12 @@ wire = 2 it fails, is not measured, or keeps under 10 % of margin.
 |---|---|---|
 | folder | `build/signoff/pll` | `build/wire-study` |
 | command | `signoff run signoff/pll.toml` (a whole sign-off run) | `signoff sim signoff/pll.toml ring model --at wire=2 -j 8 --out build/wire-study` |
-| commit | 5590e89 (given) | 5590e89bf5e9a81e444ae26510509e1584d2986b |
+| commit | e019d28 (given) | e019d28253ca8d97651b35a16d95181c3140ee37 |
 | tree | not read (the commit was given) | no uncommitted change to tracked files |
-| started | 2026-12-24 21:15:18 UTC (time of the folder's .signoff mark) | 2026-12-24 21:58:21 UTC |
-| ended | 2026-12-24 21:54:20 UTC (time of report.json) | 2026-12-24 22:09:56 UTC |
+| started | 2026-12-25 01:54:00 UTC (time of the folder's .signoff mark) | 2026-12-25 02:34:48 UTC |
+| ended | 2026-12-25 02:31:58 UTC (time of report.json) | 2026-12-25 02:50:05 UTC |
 | exit | verdict PASS (report.json) | 0 (every row met) |
-| wall, CPU | not recorded | 11.6 min wall, 81.5 CPU-min (signoff sim and every run it started) |
+| wall, CPU | not recorded | 15.3 min wall, 74.4 CPU-min (signoff sim and every run it started) |
 | scope | every row at its corners | benches ring, model; each row at its own corners |
 
 ## Detector reset paths (bench pfdcp, command.log at each corner)
@@ -34,11 +34,11 @@ of the lowest and highest pump code that the logic picks at the corner (code_lo,
 
 | corner | dead_ps w1 | dead_ps w2 | reset_ps w1 | reset_ps w2 | linear_max_ns w1 | linear_max_ns w2 | gain_err_pct w1 | gain_err_pct w2 | codes w1 | codes w2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 53.79 | not in this run | 24.25 | not in this run | 1.95 | not in this run | 0.721 | not in this run | 4, 5 | not in this run |
-| ss | 69.72 | not in this run | 31.25 | not in this run | 1.94 | not in this run | 0.956 | not in this run | 5, 6 | not in this run |
-| ss_cold | 62.03 | not in this run | 24.75 | not in this run | 1.95 | not in this run | 1.092 | not in this run | 4, 5 | not in this run |
-| ff | 43.78 | not in this run | 18.5 | not in this run | 1.96 | not in this run | 0.479 | not in this run | 3, 4 | not in this run |
-| ff_hot | 48.73 | not in this run | 23.75 | not in this run | 1.96 | not in this run | 1.404 | not in this run | 4, 5 | not in this run |
+| tt | 53.79 | not in this run | 24.25 | not in this run | 1.95 | not in this run | 0.498 | not in this run | 4, 5 | not in this run |
+| ss | 69.72 | not in this run | 31 | not in this run | 1.94 | not in this run | 1.189 | not in this run | 5, 6 | not in this run |
+| ss_cold | 62.28 | not in this run | 24.75 | not in this run | 1.95 | not in this run | 0.632 | not in this run | 4, 5 | not in this run |
+| ff | 43.78 | not in this run | 18.25 | not in this run | 1.96 | not in this run | 0.506 | not in this run | 3, 4 | not in this run |
+| ff_hot | 48.73 | not in this run | 23.75 | not in this run | 1.96 | not in this run | 0.73 | not in this run | 4, 5 | not in this run |
 
 ## Lock window: tau_ld - overlap (bench lockwin; bench model's detector and window stage)
 
@@ -49,11 +49,11 @@ difference is computed here.
 
 | corner | lockwin margin min w1 | w2 | lockwin margin max w1 | w2 | model tau_ld w1 | w2 | model overlap w1 | w2 | model tau_ld - overlap w1 | w2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 70.9 | not in this run | 71.3 | not in this run | 105.3 | 111.9 | 34.1 | 40.4 | 71.2 | 71.5 |
-| ss | 77.8 | not in this run | 78.4 | not in this run | 126.2 | 130.9 | 45.8 | 55.2 | 80.4 | 75.7 |
-| ss_cold | 76.5 | not in this run | 77.5 | not in this run | 114.6 | 122.6 | 38.1 | 45.7 | 76.5 | 76.9 |
-| ff | 64.4 | not in this run | 65.9 | not in this run | 88.8 | 93.4 | 26.9 | 31.3 | 61.9 | 62.1 |
-| ff_hot | 67.2 | not in this run | 67.9 | not in this run | 102.8 | 103.5 | 32.1 | 37.5 | 70.7 | 66 |
+| tt | 71 | not in this run | 71.2 | not in this run | 105.3 | 111.9 | 34 | 40.3 | 71.3 | 71.6 |
+| ss | 77.9 | not in this run | 78.4 | not in this run | 126.2 | 130.9 | 45.8 | 55.2 | 80.4 | 75.7 |
+| ss_cold | 76.8 | not in this run | 77.2 | not in this run | 114.6 | 122.7 | 38.1 | 45.6 | 76.5 | 77.1 |
+| ff | 64.3 | not in this run | 66 | not in this run | 88.8 | 93.4 | 26.8 | 31.3 | 62 | 62.1 |
+| ff_hot | 67.3 | not in this run | 67.8 | not in this run | 102.8 | 108.2 | 32.1 | 37.5 | 70.7 | 70.7 |
 
 ## Every row: worst over its corners at wire = 1 and wire = 2
 
@@ -63,44 +63,47 @@ difference is computed here.
 | Highest frequency covered by the bands, Vctrl 0.25-0.45 V (range_high) | at least 6 GHz | 7.0299 at ss | +17.2 % | 6.9723 at ss | +16.2 % | -0.05762 | -1.0 points |  |
 | Least overlap of adjacent bands, in % of the narrower band (band_overlap) | at least 10 % | 49.099 at ss | +391.0 % | 50.045 at ss | +400.5 % | +0.9463 | +9.5 points |  |
 | DR-8: highest input frequency that the divide-by-two divides, over the ring's fastest (dr8_div2_speed) | at least 1.15 | 1.5 at tt | +30.4 % | not in this run (benches ring, model) | - | - | - |  |
-| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) (static_phase_error) | at most 30 ps | 12.937 at ss_cold | +56.9 % | not in this run (benches ring, model) | - | - | - |  |
-| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain (ref_spur) | at most -35 dBc | -80.903 at ff_hot | +131.2 % | not in this run (benches ring, model) | - | - | - |  |
-| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_low) | at least 8 MHz | 10.126 at tt | +26.6 % | 10.223 at ff | +27.8 % | +0.0968 | +1.2 points |  |
-| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_high) | at most 25 MHz | 20.419 at tt | +18.3 % | 20.518 at tt | +17.9 % | +0.0997 | -0.4 points |  |
-| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz (phase_margin) | at least 55 deg | 62.624 at ff | +13.9 % | 62.62 at ff | +13.9 % | -0.0044 | -0.0 points |  |
-| Reference cycles from wake after a 10 us standby to lock-detect assertion (relock) | at most 100 cycles | 28 at ss_cold | +72.0 % | 28 at ss | +72.0 % | +0 | +0.0 points |  |
+| Static phase error across the control window, with mismatch (mc_seeds fixed seeds) (static_phase_error) | at most 30 ps | 12.935 at ss_cold | +56.9 % | not in this run (benches ring, model) | - | - | - |  |
+| Reference spur at 6 GHz, detector-pump-filter with the ring's benched gain (ref_spur) | at most -35 dBc | -81.308 at ff_hot | +132.3 % | not in this run (benches ring, model) | - | - | - |  |
+| Least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_low) | at least 8 MHz | 10.127 at tt | +26.6 % | 10.223 at ff | +27.8 % | +0.0965 | +1.2 points |  |
+| Greatest loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz (bandwidth_high) | at most 25 MHz | 20.422 at tt | +18.3 % | 20.522 at tt | +17.9 % | +0.0995 | -0.4 points |  |
+| Least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz (phase_margin) | at least 55 deg | 62.621 at ff | +13.9 % | 62.617 at ff | +13.8 % | -0.0038 | -0.0 points |  |
+| Reference cycles from wake after a 10 us standby to lock-detect assertion (relock) | at most 100 cycles | 59 at ff | +41.0 % | 59 at ff | +41.0 % | +0 | +0.0 points |  |
 | Random jitter at 6 GHz, rms, 10 kHz to 250 MHz, from impulse sensitivity and .noise (random_jitter) | at most 5 ps | 2.141 at ss | +57.2 % | 2.09 at ss | +58.2 % | -0.05095 | +1.0 points |  |
-| Power at 6 GHz, analog blocks and loaded buffer (power) | at most 12 mW | 2.2449 at tt | +81.3 % | not in this run (benches ring, model) | - | - | - |  |
+| Power at 6 GHz, analog blocks and loaded buffer (power) | at most 12 mW | 2.2459 at tt | +81.3 % | not in this run (benches ring, model) | - | - | - |  |
 | Closed transistor loop reaches and holds lock at 6 GHz, typical corner (lock_typical) | at least 1 | 1 at tt | pass/fail: met | not in this run (benches ring, model) | - | - | - |  |
 | Closed transistor loop reaches and holds lock at 6 GHz (lock) | at least 1 | 1 at tt | pass/fail: met | not in this run (benches ring, model) | - | - | - |  |
-| Model against transistors on the response to a phase step (model_agreement) | at most 20 % | 9.637 at ff | +51.8 % | not in this run (benches ring, model) | - | - | - |  |
-| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop (det_jitter, stretch) | at most 1 ps | 0.37226 at tt | +62.8 % | not in this run (benches ring, model) | - | - | - |  |
-| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 0.1231 at tt | 0.1231 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
-| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.0219 at tt | 0.0219 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| Model against transistors on the response to a phase step (model_agreement) | at most 20 % | 9.816 at ff | +50.9 % | not in this run (benches ring, model) | - | - | - |  |
+| Cycle-to-cycle deterministic jitter, peak-to-peak, noiseless transistor loop (det_jitter, stretch) | at most 1 ps | 0.3928 at tt | +60.7 % | not in this run (benches ring, model) | - | - | - |  |
+| Worst setup slack of the routed logic, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 0.0301 at tt | 0.0301 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| Worst hold slack of the routed logic, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.0216 at tt | 0.0216 ns, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | Routing violations of the routed logic (flow_violations) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | On-chip variation derate applied at sign-off timing of the logic (flow_derate) | at least 5 % | 5 at tt | +0.0 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
-| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) (pfdcp_gain) | at most 10 % | 1.404 at ff_hot | +86.0 % | not in this run (benches ring, model) | - | - | - |  |
+| Detector-pump gain from 20 ps to 1.9 ns, both signs, against the mid-range slope (the specification names the slow corner; every corner is held) (pfdcp_gain) | at most 10 % | 1.189 at ss | +88.1 % | not in this run (benches ring, model) | - | - | - |  |
 | Failed checks of the self-checking logic bench, loops closed around the model (logic_failures) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
-| Cases run by the logic bench, the one where calibration can't succeed among them (logic_cases) | at least 6 | 28 at tt | +366.7 % | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
+| Cases run by the logic bench, the one where calibration can't succeed among them (logic_cases) | at least 6 | 31 at tt | +416.7 % | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
 | Outputs unknown after reset, in Icarus (logic_reset_x) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the logic bench simulates RTL in Icarus around the model's equations, which no transistor corner bears on) | - | - | - |  |
-| X-2: least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz, ss_cold with R -20 %, C -15 % (x2_bandwidth_crossing) | at least 8 MHz | 11.891 at ss_cold | +48.6 % | 12.047 at ss_cold | +50.6 % | +0.1558 | +1.9 points |  |
+| X-2: least loop bandwidth over every band that can lock 4.0, 5.0 or 6.0 GHz, ss_cold with R -20 %, C -15 % (x2_bandwidth_crossing) | at least 8 MHz | 11.892 at ss_cold | +48.7 % | 12.048 at ss_cold | +50.6 % | +0.1556 | +1.9 points |  |
 | X-1: targets 4.0, 5.0, 6.0 GHz for which the logic's search picks no band, ss with R -20 %, C -15 % (x1_ring_crossing_targets) | at most 0 | 0 at ss | count 0, limit 0 | 0 at ss | count 0, limit 0 | +0 | count +0 |  |
 | X-1: least overlap of adjacent bands over 0.25-0.45 V, ss with R -20 %, C -15 % (x1_ring_crossing_overlap) | at least 10 % | 54.906 at ss | +449.1 % | 55.93 at ss | +459.3 % | +1.024 | +10.2 points |  |
 | L-2: net charge of the first in-phase cycle after 10 cycles at +-600 ps, off the steady in-phase charge, over the leg current (phase error, ps); worst of vctrl 0.25/0.45 V, codes 10/15, both signs; 1.5 ps is 5 % of the static phase error's limit (l2_dump_recovery) | at most 1.5 ps | 0.7011 at ss | +53.3 % | not in this run (benches ring, model) | - | - | - |  |
-| L-2: largest distance of the dump node (vbuf) beyond 0.25-0.45 V in the same runs; 20 mV past either end costs a code-15 leg at most 2 % of its current at that end (DC, ss and ff_hot), so a dumped leg stays in saturation (l2_dump_headroom) | at most 20 mV | 13.4 at ff_hot | +33.0 % | not in this run (benches ring, model) | - | - | - |  |
+| L-2: largest distance of the dump node (vbuf) beyond 0.25-0.45 V in the same runs; 20 mV past either end costs a code-15 leg at most 2 % of its current at that end (DC, ss and ff_hot), so a dumped leg stays in saturation (l2_dump_headroom) | at most 20 mV | 13.54 at ff_hot | +32.3 % | not in this run (benches ring, model) | - | - | - |  |
+| M-4: the pump's supply power in standby (legs and large buffer tail off, references and standby tail on), against the plan's 0.1 mW for the whole pump (m4_pump_standby) | at most 0.1 mW | 0.058937 at ff_hot | +41.1 % | not in this run (benches ring, model) | - | - | - |  |
 | C-3: targets 4, 5, 6 GHz x both directions whose band and code, picked at one temperature end, need vctrl outside 0.25-0.45 V (or cannot reach) at the other (c3_band_temp_misses) | at most 0 | 0 at ss | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | C-3: least distance of the vctrl that a band picked at one temperature end needs at the other from the nearer edge of 0.25-0.45 V (negative outside) (c3_band_temp_margin) | at least 0 mV | 15.98 at ff | 15.98 mV, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring (dr5_div_modulus) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
-| DR-3: least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz, typical corner (dr3_phase_margin_tt) | at least 55 deg | 63.94 at tt | +16.3 % | 63.833 at tt | +16.1 % | -0.1065 | -0.2 points |  |
+| DR-3: least phase margin over every band that can lock 4.0, 5.0 or 6.0 GHz, typical corner (dr3_phase_margin_tt) | at least 55 deg | 63.931 at tt | +16.2 % | 63.825 at tt | +16.0 % | -0.1061 | -0.2 points |  |
 | DR-5: wrong moduli of 8, 10, 12 over three reference periods, slowest to fastest ring, typical corner (dr5_div_modulus_tt) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | DR-6: first fdiv rise not exactly N ring cycles after reset release (dr6_div_first_edge) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | DR-1 model case: the relock loop woken 5 % fast counts no cycle beyond the lock window toward lock (dr1_fast_start) | at most 0 | 0 at tt | count 0, limit 0 | 0 at tt | count 0, limit 0 | +0 | count +0 |  |
-| L-3: the DR-1 case runs until lock rises, after at least the 16 in-window cycles that the lock detector counts (l3_dr1_tried) | at least 16 | 18 at ss_cold | +12.5 % | 18 at ss | +12.5 % | +0 | +0.0 points |  |
+| L-3: the DR-1 case runs until lock rises, after at least the 16 in-window cycles that the lock detector counts (l3_dr1_tried) | at least 16 | 18 at tt | +12.5 % | 18 at ss | +12.5 % | +0 | +0.0 points |  |
 | DR-2: one dead time, later input edge to a new edge accepted and the pump recovered (dr2_dead_time) | at most 70 ps | 69.72 at ss | +0.4 % | not in this run (benches ring, model) | - | - | - |  |
 | DR-2: largest phase error still within 10 % of the mid-range slope, periodic inputs (dr2_linear_range) | at least 1.9 ns | 1.94 at ss | +2.1 % | not in this run (benches ring, model) | - | - | - |  |
 | DR-1: lock window reads in, in, out, out, out at 20, 50, 200, 1000, 1900 ps, both signs (dr1_lockwin_two_sided) | at most 0 | 0 at tt | count 0, limit 0 | not in this run (benches ring, model) | - | - | - |  |
 | Endpoints of the routed logic that no timing check reaches, worse library corner (standby's first synchroniser flop, its input a false path) (flow_untimed) | at most 1 | 1 at tt | +0.0 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | Slew and load limits broken in the routed logic, worse library corner (flow_drv) | at most 0 | 0 at tt | count 0, limit 0 | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| M-5: ring_en from the reference's rise at pll_ctrl's clock pin to the port, later library corner, 5 % derate; each ps adds to the wake offset (m5_ring_en_delay) | at most 320 ps | 289.9 at tt | +9.4 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
+| M-5: pump_en from the reference's fall at pll_ctrl's clock pin to the port, later library corner, 5 % derate; the detector leaves reset at least 500 ps before the first compare (m5_pump_en_delay) | at most 500 ps | 348 at tt | +30.4 % | not rerun (no_corners: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on) | - | - | - |  |
 | S-2: clkout's shortest high time at vdd/2 over every pulse of bench obuf's run (en switched on and off at 16 ring phases each, a steady stretch before), 40 % of the 6 GHz period (s2_obuf_min_high) | at least 66.67 ps | 83.123 at ss | +24.7 % | not in this run (benches ring, model) | - | - | - |  |
 | S-2: clkout's shortest low time at vdd/2 between two pulses over bench obuf's run, 40 % of the 6 GHz period (s2_obuf_min_low) | at least 66.67 ps | 82.398 at ff | +23.6 % | not in this run (benches ring, model) | - | - | - |  |
 | L-9: clkout's duty cycle at 6 GHz into 20 fF over a steady stretch of bench obuf, the plan's pll_obuf budget of 45-55 % (architecture.md) (l9_clkout_duty) | at least 45, at most 55 % | 50.524 at ff | +8.1 % | not in this run (benches ring, model) | - | - | - |  |
@@ -157,11 +160,11 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 9.323 | +68.9 % | not in this run | - | - |
-| ss | 10.785 | +64.0 % | not in this run | - | - |
-| ss_cold | 12.937 | +56.9 % | not in this run | - | - |
-| ff | 10.918 | +63.6 % | not in this run | - | - |
-| ff_hot | 7.427 | +75.2 % | not in this run | - | - |
+| tt | 9.02 | +69.9 % | not in this run | - | - |
+| ss | 10.689 | +64.4 % | not in this run | - | - |
+| ss_cold | 12.935 | +56.9 % | not in this run | - | - |
+| ff | 10.945 | +63.5 % | not in this run | - | - |
+| ff_hot | 6.971 | +76.8 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -169,11 +172,11 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | -83.995 | +140.0 % | not in this run | - | - |
-| ss | -88.742 | +153.5 % | not in this run | - | - |
-| ss_cold | -89.216 | +154.9 % | not in this run | - | - |
-| ff | -84.084 | +140.2 % | not in this run | - | - |
-| ff_hot | -80.903 | +131.2 % | not in this run | - | - |
+| tt | -83.562 | +138.7 % | not in this run | - | - |
+| ss | -88.778 | +153.7 % | not in this run | - | - |
+| ss_cold | -88.916 | +154.0 % | not in this run | - | - |
+| ff | -83.587 | +138.8 % | not in this run | - | - |
+| ff_hot | -81.308 | +132.3 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -181,41 +184,41 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 10.126 | +26.6 % | 10.328 | +29.1 % | +0.202 |
-| ss | 11.674 | +45.9 % | 12.17 | +52.1 % | +0.4963 |
-| ss_cold | 10.238 | +28.0 % | 12.96 | +62.0 % | +2.723 |
-| ff | 10.189 | +27.4 % | 10.223 | +27.8 % | +0.0336 |
-| ff_hot | 11.949 | +49.4 % | 11.998 | +50.0 % | +0.0482 |
+| tt | 10.127 | +26.6 % | 10.329 | +29.1 % | +0.202 |
+| ss | 11.675 | +45.9 % | 12.172 | +52.1 % | +0.4963 |
+| ss_cold | 10.239 | +28.0 % | 12.962 | +62.0 % | +2.723 |
+| ff | 10.19 | +27.4 % | 10.223 | +27.8 % | +0.0335 |
+| ff_hot | 11.95 | +49.4 % | 11.998 | +50.0 % | +0.048 |
 
 ### bandwidth_high (model.bw_max_mhz), at most 25 MHz
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 20.419 | +18.3 % | 20.518 | +17.9 % | +0.0997 |
-| ss | 16.608 | +33.6 % | 16.779 | +32.9 % | +0.1712 |
-| ss_cold | 17.63 | +29.5 % | 17.821 | +28.7 % | +0.1905 |
-| ff | 19.567 | +21.7 % | 19.62 | +21.5 % | +0.0529 |
-| ff_hot | 18.351 | +26.6 % | 18.374 | +26.5 % | +0.023 |
+| tt | 20.422 | +18.3 % | 20.522 | +17.9 % | +0.0995 |
+| ss | 16.611 | +33.6 % | 16.782 | +32.9 % | +0.1709 |
+| ss_cold | 17.634 | +29.5 % | 17.824 | +28.7 % | +0.1896 |
+| ff | 19.57 | +21.7 % | 19.622 | +21.5 % | +0.0524 |
+| ff_hot | 18.354 | +26.6 % | 18.377 | +26.5 % | +0.0228 |
 
 ### phase_margin (model.pm_min_deg), at least 55 deg
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 63.94 | +16.3 % | 63.833 | +16.1 % | -0.1065 |
-| ss | 63.966 | +16.3 % | 63.792 | +16.0 % | -0.1743 |
-| ss_cold | 63.394 | +15.3 % | 63.207 | +14.9 % | -0.187 |
-| ff | 62.624 | +13.9 % | 62.62 | +13.9 % | -0.0044 |
-| ff_hot | 63.912 | +16.2 % | 63.893 | +16.2 % | -0.019 |
+| tt | 63.931 | +16.2 % | 63.825 | +16.0 % | -0.1061 |
+| ss | 63.958 | +16.3 % | 63.784 | +16.0 % | -0.1735 |
+| ss_cold | 63.385 | +15.2 % | 63.199 | +14.9 % | -0.186 |
+| ff | 62.621 | +13.9 % | 62.617 | +13.8 % | -0.0038 |
+| ff_hot | 63.907 | +16.2 % | 63.889 | +16.2 % | -0.0186 |
 
 ### relock (model.relock_cycles), at most 100 cycles
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 25 | +75.0 % | 26 | +74.0 % | +1 |
-| ss | 27 | +73.0 % | 28 | +72.0 % | +1 |
-| ss_cold | 28 | +72.0 % | 28 | +72.0 % | +0 |
-| ff | 25 | +75.0 % | 26 | +74.0 % | +1 |
-| ff_hot | 25 | +75.0 % | 26 | +74.0 % | +1 |
+| tt | 29 | +71.0 % | 29 | +71.0 % | +0 |
+| ss | 33 | +67.0 % | 33 | +67.0 % | +0 |
+| ss_cold | 32 | +68.0 % | 32 | +68.0 % | +0 |
+| ff | 59 | +41.0 % | 59 | +41.0 % | +0 |
+| ff_hot | 55 | +45.0 % | 56 | +44.0 % | +1 |
 
 ### random_jitter (model.rj_ps), at most 5 ps
 
@@ -223,15 +226,15 @@ wire 2: not in this run (benches ring, model)
 |---|---|---|---|---|---|
 | tt | 1.6039 | +67.9 % | 1.5951 | +68.1 % | -0.00888 |
 | ss | 2.141 | +57.2 % | 2.09 | +58.2 % | -0.05095 |
-| ss_cold | 2.0803 | +58.4 % | 2.0231 | +59.5 % | -0.05723 |
-| ff | 1.2426 | +75.1 % | 1.2375 | +75.2 % | -0.00507 |
+| ss_cold | 2.0803 | +58.4 % | 2.0231 | +59.5 % | -0.05719 |
+| ff | 1.2426 | +75.1 % | 1.2375 | +75.2 % | -0.00508 |
 | ff_hot | 1.4506 | +71.0 % | 1.4488 | +71.0 % | -0.0018 |
 
 ### power (power.power_mw), at most 12 mW
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 2.2449 | +81.3 % | not in this run | - | - |
+| tt | 2.2459 | +81.3 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -257,9 +260,9 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 3.391 | +83.0 % | not in this run | - | - |
-| ss | 6.329 | +68.4 % | not in this run | - | - |
-| ff | 9.637 | +51.8 % | not in this run | - | - |
+| tt | 3.453 | +82.7 % | not in this run | - | - |
+| ss | 6.2 | +69.0 % | not in this run | - | - |
+| ff | 9.816 | +50.9 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -267,7 +270,7 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0.37226 | +62.8 % | not in this run | - | - |
+| tt | 0.3928 | +60.7 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -275,11 +278,11 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 0.721 | +92.8 % | not in this run | - | - |
-| ss | 0.956 | +90.4 % | not in this run | - | - |
-| ss_cold | 1.092 | +89.1 % | not in this run | - | - |
-| ff | 0.479 | +95.2 % | not in this run | - | - |
-| ff_hot | 1.404 | +86.0 % | not in this run | - | - |
+| tt | 0.498 | +95.0 % | not in this run | - | - |
+| ss | 1.189 | +88.1 % | not in this run | - | - |
+| ss_cold | 0.632 | +93.7 % | not in this run | - | - |
+| ff | 0.506 | +94.9 % | not in this run | - | - |
+| ff_hot | 0.73 | +92.7 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -287,7 +290,7 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| ss_cold | 11.891 | +48.6 % | 12.047 | +50.6 % | +0.1558 |
+| ss_cold | 11.892 | +48.7 % | 12.048 | +50.6 % | +0.1556 |
 
 ### x1_ring_crossing_targets (ring.targets_missed), at most 0
 
@@ -306,7 +309,7 @@ wire 2: not in this run (benches ring, model)
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
 | ss | 0.7011 | +53.3 % | not in this run | - | - |
-| ff_hot | 0.5299 | +64.7 % | not in this run | - | - |
+| ff_hot | 0.5354 | +64.3 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -315,7 +318,15 @@ wire 2: not in this run (benches ring, model)
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
 | ss | 6.09 | +69.5 % | not in this run | - | - |
-| ff_hot | 13.4 | +33.0 % | not in this run | - | - |
+| ff_hot | 13.54 | +32.3 % | not in this run | - | - |
+
+wire 2: not in this run (benches ring, model)
+
+### m4_pump_standby (power.standby_cp_mw), at most 0.1 mW
+
+| corner | wire 1 | margin | wire 2 | margin | move |
+|---|---|---|---|---|---|
+| ff_hot | 0.058937 | +41.1 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -353,7 +364,7 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 63.94 | +16.3 % | 63.833 | +16.1 % | -0.1065 |
+| tt | 63.931 | +16.2 % | 63.825 | +16.0 % | -0.1061 |
 
 ### dr5_div_modulus_tt (divider.div_errors), at most 0
 
@@ -389,11 +400,11 @@ wire 2: not in this run (benches ring, model)
 
 | corner | wire 1 | margin | wire 2 | margin | move |
 |---|---|---|---|---|---|
-| tt | 19 | +18.8 % | 19 | +18.8 % | +0 |
-| ss | 19 | +18.8 % | 18 | +12.5 % | -1 |
-| ss_cold | 18 | +12.5 % | 19 | +18.8 % | +1 |
-| ff | 18 | +12.5 % | 19 | +18.8 % | +1 |
-| ff_hot | 18 | +12.5 % | 18 | +12.5 % | +0 |
+| tt | 18 | +12.5 % | 19 | +18.8 % | +1 |
+| ss | 21 | +31.2 % | 18 | +12.5 % | -3 |
+| ss_cold | 18 | +12.5 % | 18 | +12.5 % | +0 |
+| ff | 19 | +18.8 % | 18 | +12.5 % | -1 |
+| ff_hot | 19 | +18.8 % | 18 | +12.5 % | -1 |
 
 ### dr2_dead_time (pfdcp.dead_ps), at most 70 ps
 
@@ -401,7 +412,7 @@ wire 2: not in this run (benches ring, model)
 |---|---|---|---|---|---|
 | tt | 53.79 | +23.2 % | not in this run | - | - |
 | ss | 69.72 | +0.4 % | not in this run | - | - |
-| ss_cold | 62.03 | +11.4 % | not in this run | - | - |
+| ss_cold | 62.28 | +11.0 % | not in this run | - | - |
 | ff | 43.78 | +37.5 % | not in this run | - | - |
 | ff_hot | 48.73 | +30.4 % | not in this run | - | - |
 
@@ -498,8 +509,8 @@ wire 2: not in this run (benches ring, model)
 | tt | 0.01955 | +96.1 % | not in this run | - | - |
 | ss | 0.2086 | +58.3 % | not in this run | - | - |
 | ss_cold | 0.1914 | +61.7 % | not in this run | - | - |
-| ff | 0.0002064 | +100.0 % | not in this run | - | - |
-| ff_hot | 0.0004685 | +99.9 % | not in this run | - | - |
+| ff | 0.0002077 | +100.0 % | not in this run | - | - |
+| ff_hot | 0.0004663 | +99.9 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
 
@@ -510,7 +521,7 @@ wire 2: not in this run (benches ring, model)
 | tt | 8.164 | +63.3 % | not in this run | - | - |
 | ss | 5.78 | +15.6 % | not in this run | - | - |
 | ss_cold | 5.853 | +17.1 % | not in this run | - | - |
-| ff | 12.188 | +143.8 % | not in this run | - | - |
+| ff | 12.189 | +143.8 % | not in this run | - | - |
 | ff_hot | 12.019 | +140.4 % | not in this run | - | - |
 
 wire 2: not in this run (benches ring, model)
@@ -525,8 +536,8 @@ Each run's figures (lines 'name = number' of its command.log) and its wall minut
 | loop | - | - | - | - | - |
 | flow | not rerun: the flow times the logic at the kit's slow and fast library corners, which no transistor corner bears on |  |  |  |  |
 | spe | - | - | - | - | - |
-| model | ok: 20 figures, 7.9 min | ok: 20 figures, 8.9 min | ok: 20 figures, 9.9 min | ok: 20 figures, 8.8 min | ok: 20 figures, 7.0 min |
-| ring | ok: 14 figures, 3.6 min | ok: 14 figures, 4.1 min | ok: 14 figures, 4.4 min | ok: 14 figures, 2.7 min | ok: 14 figures, 3.1 min |
+| model | ok: 20 figures, 8.8 min | ok: 20 figures, 12.3 min | ok: 20 figures, 11.8 min | ok: 20 figures, 11.7 min | ok: 20 figures, 8.5 min |
+| ring | ok: 14 figures, 4.5 min | ok: 14 figures, 5.5 min | ok: 14 figures, 6.1 min | ok: 14 figures, 4.4 min | ok: 14 figures, 4.0 min |
 | bandtemp | - | - | - | - | - |
 | pfdcp | - | - | - | - | - |
 | spur | - | - | - | - | - |

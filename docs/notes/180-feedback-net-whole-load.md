@@ -127,3 +127,10 @@ dr2_dead_time holds at both corners:
   seed 4 (code 4, vctrl 0.45 V). RUN_CI's worst case is not in the records here.
 - pfdcp's ss_cold CPU time moved with the solver aids that solved it. spe's 754 CPU-s is inside
   RUN_CI's 676-776 s a corner.
+
+**The core's netlist.** spice/pll_core.spice had the divider on fdiv but no input of pll_ctrl, so the
+loop, bench model and bench power saw a lighter fdiv than the benches' copy. The clock root moved into
+its own subcircuit, spice/pll_clkroot.spice, which both pll_fbdrv and pll_core now place. Design runs
+on commit 2ba7d6f and after (2026-12-25 UTC): bench lockwin at tt (01:33-01:36) read inwin_delay 30.2
+ps as before; bench power at tt (01:33-01:37) 2.2459 mW (2.244 without it); bench loop at tt on
+90a1216 (01:37-01:53) locked, settle 179 ns (173 in the last CI run), model error 3.45 %.

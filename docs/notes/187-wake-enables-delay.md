@@ -93,3 +93,11 @@ not on the offset alone.
   in the logic or the core, not in the flow.
 - ff and ff_hot were not run here, and ss_cold only on the logic before the merge.
 - Bench loop's wake (model/loop.py) still raises its enables on the edge.
+
+**At the bounds.** The flow's delays move when the logic or its constraints change: on commit 90a1216 (inwin's
+constraint added) bench flow read ring_en 289.9 and pump_en 348.0 ps at the slow
+corner (design run 2026-12-25 01:38-01:45 UTC), against the 286.6 and 346.1 ps that the model had
+taken. The model's wake and relock now take the constraint's bounds, 320 and 500 ps, the latest that
+any routed logic meeting rows m5_ring_en_delay and m5_pump_en_delay may give. Bench model at tt on
+commit e019d28 (01:46-01:53 UTC): wake_offset 489.3 ps (454.2 at 286.6 ps), relock 29 cycles (the
+same), and 59 cycles in the case logged beside it with R -20 %, C -15 %.
