@@ -112,11 +112,11 @@ command, `make test`: every view built from source, the tests of the benches' Tc
 (every bench at its corners, and the planted faults), and the list of open items, `signoff/pending`,
 printed; it ends with its wall time and CPU time.
 
-The main job was tried as a new user would on a fresh clone of commit 0ce5166 (RUN_CI's benches and
+The main job was tried as a new user would on a fresh clone of commit 5053990 (RUN_CI's benches and
 cells, with its records) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only),
-2026-12-24 22:11:20 to 22:25:22 UTC, while nothing else ran: the loop locked at tt (settled in 173 ns, as
-in RUN_CI), the plot was drawn and the job exited 0, in 14 min 2 s. The test command ran as
-RUN_CI above, and once more on a clean clone of 0b06ab9 (22:28-23:08 UTC): SIGNOFF PASS, 39 min 19 s, 297.0 CPU-minutes. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
+2026-12-25 03:03:12 to 03:16:40 UTC, beside a crossings run of seven benches: the loop locked at tt
+(settled in 179 ns, as in RUN_CI), the plot was drawn and the job exited 0, in 13 min 28 s. The test
+command ran as RUN_CI above. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at
