@@ -89,7 +89,7 @@ Open (signoff/pending): CI's time (`ci-time`: 38 min 3 s and 287.7 CPU-minutes i
 2 cores would need about 144 minutes); DR-2's dead time at wire = 2 (`dr2-dead-time-wire2`, from the
 last whole wire study, before the ring of docs/notes/176) and its margin at ss (69.72 ps against 70,
 with fdiv's whole load); the architecture's budgets, among them the wake offset (`wake-offset`:
-473-511 ps against 100, with the enables at their bounds, relock 29-59 cycles against the row's 100);
+473-511 ps against 100, with the enables at their bounds, relock 29-59 cycles against the row's 100, and 71 at ss with R -20 %, C -15 % in docs/crossings.md);
 the lock window's two MOS capacitors in benches pfdcp and spe (`l4-lockwin-caps`); and the finds made
 while building the reviews' repairs, each with its note. The moves of every row since the run before
 are in docs/run-details.md.

@@ -4,13 +4,15 @@ Core clock PLL on ASAP7 (predictive FinFET models), pre-layout, schematic netlis
 (0.15 fF x wire on local nets, 1 fF x wire between blocks). Every FinFET carries its junction area and
 perimeter (architecture.md's rule: ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = nfin x 27 nm + 68 nm;
 docs/notes/136, review J-1). Every figure names the run that made it.
-RUN_CI is the `.ci/run` on a clean clone of commit 5590e89, 2026-12-24 21:15-21:54 UTC: exit 0, `SIGNOFF PASS`,
-48 of 48 spec items, 39 min 7 s wall on 8 cores and 291.4 CPU-minutes, over CI's aim of 30 min and 240
+RUN_CI is the `.ci/run` on a clean clone of commit e019d28, 2026-12-25 01:53-02:32 UTC: exit 0, `SIGNOFF PASS`,
+51 of 51 spec items, 38 min 3 s wall on 8 cores and 287.7 CPU-minutes, over CI's aim of 30 min and 240
 (docs/run-details.md, signoff/pending `ci-time`). The wire study (ring and model only) is against it; the
-corners' crossings (docs/crossings.md) are runs of commit a6c2764, whose cells are RUN_CI's. Every figure of each bench at each corner is in docs/figures.md. "Design run"
+corners' crossings (docs/crossings.md) of benches pfdcp, spe, spur, lockwin, cpdump, power and model are
+runs of RUN_CI's commit; those of benches ring, divider, clamp and obuf are runs of commit a6c2764
+(docs/crossings.md as of commit 0923b3a), whose ring, divider, filter and buffer cells are RUN_CI's. Every figure of each bench at each corner is in docs/figures.md. "Design run"
 marks a `signoff sim` run of one bench at one corner while designing. Only `SIGNOFF PASS` is a sign-off:
 RUN_CI ends in it, and signoff/pending lists what the project still holds open (budgets of the
-architecture, DR-2 at wire = 2, CI's time, the reviews' items not built).
+architecture, DR-2 at wire = 2, CI's time, the finds made on the way).
 
 ## Operating conditions
 
@@ -171,10 +173,13 @@ logic picks lower pump codes. Reviews X-1 and X-2 hold it with slow devices and 
 C -15 %; RUN_CI's rows x1_ring_crossing_targets, x1_ring_crossing_overlap and x2_bandwidth_crossing):
 bench ring at ss misses 0 of the targets 4, 5, 6 GHz with a least overlap of 54.9 %, and bench model at
 ss_cold reads a least bandwidth of 11.89 MHz (>= 8); before that ring, 6 GHz had no band there and the
-bandwidth was 7.78 MHz (docs/notes/176). `make crossings` (docs/crossings.md, runs of commit a6c2764,
-2026-12-24 20:00-21:09 UTC, not in CI) ran every block's shortest bench at the seven crossings with
-0 rows missed; its tightest rows are DR-2's dead time, 69.22 ps at ss with R -20 %, C -15 % (limit 70),
-and the linear range, 1.94 ns (limit 1.9).
+bandwidth was 7.78 MHz (docs/notes/176). `make crossings` ran every block's shortest bench at the seven
+crossings with 0 rows missed: benches ring, divider, clamp and obuf on commit a6c2764 (2026-12-24
+20:00-21:09 UTC), and the benches of the blocks that changed since, pfdcp, spe, spur, lockwin, cpdump,
+power and model, on RUN_CI's commit e019d28 (2026-12-25 02:36-03:48 UTC, 49 runs, 0 failed; not in CI).
+The tightest rows are DR-2's dead time, 69.22 ps at ss with R -20 %, C -15 % (limit 70), the linear
+range, 1.94 ns (limit 1.9), and relock, 71 cycles at ss with R -20 %, C -15 % (limit 100; 59 at ff_hot at
+0.665 V with R -20 %, C -15 %).
 
 Tuning curves: docs/plots/tuning.png (bench ring's bands.csv of RUN_CI, `make plots`).
 
@@ -199,7 +204,7 @@ further along each time (the phases are measured in the run).
 Over the control window (vctrl 0.25 and 0.45 V at ss and ff on the 6 GHz band, design runs of
 docs/notes/169 on the ring before docs/notes/176, not in CI) the shortest high and low times are
 73.6-97.4 ps, duty 48.5-51.4 %, with no runt. At the seven crossings of `make crossings`
-(docs/crossings.md, commit a6c2764, not in CI) the buffer holds 82.02-84.45 ps with no runt, at ss with
+(docs/crossings.md as of commit 0923b3a, runs of commit a6c2764, not in CI) the buffer holds 82.02-84.45 ps with no runt, at ss with
 R -20 %, C -15 % among them, where before the ring of docs/notes/176 the bench found no 6 GHz point
 (review X-1, docs/notes/167).
 

@@ -53,4 +53,4 @@ named by bench, corner and time (UTC, 2026-12-22 to 25).
 | M-2 | the lock detector runs before the pump | logic case `m2_compared_cycles` (fails on a counted verdict from a cycle with pump_en low, or a count other than K) | met: the detector is enabled with pump_en's flop and counts from the first whole cycle with the pump (docs/notes/178); 16 verdicts counted at the cold and the wake lock, none without the pump (bench logic, RUN_CI; 3 of 16 came from cycles without the pump at the wake on the old RTL, note 178) |
 | M-3 | a forced band runs on the reset pump code | logic case `m3_forced_band_ss` on ss's band table (tests/cases/bands_ring_ss.csv); bench model at the code it leaves | met: a forced band is counted at vlo and vhi and gets the code of its counted gain (docs/notes/179); band 13 at N = 10 on ss's table: counts 236 and 275, code 5 over the reset code 6; bench model at ss at that pick (N = 10, band 13, code 5): bandwidth 13.90 MHz, phase margin 65.4 deg (RUN_CI's model log) |
 | M-4 | the pump's buffer tail stays on in standby | own row `m4_pump_standby` (bench power's `standby_cp_mw` at ff_hot, at most 0.1 mW); `standby_mw` at every corner bench power runs | met: the buffer's tail is a 24-fin standby tail, always on, and a 120-fin tail switched by en (docs/notes/185); 0.040 mW at tt and 0.059 mW at ff_hot, standby_mw of the core 0.818 and 1.287 mW (RUN_CI; 0.154 and 0.228 mW at tt and ff_hot on the old cell, design runs of note 185) |
-| M-5 | ring_en's delay at wake is bounded by nothing | bench flow prints ring_en's and pump_en's clock-to-output delays at both library corners; own rows `m5_ring_en_delay` (at most 320 ps) and `m5_pump_en_delay` (at most 500 ps) | met: flow/constraint.sdc bounds them (docs/notes/187); 289.9 / 144.8 ps and 348.0 / 169.9 ps at the slow / fast library corner (RUN_CI); bench model's wake and relock run with the bounds, so the wake offset reads 473-511 ps and relock 29-59 cycles (RUN_CI; signoff/pending `wake-offset`) |
+| M-5 | ring_en's delay at wake is bounded by nothing | bench flow prints ring_en's and pump_en's clock-to-output delays at both library corners; own rows `m5_ring_en_delay` (at most 320 ps) and `m5_pump_en_delay` (at most 500 ps) | met: flow/constraint.sdc bounds them (docs/notes/187); 289.9 / 144.8 ps and 348.0 / 169.9 ps at the slow / fast library corner (RUN_CI); bench model's wake and relock run with the bounds, so the wake offset reads 473-511 ps and relock 29-59 cycles (RUN_CI) and 71 cycles at ss with R -20 %, C -15 % (docs/crossings.md, runs of e019d28; signoff/pending `wake-offset`) |
