@@ -5,6 +5,8 @@ the finds and the open review items), 38 min 3 s wall on 8 cores and 287.7 CPU-m
 `ci-time`). The spec stage took 2027 s; faults 4 of 4 were caught in 251 s. On 2 cores that CPU time
 needs at least about 144 minutes (an estimate, not run), over CI's 120.
 
+A second `.ci/run` on a clean clone of 9665358 (RUN_CI's tree with its records; 2026-12-25 03:50:02-04:27:58 UTC, CI=true, empty HOME) ended the same: exit 0, SIGNOFF PASS, 51 of 51 spec items (spec 2030 s, faults 240 s), 37 min 56 s and 287.2 CPU-minutes (283.6 user + 3.6 system), also over the aim; its relock, dead time and power rows read as RUN_CI's (the rest was not compared here).
+
 What changed since the run of 5590e89 (2026-12-24 21:15-21:54 UTC, 39 min 7 s, 291.4 CPU-minutes):
 the logic has no clamp from standby to lock (review W-1), enables its lock detector with pump_en's flop
 and samples inwin on ref's fall (M-1, M-2), and calibrates a forced band's code (M-3); benches pfdcp,
