@@ -20,7 +20,7 @@ architecture, DR-2 at wire = 2, CI's time, the finds made on the way).
 |---|---|
 | reference | 500 MHz |
 | output | 4.0, 5.0, 6.0 GHz (N = 8, 10, 12: /2 then /4, /5, /6) |
-| supply | 0.70 V +-5 % |
+| supply | 0.70 V +-5 %; a move after the band search is not covered (Band temperature) |
 | temperature | -40 to 125 C |
 | corners | tt (0.70 V, 25 C), ss (0.665 V, 125 C), ss_cold (0.665 V, -40 C), ff (0.735 V, -40 C), ff_hot (0.735 V, 125 C); R x 1.2 and C x 1.15 at ss and ss_cold, x 0.8 and x 0.85 at ff and ff_hot |
 | load | clkout 20 fF |
@@ -276,8 +276,8 @@ The sampled loop over every band and code the logic can pick, relock, jitter and
 
 | figure | tt | ss | ss_cold | ff | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| least loop bandwidth over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.13 | 11.67 | 10.24 | 10.19 | 11.95 | >= 8 |
-| greatest loop bandwidth (MHz) | 20.42 | 16.61 | 17.63 | 19.57 | 18.35 | <= 25 |
+| least loop bandwidth (-3 dB of the closed loop's jitter transfer) over every band and code the logic can pick, each at its own lock vctrl (MHz) | 10.13 | 11.67 | 10.24 | 10.19 | 11.95 | >= 8 |
+| greatest loop bandwidth, the same -3 dB (MHz) | 20.42 | 16.61 | 17.63 | 19.57 | 18.35 | <= 25 |
 | least phase margin, sampled loop (deg) | 63.9 | 64.0 | 63.4 | 62.6 | 63.9 | >= 55 |
 | relock after 10 us standby, worst sign of the measured leakage (cycles) | 29 | 33 | 32 | 59 | 55 | <= 100 |
 | random jitter at 6 GHz, 10 kHz-250 MHz (ps rms) | 1.60 | 2.14 | 2.08 | 1.24 | 1.45 | <= 5 |
@@ -317,6 +317,14 @@ ad1e263, before that ring): 0 cases missed at ss and at ff, least vctrl margin 5
 device under threshold on vctrl, and a fixed share set by a slvt device whose gate sits at 0.55 vdd)
 holds each band and code between the temperature ends (3-15 % of drift at vmid before, docs/notes/18, 19). C-3 is met for the three targets 4, 5, 6 GHz; for other frequencies
 at ss it is out of reach with the binary bank (docs/notes/68, signoff/pending `c3-other-targets`).
+
+Band and pump code are picked at the supply present during the search. They hold across temperature,
+as above, but not across a later move of the supply within its range: on the slow die the 6 GHz band
+picked at the low end of the supply runs above 6 GHz at every control voltage at the high end, so lock
+is lost, clkout stops and the search runs again; on the fast die the 6 GHz band picked at the high end
+needs a control voltage above the window at the low end. These cases come from runs outside the
+project's benches, which hold band and code across temperature only; no row judges a supply move after
+the search (review Y-3, not built).
 
 ### Power (bench `power`, tt, 6 GHz, analog cells and buffer into 20 fF)
 

@@ -3,7 +3,7 @@
 The project's review table of the specification's `design-review.md`: the review of the plan (DR-1 to
 DR-9), the second review's cases (C-1 to C-3, filed as an issue), the review of the first cut (R-1 to
 R-5), the review of the corners (J-1, L-1 to L-9), the review of the junction rework (S-1, S-2,
-L-10 to L-15) and the review of the corners repairs (X-1, X-2, W-1, W-2, M-1 to M-5). Each item names the test or run that shows it and its state: met (with the run), pending (why), or
+L-10 to L-15), the review of the corners repairs (X-1, X-2, W-1, W-2, M-1 to M-5) and, of the review of the crossings and wake repairs, Y-3 alone; that review's other items and the review of the fractional-N plan have no row yet. Each item names the test or run that shows it and its state: met (with the run), pending (why), or
 not yet built (in which part). RUN_CI is the `.ci/run` on a clean clone named in the README; its figures
 are in the README's table. "Design run" is a `signoff sim` run of one bench at one corner while designing,
 named by bench, corner and time (UTC, 2026-12-22 to 25).
@@ -54,3 +54,4 @@ named by bench, corner and time (UTC, 2026-12-22 to 25).
 | M-3 | a forced band runs on the reset pump code | logic case `m3_forced_band_ss` on ss's band table (tests/cases/bands_ring_ss.csv); bench model at the code it leaves | met: a forced band is counted at vlo and vhi and gets the code of its counted gain (docs/notes/179); band 13 at N = 10 on ss's table: counts 236 and 275, code 5 over the reset code 6; bench model at ss at that pick (N = 10, band 13, code 5): bandwidth 13.90 MHz, phase margin 65.4 deg (RUN_CI's model log) |
 | M-4 | the pump's buffer tail stays on in standby | own row `m4_pump_standby` (bench power's `standby_cp_mw` at ff_hot, at most 0.1 mW); `standby_mw` at every corner bench power runs | met: the buffer's tail is a 24-fin standby tail, always on, and a 120-fin tail switched by en (docs/notes/185); 0.040 mW at tt and 0.059 mW at ff_hot, standby_mw of the core 0.818 and 1.287 mW (RUN_CI; 0.154 and 0.228 mW at tt and ff_hot on the old cell, design runs of note 185) |
 | M-5 | ring_en's delay at wake is bounded by nothing | bench flow prints ring_en's and pump_en's clock-to-output delays at both library corners; own rows `m5_ring_en_delay` (at most 320 ps) and `m5_pump_en_delay` (at most 500 ps) | met: flow/constraint.sdc bounds them (docs/notes/187); 289.9 / 144.8 ps and 348.0 / 169.9 ps at the slow / fast library corner (RUN_CI); bench model's wake and relock run with the bounds, so the wake offset reads 473-511 ps and relock 29-59 cycles (RUN_CI) and 71 cycles at ss with R -20 %, C -15 % (docs/crossings.md, runs of e019d28; signoff/pending `wake-offset`) |
+| Y-3 | a supply move inside +-5 % after the search takes the lock point out of the window | none yet | not yet built: the datasheet says band and code do not hold across a later supply move (docs/datasheet.md, Band temperature) |
