@@ -116,7 +116,7 @@ The main job was tried as a new user would on a fresh clone of commit 5053990 (R
 cells, with its records) with a new empty HOME and a bare environment (PATH, PDK_ROOT, FLOW_HOME only),
 2026-12-25 03:03:12 to 03:16:40 UTC, beside a crossings run of seven benches: the loop locked at tt
 (settled in 179 ns, as in RUN_CI), the plot was drawn and the job exited 0, in 13 min 28 s. The test
-command ran as RUN_CI above, and once more on a clean clone of 9665358 (RUN_CI's tree with its records; 2026-12-25 03:50-04:28 UTC): SIGNOFF PASS, 51 of 51, 37 min 56 s, 287.2 CPU-minutes. `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
+command ran as RUN_CI above, and once more on a clean clone of 9665358 (RUN_CI's tree with its records; 2026-12-25 03:50-04:28 UTC): SIGNOFF PASS, 51 of 51, 37 min 56 s, 287.2 CPU-minutes; and on a clean clone of ec69493 (RUN_CI's cells and benches, the datasheet's wording on a supply move and on the bandwidth rows; 2026-12-25 12:41:50-13:19:07 UTC, empty HOME): SIGNOFF PASS, 51 of 51, 37 min 17 s, 279.6 CPU-minutes, its figures not compared with RUN_CI's beyond the stretch row (0.3928 ps in both). `.ci/run` installs Tcl 8.6 where it is missing (bench obuf and its tests).
 
 Other targets: `make codes` (rtl/pll_codes.svh from model/rule.py), `make plots` (tuning curves and
 lock transient from the last `signoff run`), `make beh-loop` (the behavioural loop of `model/` at
